@@ -1,0 +1,268 @@
+=============
+Design review
+=============
+
+This table follows each finding of the design review of the plan from its
+failing case to the test or run that covers it, so you can see which risks of
+the pfbamp block are still open. When a part lands that covers a finding,
+replace "Not yet" in its row with the test or run and the command that starts
+it, and add a row for every later finding.
+
+The severities are those of the design review of the plan. Section and
+equation numbers refer to the thesis "Circuit Solutions to Compensate for
+Device Degradation in Analog Design in Scaled Technologies".
+
+At this stage the checkout holds only the start of the crate for issue 2,
+which is to draw ``pair_abba`` and ``guard_ring`` on SKY130 and sign them off
+for DRC, LVS, PEX and LEF. No test, bench or run that covers a finding exists yet, so each
+row names the part and the issue that will cover it. A specification row that
+is not met yet belongs in ``signoff/pending`` until then.
+
+Findings of the design review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power-down current flows through RL, R2 and R1 into the inputs.
+     - PD is high and the tail is off while the driver holds INP and INN at
+       their common mode. Each side still conducts from VDD through RL, R2
+       and R1 into its input pin. On SKY130 at 1.8 V with Vcm = 0.9 V,
+       RL = 1 kΩ, R1 = 0.7 kΩ and R2 = 2.3 kΩ, the review reports 0.45 mA
+       from a deck, against the 1 µA row.
+     - High
+     - One PMOS header, shared by both RL, is off in power-down. It carries
+       only common-mode current and leaves T and the differential gain
+       unchanged. Its on-resistance counts in the common-mode budget.
+       ``amp_open`` gets the same header, and the pd bench holds the inputs
+       at their common mode.
+     - Not yet. Issue 5 puts the header into ``amp_pfb`` and ``amp_open``
+       and adds the pd bench, which prints ``ipd_ua`` on the schematic.
+       Issue 7 repeats the row after extraction. Until then the row
+       ``pfbamp_sky130:spec:powerdown_current`` belongs in
+       ``signoff/pending``, which issue 2 writes.
+   * - 2
+     - The loop-gain bench can read a latched loop as stable.
+     - The fault ``r2_cut`` sets T = 1.3. With the broken gates biased at the
+       closed-loop gate voltage, the closed loop has three operating points.
+       On a latched one the incremental loop gain is below 1 (0.57 for a
+       tanh-shaped pair at T = 1.3), and the fault passes. A Monte Carlo
+       sample with T above about 1.15 passes the same way.
+     - High
+     - The rewired gates are driven at the common mode of XP and XN plus and
+       minus half the test voltage. The common-mode loop stays closed and the
+       differential loop is open at DC, which holds the pair at its balanced
+       point. T is the slope from two injections of opposite sign, and every
+       gate piece of an RC-extracted net is rewired. A hysteresis row (an up
+       and down DC sweep) is added.
+     - Not yet. Issue 5 adds ``benches/loop.py`` with its tests (a netlist
+       with T = 1.3 must read above 1, and the gate pieces XP__1 and XP__2
+       must both move) and the hysteresis row. Issue 7 adds the fault
+       ``r2_cut``, which must fail ``spec:loop_gain``.
+   * - 3
+     - The gate node sets GBW, and the offset area makes it worse.
+     - The review reports about 10 mV·µm for σ(ΔVgs) from a mismatch run on
+       SKY130, so the offset row needs tens of µm² of gate per pair device.
+       With W = 250 µm, L = 0.15 µm and a 0.3 mA tail, its deck gave 4.0 GHz
+       for the open core driven at its gates but 0.95 GHz in closed loop
+       through R1 = 700 Ω. The DC-only chooser and the gm/(2π·C) hand check
+       miss this by a factor of 3 to 5.
+     - High
+     - The chooser uses a two-node model. The gate node is R1 ∥ R2 with Cgs
+       and the Miller Cgd, and the output node is RL ∥ (R1 + R2) with its
+       capacitance. The capacitances come from ``make char``, and GBW is held
+       at every corner. The same model is the hand check for GBW. Pair area,
+       R1, R2 and tail current are sized together on the schematic at the
+       slow and fast corners before the block is laid out.
+     - Not yet. Issue 4 adds the two-node model to ``tuspa design``, with a
+       test of one point against an ngspice AC run of the same ideal
+       circuit. Issue 5 adds the ac bench and the GBW hand check. Issue 6
+       sizes the pair at the slow and fast corners in
+       ``doc/study-sky130.md``.
+   * - 4
+     - The fault ``pair_narrow`` narrowed one finger, which the offset rows
+       cannot see.
+     - With about 8 fingers per device, one finger 10 % narrow shifts the
+       input offset by about 1 mV. A design with σ = 1.8 mV then reads
+       1.0 + 5.4 = 6.4 mV, inside ±7.5 mV, and the fault is not caught. With
+       39 fingers the shift is 0.13 mV.
+     - High
+     - The fault narrows every finger of one pair device by 10 % in the
+       description, as the mission asks, so both views change. The offset
+       then shifts by about 5 to 10 mV. The hand-calculated shift is
+       recorded beside the fault, and the compiler must accept the patched
+       description.
+     - Not yet. Issue 7 adds ``pair_narrow``, which must fail
+       ``spec:offset_3sigma``, with its shift calculated from (ΔW/W)/(gm/ID)
+       times the offset factor of the thesis, section 3.1.4,
+       equation (3.67).
+   * - 5
+     - The window for gm·RL is narrower than its spread over corners.
+     - The 6 dB row needs T ≥ (1 + ρ(1 − 1/a))/(2 − 1/a), with a = gm·RL and
+       ρ = RL/(RL + R1 + R2). With a = 2.9 and ρ = 0.23, T must lie in
+       [0.695, 0.75], and a may move only 8 % over all corners and samples.
+       The thesis's own core spans A_DC = 3.0 to 4.9 over its 45 corners
+       (section 4.1.4.1, Table 4.6). The gm·R0 of a beta multiplier moves
+       between 2(1 − 1/√K) and ln K with the inversion level. The worst
+       corner for T need not be one of the three CI corners.
+     - High
+     - ``make char`` reports the spread of a over the 45-corner grid and 40
+       samples against the window, on the schematic, before any layout of
+       the block. The pair is a scaled replica of the bias device. If the
+       spread is wider than the window, the design changes in this release
+       (a replica-based gm·RL servo or an R2 trim). The grid's worst corners
+       for T and for the gain join the CI corners in the project's own
+       corner file.
+     - Not yet. Issue 4 makes ``tuspa design`` print the spread against the
+       window, with tests where T = 0.7501 fails and T = 0.7499 passes and
+       where two corners of unequal T come in both orders. Issue 6 adds
+       ``make char``, the study in ``doc/study-sky130.md`` and
+       ``signoff/corners_sky130_ci.toml``.
+   * - 6
+     - A bias that never starts passes the settling row.
+     - The start-up branch is too weak at one corner, and the beta multiplier
+       stays at zero current after PD falls. The tail current ends at
+       leakage and is at 90 % of that value at once. The bench reads t90 near
+       0 ns and the row passes. Every other bench solves an operating point
+       that may land in the ON state without help.
+     - High
+     - The time t90 is measured against the ON value from an operating point
+       solved in the ON state, on a bias node labelled in the top cell. A run
+       that never reaches that value fails. A startup row ramps VDD in 10 ns
+       and in 10 µs with PD low. The fault ``startup_removed`` must fail
+       bias_settling.
+     - Not yet. Issue 5 adds the pd bench, the startup row and a hand check
+       of t90 against the bias loop's time constant. Issue 7 adds the fault
+       ``startup_removed``, which must fail ``spec:bias_settling``.
+   * - 7
+     - DC current through R1 and R2 loads the supply row.
+     - With the input common mode at the open core's best gain, the output
+       common mode sits above it. A current of 2·(Vout,cm − Vcm)/(R1 + R2)
+       then flows from VDD into the input sources. With a 0.6 mA tail,
+       RL = 500 Ω and R1 + R2 = 1.5 kΩ, the block draws 1.35 mA before the
+       bias, against the 1.2 mA row.
+     - Medium
+     - The input common mode equals the closed-loop output common mode at
+       nominal supply (the thesis, section 4.1.4.2, equations (4.4) and
+       (4.5)), which keeps this current near zero there. Its drift over the
+       ±10 % supply range is carried in the budget.
+     - Not yet. Issue 5 sets the input common mode, records how it was found
+       and adds the power bench with a hand check of idd against the sum of
+       branch currents. The row supply_current at the slow and fast corners
+       will carry the supply drift.
+   * - 8
+     - Requirements of the mission are missing from the plan.
+     - The first plan had CI within 120 minutes and named a review file other
+       than ``doc/design_review.rst``. It tied resistor corners to MOS
+       corners with no crossing runs, had no script of its own for the IHP
+       rules LU.b and wide-line spacing, and said nothing about ``m=`` on
+       the project's own subcircuits.
+     - Medium
+     - CI ends within 60 minutes. The review table is kept in
+       ``doc/design_review.rst``. Crossing runs (slow and cold, fast and hot
+       at low supply, passives against transistors) are made outside CI
+       before the corners count as closed. ``checks/ihp_rules.py`` measures
+       LU.b and the wide-line spacing rules with tests just past each limit.
+       No subcircuit of the project's own gets ``m=``.
+     - Not yet, apart from this table. Issue 2 adds ``.ci/run`` with its
+       60-minute bound and sets the rule against ``m=`` for the netlister,
+       but no test that looks for ``m=`` is planned. Issue 6 makes the
+       crossing runs on SKY130. No issue is filed yet for
+       ``checks/ihp_rules.py``.
+
+Every part named above is on SKY130. No issue is filed yet for SG13G2, so the
+same findings on that kit have no part that will cover them.
+
+Cases from the second review
+============================
+
+Issue 9 lists five cases from a second review of the plan, found by reading
+the plan and the specification without simulation. The project has not run
+any of them yet, so whether each case holds is still open. The rows keep the
+issue's numbers, and the issue gives no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix suggested in the issue
+     - Covered by
+   * - 1
+     - A real driver's output resistance pushes the loop gain past 1 and the
+       amplifier latches.
+     - With gm·RL = 6, RL = 1 kΩ, R1 = 500 Ω and R2 = 2786 Ω, T = 0.70. A
+       driver resistance Rs adds to R1, and T reaches 1 at Rs = 257 Ω. A
+       previous stage like this one has about 1 kΩ at its output, which
+       gives T of about 1.7. The benches drive the pins from ideal sources,
+       and no row tests a driver resistance.
+     - Not given
+     - State a maximum driver resistance in the datasheet. Add own rows for
+       loop gain (at most 0.75) and hysteresis with that resistance in series
+       with each input, and choose R1 and R2 to meet them.
+     - Not yet. No issue plans these rows. The benches of issue 5 drive the
+       inputs from ideal sources.
+   * - 2
+     - The row bias_settling times a gate voltage and passes with the bias
+       current under half its ON value.
+     - A mirror gate that settles at 0.70 V is at 90 % at 0.63 V, which is
+       70 mV low. At gm/ID = 12 /V the tail current is then about
+       exp(−0.84) = 43 % of its ON value. The row can print 80 ns while the
+       current needs several hundred. A start-up kick that overshoots also
+       passes at its first crossing.
+     - Not given
+     - Time the tail current instead of the gate voltage. Take t90 as the
+       last time it enters the band from 90 % to 110 % of its ON value.
+     - Not yet. The pd bench of issue 5 is planned to time the labelled bias
+       node.
+   * - 3
+     - The process and resistor crossings are run only with the shortest
+       bench, which cannot see the loop gain.
+     - At ff with high resistors (mobility +10 %, R +20 %) the bias current
+       density, which goes as 1/(µR)², falls to 0.57 of nominal. In the
+       grid's ff corner (R −20 %) it rises to 1.29. The lower density moves
+       gm·R0 by roughly 3 % for K = 4 in moderate inversion, and a T of 0.74
+       in the grid becomes about 0.76. The power bench passes, and the
+       corners count as closed with loop_gain missed.
+     - Not given
+     - Run every specification row, at least dc, loop, ac, power and pd, at
+       the crossings before the corners count as closed.
+     - Not yet. Issue 6 plans the crossing runs with the shortest bench only.
+   * - 4
+     - The input common mode is set at nominal supply, but the previous
+       stage's level moves with VDD.
+     - On SG13G2 a 0.35 V drop across RL puts the input common mode at
+       0.85 V at 1.2 V. At VDD = 1.08 V the previous stage delivers about
+       0.73 V. With a pair Vgs of 0.5 V the cascoded tail has 0.35 V in the
+       bench but 0.23 V in use. A cascode that needs 0.25 V passes every row
+       and then loses current in the chain.
+     - Not given
+     - State the input common-mode range at each supply, covering both the
+       fixed level and the previous stage's level. Run dc, loop and ac at
+       both ends.
+     - Not yet. No issue plans it. Issue 5 sets the input common mode at
+       1.8 V on SKY130 only.
+   * - 5
+     - The start-up rows pass a start-up that works only on fast edges.
+     - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
+       10 µs ramp, and 18 pA on a 10 ms regulator ramp, which leakage can
+       absorb at 80 °C. With PD low throughout there is no PD edge to help,
+       and the beta multiplier stays at zero current. A supply dip with a
+       slow recovery does the same.
+     - Not given
+     - Add a startup case with VDD steady, PD low and the bias nodes
+       initialised to the zero-current state. The bias must reach its ON
+       current at every corner.
+     - Not yet. The startup row of issue 5 uses VDD ramps of 10 ns and
+       10 µs only.

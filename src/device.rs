@@ -1,0 +1,337 @@
+//! Unit devices drawn from layers
+
+use crate::geom::{centre_run, floor_grid, Nm, Rect};
+use crate::kit::{Kit, Layer};
+
+/// One rectangle on a layer, with the net it carries where that is known.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+/// A text label on a conductor.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Label {
+    pub layer: Layer,
+    pub x: Nm,
+    pub y: Nm,
+    pub text: String,
+}
+
+/// Flat drawing of one cell.
+#[derive(Clone, Debug, Default)]
+pub struct Layout {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub labels: Vec<Label>,
+}
+
+impl Layout {
+    pub fn new(name: &str) -> Layout {
+        Layout { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+    }
+
+    pub fn label(&mut self, layer: Layer, rect: &Rect, text: &str) {
+        let x = floor_grid((rect.x0 + rect.x1) / 2, 5);
+        let y = floor_grid((rect.y0 + rect.y1) / 2, 5);
+        self.labels.push(Label { layer, x, y, text: text.to_string() });
+    }
+
+    pub fn append(&mut self, other: Layout) {
+        self.shapes.extend(other.shapes);
+        self.labels.extend(other.labels);
+    }
+
+    pub fn translate(&mut self, dx: Nm, dy: Nm) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.translate(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.x += dx;
+            label.y += dy;
+        }
+    }
+
+    pub fn flip_y(&mut self, axis: Nm) {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.flip_y(axis);
+        }
+        for label in &mut self.labels {
+            label.y = 2 * axis - label.y;
+        }
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        crate::geom::bounding_box(self.shapes.iter().map(|s| &s.rect))
+    }
+
+}
+
+/// Side of a gate row that a contact bar sits on.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Top,
+    Bottom,
+}
+
+/// Gates that share one poly contact bar.
+#[derive(Clone, Debug)]
+pub struct GateGroup {
+    pub first: usize,
+    pub count: usize,
+    pub net: String,
+    pub side: Side,
+    /// Widen the bar to the left or right of a single gate (a row-end dummy).
+    pub outward: Option<Outward>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Outward {
+    Left,
+    Right,
+}
+
+/// A row of NMOS fingers on one diffusion strip.
+#[derive(Clone, Debug)]
+pub struct MosRow {
+    pub w: Nm,
+    pub l: Nm,
+    /// Net of each diffusion column, one more than there are gates.
+    pub columns: Vec<String>,
+    pub groups: Vec<GateGroup>,
+    /// How far the metal-1 column reaches past the diffusion, up and down.
+    pub met1_reach: Nm,
+    /// Space from the diffusion edge to the poly contact bars.
+    pub bar_gap: Nm,
+}
+
+/// Where a drawn row put things, in its own frame (diffusion from (0, 0) to (width, w)).
+#[derive(Clone, Debug)]
+pub struct RowPlan {
+    pub pitch: Nm,
+    pub width: Nm,
+    pub column_x: Vec<Nm>,
+    pub gate_x: Vec<Nm>,
+    /// Poly contacts on each side, with the net of their bar.
+    pub bar_licons: Vec<(Side, String, Rect)>,
+}
+
+/// Source-drain length between gates: a contact and its gate spacing each side.
+pub fn contact_length(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    r.licon_size.value + 2 * r.licon_gate_space.value
+}
+
+/// Gate pitch for a gate length: the contact, the li and the metal-1 columns must all fit.
+pub fn gate_pitch(kit: &Kit, l: Nm) -> Nm {
+    let r = &kit.rules;
+    (l + contact_length(kit))
+        .max(r.li_width.value + r.li_space.value)
+        .max(met1_column_width(kit) + r.met1_space.value)
+}
+
+/// Metal-1 column width: it must hold a via with its enclosure.
+pub fn met1_column_width(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    r.via_size.value + 2 * r.met1_via_enclosure.value
+}
+
+/// Bottom of the poly contact bars above a diffusion of width w, relative to its top edge.
+pub fn bar_offset(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    (r.poly_endcap.value + r.poly_space.value)
+        .max(r.poly_licon_diff_space.value - r.poly_licon_enclosure.value)
+}
+
+/// Height of a poly contact bar.
+pub fn bar_height(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    r.licon_size.value + 2 * r.poly_licon_enclosure.value
+}
+
+/// Draw a row of fingers with its source-drain contacts up to metal 1.
+pub fn draw_mos_row(kit: &Kit, row: &MosRow, out: &mut Layout) -> RowPlan {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let gates = row.columns.len() - 1;
+    let pitch = gate_pitch(kit, row.l);
+    let end = pitch - row.l;
+    let width = 2 * end + (gates as Nm - 1) * pitch + row.l;
+    let gate_x: Vec<Nm> = (0..gates).map(|i| end + i as Nm * pitch).collect();
+    let mut column_x = vec![floor_grid(end / 2, grid)];
+    column_x.extend(gate_x.iter().map(|x| x + row.l + floor_grid(end / 2, grid)));
+
+    // diffusion and implant
+    let diff = Rect::new(0, 0, width, row.w);
+    out.add(Layer::Diff, diff, None);
+    out.add(Layer::Nsdm, diff.grow(r.implant_enclosure.value), None);
+
+    // source-drain columns up to metal 1
+    let licon = r.licon_size.value;
+    let half = licon / 2;
+    let enclosure = r.diff_licon_enclosure_dir.value;
+    let (licon_y, licon_count) = centre_run(enclosure, row.w - enclosure, licon, licon + r.licon_space.value, grid)
+        .expect("finger width checked against the contact before drawing");
+    let licon_top = licon_y + licon + (licon_count as Nm - 1) * (licon + r.licon_space.value);
+    let li_y0 = licon_y - r.li_licon_enclosure_dir.value;
+    let li_y1 = licon_top + r.li_licon_enclosure_dir.value;
+    let mcon = r.mcon_size.value;
+    let (mcon_y, mcon_count) = centre_run(li_y0, li_y1, mcon, mcon + r.mcon_space.value, grid)
+        .expect("contact column holds one mcon");
+    let m1_half = met1_column_width(kit) / 2;
+    for (j, &cx) in column_x.iter().enumerate() {
+        let net = Some(row.columns[j].as_str());
+        for i in 0..licon_count {
+            let y = licon_y + i as Nm * (licon + r.licon_space.value);
+            out.add(Layer::Licon, Rect::new(cx - half, y, cx + half, y + licon), net);
+        }
+        out.add(Layer::Li, Rect::new(cx - half, li_y0, cx + half, li_y1), net);
+        for i in 0..mcon_count {
+            let y = mcon_y + i as Nm * (mcon + r.mcon_space.value);
+            out.add(Layer::Mcon, Rect::new(cx - mcon / 2, y, cx + mcon / 2, y + mcon), net);
+        }
+        out.add(
+            Layer::Met1,
+            Rect::new(cx - m1_half, -row.met1_reach, cx + m1_half, row.w + row.met1_reach),
+            net,
+        );
+    }
+
+    // gates with their bars
+    let band0 = row.w + row.bar_gap.max(bar_offset(kit));
+    let band1 = band0 + bar_height(kit);
+    let endcap = r.poly_endcap.value;
+    let mut bar_licons = Vec::new();
+    let mut gate_side = vec![None; gates];
+    for group in &row.groups {
+        for side in &mut gate_side[group.first..group.first + group.count] {
+            *side = Some((group.side, group.net.clone()));
+        }
+    }
+    for (g, &x) in gate_x.iter().enumerate() {
+        let (side, net) = gate_side[g].clone().expect("every gate belongs to a group");
+        let rect = match side {
+            Side::Top => Rect::new(x, -endcap, x + row.l, band1),
+            Side::Bottom => Rect::new(x, row.w - band1, x + row.l, row.w + endcap),
+        };
+        out.add(Layer::Poly, rect, Some(&net));
+    }
+    let bar_enclosure = r.poly_licon_enclosure_dir.value;
+    for group in &row.groups {
+        let first = gate_x[group.first];
+        let last = gate_x[group.first + group.count - 1] + row.l;
+        let min_len = licon + 2 * bar_enclosure;
+        let (x0, x1) = match group.outward {
+            Some(Outward::Left) => ((last - min_len).min(first), last),
+            Some(Outward::Right) => (first, (first + min_len).max(last)),
+            None => (first, last.max(first + min_len)),
+        };
+        let (y0, y1) = match group.side {
+            Side::Top => (band0, band1),
+            Side::Bottom => (row.w - band1, row.w - band0),
+        };
+        let net = Some(group.net.as_str());
+        out.add(Layer::Poly, Rect::new(x0, y0, x1, y1), net);
+        let (start, count) = centre_run(x0 + bar_enclosure, x1 - bar_enclosure, licon, licon + r.licon_space.value, grid)
+            .expect("bar holds one contact");
+        let ly = y0 + r.poly_licon_enclosure.value;
+        for i in 0..count {
+            let x = start + i as Nm * (licon + r.licon_space.value);
+            let rect = Rect::new(x, ly, x + licon, ly + licon);
+            out.add(Layer::Licon, rect, net);
+            bar_licons.push((group.side, group.net.clone(), rect));
+        }
+    }
+
+    RowPlan { pitch, width, column_x, gate_x, bar_licons }
+}
+
+/// Draw a closed p-tap ring whose tap encloses `inner`, tied to `net` up to metal 1.
+pub fn draw_ptap_ring(kit: &Kit, inner: Rect, net: &str, out: &mut Layout) -> RingPlan {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let licon = r.licon_size.value;
+    let tap_width = licon + 2 * r.tap_licon_enclosure_dir.value;
+    let outer = inner.grow(tap_width);
+    let net = Some(net);
+
+    // tap, implant and the two conductors as four sides each
+    let sides = |o: &Rect, i: &Rect| {
+        [
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, i.y0, i.x0, i.y1),
+            Rect::new(i.x1, i.y0, o.x1, i.y1),
+        ]
+    };
+    for rect in sides(&outer, &inner) {
+        out.add(Layer::Tap, rect, net);
+    }
+    let implant = r.implant_enclosure.value;
+    for rect in sides(&outer.grow(implant), &inner.grow(-implant)) {
+        out.add(Layer::Psdm, rect, None);
+    }
+    let li_inset = r.tap_licon_enclosure_dir.value;
+    let li_outer = outer.grow(-li_inset);
+    let li_inner = inner.grow(li_inset);
+    for rect in sides(&li_outer, &li_inner) {
+        out.add(Layer::Li, rect, net);
+    }
+    let m1_inset = li_inset - r.met1_mcon_enclosure.value;
+    let m1_outer = outer.grow(-m1_inset);
+    let m1_inner = inner.grow(m1_inset);
+    for rect in sides(&m1_outer, &m1_inner) {
+        out.add(Layer::Met1, rect, net);
+    }
+
+    // contacts along each side, clear of the corners
+    let licon_pitch = licon + r.licon_space.value;
+    let mcon = r.mcon_size.value;
+    let mcon_pitch = mcon + r.mcon_space.value;
+    let corner = tap_width + r.licon_space.value.max(r.mcon_space.value);
+    let mut cuts = |layer: Layer, size: Nm, pitch: Nm| {
+        let offset = r.tap_licon_enclosure_dir.value;
+        // bottom and top, clear of the corners too
+        if let Some((start, count)) = centre_run(outer.x0 + tap_width, outer.x1 - tap_width, size, pitch, grid) {
+            for i in 0..count {
+                let x = start + i as Nm * pitch;
+                out.add(layer, Rect::new(x, outer.y0 + offset, x + size, outer.y0 + offset + size), net);
+                out.add(layer, Rect::new(x, outer.y1 - offset - size, x + size, outer.y1 - offset), net);
+            }
+        }
+        // left and right
+        if let Some((start, count)) = centre_run(outer.y0 + corner, outer.y1 - corner, size, pitch, grid) {
+            for i in 0..count {
+                let y = start + i as Nm * pitch;
+                out.add(layer, Rect::new(outer.x0 + offset, y, outer.x0 + offset + size, y + size), net);
+                out.add(layer, Rect::new(outer.x1 - offset - size, y, outer.x1 - offset, y + size), net);
+            }
+        }
+    };
+    cuts(Layer::Licon, licon, licon_pitch);
+    cuts(Layer::Mcon, mcon, mcon_pitch);
+
+    RingPlan { inner, outer, li_inner, met1_inner: m1_inner, met1_outer: m1_outer }
+}
+
+/// Where a ring put its edges.
+#[derive(Clone, Copy, Debug)]
+pub struct RingPlan {
+    pub inner: Rect,
+    pub outer: Rect,
+    pub li_inner: Rect,
+    pub met1_inner: Rect,
+    pub met1_outer: Rect,
+}
+
+/// Smallest finger width that holds one source-drain contact.
+pub fn min_contact_width(kit: &Kit) -> Nm {
+    let r = &kit.rules;
+    r.licon_size.value + 2 * r.diff_licon_enclosure_dir.value
+}

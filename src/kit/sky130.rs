@@ -1,0 +1,102 @@
+//! SKY130 layers and rules
+
+use super::{GdsLayer, Kit, Layer, Rule, Rules};
+
+const fn rule(value: i64, name: &'static str) -> Rule {
+    Rule { value, name }
+}
+
+// Rule names as sky130A.tech (DRC style) or sky130A_mr.drc print them
+pub static SKY130: Kit = Kit {
+    name: "sky130",
+    nmos: "sky130_fd_pr__nfet_01v8",
+    rules: Rules {
+        grid: rule(5, "x.1b"),
+        diff_width: rule(150, "difftap.1"),
+        mos_width: rule(420, "diff/tap.2"),
+        difftap_space: rule(270, "difftap.3"),
+        poly_width: rule(150, "poly.1a"),
+        poly_space: rule(210, "poly.2"),
+        poly_diff_space: rule(75, "poly.4"),
+        diff_past_gate: rule(250, "poly.7"),
+        poly_endcap: rule(130, "poly.8"),
+        licon_size: rule(170, "licon.1"),
+        licon_space: rule(170, "licon.2"),
+        diff_licon_enclosure: rule(40, "licon.5a"),
+        diff_licon_enclosure_dir: rule(60, "licon.5c"),
+        tap_licon_enclosure_dir: rule(120, "licon.7"),
+        licon_gate_space: rule(55, "licon.11"),
+        poly_licon_enclosure: rule(50, "licon.8"),
+        poly_licon_enclosure_dir: rule(80, "licon.8a"),
+        poly_licon_diff_space: rule(190, "licon.14"),
+        // Magic grows NPC 0.1 um around poly contacts in its GDS output
+        npc_poly_licon_enclosure: rule(100, "licon.15"),
+        npc_diff_licon_space: rule(90, "licon.4"),
+        npc_width: rule(270, "npc.1"),
+        npc_space: rule(270, "npc.2"),
+        // Magic bloats NSDM and PSDM 0.125 um past diffusion in its GDS output
+        implant_enclosure: rule(125, "nsd.5a/psd.5a"),
+        implant_width: rule(380, "nsdm.2"),
+        implant_space: rule(380, "nsdm.1"),
+        li_width: rule(170, "li.1"),
+        li_space: rule(170, "li.3"),
+        li_licon_enclosure_dir: rule(80, "li.5"),
+        li_area: rule(56_100, "li.6"),
+        mcon_size: rule(170, "ct.1"),
+        mcon_space: rule(190, "ct.2"),
+        met1_mcon_enclosure: rule(30, "m1.4"),
+        met1_mcon_enclosure_dir: rule(60, "m1.5"),
+        met1_width: rule(140, "m1.1"),
+        met1_space: rule(140, "m1.2"),
+        met1_area: rule(83_000, "m1.6"),
+        via_size: rule(150, "via.1a"),
+        via_space: rule(170, "via.2"),
+        met1_via_enclosure: rule(55, "via.4a"),
+        met1_via_enclosure_dir: rule(85, "via.5a"),
+        met2_width: rule(140, "m2.1"),
+        met2_space: rule(140, "m2.2"),
+        met2_via_enclosure: rule(55, "m2.4"),
+        met2_via_enclosure_dir: rule(85, "m2.5"),
+        met2_area: rule(67_600, "m2.6"),
+        latchup_tap_reach: rule(15_000, "LU.2"),
+    },
+    gds,
+    label,
+    lef_name,
+};
+
+fn gds(layer: Layer) -> GdsLayer {
+    let (layer, datatype) = match layer {
+        Layer::Diff => (65, 20),
+        Layer::Tap => (65, 44),
+        Layer::Poly => (66, 20),
+        Layer::Licon => (66, 44),
+        Layer::Npc => (95, 20),
+        Layer::Nsdm => (93, 44),
+        Layer::Psdm => (94, 20),
+        Layer::Li => (67, 20),
+        Layer::Mcon => (67, 44),
+        Layer::Met1 => (68, 20),
+        Layer::Via => (68, 44),
+        Layer::Met2 => (69, 20),
+    };
+    GdsLayer { layer, datatype }
+}
+
+fn label(layer: Layer) -> Option<GdsLayer> {
+    match layer {
+        Layer::Li => Some(GdsLayer { layer: 67, datatype: 5 }),
+        Layer::Met1 => Some(GdsLayer { layer: 68, datatype: 5 }),
+        Layer::Met2 => Some(GdsLayer { layer: 69, datatype: 5 }),
+        _ => None,
+    }
+}
+
+fn lef_name(layer: Layer) -> Option<&'static str> {
+    match layer {
+        Layer::Li => Some("li1"),
+        Layer::Met1 => Some("met1"),
+        Layer::Met2 => Some("met2"),
+        _ => None,
+    }
+}

@@ -1,0 +1,56 @@
+//! Primitives: one description gives the layout and the netlist
+
+pub mod guard_ring;
+pub mod pair_abba;
+
+use serde::Deserialize;
+
+use crate::Error;
+use crate::device::Layout;
+use crate::kit::Kit;
+use crate::netlist::Subckt;
+
+/// A primitive as its description file gives it.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(tag = "kind")]
+pub enum Description {
+    #[serde(rename = "pair_abba")]
+    PairAbba(pair_abba::PairAbba),
+    #[serde(rename = "guard_ring")]
+    GuardRing(guard_ring::GuardRing),
+}
+
+impl Description {
+    pub fn name(&self) -> &str {
+        match self {
+            Description::PairAbba(d) => &d.name,
+            Description::GuardRing(d) => &d.name,
+        }
+    }
+
+    /// Parse a description from TOML text.
+    pub fn parse(text: &str, origin: &str) -> Result<Description, Error> {
+        let desc: Description =
+            toml::from_str(text).map_err(|e| Error::new(format!("{origin}: {}", e.to_string().trim())))?;
+        let name = desc.name();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || name.starts_with(|c: char| c.is_ascii_digit()) {
+            return Err(Error::new(format!("{origin}: cell name '{name}' must be letters, digits and '_'")));
+        }
+        Ok(desc)
+    }
+
+    /// Draw the layout and write the netlist.
+    pub fn build(&self, kit: &Kit) -> Result<Built, Error> {
+        match self {
+            Description::PairAbba(d) => pair_abba::build(kit, d),
+            Description::GuardRing(d) => guard_ring::build(kit, d),
+        }
+    }
+}
+
+/// Both views of one primitive.
+#[derive(Clone, Debug)]
+pub struct Built {
+    pub layout: Layout,
+    pub netlist: Subckt,
+}

@@ -1,0 +1,354 @@
+//! ABBA common-centroid NMOS pair with end dummies, in its guard ring
+
+use serde::Deserialize;
+
+use crate::Error;
+use crate::device::{
+    bar_height, bar_offset, draw_mos_row, draw_ptap_ring, met1_column_width, min_contact_width,
+    GateGroup, Layout, MosRow, Outward, Side,
+};
+use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
+use crate::kit::{Kit, Layer};
+use crate::netlist::Subckt;
+use crate::tiler;
+use super::Built;
+
+/// Port order of the subcircuit.
+pub const PORTS: [&str; 6] = ["DA", "DB", "GA", "GB", "S", "VSS"];
+
+const DUMMY: &str = "D";
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairAbba {
+    pub name: String,
+    /// Finger width and gate length, um.
+    pub w: f64,
+    pub l: f64,
+    /// Fingers of each device, over all rows.
+    pub fingers: usize,
+    pub rows: usize,
+    /// First row; each next row swaps A and B.
+    pub pattern: String,
+}
+
+/// Sizes in nm after the checks.
+#[derive(Clone, Debug)]
+struct Checked {
+    w: Nm,
+    l: Nm,
+    per_unit: usize,
+    rows: Vec<tiler::Row>,
+}
+
+fn check(kit: &Kit, desc: &PairAbba) -> Result<Checked, Error> {
+    let r = &kit.rules;
+    let w = um_to_nm(desc.w, r.grid.value, "w")?;
+    let l = um_to_nm(desc.l, r.grid.value, "l")?;
+    let min_w = r.mos_width.value.max(min_contact_width(kit));
+    if w < min_w {
+        return Err(Error::new(format!(
+            "w = {} um is under the kit's minimum transistor width {} um ({})",
+            fmt_um(w),
+            fmt_um(min_w),
+            r.mos_width.name
+        )));
+    }
+    if l < r.poly_width.value {
+        return Err(Error::new(format!(
+            "l = {} um is under the kit's minimum gate length {} um ({})",
+            fmt_um(l),
+            fmt_um(r.poly_width.value),
+            r.poly_width.name
+        )));
+    }
+    if desc.rows == 0 {
+        return Err(Error::new("rows = 0: a pair needs at least one row".to_string()));
+    }
+
+    // pattern: dummies at the ends, A and B only, one centroid
+    let first = tiler::parse_row(&desc.pattern)?;
+    tiler::check_end_dummies(&first, DUMMY)?;
+    if let Some(bad) = first.iter().find(|t| !matches!(t.as_str(), "A" | "B" | DUMMY)) {
+        return Err(Error::new(format!(
+            "pattern '{}' has the unit '{bad}'; a pair has only A, B and the dummy D",
+            desc.pattern
+        )));
+    }
+    let rows = tiler::stack(&first, desc.rows, "A", "B");
+    for row in &rows {
+        tiler::check_common_centroid(row, &["A", "B"])?;
+    }
+
+    // fingers: whole, even units
+    let units = tiler::positions(&first, "A").len();
+    if desc.fingers % 2 == 1 {
+        return Err(Error::new(format!(
+            "fingers = {} is odd; pattern '{}' needs an even count, so that every unit ends on source",
+            desc.fingers, desc.pattern
+        )));
+    }
+    if desc.fingers == 0 || !desc.fingers.is_multiple_of(units * desc.rows) {
+        return Err(Error::new(format!(
+            "fingers = {} does not split into {} rows of {units} units",
+            desc.fingers, desc.rows
+        )));
+    }
+    let per_unit = desc.fingers / (units * desc.rows);
+    if per_unit % 2 == 1 {
+        return Err(Error::new(format!(
+            "fingers = {} puts an odd {per_unit} fingers in each unit of pattern '{}' over {} row(s); each unit needs an even count, so that it ends on source",
+            desc.fingers, desc.pattern, desc.rows
+        )));
+    }
+    Ok(Checked { w, l, per_unit, rows })
+}
+
+/// One finger of the pair: which device, and its drain and source columns.
+struct Finger {
+    device: String,
+    gate: usize,
+}
+
+/// Gates, column nets and bar groups of one row.
+fn expand_row(row: &tiler::Row, per_unit: usize) -> (Vec<Finger>, Vec<String>, Vec<GateGroup>) {
+    let mut fingers = Vec::new();
+    let mut columns = vec!["S".to_string()];
+    let mut groups = Vec::new();
+    let last = row.len() - 1;
+    for (slot, unit) in row.iter().enumerate() {
+        let first = fingers.len();
+        if unit == DUMMY {
+            fingers.push(Finger { device: DUMMY.into(), gate: first });
+            columns.push("S".into());
+            let outward = if slot == 0 { Outward::Left } else { Outward::Right };
+            debug_assert!(slot == 0 || slot == last);
+            groups.push(GateGroup { first, count: 1, net: "VSS".into(), side: Side::Top, outward: Some(outward) });
+            continue;
+        }
+        for f in 0..per_unit {
+            fingers.push(Finger { device: unit.clone(), gate: first + f });
+            columns.push(if f % 2 == 0 { format!("D{unit}") } else { "S".into() });
+        }
+        let side = if unit == "A" { Side::Top } else { Side::Bottom };
+        groups.push(GateGroup { first, count: per_unit, net: format!("G{unit}"), side, outward: None });
+    }
+    (fingers, columns, groups)
+}
+
+/// Write the subcircuit from the same rows that the layout draws.
+fn netlist(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Subckt {
+    let mut sub = Subckt::new(&desc.name, &PORTS);
+    let (w, l) = (fmt_um(checked.w), fmt_um(checked.l));
+    let mut count = std::collections::BTreeMap::new();
+    for row in &checked.rows {
+        let (fingers, columns, _) = expand_row(row, checked.per_unit);
+        for finger in fingers {
+            let left = &columns[finger.gate];
+            let right = &columns[finger.gate + 1];
+            let drain = if left == "S" { right } else { left };
+            let gate = if finger.device == DUMMY { "VSS".to_string() } else { format!("G{}", finger.device) };
+            let n = count.entry(finger.device.clone()).or_insert(0);
+            *n += 1;
+            let name = format!("M{}{}", finger.device, n);
+            sub.mos(&name, kit.nmos, [drain, &gate, "S", "VSS"], &w, &l);
+        }
+    }
+    sub
+}
+
+pub fn build(kit: &Kit, desc: &PairAbba) -> Result<Built, Error> {
+    let checked = check(kit, desc)?;
+    let layout = draw(kit, desc, &checked);
+    let netlist = netlist(kit, desc, &checked);
+    Ok(Built { layout, netlist })
+}
+
+fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let w = checked.w;
+    let m1_col = met1_column_width(kit);
+    let via = r.via_size.value;
+    let licon = r.licon_size.value;
+    let mcon = r.mcon_size.value;
+
+    // three source-drain tracks on metal 2 over each row
+    let track = via + 2 * r.met2_via_enclosure.value;
+    let track_pitch = track + r.met2_space.value;
+    let via_margin = r.met1_via_enclosure_dir.value + via / 2;
+    let strip_below_licon = r.met1_mcon_enclosure.value;
+    // reach of the metal-1 columns past the diffusion, and the bar gap it needs
+    let need_reach = (2 * track_pitch + 2 * via_margin - w + 1) / 2;
+    let reach_default = bar_offset(kit) + r.poly_licon_enclosure.value - strip_below_licon - r.met1_space.value;
+    let reach = crate::geom::floor_grid(need_reach.max(reach_default) + grid - 1, grid);
+    let bar_gap = reach + r.met1_space.value + strip_below_licon - r.poly_licon_enclosure.value;
+    let licon_rel = bar_gap + r.poly_licon_enclosure.value;
+    let bar_top = bar_gap + bar_height(kit);
+    let row_pitch = w + 2 * bar_top + r.poly_space.value;
+    let track_y = |net: &str| -> Nm {
+        let top = w + reach - via_margin;
+        let bottom = -reach + via_margin;
+        match net {
+            "DA" => top,
+            "DB" => bottom,
+            _ => crate::geom::floor_grid((top + bottom) / 2, grid),
+        }
+    };
+
+    let mut out = Layout::new(&desc.name);
+    let mut row_width = 0;
+    let mut column_x = Vec::new();
+    let mut dummy_licons: Vec<(Outward, Rect)> = Vec::new();
+    let mut gate_strips: Vec<(Side, Rect)> = Vec::new();
+    let mut vias: Vec<(String, Nm, Nm)> = Vec::new();
+    for (index, row) in checked.rows.iter().enumerate() {
+        let y = index as Nm * row_pitch;
+        let (_, columns, groups) = expand_row(row, checked.per_unit);
+        let mos = MosRow { w, l: checked.l, columns: columns.clone(), groups, met1_reach: reach, bar_gap };
+        let mut part = Layout::new("row");
+        let plan = draw_mos_row(kit, &mos, &mut part);
+        row_width = plan.width;
+        column_x = plan.column_x.clone();
+
+        // gate contacts up to a metal-1 strip per side
+        for side in [Side::Top, Side::Bottom] {
+            let net = if side == Side::Top { "GA" } else { "GB" };
+            let rects: Vec<Rect> =
+                plan.bar_licons.iter().filter(|(s, n, _)| *s == side && n == net).map(|(_, _, r)| *r).collect();
+            let Some(span) = bounding_box(rects.iter()) else { continue };
+            let li = Rect::new(
+                span.x0 - r.li_licon_enclosure_dir.value,
+                span.y0,
+                span.x1 + r.li_licon_enclosure_dir.value,
+                span.y1,
+            );
+            part.add(Layer::Li, li, Some(net));
+            let (start, count) = centre_run(li.x0, li.x1, mcon, mcon + r.mcon_space.value, grid)
+                .expect("gate strip holds one mcon");
+            for i in 0..count {
+                let x = start + i as Nm * (mcon + r.mcon_space.value);
+                part.add(Layer::Mcon, Rect::new(x, li.y0, x + mcon, li.y1), Some(net));
+            }
+            let last = start + (count as Nm - 1) * (mcon + r.mcon_space.value) + mcon;
+            let strip_y = (li.y0 - strip_below_licon, li.y1 + strip_below_licon);
+            let reach_x = r.met1_mcon_enclosure_dir.value;
+            gate_strips.push((side, Rect::new(start - reach_x, strip_y.0 + y, last + reach_x, strip_y.1 + y)));
+        }
+
+        // dummy heads, tied to the ring later
+        for (s, n, rect) in &plan.bar_licons {
+            if n == "VSS" && *s == Side::Top {
+                let side = if rect.x0 < plan.width / 2 { Outward::Left } else { Outward::Right };
+                dummy_licons.push((side, rect.translate(0, y)));
+            }
+        }
+
+        // nitride cut over each side's poly contacts
+        let npc_top = Rect::new(
+            0,
+            w + licon_rel - r.npc_poly_licon_enclosure.value,
+            plan.width,
+            w + licon_rel + licon + r.npc_poly_licon_enclosure.value,
+        );
+        part.add(Layer::Npc, npc_top, None);
+        part.add(Layer::Npc, npc_top.flip_y(0).translate(0, w), None);
+        if index + 1 < checked.rows.len() {
+            let gap = Rect::new(0, npc_top.y1, plan.width, row_pitch - (npc_top.y0 - w));
+            part.add(Layer::Npc, gap, None);
+        }
+
+        // vias from each column to its track
+        for (j, net) in columns.iter().enumerate() {
+            vias.push((net.clone(), plan.column_x[j], track_y(net) + y));
+        }
+
+        part.translate(0, y);
+        out.append(part);
+    }
+
+    // vertical straps beside the rows: GA, S, DA on the left; GB, S, DB on the right
+    let strap_pitch = m1_col + r.met1_space.value;
+    let inner_left = column_x[0] - m1_col / 2 - r.met1_space.value;
+    let strap_y0 = gate_strips.iter().map(|(_, s)| s.y0).min().unwrap();
+    let strap_y1 = gate_strips.iter().map(|(_, s)| s.y1).max().unwrap();
+    let strap = |order: Nm, right: bool| -> Rect {
+        let x1 = inner_left - order * strap_pitch;
+        let rect = Rect::new(x1 - m1_col, strap_y0, x1, strap_y1);
+        if right { Rect::new(row_width - rect.x1, rect.y0, row_width - rect.x0, rect.y1) } else { rect }
+    };
+    let straps = [
+        ("GA", strap(0, false)),
+        ("S", strap(1, false)),
+        ("DA", strap(2, false)),
+        ("GB", strap(0, true)),
+        ("S", strap(1, true)),
+        ("DB", strap(2, true)),
+    ];
+    for (net, rect) in &straps {
+        out.add(Layer::Met1, *rect, Some(net));
+    }
+
+    // gate strips run to their own strap
+    for (side, strip) in &gate_strips {
+        let (net, rect) = if *side == Side::Top {
+            ("GA", Rect::new(straps[0].1.x0, strip.y0, strip.x1, strip.y1))
+        } else {
+            ("GB", Rect::new(strip.x0, strip.y0, straps[3].1.x1, strip.y1))
+        };
+        out.add(Layer::Met1, rect, Some(net));
+    }
+
+    // tracks on metal 2, with vias to columns and straps
+    let half_track = track / 2;
+    let track_end = via / 2 + r.met2_via_enclosure_dir.value;
+    let centre = |rect: &Rect| (rect.x0 + rect.x1) / 2;
+    for index in 0..checked.rows.len() {
+        let y = index as Nm * row_pitch;
+        for net in ["DA", "S", "DB"] {
+            let ty = track_y(net) + y;
+            let (x0, x1, ends): (Nm, Nm, Vec<Nm>) = match net {
+                "DA" => (centre(&straps[2].1) - track_end, row_width, vec![centre(&straps[2].1)]),
+                "DB" => (0, centre(&straps[5].1) + track_end, vec![centre(&straps[5].1)]),
+                _ => (
+                    centre(&straps[1].1) - track_end,
+                    centre(&straps[4].1) + track_end,
+                    vec![centre(&straps[1].1), centre(&straps[4].1)],
+                ),
+            };
+            out.add(Layer::Met2, Rect::new(x0, ty - half_track, x1, ty + half_track), Some(net));
+            for x in ends {
+                vias.push((net.to_string(), x, ty));
+            }
+        }
+    }
+    for (net, x, y) in &vias {
+        out.add(Layer::Via, Rect::new(x - via / 2, y - via / 2, x + via / 2, y + via / 2), Some(net));
+    }
+
+    // guard ring around it all, tied to VSS
+    let core = out.bbox().expect("pair has shapes");
+    let clearance = r.implant_enclosure.value + r.implant_space.value;
+    let ring = draw_ptap_ring(kit, core.grow(clearance), "VSS", &mut out);
+
+    // tie the dummy gates to the ring on li
+    let li_reach = ring.li_inner;
+    let band = r.li_width.value;
+    for (side, rect) in &dummy_licons {
+        let li = match side {
+            Outward::Left => Rect::new(li_reach.x0 - band, rect.y0, rect.x1 + r.li_licon_enclosure_dir.value, rect.y1),
+            Outward::Right => Rect::new(rect.x0 - r.li_licon_enclosure_dir.value, rect.y0, li_reach.x1 + band, rect.y1),
+        };
+        out.add(Layer::Li, li, Some("VSS"));
+    }
+
+    // port labels on the straps and the ring
+    for (net, rect) in straps.iter() {
+        if !out.labels.iter().any(|l| &l.text == net) {
+            out.label(Layer::Met1, rect, net);
+        }
+    }
+    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    out.label(Layer::Met1, &bottom, "VSS");
+    out
+}

@@ -1,0 +1,141 @@
+//! Row patterns
+
+use crate::Error;
+
+/// A pattern row: one token a unit, dummies included.
+pub type Row = Vec<String>;
+
+/// Parse one row such as "D A B B A D".
+pub fn parse_row(text: &str) -> Result<Row, Error> {
+    let row: Row = text.split_whitespace().map(str::to_string).collect();
+    if row.is_empty() {
+        return Err(Error::new(format!("pattern '{text}' is empty")));
+    }
+    if let Some(bad) = row.iter().find(|t| !t.chars().all(|c| c.is_ascii_alphanumeric())) {
+        return Err(Error::new(format!("pattern '{text}' has the token '{bad}', which is not a name")));
+    }
+    Ok(row)
+}
+
+/// Swap two devices, as the next row of a stack has them.
+pub fn mirror_row(row: &Row, a: &str, b: &str) -> Row {
+    row.iter()
+        .map(|t| {
+            if t == a {
+                b.to_string()
+            } else if t == b {
+                a.to_string()
+            } else {
+                t.clone()
+            }
+        })
+        .collect()
+}
+
+/// Stack `rows` rows from the first, each mirrored from the one below.
+pub fn stack(first: &Row, rows: usize, a: &str, b: &str) -> Vec<Row> {
+    let mut out = vec![first.clone()];
+    while out.len() < rows {
+        let next = mirror_row(out.last().unwrap(), a, b);
+        out.push(next);
+    }
+    out
+}
+
+/// Positions of a device's units in a row, by slot index.
+pub fn positions(row: &Row, device: &str) -> Vec<usize> {
+    row.iter().enumerate().filter(|(_, t)| *t == device).map(|(i, _)| i).collect()
+}
+
+/// Refuse a row that does not begin and end with a dummy, or has one inside.
+pub fn check_end_dummies(row: &Row, dummy: &str) -> Result<(), Error> {
+    let text = row.join(" ");
+    if row.len() < 3 || row[0] != dummy || row[row.len() - 1] != dummy {
+        return Err(Error::new(format!("pattern '{text}' must begin and end with the dummy '{dummy}'")));
+    }
+    if row[1..row.len() - 1].iter().any(|t| t == dummy) {
+        return Err(Error::new(format!("pattern '{text}' has a dummy '{dummy}' inside the row")));
+    }
+    Ok(())
+}
+
+/// Refuse a row in which the devices do not share one centroid.
+pub fn check_common_centroid(row: &Row, devices: &[&str]) -> Result<(), Error> {
+    let text = row.join(" ");
+    let mut first: Option<(usize, usize, &str)> = None;
+    for device in devices {
+        let at = positions(row, device);
+        if at.is_empty() {
+            return Err(Error::new(format!("pattern '{text}' has no unit of device '{device}'")));
+        }
+        let sum: usize = at.iter().sum();
+        match first {
+            None => first = Some((sum, at.len(), device)),
+            Some((sum0, count0, device0)) => {
+                if count0 != at.len() {
+                    return Err(Error::new(format!(
+                        "pattern '{text}' has {count0} units of '{device0}' and {} of '{device}'",
+                        at.len()
+                    )));
+                }
+                // compare centroids as sums over equal counts
+                if sum0 != sum {
+                    return Err(Error::new(format!(
+                        "pattern '{text}' has no common centroid: '{device0}' sits at {:.1} and '{device}' at {:.1}",
+                        sum0 as f64 / count0 as f64,
+                        sum as f64 / at.len() as f64
+                    )));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(text: &str) -> Row {
+        parse_row(text).unwrap()
+    }
+
+    #[test]
+    fn abba_has_a_common_centroid() {
+        eprintln!("tiler: ABBA centroid");
+        check_common_centroid(&row("D A B B A D"), &["A", "B"]).unwrap();
+        check_common_centroid(&row("D A B B A A B B A D"), &["A", "B"]).unwrap();
+    }
+
+    #[test]
+    fn aabb_is_refused_in_either_order() {
+        eprintln!("tiler: AABB and BBAA refused");
+        assert!(check_common_centroid(&row("D A A B B D"), &["A", "B"]).is_err());
+        assert!(check_common_centroid(&row("D B B A A D"), &["A", "B"]).is_err());
+        assert!(check_common_centroid(&row("D A B B D"), &["A", "B"]).is_err());
+    }
+
+    #[test]
+    fn next_row_is_mirrored() {
+        eprintln!("tiler: mirrored rows");
+        let rows = stack(&row("D A B B A D"), 3, "A", "B");
+        assert_eq!(rows[1].join(" "), "D B A A B D");
+        assert_eq!(rows[2].join(" "), "D A B B A D");
+    }
+
+    #[test]
+    fn dummies_sit_at_both_ends() {
+        eprintln!("tiler: end dummies");
+        check_end_dummies(&row("D A B B A D"), "D").unwrap();
+        assert!(check_end_dummies(&row("A B B A D"), "D").is_err());
+        assert!(check_end_dummies(&row("D A B B A"), "D").is_err());
+        assert!(check_end_dummies(&row("D A B D B A D"), "D").is_err());
+    }
+
+    #[test]
+    fn garbled_pattern_is_refused() {
+        eprintln!("tiler: garbled pattern");
+        assert!(parse_row("").is_err());
+        assert!(parse_row("D A, B D").is_err());
+    }
+}

@@ -1,0 +1,4 @@
+* ring with a stray device
+.subckt ring VSS
+X0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends ring

@@ -1,0 +1,3 @@
+* ring, extracted by Magic
+.subckt ring VSS
+.ends ring

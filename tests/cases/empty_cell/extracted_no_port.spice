@@ -1,0 +1,3 @@
+* ring with no port
+.subckt ring
+.ends ring

@@ -1,0 +1,3 @@
+* other cell
+.subckt other VSS
+.ends other

@@ -1,0 +1,3 @@
+* ring with two ports
+.subckt ring VSS VSS2
+.ends ring

@@ -1,0 +1,2 @@
+* cut off
+.subckt ring VSS

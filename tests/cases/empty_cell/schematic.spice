@@ -1,0 +1,3 @@
+* ring schematic
+.subckt ring VSS
+.ends ring

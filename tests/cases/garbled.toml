@@ -1,0 +1,4 @@
+# Garbled description
+kind = "pair_abba"
+name = "garbled"
+w = "wide"

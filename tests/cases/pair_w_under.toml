@@ -1,0 +1,8 @@
+# Pair 5 nm under the kit's minimum finger width
+kind = "pair_abba"
+name = "pair_w_under"
+w = 0.415
+l = 0.15
+fingers = 4
+rows = 1
+pattern = "D A B B A D"

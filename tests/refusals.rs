@@ -1,0 +1,89 @@
+//! Bad input is refused, and the case just inside each limit builds
+
+mod common;
+use common::*;
+
+/// Build one case; return (exit ok, stderr, files written).
+fn run(test: &str, cases: &[&str], kit: &str) -> (bool, String, usize) {
+    let out = scratch(test);
+    let files: Vec<_> = cases.iter().map(|c| case(c)).collect();
+    let result = build(kit, &out, &files);
+    let written = files_under(&out).len();
+    let _ = std::fs::remove_dir_all(&out);
+    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), written)
+}
+
+fn refused(test: &str, cases: &[&str], kit: &str, words: &str) {
+    eprintln!("refusals: {test}: expect '{words}'");
+    let (ok, stderr, written) = run(test, cases, kit);
+    assert!(!ok, "{test}: built, but should be refused");
+    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
+    assert_eq!(written, 0, "{test}: {written} files were written after a refusal");
+}
+
+fn accepted(test: &str, cases: &[&str]) {
+    eprintln!("refusals: {test}: expect a build");
+    let (ok, stderr, written) = run(test, cases, "sky130");
+    assert!(ok, "{test}: refused: {stderr}");
+    assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
+}
+
+#[test]
+fn unknown_kit() {
+    refused("nokit", &["pair_abba_row"], "nokit", "unknown kit 'nokit'");
+    accepted("sky130", &["pair_abba_row"]);
+}
+
+#[test]
+fn size_off_grid() {
+    refused("off_grid", &["pair_off_grid"], "sky130", "off the 5 nm grid");
+    accepted("on_grid", &["pair_on_grid"]);
+}
+
+#[test]
+fn width_under_minimum() {
+    refused("w_under", &["pair_w_under"], "sky130", "minimum transistor width 0.42 um (diff/tap.2)");
+    accepted("w_min", &["pair_w_min"]);
+}
+
+#[test]
+fn length_under_minimum() {
+    refused("l_under", &["pair_l_under"], "sky130", "minimum gate length 0.15 um (poly.1a)");
+    accepted("l_min", &["pair_l_min"]);
+}
+
+#[test]
+fn pattern_without_common_centroid() {
+    refused("aabb", &["pair_aabb_row"], "sky130", "no common centroid");
+    accepted("abba", &["pair_abba_row"]);
+}
+
+#[test]
+fn odd_finger_count() {
+    refused("odd_unit", &["pair_odd_unit"], "sky130", "odd 3 fingers in each unit");
+    refused("odd_fingers", &["pair_odd_fingers"], "sky130", "fingers = 5 is odd");
+    accepted("even_unit", &["pair_even_unit"]);
+}
+
+#[test]
+fn ring_core_under_minimum() {
+    refused("ring_under", &["ring_under"], "sky130", "under the 0.63 um core");
+    accepted("ring_min", &["ring_min"]);
+}
+
+#[test]
+fn garbled_or_missing_description() {
+    refused("garbled", &["garbled"], "sky130", "expected f64");
+    refused("missing", &["no_such_case"], "sky130", "cannot read");
+}
+
+#[test]
+fn nothing_half_written() {
+    // a good cell before a bad one leaves no file at all
+    refused("half", &["pair_abba_row", "pair_aabb_row"], "sky130", "no common centroid");
+}
+
+#[test]
+fn larger_sizes_build() {
+    accepted("long_and_wide", &["pair_long", "pair_wide"]);
+}
