@@ -12,11 +12,11 @@ The severities are those of the design review of the plan. Section and
 equation numbers refer to the thesis "Circuit Solutions to Compensate for
 Device Degradation in Analog Design in Scaled Technologies".
 
-At this stage the checkout holds only the start of the crate for issue 2,
-which is to draw ``pair_abba`` and ``guard_ring`` on SKY130 and sign them off
-for DRC, LVS, PEX and LEF. No test, bench or run that covers a finding exists yet, so each
-row names the part and the issue that will cover it. A specification row that
-is not met yet belongs in ``signoff/pending`` until then.
+So far the project has built the ``pair_abba`` and ``guard_ring`` cells on
+SKY130 and signs them off for DRC, LVS, PEX and LEF. Only parts of finding 8
+are covered by a test or run. The other rows name the part and the issue that
+will cover them, and each specification row that is not met yet stands in
+``signoff/pending``.
 
 Findings of the design review
 =============================
@@ -172,11 +172,13 @@ Findings of the design review
        before the corners count as closed. ``checks/ihp_rules.py`` measures
        LU.b and the wide-line spacing rules with tests just past each limit.
        No subcircuit of the project's own gets ``m=``.
-     - Not yet, apart from this table. Issue 2 adds ``.ci/run`` with its
-       60-minute bound and sets the rule against ``m=`` for the netlister,
-       but no test that looks for ``m=`` is planned. Issue 6 makes the
-       crossing runs on SKY130. No issue is filed yet for
-       ``checks/ihp_rules.py``.
+     - Partly. ``.ci/run`` bounds ``make test`` with a 55-minute
+       time-out. The test ``pair_netlist`` in ``tests/views.rs`` (run by
+       ``cargo test``) fails on any ``m=`` in the SPICE of a two-row pair,
+       which has one instance per finger. The crossing runs (issue 6) and
+       ``checks/ihp_rules.py`` are not written yet and stand in
+       ``signoff/pending`` as ``tuspa:corners:crossings`` and
+       ``tuspa:check:ihp_rules``.
 
 Every part named above is on SKY130. No issue is filed yet for SG13G2, so the
 same findings on that kit have no part that will cover them.
@@ -185,9 +187,12 @@ Cases from the second review
 ============================
 
 Issue 9 lists five cases from a second review of the plan, found by reading
-the plan and the specification without simulation. The project has not run
-any of them yet, so whether each case holds is still open. The rows keep the
-issue's numbers, and the issue gives no severity.
+the plan and the specification without simulation. The arithmetic of each case
+was redone and holds (for example T = 6 · 500/4286 = 0.70, and T = 1 at
+Rs = 257 Ω in case 1). None of them was simulated, because the block, its bias
+and its benches are not built yet. Each case stands in ``signoff/pending``
+under the key given in its row. The rows keep the issue's numbers, and the
+issue gives no severity.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +216,8 @@ issue's numbers, and the issue gives no severity.
      - State a maximum driver resistance in the datasheet. Add own rows for
        loop gain (at most 0.75) and hysteresis with that resistance in series
        with each input, and choose R1 and R2 to meet them.
-     - Not yet. No issue plans these rows. The benches of issue 5 drive the
-       inputs from ideal sources.
+     - Not yet: ``tuspa:case:driver_resistance``. The benches of issue 5
+       are to add the driver resistance in series with each input.
    * - 2
      - The row bias_settling times a gate voltage and passes with the bias
        current under half its ON value.
@@ -224,8 +229,8 @@ issue's numbers, and the issue gives no severity.
      - Not given
      - Time the tail current instead of the gate voltage. Take t90 as the
        last time it enters the band from 90 % to 110 % of its ON value.
-     - Not yet. The pd bench of issue 5 is planned to time the labelled bias
-       node.
+     - Not yet: ``tuspa:case:tail_current_t90``. The pd bench of issue 5 is
+       to time the tail current.
    * - 3
      - The process and resistor crossings are run only with the shortest
        bench, which cannot see the loop gain.
@@ -238,7 +243,8 @@ issue's numbers, and the issue gives no severity.
      - Not given
      - Run every specification row, at least dc, loop, ac, power and pd, at
        the crossings before the corners count as closed.
-     - Not yet. Issue 6 plans the crossing runs with the shortest bench only.
+     - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs of
+       issue 6 are to run dc, loop, ac, power and pd.
    * - 4
      - The input common mode is set at nominal supply, but the previous
        stage's level moves with VDD.
@@ -251,8 +257,8 @@ issue's numbers, and the issue gives no severity.
      - State the input common-mode range at each supply, covering both the
        fixed level and the previous stage's level. Run dc, loop and ac at
        both ends.
-     - Not yet. No issue plans it. Issue 5 sets the input common mode at
-       1.8 V on SKY130 only.
+     - Not yet: ``tuspa:case:input_cm_range``. Issue 5 sets the input
+       common mode at 1.8 V on SKY130 only.
    * - 5
      - The start-up rows pass a start-up that works only on fast edges.
      - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
@@ -264,5 +270,33 @@ issue's numbers, and the issue gives no severity.
      - Add a startup case with VDD steady, PD low and the bias nodes
        initialised to the zero-current state. The bias must reach its ON
        current at every corner.
-     - Not yet. The startup row of issue 5 uses VDD ramps of 10 ns and
-       10 µs only.
+     - Not yet: ``tuspa:case:startup_steady_vdd``. The startup row of issue 5
+       is to add this case to its VDD ramps.
+
+Changes made while building
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``guard_ring`` is signed off for LVS by an own stand-in.
+     - signoff's lvs fails every analog cell whose schematic holds no
+       device, and a ring around an empty core has none. Its lvs item
+       cannot pass, whatever the ring.
+     - Medium
+     - The item stays open in ``signoff/pending`` with a reason that starts
+       with "tool:". ``make check-empty-cells KIT=sky130`` compares Magic's
+       extraction (``signoff extract``) with the schematic. Both must have
+       the same ports in order and no device.
+     - ``tests/test_empty_cell.py`` (a device on either side, a missing or
+       extra port, another cell, a cut-off or missing netlist all fail),
+       run by ``make test``.
+

@@ -99,7 +99,6 @@ pub struct Rules {
     pub met2_via_enclosure: Rule,
     pub met2_via_enclosure_dir: Rule,
     pub met2_area: Rule,
-    pub latchup_tap_reach: Rule,
 }
 
 /// GDS layer and datatype.

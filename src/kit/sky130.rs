@@ -58,7 +58,6 @@ pub static SKY130: Kit = Kit {
         met2_via_enclosure: rule(55, "m2.4"),
         met2_via_enclosure_dir: rule(85, "m2.5"),
         met2_area: rule(67_600, "m2.6"),
-        latchup_tap_reach: rule(15_000, "LU.2"),
     },
     gds,
     label,
