@@ -13,7 +13,10 @@ equation numbers refer to the thesis "Circuit Solutions to Compensate for
 Device Degradation in Analog Design in Scaled Technologies".
 
 So far the project has built the ``pair_abba`` and ``guard_ring`` cells on
-SKY130 and signs them off for DRC, LVS, PEX and LEF. Only parts of finding 8
+SKY130. signoff's drc, pex and lef pass for both, and its lvs passes for
+``pair_abba``. The verdict is SIGNOFF OPEN, because the lvs item of
+``guard_ring`` is open (see the last table) and no row of the specification is
+met yet. Only parts of finding 8
 are covered by a test or run. The other rows name the part and the issue that
 will cover them, and each specification row that is not met yet stands in
 ``signoff/pending``.
@@ -216,8 +219,8 @@ issue gives no severity.
      - State a maximum driver resistance in the datasheet. Add own rows for
        loop gain (at most 0.75) and hysteresis with that resistance in series
        with each input, and choose R1 and R2 to meet them.
-     - Not yet: ``tuspa:case:driver_resistance``. The benches of issue 5
-       are to add the driver resistance in series with each input.
+     - Not yet: ``tuspa:case:driver_resistance``. No bench exists yet to
+       carry the driver resistance in series with each input.
    * - 2
      - The row bias_settling times a gate voltage and passes with the bias
        current under half its ON value.
@@ -229,8 +232,8 @@ issue gives no severity.
      - Not given
      - Time the tail current instead of the gate voltage. Take t90 as the
        last time it enters the band from 90 % to 110 % of its ON value.
-     - Not yet: ``tuspa:case:tail_current_t90``. The pd bench of issue 5 is
-       to time the tail current.
+     - Not yet: ``tuspa:case:tail_current_t90``. The pd bench (issue 5) is
+       not written yet.
    * - 3
      - The process and resistor crossings are run only with the shortest
        bench, which cannot see the loop gain.
@@ -243,8 +246,8 @@ issue gives no severity.
      - Not given
      - Run every specification row, at least dc, loop, ac, power and pd, at
        the crossings before the corners count as closed.
-     - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs of
-       issue 6 are to run dc, loop, ac, power and pd.
+     - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs
+       (issue 6) have not run.
    * - 4
      - The input common mode is set at nominal supply, but the previous
        stage's level moves with VDD.
@@ -270,8 +273,8 @@ issue gives no severity.
      - Add a startup case with VDD steady, PD low and the bias nodes
        initialised to the zero-current state. The bias must reach its ON
        current at every corner.
-     - Not yet: ``tuspa:case:startup_steady_vdd``. The startup row of issue 5
-       is to add this case to its VDD ramps.
+     - Not yet: ``tuspa:case:startup_steady_vdd``. The startup row (issue 5)
+       is not written yet.
 
 Changes made while building
 ===========================
@@ -287,7 +290,7 @@ Changes made while building
      - Fix
      - Covered by
    * - 1
-     - ``guard_ring`` is signed off for LVS by an own stand-in.
+     - The lvs item of ``guard_ring`` stays open, and an own check stands in.
      - signoff's lvs fails every analog cell whose schematic holds no
        device, and a ring around an empty core has none. Its lvs item
        cannot pass, whatever the ring.

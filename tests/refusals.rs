@@ -59,6 +59,18 @@ fn pattern_without_common_centroid() {
 }
 
 #[test]
+fn row_without_end_dummies() {
+    refused("no_end_dummy", &["pair_no_end_dummy"], "sky130", "must begin and end with the dummy 'D'");
+    accepted("end_dummies", &["pair_abba_row"]);
+}
+
+#[test]
+fn fingers_that_do_not_split() {
+    refused("uneven_split", &["pair_uneven_split"], "sky130", "does not split into 2 rows of 2 units");
+    accepted("even_split", &["pair_long"]);
+}
+
+#[test]
 fn odd_finger_count() {
     refused("odd_unit", &["pair_odd_unit"], "sky130", "odd 3 fingers in each unit");
     refused("odd_fingers", &["pair_odd_fingers"], "sky130", "fingers = 5 is odd");
