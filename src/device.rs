@@ -97,9 +97,35 @@ pub enum Outward {
     Right,
 }
 
-/// A row of NMOS fingers on one diffusion strip.
+/// Channel type of a row of fingers.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Channel {
+    N,
+    P,
+}
+
+impl Channel {
+    /// Implant over the source-drain diffusion.
+    pub fn implant(self) -> Layer {
+        match self {
+            Channel::N => Layer::Nsdm,
+            Channel::P => Layer::Psdm,
+        }
+    }
+
+    /// Implant over the body tap, which is the opposite one.
+    pub fn tap_implant(self) -> Layer {
+        match self {
+            Channel::N => Layer::Psdm,
+            Channel::P => Layer::Nsdm,
+        }
+    }
+}
+
+/// A row of fingers on one diffusion strip.
 #[derive(Clone, Debug)]
 pub struct MosRow {
+    pub channel: Channel,
     pub w: Nm,
     pub l: Nm,
     /// Net of each diffusion column, one more than there are gates.
@@ -170,7 +196,7 @@ pub fn draw_mos_row(kit: &Kit, row: &MosRow, out: &mut Layout) -> RowPlan {
     // diffusion and implant
     let diff = Rect::new(0, 0, width, row.w);
     out.add(Layer::Diff, diff, None);
-    out.add(Layer::Nsdm, diff.grow(r.implant_enclosure.value), None);
+    out.add(row.channel.implant(), diff.grow(r.implant_enclosure.value), None);
 
     // source-drain columns up to metal 1
     let licon = r.licon_size.value;
@@ -252,8 +278,10 @@ pub fn draw_mos_row(kit: &Kit, row: &MosRow, out: &mut Layout) -> RowPlan {
     RowPlan { pitch, width, column_x, gate_x, bar_licons }
 }
 
-/// Draw a closed p-tap ring whose tap encloses `inner`, tied to `net` up to metal 1.
-pub fn draw_ptap_ring(kit: &Kit, inner: Rect, net: &str, out: &mut Layout) -> RingPlan {
+/// Draw a closed tap ring whose tap encloses `inner`, tied to `net` up to metal 1.
+/// The ring is the body contact of `channel` devices: a p-tap for N, an n-tap in an
+/// n-well that covers the whole ring and its core for P.
+pub fn draw_tap_ring(kit: &Kit, inner: Rect, net: &str, channel: Channel, out: &mut Layout) -> RingPlan {
     let r = &kit.rules;
     let grid = r.grid.value;
     let licon = r.licon_size.value;
@@ -275,7 +303,10 @@ pub fn draw_ptap_ring(kit: &Kit, inner: Rect, net: &str, out: &mut Layout) -> Ri
     }
     let implant = r.implant_enclosure.value;
     for rect in sides(&outer.grow(implant), &inner.grow(-implant)) {
-        out.add(Layer::Psdm, rect, None);
+        out.add(channel.tap_implant(), rect, None);
+    }
+    if channel == Channel::P {
+        out.add(Layer::Nwell, outer.grow(r.nwell_ntap_enclosure.value), None);
     }
     let li_inset = r.tap_licon_enclosure_dir.value;
     let li_outer = outer.grow(-li_inset);

@@ -34,6 +34,16 @@ impl Subckt {
         });
     }
 
+    /// Add any kit device or subcircuit with its parameters.
+    pub fn device(&mut self, name: &str, model: &str, pins: &[&str], params: &[(&str, String)]) {
+        self.instances.push(Instance {
+            name: name.to_string(),
+            pins: pins.iter().map(|p| p.to_string()).collect(),
+            model: model.to_string(),
+            params: params.iter().map(|(k, v)| (k.to_string(), v.clone())).collect(),
+        });
+    }
+
     /// Write the subcircuit as SPICE, after a first line saying what made it.
     pub fn to_spice(&self, origin: &str) -> String {
         let mut text = String::new();

@@ -8,9 +8,12 @@ use crate::geom::Nm;
 /// Drawn layers that TUSPA uses, whatever the kit.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Nwell,
     Diff,
     Tap,
     Poly,
+    PolyRes,
+    Rpm,
     Licon,
     Npc,
     Nsdm,
@@ -23,10 +26,13 @@ pub enum Layer {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 12] = [
+    pub const ALL: [Layer; 15] = [
+        Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
         Layer::Poly,
+        Layer::PolyRes,
+        Layer::Rpm,
         Layer::Licon,
         Layer::Npc,
         Layer::Nsdm,
@@ -99,6 +105,11 @@ pub struct Rules {
     pub met2_via_enclosure: Rule,
     pub met2_via_enclosure_dir: Rule,
     pub met2_area: Rule,
+    pub nwell_width: Rule,
+    pub nwell_space: Rule,
+    pub nwell_pdiff_enclosure: Rule,
+    pub nwell_ntap_enclosure: Rule,
+    pub ndiff_nwell_space: Rule,
 }
 
 /// GDS layer and datatype.
@@ -113,6 +124,9 @@ pub struct GdsLayer {
 pub struct Kit {
     pub name: &'static str,
     pub nmos: &'static str,
+    pub pmos: &'static str,
+    /// Poly resistor of the matched arrays.
+    pub resistor: &'static str,
     pub rules: Rules,
     /// Map a drawn layer to its GDS pair.
     pub gds: fn(Layer) -> GdsLayer,

@@ -10,6 +10,8 @@ const fn rule(value: i64, name: &'static str) -> Rule {
 pub static SKY130: Kit = Kit {
     name: "sky130",
     nmos: "sky130_fd_pr__nfet_01v8",
+    pmos: "sky130_fd_pr__pfet_01v8",
+    resistor: "sky130_fd_pr__res_high_po",
     rules: Rules {
         grid: rule(5, "x.1b"),
         diff_width: rule(150, "difftap.1"),
@@ -58,6 +60,11 @@ pub static SKY130: Kit = Kit {
         met2_via_enclosure: rule(55, "m2.4"),
         met2_via_enclosure_dir: rule(85, "m2.5"),
         met2_area: rule(67_600, "m2.6"),
+        nwell_width: rule(840, "nwell.1"),
+        nwell_space: rule(1270, "nwell.2a"),
+        nwell_pdiff_enclosure: rule(180, "diff/tap.8"),
+        nwell_ntap_enclosure: rule(180, "diff/tap.10"),
+        ndiff_nwell_space: rule(340, "diff/tap.9"),
     },
     gds,
     label,
@@ -66,9 +73,12 @@ pub static SKY130: Kit = Kit {
 
 fn gds(layer: Layer) -> GdsLayer {
     let (layer, datatype) = match layer {
+        Layer::Nwell => (64, 20),
         Layer::Diff => (65, 20),
         Layer::Tap => (65, 44),
         Layer::Poly => (66, 20),
+        Layer::PolyRes => (66, 13),
+        Layer::Rpm => (86, 20),
         Layer::Licon => (66, 44),
         Layer::Npc => (95, 20),
         Layer::Nsdm => (93, 44),

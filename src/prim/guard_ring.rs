@@ -3,7 +3,7 @@
 use serde::Deserialize;
 
 use crate::Error;
-use crate::device::{draw_ptap_ring, Layout};
+use crate::device::{draw_tap_ring, Channel, Layout};
 use crate::geom::{fmt_um, um_to_nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
@@ -48,7 +48,7 @@ pub fn build(kit: &Kit, desc: &GuardRing) -> Result<Built, Error> {
     }
 
     let mut layout = Layout::new(&desc.name);
-    let plan = draw_ptap_ring(kit, Rect::new(0, 0, width, height), &desc.net, &mut layout);
+    let plan = draw_tap_ring(kit, Rect::new(0, 0, width, height), &desc.net, Channel::N, &mut layout);
     let bottom = Rect::new(plan.met1_outer.x0, plan.met1_outer.y0, plan.met1_outer.x1, plan.met1_inner.y0);
     layout.label(Layer::Met1, &bottom, &desc.net);
 

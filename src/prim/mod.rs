@@ -1,7 +1,9 @@
 //! Primitives: one description gives the layout and the netlist
 
 pub mod guard_ring;
+pub mod mirror_cascode;
 pub mod pair_abba;
+pub mod res_array;
 
 use serde::Deserialize;
 
@@ -18,6 +20,10 @@ pub enum Description {
     PairAbba(pair_abba::PairAbba),
     #[serde(rename = "guard_ring")]
     GuardRing(guard_ring::GuardRing),
+    #[serde(rename = "mirror_cascode")]
+    MirrorCascode(mirror_cascode::MirrorCascode),
+    #[serde(rename = "res_array")]
+    ResArray(res_array::ResArray),
 }
 
 impl Description {
@@ -25,6 +31,8 @@ impl Description {
         match self {
             Description::PairAbba(d) => &d.name,
             Description::GuardRing(d) => &d.name,
+            Description::MirrorCascode(d) => &d.name,
+            Description::ResArray(d) => &d.name,
         }
     }
 
@@ -44,6 +52,8 @@ impl Description {
         match self {
             Description::PairAbba(d) => pair_abba::build(kit, d),
             Description::GuardRing(d) => guard_ring::build(kit, d),
+            Description::MirrorCascode(d) => mirror_cascode::build(kit, d),
+            Description::ResArray(d) => res_array::build(kit, d),
         }
     }
 }

@@ -4,7 +4,7 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    bar_height, bar_offset, draw_mos_row, draw_ptap_ring, met1_column_width, min_contact_width,
+    bar_height, bar_offset, draw_mos_row, draw_tap_ring, Channel, met1_column_width, min_contact_width,
     GateGroup, Layout, MosRow, Outward, Side,
 };
 use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
@@ -205,7 +205,7 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     for (index, row) in checked.rows.iter().enumerate() {
         let y = index as Nm * row_pitch;
         let (_, columns, groups) = expand_row(row, checked.per_unit);
-        let mos = MosRow { w, l: checked.l, columns: columns.clone(), groups, met1_reach: reach, bar_gap };
+        let mos = MosRow { channel: Channel::N, w, l: checked.l, columns: columns.clone(), groups, met1_reach: reach, bar_gap };
         let mut part = Layout::new("row");
         let plan = draw_mos_row(kit, &mos, &mut part);
         row_width = plan.width;
@@ -329,7 +329,7 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     // guard ring around it all, tied to VSS
     let core = out.bbox().expect("pair has shapes");
     let clearance = r.implant_enclosure.value + r.implant_space.value;
-    let ring = draw_ptap_ring(kit, core.grow(clearance), "VSS", &mut out);
+    let ring = draw_tap_ring(kit, core.grow(clearance), "VSS", Channel::N, &mut out);
 
     // tie the dummy gates to the ring on li
     let li_reach = ring.li_inner;
