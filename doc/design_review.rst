@@ -276,6 +276,71 @@ issue gives no severity.
      - Not yet: ``tuspa:case:startup_steady_vdd``. The startup row (issue 5)
        is not written yet.
 
+Cases from the review of the plan's changes
+===========================================
+
+A third reading covered the changes that brought in the second review's cases
+and the measured risks. Its four cases were found with a few short ngspice
+runs of kit devices, which the review reports and this project did not repeat.
+Each case names the part that must carry its fix, and none of those parts is
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - An R2 trim puts MOS switches into the R1 and R2 network.
+     - On SG13G2 an NMOS switch is off at 0.73 to 0.97 V, and a 10 µm PMOS
+       drifts from 304 to 603 Ω over supply and temperature after the trim
+       is set. Holding the drift to 2 % of the window needs about 60 µm of
+       switch (40 µm on SKY130), which adds 113 fF (78 fF) per side, as much
+       as the pair's gate. A trim of ±15 % on R2 moves T by about 8 %, so a
+       sample at 0.85 stays at 0.78.
+     - High
+     - Trim the tail current (mirror legs or R0), with no switch in the
+       signal path. Size the range from the sigma of T that is left once the
+       bias is improved.
+     - Not yet: ``tuspa:case:tail_trim``. The bias and its study (issues 5
+       and 6) are not built.
+   * - 15
+     - The tail of SG13G2 runs out of headroom at the slow corner.
+     - At ss, 1.08 V and 80 °C the pair's VGS is 0.46 V, so the tail has
+       0.27 V at the low common mode. A simple tail mirrored from a diode
+       gives 0.705 mA against 0.754 mA, and T falls about 4.5 %. A common
+       mode 0.1 V lower costs 21 % of the tail current.
+     - High
+     - Hold the tail's reference device at the tail's own drain voltage
+       (replica or amplifier), lower the pair VGS, and drop the option of a
+       lower common mode.
+     - Not yet: ``tuspa:case:sg13g2_tail_headroom``. Nothing is built on
+       SG13G2.
+   * - 16
+     - The row loop_gain_rs runs at the corners only.
+     - A design whose worst sample has T = 0.74 passes loop_gain_mc but
+       reads 0.773 with a 25 Ω source.
+     - Medium
+     - loop_gain_rs and hysteresis with Rs,max also run on the 40 samples.
+     - Not yet: ``tuspa:case:driver_resistance`` and the project rows
+       ``loop_gain_rs`` and ``hysteresis`` in ``signoff/pending``.
+   * - 17
+     - The low end of the input common-mode range came from a like stage.
+     - A like stage has an output resistance of
+       1/(1/RL + (1 − gm·R1)/(R1 + R2)), about 2.56 kΩ in the example, which
+       gives T = 2.68.
+     - Medium
+     - The range spans the fixed level and the level scaled by VDD/VDDnom
+       (a VDD-referenced termination). The datasheet states that a like
+       stage cannot drive the block directly.
+     - Not yet: ``tuspa:case:input_cm_range`` and the project row
+       ``input_cm`` in ``signoff/pending``.
+
 Changes made while building
 ===========================
 
