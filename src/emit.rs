@@ -103,12 +103,16 @@ pub fn lef_text(kit: &Kit, layout: &Layout, ports: &[String], origin: &str) -> R
         if layers.is_empty() {
             return Err(Error::new(format!("port {port} of {} has no conductor to put in its LEF pin", layout.name)));
         }
-        let ground = port == "VSS";
+        let use_ = match port.as_str() {
+            "VSS" => LefPinUse::Ground,
+            "VDD" => LefPinUse::Power,
+            _ => LefPinUse::Analog,
+        };
         mac.pins.push(LefPin {
             name: port.clone(),
             ports: vec![LefPort { class: None, layers }],
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if ground { LefPinUse::Ground } else { LefPinUse::Analog }),
+            use_: Some(use_),
             ..Default::default()
         });
     }

@@ -92,6 +92,33 @@ pub fn check_common_centroid(row: &Row, devices: &[&str]) -> Result<(), Error> {
     Ok(())
 }
 
+/// Refuse a row in which the devices do not share one centroid, whatever their unit counts.
+pub fn check_centroid_ratio(row: &Row, devices: &[&str]) -> Result<(), Error> {
+    let text = row.join(" ");
+    let mut first: Option<(usize, usize, &str)> = None;
+    for device in devices {
+        let at = positions(row, device);
+        if at.is_empty() {
+            return Err(Error::new(format!("pattern '{text}' has no unit of device '{device}'")));
+        }
+        let sum: usize = at.iter().sum();
+        match first {
+            None => first = Some((sum, at.len(), device)),
+            Some((sum0, count0, device0)) => {
+                // compare sum/count exactly, by cross multiplication
+                if sum0 * at.len() != sum * count0 {
+                    return Err(Error::new(format!(
+                        "pattern '{text}' has no common centroid: '{device0}' sits at {:.2} and '{device}' at {:.2}",
+                        sum0 as f64 / count0 as f64,
+                        sum as f64 / at.len() as f64
+                    )));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -137,5 +164,24 @@ mod tests {
         eprintln!("tiler: garbled pattern");
         assert!(parse_row("").is_err());
         assert!(parse_row("D A, B D").is_err());
+    }
+
+    #[test]
+    fn unequal_counts_share_a_centroid() {
+        eprintln!("tiler: centroid with unequal unit counts");
+        check_centroid_ratio(&row("D O R O D"), &["R", "O"]).unwrap();
+        check_centroid_ratio(&row("D O R O O R O D"), &["R", "O"]).unwrap();
+        check_centroid_ratio(&row("D O O R O O D"), &["R", "O"]).unwrap();
+        check_centroid_ratio(&row("D R O O R D"), &["R", "O"]).unwrap();
+    }
+
+    #[test]
+    fn off_centre_ratio_is_refused_in_either_order() {
+        eprintln!("tiler: off-centre ratio refused");
+        assert!(check_centroid_ratio(&row("D O R O O D"), &["R", "O"]).is_err());
+        assert!(check_centroid_ratio(&row("D O O R O D"), &["R", "O"]).is_err());
+        assert!(check_centroid_ratio(&row("D R R O O D"), &["R", "O"]).is_err());
+        assert!(check_centroid_ratio(&row("D O O R R D"), &["R", "O"]).is_err());
+        assert!(check_centroid_ratio(&row("D O O D"), &["R", "O"]).is_err());
     }
 }

@@ -3,15 +3,437 @@
 use serde::Deserialize;
 
 use crate::Error;
-use crate::kit::Kit;
+use crate::device::{
+    bar_height, bar_offset, draw_mos_row, draw_tap_ring, met1_column_width, min_contact_width, Channel, GateGroup,
+    Layout, MosRow, Outward, Side,
+};
+use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, um_to_nm, Nm, Rect};
+use crate::kit::{Kit, Layer};
+use crate::netlist::Subckt;
+use crate::tiler;
 use super::Built;
+
+const DUMMY: &str = "D";
+const REFERENCE: &str = "R";
+const OUTPUT: &str = "O";
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct MirrorCascode {
     pub name: String,
+    /// "n" or "p".
+    pub channel: String,
+    /// Finger width and gate length of every finger, um.
+    pub w: f64,
+    pub l: f64,
+    pub rows: usize,
+    /// Every row; each R or O is a unit of two bottom and two cascode fingers.
+    pub pattern: String,
 }
 
-pub fn build(_kit: &Kit, desc: &MirrorCascode) -> Result<Built, Error> {
-    Err(Error::new(format!("{}: mirror_cascode is not written yet", desc.name)))
+/// Supply rail of a channel: bottom sources, body, ring and dummy gates.
+pub fn rail(channel: Channel) -> &'static str {
+    match channel {
+        Channel::N => "VSS",
+        Channel::P => "VDD",
+    }
+}
+
+/// Port order of the subcircuit.
+pub fn ports(channel: Channel) -> [&'static str; 4] {
+    ["IN", "OUT", "VC", rail(channel)]
+}
+
+/// Sizes in nm after the checks.
+#[derive(Clone, Debug)]
+struct Checked {
+    channel: Channel,
+    w: Nm,
+    l: Nm,
+    rows: Vec<tiler::Row>,
+}
+
+impl Checked {
+    fn rail(&self) -> &'static str {
+        rail(self.channel)
+    }
+}
+
+fn check(kit: &Kit, desc: &MirrorCascode) -> Result<Checked, Error> {
+    let r = &kit.rules;
+    let channel = match desc.channel.as_str() {
+        "n" => Channel::N,
+        "p" => Channel::P,
+        other => {
+            return Err(Error::new(format!("channel = '{other}' is neither 'n' nor 'p'")));
+        }
+    };
+    let w = um_to_nm(desc.w, r.grid.value, "w")?;
+    let l = um_to_nm(desc.l, r.grid.value, "l")?;
+    let min_w = r.mos_width.value.max(min_contact_width(kit));
+    if w < min_w {
+        return Err(Error::new(format!(
+            "w = {} um is under the kit's minimum transistor width {} um ({})",
+            fmt_um(w),
+            fmt_um(min_w),
+            r.mos_width.name
+        )));
+    }
+    if l < r.poly_width.value {
+        return Err(Error::new(format!(
+            "l = {} um is under the kit's minimum gate length {} um ({})",
+            fmt_um(l),
+            fmt_um(r.poly_width.value),
+            r.poly_width.name
+        )));
+    }
+    if desc.rows == 0 {
+        return Err(Error::new("rows = 0: a mirror needs at least one row".to_string()));
+    }
+
+    // pattern: dummies at the ends, R and O only, one centroid
+    let row = tiler::parse_row(&desc.pattern)?;
+    tiler::check_end_dummies(&row, DUMMY)?;
+    if let Some(bad) = row.iter().find(|t| !matches!(t.as_str(), REFERENCE | OUTPUT | DUMMY)) {
+        return Err(Error::new(format!(
+            "pattern '{}' has the unit '{bad}'; a mirror has only R, O and the dummy D",
+            desc.pattern
+        )));
+    }
+    tiler::check_centroid_ratio(&row, &[REFERENCE, OUTPUT])?;
+    Ok(Checked { channel, w, l, rows: vec![row; desc.rows] })
+}
+
+/// What a finger does in the mirror.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Role {
+    Bottom,
+    Cascode,
+    Dummy,
+}
+
+/// One finger: its role, its side (R or O) and its gate index in the row.
+struct Finger {
+    role: Role,
+    side: String,
+    gate: usize,
+}
+
+/// Drain of a side's cascode.
+fn drain_net(side: &str) -> &'static str {
+    if side == REFERENCE { "IN" } else { "OUT" }
+}
+
+/// Node between a side's bottom device and its cascode.
+fn middle_net(side: &str) -> String {
+    format!("X{side}")
+}
+
+fn gate_net(role: Role, rail: &str) -> String {
+    match role {
+        Role::Bottom => "IN".to_string(),
+        Role::Cascode => "VC".to_string(),
+        Role::Dummy => rail.to_string(),
+    }
+}
+
+/// Gates, column nets and bar groups of one row.
+fn expand_row(row: &tiler::Row, rail: &str) -> (Vec<Finger>, Vec<String>, Vec<GateGroup>) {
+    let mut fingers = Vec::new();
+    let mut columns = vec![rail.to_string()];
+    for unit in row {
+        let gate = fingers.len();
+        if unit == DUMMY {
+            fingers.push(Finger { role: Role::Dummy, side: DUMMY.into(), gate });
+            columns.push(rail.to_string());
+            continue;
+        }
+        let middle = middle_net(unit);
+        let roles = [Role::Bottom, Role::Cascode, Role::Cascode, Role::Bottom];
+        let nets = [middle.clone(), drain_net(unit).to_string(), middle, rail.to_string()];
+        for (offset, (role, net)) in roles.into_iter().zip(nets).enumerate() {
+            fingers.push(Finger { role, side: unit.clone(), gate: gate + offset });
+            columns.push(net);
+        }
+    }
+
+    // one bar for each run of gates on one net
+    let last = fingers.len() - 1;
+    let mut groups: Vec<GateGroup> = Vec::new();
+    for finger in &fingers {
+        let net = gate_net(finger.role, rail);
+        if finger.role == Role::Dummy {
+            let outward = if finger.gate == 0 { Outward::Left } else { Outward::Right };
+            groups.push(GateGroup { first: finger.gate, count: 1, net, side: Side::Top, outward: Some(outward) });
+            continue;
+        }
+        let side = if finger.role == Role::Bottom { Side::Top } else { Side::Bottom };
+        match groups.last_mut() {
+            Some(group) if group.net == net && group.first + group.count == finger.gate => group.count += 1,
+            _ => groups.push(GateGroup { first: finger.gate, count: 1, net, side, outward: None }),
+        }
+    }
+
+    // Widen the lone gate beside each end dummy away from it: a bar widened toward the
+    // dummy would come closer than poly.2 to the dummy's own bar at short L.
+    for group in &mut groups {
+        if group.count == 1 && group.outward.is_none() {
+            if group.first == 1 {
+                group.outward = Some(Outward::Right);
+            } else if group.first == last - 1 {
+                group.outward = Some(Outward::Left);
+            }
+        }
+    }
+    (fingers, columns, groups)
+}
+
+/// Write the subcircuit from the same rows that the layout draws.
+fn netlist(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Subckt {
+    let rail = checked.rail();
+    let model = match checked.channel {
+        Channel::N => kit.nmos,
+        Channel::P => kit.pmos,
+    };
+    let mut sub = Subckt::new(&desc.name, &ports(checked.channel));
+    let (w, l) = (fmt_um(checked.w), fmt_um(checked.l));
+    let mut count = std::collections::BTreeMap::new();
+    for row in &checked.rows {
+        let (fingers, columns, _) = expand_row(row, rail);
+        for finger in fingers {
+            let left = columns[finger.gate].as_str();
+            let right = columns[finger.gate + 1].as_str();
+            let middle = middle_net(&finger.side);
+            let (prefix, source) = match finger.role {
+                Role::Bottom => (format!("M{}", finger.side), rail),
+                Role::Cascode => (format!("MC{}", finger.side), middle.as_str()),
+                Role::Dummy => ("MD".to_string(), rail),
+            };
+            let drain = if left == source { right } else { left };
+            let gate = gate_net(finger.role, rail);
+            let n = count.entry(prefix.clone()).or_insert(0);
+            *n += 1;
+            sub.mos(&format!("{prefix}{n}"), model, [drain, &gate, source, rail], &w, &l);
+        }
+    }
+    sub
+}
+
+pub fn build(kit: &Kit, desc: &MirrorCascode) -> Result<Built, Error> {
+    let checked = check(kit, desc)?;
+    let layout = draw(kit, desc, &checked);
+    let netlist = netlist(kit, desc, &checked);
+    Ok(Built { layout, netlist })
+}
+
+/// Which side of the rows a vertical strap stands on.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Beside {
+    Left,
+    Right,
+}
+
+fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let w = checked.w;
+    let rail = checked.rail();
+    let m1_col = met1_column_width(kit);
+    let via = r.via_size.value;
+    let licon = r.licon_size.value;
+    let mcon = r.mcon_size.value;
+
+    // five source-drain tracks on metal 2 over each row, top to bottom
+    let tracks = ["IN", "XR", rail, "XO", "OUT"];
+    let track = via + 2 * r.met2_via_enclosure.value;
+    let track_pitch = track + r.met2_space.value;
+    let via_margin = r.met1_via_enclosure_dir.value + via / 2;
+    let strip_below_licon = r.met1_mcon_enclosure.value;
+    let gaps = tracks.len() as Nm - 1;
+
+    // reach of the metal-1 columns past the diffusion, and the bar gap it needs
+    let need_reach = (gaps * track_pitch + 2 * via_margin - w + 1) / 2;
+    let reach_default = bar_offset(kit) + r.poly_licon_enclosure.value - strip_below_licon - r.met1_space.value;
+    let reach = floor_grid(need_reach.max(reach_default) + grid - 1, grid);
+    let bar_gap = reach + r.met1_space.value + strip_below_licon - r.poly_licon_enclosure.value;
+    let licon_rel = bar_gap + r.poly_licon_enclosure.value;
+    let bar_top = bar_gap + bar_height(kit);
+    let row_pitch = w + 2 * bar_top + r.poly_space.value;
+    let track_top = w + reach - via_margin;
+    let track_bottom = -reach + via_margin;
+    let track_step = floor_grid((track_top - track_bottom) / gaps, grid);
+    let track_y = |net: &str| -> Nm {
+        let index = tracks.iter().position(|t| *t == net).expect("every column net has a track") as Nm;
+        if index == gaps { track_bottom } else { track_top - index * track_step }
+    };
+
+    let mut out = Layout::new(&desc.name);
+    let mut row_width = 0;
+    let mut column_x = Vec::new();
+    let mut dummy_licons: Vec<(Outward, Rect)> = Vec::new();
+    let mut gate_strips: Vec<(Side, Rect)> = Vec::new();
+    let mut vias: Vec<(String, Nm, Nm)> = Vec::new();
+    let mut row_columns: Vec<Vec<String>> = Vec::new();
+    for (index, row) in checked.rows.iter().enumerate() {
+        let y = index as Nm * row_pitch;
+        let (_, columns, groups) = expand_row(row, rail);
+        let mos = MosRow {
+            channel: checked.channel,
+            w,
+            l: checked.l,
+            columns: columns.clone(),
+            groups,
+            met1_reach: reach,
+            bar_gap,
+        };
+        let mut part = Layout::new("row");
+        let plan = draw_mos_row(kit, &mos, &mut part);
+        row_width = plan.width;
+        column_x = plan.column_x.clone();
+
+        // gate contacts up to a metal-1 strip per side: bottom gates above, cascode gates below
+        for (side, net) in [(Side::Top, "IN"), (Side::Bottom, "VC")] {
+            let rects: Vec<Rect> =
+                plan.bar_licons.iter().filter(|(s, n, _)| *s == side && n == net).map(|(_, _, r)| *r).collect();
+            let Some(span) = bounding_box(rects.iter()) else { continue };
+            let li = Rect::new(
+                span.x0 - r.li_licon_enclosure_dir.value,
+                span.y0,
+                span.x1 + r.li_licon_enclosure_dir.value,
+                span.y1,
+            );
+            part.add(Layer::Li, li, Some(net));
+            let (start, count) = centre_run(li.x0, li.x1, mcon, mcon + r.mcon_space.value, grid)
+                .expect("gate strip holds one mcon");
+            for i in 0..count {
+                let x = start + i as Nm * (mcon + r.mcon_space.value);
+                part.add(Layer::Mcon, Rect::new(x, li.y0, x + mcon, li.y1), Some(net));
+            }
+            let last = start + (count as Nm - 1) * (mcon + r.mcon_space.value) + mcon;
+            let reach_x = r.met1_mcon_enclosure_dir.value;
+            let strip = Rect::new(start - reach_x, li.y0 - strip_below_licon, last + reach_x, li.y1 + strip_below_licon);
+            gate_strips.push((side, strip.translate(0, y)));
+        }
+
+        // dummy heads, tied to the ring later
+        for (s, n, rect) in &plan.bar_licons {
+            if n == rail && *s == Side::Top {
+                let side = if rect.x0 < plan.width / 2 { Outward::Left } else { Outward::Right };
+                dummy_licons.push((side, rect.translate(0, y)));
+            }
+        }
+
+        // nitride cut over each side's poly contacts
+        let npc_top = Rect::new(
+            0,
+            w + licon_rel - r.npc_poly_licon_enclosure.value,
+            plan.width,
+            w + licon_rel + licon + r.npc_poly_licon_enclosure.value,
+        );
+        part.add(Layer::Npc, npc_top, None);
+        part.add(Layer::Npc, npc_top.flip_y(0).translate(0, w), None);
+        if index + 1 < checked.rows.len() {
+            let gap = Rect::new(0, npc_top.y1, plan.width, row_pitch - (npc_top.y0 - w));
+            part.add(Layer::Npc, gap, None);
+        }
+
+        // vias from each column to its track
+        for (j, net) in columns.iter().enumerate() {
+            vias.push((net.clone(), plan.column_x[j], track_y(net) + y));
+        }
+        row_columns.push(columns);
+
+        part.translate(0, y);
+        out.append(part);
+    }
+
+    // vertical straps beside the rows; the gate nets take the innermost place on their side
+    let strap_pitch = m1_col + r.met1_space.value;
+    let inner_left = column_x[0] - m1_col / 2 - r.met1_space.value;
+    let strap_y0 = gate_strips.iter().map(|(_, s)| s.y0).min().unwrap();
+    let strap_y1 = gate_strips.iter().map(|(_, s)| s.y1).max().unwrap();
+    let strap = |order: Nm, beside: Beside| -> Rect {
+        let x1 = inner_left - order * strap_pitch;
+        let rect = Rect::new(x1 - m1_col, strap_y0, x1, strap_y1);
+        match beside {
+            Beside::Left => rect,
+            Beside::Right => Rect::new(row_width - rect.x1, rect.y0, row_width - rect.x0, rect.y1),
+        }
+    };
+    let straps = [
+        ("IN", strap(0, Beside::Left)),
+        ("XR", strap(1, Beside::Left)),
+        (rail, strap(2, Beside::Left)),
+        ("VC", strap(0, Beside::Right)),
+        ("XO", strap(1, Beside::Right)),
+        ("OUT", strap(2, Beside::Right)),
+    ];
+    for (net, rect) in &straps {
+        out.add(Layer::Met1, *rect, Some(net));
+    }
+
+    // gate strips run to their own strap, so the bottom gates join IN there
+    for (side, strip) in &gate_strips {
+        let (net, rect) = if *side == Side::Top {
+            ("IN", Rect::new(straps[0].1.x0, strip.y0, strip.x1, strip.y1))
+        } else {
+            ("VC", Rect::new(strip.x0, strip.y0, straps[3].1.x1, strip.y1))
+        };
+        out.add(Layer::Met1, rect, Some(net));
+    }
+
+    // tracks on metal 2, from the first to the last via of their net
+    let half_track = track / 2;
+    let track_end = via / 2 + r.met2_via_enclosure_dir.value;
+    let centre = |rect: &Rect| (rect.x0 + rect.x1) / 2;
+    for (index, columns) in row_columns.iter().enumerate() {
+        let y = index as Nm * row_pitch;
+        for net in tracks {
+            let ty = track_y(net) + y;
+            let mut xs: Vec<Nm> =
+                columns.iter().zip(&column_x).filter(|(n, _)| n.as_str() == net).map(|(_, x)| *x).collect();
+            for (strap_net, rect) in &straps {
+                if *strap_net == net {
+                    xs.push(centre(rect));
+                    vias.push((net.to_string(), centre(rect), ty));
+                }
+            }
+            let x0 = xs.iter().min().unwrap() - track_end;
+            let x1 = xs.iter().max().unwrap() + track_end;
+            out.add(Layer::Met2, Rect::new(x0, ty - half_track, x1, ty + half_track), Some(net));
+        }
+    }
+    for (net, x, y) in &vias {
+        out.add(Layer::Via, Rect::new(x - via / 2, y - via / 2, x + via / 2, y + via / 2), Some(net));
+    }
+
+    // guard ring around it all, on the rail
+    let core = out.bbox().expect("mirror has shapes");
+    let clearance = r.implant_enclosure.value + r.implant_space.value;
+    let ring = draw_tap_ring(kit, core.grow(clearance), rail, checked.channel, &mut out);
+
+    // join the rail strap to the ring on metal 1
+    let rail_strap = straps[2].1;
+    out.add(Layer::Met1, Rect::new(ring.met1_outer.x0, rail_strap.y0, rail_strap.x1, rail_strap.y1), Some(rail));
+
+    // tie the dummy gates to the ring on li
+    let li_reach = ring.li_inner;
+    let band = r.li_width.value;
+    for (side, rect) in &dummy_licons {
+        let li = match side {
+            Outward::Left => Rect::new(li_reach.x0 - band, rect.y0, rect.x1 + r.li_licon_enclosure_dir.value, rect.y1),
+            Outward::Right => Rect::new(rect.x0 - r.li_licon_enclosure_dir.value, rect.y0, li_reach.x1 + band, rect.y1),
+        };
+        out.add(Layer::Li, li, Some(rail));
+    }
+
+    // port labels on the straps and the ring
+    for (net, rect) in &straps {
+        if ports(checked.channel)[..3].contains(net) {
+            out.label(Layer::Met1, rect, net);
+        }
+    }
+    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    out.label(Layer::Met1, &bottom, rail);
+    out
 }
