@@ -92,6 +92,25 @@ pub fn check_common_centroid(row: &Row, devices: &[&str]) -> Result<(), Error> {
     Ok(())
 }
 
+/// Refuse a device whose units do not sit, on average, at the middle of the row.
+pub fn check_centred(row: &Row, device: &str) -> Result<(), Error> {
+    let text = row.join(" ");
+    let at = positions(row, device);
+    if at.is_empty() {
+        return Err(Error::new(format!("pattern '{text}' has no unit of device '{device}'")));
+    }
+    // compare twice the sum with the count times twice the middle, in whole slots
+    let sum: usize = at.iter().sum();
+    if 2 * sum != at.len() * (row.len() - 1) {
+        return Err(Error::new(format!(
+            "pattern '{text}' has no common centroid: '{device}' sits at {:.1} and the row's middle at {:.1}",
+            sum as f64 / at.len() as f64,
+            (row.len() - 1) as f64 / 2.0
+        )));
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -130,6 +149,21 @@ mod tests {
         assert!(check_end_dummies(&row("A B B A D"), "D").is_err());
         assert!(check_end_dummies(&row("D A B B A"), "D").is_err());
         assert!(check_end_dummies(&row("D A B D B A D"), "D").is_err());
+    }
+
+    #[test]
+    fn centred_devices_pass_in_either_order() {
+        eprintln!("tiler: units centred on the row");
+        let abba = row("d A B B A d");
+        check_centred(&abba, "A").unwrap();
+        check_centred(&abba, "B").unwrap();
+        check_centred(&row("d A B B B B A d"), "B").unwrap();
+        for text in ["d A A B B d", "d B B A A d"] {
+            let aabb = row(text);
+            assert!(check_centred(&aabb, "A").is_err(), "{text}");
+            assert!(check_centred(&aabb, "B").is_err(), "{text}");
+        }
+        assert!(check_centred(&abba, "C").is_err());
     }
 
     #[test]

@@ -110,6 +110,21 @@ pub struct Rules {
     pub nwell_pdiff_enclosure: Rule,
     pub nwell_ntap_enclosure: Rule,
     pub ndiff_nwell_space: Rule,
+    /// Widths that the precision poly resistor may take, smallest first.
+    pub res_widths: &'static [Rule],
+    pub res_length: Rule,
+    pub res_space: Rule,
+    pub res_diff_space: Rule,
+    pub res_licon_width: Rule,
+    pub res_licon_length: Rule,
+    pub res_licon_space: Rule,
+    pub res_head: Rule,
+    pub res_head_under_body: Rule,
+    pub rpm_width: Rule,
+    pub rpm_space: Rule,
+    pub rpm_enclosure: Rule,
+    pub res_psdm_enclosure: Rule,
+    pub res_npc_enclosure: Rule,
 }
 
 /// GDS layer and datatype.

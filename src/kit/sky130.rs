@@ -65,6 +65,31 @@ pub static SKY130: Kit = Kit {
         nwell_pdiff_enclosure: rule(180, "diff/tap.8"),
         nwell_ntap_enclosure: rule(180, "diff/tap.10"),
         ndiff_nwell_space: rule(340, "diff/tap.9"),
+        // Widths follow Magic's sky130A.tech, whose xhrpoly note and extraction devices admit
+        // these five only; the KLayout deck checks no resistor width beyond poly.1a
+        res_widths: &[
+            rule(350, "rpm.1b"),
+            rule(690, "rpm.1c"),
+            rule(1410, "rpm.1d"),
+            rule(2850, "rpm.1e"),
+            rule(5730, "rpm.1f"),
+        ],
+        // Magic reads the body 0.16 um short of 66/13, and xhrpoly must stay 0.35 um long
+        res_length: rule(510, "P+ poly.1a + 2 x li.5"),
+        res_space: rule(210, "poly.2"),
+        res_diff_space: rule(480, "poly.9"),
+        res_licon_width: rule(190, "licon.1b"),
+        res_licon_length: rule(2000, "licon.1c"),
+        // Magic spaces head slots 0.52 um, which gives the slot counts of rpm.1g to rpm.1k
+        res_licon_space: rule(520, "licon.2c"),
+        res_head: rule(2160, "licon.1c + li.5"),
+        // Magic grows the head 0.08 um back into 66/13 when it reads a GDS
+        res_head_under_body: rule(80, "li.5"),
+        rpm_width: rule(1270, "rpm.1a"),
+        rpm_space: rule(840, "rpm.2"),
+        rpm_enclosure: rule(200, "rpm.3"),
+        res_psdm_enclosure: rule(110, "rpm.4"),
+        res_npc_enclosure: rule(95, "rpm.5"),
     },
     gds,
     label,

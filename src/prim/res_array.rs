@@ -1,17 +1,363 @@
 //! Interdigitated poly-resistor array with dummy strips, in its guard ring
 
+use std::collections::BTreeMap;
+
 use serde::Deserialize;
 
 use crate::Error;
-use crate::kit::Kit;
+use crate::device::{draw_tap_ring, Channel, Layout};
+use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, um_to_nm, Nm, Rect};
+use crate::kit::{Kit, Layer};
+use crate::netlist::Subckt;
+use crate::tiler;
 use super::Built;
+
+const DUMMY: &str = "d";
+const GROUND: &str = "VSS";
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ResArray {
     pub name: String,
+    /// Strip width and body length between the contact heads, um.
+    pub w: f64,
+    pub l: f64,
+    /// One token a strip, left to right; d is a dummy strip.
+    pub pattern: String,
+    pub resistor: Vec<Resistor>,
 }
 
-pub fn build(_kit: &Kit, desc: &ResArray) -> Result<Built, Error> {
-    Err(Error::new(format!("{}: res_array is not written yet", desc.name)))
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub name: String,
+    pub ends: [String; 2],
+    pub connect: Connect,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Connect {
+    Series,
+    Parallel,
+}
+
+/// One strip of the array with the nets of its two heads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Strip {
+    /// Token of its resistor, or the dummy token.
+    pub token: String,
+    pub top: String,
+    pub bottom: String,
+    /// Pins in the netlist: the end nearer ends[0] first.
+    pub first: String,
+    pub second: String,
+}
+
+impl Strip {
+    pub fn is_dummy(&self) -> bool {
+        self.token == DUMMY
+    }
+}
+
+/// Sizes in nm and the expanded strips after the checks.
+#[derive(Clone, Debug)]
+pub struct Checked {
+    pub w: Nm,
+    pub l: Nm,
+    pub strips: Vec<Strip>,
+    pub ports: Vec<String>,
+}
+
+fn is_net_name(text: &str) -> bool {
+    !text.is_empty()
+        && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        && !text.starts_with(|c: char| c.is_ascii_digit())
+}
+
+pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
+    let r = &kit.rules;
+    let w = um_to_nm(desc.w, r.grid.value, "w")?;
+    let l = um_to_nm(desc.l, r.grid.value, "l")?;
+    if !r.res_widths.iter().any(|rule| rule.value == w) {
+        let allowed: Vec<String> =
+            r.res_widths.iter().map(|rule| format!("{} ({})", fmt_um(rule.value), rule.name)).collect();
+        return Err(Error::new(format!(
+            "w = {} um is not a width of {}; the kit allows {} um",
+            fmt_um(w),
+            kit.resistor,
+            allowed.join(", ")
+        )));
+    }
+    if l < r.res_length.value {
+        return Err(Error::new(format!(
+            "l = {} um is under the kit's minimum resistor length {} um ({})",
+            fmt_um(l),
+            fmt_um(r.res_length.value),
+            r.res_length.name
+        )));
+    }
+
+    // resistors: names, ends and ports
+    let mut ports: Vec<String> = Vec::new();
+    let mut seen: Vec<String> = Vec::new();
+    for res in &desc.resistor {
+        if !res.name.chars().all(|c| c.is_ascii_alphanumeric()) || res.name.is_empty() {
+            return Err(Error::new(format!("resistor name '{}' must be letters and digits", res.name)));
+        }
+        if res.name.eq_ignore_ascii_case(DUMMY) {
+            return Err(Error::new(format!("resistor name '{}' is the dummy token", res.name)));
+        }
+        if seen.iter().any(|n| n.eq_ignore_ascii_case(&res.name)) {
+            return Err(Error::new(format!("resistor '{}' is described twice", res.name)));
+        }
+        seen.push(res.name.clone());
+        for end in &res.ends {
+            if !is_net_name(end) {
+                return Err(Error::new(format!(
+                    "end '{end}' of resistor '{}' must be letters, digits and '_'",
+                    res.name
+                )));
+            }
+            if end.eq_ignore_ascii_case(GROUND) || ports.iter().any(|p| p.eq_ignore_ascii_case(end)) {
+                return Err(Error::new(format!("end '{end}' of resistor '{}' is already a port", res.name)));
+            }
+            ports.push(end.clone());
+        }
+    }
+
+    // pattern: dummies at the ends, every token a resistor, every resistor centred
+    let row = tiler::parse_row(&desc.pattern)?;
+    tiler::check_end_dummies(&row, DUMMY)?;
+    if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
+        return Err(Error::new(format!("pattern '{}' has the token '{bad}', which no [[resistor]] names", desc.pattern)));
+    }
+    for res in &desc.resistor {
+        if tiler::positions(&row, &res.name).is_empty() {
+            return Err(Error::new(format!("resistor '{}' has no strip in pattern '{}'", res.name, desc.pattern)));
+        }
+        tiler::check_centred(&row, &res.name)?;
+    }
+
+    let strips = expand(&row, &desc.resistor);
+    for strip in &strips {
+        for net in [&strip.top, &strip.bottom] {
+            let is_port = ports.contains(net) || net == GROUND;
+            if !is_port && ports.iter().any(|p| p.eq_ignore_ascii_case(net)) {
+                return Err(Error::new(format!("port '{net}' has the name of an inner node")));
+            }
+        }
+    }
+    ports.push(GROUND.to_string());
+    Ok(Checked { w, l, strips, ports })
+}
+
+/// Give every strip of the pattern the nets of its heads.
+pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
+    let mut strips = Vec::new();
+    let mut done: BTreeMap<&str, usize> = BTreeMap::new();
+    for token in row {
+        if token == DUMMY {
+            let ground = GROUND.to_string();
+            strips.push(Strip {
+                token: token.clone(),
+                top: ground.clone(),
+                bottom: ground.clone(),
+                first: ground.clone(),
+                second: ground,
+            });
+            continue;
+        }
+        let res = resistors.iter().find(|r| &r.name == token).expect("tokens checked against resistors");
+        let count = tiler::positions(row, token).len();
+        let k = done.entry(token.as_str()).or_insert(0);
+        *k += 1;
+        let strip = match res.connect {
+            Connect::Parallel => Strip {
+                token: token.clone(),
+                top: res.ends[0].clone(),
+                bottom: res.ends[1].clone(),
+                first: res.ends[0].clone(),
+                second: res.ends[1].clone(),
+            },
+            Connect::Series => {
+                // nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]; odd strips enter at the top
+                let node = |i: usize| -> String {
+                    if i == 0 {
+                        res.ends[0].clone()
+                    } else if i == count {
+                        res.ends[1].clone()
+                    } else {
+                        format!("{}_{i}", res.name)
+                    }
+                };
+                let (first, second) = (node(*k - 1), node(*k));
+                let (top, bottom) = if *k % 2 == 1 { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) };
+                Strip { token: token.clone(), top, bottom, first, second }
+            }
+        };
+        strips.push(strip);
+    }
+    strips
+}
+
+/// Write the subcircuit from the same strips that the layout draws.
+fn netlist(kit: &Kit, desc: &ResArray, checked: &Checked) -> Subckt {
+    let ports: Vec<&str> = checked.ports.iter().map(String::as_str).collect();
+    let mut sub = Subckt::new(&desc.name, &ports);
+    let (w, l) = (fmt_um(checked.w), fmt_um(checked.l));
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for strip in &checked.strips {
+        let n = count.entry(strip.token.clone()).or_insert(0);
+        *n += 1;
+        let name = format!("R{}{n}", strip.token.to_ascii_uppercase());
+        sub.device(
+            &name,
+            kit.resistor,
+            &[&strip.first, &strip.second, GROUND],
+            &[("w", w.clone()), ("l", l.clone())],
+        );
+    }
+    sub
+}
+
+pub fn build(kit: &Kit, desc: &ResArray) -> Result<Built, Error> {
+    let checked = check(kit, desc)?;
+    let layout = draw(kit, desc, &checked);
+    let netlist = netlist(kit, desc, &checked);
+    Ok(Built { layout, netlist })
+}
+
+fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let (w, l) = (checked.w, checked.l);
+    let head = r.res_head.value - r.res_head_under_body.value;
+    let pitch = w + r.res_space.value;
+    let slot_w = r.res_licon_width.value;
+    let slot_l = r.res_licon_length.value;
+    let slot_pitch = slot_w + r.res_licon_space.value;
+    let mcon = r.mcon_size.value;
+    let mcon_pitch = mcon + r.mcon_space.value;
+    let via = r.via_size.value;
+    let track = via + 2 * r.met2_via_enclosure.value;
+    let track_pitch = track + r.met2_space.value;
+    let stub = via + 2 * r.met1_via_enclosure.value;
+    let mut out = Layout::new(&desc.name);
+
+    // strips: poly from head to head, the body marker exactly over the body
+    let mut strips = Vec::new();
+    for i in 0..checked.strips.len() {
+        let x = i as Nm * pitch;
+        let rect = Rect::new(x, -head, x + w, l + head);
+        out.add(Layer::Poly, rect, None);
+        out.add(Layer::PolyRes, Rect::new(x, 0, x + w, l), None);
+        strips.push(rect);
+    }
+
+    // heads of one side, drawn as the top side and mirrored for the bottom
+    let mut dummy_li = Vec::new();
+    for top in [true, false] {
+        let mut part = Layout::new("side");
+        let mut heads: Vec<(Nm, &str)> = Vec::new();
+        for (i, strip) in checked.strips.iter().enumerate() {
+            let x = i as Nm * pitch;
+            let net = if top { strip.top.as_str() } else { strip.bottom.as_str() };
+
+            // slots from the body marker outwards
+            let enclosure = r.poly_licon_enclosure_dir.value;
+            let (start, count) = centre_run(x + enclosure, x + w - enclosure, slot_w, slot_pitch, grid)
+                .expect("every resistor width holds one slot");
+            for s in 0..count {
+                let sx = start + s as Nm * slot_pitch;
+                part.add(Layer::Licon, Rect::new(sx, l, sx + slot_w, l + slot_l), Some(net));
+            }
+
+            // li, mcon and a metal-1 pad over the head
+            let li_margin = r.li_licon_enclosure_dir.value;
+            let li = Rect::new(x, l - li_margin, x + w, l + slot_l + li_margin);
+            part.add(Layer::Li, li, Some(net));
+            let pad = Rect::new(x, l, x + w, l + head);
+            let inset = r.met1_mcon_enclosure_dir.value;
+            let (mx, nx) = centre_run(pad.x0 + inset, pad.x1 - inset, mcon, mcon_pitch, grid)
+                .expect("every resistor width holds one mcon");
+            let (my, ny) = centre_run(pad.y0 + inset, pad.y1 - inset, mcon, mcon_pitch, grid)
+                .expect("a head holds one mcon");
+            for a in 0..nx as Nm {
+                for b in 0..ny as Nm {
+                    let (cx, cy) = (mx + a * mcon_pitch, my + b * mcon_pitch);
+                    part.add(Layer::Mcon, Rect::new(cx, cy, cx + mcon, cy + mcon), Some(net));
+                }
+            }
+            part.add(Layer::Met1, pad, Some(net));
+            if strip.is_dummy() {
+                dummy_li.push(if top { li } else { li.flip_y(0).translate(0, l) });
+            } else {
+                heads.push((x + w / 2, net));
+            }
+        }
+
+        // one metal-2 track a net beyond the heads, with a metal-1 stub and via from each head
+        let mut nets: Vec<&str> = Vec::new();
+        for (_, net) in &heads {
+            if !nets.contains(net) {
+                nets.push(net);
+            }
+        }
+        let half_via = via / 2;
+        let track_end = half_via + r.met2_via_enclosure_dir.value;
+        let stub_end = half_via + r.met1_via_enclosure_dir.value;
+        for (j, net) in nets.iter().enumerate() {
+            let y = l + head + r.met2_space.value + track / 2 + j as Nm * track_pitch;
+            let xs: Vec<Nm> = heads.iter().filter(|(_, n)| n == net).map(|(x, _)| *x).collect();
+            let x0 = xs.iter().min().expect("a track has a head") - track_end;
+            let x1 = xs.iter().max().expect("a track has a head") + track_end;
+            let rect = Rect::new(x0, y - track / 2, x1, y + track / 2);
+            part.add(Layer::Met2, rect, Some(net));
+            if checked.ports.iter().any(|p| p == net) {
+                part.label(Layer::Met2, &rect, net);
+            }
+            for x in xs {
+                part.add(Layer::Met1, Rect::new(x - stub / 2, l + head / 2, x + stub / 2, y + stub_end), Some(net));
+                part.add(Layer::Via, Rect::new(x - half_via, y - half_via, x + half_via, y + half_via), Some(net));
+            }
+        }
+        if !top {
+            part.flip_y(0);
+            part.translate(0, l);
+        }
+        out.append(part);
+    }
+
+    // guard ring around strips and tracks, clear of the heads by poly.9
+    let core = out.bbox().expect("array has shapes");
+    let ring = draw_tap_ring(kit, core.grow(r.res_diff_space.value), GROUND, Channel::N, &mut out);
+
+    // resistor implants over the strips, p+ implant over the whole ring
+    let strips_box = bounding_box(strips.iter()).expect("array has strips");
+    let mut rpm = strips_box.grow(r.rpm_enclosure.value);
+    let short = r.rpm_width.value - rpm.width();
+    if short > 0 {
+        let left = floor_grid(short / 2, grid);
+        rpm = Rect::new(rpm.x0 - left, rpm.y0, rpm.x1 + short - left, rpm.y1);
+    }
+    out.add(Layer::Rpm, rpm, None);
+    out.add(Layer::Npc, strips_box.grow(r.res_npc_enclosure.value), None);
+    out.add(Layer::Psdm, ring.outer.grow(r.implant_enclosure.value), None);
+
+    // tie the dummy heads to the ring on li
+    let centre = (strips_box.x0 + strips_box.x1) / 2;
+    let band = r.li_width.value;
+    for li in dummy_li {
+        let strap = if li.x1 < centre {
+            Rect::new(ring.li_inner.x0 - band, li.y0, li.x1, li.y1)
+        } else {
+            Rect::new(li.x0, li.y0, ring.li_inner.x1 + band, li.y1)
+        };
+        out.add(Layer::Li, strap, Some(GROUND));
+    }
+
+    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    out.label(Layer::Met1, &bottom, GROUND);
+    out
 }
