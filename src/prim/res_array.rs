@@ -6,7 +6,7 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{draw_tap_ring, Channel, Layout};
-use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, um_to_nm, Nm, Rect};
+use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
 use crate::tiler;
@@ -98,7 +98,7 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         )));
     }
 
-    // resistors: names, ends and ports
+    // check names, ends and ports of the resistors
     let mut ports: Vec<String> = Vec::new();
     let mut seen: Vec<String> = Vec::new();
     for res in &desc.resistor {
@@ -126,7 +126,7 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         }
     }
 
-    // pattern: dummies at the ends, every token a resistor, every resistor centred
+    // check the pattern: dummies at the ends, every token a resistor, every resistor centred
     let row = tiler::parse_row(&desc.pattern)?;
     tiler::check_end_dummies(&row, DUMMY)?;
     if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
@@ -139,15 +139,17 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         tiler::check_centred(&row, &res.name)?;
     }
 
-    let strips = expand(&row, &desc.resistor);
-    for strip in &strips {
-        for net in [&strip.top, &strip.bottom] {
-            let is_port = ports.contains(net) || net == GROUND;
-            if !is_port && ports.iter().any(|p| p.eq_ignore_ascii_case(net)) {
-                return Err(Error::new(format!("port '{net}' has the name of an inner node")));
+    // keep inner series nodes apart from the ports
+    for res in desc.resistor.iter().filter(|res| res.connect == Connect::Series) {
+        for i in 1..tiler::positions(&row, &res.name).len() {
+            let node = format!("{}_{i}", res.name);
+            if let Some(port) = ports.iter().find(|p| p.eq_ignore_ascii_case(&node)) {
+                return Err(Error::new(format!("port '{port}' has the name of an inner node of resistor '{}'", res.name)));
             }
         }
     }
+
+    let strips = expand(&row, &desc.resistor);
     ports.push(GROUND.to_string());
     Ok(Checked { w, l, strips, ports })
 }
@@ -181,7 +183,7 @@ pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
                 second: res.ends[1].clone(),
             },
             Connect::Series => {
-                // nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]; odd strips enter at the top
+                // walk the nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]; odd strips enter at the top
                 let node = |i: usize| -> String {
                     if i == 0 {
                         res.ends[0].clone()
@@ -210,7 +212,9 @@ fn netlist(kit: &Kit, desc: &ResArray, checked: &Checked) -> Subckt {
     for strip in &checked.strips {
         let n = count.entry(strip.token.clone()).or_insert(0);
         *n += 1;
-        let name = format!("R{}{n}", strip.token.to_ascii_uppercase());
+        // keep A1's first strip (RA1_1) apart from A's eleventh (RA11)
+        let token = strip.token.to_ascii_uppercase();
+        let name = if token.ends_with(|c: char| c.is_ascii_digit()) { format!("R{token}_{n}") } else { format!("R{token}{n}") };
         sub.device(
             &name,
             kit.resistor,
@@ -245,7 +249,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
     let stub = via + 2 * r.met1_via_enclosure.value;
     let mut out = Layout::new(&desc.name);
 
-    // strips: poly from head to head, the body marker exactly over the body
+    // draw poly from head to head and the body marker exactly over the body
     let mut strips = Vec::new();
     for i in 0..checked.strips.len() {
         let x = i as Nm * pitch;
@@ -255,7 +259,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         strips.push(rect);
     }
 
-    // heads of one side, drawn as the top side and mirrored for the bottom
+    // draw the heads of the top side, then mirror them for the bottom
     let mut dummy_li = Vec::new();
     for top in [true, false] {
         let mut part = Layout::new("side");
@@ -264,7 +268,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
             let x = i as Nm * pitch;
             let net = if top { strip.top.as_str() } else { strip.bottom.as_str() };
 
-            // slots from the body marker outwards
+            // cut slots from the body marker outwards
             let enclosure = r.poly_licon_enclosure_dir.value;
             let (start, count) = centre_run(x + enclosure, x + w - enclosure, slot_w, slot_pitch, grid)
                 .expect("every resistor width holds one slot");
@@ -273,7 +277,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
                 part.add(Layer::Licon, Rect::new(sx, l, sx + slot_w, l + slot_l), Some(net));
             }
 
-            // li, mcon and a metal-1 pad over the head
+            // cover the head with li, mcon and a metal-1 pad
             let li_margin = r.li_licon_enclosure_dir.value;
             let li = Rect::new(x, l - li_margin, x + w, l + slot_l + li_margin);
             part.add(Layer::Li, li, Some(net));
@@ -297,7 +301,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
             }
         }
 
-        // one metal-2 track a net beyond the heads, with a metal-1 stub and via from each head
+        // run one metal-2 track a net beyond the heads, with a metal-1 stub and via from each head
         let mut nets: Vec<&str> = Vec::new();
         for (_, net) in &heads {
             if !nets.contains(net) {
@@ -329,18 +333,14 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         out.append(part);
     }
 
-    // guard ring around strips and tracks, clear of the heads by poly.9
+    // ring the strips and tracks, clear of the heads by poly.9
     let core = out.bbox().expect("array has shapes");
     let ring = draw_tap_ring(kit, core.grow(r.res_diff_space.value), GROUND, Channel::N, &mut out);
 
-    // resistor implants over the strips, p+ implant over the whole ring
+    // mark the strips for the resistor implants, and cover the whole ring with p+ implant
     let strips_box = bounding_box(strips.iter()).expect("array has strips");
-    let mut rpm = strips_box.grow(r.rpm_enclosure.value);
-    let short = r.rpm_width.value - rpm.width();
-    if short > 0 {
-        let left = floor_grid(short / 2, grid);
-        rpm = Rect::new(rpm.x0 - left, rpm.y0, rpm.x1 + short - left, rpm.y1);
-    }
+    let rpm = strips_box.grow(r.rpm_enclosure.value);
+    debug_assert!(rpm.width() >= r.rpm_width.value, "three strips are wider than rpm.1a");
     out.add(Layer::Rpm, rpm, None);
     out.add(Layer::Npc, strips_box.grow(r.res_npc_enclosure.value), None);
     out.add(Layer::Psdm, ring.outer.grow(r.implant_enclosure.value), None);

@@ -1,0 +1,16 @@
+# Length on the 5 nm grid
+kind = "res_array"
+name = "res_on_grid"
+w = 1.41
+l = 3.155
+pattern = "d A B B A d"
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "parallel"

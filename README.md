@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Two primitives are built so far, both on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, and `guard_ring`, a closed p-tap ring around an empty core. Everything else that the specification asks for is listed in `signoff/pending`.
+Three primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed p-tap ring around an empty core. Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -68,20 +68,68 @@ The A gates are contacted by poly bars above each row and the B gates by bars be
 
 The SPICE view has one `sky130_fd_pr__nfet_01v8` instance per finger, dummies included, and no `m=`. Magic's extraction also writes one device per finger, so mismatch is drawn per finger in both.
 
+## Describing a resistor array
+
+A resistor array is described in the same way. The sign-off size is in `prim/sky130/res_array.toml`:
+
+```toml
+kind = "res_array"
+name = "res_array"
+w = 1.41                     # strip width, um
+l = 3.15                     # body length between the contact heads, um
+pattern = "d A B B A d"      # one token a strip, left to right; d is a dummy strip
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "parallel"
+```
+
+Every strip is one `sky130_fd_pr__res_high_po` of width `w` and body length `l`. A series resistor joins its strips end to end from left to right, through its top and bottom heads in turn, and its inner nodes are named `A_1`, `A_2` and so on. A parallel resistor has every top head on its first end and every bottom head on its second. The ports are the ends of every resistor in the order listed, then VSS.
+
+You are refused, with a message and a non-zero exit, when:
+
+- the kit is unknown,
+- a size is off the 5 nm grid,
+- `w` is not one of 0.35, 0.69, 1.41, 2.85 and 5.73 µm (rpm.1b to rpm.1f),
+- `l` is under 0.51 µm,
+- the pattern does not begin and end with `d`, or has a `d` inside,
+- a token has no `[[resistor]]`, or a `[[resistor]]` has no strip,
+- the strips of a resistor do not have their centroid at the middle of the array (for example `d A A B B d`),
+- a port is named like an inner node, or the description has an unknown key.
+
+The width rule follows Magic's tech file, which extracts only those five widths as kit devices. The KLayout deck checks no resistor width. The length limit is Magic's too. Magic reads the body 0.16 µm shorter than the 66/13 marker, and its DRC wants the body at least 0.35 µm long, so a body of 0.50 µm fails with "xhrpoly resistor width < 0.35um". Magic's device generator offers 0.50 µm as its least length all the same.
+
+## res_array
+
+The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
+
+| port | function |
+|---|---|
+| ends of each resistor | in the order listed, on metal-2 tracks |
+| VSS | guard ring, substrate pin of every strip, both heads of each dummy |
+
+The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice, and 1003.4 Ω by hand from the model (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
+
 ## guard_ring
 
 `guard_ring` is a closed p-tap ring, 0.41 µm wide, with licon, li, mcon and metal 1 on all four sides, around a core of `width` by `height` µm. Its only port is VSS. The core must be at least 0.63 µm on each side, so that the implant hole keeps its spacing.
 
 ## Sign-off on SKY130
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit 250256d, whose views equal the committed ones.
+These figures come from `signoff run signoff/pfbamp_sky130.toml`, at commit 250256d for `pair_abba` and `guard_ring` and at the commit that added `res_array` for its column. The views of each run equal the committed ones.
 
-| check | pair_abba | guard_ring |
-|---|---|---|
-| drc (KLayout deck and Magic full rules) | pass | pass |
-| lvs | pass, 20 devices and 6 ports | open (see below) |
-| pex | pass, 22.8 fF of wiring | pass, 0 fF |
-| lef | pass, 6 pins | pass, 1 pin |
-| area | 80.353 µm² | 24.705 µm² |
+| check | pair_abba | guard_ring | res_array |
+|---|---|---|---|
+| drc (KLayout deck and Magic full rules) | pass | pass | pass |
+| lvs | pass, 20 devices and 6 ports | open (see below) | pass, 6 devices and 5 ports |
+| pex | pass, 22.8 fF of wiring | pass, 0 fF | pass, 8.1 fF |
+| lef | pass, 6 pins | pass, 1 pin | pass, 5 pins |
+| area | 80.353 µm² | 24.705 µm² | 131.56 µm² |
 
 The verdict is `SIGNOFF OPEN`. Every row of the specification fails for want of the block, and each stands in `signoff/pending`. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
