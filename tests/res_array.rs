@@ -98,6 +98,22 @@ fn series_chain_runs_end_to_end() {
 }
 
 #[test]
+fn strip_names_stay_apart() {
+    eprintln!("res_array: instance names of A and A1");
+    let (ok, stderr, _, out) = run("names", &["res_digit_names"], "sky130");
+    assert!(ok, "{stderr}");
+    let text = std::fs::read_to_string(out.join("views/sky130/res_digit_names.spice")).unwrap();
+    let _ = std::fs::remove_dir_all(&out);
+    let names: Vec<&str> = devices(&text).iter().map(|d| d[0]).collect();
+    assert_eq!(names.len(), 15);
+    assert!(names.contains(&"XRA11") && names.contains(&"XRA1_1"), "{names:?}");
+    let mut unique = names.clone();
+    unique.sort();
+    unique.dedup();
+    assert_eq!(unique.len(), names.len(), "{names:?}");
+}
+
+#[test]
 fn heads_alternate_and_dummies_sit_on_the_ring() {
     eprintln!("res_array: head nets of each strip");
     let kit = tuspa::kit::lookup("sky130").unwrap();
@@ -117,6 +133,36 @@ fn heads_alternate_and_dummies_sit_on_the_ring() {
     ];
     let want: Vec<(String, String)> = want.iter().map(|(t, b)| (t.to_string(), b.to_string())).collect();
     assert_eq!(heads, want);
+
+    // li from each dummy head reaches the ring's tap at its side
+    let built = Description::ResArray(described("res_interleaved")).build(kit).unwrap();
+    let shapes = |layer: Layer| -> Vec<tuspa::geom::Rect> {
+        built.layout.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    };
+    let mut poly = shapes(Layer::Poly);
+    poly.sort_by_key(|r| r.x0);
+    let bodies = shapes(Layer::PolyRes);
+    let taps = shapes(Layer::Tap);
+    let left = taps.iter().min_by_key(|r| (r.x0, -r.height())).unwrap();
+    let right = taps.iter().max_by_key(|r| (r.x1, r.height())).unwrap();
+    let ground_li: Vec<_> = built
+        .layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Li && s.net.as_deref() == Some("VSS"))
+        .map(|s| s.rect)
+        .collect();
+    for (strip, side) in [(poly[0], left), (*poly.last().unwrap(), right)] {
+        let body = bodies.iter().find(|b| strip.contains(b)).unwrap();
+        let heads = [
+            tuspa::geom::Rect::new(strip.x0, body.y1, strip.x1, strip.y1),
+            tuspa::geom::Rect::new(strip.x0, strip.y0, strip.x1, body.y0),
+        ];
+        for head in heads {
+            let tied = ground_li.iter().any(|li| li.overlaps(&head) && li.overlaps(side));
+            assert!(tied, "dummy head {head:?} has no li to the ring side {side:?}");
+        }
+    }
 }
 
 #[test]
