@@ -176,6 +176,17 @@ mod tests {
     }
 
     #[test]
+    fn resistor_strips_share_a_centroid() {
+        eprintln!("tiler: resistor strips around one centroid");
+        check_centroid_ratio(&row("d A B B A d"), &["A", "B"]).unwrap();
+        check_centroid_ratio(&row("d A B B B B A d"), &["A", "B"]).unwrap();
+        check_centroid_ratio(&row("d A A A d"), &["A"]).unwrap();
+        assert!(check_centroid_ratio(&row("d A A B B d"), &["A", "B"]).is_err());
+        assert!(check_centroid_ratio(&row("d B B A A d"), &["A", "B"]).is_err());
+        assert!(check_centroid_ratio(&row("d A B B A d"), &["A", "C"]).is_err());
+    }
+
+    #[test]
     fn off_centre_ratio_is_refused_in_either_order() {
         eprintln!("tiler: off-centre ratio refused");
         assert!(check_centroid_ratio(&row("D O R O O D"), &["R", "O"]).is_err());
