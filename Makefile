@@ -4,11 +4,12 @@ KIT ?= sky130
 KITS := sky130
 CARGO ?= cargo
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
 
-.PHONY: all views tuspa test unit signoff check-empty-cells pending bench clean
+.PHONY: all views tuspa test unit signoff check-empty-cells check-geometry pending bench clean
 
 all: views
 
@@ -21,11 +22,12 @@ views: tuspa
 	@echo "views: sg13g2 is not built yet (signoff/pending: tuspa:kit:sg13g2)"
 
 # Run every test and the sign-off
-test: unit views pending signoff check-empty-cells
+test: unit views pending signoff check-empty-cells check-geometry
 
 unit:
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
+	$(PYTHON_EXE) tests/test_geometry.py
 
 signoff: views
 	signoff run $(CONFIG)
@@ -35,16 +37,33 @@ check-empty-cells: views
 	signoff extract $(CONFIG) guard_ring
 	$(PYTHON) checks/empty_cell.py build/views/$(KIT)/guard_ring.spice build/extracted/guard_ring.spice
 
+# Prove centroids, dummies and rings on every built primitive of the kit
+check-geometry: views
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "check-geometry: $(PYTHON_EXE) cannot import klayout.db"; exit 1; }
+	@failed=0; \
+	for description in prim/$(KIT)/*.toml; do \
+	  cell=$$($(PYTHON_EXE) -c 'import sys, tomllib; d = tomllib.load(open(sys.argv[1], "rb")); print(d["kind"], d["name"])' $$description) || exit 1; \
+	  set -- $$cell; \
+	  echo "check-geometry: $$2 ($$1) from $$description"; \
+	  $(PYTHON_EXE) checks/geometry.py --kit $(KIT) --kind $$1 --cell $$2 build/gds/$(KIT)/$$2.gds || failed=$$((failed + 1)); \
+	done; \
+	if [ $$failed -ne 0 ]; then echo "check-geometry: $$failed cells failed"; exit 1; fi; \
+	echo "check-geometry: every cell of $(KIT) passed"
+
 pending:
 	@echo "pending: open items in signoff/pending"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-# Time the build of the primitives, per run
-bench: tuspa
+# Time the build of the primitives and the geometric check, per run
+bench: views
 	@start=$$(date +%s%N); \
 	for i in $$(seq $(BENCH_RUNS)); do $(TUSPA) build --kit $(KIT) --out build/bench prim/$(KIT)/pair_abba.toml prim/$(KIT)/guard_ring.toml > /dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
 	echo "bench: tuspa build of pair_abba and guard_ring: $$(( (end - start) / $(BENCH_RUNS) / 1000 )) us per run over $(BENCH_RUNS) runs (target 100000 us)"
+	@start=$$(date +%s%N); \
+	for i in $$(seq 5); do $(PYTHON_EXE) checks/geometry.py --kit $(KIT) --kind pair_abba --cell pair_abba build/gds/$(KIT)/pair_abba.gds > /dev/null || exit 1; done; \
+	end=$$(date +%s%N); \
+	echo "bench: geometry.py on pair_abba: $$(( (end - start) / 5 / 1000000 )) ms per run over 5 runs (target well under 10000 ms)"
 
 clean:
 	rm -rf build

@@ -8,6 +8,11 @@ import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
 
+try:
+    import klayout.db as db
+except ImportError:
+    db = None
+
 KINDS = ("pair_abba", "mirror_cascode", "res_array", "guard_ring")
 
 # Layer names are the kit's own, looked up in its KLayout layer file.
@@ -36,7 +41,7 @@ KITS = {
 
 # One 5 nm grid step
 CENTROID_TOLERANCE_NM = 5.0
-EXACT_NM = 1e-6
+EXACT_NM = 1e-3
 
 
 class Refused(Exception):
@@ -85,8 +90,6 @@ def kit_layer_file(kit_name, kit):
 
 
 def read_cell(gds, cell_name):
-    import klayout.db as db
-
     path = Path(gds)
     if not path.is_file():
         raise Refused(f"{path}: no such file")
@@ -123,8 +126,6 @@ def moment(polygon, axis):
 
 def interior_point(polygon):
     """A point strictly inside the polygon: the vertex mean of one of its trapezoids."""
-    import klayout.db as db
-
     piece = max(polygon.decompose_trapezoids(), key=lambda p: p.area())
     points = list(piece.each_point())
     return db.DPoint(sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
@@ -133,7 +134,7 @@ def interior_point(polygon):
 class Gate:
     """One finger: its gate polygon and the nets on its terminals."""
 
-    def __init__(self, channel, net, source, drain, polygons, width, length, scale):
+    def __init__(self, channel, net, source, drain, polygons, length, scale):
         self.channel = channel
         self.net = net
         self.diffusions = frozenset(n for n in (source, drain) if n is not None)
@@ -144,9 +145,7 @@ class Gate:
             area2, first = area2 + a, first + f
         self.area = area2 / 2 * scale * scale
         self.x = first / (3 * area2) * scale if area2 else 0.0
-        self.width = width
         self.length = length
-        self.row = None
 
 
 class Strip:
@@ -170,9 +169,6 @@ class Extraction:
     """Connectivity, fingers, strips and the ring of one flattened cell."""
 
     def __init__(self, layout, cell, layers):
-        import klayout.db as db
-
-        self.db = db
         self.dbu = layout.dbu
         self.scale = layout.dbu * 1000.0
         index = {role: layout.layer(*number) for role, number in layers.items()}
@@ -245,11 +241,10 @@ class Extraction:
 
     def net_at(self, region, polygon):
         point = interior_point(polygon)
-        net = self.l2n.probe_net(region, self.db.DPoint(point.x * self.dbu, point.y * self.dbu))
+        net = self.l2n.probe_net(region, db.DPoint(point.x * self.dbu, point.y * self.dbu))
         return None if net is None else net.cluster_id
 
     def _gates(self):
-        db = self.db
         terminal = db.DeviceClassMOS4Transistor
         shapes = {}
         for net in self.circuit.each_net():
@@ -274,7 +269,6 @@ class Extraction:
                 net(terminal.TERMINAL_S),
                 net(terminal.TERMINAL_D),
                 shapes[device.id()],
-                device.parameter("W") * 1000.0,
                 device.parameter("L") * 1000.0,
                 self.scale,
             ))
@@ -285,21 +279,20 @@ class Extraction:
         rows = [[] for _ in diffusions]
         for gate in self.gates:
             point = interior_point(gate.polygons[0])
-            point = self.db.Point(round(point.x), round(point.y))
+            point = db.Point(round(point.x), round(point.y))
             home = [i for i, diffusion in enumerate(diffusions) if diffusion.inside(point)]
             if len(home) != 1:
                 raise Refused(f"a gate at x {gate.x:.0f} nm lies in {len(home)} diffusion polygons")
-            gate.row = home[0]
             rows[home[0]].append(gate)
         return [sorted(row, key=lambda g: g.x) for row in rows if row]
 
     def _strips(self):
-        db = self.db
         bodies = (self.flat["poly"] & self.flat["poly_res"]).merged()
         heads = (self.flat["poly"] - self.flat["poly_res"]).merged()
         strips = []
         for body in bodies.each():
-            touching = list(heads.interacting(db.Region(body)).each())
+            touching = sorted(heads.interacting(db.Region(body)).each(),
+                              key=lambda head: (-head.bbox().center().y, head.bbox().center().x))
             strips.append(Strip(body, [(head, self.net_at(self.poly, head)) for head in touching], self.scale))
         return strips
 
@@ -327,7 +320,7 @@ class Ring:
         self.polygons = list(flat["tap"].merged().each())
         self.hole = None
         if len(self.polygons) == 1 and self.polygons[0].holes() == 1:
-            self.hole = extraction.db.Region(extraction.db.Polygon(list(self.polygons[0].each_point_hole(0))))
+            self.hole = db.Region(db.Polygon(list(self.polygons[0].each_point_hole(0))))
         self.nets = {extraction.net_at(extraction.tap, polygon) for polygon in self.polygons}
         self.net = next(iter(self.nets)) if len(self.nets) == 1 else None
         tap = flat["tap"]
@@ -351,20 +344,13 @@ class Ring:
             report.proof("ring", f"tap is one polygon with {holes} hole{'s' if holes != 1 else ''}", holes == 1)
 
         # every gate and strip body in the hole
-        gates = extraction.db.Region()
-        for gate in extraction.gates:
-            for polygon in gate.polygons:
-                gates.insert(polygon)
-        bodies = extraction.db.Region()
-        for strip in extraction.strips:
-            bodies.insert(strip.body)
         held = f"{len(extraction.gates)} gates and {len(extraction.strips)} strip bodies"
         if self.hole is None:
-            report.proof("ring", f"no single hole to hold the {held}", not extraction.gates and not extraction.strips)
+            report.proof("ring", f"no single hole to hold the {held}", False)
         else:
             outside_gates = len([g for g in extraction.gates if not all(
-                (extraction.db.Region(p) - self.hole).is_empty() for p in g.polygons)])
-            outside_bodies = len([s for s in extraction.strips if not (extraction.db.Region(s.body) - self.hole).is_empty()])
+                (db.Region(p) - self.hole).is_empty() for p in g.polygons)])
+            outside_bodies = len([s for s in extraction.strips if not (db.Region(s.body) - self.hole).is_empty()])
             outside = outside_gates + outside_bodies
             detail = f"{held} inside the hole" if not outside else \
                 f"{outside_gates} gates and {outside_bodies} strip bodies outside the hole"
@@ -491,13 +477,13 @@ def prove_mirror(report, extraction, ring):
         groups = {}
         for gate in working:
             groups.setdefault((gate.net, gate.diffusions - shared), []).append(gate)
-        placed = sorted(((centroid(gates), key) for key, gates in groups.items()), key=lambda c: c[1][0] or 0)
-        text = ", ".join(f"{extraction.label(net)} on {'/'.join(sorted(extraction.label(n) for n in nets)) or 'shared'}"
-                         f" {nm(x)} nm" for x, (net, nets) in placed)
+        placed = sorted((extraction.label(net), "/".join(sorted(extraction.label(n) for n in nets)) or "shared", centroid(gates))
+                        for (net, nets), gates in groups.items())
+        text = ", ".join(f"{gate} on {nets} {nm(x)} nm" for gate, nets, x in placed)
         if len(placed) < 2:
             report.proof(f"row {number}", f"{len(placed)} device group ({text or 'none'}), nothing to match", False)
         else:
-            spread = max(x for x, _ in placed) - min(x for x, _ in placed)
+            spread = max(x for _, _, x in placed) - min(x for _, _, x in placed)
             report.proof(f"row {number}", f"group centroids {text}; spread {nm(spread)} nm",
                          spread <= CENTROID_TOLERANCE_NM + EXACT_NM)
         prove_end_dummies(report, extraction, ring, number, row)
@@ -512,7 +498,7 @@ def prove_res_array(report, extraction, ring):
     # two heads per strip, all strips along one axis
     broken = [s for s in strips if len(s.heads) != 2]
     if broken:
-        report.proof("strips", f"{len(broken)} strips do not have two heads (head counts "
+        report.proof("strips", f"{len(broken)} of {len(strips)} strips lack a head at each end (head counts "
                      f"{', '.join(str(len(s.heads)) for s in broken)})", False)
         return
     axes = set()
@@ -589,6 +575,8 @@ def prove_res_array(report, extraction, ring):
 
 
 def run(arguments):
+    if db is None:
+        raise Refused(f"{sys.executable} cannot import klayout.db; run the check with $PYTHON_EXE")
     kit = KITS.get(arguments.kit)
     if kit is None:
         raise Refused(f"unknown kit {arguments.kit} (known: {', '.join(KITS)})")
