@@ -174,7 +174,7 @@ class Extraction:
         index = {role: layout.layer(*number) for role, number in layers.items()}
         self.flat = {role: db.Region(cell.begin_shapes_rec(i)) for role, i in index.items() if not role.startswith("label:")}
 
-        # conductors and device layers
+        # derive the device and conductor layers
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.l2n = l2n
         deep = {role: l2n.make_layer(i, role) for role, i in index.items() if not role.startswith("label:")}
@@ -190,7 +190,7 @@ class Extraction:
             l2n.register(region, name)
         self.poly, self.tap = poly, deep["tap"]
 
-        # one device per finger: nothing is combined afterwards
+        # extract one device per finger and combine none
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": psd, "G": pgate, "P": poly, "W": deep["nwell"]})
 
@@ -207,7 +207,7 @@ class Extraction:
         l2n.connect(ntap, deep["nwell"])
         l2n.connect_global(substrate, "substrate")
 
-        # labels on the conductors they sit on
+        # attach the labels to the conductors under them
         for role in ("li", "met1", "met2"):
             text = l2n.make_text_layer(index["label:" + role], "label_" + role)
             l2n.connect(deep[role], text)
@@ -334,7 +334,7 @@ class Ring:
     def prove(self, report, supplies):
         extraction = self.extraction
 
-        # one polygon with one hole
+        # count the ring's polygons and holes
         if not self.polygons:
             report.proof("ring", "no tap, so no ring", False)
         elif len(self.polygons) > 1:
@@ -343,7 +343,7 @@ class Ring:
             holes = self.polygons[0].holes()
             report.proof("ring", f"tap is one polygon with {holes} hole{'s' if holes != 1 else ''}", holes == 1)
 
-        # every gate and strip body in the hole
+        # look for gates and strip bodies outside the hole
         held = f"{len(extraction.gates)} gates and {len(extraction.strips)} strip bodies"
         if self.hole is None:
             report.proof("ring", f"no single hole to hold the {held}", False)
@@ -356,7 +356,7 @@ class Ring:
                 f"{outside_gates} gates and {outside_bodies} strip bodies outside the hole"
             report.proof("ring", detail, outside == 0)
 
-        # tied to its supply label
+        # read the supply label on the ring's net
         if self.type is None:
             report.proof("ring", "tap is neither all under PSDM outside NWELL nor all under NSDM inside NWELL", False)
         elif self.net is None:
@@ -390,14 +390,14 @@ def prove_end_dummies(report, extraction, ring, number, row):
                                   ("right", row[-1], row[-2] if len(row) > 1 else None)):
         faults, facts = [], []
 
-        # tied to the ring
+        # check the tie to the ring
         if ring.net is not None and gate.net == ring.net:
             facts.append(f"gate on the ring net {extraction.label(ring.net)}")
         else:
             faults.append(f"gate on {extraction.label(gate.net)}, not the ring net"
                           + ("" if ring.net is not None else " (the ring has no single net)"))
 
-        # same L as the other gates
+        # compare L with the other gates
         others = sorted({round(g.length, 3) for g in row if g is not row[0] and g is not row[-1]})
         others_text = "/".join(nm(l) for l in others) or "none"
         if others and all(abs(gate.length - l) <= EXACT_NM for l in others):
@@ -405,7 +405,7 @@ def prove_end_dummies(report, extraction, ring, number, row):
         else:
             faults.append(f"L {nm(gate.length)} nm, other gates {others_text} nm")
 
-        # same pitch as the row
+        # compare the spacing with the row's pitch
         if neighbour is None or pitch is None:
             faults.append("no row pitch to compare (fewer than two inner gates)")
         else:
@@ -450,7 +450,7 @@ def prove_pair(report, extraction, ring):
             a, b = ([g for g in row if g.net == net] for net in devices)
             name_a, name_b = (extraction.label(n) for n in devices)
 
-            # centroids in this row alone
+            # compare centroids in this row alone
             if a and b:
                 x_a, x_b = centroid(a), centroid(b)
                 report.proof(f"row {number}", f"{name_a} centroid {nm(x_a)} nm, {name_b} {nm(x_b)} nm",
@@ -458,7 +458,7 @@ def prove_pair(report, extraction, ring):
             else:
                 report.proof(f"row {number}", f"centroid: {name_a} has {len(a)} gates, {name_b} {len(b)}", False)
 
-            # equal counts and equal gate area
+            # compare gate counts and gate area
             report.proof(f"row {number}", f"gate count {name_a} {len(a)}, {name_b} {len(b)}", len(a) == len(b))
             area_a, area_b = sum(g.area for g in a), sum(g.area for g in b)
             report.proof(f"row {number}", f"gate area {name_a} {area_a / 1e6:.4f} um2, {name_b} {area_b / 1e6:.4f} um2",
@@ -473,7 +473,7 @@ def prove_mirror(report, extraction, ring):
         working = [g for g in row if ring.net is None or g.net != ring.net]
         shared = frozenset.intersection(*(g.diffusions for g in working)) if working else frozenset()
 
-        # group by gate net and the diffusion nets the groups do not share
+        # group by gate net and by the diffusion nets that not every gate shares
         groups = {}
         for gate in working:
             groups.setdefault((gate.net, gate.diffusions - shared), []).append(gate)
@@ -495,7 +495,7 @@ def prove_res_array(report, extraction, ring):
         report.proof("strips", "no poly resistor strips, so nothing to prove", False)
         return
 
-    # two heads per strip, all strips along one axis
+    # find two heads on every strip and one axis for all
     broken = [s for s in strips if len(s.heads) != 2]
     if broken:
         report.proof("strips", f"{len(broken)} of {len(strips)} strips lack a head at each end (head counts "
@@ -514,7 +514,7 @@ def prove_res_array(report, extraction, ring):
     strips = sorted(strips, key=lambda s: s.centre(axis))
     report.proof("strips", f"{len(strips)} strips, ordered by {across}", True)
 
-    # dummies at both ends
+    # check the dummies at both ends
     for side, strip in (("first", strips[0]), ("last", strips[-1])):
         nets = [net for _, net in strip.heads]
         ok = ring.net is not None and all(net == ring.net for net in nets)
@@ -522,7 +522,7 @@ def prove_res_array(report, extraction, ring):
                      f"{', '.join(extraction.label(n) for n in nets)}"
                      + (", a dummy" if ok else ", not a dummy on the ring net"), ok)
 
-    # one width and one length for every strip
+    # compare every strip's width and length
     sizes = [(s.box[axis], s.box[1 - axis]) for s in strips]
     counts = Counter(sizes)
     common = min(counts, key=lambda s: (-counts[s], s))
@@ -530,7 +530,7 @@ def prove_res_array(report, extraction, ring):
     report.proof("strips", f"width {nm(common[0])} nm and length {nm(common[1])} nm"
                  + (f"; {', '.join(odd)}" if odd else " for every strip"), not odd)
 
-    # resistors: strips joined through unlabelled nets, or between the same labelled nets
+    # join strips into resistors through unlabelled nets, then by their labelled ends
     working = [s for s in strips if not (ring.net is not None and all(net == ring.net for _, net in s.heads))]
     parent = list(range(len(working)))
 
@@ -557,7 +557,7 @@ def prove_res_array(report, extraction, ring):
         key = ends if ends else frozenset(net for strip in chain for _, net in strip.heads)
         resistors.setdefault(key, []).extend(chain)
 
-    # common centroid of the resistors
+    # compare the resistors' centroids
     placed = []
     for ends, chain in resistors.items():
         area2 = sum(s.area2[axis] for s in chain)

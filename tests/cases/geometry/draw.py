@@ -86,7 +86,7 @@ class Sketch:
         right = [x + lengths.get(i, l) for i, x in enumerate(left)]
         column_x = [left[0] - 250] + [(right[i] + left[i + 1]) / 2 for i in range(len(gates) - 1)] + [right[-1] + 250]
 
-        # diffusion, implant and widened fingers
+        # draw the diffusion, its implant and any widened finger
         x0, x1 = column_x[0] - 250, column_x[-1] + 250
         self.box("diff.drawing", x0, y0, x1, y0 + w)
         for i, extra in widen.items():
@@ -95,7 +95,7 @@ class Sketch:
         if implant:
             self.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + w + max(widen.values(), default=0) + IMPLANT)
 
-        # gates with a contact pad above the diffusion
+        # draw each gate with a contact pad above the diffusion
         for i, net in enumerate(gates):
             centre = (left[i] + right[i]) / 2
             pad_y = y0 + w + 600
@@ -104,7 +104,7 @@ class Sketch:
             self.contact(centre, pad_y)
             self.reach(net, centre, pad_y, top[net])
 
-        # source-drain contacts down to their tracks
+        # run the source-drain contacts down to their tracks
         for x, net in zip(column_x, columns):
             self.contact(x, y0 + w / 2)
             self.reach(net, x, y0 + w / 2, bottom[net])
@@ -143,7 +143,7 @@ class Sketch:
             if not n.startswith("_") and not (n == net and label is None):
                 self.text("met1.label", label if n == net else n, x, min(ys))
 
-        # the box the ring goes around
+        # place the ring around everything, or beside it
         core = self.cell.bbox() if not self.cell.bbox().empty() else db.Box(0, 0, 3000, 2000)
         left = min(strap_x.values(), default=0) - MET1
         core = db.Box(min(core.left, left), core.bottom, core.right, core.top)
@@ -158,7 +158,7 @@ class Sketch:
             if label is not None:
                 self.text("met1.label", label, outer.left + outer.width() / 4, outer.bottom + RING_WIDTH / 2)
 
-        # tracks to their straps, or to the ring's left side
+        # run the tracks to their straps, or to the ring's left side
         for (n, y), xs in self.tracks.items():
             if ring is not None and n == net:
                 end = outer.left + RING_WIDTH / 2
@@ -191,7 +191,7 @@ class Sketch:
             grown = side.enlarged(IMPLANT, IMPLANT)
             self.box(implant, grown.left, grown.bottom, grown.right, grown.top)
 
-        # contacts a quarter of the way along each side
+        # contact each side a quarter of the way from each end
         half = RING_WIDTH / 2
         for fraction in (0.25, 0.75):
             x = outer.left + (outer.right - outer.left) * fraction

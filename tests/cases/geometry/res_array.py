@@ -1,8 +1,9 @@
 """Resistor array cases"""
 from draw import Sketch, drawn
 
-# Strips by letter, as (top head, bottom head): RA is two strips in series through
-# the unlabelled _MID, RB two strips in parallel, D a dummy on the ring.
+# Strips by letter, as (top head, bottom head): a and A make one resistor in series
+# through the unlabelled _MID, each pair of b or c strips one in parallel, and D is a
+# dummy on the ring.
 STRIPS = {
     "D": ("VSS", "VSS"),
     "a": ("A1", "_MID"),

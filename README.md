@@ -12,6 +12,7 @@ Two primitives are built so far, both on SKY130: `pair_abba`, an ABBA common-cen
 | `signoff` | DRC, LVS, extraction, LEF and specification checks |
 | Magic, Netgen, KLayout | run by `signoff` |
 | Python 3 | the stand-in check for cells without devices |
+| KLayout's Python module (`$PYTHON_EXE`) | the geometric check |
 | sky130A under `$PDK_ROOT` | the kit |
 
 The project needs the `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` means that a cell is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the cells are not signed off yet.
@@ -21,9 +22,10 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make` | builds the views of every kit into `build/` (SG13G2 is not built yet) |
-| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml` and the empty-cell check |
-| `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` and prints the time per run (target: under 0.1 s) |
+| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check and the geometric check |
+| `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba` (target: well under 10 s), per run |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
+| `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -85,3 +87,32 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit 25025
 | area | 80.353 µm² | 24.705 µm² |
 
 The verdict is `SIGNOFF OPEN`. Every row of the specification fails for want of the block, and each stands in `signoff/pending`. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
+
+## Geometric check
+
+Sign-off extracts R and C only, so LVS passes a cell whose guard ring is open or whose rows are tiled AABB. The geometric check `checks/geometry.py` reads the built GDS and proves the matching structure itself. You run it on every primitive of a kit with
+
+```sh
+make check-geometry KIT=sky130
+```
+
+which reads `kind` and `name` from each description in `prim/sky130/` and checks `build/gds/sky130/NAME.gds`. On one cell you run
+
+```sh
+$PYTHON_EXE checks/geometry.py --kit sky130 --kind pair_abba --cell pair_abba build/gds/sky130/pair_abba.gds
+```
+
+The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`. The check looks up every layer by its name (for example `poly.drawing` or `met1.label`) in the kit's own KLayout layer file, `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, and `--layers FILE` gives it another one. It flattens the cell and extracts it with KLayout, one device per finger, with diffusion, poly, tap, licon, li, metal 1, metal 2 and their vias connected and the labels on li, metal 1 and metal 2 naming the nets. A row is one diffusion polygon, and a resistor strip is poly under `poly.res` with its two heads outside it.
+
+| kind | proofs |
+|---|---|
+| every kind | The tap merges into one polygon with one hole, every gate and strip body lies in that hole, and the ring's net carries VSS for a p-tap (under PSDM) or VDD for an n-tap (under NSDM, inside NWELL). `guard_ring` has only these proofs. |
+| `pair_abba` | The two devices are the two gate nets, other than the ring's, of the gates inside the rows. In each row by itself their gate centroids lie within 5 nm, and they have equal gate counts and equal gate area. The first and last gate of each row is a dummy, with its gate on the ring's net, the L of the other gates and the row's pitch to its neighbour. |
+| `mirror_cascode` | In each row, the gates off the ring's net are grouped by gate net and by the diffusion nets that not every gate of the row shares, so that reference and output devices, bottom and cascode, fall into separate groups. All group centroids lie within 5 nm, and the row ends are dummies as in the pair. A mirror may have a ratio, so counts are not compared. |
+| `res_array` | The first and last strip are dummies, with both heads on the ring's net. Every strip has the same width and length. Strips joined through unlabelled nets form one series resistor, strips between the same two labelled nets one parallel resistor, and the centroids of all resistors lie within 5 nm. |
+
+The row's pitch is the most common centre spacing of its inner gates, the smaller one on a tie. A row of a mirror, or an array, with fewer than two groups or resistors has nothing to match and fails.
+
+The check prints one line per proof, such as `geometry: pair_abba: row 1: GA centroid 4550 nm, GB 4550 nm: pass`, and ends with `geometry: CELL: PASS` or `geometry: CELL: FAIL (N proofs failed)`. It exits 0 only on PASS. A missing or unreadable GDS, a missing cell, an unknown kit or kind, a layer file without a needed layer, a cell with no devices (pair and mirror) or no strips (array), and any error inside the check end in FAIL.
+
+`tests/test_geometry.py`, run by `make unit`, draws small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
