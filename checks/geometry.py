@@ -432,7 +432,7 @@ def prove_devices(report, extraction):
         report.proof("devices", "no MOS gates, so nothing to prove", False)
         return False
     count = Counter(g.channel for g in extraction.gates)
-    report.proof("devices", f"{count['NMOS']} NMOS and {count['PMOS']} PMOS fingers in {len(extraction.rows)} rows", True)
+    report.proof("devices", f"{count['NMOS']} NMOS and {count['PMOS']} PMOS fingers in {len(extraction.rows)} row{'s' if len(extraction.rows) != 1 else ''}", True)
     return True
 
 
