@@ -107,7 +107,7 @@ The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`. 
 | kind | proofs |
 |---|---|
 | every kind | The tap merges into one polygon with one hole, every gate and strip body lies in that hole, and the ring's net carries VSS for a p-tap (under PSDM) or VDD for an n-tap (under NSDM, inside NWELL). `guard_ring` has only these proofs. |
-| `pair_abba` | The two devices are the two gate nets, other than the ring's, of the gates inside the rows. In each row by itself their gate centroids lie within 5 nm, and they have equal gate counts and equal gate area. The first and last gate of each row is a dummy, with its gate on the ring's net, the L of the other gates and the row's pitch to its neighbour. |
+| `pair_abba` | The two devices are the gate nets, other than the ring's, of the gates between the row ends, and there must be two. In each row by itself their gate centroids lie within 5 nm, and they have equal gate counts and equal gate area. The first and last gate of each row is a dummy, with its gate on the ring's net, the L of the other gates and the row's pitch to its neighbour. |
 | `mirror_cascode` | In each row, the gates off the ring's net are grouped by gate net and by the diffusion nets that not every gate of the row shares, so that reference and output devices, bottom and cascode, fall into separate groups. All group centroids lie within 5 nm, and the row ends are dummies as in the pair. A mirror may have a ratio, so counts are not compared. |
 | `res_array` | The first and last strip are dummies, with both heads on the ring's net. Every strip has the same width and length. Strips joined through unlabelled nets form one series resistor, strips between the same two labelled nets one parallel resistor, and the centroids of all resistors lie within 5 nm. |
 
