@@ -63,7 +63,7 @@ bench: views
 	@start=$$(date +%s%N); \
 	for i in $$(seq 5); do $(PYTHON_EXE) checks/geometry.py --kit $(KIT) --kind pair_abba --cell pair_abba build/gds/$(KIT)/pair_abba.gds > /dev/null || exit 1; done; \
 	end=$$(date +%s%N); \
-	echo "bench: geometry.py on pair_abba: $$(( (end - start) / 5 / 1000000 )) ms per run over 5 runs (target well under 10000 ms)"
+	echo "bench: geometry.py on pair_abba: $$(( (end - start) / 5 / 1000000 )) ms per run over 5 runs"
 
 clean:
 	rm -rf build

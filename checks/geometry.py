@@ -298,13 +298,13 @@ class Extraction:
 
 
 class Report:
-    def __init__(self, kind):
-        self.kind = kind
+    def __init__(self, cell):
+        self.cell = cell
         self.failed = 0
 
     def proof(self, subject, detail, ok):
         self.failed += 0 if ok else 1
-        print(f"geometry: {self.kind}: {subject}: {detail}: {'pass' if ok else 'FAIL'}", flush=True)
+        print(f"geometry: {self.cell}: {subject}: {detail}: {'pass' if ok else 'FAIL'}", flush=True)
 
 
 def nm(value):
@@ -557,7 +557,8 @@ def prove_res_array(report, extraction, ring):
         key = ends if ends else frozenset(net for strip in chain for _, net in strip.heads)
         resistors.setdefault(key, []).extend(chain)
 
-    # compare the resistors' centroids
+    # compare each resistor's centroid with the middle of the array
+    middle = (strips[0].centre(axis) + strips[-1].centre(axis)) / 2
     placed = []
     for ends, chain in resistors.items():
         area2 = sum(s.area2[axis] for s in chain)
@@ -565,13 +566,13 @@ def prove_res_array(report, extraction, ring):
         name = "-".join(sorted(extraction.label(n) for n in ends))
         placed.append((x, name, len(chain)))
     placed.sort(key=lambda p: p[1])
-    text = ", ".join(f"{name} ({count} strips) {nm(x)} nm" for x, name, count in placed)
-    if len(placed) < 2:
-        report.proof("resistors", f"{len(placed)} resistor ({text or 'none'}), nothing to match", False)
+    if not placed:
+        report.proof("resistors", "every strip is a dummy, so there is no resistor to place", False)
         return
-    spread = max(p[0] for p in placed) - min(p[0] for p in placed)
-    report.proof("resistors", f"centroids by {across} {text}; spread {nm(spread)} nm",
-                 spread <= CENTROID_TOLERANCE_NM + EXACT_NM)
+    text = ", ".join(f"{name} ({count} strips) {nm(x)} nm" for x, name, count in placed)
+    worst = max(abs(p[0] - middle) for p in placed)
+    report.proof("resistors", f"centroids by {across} {text}; middle of the array {nm(middle)} nm, "
+                 f"farthest {nm(worst)} nm off", worst <= CENTROID_TOLERANCE_NM + EXACT_NM)
 
 
 def run(arguments):
@@ -585,10 +586,10 @@ def run(arguments):
     layer_path = Path(arguments.layers) if arguments.layers else kit_layer_file(arguments.kit, kit)
     layers = resolve_layers(kit, layer_path)
     layout, cell = read_cell(arguments.gds, arguments.cell)
-    print(f"geometry: {arguments.kind}: {arguments.cell} from {arguments.gds}, layers from {layer_path}", flush=True)
+    print(f"geometry: {arguments.cell}: {arguments.kind} from {arguments.gds}, layers from {layer_path}", flush=True)
 
     extraction = Extraction(layout, cell, layers)
-    report = Report(arguments.kind)
+    report = Report(arguments.cell)
     ring = Ring(extraction)
     ring.prove(report, kit["supplies"])
     if arguments.kind == "pair_abba":

@@ -37,8 +37,8 @@ CASES = [
     case("array without its right dummy", array("D a b b A"), "fail", "last strip by x at 4675 nm has heads on A2, unlabelled net"),
 
     # resistors without a common centroid, either one ahead
-    case("array AABB", array("D a A b b D"), "fail", "spread 2000 nm"),
-    case("array BBAA", array("D b b a A D"), "fail", "spread 2000 nm"),
+    case("array AABB", array("D a A b b D"), "fail", "farthest 1000 nm off"),
+    case("array BBAA", array("D b b a A D"), "fail", "farthest 1000 nm off"),
 
     # one strip of another size, one grid step off
     case("array strip 5 nm longer", array(GOOD, lengths={2: 2005}), "fail", "strip 3 is 350 by 2005 nm"),
@@ -49,7 +49,10 @@ CASES = [
     case("array strip with one head", array(GOOD, headless={2}), "fail", "1 of 6 strips lack a head at each end"),
 
     # nothing to match, nothing to prove, no ring
-    case("array of one resistor", array("D a A D"), "fail", "nothing to match"),
+    # one resistor alone, centred and off the middle
+    case("array of one resistor", array("D a A D"), "pass", "A1-A2 (2 strips) 2175 nm; middle of the array 2175 nm"),
+    case("array of one resistor off the middle", array("D a A D D"), "fail", "farthest 500 nm off"),
+    case("array of dummies only", array("D D D"), "fail", "no resistor to place"),
     case("array with no strips", array(""), "fail", "no poly resistor strips"),
     case("array without its ring", array(GOOD, finish={"ring": None}), "fail", "no tap"),
 ]
