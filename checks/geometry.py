@@ -343,6 +343,16 @@ class Ring:
             holes = self.polygons[0].holes()
             report.proof("ring", f"tap is one polygon with {holes} hole{'s' if holes != 1 else ''}", holes == 1)
 
+        # prove the ring's li and metal 1 closed over its tap
+        if self.hole is not None:
+            band = db.Region(self.polygons[0])
+            for name in ("li", "met1"):
+                over = (extraction.flat[name] & band).merged()
+                polygons = list(over.each())
+                holes = polygons[0].holes() if len(polygons) == 1 else 0
+                shape = f"{len(polygons)} polygons" if len(polygons) != 1 else f"one polygon with {holes} hole{'s' if holes != 1 else ''}"
+                report.proof("ring", f"{name} over the tap is {shape}", len(polygons) == 1 and holes == 1)
+
         # look for gates and strip bodies outside the hole
         held = f"{len(extraction.gates)} gates and {len(extraction.strips)} strip bodies"
         if self.hole is None:

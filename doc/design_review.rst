@@ -12,14 +12,16 @@ The severities are those of the design review of the plan. Section and
 equation numbers refer to the thesis "Circuit Solutions to Compensate for
 Device Degradation in Analog Design in Scaled Technologies".
 
-So far the project has built the ``pair_abba`` and ``guard_ring`` cells on
-SKY130. signoff's drc, pex and lef pass for both, and its lvs passes for
-``pair_abba``. The verdict is SIGNOFF OPEN, because the lvs item of
+So far the project has built the four primitives on SKY130: ``pair_abba``,
+``mirror_cascode`` (an NMOS cell and a PMOS cell, ``mirror_cascode_p``),
+``res_array`` and ``guard_ring``. signoff's drc, pex and lef pass for all five
+cells, and its lvs passes for all but ``guard_ring``. The geometric check
+``make check-geometry KIT=sky130`` passes on all five, and signoff catches
+its three planted faults. The verdict is SIGNOFF OPEN, because the lvs item of
 ``guard_ring`` is open (see the last table) and no row of the specification is
-met yet. Only parts of finding 8
-are covered by a test or run. The other rows name the part and the issue that
-will cover them, and each specification row that is not met yet stands in
-``signoff/pending``.
+met yet. Only parts of finding 8 are covered by a test or run. The other rows
+name the part and the issue that will cover them, and each specification row
+that is not met yet stands in ``signoff/pending``.
 
 Findings of the design review
 =============================
@@ -367,4 +369,53 @@ Changes made while building
      - ``tests/test_empty_cell.py`` (a device on either side, a missing or
        extra port, another cell, a cut-off or missing netlist all fail),
        run by ``make test``.
+   * - 2
+     - Matching structure is proven on the GDS by the project's own
+       geometric check.
+     - Extraction is R and C only. A guard ring with a gap, a row drawn
+       AABB while its description reads ABBA, or a missing end dummy (when
+       both views lose it) all pass drc and lvs.
+     - High
+     - ``checks/geometry.py`` reads the layer numbers from the kit's
+       KLayout layer file and proves, per row, the A and B centroids within
+       5 nm, equal gate counts and area, tied end dummies of the same L and
+       pitch, and per cell a tap ring of one polygon with one hole around
+       every device, tied to its supply label. For resistor arrays it proves
+       the dummy end strips, one strip size and one centroid.
+     - ``tests/test_geometry.py`` (77 planted cases, run by ``make unit``),
+       ``make check-geometry KIT=sky130`` on every built cell, and the
+       faults ``dummy_removed``, ``ring_gap`` and ``aabb_tiling`` in
+       ``signoff run signoff/pfbamp_sky130.toml``.
+   * - 3
+     - The first ring proof covered the tap only.
+     - A ring whose tap is closed but whose li or metal 1 is cut passed the
+       geometric check. The tap still ties the body all round, but the
+       supply then reaches part of it through the tap's resistance alone.
+     - Low
+     - The check also proves that li and metal 1, taken over the ring's
+       tap, each form one polygon with one hole.
+     - Cases "guard ring with li cut", "guard ring with metal 1 cut" and
+       "pair ring with metal 1 cut" in ``tests/test_geometry.py``.
+   * - 4
+     - The resistor strips are limited to the five widths that Magic
+       extracts as kit devices, and to 0.51 µm of length.
+     - Magic's tech file extracts ``sky130_fd_pr__res_high_po`` at 0.35,
+       0.69, 1.41, 2.85 and 5.73 µm only. It reads the body 0.16 µm shorter
+       than the 66/13 marker, so a 0.50 µm body fails its DRC as an
+       xhrpoly narrower than 0.35 µm.
+     - Low
+     - ``tuspa build`` refuses other widths and lengths under 0.51 µm.
+     - Cases ``res_*`` in ``tests/cases/`` (just past and just inside each
+       limit), run by ``tests/res_array.rs``.
+   * - 5
+     - ``mirror_cascode`` is a wide-swing mirror with VC as a port.
+     - The bottom gates are tied to IN inside the cell, and the cascode gate
+       VC must be biased from outside, about one VGS plus one saturation
+       voltage above the rail. A VC that is too low puts the bottom devices
+       into triode. At tt with 50 µA into IN, the 1:2 cell gave a ratio of
+       1.982 at VC = 0.9 V and 1.9975 at 1.05 V in an ngspice DC run of its
+       SPICE view.
+     - Medium
+     - ``bias_cgm`` must supply VC at every corner (issue 5).
+     - Not yet. The bias is not built.
 

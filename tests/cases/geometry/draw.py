@@ -133,7 +133,7 @@ class Sketch:
                 self.contact(centre, y0 + 300)
                 self.reach(bottom_net, centre, y0 + 300, bottom_y[bottom_net])
 
-    def finish(self, ring="p", net="VSS", label="VSS", gap=False, split=False, beside=False):
+    def finish(self, ring="p", net="VSS", label="VSS", gap=False, split=False, beside=False, cut=None):
         """Draw the straps and tracks, then the tap ring tied to net (ring None: no ring)."""
         nets = [n for n in dict.fromkeys(n for n, _ in self.tracks) if ring is None or n != net]
         strap_x = {n: -800 - k * STRAP_PITCH for k, n in enumerate(nets)}
@@ -154,7 +154,7 @@ class Sketch:
             inner = core.enlarged(RING_MARGIN, RING_MARGIN)
         outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
         if ring is not None:
-            self.ring(ring, inner, outer, gap, split)
+            self.ring(ring, inner, outer, gap, split, cut)
             if label is not None:
                 self.text("met1.label", label, outer.left + outer.width() / 4, outer.bottom + RING_WIDTH / 2)
 
@@ -169,8 +169,8 @@ class Sketch:
             self.box("met2.drawing", min(xs + [end]) - TRACK / 2, y - TRACK / 2, max(xs + [end]) + TRACK / 2, y + TRACK / 2)
         return self
 
-    def ring(self, kind, inner, outer, gap, split):
-        """Kind p is a p-tap, n an n-tap in an n-well, n_bare an n-tap without its well."""
+    def ring(self, kind, inner, outer, gap, split, cut=None):
+        """Kind p is a p-tap, n an n-tap in an n-well, n_bare an n-tap without its well; cut opens one conductor only."""
         sides = [
             db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
             db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -185,9 +185,15 @@ class Sketch:
         if split:
             sides.append(db.Box(-450, inner.bottom, -250, inner.top))
         implant = "psdm.drawing" if kind == "p" else "nsdm.drawing"
-        for side in sides:
+        middle = (outer.left + outer.right) // 2
+        for number, side in enumerate(sides):
             for layer in ("tap.drawing", "li1.drawing", "met1.drawing"):
-                self.box(layer, side.left, side.bottom, side.right, side.top)
+                if layer == cut and number == 0:
+                    # leave a 0.1 um slot across the bottom side of this conductor
+                    self.box(layer, side.left, side.bottom, middle - 50, side.top)
+                    self.box(layer, middle + 50, side.bottom, side.right, side.top)
+                else:
+                    self.box(layer, side.left, side.bottom, side.right, side.top)
             grown = side.enlarged(IMPLANT, IMPLANT)
             self.box(implant, grown.left, grown.bottom, grown.right, grown.top)
 

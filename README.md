@@ -185,7 +185,7 @@ The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`. 
 
 | kind | proofs |
 |---|---|
-| every kind | The tap merges into one polygon with one hole, every gate and strip body lies in that hole, and the ring's net carries VSS for a p-tap (under PSDM) or VDD for an n-tap (under NSDM, inside NWELL). `guard_ring` has only these proofs. |
+| every kind | The tap merges into one polygon with one hole, li and metal 1 over the tap each form one polygon with one hole too, every gate and strip body lies in the tap's hole, and the ring's net carries VSS for a p-tap (under PSDM) or VDD for an n-tap (under NSDM, inside NWELL). `guard_ring` has only these proofs. |
 | `pair_abba` | The two devices are the gate nets, other than the ring's, of the gates between the row ends, and there must be two. In each row by itself their gate centroids lie within 5 nm, and they have equal gate counts and equal gate area. The first and last gate of each row is a dummy, with its gate on the ring's net, the L of the other gates and the row's pitch to its neighbour. |
 | `mirror_cascode` | In each row, the gates off the ring's net are grouped by gate net and by the diffusion nets that not every gate of the row shares, so that reference and output devices, bottom and cascode, fall into separate groups. All group centroids lie within 5 nm, and the row ends are dummies as in the pair. A mirror may have a ratio, so counts are not compared. |
 | `res_array` | The first and last strip are dummies, with both heads on the ring's net. Every strip has the same width and length. Strips joined through unlabelled nets form one series resistor, and strips between the same two labelled nets one parallel resistor. The centroid of every resistor lies within 5 nm of the middle of the array, halfway between the first and last strip, so that all resistors share one centroid. |
@@ -194,8 +194,8 @@ The row's pitch is the most common centre spacing of its inner gates, the smalle
 
 The check prints one line per proof, such as `geometry: pair_abba: row 1: GA centroid 4550 nm, GB 4550 nm: pass`, and ends with `geometry: CELL: PASS` or `geometry: CELL: FAIL (N proofs failed)`. It exits 0 only on PASS. A missing or unreadable GDS, a missing cell, an unknown kit or kind, a layer file without a needed layer, a cell with no devices (pair and mirror) or no strips (array), and any error inside the check end in FAIL.
 
-You can compare the centroids that the check prints with a hand calculation. In `pair_abba` the gate pitch is 430 nm (0.15 µm of gate, 0.17 µm of contact and 0.055 µm of licon.11 on each side), and a row of 10 gates starts 280 nm into its diffusion, so the gate centres sit at 355 + 430·i nm. The A gates are i = 1, 2, 7 and 8 and the B gates i = 3 to 6, whose mean i is 4.5 for both, which puts both centroids at 2290 nm from the diffusion's left edge. That edge lies 2260 nm into the 9100 nm wide cell, so both centroids are at 4550 nm, as the check prints. Each built cell is symmetric about its middle, so the check's centroids are half the cell's width there: 12540 nm in `mirror_cascode` (25.08 µm), 9475 nm in `mirror_cascode_p` (18.95 µm) and 5770 nm in `res_array` (11.54 µm).
+You can compare the centroids that the check prints with a hand calculation. In `pair_abba` the gate pitch is 430 nm (0.15 µm of gate, 0.17 µm of contact and 0.055 µm of licon.11 on each side), and a row of 10 gates starts 280 nm into its diffusion, so the gate centres sit at 355 + 430·i nm. The A gates are i = 1, 2, 7 and 8 and the B gates i = 3 to 6, whose mean i is 4.5 for both, which puts both centroids at 2290 nm from the diffusion's left edge. That edge lies 2260 nm into the 9100 nm wide cell, so both centroids are at 4550 nm, as the check prints. In the other built cells the printed centroids equal half the cell's width: 12540 nm in `mirror_cascode` (25.08 µm), 9475 nm in `mirror_cascode_p` (18.95 µm) and 5770 nm in `res_array` (11.54 µm).
 
-Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two, and LVS sees none of them.
+Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
+`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
