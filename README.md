@@ -163,7 +163,18 @@ The SPICE view has one instance per strip, dummies included (for example `XRD1 V
 
 ## Sign-off on SKY130
 
-SIGNOFF_TABLE_PENDING
+These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit dc75d61, whose views equal the committed ones.
+
+| check | pair_abba | mirror_cascode | mirror_cascode_p | res_array | guard_ring |
+|---|---|---|---|---|---|
+| drc (KLayout deck and Magic full rules) | pass | pass | pass | pass | pass |
+| lvs | pass, 20 devices and 6 ports | pass, 26 devices and 4 ports | pass, 18 devices and 4 ports | pass, 6 devices and 5 ports | open (see below) |
+| pex | pass, 22.8 fF of wiring | pass, 35.5 fF | pass, 39.8 fF | pass, 8.1 fF | pass, 0 fF |
+| lef | pass, 6 pins | pass, 4 pins | pass, 4 pins | pass, 5 pins | pass, 1 pin |
+| geometric check | pass | pass | pass | pass | pass |
+| area | 80.353 µm² | 135.43 µm² | 104.41 µm² | 131.56 µm² | 24.705 µm² |
+
+signoff's faults check caught all three planted faults of the geometric check in the same run.
 
 The verdict is `SIGNOFF OPEN`. Every row of the specification fails for want of the block, and each stands in `signoff/pending`. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 
