@@ -59,35 +59,19 @@ pub fn check_end_dummies(row: &Row, dummy: &str) -> Result<(), Error> {
     Ok(())
 }
 
-/// Refuse a row in which the devices do not share one centroid.
+/// Refuse a row in which the devices differ in unit count or do not share one centroid.
 pub fn check_common_centroid(row: &Row, devices: &[&str]) -> Result<(), Error> {
-    let text = row.join(" ");
-    let mut first: Option<(usize, usize, &str)> = None;
-    for device in devices {
-        let at = positions(row, device);
-        if at.is_empty() {
-            return Err(Error::new(format!("pattern '{text}' has no unit of device '{device}'")));
-        }
-        let sum: usize = at.iter().sum();
-        match first {
-            None => first = Some((sum, at.len(), device)),
-            Some((sum0, count0, device0)) => {
-                if count0 != at.len() {
-                    return Err(Error::new(format!(
-                        "pattern '{text}' has {count0} units of '{device0}' and {} of '{device}'",
-                        at.len()
-                    )));
-                }
-                // compare centroids as sums over equal counts
-                if sum0 != sum {
-                    return Err(Error::new(format!(
-                        "pattern '{text}' has no common centroid: '{device0}' sits at {:.1} and '{device}' at {:.1}",
-                        sum0 as f64 / count0 as f64,
-                        sum as f64 / at.len() as f64
-                    )));
-                }
-            }
-        }
+    check_centroid_ratio(row, devices)?;
+    let counts: Vec<usize> = devices.iter().map(|device| positions(row, device).len()).collect();
+    if let Some(k) = (1..devices.len()).find(|&k| counts[k] != counts[0]) {
+        return Err(Error::new(format!(
+            "pattern '{}' has {} units of '{}' and {} of '{}'",
+            row.join(" "),
+            counts[0],
+            devices[0],
+            counts[k],
+            devices[k]
+        )));
     }
     Ok(())
 }
@@ -140,6 +124,15 @@ mod tests {
         assert!(check_common_centroid(&row("D A A B B D"), &["A", "B"]).is_err());
         assert!(check_common_centroid(&row("D B B A A D"), &["A", "B"]).is_err());
         assert!(check_common_centroid(&row("D A B B D"), &["A", "B"]).is_err());
+    }
+
+    #[test]
+    fn pair_needs_equal_unit_counts() {
+        eprintln!("tiler: unequal counts refused for a pair");
+        let message = check_common_centroid(&row("D A B A D"), &["A", "B"]).unwrap_err().message;
+        assert!(message.contains("2 units of 'A' and 1 of 'B'"), "{message}");
+        let message = check_common_centroid(&row("D B A B D"), &["A", "B"]).unwrap_err().message;
+        assert!(message.contains("1 units of 'A' and 2 of 'B'"), "{message}");
     }
 
     #[test]

@@ -7,32 +7,6 @@ use gds21::{GdsElement, GdsLibrary};
 use tuspa::device::Layout;
 use tuspa::kit::Layer;
 
-/// Build cases with the command; return (exit ok, stderr, files written, output folder).
-fn run(test: &str, cases: &[&str], kit: &str) -> (bool, String, usize, std::path::PathBuf) {
-    let out = scratch(&format!("mirror-{test}"));
-    let files: Vec<_> = cases.iter().map(|c| case(c)).collect();
-    let result = build(kit, &out, &files);
-    let written = files_under(&out).len();
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), written, out)
-}
-
-fn refused(test: &str, cases: &[&str], kit: &str, words: &str) {
-    eprintln!("mirror: {test}: expect '{words}'");
-    let (ok, stderr, written, out) = run(test, cases, kit);
-    let _ = std::fs::remove_dir_all(&out);
-    assert!(!ok, "{test}: built, but should be refused");
-    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
-    assert_eq!(written, 0, "{test}: {written} files were written after a refusal");
-}
-
-fn accepted(test: &str, cases: &[&str]) {
-    eprintln!("mirror: {test}: expect a build");
-    let (ok, stderr, written, out) = run(test, cases, "sky130");
-    let _ = std::fs::remove_dir_all(&out);
-    assert!(ok, "{test}: refused: {stderr}");
-    assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
-}
-
 /// Lay a case out in memory.
 fn layout(name: &str) -> Layout {
     let kit = tuspa::kit::lookup("sky130").unwrap();
@@ -47,7 +21,7 @@ fn netlist_of_each_channel() {
         ("mirror_pmos", "sky130_fd_pr__pfet_01v8", "VDD", 2, 2, 2),
     ] {
         eprintln!("mirror: SPICE of {name}");
-        let (ok, stderr, _, out) = run(&format!("netlist-{name}"), &[name], "sky130");
+        let (ok, stderr, _, out) = run(&format!("mirror-netlist-{name}"), &[name], "sky130");
         assert!(ok, "{stderr}");
         let text = std::fs::read_to_string(out.join(format!("views/sky130/{name}.spice"))).unwrap();
         let _ = std::fs::remove_dir_all(&out);
@@ -92,7 +66,7 @@ fn netlist_of_each_channel() {
 fn labels_ring_and_well_in_gds() {
     for (name, rail, well) in [("mirror_row", "VSS", false), ("mirror_pmos", "VDD", true)] {
         eprintln!("mirror: GDS of {name} read back");
-        let (ok, stderr, _, out) = run(&format!("gds-{name}"), &[name], "sky130");
+        let (ok, stderr, _, out) = run(&format!("mirror-gds-{name}"), &[name], "sky130");
         assert!(ok, "{stderr}");
         let lib = GdsLibrary::open(out.join(format!("gds/sky130/{name}.gds"))).unwrap();
         let _ = std::fs::remove_dir_all(&out);

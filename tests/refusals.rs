@@ -3,31 +3,6 @@
 mod common;
 use common::*;
 
-/// Build one case; return (exit ok, stderr, files written).
-fn run(test: &str, cases: &[&str], kit: &str) -> (bool, String, usize) {
-    let out = scratch(test);
-    let files: Vec<_> = cases.iter().map(|c| case(c)).collect();
-    let result = build(kit, &out, &files);
-    let written = files_under(&out).len();
-    let _ = std::fs::remove_dir_all(&out);
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), written)
-}
-
-fn refused(test: &str, cases: &[&str], kit: &str, words: &str) {
-    eprintln!("refusals: {test}: expect '{words}'");
-    let (ok, stderr, written) = run(test, cases, kit);
-    assert!(!ok, "{test}: built, but should be refused");
-    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
-    assert_eq!(written, 0, "{test}: {written} files were written after a refusal");
-}
-
-fn accepted(test: &str, cases: &[&str]) {
-    eprintln!("refusals: {test}: expect a build");
-    let (ok, stderr, written) = run(test, cases, "sky130");
-    assert!(ok, "{test}: refused: {stderr}");
-    assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
-}
-
 #[test]
 fn unknown_kit() {
     refused("nokit", &["pair_abba_row"], "nokit", "unknown kit 'nokit'");

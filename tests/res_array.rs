@@ -10,32 +10,6 @@ use tuspa::kit::Layer;
 use tuspa::prim::Description;
 use tuspa::prim::res_array;
 
-/// Build cases; return (exit ok, stderr, files written) and the output folder.
-fn run(test: &str, cases: &[&str], kit: &str) -> (bool, String, usize, std::path::PathBuf) {
-    let out = scratch(&format!("res-{test}"));
-    let files: Vec<_> = cases.iter().map(|c| case(c)).collect();
-    let result = build(kit, &out, &files);
-    let written = files_under(&out).len();
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), written, out)
-}
-
-fn refused(test: &str, cases: &[&str], kit: &str, words: &str) {
-    eprintln!("res_array: {test}: expect '{words}'");
-    let (ok, stderr, written, out) = run(test, cases, kit);
-    let _ = std::fs::remove_dir_all(&out);
-    assert!(!ok, "{test}: built, but should be refused");
-    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
-    assert_eq!(written, 0, "{test}: {written} files were written after a refusal");
-}
-
-fn accepted(test: &str, cases: &[&str]) {
-    eprintln!("res_array: {test}: expect a build");
-    let (ok, stderr, written, out) = run(test, cases, "sky130");
-    let _ = std::fs::remove_dir_all(&out);
-    assert!(ok, "{test}: refused: {stderr}");
-    assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
-}
-
 fn described(name: &str) -> res_array::ResArray {
     let text = std::fs::read_to_string(case(name)).unwrap();
     match Description::parse(&text, name).unwrap() {
@@ -51,7 +25,7 @@ fn devices(text: &str) -> Vec<Vec<&str>> {
 #[test]
 fn netlist_of_series_and_parallel() {
     eprintln!("res_array: SPICE of d A B B A d");
-    let (ok, stderr, _, out) = run("netlist", &["res_abba"], "sky130");
+    let (ok, stderr, _, out) = run("res-netlist", &["res_abba"], "sky130");
     assert!(ok, "{stderr}");
     let text = std::fs::read_to_string(out.join("views/sky130/res_abba.spice")).unwrap();
     let _ = std::fs::remove_dir_all(&out);
@@ -80,7 +54,7 @@ fn netlist_of_series_and_parallel() {
 #[test]
 fn series_chain_runs_end_to_end() {
     eprintln!("res_array: two series resistors of four strips");
-    let (ok, stderr, _, out) = run("chain", &["res_interleaved"], "sky130");
+    let (ok, stderr, _, out) = run("res-chain", &["res_interleaved"], "sky130");
     assert!(ok, "{stderr}");
     let text = std::fs::read_to_string(out.join("views/sky130/res_interleaved.spice")).unwrap();
     let _ = std::fs::remove_dir_all(&out);
@@ -100,7 +74,7 @@ fn series_chain_runs_end_to_end() {
 #[test]
 fn strip_names_stay_apart() {
     eprintln!("res_array: instance names of A and A1");
-    let (ok, stderr, _, out) = run("names", &["res_digit_names"], "sky130");
+    let (ok, stderr, _, out) = run("res-names", &["res_digit_names"], "sky130");
     assert!(ok, "{stderr}");
     let text = std::fs::read_to_string(out.join("views/sky130/res_digit_names.spice")).unwrap();
     let _ = std::fs::remove_dir_all(&out);
@@ -203,7 +177,7 @@ fn drawn_bodies_share_the_centroid() {
 #[test]
 fn one_label_a_port_on_metal() {
     eprintln!("res_array: port labels in the GDS");
-    let (ok, stderr, _, out) = run("labels", &["res_abba"], "sky130");
+    let (ok, stderr, _, out) = run("res-labels", &["res_abba"], "sky130");
     assert!(ok, "{stderr}");
     let lib = GdsLibrary::open(out.join("gds/sky130/res_abba.gds")).unwrap();
     let lef = std::fs::read_to_string(out.join("views/sky130/res_abba.lef")).unwrap();

@@ -4,10 +4,10 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    bar_height, bar_offset, draw_mos_row, draw_tap_ring, met1_column_width, min_contact_width, Channel, GateGroup,
+    bar_height, bar_offset, draw_mos_row, draw_tap_ring, met1_column_width, Channel, GateGroup,
     Layout, MosRow, Outward, Side,
 };
-use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, um_to_nm, Nm, Rect};
+use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
 use crate::tiler;
@@ -60,7 +60,6 @@ impl Checked {
 }
 
 fn check(kit: &Kit, desc: &MirrorCascode) -> Result<Checked, Error> {
-    let r = &kit.rules;
     let channel = match desc.channel.as_str() {
         "n" => Channel::N,
         "p" => Channel::P,
@@ -68,25 +67,7 @@ fn check(kit: &Kit, desc: &MirrorCascode) -> Result<Checked, Error> {
             return Err(Error::new(format!("channel = '{other}' is neither 'n' nor 'p'")));
         }
     };
-    let w = um_to_nm(desc.w, r.grid.value, "w")?;
-    let l = um_to_nm(desc.l, r.grid.value, "l")?;
-    let min_w = r.mos_width.value.max(min_contact_width(kit));
-    if w < min_w {
-        return Err(Error::new(format!(
-            "w = {} um is under the kit's minimum transistor width {} um ({})",
-            fmt_um(w),
-            fmt_um(min_w),
-            r.mos_width.name
-        )));
-    }
-    if l < r.poly_width.value {
-        return Err(Error::new(format!(
-            "l = {} um is under the kit's minimum gate length {} um ({})",
-            fmt_um(l),
-            fmt_um(r.poly_width.value),
-            r.poly_width.name
-        )));
-    }
+    let (w, l) = super::check_mos_size(kit, desc.w, desc.l)?;
     if desc.rows == 0 {
         return Err(Error::new("rows = 0: a mirror needs at least one row".to_string()));
     }

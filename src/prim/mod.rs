@@ -8,7 +8,8 @@ pub mod res_array;
 use serde::Deserialize;
 
 use crate::Error;
-use crate::device::Layout;
+use crate::device::{min_contact_width, Layout};
+use crate::geom::{fmt_um, um_to_nm, Nm};
 use crate::kit::Kit;
 use crate::netlist::Subckt;
 
@@ -63,4 +64,29 @@ impl Description {
 pub struct Built {
     pub layout: Layout,
     pub netlist: Subckt,
+}
+
+/// Finger width and gate length in nm, refused off the grid or under the kit's minimum.
+pub fn check_mos_size(kit: &Kit, w_um: f64, l_um: f64) -> Result<(Nm, Nm), Error> {
+    let r = &kit.rules;
+    let w = um_to_nm(w_um, r.grid.value, "w")?;
+    let l = um_to_nm(l_um, r.grid.value, "l")?;
+    let min_w = r.mos_width.value.max(min_contact_width(kit));
+    if w < min_w {
+        return Err(Error::new(format!(
+            "w = {} um is under the kit's minimum transistor width {} um ({})",
+            fmt_um(w),
+            fmt_um(min_w),
+            r.mos_width.name
+        )));
+    }
+    if l < r.poly_width.value {
+        return Err(Error::new(format!(
+            "l = {} um is under the kit's minimum gate length {} um ({})",
+            fmt_um(l),
+            fmt_um(r.poly_width.value),
+            r.poly_width.name
+        )));
+    }
+    Ok((w, l))
 }

@@ -45,3 +45,34 @@ pub fn files_under(dir: &Path) -> Vec<PathBuf> {
     }
     found
 }
+
+/// Build cases with the command; return (exit ok, stderr, files written, output folder).
+#[allow(dead_code)]
+pub fn run(test: &str, cases: &[&str], kit: &str) -> (bool, String, usize, PathBuf) {
+    let out = scratch(test);
+    let files: Vec<_> = cases.iter().map(|c| case(c)).collect();
+    let result = build(kit, &out, &files);
+    let written = files_under(&out).len();
+    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), written, out)
+}
+
+/// Expect a refusal that names `words` and writes nothing.
+#[allow(dead_code)]
+pub fn refused(test: &str, cases: &[&str], kit: &str, words: &str) {
+    eprintln!("refused: {test}: expect '{words}'");
+    let (ok, stderr, written, out) = run(test, cases, kit);
+    let _ = std::fs::remove_dir_all(&out);
+    assert!(!ok, "{test}: built, but should be refused");
+    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
+    assert_eq!(written, 0, "{test}: {written} files were written after a refusal");
+}
+
+/// Expect GDS, SPICE and LEF for each case.
+#[allow(dead_code)]
+pub fn accepted(test: &str, cases: &[&str]) {
+    eprintln!("accepted: {test}: expect a build");
+    let (ok, stderr, written, out) = run(test, cases, "sky130");
+    let _ = std::fs::remove_dir_all(&out);
+    assert!(ok, "{test}: refused: {stderr}");
+    assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
+}
