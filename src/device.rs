@@ -366,3 +366,88 @@ pub fn min_contact_width(kit: &Kit) -> Nm {
     let r = &kit.rules;
     r.licon_size.value + 2 * r.diff_licon_enclosure_dir.value
 }
+
+/// Spacing of rows whose source-drain columns rise to metal-2 tracks over the diffusion.
+#[derive(Clone, Copy, Debug)]
+pub struct RowStack {
+    /// Reach of the metal-1 columns past the diffusion.
+    pub reach: Nm,
+    pub bar_gap: Nm,
+    /// Bottom of the bar contacts above the diffusion's top edge.
+    pub licon_rel: Nm,
+    pub row_pitch: Nm,
+    /// Centre lines of the highest and lowest track, relative to the diffusion.
+    pub track_top: Nm,
+    pub track_bottom: Nm,
+}
+
+/// Space rows of width `w` so that `tracks` metal-2 tracks fit over each.
+pub fn row_stack(kit: &Kit, w: Nm, tracks: usize) -> RowStack {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let via = r.via_size.value;
+    let track_pitch = via + 2 * r.met2_via_enclosure.value + r.met2_space.value;
+    let via_margin = r.met1_via_enclosure_dir.value + via / 2;
+    let strip_below_licon = r.met1_mcon_enclosure.value;
+    let gaps = tracks as Nm - 1;
+
+    // reach of the columns, and the bar gap it needs
+    let need_reach = (gaps * track_pitch + 2 * via_margin - w + 1) / 2;
+    let reach_default = bar_offset(kit) + r.poly_licon_enclosure.value - strip_below_licon - r.met1_space.value;
+    let reach = floor_grid(need_reach.max(reach_default) + grid - 1, grid);
+    let bar_gap = reach + r.met1_space.value + strip_below_licon - r.poly_licon_enclosure.value;
+    let bar_top = bar_gap + bar_height(kit);
+    RowStack {
+        reach,
+        bar_gap,
+        licon_rel: bar_gap + r.poly_licon_enclosure.value,
+        row_pitch: w + 2 * bar_top + r.poly_space.value,
+        track_top: w + reach - via_margin,
+        track_bottom: -reach + via_margin,
+    }
+}
+
+/// Join the bar contacts of one gate net on one side with li, mcon and a metal-1 strip.
+/// Returns the strip, or None where the row has no bar of that net on that side.
+pub fn draw_gate_strip(kit: &Kit, plan: &RowPlan, side: Side, net: &str, out: &mut Layout) -> Option<Rect> {
+    let r = &kit.rules;
+    let mcon = r.mcon_size.value;
+    let rects: Vec<Rect> = plan.bar_licons.iter().filter(|(s, n, _)| *s == side && n == net).map(|(_, _, r)| *r).collect();
+    let span = crate::geom::bounding_box(rects.iter())?;
+    let li = Rect::new(span.x0 - r.li_licon_enclosure_dir.value, span.y0, span.x1 + r.li_licon_enclosure_dir.value, span.y1);
+    out.add(Layer::Li, li, Some(net));
+    let (start, count) = centre_run(li.x0, li.x1, mcon, mcon + r.mcon_space.value, r.grid.value).expect("gate strip holds one mcon");
+    for i in 0..count {
+        let x = start + i as Nm * (mcon + r.mcon_space.value);
+        out.add(Layer::Mcon, Rect::new(x, li.y0, x + mcon, li.y1), Some(net));
+    }
+    let last = start + (count as Nm - 1) * (mcon + r.mcon_space.value) + mcon;
+    let reach_x = r.met1_mcon_enclosure_dir.value;
+    let below = r.met1_mcon_enclosure.value;
+    Some(Rect::new(start - reach_x, li.y0 - below, last + reach_x, li.y1 + below))
+}
+
+/// Poly contacts of the dummies' bars above a row, by the end they sit at.
+pub fn dummy_heads(plan: &RowPlan, net: &str) -> Vec<(Outward, Rect)> {
+    plan.bar_licons
+        .iter()
+        .filter(|(side, n, _)| n == net && *side == Side::Top)
+        .map(|(_, _, rect)| (if rect.x0 < plan.width / 2 { Outward::Left } else { Outward::Right }, *rect))
+        .collect()
+}
+
+/// Nitride cut over both bar bands of a row, and over the gap up to the next row.
+pub fn draw_bar_npc(kit: &Kit, plan: &RowPlan, w: Nm, stack: &RowStack, next_row: bool, out: &mut Layout) {
+    let r = &kit.rules;
+    let top = Rect::new(
+        0,
+        w + stack.licon_rel - r.npc_poly_licon_enclosure.value,
+        plan.width,
+        w + stack.licon_rel + r.licon_size.value + r.npc_poly_licon_enclosure.value,
+    );
+    out.add(Layer::Npc, top, None);
+    out.add(Layer::Npc, top.flip_y(0).translate(0, w), None);
+    if next_row {
+        out.add(Layer::Npc, Rect::new(0, top.y1, plan.width, stack.row_pitch - (top.y0 - w)), None);
+    }
+}

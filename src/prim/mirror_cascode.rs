@@ -4,10 +4,10 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    bar_height, bar_offset, draw_mos_row, draw_tap_ring, met1_column_width, Channel, GateGroup,
-    Layout, MosRow, Outward, Side,
+    draw_bar_npc, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack, Channel,
+    GateGroup, Layout, MosRow, Outward, Side,
 };
-use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, Nm, Rect};
+use crate::geom::{floor_grid, fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
 use crate::tiler;
@@ -221,27 +221,14 @@ fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
     let rail = checked.rail();
     let m1_col = met1_column_width(kit);
     let via = r.via_size.value;
-    let licon = r.licon_size.value;
-    let mcon = r.mcon_size.value;
 
     // five source-drain tracks on metal 2 over each row, top to bottom
     let tracks = ["IN", "XR", rail, "XO", "OUT"];
     let track = via + 2 * r.met2_via_enclosure.value;
-    let track_pitch = track + r.met2_space.value;
-    let via_margin = r.met1_via_enclosure_dir.value + via / 2;
-    let strip_below_licon = r.met1_mcon_enclosure.value;
     let gaps = tracks.len() as Nm - 1;
-
-    // reach of the metal-1 columns past the diffusion, and the bar gap it needs
-    let need_reach = (gaps * track_pitch + 2 * via_margin - w + 1) / 2;
-    let reach_default = bar_offset(kit) + r.poly_licon_enclosure.value - strip_below_licon - r.met1_space.value;
-    let reach = floor_grid(need_reach.max(reach_default) + grid - 1, grid);
-    let bar_gap = reach + r.met1_space.value + strip_below_licon - r.poly_licon_enclosure.value;
-    let licon_rel = bar_gap + r.poly_licon_enclosure.value;
-    let bar_top = bar_gap + bar_height(kit);
-    let row_pitch = w + 2 * bar_top + r.poly_space.value;
-    let track_top = w + reach - via_margin;
-    let track_bottom = -reach + via_margin;
+    let stack = row_stack(kit, w, tracks.len());
+    let row_pitch = stack.row_pitch;
+    let (track_top, track_bottom) = (stack.track_top, stack.track_bottom);
     let track_step = floor_grid((track_top - track_bottom) / gaps, grid);
     let track_y = |net: &str| -> Nm {
         let index = tracks.iter().position(|t| *t == net).expect("every column net has a track") as Nm;
@@ -264,8 +251,8 @@ fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
             l: checked.l,
             columns: columns.clone(),
             groups,
-            met1_reach: reach,
-            bar_gap,
+            met1_reach: stack.reach,
+            bar_gap: stack.bar_gap,
         };
         let mut part = Layout::new("row");
         let plan = draw_mos_row(kit, &mos, &mut part);
@@ -274,49 +261,16 @@ fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
 
         // gate contacts up to a metal-1 strip per side: bottom gates above, cascode gates below
         for (side, net) in [(Side::Top, "IN"), (Side::Bottom, "VC")] {
-            let rects: Vec<Rect> =
-                plan.bar_licons.iter().filter(|(s, n, _)| *s == side && n == net).map(|(_, _, r)| *r).collect();
-            let Some(span) = bounding_box(rects.iter()) else { continue };
-            let li = Rect::new(
-                span.x0 - r.li_licon_enclosure_dir.value,
-                span.y0,
-                span.x1 + r.li_licon_enclosure_dir.value,
-                span.y1,
-            );
-            part.add(Layer::Li, li, Some(net));
-            let (start, count) = centre_run(li.x0, li.x1, mcon, mcon + r.mcon_space.value, grid)
-                .expect("gate strip holds one mcon");
-            for i in 0..count {
-                let x = start + i as Nm * (mcon + r.mcon_space.value);
-                part.add(Layer::Mcon, Rect::new(x, li.y0, x + mcon, li.y1), Some(net));
+            if let Some(strip) = draw_gate_strip(kit, &plan, side, net, &mut part) {
+                gate_strips.push((side, strip.translate(0, y)));
             }
-            let last = start + (count as Nm - 1) * (mcon + r.mcon_space.value) + mcon;
-            let reach_x = r.met1_mcon_enclosure_dir.value;
-            let strip = Rect::new(start - reach_x, li.y0 - strip_below_licon, last + reach_x, li.y1 + strip_below_licon);
-            gate_strips.push((side, strip.translate(0, y)));
         }
 
         // dummy heads, tied to the ring later
-        for (s, n, rect) in &plan.bar_licons {
-            if n == rail && *s == Side::Top {
-                let side = if rect.x0 < plan.width / 2 { Outward::Left } else { Outward::Right };
-                dummy_licons.push((side, rect.translate(0, y)));
-            }
-        }
+        dummy_licons.extend(dummy_heads(&plan, rail).into_iter().map(|(side, rect)| (side, rect.translate(0, y))));
 
         // nitride cut over each side's poly contacts
-        let npc_top = Rect::new(
-            0,
-            w + licon_rel - r.npc_poly_licon_enclosure.value,
-            plan.width,
-            w + licon_rel + licon + r.npc_poly_licon_enclosure.value,
-        );
-        part.add(Layer::Npc, npc_top, None);
-        part.add(Layer::Npc, npc_top.flip_y(0).translate(0, w), None);
-        if index + 1 < checked.rows.len() {
-            let gap = Rect::new(0, npc_top.y1, plan.width, row_pitch - (npc_top.y0 - w));
-            part.add(Layer::Npc, gap, None);
-        }
+        draw_bar_npc(kit, &plan, w, &stack, index + 1 < checked.rows.len(), &mut part);
 
         // vias from each column to its track
         for (j, net) in columns.iter().enumerate() {

@@ -4,10 +4,10 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    bar_height, bar_offset, draw_mos_row, draw_tap_ring, Channel, met1_column_width,
+    draw_bar_npc, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack, Channel,
     GateGroup, Layout, MosRow, Outward, Side,
 };
-use crate::geom::{bounding_box, centre_run, fmt_um, Nm, Rect};
+use crate::geom::{fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
 use crate::tiler;
@@ -151,29 +151,16 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     let w = checked.w;
     let m1_col = met1_column_width(kit);
     let via = r.via_size.value;
-    let licon = r.licon_size.value;
-    let mcon = r.mcon_size.value;
 
     // three source-drain tracks on metal 2 over each row
+    let stack = row_stack(kit, w, 3);
+    let row_pitch = stack.row_pitch;
     let track = via + 2 * r.met2_via_enclosure.value;
-    let track_pitch = track + r.met2_space.value;
-    let via_margin = r.met1_via_enclosure_dir.value + via / 2;
-    let strip_below_licon = r.met1_mcon_enclosure.value;
-    // reach of the metal-1 columns past the diffusion, and the bar gap it needs
-    let need_reach = (2 * track_pitch + 2 * via_margin - w + 1) / 2;
-    let reach_default = bar_offset(kit) + r.poly_licon_enclosure.value - strip_below_licon - r.met1_space.value;
-    let reach = crate::geom::floor_grid(need_reach.max(reach_default) + grid - 1, grid);
-    let bar_gap = reach + r.met1_space.value + strip_below_licon - r.poly_licon_enclosure.value;
-    let licon_rel = bar_gap + r.poly_licon_enclosure.value;
-    let bar_top = bar_gap + bar_height(kit);
-    let row_pitch = w + 2 * bar_top + r.poly_space.value;
     let track_y = |net: &str| -> Nm {
-        let top = w + reach - via_margin;
-        let bottom = -reach + via_margin;
         match net {
-            "DA" => top,
-            "DB" => bottom,
-            _ => crate::geom::floor_grid((top + bottom) / 2, grid),
+            "DA" => stack.track_top,
+            "DB" => stack.track_bottom,
+            _ => crate::geom::floor_grid((stack.track_top + stack.track_bottom) / 2, grid),
         }
     };
 
@@ -186,58 +173,32 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     for (index, row) in checked.rows.iter().enumerate() {
         let y = index as Nm * row_pitch;
         let (_, columns, groups) = expand_row(row, checked.per_unit);
-        let mos = MosRow { channel: Channel::N, w, l: checked.l, columns: columns.clone(), groups, met1_reach: reach, bar_gap };
+        let mos = MosRow {
+            channel: Channel::N,
+            w,
+            l: checked.l,
+            columns: columns.clone(),
+            groups,
+            met1_reach: stack.reach,
+            bar_gap: stack.bar_gap,
+        };
         let mut part = Layout::new("row");
         let plan = draw_mos_row(kit, &mos, &mut part);
         row_width = plan.width;
         column_x = plan.column_x.clone();
 
         // gate contacts up to a metal-1 strip per side
-        for side in [Side::Top, Side::Bottom] {
-            let net = if side == Side::Top { "GA" } else { "GB" };
-            let rects: Vec<Rect> =
-                plan.bar_licons.iter().filter(|(s, n, _)| *s == side && n == net).map(|(_, _, r)| *r).collect();
-            let Some(span) = bounding_box(rects.iter()) else { continue };
-            let li = Rect::new(
-                span.x0 - r.li_licon_enclosure_dir.value,
-                span.y0,
-                span.x1 + r.li_licon_enclosure_dir.value,
-                span.y1,
-            );
-            part.add(Layer::Li, li, Some(net));
-            let (start, count) = centre_run(li.x0, li.x1, mcon, mcon + r.mcon_space.value, grid)
-                .expect("gate strip holds one mcon");
-            for i in 0..count {
-                let x = start + i as Nm * (mcon + r.mcon_space.value);
-                part.add(Layer::Mcon, Rect::new(x, li.y0, x + mcon, li.y1), Some(net));
+        for (side, net) in [(Side::Top, "GA"), (Side::Bottom, "GB")] {
+            if let Some(strip) = draw_gate_strip(kit, &plan, side, net, &mut part) {
+                gate_strips.push((side, strip.translate(0, y)));
             }
-            let last = start + (count as Nm - 1) * (mcon + r.mcon_space.value) + mcon;
-            let strip_y = (li.y0 - strip_below_licon, li.y1 + strip_below_licon);
-            let reach_x = r.met1_mcon_enclosure_dir.value;
-            gate_strips.push((side, Rect::new(start - reach_x, strip_y.0 + y, last + reach_x, strip_y.1 + y)));
         }
 
         // dummy heads, tied to the ring later
-        for (s, n, rect) in &plan.bar_licons {
-            if n == "VSS" && *s == Side::Top {
-                let side = if rect.x0 < plan.width / 2 { Outward::Left } else { Outward::Right };
-                dummy_licons.push((side, rect.translate(0, y)));
-            }
-        }
+        dummy_licons.extend(dummy_heads(&plan, "VSS").into_iter().map(|(side, rect)| (side, rect.translate(0, y))));
 
         // nitride cut over each side's poly contacts
-        let npc_top = Rect::new(
-            0,
-            w + licon_rel - r.npc_poly_licon_enclosure.value,
-            plan.width,
-            w + licon_rel + licon + r.npc_poly_licon_enclosure.value,
-        );
-        part.add(Layer::Npc, npc_top, None);
-        part.add(Layer::Npc, npc_top.flip_y(0).translate(0, w), None);
-        if index + 1 < checked.rows.len() {
-            let gap = Rect::new(0, npc_top.y1, plan.width, row_pitch - (npc_top.y0 - w));
-            part.add(Layer::Npc, gap, None);
-        }
+        draw_bar_npc(kit, &plan, w, &stack, index + 1 < checked.rows.len(), &mut part);
 
         // vias from each column to its track
         for (j, net) in columns.iter().enumerate() {
