@@ -372,9 +372,11 @@ Changes made while building
    * - 2
      - Matching structure is proven on the GDS by the project's own
        geometric check.
-     - Extraction is R and C only. A guard ring with a gap, a row drawn
-       AABB while its description reads ABBA, or a missing end dummy (when
-       both views lose it) all pass drc and lvs.
+     - Extraction is R and C only. With the patches of the faults
+       ``dummy_removed`` and ``aabb_tiling`` applied, signoff's drc and lvs
+       passed, and with ``ring_gap`` its lvs passed. drc reports that 0.1 µm
+       gap as spacing errors, but a gap wide enough for the spacing rules
+       would pass it.
      - High
      - ``checks/geometry.py`` reads the layer numbers from the kit's
        KLayout layer file and proves, per row, the A and B centroids within

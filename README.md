@@ -155,7 +155,7 @@ The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between preci
 | ends of each resistor | in the order listed, on metal-2 tracks |
 | VSS | guard ring, substrate pin of every strip, both heads of each dummy |
 
-The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice, and 1003.4 Ω by hand from the model (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
+The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice, and 1003.4 Ω from the model's equations (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
 
 ## guard_ring
 
