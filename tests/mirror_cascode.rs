@@ -3,7 +3,6 @@
 mod common;
 use common::*;
 
-use gds21::{GdsElement, GdsLibrary};
 use tuspa::device::Layout;
 use tuspa::kit::Layer;
 
@@ -68,23 +67,8 @@ fn labels_ring_and_well_in_gds() {
         eprintln!("mirror: GDS of {name} read back");
         let (ok, stderr, _, out) = run(&format!("mirror-gds-{name}"), &[name], "sky130");
         assert!(ok, "{stderr}");
-        let lib = GdsLibrary::open(out.join(format!("gds/sky130/{name}.gds"))).unwrap();
+        let (layers, labels) = gds_layers_and_labels(&out.join(format!("gds/sky130/{name}.gds")), name);
         let _ = std::fs::remove_dir_all(&out);
-        assert_eq!(lib.structs.len(), 1);
-        let cell = &lib.structs[0];
-        assert_eq!(cell.name, name);
-
-        let mut layers = std::collections::BTreeSet::new();
-        let mut labels = Vec::new();
-        for elem in &cell.elems {
-            match elem {
-                GdsElement::GdsBoundary(b) => {
-                    layers.insert((b.layer, b.datatype));
-                }
-                GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
-                _ => {}
-            }
-        }
 
         // every port labelled once on metal 1, and nothing else labelled
         let mut texts: Vec<&str> = labels.iter().map(|(s, _, _)| s.as_str()).collect();

@@ -5,7 +5,6 @@ use common::*;
 
 use std::collections::BTreeMap;
 
-use gds21::{GdsElement, GdsLibrary};
 use tuspa::kit::Layer;
 use tuspa::prim::Description;
 use tuspa::prim::res_array;
@@ -179,21 +178,9 @@ fn one_label_a_port_on_metal() {
     eprintln!("res_array: port labels in the GDS");
     let (ok, stderr, _, out) = run("res-labels", &["res_abba"], "sky130");
     assert!(ok, "{stderr}");
-    let lib = GdsLibrary::open(out.join("gds/sky130/res_abba.gds")).unwrap();
+    let (layers, labels) = gds_layers_and_labels(&out.join("gds/sky130/res_abba.gds"), "res_abba");
     let lef = std::fs::read_to_string(out.join("views/sky130/res_abba.lef")).unwrap();
     let _ = std::fs::remove_dir_all(&out);
-    assert_eq!(lib.structs.len(), 1);
-    let mut labels = Vec::new();
-    let mut layers = std::collections::BTreeSet::new();
-    for elem in &lib.structs[0].elems {
-        match elem {
-            GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
-            GdsElement::GdsBoundary(b) => {
-                layers.insert((b.layer, b.datatype));
-            }
-            _ => {}
-        }
-    }
     for want in [(66, 20), (66, 13), (86, 20), (95, 20), (94, 20), (65, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)] {
         assert!(layers.contains(&want), "layer {want:?} missing");
     }

@@ -43,23 +43,9 @@ fn pair_netlist() {
 fn pair_gds_reads_back() {
     eprintln!("views: GDS written and read back");
     let out = built("gds", &["pair_abba_row"]);
-    let lib = GdsLibrary::open(out.join("gds/sky130/pair_abba_row.gds")).unwrap();
-    assert_eq!(lib.structs.len(), 1);
-    let cell = &lib.structs[0];
-    assert_eq!(cell.name, "pair_abba_row");
+    let (layers, labels) = gds_layers_and_labels(&out.join("gds/sky130/pair_abba_row.gds"), "pair_abba_row");
 
     // drawn layers of a contacted NMOS pair in a p-tap ring
-    let mut layers = std::collections::BTreeSet::new();
-    let mut labels = Vec::new();
-    for elem in &cell.elems {
-        match elem {
-            GdsElement::GdsBoundary(b) => {
-                layers.insert((b.layer, b.datatype));
-            }
-            GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
-            _ => {}
-        }
-    }
     for want in [(65, 20), (65, 44), (66, 20), (66, 44), (95, 20), (93, 44), (94, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)] {
         assert!(layers.contains(&want), "layer {want:?} missing");
     }

@@ -1,6 +1,9 @@
 //! Test helpers
 
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
+
+use gds21::{GdsElement, GdsLibrary};
 use std::process::{Command, Output};
 
 pub fn root() -> PathBuf {
@@ -75,4 +78,24 @@ pub fn accepted(test: &str, cases: &[&str]) {
     let _ = std::fs::remove_dir_all(&out);
     assert!(ok, "{test}: refused: {stderr}");
     assert_eq!(written, 3 * cases.len(), "{test}: GDS, SPICE and LEF for each cell");
+}
+
+/// Drawn layers and text labels of a one-cell GDS file, after checking the cell's name.
+#[allow(dead_code)]
+pub fn gds_layers_and_labels(path: &Path, cell: &str) -> (BTreeSet<(i16, i16)>, Vec<(String, i16, i16)>) {
+    let lib = GdsLibrary::open(path).unwrap();
+    assert_eq!(lib.structs.len(), 1, "one cell in {}", path.display());
+    assert_eq!(lib.structs[0].name, cell);
+    let mut layers = BTreeSet::new();
+    let mut labels = Vec::new();
+    for elem in &lib.structs[0].elems {
+        match elem {
+            GdsElement::GdsBoundary(b) => {
+                layers.insert((b.layer, b.datatype));
+            }
+            GdsElement::GdsTextElem(t) => labels.push((t.string.clone(), t.layer, t.texttype)),
+            _ => {}
+        }
+    }
+    (layers, labels)
 }
