@@ -9,7 +9,7 @@ TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
 
-.PHONY: all views tuspa test unit signoff check-empty-cells check-geometry pending bench clean
+.PHONY: all views tuspa test unit signoff check-empty-cells check-geometry hand-checks pending bench clean
 
 all: views
 
@@ -22,7 +22,7 @@ views: tuspa
 	@echo "views: sg13g2 is not built yet (signoff/pending: tuspa:kit:sg13g2)"
 
 # Run every test and the sign-off
-test: unit views pending signoff check-empty-cells check-geometry
+test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
 unit:
 	$(CARGO) test --locked
@@ -49,6 +49,17 @@ check-geometry: views
 	done; \
 	if [ $$failed -ne 0 ]; then echo "check-geometry: $$failed cells failed"; exit 1; fi; \
 	echo "check-geometry: every cell of $(KIT) passed"
+
+# Compare a strip's resistance and the mirror's ratio with hand values in ngspice
+hand-checks: views
+	@mkdir -p build/hand
+	@for deck in res_strip mirror_ratio; do \
+	  echo "hand-checks: $$deck"; \
+	  sed "s|\$$PDK_ROOT|$(PDK_ROOT)|" tests/cases/spice/$$deck.sp > build/hand/$$deck.sp; \
+	  ngspice -b build/hand/$$deck.sp > build/hand/$$deck.txt 2>&1; status=$$?; \
+	  grep "^$$deck:" build/hand/$$deck.txt; \
+	  [ $$status -eq 0 ] || { echo "hand-checks: $$deck failed (build/hand/$$deck.txt)"; exit 1; }; \
+	done
 
 pending:
 	@echo "pending: open items in signoff/pending"
