@@ -414,9 +414,10 @@ Changes made while building
      - The bottom gates are tied to IN inside the cell, and the cascode gate
        VC must be biased from outside, about one VGS plus one saturation
        voltage above the rail. A VC that is too low puts the bottom devices
-       into triode. At tt with 50 µA into IN, the 1:2 cell gave a ratio of
-       1.982 at VC = 0.9 V and 1.9975 at 1.05 V in an ngspice DC run of its
-       SPICE view.
+       into triode. At tt with 50 µA into IN and OUT at 0.6 V, the 1:2 cell
+       gives a ratio of 1.9975 at VC = 1.05 V (``make hand-checks`` at commit
+       6674481, deck ``tests/cases/spice/mirror_ratio.sp``) and 1.982 when
+       that deck's VC source is set to 0.9 V.
      - Medium
      - ``bias_cgm`` must supply VC at every corner (issue 5).
      - Not yet. The bias is not built.

@@ -11,6 +11,7 @@ Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-cen
 | Rust (cargo, edition 2024) | the compiler `tuspa` and its tests |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks |
 | Magic, Netgen, KLayout | run by `signoff` |
+| ngspice | the hand checks (`make hand-checks`) |
 | Python 3 | the stand-in check for cells without devices |
 | KLayout's Python module (`$PYTHON_EXE`) | the geometric check |
 | sky130A under `$PDK_ROOT` | the kit |
@@ -22,10 +23,11 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make` | builds the views of every kit into `build/` (SG13G2 is not built yet) |
-| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check and the geometric check |
+| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
+| `make hand-checks` | runs two ngspice decks at tt that compare a resistor strip and the mirror's ratio with their hand values, within 1 % |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -155,7 +157,7 @@ The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between preci
 | ends of each resistor | in the order listed, on metal-2 tracks |
 | VSS | guard ring, substrate pin of every strip, both heads of each dummy |
 
-The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice, and 1003.4 Ω from the model's equations (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
+The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice (`make hand-checks` at commit 6674481, deck `tests/cases/spice/res_strip.sp`), and 1003.4 Ω from the model's equations (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
 
 ## guard_ring
 
