@@ -19,7 +19,9 @@ cells, and its lvs passes for all but ``guard_ring``. The geometric check
 ``make check-geometry KIT=sky130`` passes on all five, and signoff catches
 its three planted faults. The verdict is SIGNOFF OPEN, because the lvs item of
 ``guard_ring`` is open (see the last table) and no row of the specification is
-met yet. Only parts of finding 8 are covered by a test or run. The other rows
+met yet. The thesis's method is built as ``tuspa design`` (see
+``doc/design-method.md``), which covers the model parts of findings 3 and 5.
+Only parts of findings 3, 5 and 8 are covered by a test or run. The other rows
 name the part and the issue that will cover them, and each specification row
 that is not met yet stands in ``signoff/pending``.
 
@@ -87,11 +89,16 @@ Findings of the design review
        at every corner. The same model is the hand check for GBW. Pair area,
        R1, R2 and tail current are sized together on the schematic at the
        slow and fast corners before the block is laid out.
-     - Not yet. Issue 4 adds the two-node model to ``tuspa design``, with a
-       test of one point against an ngspice AC run of the same ideal
-       circuit. Issue 5 adds the ac bench and the GBW hand check. Issue 6
-       sizes the pair at the slow and fast corners in
-       ``doc/study-sky130.md``.
+     - Partly. ``tuspa design`` holds GBW at every row of ``core.csv`` with
+       the two-node model (``src/design/two_node.rs``). The test
+       ``gbw_against_ngspice`` in ``tests/design_ac.rs`` (run by
+       ``cargo test``) compares one point with an ngspice AC run of the same
+       ideal circuit, ``tests/cases/spice/two_node.sp``, and they agree to
+       0.001 %. The test ``gbw_without_miller_is_far_off`` shows that Cgd
+       taken to ground moves GBW by 35 %, so the 5 % tolerance catches a
+       Miller term of the wrong sense. Not yet covered: the ac bench and the
+       GBW hand check against the block (issue 5), and the sizing at the slow
+       and fast corners in ``doc/study-sky130.md`` (issue 6).
    * - 4
      - The fault ``pair_narrow`` narrowed one finger, which the offset rows
        cannot see.
@@ -126,11 +133,19 @@ Findings of the design review
        (a replica-based gm·RL servo or an R2 trim). The grid's worst corners
        for T and for the gain join the CI corners in the project's own
        corner file.
-     - Not yet. Issue 4 makes ``tuspa design`` print the spread against the
-       window, with tests where T = 0.7501 fails and T = 0.7499 passes and
-       where two corners of unequal T come in both orders. Issue 6 adds
-       ``make char``, the study in ``doc/study-sky130.md`` and
-       ``signoff/corners_sky130_ci.toml``.
+     - Partly. ``tuspa design`` prints the spread of a over the rows of
+       ``core.csv`` against the window that the 6 dB and 0.75 rows allow, and
+       refuses to write a choice when a row fails. In
+       ``tests/design_chooser.rs``: ``loop_gain_just_over_the_row_fails``
+       (T = 0.7501) and ``loop_gain_just_under_the_row_passes``
+       (T = 0.7499), ``worst_rows_in_both_orders`` (rows of unequal T, gain
+       and GBW in both orders), and ``probe_case_fails_and_names_its_rows``
+       (a hand-written case with the SKY130 probe's a, ±7.5 %, for which no
+       choice holds). In ``tests/design_model.rs``:
+       ``six_db_needs_the_planned_least_t`` (0.695 at a = 2.9, ρ = 0.23).
+       Not yet covered: ``make char`` and the spread of a real core over the
+       grid and 40 samples, the study and ``signoff/corners_sky130_ci.toml``
+       (issue 6).
    * - 6
      - A bias that never starts passes the settling row.
      - The start-up branch is too weak at one corner, and the beta multiplier
@@ -421,4 +436,33 @@ Changes made while building
      - Medium
      - ``bias_cgm`` must supply VC at every corner (issue 5).
      - Not yet. The bias is not built.
-
+   * - 6
+     - The thesis's search is a bound for the chooser, not its choice.
+     - The search of the thesis, section 3.2.1, maximises H_DC/A_DC over the
+       sum of the log sensitivities, so its pick lies on the R2min/(1 − s)
+       edge. On the rows of ``tests/cases/design/core_tight.csv`` it picks
+       R2 with T from 0.860 to 0.863, against the 0.75 row. A chooser that
+       took the search's R2 would fail ``loop_gain`` at every corner.
+     - High
+     - ``tuspa design`` uses (3.39) and (3.40) with 20 % spread, (3.41),
+       (3.42), (3.57) and (3.58) as bounds at every row, and chooses R1 and R2
+       by the specification's rows on the two-node model. It writes the
+       search's pick beside the choice in ``feedback.toml``.
+     - ``tight_case_is_chosen_and_written`` and
+       ``chooser_prefers_the_centred_choice`` in ``tests/design_chooser.rs``.
+   * - 7
+     - ``core.csv`` carries one strip's resistance per row and splits the
+       gate capacitance into Cgs and Cgd.
+     - The plan lists A_DC, R_in, R_out, gm, RL, the gate capacitance and the
+       output capacitance. Without a strip's resistance at each row, R1 and
+       R2 stay at their nominal ohms while RL moves with the resistor corner.
+       On the slow row of ``core_tight.csv``, with R1 = 7 and R2 = 23 strips,
+       that gives T = 0.6739 against 0.6854, 1.7 % low, which is about a
+       seventh of the window's width. A single gate capacitance cannot tell
+       Cgs from the Miller-multiplied Cgd.
+     - Medium
+     - The columns ``r_unit_ohm``, ``cgs_ff`` and ``cgd_ff`` are added, and
+       R1 and R2 are their strip counts times the row's ``r_unit_ohm``.
+       ``make char`` (issue 6) must write them.
+     - ``tests/design_chooser.rs`` (``missing_column_is_refused`` and the
+       other refusals) and ``doc/design-method.md``.

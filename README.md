@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -11,7 +11,7 @@ Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-cen
 | Rust (cargo, edition 2024) | the compiler `tuspa` and its tests |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks |
 | Magic, Netgen, KLayout | run by `signoff` |
-| ngspice | the hand checks (`make hand-checks`) |
+| ngspice | the hand checks (`make hand-checks`) and the AC check of the two-node model in `cargo test` |
 | Python 3 | the stand-in check for cells without devices |
 | KLayout's Python module (`$PYTHON_EXE`) | the geometric check |
 | sky130A under `$PDK_ROOT` | the kit |
@@ -28,6 +28,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
 | `make hand-checks` | runs two ngspice decks at tt that compare a resistor strip and the mirror's ratio with their hand values, within 1 % |
+| `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -212,3 +213,13 @@ You can compare the centroids that the check prints with a hand calculation. In 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
 `tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
+
+## Choosing R1 and R2
+
+`tuspa design` reads one row per corner or mismatch sample of the open core (A_DC, R_in, R_out, gm, RL, one strip's resistance and the pair's capacitances), applies the voltage-amplifier and differential models of the thesis, sections 3.1.3 and 3.1.4, with the search of section 3.2, and then chooses R1 and R2 in whole strips so that T, the gain enhancement and GBW hold their rows at every row with margin. GBW comes from a two-node model of the gate and output nodes with the Miller Cgd. You run the models alone on the thesis's worked case with
+
+```sh
+tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
+```
+
+which prints the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with.

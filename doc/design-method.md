@@ -1,0 +1,146 @@
+# Choosing R1 and R2
+
+The pfbamp core is an NMOS pair with load resistors RL. R1 runs from each input pin to its pair gate (XP or XN), and R2 from each gate to the output that moves in phase with it. The loop gain at DC is the return ratio at the gates,
+
+    T = gm·RL·R1/(RL + R1 + R2),
+
+with RL taken in parallel with the pair's output resistance. T reaches 1 at the thesis's asymptote, equation (3.58), and the specification holds it at 0.75 or less. The gain enhancement over the open core is
+
+    H/A = (1 − T/a − ρ(1 − 1/a))/(1 − T),   a = gm·RL,   ρ = RL/(RL + R1 + R2),
+
+and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a, so R1 and R2 are chosen with the whole spread of the core in view.
+
+`tuspa design` makes that choice. It applies the thesis's method ("Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", sections 3.1.3, 3.1.4 and 3.2) at every corner and mismatch sample of the open core, and then holds the specification's rows with a two-node model of the closed loop.
+
+## Running it
+
+| command | what it does |
+|---|---|
+| `tuspa design --kit sky130` | reads `design/sky130/core.csv` and the limits in `signoff/pfbamp_sky130.limits.toml`, chooses R1 and R2 in whole strips and writes `design/sky130/feedback.toml` |
+| `tuspa design --kit sky130 --r1-strips 7 --r2-strips 23` | judges that choice at every row instead of choosing one, and writes the file only when every row holds |
+| `tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800` | prints the voltage-amplifier model of section 3.1.3 at one point, and with `--search` runs the search of section 3.2.1 |
+| `tuspa design pair --gm-ms 26.3 --rl 168 --r1 118 --r2 314` | prints the differential model of section 3.1.4 at one point |
+
+`--core`, `--limits` and `--out` move the files. `design/KIT/core.csv` is written by `make char` (not built yet), so today the chooser runs on the hand-written cases in `tests/cases/design/`.
+
+| option | default | meaning |
+|---|---|---|
+| `--t-margin` | 0.01 | T must stay at or under 0.75 less this |
+| `--gain-margin-db` | 0.25 | the gain enhancement must reach 6 dB plus this |
+| `--gbw-margin` | 0.05 | GBW must exceed the kit's row by this fraction |
+| `--cload-ff` | 50 | load per output, as in the ac bench |
+| `--rs-max` | 0 | driver resistance per side at which T is held |
+| `--max-strips` | 64 | most strips for R1 and for R2 |
+| `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file |
+| `--spread`, `--seed`, `--generations`, `--population` | 0.2, 1, 1000, 200 | the thesis's search |
+
+The limits are read from the kit's locked limits file (rows `loop_gain`, `gain_enhancement` and `gbw`), so the chooser and signoff judge against the same numbers. The kits known are `sky130` and `sg13g2`. Any other name, such as `nokit`, is refused.
+
+## The core file
+
+Each line of `core.csv` is one corner or one mismatch sample of `amp_open`. A line that begins with `#` is a comment.
+
+| column | unit | meaning |
+|---|---|---|
+| `name` | | corner or sample name, unique |
+| `a_dc` | V/V | differential DC gain of `amp_open`, above 1 |
+| `r_in_ohm` | Ω | gate resistance to ground (leakage) |
+| `r_out_ohm` | Ω | output resistance of `amp_open`, RL with the pair's ro |
+| `gm_ms` | mS | transconductance of one pair device |
+| `rl_ohm` | Ω | the load resistor alone |
+| `r_unit_ohm` | Ω | one resistor strip at this row |
+| `cgs_ff` | fF | gate to source of one pair device |
+| `cgd_ff` | fF | gate to drain of one pair device |
+| `cout_ff` | fF | each output to ground, without Cgd and the load |
+
+The chooser refuses the file, and writes nothing, when it is missing, a column is missing, unknown or doubled, a line has the wrong number of fields, a number does not parse, a resistance is zero or negative, a capacitance is negative, A_DC is 1 or less, a name repeats, or no row follows the header. It also refuses a row whose R_out exceeds RL, or whose A_DC differs from gm·R_out by more than 10 %, because either one means swapped or mis-scaled columns.
+
+R1 and R2 are made of the same strips as RL and R0, so at a row they are the strip counts times that row's `r_unit_ohm`. A resistor corner therefore moves RL, R1 and R2 together, and T moves only with gm·RL.
+
+## What is held at each row
+
+| check | source | limit |
+|---|---|---|
+| R1 > 1/gm | (3.57) | |
+| A_DC > 1 + (G1 + Gin)/Gout | (3.41), exact form | |
+| A_DC < 1 + (R2 + Rout)(G1 + Gin) | (3.42), exact form | |
+| R2min/(1 − s) ≤ R2 ≤ R2max/(1 + s) | (3.39) and (3.40) with the resistor spread s | |
+| R2 above the asymptote R1(a − 1) − RL | (3.58) | |
+| T at Rs,max | return ratio at the gates | 0.75 less the margin |
+| gain enhancement 20·log10(H_DC/a) | two-node model at DC | 6 dB plus the margin |
+| GBW, H_DC × f−3dB of OUTP − OUTN | two-node model | the kit's row plus the margin |
+
+The two-node model is the differential half circuit. The gate node XP has R1 to the input, R2 to OUTP, R_in and Cgs to ground, and Cgd to OUTN. The output node OUTP has R_out and Cout plus the load to ground, R2 to XP, Cgd to XN, and the current gm·v(XP) of the opposite device. Because OUTN moves against OUTP, Cgd is multiplied by about 1 + H at the gate, which is the Miller effect that finding 3 of the design review names. The −3 dB frequency is solved in closed form from |H(jω)|² = H_DC²/2, which has exactly one positive root in ω².
+
+The chooser tries every R1 and R2 from 1 to `--max-strips` strips. Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, exits non-zero and writes nothing.
+
+For the choice it prints the spread of a = gm·R_out over the rows beside the window of a that the 6 dB and 0.75 rows allow with those resistors at the row `tt`. Finding 5 of the design review is about exactly this comparison. If the spread is wider than the window, no choice of R1 and R2 can hold every row, and the bias must change.
+
+It then runs the thesis's search at every row (R1 and R2 from one strip to the most strips) and writes the search's pick beside the choice. The search maximises H_DC/A_DC over the sum of the log sensitivities, so it always lands on the R2min/(1 − s) edge, where T is about 0.86. The specification's T row moves R2 well above that edge.
+
+## The output file
+
+`feedback.toml` begins with a line that says it was generated, by which command, from which core file.
+
+| key | meaning |
+|---|---|
+| `r1_strips`, `r2_strips`, `r1_ohm`, `r2_ohm`, `unit_ohm` | the choice, in strips and in ohms of the nominal strip |
+| `asymptote_r2_ohm`, `asymptote_row` | the greatest asymptote (3.58) over the rows, in nominal ohms |
+| `window_r2_ohm` | the R2 range of (3.39) and (3.40) with spread that every row allows |
+| `worst_t`, `worst_gain_db`, `worst_gbw_ghz` | each figure's worst row and value |
+| `[limits]` | the limits, margins, load, Rs,max and spread used |
+| `[[row]]` | per row: a, R1, R2, asymptote, window, a window, T, H_DC, gain enhancement, GBW, offset factor (3.67), GBP ratio (3.81), the log sensitivities (3.82) to (3.86) and the search's pick |
+
+## Results on the thesis's own numbers
+
+The figures below come from `cargo test --test design_model` and the commands shown, run at commit 3ea1c10. The tests hold each one with its hand calculation written beside it.
+
+| case | quantity | thesis or plan | tuspa |
+|---|---|---|---|
+| worked case, R1 = 100 Ω | asymptote (3.39) | 699.99 Ω | 699.991 Ω |
+| | (3.42) approximate | 800 Ω | 800.000 Ω |
+| | (3.42) exact | 700 Ω | 699.991 Ω |
+| | R2max (3.40) | 72.0 MΩ | 71.9998 MΩ |
+| | H_DC (3.37) at R2 = 800 Ω | 82.0 | 81.992 |
+| Table 3.3, R1 = 5.98 kΩ | R2 range | 53.545 kΩ to 89.7 MΩ | 53.588 kΩ to 89.699 MΩ |
+| Table 3.4, R1 = 10 kΩ, 20 % spread | R2 on the edge | 112.1 kΩ | 112.138 kΩ |
+| | H_DC | 49.96 | 49.959 |
+| | sensitivities | 1.43, −7.60, −2.66, −1.70, −2.75 | 1.435, −7.602, −2.661, −1.699, −2.749 |
+| Table 3.5, R1 = 165.8 Ω, 20 % spread | R2 on the edge | 1615 Ω | 1615.2 Ω |
+| | H_DC | 50.6 | 50.621 |
+| | sensitivities | 1.49, −9.33, −0.81, −0.15, −0.90 | 1.491, −9.326, −0.814, +0.149, −0.900 |
+| Table 4.6, gm = 26.3 mS, RL = 168 Ω, R1 = 118 Ω | R1 bound (3.57) | 38.0 Ω (49.8 Ω at the least gm) | 38.02 Ω (49.75 Ω) |
+| | asymptote (3.58) | R2 > 235 Ω | 235.37 Ω |
+
+Three differences come from the thesis's printing, not from the code.
+
+- Table 3.3 prints R1 to three digits. R1 = 5.98 kΩ itself gives 53.588 kΩ, and R1 from 5.975 to 5.985 kΩ spans 53.543 to 53.633 kΩ, which holds the printed 53.545 kΩ. The table's H_DC of 7.89 × 10^16 and its sensitivities cannot be recomputed from the printed digits, because R2 sits a fraction of an ohm from the asymptote.
+- Table 3.5 prints −0.15 for R1, but (3.85) gives ∂H/∂R1 = −1.41 there, whose log10 is +0.149. The tests compare that one by its magnitude.
+- Appendix A.3 subtracts `score(i)` in its second weighted pick, where the text of section 3.2.1 weights both parents by their own fitness. TUSPA weights both picks as the text says.
+
+The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2 = 112.138 kΩ (H_DC = 49.959) when R1 and R2 may reach 10 kΩ, which is Table 3.4, and seeds 2 and 3 pick the same point. With the 1 kΩ limit of Table 3.5 the fitness is nearly flat along the R2 edge (0.01025 at R1 = 1 kΩ, 0.01032 at 165.8 Ω). Seeds 1 to 5 then picked R1 from 113 to 300 Ω with H_DC from 50.32 to 50.98, all on the edge. Seed 1 picked R1 = 156.4 Ω and H_DC = 50.66, against the thesis's 165.8 Ω and 50.6.
+
+## Second simulation
+
+`tests/design_ac.rs` runs the deck `tests/cases/spice/two_node.sp` in ngspice. The deck is the whole differential circuit of ideal parts (transconductors, resistors and capacitors) with the values of the `tt` row of `tests/cases/design/core_tight.csv`, R1 = 700 Ω and R2 = 2300 Ω. The test reads the deck's parameters, evaluates the two-node model and requires 5 % agreement.
+
+| figure | two-node model | ngspice |
+|---|---|---|
+| H_DC | 8.4555 | 8.4554 |
+| f−3dB | 0.27755 GHz | 0.27755 GHz |
+| GBW | 2.3468 GHz | 2.3468 GHz |
+
+The same test shows that taking Cgd to ground instead of to the opposite output moves GBW to 3.18 GHz, 35 % away, so the check catches a Miller term of the wrong sense. `tests/design_model.rs` compares (3.54), the T and ρ form of H/A and the two-node model at DC with a nodal solution of the four-node circuit. All three agree to 1e-9 on Table 4.6's core and on the plan's example (gm·RL = 6, RL = 1 kΩ, R1 = 500 Ω, R2 = 2786 Ω, T = 0.700).
+
+## The hand-written cases
+
+| case | result with the default margins |
+|---|---|
+| `core_tight.csv`, a within ±2.3 % | R1 = 7 and R2 = 23 strips of 100 Ω. Worst T 0.718 (fast), gain 6.43 dB (slow), GBW 2.14 GHz (ff_high_80_1p62). The window of a at tt is 3.650 to 4.093 (±5.7 %) |
+| `core_probe.csv`, a within ±7.5 % (the SKY130 probe's a) | no choice holds. The best (R1 = 5, R2 = 15 strips) misses the 6.25 dB at tt, slow and ff_high_80_1p62 |
+
+Both files are written by hand for the tests, with round estimates for gm, R_out and the capacitances. They are not characterisations of a SKY130 core.
+
+## What the model leaves out
+
+The two-node model lumps each node. R2 runs between a gate and an output, so its strip capacitance must be split between `cgs_ff` and `cout_ff` by `make char`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. With `--rs-max` only T is held at the driver's resistance, as the row loop_gain_rs asks.
