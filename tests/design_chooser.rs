@@ -115,6 +115,30 @@ fn loop_gain_just_under_the_row_passes() {
 }
 
 #[test]
+fn gain_just_either_side_of_the_row() {
+    // gm of 2.8197 and 2.8201 mS give 5.9987 and 6.0014 dB with these strips
+    let (output, out) = choose("gain_under", "core_gain_under", &EXACT);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("gain enhancement 5.999 dB is under 6.000 dB"));
+    assert!(!out.exists());
+    let (output, out) = choose("gain_over", "core_gain_over", &EXACT);
+    assert!(output.status.success());
+    assert!(out.exists());
+}
+
+#[test]
+fn gbw_just_either_side_of_the_row() {
+    // capacitances 0.1 % apart give 1.9984 and 2.0017 GHz
+    let (output, out) = choose("gbw_under", "core_gbw_under", &EXACT);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("GBW 1.998 GHz is under 2.000 GHz"));
+    assert!(!out.exists());
+    let (output, out) = choose("gbw_over", "core_gbw_over", &EXACT);
+    assert!(output.status.success());
+    assert!(out.exists());
+}
+
+#[test]
 fn margin_moves_the_limit() {
     // 0.7499 fails once a margin of 0.0002 is asked for
     let mut args = EXACT.to_vec();
@@ -151,6 +175,7 @@ fn worst_counts_an_unfound_figure_first() {
         assert_eq!(both.worst(|r| r.gain_db, false).name, "low");
         assert_eq!(both.worst(|r| r.t, true).name, "high");
         assert_eq!(both.worst(|r| r.t, false).name, "low");
+        assert_eq!(both.margin(), judged.margin());
     }
 }
 
