@@ -94,9 +94,11 @@ Findings of the design review
        ``gbw_against_ngspice`` in ``tests/design_ac.rs`` (run by
        ``cargo test``) compares one point with an ngspice AC run of the same
        ideal circuit, ``tests/cases/spice/two_node.sp``, and they agree to
-       0.001 %. The test ``gbw_without_miller_is_far_off`` shows that Cgd
-       taken to ground moves GBW by 35 %, so the 5 % tolerance catches a
-       Miller term of the wrong sense. Not yet covered: the ac bench and the
+       0.001 % against a 0.5 % tolerance. A second deck with 3 kΩ from each
+       gate to ground (``gbw_against_ngspice_with_a_leaky_gate``) agrees as
+       closely. The test ``gbw_without_miller_is_far_off`` shows that Cgd
+       taken to ground moves GBW by 35 %, so the tolerance catches a Miller
+       term of the wrong sense. Not yet covered: the ac bench and the
        GBW hand check against the block (issue 5), and the sizing at the slow
        and fast corners in ``doc/study-sky130.md`` (issue 6).
    * - 4
@@ -141,7 +143,9 @@ Findings of the design review
        (T = 0.7499), ``worst_rows_in_both_orders`` (rows of unequal T, gain
        and GBW in both orders), and ``probe_case_fails_and_names_its_rows``
        (a hand-written case with the SKY130 probe's a, ±7.5 %, for which no
-       choice holds). In ``tests/design_model.rs``:
+       choice holds), ``gain_just_either_side_of_the_row``,
+       ``gbw_just_either_side_of_the_row`` and ``bounds_just_either_side``
+       (each thesis bound). In ``tests/design_model.rs``:
        ``six_db_needs_the_planned_least_t`` (0.695 at a = 2.9, ρ = 0.23).
        Not yet covered: ``make char`` and the spread of a real core over the
        grid and 40 samples, the study and ``signoff/corners_sky130_ci.toml``

@@ -334,11 +334,18 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         limits.gbw_min_ghz,
         settings.gbw_margin * 100.0
     );
-    let unit = match args.unit {
-        Some(unit) => design::positive("unit", unit)?,
-        None => rows.iter().find(|r| r.name == "tt").map(|r| r.r_unit).ok_or_else(|| {
-            Error::new(format!("{}: no row named tt, so give the nominal strip with --unit", core.display()))
-        })?,
+    let typical = rows.iter().find(|r| r.name == "tt").map(|r| r.r_unit);
+    let unit = match (args.unit, typical) {
+        (Some(unit), Some(strip)) if unit != strip => {
+            return Err(Error::new(format!(
+                "--unit {unit} differs from the strip of row tt, {strip} ohm, which is the nominal strip"
+            )));
+        }
+        (Some(unit), _) => design::positive("unit", unit)?,
+        (None, Some(strip)) => strip,
+        (None, None) => {
+            return Err(Error::new(format!("{}: no row named tt, so give the nominal strip with --unit", core.display())));
+        }
     };
 
     // choose, or judge the given strips
@@ -384,7 +391,13 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         for row in failing {
             message.push_str(&format!("\n  row {}: {}", row.name, row.failures.join("; ")));
         }
-        message.push_str(&format!("\n  nothing written to {}", out.display()));
+        // drop an earlier choice, which these rows no longer support
+        if out.exists() {
+            std::fs::remove_file(&out).map_err(|e| Error::new(format!("{message}\n  cannot remove {}: {e}", out.display())))?;
+            message.push_str(&format!("\n  removed the earlier {}; nothing written", out.display()));
+        } else {
+            message.push_str(&format!("\n  nothing written to {}", out.display()));
+        }
         return Err(Error::new(message));
     }
 

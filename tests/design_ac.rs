@@ -26,9 +26,9 @@ fn printed(output: &str, name: &str) -> f64 {
     line[key.len()..].trim().parse().unwrap_or_else(|_| panic!("cannot read {line}"))
 }
 
-#[test]
-fn gbw_against_ngspice() {
-    let deck_path = common::root().join("tests/cases/spice/two_node.sp");
+/// Model and ngspice for one deck; both must agree within 0.5 %.
+fn compare(deck_name: &str) {
+    let deck_path = common::root().join("tests/cases/spice").join(deck_name);
     let deck = std::fs::read_to_string(&deck_path).expect("the deck");
     let p = params(&deck);
     let circuit = TwoNode {
@@ -41,10 +41,10 @@ fn gbw_against_ngspice() {
         cload: p["cload"],
     };
     let model = circuit.response(p["r1"], p["r2"]).unwrap();
-    println!("model: H_DC {:.5}, f3db {:.5} GHz, GBW {:.5} GHz", model.h_dc, model.f3db * 1e-9, model.gbw * 1e-9);
+    println!("{deck_name}: model H_DC {:.5}, f3db {:.5} GHz, GBW {:.5} GHz", model.h_dc, model.f3db * 1e-9, model.gbw * 1e-9);
 
     // run the deck in its own folder, one thread
-    let dir = common::scratch("two_node");
+    let dir = common::scratch(deck_name);
     std::fs::create_dir_all(&dir).unwrap();
     let output = Command::new("ngspice")
         .current_dir(&dir)
@@ -55,14 +55,24 @@ fn gbw_against_ngspice() {
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "ngspice failed:\n{text}");
     let (h_dc, f3db, gbw) = (printed(&text, "h_dc"), printed(&text, "f3db_ghz"), printed(&text, "gbw_ghz"));
-    println!("ngspice: H_DC {h_dc:.5}, f3db {f3db:.5} GHz, GBW {gbw:.5} GHz");
+    println!("{deck_name}: ngspice H_DC {h_dc:.5}, f3db {f3db:.5} GHz, GBW {gbw:.5} GHz");
 
-    // within 5 % of the run
+    // within 0.5 % of the run
     for (what, model, run) in [("H_DC", model.h_dc, h_dc), ("f3db", model.f3db * 1e-9, f3db), ("GBW", model.gbw * 1e-9, gbw)] {
         let off = (model - run).abs() / run;
-        println!("{what}: model {model:.5} against ngspice {run:.5}, {:.3} % apart", off * 100.0);
-        assert!(off <= 0.05, "{what} is {:.1} % from ngspice", off * 100.0);
+        println!("{deck_name}: {what}: model {model:.5} against ngspice {run:.5}, {:.3} % apart", off * 100.0);
+        assert!(off <= 0.005, "{what} is {:.2} % from ngspice", off * 100.0);
     }
+}
+
+#[test]
+fn gbw_against_ngspice() {
+    compare("two_node.sp");
+}
+
+#[test]
+fn gbw_against_ngspice_with_a_leaky_gate() {
+    compare("two_node_leaky.sp");
 }
 
 #[test]

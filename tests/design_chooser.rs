@@ -4,7 +4,7 @@ use std::path::PathBuf;
 use std::process::{Command, Output};
 
 use tuspa::design::chooser::{self, Choice, Judged, Limits, Settings};
-use tuspa::design::core;
+use tuspa::design::core::{self, Row};
 
 mod common;
 
@@ -168,31 +168,93 @@ fn worst_counts_an_unfound_figure_first() {
     let rows = core::read(&core_case("core_order_low_high")).unwrap();
     let judged = chooser::judge(&rows, Choice { r1_strips: 1, r2_strips: 2 }, &Settings::default(), &limits());
     for order in [[0, 1], [1, 0]] {
-        let mut figures = vec![judged.rows[order[0]].clone(), judged.rows[order[1]].clone()];
-        let place = figures.iter().position(|r| r.name == "low").unwrap();
-        figures[place].gain_db = f64::NAN;
-        let both = Judged { choice: judged.choice, rows: figures };
-        assert_eq!(both.worst(|r| r.gain_db, false).name, "low");
-        assert_eq!(both.worst(|r| r.t, true).name, "high");
-        assert_eq!(both.worst(|r| r.t, false).name, "low");
-        assert_eq!(both.margin(), judged.margin());
+        for unfound in ["low", "high"] {
+            let mut figures = vec![judged.rows[order[0]].clone(), judged.rows[order[1]].clone()];
+            let place = figures.iter().position(|r| r.name == unfound).unwrap();
+            figures[place].gain_db = f64::NAN;
+            figures[place].gbw_ghz = f64::NAN;
+            let both = Judged { choice: judged.choice, rows: figures };
+            println!("order {order:?}, no gain at {unfound}");
+            assert_eq!(both.worst(|r| r.gain_db, false).name, unfound);
+            assert_eq!(both.worst(|r| r.gbw_ghz, false).name, unfound);
+            assert_eq!(both.gbw_ghz(), f64::NEG_INFINITY);
+            assert_eq!(both.worst(|r| r.t, true).name, "high");
+            assert_eq!(both.worst(|r| r.t, false).name, "low");
+            assert_eq!(both.margin(), judged.margin());
+        }
     }
 }
 
 #[test]
 fn chooser_prefers_the_centred_choice() {
-    // T at 0.72 sits further inside the window than 0.74, with everything else held
+    // rank every holding choice by T's distance inside [T for 6.25 dB, 0.74] at its worst row,
+    // worked out here from T = gm·R_out·R1/(R_out + R1 + R2) and T >= (k - 1 + ρ(1 - 1/a))/(k - 1/a)
     let rows = core::read(&core_case("core_tight")).unwrap();
     let settings = Settings::default();
-    let best = chooser::choose(&rows, &settings, &limits()).unwrap();
-    assert_eq!(best.failures(), 0);
+    let ratio = 10f64.powf(6.25 / 20.0);
+    let centred = |choice: Choice| -> f64 {
+        rows.iter()
+            .map(|row| {
+                let (r1, r2) = (choice.r1_strips as f64 * row.r_unit, choice.r2_strips as f64 * row.r_unit);
+                let a = row.gm * row.r_out;
+                let rho = row.r_out / (row.r_out + r1 + r2);
+                let t = a * r1 / (row.r_out + r1 + r2);
+                let least = (ratio - 1.0 + rho * (1.0 - 1.0 / a)) / (ratio - 1.0 / a);
+                (0.74 - t).min(t - least)
+            })
+            .fold(f64::INFINITY, f64::min)
+    };
+    let mut best: Option<(Choice, f64)> = None;
     for r1_strips in 1..=settings.max_strips {
         for r2_strips in 1..=settings.max_strips {
-            let other = chooser::judge(&rows, Choice { r1_strips, r2_strips }, &settings, &limits());
-            if other.failures() == 0 {
-                assert!(other.margin() <= best.margin(), "{r1_strips}, {r2_strips} is better centred");
+            let choice = Choice { r1_strips, r2_strips };
+            if chooser::judge(&rows, choice, &settings, &limits()).failures() == 0 {
+                let distance = centred(choice);
+                if best.is_none_or(|(_, held)| distance > held) {
+                    best = Some((choice, distance));
+                }
             }
         }
+    }
+    let (expected, distance) = best.expect("a choice holds core_tight");
+    let chosen = chooser::choose(&rows, &settings, &limits()).unwrap();
+    println!("expected {expected:?} at {distance:.5}, chosen {:?} at {:.5}", chosen.choice, chosen.margin());
+    assert_eq!(chosen.choice, expected);
+    assert!((chosen.margin() - distance).abs() < 1e-6);
+}
+
+/// One row with small capacitances, RL equal to R_out and strips of 1 kohm.
+fn bound_row(a_dc: f64, r_in: f64, r_out: f64, gm: f64) -> Row {
+    Row { name: "tt".to_string(), a_dc, r_in, r_out, gm, rl: r_out, r_unit: 1000.0, cgs: 1e-15, cgd: 1e-16, cout: 1e-15 }
+}
+
+#[test]
+fn bounds_just_either_side() {
+    // R1 = 1000 ohm in every case; each pair of rows puts one bound just inside, then just past
+    let gin = 4e-3 / 17.4;
+    let cases = [
+        // (3.57): 1/gm of 999 and 1001 ohm
+        ("(3.57)", 2, bound_row(5.005, 1e15, 5000.0, 1.0 / 999.0), bound_row(4.995, 1e15, 5000.0, 1.0 / 1001.0)),
+        // (3.41): A_DC against 1 + R_out/R1 = 2
+        ("(3.41)", 3, bound_row(2.001, 1e15, 1000.0, 2.001e-3), bound_row(1.999, 1e15, 1000.0, 1.999e-3)),
+        // (3.42): A_DC against 1 + (R2 + R_out)/R1 = 5 with R2 = 3 kohm
+        ("(3.42)", 3, bound_row(4.999, 1e15, 1000.0, 4.999e-3), bound_row(5.001, 1e15, 1000.0, 5.001e-3)),
+        // (3.39) with spread: ((A_DC - 1)·1000 - 800)/0.8 against R2 = 4 kohm, equal at A_DC = 5
+        ("(3.39) with", 4, bound_row(4.999, 1e15, 800.0, 4.999 / 800.0), bound_row(5.001, 1e15, 800.0, 5.001 / 800.0)),
+        // (3.40) with spread: R2max/1.2 = 4 kohm at A_DC = 3, R_out = 1 kohm and Gin = 4e-3/17.4
+        ("(3.40) with", 4, bound_row(3.0, 1.001 / gin, 1000.0, 3e-3), bound_row(3.0, 0.999 / gin, 1000.0, 3e-3)),
+        // (3.58): R1(a - 1) - R_out against R2 = 2 kohm, equal at a = 4
+        ("(3.58)", 2, bound_row(3.999, 1e15, 1000.0, 3.999e-3), bound_row(4.001, 1e15, 1000.0, 4.001e-3)),
+    ];
+    for (bound, r2_strips, inside, past) in cases {
+        let choice = Choice { r1_strips: 1, r2_strips };
+        let settings = Settings::default();
+        let held = chooser::evaluate(&inside, choice, &settings, &limits());
+        let broken = chooser::evaluate(&past, choice, &settings, &limits());
+        println!("{bound}: inside {:?}", held.failures);
+        println!("{bound}: past {:?}", broken.failures);
+        assert!(!held.failures.iter().any(|f| f.contains(bound)), "{bound} fails just inside");
+        assert!(broken.failures.iter().any(|f| f.contains(bound)), "{bound} holds just past");
     }
 }
 
@@ -245,6 +307,52 @@ fn bad_resistance_is_refused() {
 #[test]
 fn gain_of_one_is_refused() {
     refused("gain_one", "core_gain_one", "A_DC must be above 1");
+}
+
+#[test]
+fn capacitance_in_a_wrong_unit_is_refused() {
+    refused("farads", "core_farads", "cgs_ff = 9.500000e-14 fF lies outside 0.01 to 100000 fF");
+    refused("cap_under", "core_cap_under", "cgd_ff = 9.000000e-3 fF lies outside");
+    refused("cap_over", "core_cap_over", "cgs_ff = 1.000010e5 fF lies outside");
+    assert!(core::read(&core_case("core_cap_inside")).is_ok());
+}
+
+#[test]
+fn gain_disagreeing_with_gm_and_r_out_is_refused() {
+    // 2.1 % apart is refused, 1.9 % is read
+    refused("gain_mismatch", "core_gain_mismatch_over", "disagrees with gm·R_out = 3.8302 by more than 2 %");
+    assert!(core::read(&core_case("core_gain_mismatch_inside")).is_ok());
+}
+
+#[test]
+fn row_name_that_toml_cannot_hold_is_refused() {
+    refused("bad_name", "core_bad_name", "row name 'sl\"ow' must be letters, digits");
+}
+
+#[test]
+fn byte_order_mark_is_read() {
+    let rows = core::read(&core_case("core_bom")).unwrap();
+    assert_eq!(rows.len(), 4);
+    assert_eq!(rows[0].name, "tt");
+}
+
+#[test]
+fn unit_must_match_the_typical_row() {
+    let (output, out) = choose("unit_mismatch", "core_tight", &["--unit", "50"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("--unit 50 differs from the strip of row tt, 100 ohm"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn failing_run_removes_an_earlier_choice() {
+    let (output, out) = choose("stale", "core_tight", &[]);
+    assert!(output.status.success() && out.exists());
+    let core = core_case("core_probe");
+    let again = design(&["--kit", "sky130", "--core", core.to_str().unwrap(), "--out", out.to_str().unwrap(), "--generations", "20"]);
+    assert!(!again.status.success());
+    assert!(text(&again).contains("removed the earlier"));
+    assert!(!out.exists(), "a choice made from other rows is still in {}", out.display());
 }
 
 #[test]

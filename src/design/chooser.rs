@@ -210,7 +210,7 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
     let t = circuit.loop_gain(r1, r2, 0.0);
     let t_rs = circuit.loop_gain(r1, r2, settings.rs_max);
     let t_high = limits.t_max - settings.t_margin;
-    if t_rs > t_high {
+    if t_rs.is_nan() || t_rs > t_high {
         let at = if settings.rs_max > 0.0 { format!(" with Rs = {} ohm", settings.rs_max) } else { String::new() };
         failures.push(format!("T {t_rs:.4}{at} is over {t_high:.4}"));
     }
@@ -239,6 +239,7 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
     let a_high = limits.t_max * (row.r_out + r1 + settings.rs_max + r2) / (r1 + settings.rs_max);
     let t_low = pair.loop_gain_for_ratio(10f64.powf(gain_low / 20.0), pair.rho(r1, r2));
     let margin = (t_high - t_rs).min(t - t_low);
+    let margin = if margin.is_nan() { f64::NEG_INFINITY } else { margin };
 
     RowFigures {
         name: row.name.clone(),
@@ -283,7 +284,8 @@ impl Judged {
 
     /// Least GBW over the rows.
     pub fn gbw_ghz(&self) -> f64 {
-        self.rows.iter().map(|r| r.gbw_ghz).fold(f64::INFINITY, f64::min)
+        let least = |held: f64, gbw: f64| if gbw.is_nan() { f64::NEG_INFINITY } else { held.min(gbw) };
+        self.rows.iter().map(|r| r.gbw_ghz).fold(f64::INFINITY, least)
     }
 
     /// Row where a figure is worst: greatest when `greatest`, else least; the first on a tie.

@@ -3,14 +3,17 @@
 use std::path::Path;
 
 use super::amplifier::Amplifier;
-use super::{non_negative, positive, Error};
+use super::{positive, Error};
 
 /// Columns of core.csv, in order.
 pub const COLUMNS: [&str; 10] =
     ["name", "a_dc", "r_in_ohm", "r_out_ohm", "gm_ms", "rl_ohm", "r_unit_ohm", "cgs_ff", "cgd_ff", "cout_ff"];
 
 /// Greatest disagreement between A_DC and gm·R_out before a row is refused.
-pub const GAIN_TOLERANCE: f64 = 0.1;
+pub const GAIN_TOLERANCE: f64 = 0.02;
+
+/// Capacitances outside this range, in fF, are taken for a wrong unit.
+pub const CAPACITANCE_FF: (f64, f64) = (0.01, 1e5);
 
 /// One corner or mismatch sample of the open core.
 #[derive(Clone, Debug, PartialEq)]
@@ -50,9 +53,15 @@ impl Row {
         positive("gm_ms", self.gm)?;
         positive("rl_ohm", self.rl)?;
         positive("r_unit_ohm", self.r_unit)?;
-        non_negative("cgs_ff", self.cgs)?;
-        non_negative("cgd_ff", self.cgd)?;
-        non_negative("cout_ff", self.cout)?;
+        for (column, farad) in [("cgs_ff", self.cgs), ("cgd_ff", self.cgd), ("cout_ff", self.cout)] {
+            let ff = farad * 1e15;
+            if !(CAPACITANCE_FF.0..=CAPACITANCE_FF.1).contains(&ff) {
+                return Err(Error::new(format!(
+                    "{column} = {ff:.6e} fF lies outside {} to {} fF; the column is in fF",
+                    CAPACITANCE_FF.0, CAPACITANCE_FF.1
+                )));
+            }
+        }
 
         // catch swapped or mis-scaled columns
         if self.r_out > self.rl * (1.0 + 1e-6) {
@@ -75,6 +84,7 @@ impl Row {
 
 /// Parse core.csv: a header line, then one row per corner or sample; '#' starts a comment line.
 pub fn parse(text: &str, origin: &str) -> Result<Vec<Row>, Error> {
+    let text = text.strip_prefix('\u{feff}').unwrap_or(text);
     let mut lines = text
         .lines()
         .enumerate()
@@ -115,8 +125,10 @@ pub fn parse(text: &str, origin: &str) -> Result<Vec<Row>, Error> {
                 .map_err(|_| Error::new(format!("{origin}:{number}: {} is not a number: '{text}'", COLUMNS[k])))
         };
         let name = fields[places[0]].to_string();
-        if name.is_empty() {
-            return Err(Error::new(format!("{origin}:{number}: a row has no name")));
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || "_.-".contains(c)) {
+            return Err(Error::new(format!(
+                "{origin}:{number}: row name '{name}' must be letters, digits, '_', '.' or '-'"
+            )));
         }
         if rows.iter().any(|r| r.name == name) {
             return Err(Error::new(format!("{origin}:{number}: row {name} appears twice")));

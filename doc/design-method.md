@@ -31,7 +31,7 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 | `--cload-ff` | 50 | load per output, as in the ac bench |
 | `--rs-max` | 0 | driver resistance per side at which T is held |
 | `--max-strips` | 64 | most strips for R1 and for R2 |
-| `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file |
+| `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file. It is needed only when no row is named `tt`, and is refused when it differs from that row's strip |
 | `--spread`, `--seed`, `--generations`, `--population` | 0.2, 1, 1000, 200 | the thesis's search |
 
 The limits are read from the kit's locked limits file (rows `loop_gain`, `gain_enhancement` and `gbw`), so the chooser and signoff judge against the same numbers. The kits known are `sky130` and `sg13g2`. Any other name, such as `nokit`, is refused.
@@ -42,9 +42,9 @@ Each line of `core.csv` is one corner or one mismatch sample of `amp_open`. A li
 
 | column | unit | meaning |
 |---|---|---|
-| `name` | | corner or sample name, unique |
+| `name` | | corner or sample name, unique, of letters, digits, `_`, `.` and `-` |
 | `a_dc` | V/V | differential DC gain of `amp_open`, above 1 |
-| `r_in_ohm` | Ω | gate resistance to ground (leakage) |
+| `r_in_ohm` | Ω | resistance from one gate to ground (leakage), per gate |
 | `r_out_ohm` | Ω | output resistance of `amp_open`, RL with the pair's ro |
 | `gm_ms` | mS | transconductance of one pair device |
 | `rl_ohm` | Ω | the load resistor alone |
@@ -53,7 +53,9 @@ Each line of `core.csv` is one corner or one mismatch sample of `amp_open`. A li
 | `cgd_ff` | fF | gate to drain of one pair device |
 | `cout_ff` | fF | each output to ground, without Cgd and the load |
 
-The chooser refuses the file, and writes nothing, when it is missing, a column is missing, unknown or doubled, a line has the wrong number of fields, a number does not parse, a resistance is zero or negative, a capacitance is negative, A_DC is 1 or less, a name repeats, or no row follows the header. It also refuses a row whose R_out exceeds RL, or whose A_DC differs from gm·R_out by more than 10 %, because either one means swapped or mis-scaled columns.
+The chooser refuses the file, and writes nothing, when it is missing, a column is missing, unknown or doubled, a line has the wrong number of fields, a number does not parse, a resistance is zero or negative, A_DC is 1 or less, a name repeats or holds other characters, or no row follows the header. It also refuses a row whose R_out exceeds RL, whose A_DC differs from gm·R_out by more than 2 %, or whose capacitance lies outside 0.01 fF to 100 pF, because each of these means swapped or mis-scaled columns. A byte-order mark at the start of the file is skipped.
+
+The thesis's bounds and its search use the measured A_DC. T, the gain enhancement and GBW use gm and R_out, and the gain enhancement is the model's H_DC over gm·R_out, so that both gains come from the same small-signal figures.
 
 R1 and R2 are made of the same strips as RL and R0, so at a row they are the strip counts times that row's `r_unit_ohm`. A resistor corner therefore moves RL, R1 and R2 together, and T moves only with gm·RL.
 
@@ -72,7 +74,7 @@ R1 and R2 are made of the same strips as RL and R0, so at a row they are the str
 
 The two-node model is the differential half circuit. The gate node XP has R1 to the input, R2 to OUTP, R_in and Cgs to ground, and Cgd to OUTN. The output node OUTP has R_out and Cout plus the load to ground, R2 to XP, Cgd to XN, and the current gm·v(XP) of the opposite device. Because OUTN moves against OUTP, Cgd is multiplied by about 1 + H at the gate, which is the Miller effect that finding 3 of the design review names. The −3 dB frequency is solved in closed form from |H(jω)|² = H_DC²/2, which has exactly one positive root in ω².
 
-The chooser tries every R1 and R2 from 1 to `--max-strips` strips. Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, exits non-zero and writes nothing.
+The chooser tries every R1 and R2 from 1 to `--max-strips` strips. Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, and exits non-zero. It writes nothing, and it removes a `feedback.toml` left at the output path by an earlier run, because those rows no longer support that choice.
 
 For the choice it prints the spread of a = gm·R_out over the rows beside the window of a that the 6 dB and 0.75 rows allow with those resistors at the row `tt`. Finding 5 of the design review is about exactly this comparison. If the spread is wider than the window, no choice of R1 and R2 can hold every row, and the bias must change.
 
@@ -93,7 +95,7 @@ It then runs the thesis's search at every row (R1 and R2 from one strip to the m
 
 ## Results on the thesis's own numbers
 
-The figures below come from `cargo test --test design_model` and the commands shown, run at commit 3ea1c10. The tests hold each one with its hand calculation written beside it.
+The figures below come from `cargo test --test design_model` and the `tuspa design amplifier` and `tuspa design pair` commands, run at commit 3ea1c10. The tests hold each one with its hand calculation written beside it.
 
 | case | quantity | thesis or plan | tuspa |
 |---|---|---|---|
@@ -115,20 +117,20 @@ The figures below come from `cargo test --test design_model` and the commands sh
 Three differences come from the thesis's printing, not from the code.
 
 - Table 3.3 prints R1 to three digits. R1 = 5.98 kΩ itself gives 53.588 kΩ, and R1 from 5.975 to 5.985 kΩ spans 53.543 to 53.633 kΩ, which holds the printed 53.545 kΩ. The table's H_DC of 7.89 × 10^16 and its sensitivities cannot be recomputed from the printed digits, because R2 sits a fraction of an ohm from the asymptote.
-- Table 3.5 prints −0.15 for R1, but (3.85) gives ∂H/∂R1 = −1.41 there, whose log10 is +0.149. The tests compare that one by its magnitude.
+- Table 3.5 prints −0.15 for R1, but (3.85) gives ∂H/∂R1 = +1.41 there, whose log10 is +0.149. The printed value would need 0.71, half of that. The other four sensitivities match with their signs, so the tests compare this one by its magnitude only.
 - Appendix A.3 subtracts `score(i)` in its second weighted pick, where the text of section 3.2.1 weights both parents by their own fitness. TUSPA weights both picks as the text says.
 
-The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2 = 112.138 kΩ (H_DC = 49.959) when R1 and R2 may reach 10 kΩ, which is Table 3.4, and seeds 2 and 3 pick the same point. With the 1 kΩ limit of Table 3.5 the fitness is nearly flat along the R2 edge (0.01025 at R1 = 1 kΩ, 0.01032 at 165.8 Ω). Seeds 1 to 5 then picked R1 from 113 to 300 Ω with H_DC from 50.32 to 50.98, all on the edge. Seed 1 picked R1 = 156.4 Ω and H_DC = 50.66, against the thesis's 165.8 Ω and 50.6.
+The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2 = 112.138 kΩ (H_DC = 49.959) when R1 and R2 may reach 10 kΩ, which is Table 3.4, and seeds 2 and 3 pick the same point. With the 1 kΩ limit of Table 3.5 the fitness along the R2 edge is 0.0103 at R1 = 165.8 Ω and 0.0104 at 100 Ω, but it rises steeply toward the (3.41) limit at R1 = 22.2 Ω (0.0165 at 25 Ω). Fitness-proportional picks barely tell the points above 100 Ω apart, so the pick wanders with the seed. Seeds 1 to 12 picked R1 from 113 to 367 Ω with H_DC from 50.26 to 50.98, all on the edge. Seed 1 picked R1 = 156.4 Ω and H_DC = 50.66, against the thesis's 165.8 Ω and 50.6. The thesis's pick wandered the same way, so Table 3.5 is one draw of the search, not its optimum.
 
 ## Second simulation
 
-`tests/design_ac.rs` runs the deck `tests/cases/spice/two_node.sp` in ngspice. The deck is the whole differential circuit of ideal parts (transconductors, resistors and capacitors) with the values of the `tt` row of `tests/cases/design/core_tight.csv`, R1 = 700 Ω and R2 = 2300 Ω. The test reads the deck's parameters, evaluates the two-node model and requires 5 % agreement.
+`tests/design_ac.rs` runs the deck `tests/cases/spice/two_node.sp` in ngspice. The deck is the whole differential circuit of ideal parts (transconductors, resistors and capacitors) with the values of the `tt` row of `tests/cases/design/core_tight.csv`, R1 = 700 Ω and R2 = 2300 Ω. A second deck, `two_node_leaky.sp`, adds 3 kΩ from each gate to ground, so that R_in counts. The test reads each deck's parameters, evaluates the two-node model and requires agreement within 0.5 %, which is tighter than the 5 % that the issue asked for.
 
-| figure | two-node model | ngspice |
-|---|---|---|
-| H_DC | 8.4555 | 8.4554 |
-| f−3dB | 0.27755 GHz | 0.27755 GHz |
-| GBW | 2.3468 GHz | 2.3468 GHz |
+| figure | model, `two_node.sp` | ngspice | model, `two_node_leaky.sp` | ngspice |
+|---|---|---|---|---|
+| H_DC | 8.4555 | 8.4554 | 5.1582 | 5.1582 |
+| f−3dB | 0.27755 GHz | 0.27755 GHz | 0.43312 GHz | 0.43312 GHz |
+| GBW | 2.3468 GHz | 2.3468 GHz | 2.2341 GHz | 2.2341 GHz |
 
 The same test shows that taking Cgd to ground instead of to the opposite output moves GBW to 3.18 GHz, 35 % away, so the check catches a Miller term of the wrong sense. `tests/design_model.rs` compares (3.54), the T and ρ form of H/A and the two-node model at DC with a nodal solution of the four-node circuit. All three agree to 1e-9 on Table 4.6's core and on the plan's example (gm·RL = 6, RL = 1 kΩ, R1 = 500 Ω, R2 = 2786 Ω, T = 0.700).
 
