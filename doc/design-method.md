@@ -124,7 +124,7 @@ The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2
 
 ## Second simulation
 
-`tests/design_ac.rs` runs the deck `tests/cases/spice/two_node.sp` in ngspice. The deck is the whole differential circuit of ideal parts (transconductors, resistors and capacitors) with the values of the `tt` row of `tests/cases/design/core_tight.csv`, R1 = 700 Ω and R2 = 2300 Ω. A second deck, `two_node_leaky.sp`, adds 3 kΩ from each gate to ground, so that R_in counts. The test reads each deck's parameters, evaluates the two-node model and requires agreement within 0.5 %, which is tighter than the 5 % that the issue asked for.
+`tests/design_ac.rs` runs the deck `tests/cases/spice/two_node.sp` in ngspice. The deck is the whole differential circuit of ideal parts (transconductors, resistors and capacitors) with the values of the `tt` row of `tests/cases/design/core_tight.csv`, R1 = 700 Ω and R2 = 2300 Ω. A second deck, `two_node_leaky.sp`, adds 3 kΩ from each gate to ground, so that R_in counts. The test reads each deck's parameters, evaluates the two-node model and requires agreement within 0.5 %, which is tighter than the 5 % that the issue asked for. The figures below come from `cargo test --test design_ac -- --nocapture` at commit c597b69.
 
 | figure | model, `two_node.sp` | ngspice | model, `two_node_leaky.sp` | ngspice |
 |---|---|---|---|---|
@@ -135,6 +135,8 @@ The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2
 The same test shows that taking Cgd to ground instead of to the opposite output moves GBW to 3.18 GHz, 35 % away, so the check catches a Miller term of the wrong sense. `tests/design_model.rs` compares (3.54), the T and ρ form of H/A and the two-node model at DC with a nodal solution of the four-node circuit. All three agree to 1e-9 on Table 4.6's core and on the plan's example (gm·RL = 6, RL = 1 kΩ, R1 = 500 Ω, R2 = 2786 Ω, T = 0.700).
 
 ## The hand-written cases
+
+The results below come from `tuspa design --kit sky130 --core tests/cases/design/CASE.csv --out /tmp/feedback.toml` at commit c597b69.
 
 | case | result with the default margins |
 |---|---|
