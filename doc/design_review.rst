@@ -138,9 +138,8 @@ Findings of the design review
      - Partly. ``tuspa design`` prints the spread of a over the rows of
        ``core.csv`` against the window that the 6 dB and 0.75 rows allow, and
        refuses to write a choice when a row fails. In
-       ``tests/design_chooser.rs``: ``loop_gain_just_over_the_row_fails``
-       (T = 0.7501) and ``loop_gain_just_under_the_row_passes``
-       (T = 0.7499), ``worst_rows_in_both_orders`` (rows of unequal T, gain
+       ``tests/design_chooser.rs``: ``loop_gain_just_either_side_of_the_row``
+       (T = 0.7501 fails, T = 0.7499 passes), ``worst_rows_in_both_orders`` (rows of unequal T, gain
        and GBW in both orders), and ``probe_case_fails_and_names_its_rows``
        (a hand-written case with the SKY130 probe's a, ±7.5 %, for which no
        choice holds), ``gain_just_either_side_of_the_row``,

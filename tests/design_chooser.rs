@@ -96,46 +96,36 @@ fn probe_case_fails_and_names_its_rows() {
     assert!(!out.exists(), "a failing choice wrote {}", out.display());
 }
 
-#[test]
-fn loop_gain_just_over_the_row_fails() {
-    // 3.0004 mS · 250 ohm = 0.7501
-    let (output, out) = choose("t_over", "core_t_over", &EXACT);
-    assert!(!output.status.success());
-    assert!(text(&output).contains("row tt: T 0.7501 is over 0.7500"));
+/// A case just past a row fails with its words and writes nothing; one just inside writes the file.
+fn either_side(past: &str, inside: &str, words: &str) -> toml::Table {
+    let (output, out) = choose(past, past, &EXACT);
+    assert!(!output.status.success(), "{past} passed");
+    assert!(text(&output).contains(words), "{past}: no '{words}'");
     assert!(!out.exists());
+    let (output, out) = choose(inside, inside, &EXACT);
+    assert!(output.status.success(), "{inside} failed");
+    std::fs::read_to_string(&out).unwrap().parse().unwrap()
 }
 
 #[test]
-fn loop_gain_just_under_the_row_passes() {
-    // 2.9996 mS · 250 ohm = 0.7499
-    let (output, out) = choose("t_under", "core_t_under", &EXACT);
-    assert!(output.status.success());
-    let table: toml::Table = std::fs::read_to_string(&out).unwrap().parse().unwrap();
+fn loop_gain_just_either_side_of_the_row() {
+    // 3.0004 and 2.9996 mS · 250 ohm give T = 0.7501 and 0.7499
+    let table = either_side("core_t_over", "core_t_under", "row tt: T 0.7501 is over 0.7500");
     assert_eq!(table["worst_t"]["value"].as_float().unwrap(), 0.7499);
 }
 
 #[test]
 fn gain_just_either_side_of_the_row() {
     // gm of 2.8197 and 2.8201 mS give 5.9987 and 6.0014 dB with these strips
-    let (output, out) = choose("gain_under", "core_gain_under", &EXACT);
-    assert!(!output.status.success());
-    assert!(text(&output).contains("gain enhancement 5.999 dB is under 6.000 dB"));
-    assert!(!out.exists());
-    let (output, out) = choose("gain_over", "core_gain_over", &EXACT);
-    assert!(output.status.success());
-    assert!(out.exists());
+    let table = either_side("core_gain_under", "core_gain_over", "gain enhancement 5.999 dB is under 6.000 dB");
+    assert_eq!(table["worst_gain_db"]["value"].as_float().unwrap(), 6.001);
 }
 
 #[test]
 fn gbw_just_either_side_of_the_row() {
-    // capacitances 0.1 % apart give 1.9984 and 2.0017 GHz
-    let (output, out) = choose("gbw_under", "core_gbw_under", &EXACT);
-    assert!(!output.status.success());
-    assert!(text(&output).contains("GBW 1.998 GHz is under 2.000 GHz"));
-    assert!(!out.exists());
-    let (output, out) = choose("gbw_over", "core_gbw_over", &EXACT);
-    assert!(output.status.success());
-    assert!(out.exists());
+    // capacitances 0.2 % apart give 1.9984 and 2.0017 GHz
+    let table = either_side("core_gbw_under", "core_gbw_over", "GBW 1.998 GHz is under 2.000 GHz");
+    assert_eq!(table["worst_gbw_ghz"]["value"].as_float().unwrap(), 2.002);
 }
 
 #[test]
