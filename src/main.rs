@@ -391,21 +391,14 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         for row in failing {
             message.push_str(&format!("\n  row {}: {}", row.name, row.failures.join("; ")));
         }
-        // drop an earlier choice, which these rows no longer support
-        if out.exists() {
-            std::fs::remove_file(&out).map_err(|e| Error::new(format!("{message}\n  cannot remove {}: {e}", out.display())))?;
-            message.push_str(&format!("\n  removed the earlier {}; nothing written", out.display()));
-        } else {
-            message.push_str(&format!("\n  nothing written to {}", out.display()));
-        }
-        return Err(Error::new(message));
+        return Err(clear_choice(&out, message));
     }
 
     // run the thesis's search at every row
     println!("design: search at every row ({} members, {} generations, seed {})", settings.search.population, settings.search.generations, settings.search.seed);
     let mut picks = Vec::new();
     for row in &rows {
-        let pick = chooser::search_row(row, &settings)?;
+        let pick = chooser::search_row(row, &settings).map_err(|e| clear_choice(&out, e.message))?;
         let t = Pair { gm: row.gm, rl: row.r_out }.loop_gain(pick.r1, pick.r2, 0.0);
         println!("design: row {}: search picks R1 = {:.1} ohm, R2 = {:.1} ohm, H_DC {:.3}, T {t:.4}", row.name, pick.r1, pick.r2, pick.h_dc);
         picks.push(pick);
@@ -424,4 +417,16 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         out.display()
     );
     Ok(())
+}
+
+/// Remove an earlier choice at the output, which these rows no longer support, and say so.
+fn clear_choice(out: &Path, mut message: String) -> Error {
+    if !out.exists() {
+        message.push_str(&format!("\n  nothing written to {}", out.display()));
+    } else if let Err(e) = std::fs::remove_file(out) {
+        message.push_str(&format!("\n  cannot remove the earlier {}: {e}", out.display()));
+    } else {
+        message.push_str(&format!("\n  removed the earlier {}; nothing written", out.display()));
+    }
+    Error::new(message)
 }
