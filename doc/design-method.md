@@ -95,7 +95,7 @@ It then runs the thesis's search at every row (R1 and R2 from one strip to the m
 
 ## Results on the thesis's own numbers
 
-The figures below come from `cargo test --test design_model` and the `tuspa design amplifier` and `tuspa design pair` commands, run at commit 3ea1c10. The tests hold each one with its hand calculation written beside it.
+The figures below come from `cargo test --test design_model` and the `tuspa design amplifier` and `tuspa design pair` commands, run at commit 3ea1c10. The tests hold each one against the thesis's printed value, and the worked case also against its arithmetic, which is written beside it in `tests/design_model.rs`.
 
 | case | quantity | thesis or plan | tuspa |
 |---|---|---|---|
@@ -120,7 +120,7 @@ Three differences come from the thesis's printing, not from the code.
 - Table 3.5 prints −0.15 for R1, but (3.85) gives ∂H/∂R1 = +1.41 there, whose log10 is +0.149. The printed value would need 0.71, half of that. The other four sensitivities match with their signs, so the tests compare this one by its magnitude only.
 - Appendix A.3 subtracts `score(i)` in its second weighted pick, where the text of section 3.2.1 weights both parents by their own fitness. TUSPA weights both picks as the text says.
 
-The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2 = 112.138 kΩ (H_DC = 49.959) when R1 and R2 may reach 10 kΩ, which is Table 3.4, and seeds 2 and 3 pick the same point. With the 1 kΩ limit of Table 3.5 the fitness along the R2 edge is 0.0103 at R1 = 165.8 Ω and 0.0104 at 100 Ω, but it rises steeply toward the (3.41) limit at R1 = 22.2 Ω (0.0165 at 25 Ω). Fitness-proportional picks barely tell the points above 100 Ω apart, so the pick wanders with the seed. Seeds 1 to 12 picked R1 from 113 to 367 Ω with H_DC from 50.26 to 50.98, all on the edge. Seed 1 picked R1 = 156.4 Ω and H_DC = 50.66, against the thesis's 165.8 Ω and 50.6. The thesis's pick wandered the same way, so Table 3.5 is one draw of the search, not its optimum.
+The search itself, with a population of 200 and seed 1, picks R1 = 10 kΩ and R2 = 112.138 kΩ (H_DC = 49.959) when R1 and R2 may reach 10 kΩ, which is Table 3.4, and seeds 2 and 3 pick the same point. With the 1 kΩ limit of Table 3.5 the fitness along the R2 edge is 0.0103 at R1 = 165.8 Ω and 0.0104 at 100 Ω, but it rises steeply toward the (3.41) limit at R1 = 22.2 Ω (0.0165 at 25 Ω). Fitness-proportional picks barely tell the points above 100 Ω apart, so the pick wanders with the seed. Seeds 1 to 12 (`tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --search --seed N` at commit c597b69, whose search is that of 3ea1c10) picked R1 from 113 to 367 Ω with H_DC from 50.26 to 50.98, all on the edge. Seed 1 picked R1 = 156.4 Ω and H_DC = 50.66, against the thesis's 165.8 Ω and 50.6. The thesis's pick wandered the same way, so Table 3.5 is one draw of the search, not its optimum.
 
 ## Second simulation
 
