@@ -1,5 +1,6 @@
 //! TUSPA array compiler
 
+pub mod block;
 pub mod design;
 pub mod device;
 pub mod emit;

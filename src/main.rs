@@ -6,6 +6,7 @@ use std::time::Instant;
 
 use clap::{Args, Parser, Subcommand};
 
+use tuspa::block;
 use tuspa::design::{self, amplifier::Amplifier, chooser, pair::Pair, search::Search};
 use tuspa::emit;
 use tuspa::kit;
@@ -21,7 +22,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Build GDS, SPICE and LEF views from primitive descriptions.
+    /// Build GDS, SPICE and LEF views of primitives, and SPICE views of blocks.
     Build {
         /// Process kit.
         #[arg(long)]
@@ -29,7 +30,7 @@ enum Command {
         /// Output folder.
         #[arg(long, default_value = "build")]
         out: PathBuf,
-        /// Description files (default: prim/KIT/*.toml).
+        /// Description files (default: prim/KIT/*.toml and block/KIT/*.toml).
         files: Vec<PathBuf>,
     },
     /// Choose R1 and R2 by the thesis's method and the specification.
@@ -165,17 +166,27 @@ fn main() -> ExitCode {
     }
 }
 
-/// Description files of a kit, in name order.
-fn default_files(kit: &str) -> Result<Vec<PathBuf>, Error> {
-    let dir = Path::new("prim").join(kit);
-    let entries = std::fs::read_dir(&dir).map_err(|e| Error::new(format!("cannot read {}: {e}", dir.display())))?;
+/// Description files in a folder, in name order.
+fn toml_files(dir: &Path) -> Result<Vec<PathBuf>, Error> {
+    let entries = std::fs::read_dir(dir).map_err(|e| Error::new(format!("cannot read {}: {e}", dir.display())))?;
     let mut files: Vec<PathBuf> = entries
         .filter_map(|e| e.ok().map(|e| e.path()))
         .filter(|p| p.extension().is_some_and(|x| x == "toml"))
         .collect();
     files.sort();
+    Ok(files)
+}
+
+/// Primitive descriptions of a kit, then its block descriptions if it has any.
+fn default_files(kit: &str) -> Result<Vec<PathBuf>, Error> {
+    let dir = Path::new("prim").join(kit);
+    let mut files = toml_files(&dir)?;
     if files.is_empty() {
         return Err(Error::new(format!("no descriptions in {}", dir.display())));
+    }
+    let blocks = Path::new("block").join(kit);
+    if blocks.is_dir() {
+        files.extend(toml_files(&blocks)?);
     }
     Ok(files)
 }
@@ -184,40 +195,50 @@ fn build(kit_name: &str, out: &Path, files: Vec<PathBuf>) -> Result<(), Error> {
     let start = Instant::now();
     let kit = kit::lookup(kit_name)?;
     let files = if files.is_empty() { default_files(kit_name)? } else { files };
+    let made_by = |origin: &str| format!("tuspa build --kit {kit_name} from {origin}");
+    let views_dir = Path::new("views").join(kit_name);
+    let gds_dir = Path::new("gds").join(kit_name);
 
-    // build every cell before writing any file
+    // build every primitive and read every block before writing any file
     let mut views = emit::Views::new();
-    let mut names: Vec<String> = Vec::new();
+    let mut cells = block::Cells::new();
+    let mut blocks = Vec::new();
+    let mut count = 0;
     for file in &files {
         let origin = file.display().to_string();
         let text = std::fs::read_to_string(file).map_err(|e| Error::new(format!("cannot read {origin}: {e}")))?;
+        if block::is_block(&text, &origin)? {
+            blocks.push(block::Block::parse(&text, &origin)?);
+            continue;
+        }
         let desc = Description::parse(&text, &origin)?;
         let name = desc.name().to_string();
-        if names.contains(&name) {
-            return Err(Error::new(format!("{origin}: cell {name} is described twice")));
-        }
         let mut built = desc.build(kit).map_err(|e| Error::new(format!("{origin}: {e}")))?;
+        cells.add_prim(&built.netlist, &origin)?;
         emit::normalise(&mut built.layout);
-        let made_by = format!("tuspa build --kit {kit_name} from {origin}");
-        let views_dir = Path::new("views").join(kit_name);
-        let gds_dir = Path::new("gds").join(kit_name);
         views.push((gds_dir.join(format!("{name}.gds")), emit::gds_bytes(kit, &built.layout)?));
-        views.push((views_dir.join(format!("{name}.spice")), built.netlist.to_spice(&made_by).into_bytes()));
-        let lef = emit::lef_text(kit, &built.layout, &built.netlist.ports, &made_by)?;
+        views.push((views_dir.join(format!("{name}.spice")), built.netlist.to_spice(&made_by(&origin)).into_bytes()));
+        let lef = emit::lef_text(kit, &built.layout, &built.netlist.ports, &made_by(&origin))?;
         views.push((views_dir.join(format!("{name}.lef")), lef.into_bytes()));
         println!(
             "tuspa: {name}: {} devices, {}",
             built.netlist.instances.len(),
             emit::area_text(&built.layout)
         );
-        names.push(name);
+        count += 1;
+    }
+
+    // resolve the blocks against every cell read
+    for built in block::build(kit, &mut cells, &blocks)? {
+        views.push((views_dir.join(format!("{}.spice", built.name)), built.to_spice(&made_by(&built.origin)).into_bytes()));
+        println!("tuspa: {}: {} devices (block, no layout yet)", built.name, built.devices);
+        count += 1;
     }
 
     emit::write_views(out, &views)?;
     println!(
-        "tuspa: wrote {} files for {} cells under {} in {:.3} s",
+        "tuspa: wrote {} files for {count} cells under {} in {:.3} s",
         views.len(),
-        names.len(),
         out.display(),
         start.elapsed().as_secs_f64()
     );

@@ -1,0 +1,382 @@
+//! Blocks: SPICE views and refusals
+
+mod common;
+use common::*;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const NFET: &str = "sky130_fd_pr__nfet_01v8";
+
+fn cases(names: &[&str]) -> Vec<String> {
+    names.iter().map(|n| if n.starts_with("pair_") { n.to_string() } else { format!("block/{n}") }).collect()
+}
+
+/// Expect a refusal of block cases that names `words` and writes nothing.
+fn refused_blocks(test: &str, names: &[&str], words: &str) {
+    let names = cases(names);
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    refused(test, &names, "sky130", words);
+}
+
+/// Build block cases and return the output folder.
+fn built(test: &str, names: &[&str]) -> PathBuf {
+    eprintln!("accepted: {test}: expect a build");
+    let names = cases(names);
+    let names: Vec<&str> = names.iter().map(String::as_str).collect();
+    let (ok, stderr, _, out) = run(test, &names, "sky130");
+    assert!(ok, "{test}: refused: {stderr}");
+    out
+}
+
+fn accepted_blocks(test: &str, names: &[&str]) {
+    let out = built(test, names);
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+fn spice(out: &Path, cell: &str) -> String {
+    std::fs::read_to_string(out.join(format!("views/sky130/{cell}.spice"))).unwrap()
+}
+
+/// Subcircuits of SPICE text: name to ports and lines of (name, pins, model, parameters).
+type Lines = Vec<(String, Vec<String>, String, Vec<String>)>;
+
+fn subckts(text: &str) -> BTreeMap<String, (Vec<String>, Lines)> {
+    let mut found = BTreeMap::new();
+    let mut open: Option<(String, Vec<String>, Lines)> = None;
+    for line in text.lines() {
+        let words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        match words.first().map(String::as_str) {
+            Some(".subckt") => open = Some((words[1].clone(), words[2..].to_vec(), Vec::new())),
+            Some(".ends") => {
+                let (name, ports, lines) = open.take().expect(".ends after .subckt");
+                assert_eq!(words.get(1), Some(&name), ".ends names its subcircuit");
+                found.insert(name, (ports, lines));
+            }
+            Some(word) if word.starts_with('X') => {
+                let body = &mut open.as_mut().expect("instance inside a subcircuit").2;
+                let params = words.iter().position(|w| w.contains('=')).unwrap_or(words.len());
+                body.push((word[1..].to_string(), words[1..params - 1].to_vec(), words[params - 1].clone(), words[params..].to_vec()));
+            }
+            Some(word) => assert!(word.starts_with('*'), "unexpected line '{line}'"),
+            None => {}
+        }
+    }
+    assert!(open.is_none(), "every subcircuit ends");
+    found
+}
+
+/// Leaf devices of a cell as (path, nets, model), with nets seen from the top.
+fn flatten(library: &BTreeMap<String, (Vec<String>, Lines)>, cell: &str, nets: &[String], path: &str) -> Vec<(String, Vec<String>, String)> {
+    let (ports, lines) = &library[cell];
+    assert_eq!(ports.len(), nets.len(), "{path}: pins of {cell}");
+    let outer = |net: &String| -> String {
+        match ports.iter().position(|p| p == net) {
+            Some(i) => nets[i].clone(),
+            None => format!("{path}{net}"),
+        }
+    };
+    let mut leaves = Vec::new();
+    for (name, pins, model, _) in lines {
+        let pins: Vec<String> = pins.iter().map(outer).collect();
+        if library.contains_key(model) {
+            leaves.extend(flatten(library, model, &pins, &format!("{path}{name}.")));
+        } else {
+            leaves.push((format!("{path}{name}"), pins, model.clone()));
+        }
+    }
+    leaves
+}
+
+fn library_of(out: &Path, cells: &[&str]) -> BTreeMap<String, (Vec<String>, Lines)> {
+    let mut library = BTreeMap::new();
+    for cell in cells {
+        library.extend(subckts(&spice(out, cell)));
+    }
+    library
+}
+
+#[test]
+fn two_level_example() {
+    eprintln!("blocks: SPICE of top over stage");
+    let out = scratch("two-level");
+    let output = build("sky130", &out, &[case("block/top"), case("block/stage")]);
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("tuspa: stage: 20 devices (block, no layout yet)\n"), "{stdout}");
+    assert!(stdout.contains("tuspa: top: 48 devices (block, no layout yet)\n"), "{stdout}");
+
+    // one SPICE file per block and nothing else
+    let mut written: Vec<String> = files_under(&out).iter().map(|p| p.strip_prefix(&out).unwrap().display().to_string()).collect();
+    written.sort();
+    assert_eq!(written, ["views/sky130/stage.spice", "views/sky130/top.spice"]);
+
+    // top defines its own mirror and itself, not stage
+    let top = spice(&out, "top");
+    let lines: Vec<&str> = top.lines().collect();
+    assert!(lines[0].starts_with("* top -- generated by tuspa build --kit sky130 from "), "{}", lines[0]);
+    assert!(lines[0].ends_with("tests/cases/block/top.toml; do not edit"), "{}", lines[0]);
+    let own = subckts(&top);
+    assert_eq!(own.keys().collect::<Vec<_>>(), ["top", "top_tail"]);
+    assert_eq!(lines.iter().filter(|l| l.starts_with(".subckt")).count(), 2);
+    let at = lines.iter().position(|l| l.starts_with(".subckt top ")).unwrap();
+    assert!(lines.iter().position(|l| l.starts_with(".subckt top_tail ")).unwrap() < at, "own primitives come first");
+    assert_eq!(
+        &lines[at..],
+        [
+            ".subckt top INP INN OUTP OUTN IBIAS VC PD VDD VSS",
+            "Xtail IBIAS TAIL VC VSS top_tail",
+            "Xcore INP INN OUTP OUTN TAIL PD VDD VSS stage",
+            "Xbias_off_1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+            "Xbias_off_2 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15",
+            ".ends top",
+        ]
+    );
+    assert!(lines.contains(&".subckt top_tail IN OUT VC VSS"), "the mirror keeps its own port order");
+
+    // stage defines its pair, its resistors and itself
+    let stage = spice(&out, "stage");
+    assert!(stage.starts_with("* stage -- generated by tuspa build --kit sky130 from "));
+    assert!(stage.contains("tests/cases/block/stage.toml; do not edit\n\n.subckt stage_pair "), "own primitives first");
+    assert_eq!(subckts(&stage).keys().collect::<Vec<_>>(), ["stage", "stage_pair", "stage_r1"]);
+    let at = stage.find(".subckt stage ").unwrap();
+    assert_eq!(
+        stage[at..].lines().collect::<Vec<_>>(),
+        [
+            ".subckt stage INP INN OUTP OUTN TAIL PD VDD VSS",
+            "Xr1 INP XP INN XN VSS stage_r1",
+            "Xpair OUTN OUTP XP XN TAIL VSS stage_pair",
+            "Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+            "Xheader_2 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+            "Xload_p_1 OUTP VSS VH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1",
+            "Xload_n_1 OUTN VSS VH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1",
+            ".ends stage",
+        ]
+    );
+
+    // no multiplier anywhere, and the leaves add up
+    for text in [&top, &stage] {
+        assert!(!text.contains("m="), "no m= on any instance");
+    }
+    let library = library_of(&out, &["top", "stage"]);
+    let ports: Vec<String> = library["top"].0.clone();
+    let leaves = flatten(&library, "top", &ports, "");
+    assert_eq!(leaves.len(), 48);
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn pair_gates_follow_the_block_nets() {
+    eprintln!("blocks: pair of pfb_core on XP and XN");
+    let out = built("gates", &["pfb_core"]);
+    let text = spice(&out, "pfb_core");
+    assert!(text.contains("\nXpair OUTN OUTP XP XN TAIL VSS pfb_pair\n"));
+    let library = library_of(&out, &["pfb_core"]);
+    let ports = library["pfb_core"].0.clone();
+    let leaves = flatten(&library, "pfb_core", &ports, "");
+
+    // every A finger on XP and OUTN, every B finger on XN and OUTP
+    let pair: Vec<_> = leaves.iter().filter(|(path, _, _)| path.starts_with("pair.")).collect();
+    assert_eq!(pair.len(), 36, "16 A, 16 B and 4 dummy fingers");
+    for (path, nets, model) in &pair {
+        assert_eq!(model, NFET);
+        let want = match &path["pair.".len()..] {
+            name if name.starts_with("MA") => ["OUTN", "XP", "TAIL", "VSS"],
+            name if name.starts_with("MB") => ["OUTP", "XN", "TAIL", "VSS"],
+            _ => ["TAIL", "VSS", "TAIL", "VSS"],
+        };
+        assert_eq!(nets, &want, "{path}");
+    }
+    assert_eq!(pair.iter().filter(|(_, nets, _)| nets[1] == "XP").count(), 16);
+    assert_eq!(pair.iter().filter(|(_, nets, _)| nets[1] == "XN").count(), 16);
+    assert_eq!(leaves.len(), 60, "36 pair fingers, 10 strips and 14 device fingers");
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn block_on_a_primitive_file() {
+    eprintln!("blocks: instance of a primitive from its own file");
+    let out = built("file-prim", &["on_file_prim", "pair_abba_row"]);
+    let text = spice(&out, "on_file_prim");
+    assert_eq!(subckts(&text).keys().collect::<Vec<_>>(), ["on_file_prim"], "the primitive stays in its own file");
+    assert!(text.contains("\nXpair OUTN OUTP INP INN TAIL VSS pair_abba_row\n"));
+    assert_eq!(files_under(&out).len(), 4, "GDS, SPICE and LEF of the pair, SPICE of the block");
+    let _ = std::fs::remove_dir_all(&out);
+    refused_blocks("file-prim-absent", &["on_file_prim"], "instance pair names the unknown cell pair_abba_row");
+}
+
+/// Run `tuspa build --kit sky130` with no files in a folder of its own.
+fn build_in(root: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_tuspa")).current_dir(root).args(["build", "--kit", "sky130"]).output().expect("tuspa runs")
+}
+
+#[test]
+fn default_files_with_and_without_blocks() {
+    eprintln!("blocks: prim/sky130 and block/sky130 read by default");
+    let root = scratch("defaults");
+    std::fs::create_dir_all(root.join("prim/sky130")).unwrap();
+    std::fs::copy(case("pair_abba_row"), root.join("prim/sky130/pair_abba_row.toml")).unwrap();
+
+    // no block folder: only the primitive
+    let output = build_in(&root);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(files_under(&root.join("build")).len(), 3);
+
+    // a block folder: the block as well
+    std::fs::create_dir_all(root.join("block/sky130")).unwrap();
+    std::fs::copy(case("block/on_file_prim"), root.join("block/sky130/on_file_prim.toml")).unwrap();
+    let output = build_in(&root);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("tuspa: on_file_prim: 10 devices (block, no layout yet)"), "{stdout}");
+    assert!(stdout.contains("for 2 cells"), "{stdout}");
+    let text = std::fs::read_to_string(root.join("build/views/sky130/on_file_prim.spice")).unwrap();
+    assert!(text.starts_with("* on_file_prim -- generated by tuspa build --kit sky130 from block/sky130/on_file_prim.toml; do not edit\n"));
+
+    // a bad block in the folder stops the whole build
+    std::fs::remove_dir_all(root.join("build")).unwrap();
+    std::fs::copy(case("block/fingers_zero"), root.join("block/sky130/fingers_zero.toml")).unwrap();
+    let output = build_in(&root);
+    assert!(!output.status.success());
+    assert!(files_under(&root.join("build")).is_empty(), "nothing written");
+    let _ = std::fs::remove_dir_all(&root);
+}
+
+#[test]
+fn unknown_kit() {
+    refused("block-nokit", &["block/field_known"], "nokit", "unknown kit 'nokit'");
+    accepted_blocks("block-sky130", &["field_known"]);
+}
+
+#[test]
+fn unknown_field() {
+    refused_blocks("device-m", &["field_unknown"], "unknown field `m`");
+    accepted_blocks("device-no-m", &["field_known"]);
+    refused_blocks("prim-m", &["prim_field_unknown"], "unknown field `m`");
+    accepted_blocks("prim-no-m", &["prim_field_known"]);
+}
+
+#[test]
+fn primitive_refusals_hold_inside_a_block() {
+    refused_blocks("prim-aabb", &["prim_no_centroid"], "prim prim_no_centroid_pair: pattern");
+    refused_blocks("prim-aabb-words", &["prim_no_centroid"], "no common centroid");
+    accepted_blocks("prim-abba", &["prim_centroid"]);
+}
+
+#[test]
+fn garbled_or_missing_description() {
+    refused_blocks("garbled-syntax", &["garbled_syntax"], "block/garbled_syntax.toml");
+    refused_blocks("garbled-type", &["garbled_type"], "invalid type");
+    refused_blocks("missing", &["no_such_block"], "cannot read");
+    accepted_blocks("well-formed", &["garbled_inside"]);
+}
+
+#[test]
+fn names_of_letters_digits_and_underscores() {
+    refused_blocks("cell-dash", &["cell_name_dash"], "cell name 'switch-block' must be letters, digits and '_'");
+    accepted_blocks("cell-underscore", &["cell_name_underscore"]);
+    refused_blocks("cell-digit", &["cell_name_digit"], "cell name '2switch' must not begin with a digit");
+    accepted_blocks("cell-digit-inside", &["cell_name_digit_inside"]);
+    refused_blocks("prim-dash", &["prim_name_dash"], "cell name 'prim-name-pair' must be letters, digits and '_'");
+    accepted_blocks("prim-underscore", &["prim_name_underscore"]);
+    refused_blocks("instance-dash", &["instance_name_dash"], "instance name 'pair-1' must be letters, digits and '_'");
+    accepted_blocks("instance-underscore", &["instance_name_underscore"]);
+    refused_blocks("device-dot", &["device_name_dot"], "device name 'switch.1' must be letters, digits and '_'");
+    accepted_blocks("device-underscore", &["device_name_underscore"]);
+}
+
+#[test]
+fn net_names() {
+    refused_blocks("net-dash", &["net_name_dash"], "net 'A-1' must be letters, digits and '_'");
+    accepted_blocks("net-underscore", &["net_name_underscore"]);
+    refused_blocks("net-zero", &["net_zero"], "net '0' begins with a digit");
+    accepted_blocks("net-zero-inside", &["net_zero_inside"]);
+    refused_blocks("net-gnd", &["net_gnd"], "net 'GND' is ngspice's other name for its ground");
+    accepted_blocks("net-gnd-inside", &["net_gnd_inside"]);
+    refused_blocks("net-case", &["net_case"], "nets OUTP and outp differ only in case");
+    accepted_blocks("net-case-inside", &["net_case_inside"]);
+}
+
+#[test]
+fn instances_and_pins() {
+    refused_blocks("cell-unknown", &["cell_unknown"], "instance pair names the unknown cell cell_unknown_pairs");
+    accepted_blocks("cell-known", &["cell_known"]);
+    refused_blocks("pin-missing", &["pin_missing"], "instance pair leaves the port VSS of cell pin_missing_pair unconnected");
+    accepted_blocks("pin-all", &["pin_all"]);
+    refused_blocks("pin-extra", &["pin_extra"], "instance pair names the pin G, which cell pin_extra_pair does not have");
+    accepted_blocks("pin-none-extra", &["cell_known"]);
+}
+
+#[test]
+fn device_type() {
+    refused_blocks("type-nmos", &["type_nmos"], "device switch has the type 'nmos'; use nfet or pfet");
+    let out = built("type-pfet", &["type_pfet"]);
+    assert!(spice(&out, "type_pfet").contains("\nXswitch_1 A EN B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"));
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn device_sizes() {
+    refused_blocks("w-off-grid", &["w_off_grid"], "device switch: w = 0.421 um is off the 5 nm grid");
+    accepted_blocks("w-on-grid", &["w_on_grid"]);
+    refused_blocks("l-off-grid", &["l_off_grid"], "device switch: l = 0.151 um is off the 5 nm grid");
+    accepted_blocks("l-on-grid", &["l_on_grid"]);
+    refused_blocks("w-under", &["w_under"], "minimum transistor width 0.42 um (diff/tap.2)");
+    accepted_blocks("w-min", &["w_min"]);
+    refused_blocks("l-under", &["l_under"], "minimum gate length 0.15 um (poly.1a)");
+    accepted_blocks("l-min", &["l_min"]);
+}
+
+#[test]
+fn finger_count() {
+    refused_blocks("fingers-zero", &["fingers_zero"], "device switch has fingers = 0");
+    let out = built("fingers-one", &["fingers_one"]);
+    let text = spice(&out, "fingers_one");
+    assert_eq!(text.lines().filter(|l| l.starts_with('X')).collect::<Vec<_>>(), [format!("Xswitch_1 A EN B VSS {NFET} w=0.42 l=0.15")]);
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn names_given_once() {
+    refused_blocks("device-twice", &["device_twice"], "two instances or devices are named switch");
+    refused_blocks("device-twice-case", &["device_twice_case"], "two instances or devices are named SWITCH; SPICE reads switch and SWITCH alike");
+    accepted_blocks("device-once", &["device_once"]);
+    refused_blocks("instance-device-twice", &["instance_device_twice"], "two instances or devices are named pair");
+    accepted_blocks("instance-device-once", &["instance_device_once"]);
+    refused_blocks("line-twice", &["line_twice"], "instance tie_1 and finger 1 of device tie would both be written as Xtie_1");
+    accepted_blocks("line-once", &["line_once"]);
+}
+
+#[test]
+fn cells_described_once() {
+    refused_blocks("block-as-prim", &["pair_abba_row", "block_as_file_prim"], "cell pair_abba_row is described twice");
+    accepted_blocks("block-beside-prim", &["pair_abba_row", "block_beside_file_prim"]);
+    refused_blocks("prim-as-prim", &["pair_abba_row", "prim_as_file_prim"], "cell pair_abba_row is described twice");
+    accepted_blocks("prim-beside-prim", &["pair_abba_row", "prim_beside_file_prim"]);
+    refused_blocks("twin", &["twin_a", "twin_b"], "cell twin is described twice");
+    refused_blocks("twin-case", &["twin_a", "twin_case"], "cell Twin is described twice (also in ");
+    refused_blocks("twin-case-alike", &["twin_a", "twin_case"], "; SPICE reads twin and Twin alike");
+    accepted_blocks("twin-apart", &["twin_a", "twin_c"]);
+}
+
+#[test]
+fn ports_used_and_listed_once() {
+    refused_blocks("port-unused", &["port_unused"], "port SPARE is used by no instance or device");
+    accepted_blocks("port-used", &["port_used"]);
+    refused_blocks("port-twice", &["port_twice"], "port A is listed twice");
+}
+
+#[test]
+fn blocks_that_instance_themselves() {
+    refused_blocks("self", &["self_loop"], "block self_loop: instances itself");
+    accepted_blocks("self-inner", &["self_inner", "chain_b", "chain_c"]);
+    refused_blocks("loop", &["loop_a", "loop_b", "loop_c"], "block loop_a: instances itself through loop_a -> loop_b -> loop_c -> loop_a");
+    accepted_blocks("chain", &["chain_a", "chain_b", "chain_c"]);
+}
+
+#[test]
+fn nothing_half_written() {
+    // a good primitive and a good block before a bad block leave no file at all
+    refused_blocks("half", &["pair_abba_row", "on_file_prim", "fingers_zero"], "fingers = 0");
+}

@@ -1,0 +1,15 @@
+# A block named apart from that primitive
+kind = "block"
+name = "pair_abba_row2"
+ports = ["A", "B", "EN", "VSS"]
+
+[[device]]
+name = "switch"
+type = "nfet"
+d = "A"
+g = "EN"
+s = "B"
+b = "VSS"
+w = 0.42
+l = 0.15
+fingers = 2

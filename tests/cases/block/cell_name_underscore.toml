@@ -1,0 +1,15 @@
+# The same cell name with an underscore
+kind = "block"
+name = "switch_block"
+ports = ["A", "B", "EN", "VSS"]
+
+[[device]]
+name = "switch"
+type = "nfet"
+d = "A"
+g = "EN"
+s = "B"
+b = "VSS"
+w = 0.42
+l = 0.15
+fingers = 2

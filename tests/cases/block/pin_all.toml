@@ -1,0 +1,29 @@
+# The same instance with every pin
+kind = "block"
+name = "pin_all"
+ports = ["INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"]
+
+[[prim]]
+kind = "pair_abba"
+name = "pin_all_pair"
+w = 0.42
+l = 0.15
+fingers = 4
+rows = 1
+pattern = "D A B B A D"
+
+[[instance]]
+name = "pair"
+cell = "pin_all_pair"
+pins = { DA = "OUTN", DB = "OUTP", GA = "INP", GB = "INN", S = "TAIL", VSS = "VSS" }
+
+[[device]]
+name = "tie"
+type = "nfet"
+d = "TAIL"
+g = "VSS"
+s = "VSS"
+b = "VSS"
+w = 0.42
+l = 0.15
+fingers = 1

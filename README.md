@@ -32,7 +32,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-`tuspa build --kit sky130` reads every description in `prim/sky130/`, or the files you name, and writes `build/gds/sky130/CELL.gds`, `build/views/sky130/CELL.spice` and `build/views/sky130/CELL.lef`. Each view is written to a scratch folder first and moved into place only when every cell has been built, so a refused description leaves no file behind. The SPICE and LEF views are committed in `views/sky130/`, and signoff's `rebuilt` check holds them equal to freshly built ones.
+`tuspa build --kit sky130` reads every description in `prim/sky130/` and then in `block/sky130/`, or the files you name. It writes `build/gds/sky130/CELL.gds`, `build/views/sky130/CELL.spice` and `build/views/sky130/CELL.lef` for each primitive, and `build/views/sky130/CELL.spice` for each block. Each view is written to a scratch folder first and moved into place only when every cell has been built, so a refused description leaves no file behind. The SPICE and LEF views are committed in `views/sky130/`, and signoff's `rebuilt` check holds them equal to freshly built ones.
 
 ## Describing a pair
 
@@ -163,6 +163,74 @@ The SPICE view has one instance per strip, dummies included (for example `XRD1 V
 ## guard_ring
 
 `guard_ring` is a closed p-tap ring, 0.41 µm wide, with licon, li, mcon and metal 1 on all four sides, around a core of `width` by `height` µm. Its only port is VSS. The core must be at least 0.63 µm on each side, so that the implant hole keeps its spacing.
+
+## Describing a block
+
+A block joins primitives, other blocks and single kit transistors into one subcircuit. Blocks have no layout yet, so `tuspa build` writes only their SPICE view. You keep block descriptions in `block/KIT/`, where `tuspa build --kit KIT` reads them after the primitives in `prim/KIT/`. A file whose `kind` is `block` is read as a block wherever it lies, so you can also name it on the command line. The blocks are resolved once every file has been read, so an instance can name a cell from any file of the same build.
+
+```toml
+kind = "block"
+name = "pfb_core"
+ports = ["INP", "INN", "OUTP", "OUTN", "NBIAS", "PD", "VDD", "VSS"]
+
+[[prim]]
+kind = "pair_abba"
+name = "pfb_pair"
+w = 5.0
+l = 0.15
+fingers = 16
+rows = 2
+pattern = "D A B B A D"
+
+[[instance]]
+name = "pair"
+cell = "pfb_pair"
+pins = { DA = "OUTN", DB = "OUTP", GA = "XP", GB = "XN", S = "TAIL", VSS = "VSS" }
+
+[[device]]
+name = "header"
+type = "pfet"
+d = "VH"
+g = "PD"
+s = "VDD"
+b = "VDD"
+w = 5.0
+l = 0.15
+fingers = 8
+```
+
+The whole case, with its feedback resistors, tail and loads, is `tests/cases/block/pfb_core.toml`.
+
+| field | meaning |
+|---|---|
+| `name` | cell name, of letters, digits and `_`, not beginning with a digit |
+| `ports` | ports of the subcircuit, in order |
+| `[[prim]]` | a primitive that the block owns, with exactly the fields of its own description file |
+| `[[instance]]` `name`, `cell` | an instance of a primitive or a block |
+| `[[instance]]` `pins` | the net on each port of the cell, by port name |
+| `[[device]]` `name`, `type` | a kit transistor, `nfet` (`sky130_fd_pr__nfet_01v8`) or `pfet` (`sky130_fd_pr__pfet_01v8`) |
+| `[[device]]` `d`, `g`, `s`, `b` | nets of drain, gate, source and body |
+| `[[device]]` `w`, `l` | finger width and gate length, µm |
+| `[[device]]` `fingers` | number of fingers, each written as its own instance |
+
+A primitive of a block is built with every check of its own kind, but only its netlist is kept for now. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block, counting every kit device at every level below it.
+
+You are refused, with a message and a non-zero exit, when:
+
+- the kit is unknown, the description is garbled, or it has a field that a block, instance, device or primitive does not know (`m` among them),
+- a cell, instance, device or net name is not made of letters, digits and `_`, or a cell name begins with a digit,
+- a net begins with a digit or is named `gnd` in any case, since ngspice reads `0` and `gnd` as its ground,
+- two nets of a block differ only in case, which SPICE reads as one net,
+- an instance names a cell that no file of the build describes, leaves a port of its cell without a pin, or names a pin that its cell does not have,
+- a device's `type` is neither `nfet` nor `pfet`,
+- `w` or `l` is off the 5 nm grid, `w` is under 0.42 µm (diff/tap.2) or `l` is under 0.15 µm (poly.1a),
+- `fingers` is 0,
+- two instances or devices of a block share a name in any case, or an instance would share its SPICE name with a finger of a device (an instance `tie_1` beside a device `tie`),
+- two cells share a name in any case, across all primitive and block files and the primitives that blocks own,
+- a port is listed twice, or no instance or device of the block uses it,
+- a block instances itself, directly or through other blocks.
+
+Every limit has a case just past it and one just inside it in `tests/cases/block/`.
 
 ## Sign-off on SKY130
 
