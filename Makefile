@@ -9,7 +9,7 @@ TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
 
-.PHONY: all views tuspa test unit signoff check-empty-cells check-geometry hand-checks pending bench clean
+.PHONY: all views tuspa test unit test-loop signoff check-empty-cells check-geometry hand-checks pending bench clean
 
 all: views
 
@@ -24,10 +24,14 @@ views: tuspa
 # Run every test and the sign-off
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
-unit:
+unit: test-loop
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON_EXE) tests/test_geometry.py
+
+# Run the loop-gain bench on hand-made netlists of ideal parts
+test-loop:
+	$(PYTHON) tests/test_loop.py
 
 signoff: views
 	signoff run $(CONFIG)

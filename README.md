@@ -27,6 +27,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
+| `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make hand-checks` | runs two ngspice decks at tt that compare a resistor strip and the mirror's ratio with their hand values, within 1 % |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
 
@@ -213,6 +214,35 @@ You can compare the centroids that the check prints with a hand calculation. In 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
 `tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
+
+## Loop-gain bench
+
+`benches/loop.py` measures T, the DC loop gain of the positive feedback, and prints it as `abeta = VALUE`. signoff runs it once for each corner and Monte Carlo sample with
+
+```toml
+[[bench]]
+name = "loop"
+cell = "pfbamp"
+command = "python3 benches/loop.py --cell pfbamp --vcm 1.2"
+```
+
+The bench reads the netlist in `$SIGNOFF_NETLIST` and flattens the cell into its leaves, which are the element lines and the instances of subcircuits that the file does not define, such as the kit's transistors. Nets take hierarchical names joined with dots (`x1.XP`). A pair finger is an `M` element, or a leaf whose subcircuit name holds `fet` or `mos`, with its gate on XP or XN. That is a net whose last component, after `.`, `_` or `/`, is XP or XN, or one of its RC pieces such as `x1_XP__2` or `x1_XP__label0xt7` in Magic's resistance extraction. The bench moves every such gate to LOOP_GP or LOOP_GN and drives these from B sources at the mean of XP and XN plus or minus half of LOOP_VT. Where only pieces of a net are left, the lowest-numbered piece stands for the net. The common-mode loop stays closed and the differential loop is open at DC, so the pair sits at its balanced point even when T is above 1.
+
+The deck in `$SIGNOFF_DIR/loop.sp` includes `$SIGNOFF_HEADER` and the edited copy `$SIGNOFF_DIR/CELL_loop.spice`, sets VDD to `$SIGNOFF_VDD`, PD to 0 and both inputs to the common mode, and solves two operating points with LOOP_VT at +vt and −vt. T is the change of XP − XN divided by 2·vt, so positive feedback reads positive and the offset of a mismatch sample cancels. ngspice's output is kept in `$SIGNOFF_DIR/loop.log`.
+
+| option | meaning | default |
+|---|---|---|
+| `--cell` | subcircuit to measure | `pfbamp` |
+| `--vcm` | input common mode, V | required |
+| `--vcm-scale` | multiplies `--vcm` by `$SIGNOFF_VDD` / `--vdd-nominal`, for a VDD-referenced driver | off |
+| `--vdd-nominal` | nominal supply for `--vcm-scale`, V | 1.8 |
+| `--rs` | driver resistance in series with each input, Ω (0 connects the source directly) | 0 |
+| `--vt` | test voltage of each injection, V | 0.001 |
+| `--time-limit` | time allowed to ngspice, s | 300 |
+
+The bench exits with status 1 and prints no `abeta` line when an environment variable or file is missing, when the netlist holds a line it cannot read, an instance whose node count differs from its subcircuit's ports, `m=` or parameters on an instance of a subcircuit in the file, or an unbalanced `.subckt` and `.ends`, when the cell is not defined or has a port other than INP, INN, OUTP, OUTN, PD, VDD and VSS, when either side has no finger or its fingers sit on two different XP (or XN) nets, and when ngspice reports an error, a singular matrix or failed source stepping, prints no number, exits non-zero or runs past the time limit. It reads `.param`, `.model` and `.global` cards, and element lines of types R, C, L, D, V, I, M, B, E, G and X. It refuses `.include` and `.lib`, because it cannot follow them, and subcircuit parameters.
+
+`tests/test_loop.py` runs the bench on the netlists in `tests/cases/loop/`, which are built from level-1 NMOS fingers with an ideal tail. Each file gives its hand calculation. The flat case with T = 0.6 reads 0.599999, the case with T = 1.3 reads 1.3, the same circuit with R2 taken to the opposite output reads −0.599999, and the hierarchical twin reads as the flat one. With `--rs 1000` the flat case reads 1.04762 against 1.0476 by hand. Other cases cover gate pieces, extraction-style names, a nested B source and every refusal above.
 
 ## Choosing R1 and R2
 
