@@ -1,0 +1,33 @@
+* ac: closed-loop gain-bandwidth product of pfbamp, 50 fF per output
+*
+* Inputs at VCM = 1.376 V (benches/vcm.sp at tt), driven by +-1/2 of a
+* unit AC source. Reads the DC gain H_DC of OUTP - OUTN at 1 kHz, finds
+* the -3 dB frequency and prints gbw_ghz = H_DC * f3db.
+
+.param vcm = 1.376
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vcm cm 0 {vcm}
+Vd vd 0 0 ac 1
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+Xdut inp inn outp outn pd vdd vss pfbamp
+Cp outp vss 50f
+Cn outn vss 50f
+
+.control
+  * sweep from 1 kHz to 100 GHz
+  ac dec 40 1k 100g
+  let h = mag(v(outp) - v(outn))
+  let h_dc = h[0]
+  let h3 = h_dc / sqrt(2)
+  meas ac f3db when h = h3 fall = 1
+  let gbw_ghz = h_dc * f3db / 1e9
+  let f3db_mhz = f3db / 1e6
+  echo "h_dc_ac = $&h_dc"
+  echo "f3db_mhz = $&f3db_mhz"
+  echo "gbw_ghz = $&gbw_ghz"
+  quit 0
+.endc
+.end

@@ -1,0 +1,46 @@
+* dc: DC gain of pfbamp over amp_open, the gain enhancement
+*
+* pfbamp and amp_open (fed by its own bias_cgm) see the same inputs,
+* VCM = 1.376 V (benches/vcm.sp at tt) with a differential VD split
+* evenly. Each gain is the slope of OUTP - OUTN over VD = -1 to +1 mV.
+* Prints h_dc, a_dc and gain_enh_db = 20 log10(h_dc / a_dc).
+
+.param vcm = 1.376
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vcm cm 0 {vcm}
+Vd vd 0 0
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+
+* closed loop
+Xdut inp inn outp outn pd vdd vss pfbamp
+
+* open loop, own bias
+Xbias nbias ncas pd vdd vss bias_cgm
+Xopen inp inn outpo outno nbias ncas pd vdd vss amp_open
+
+.control
+  * sweep the differential input
+  dc vd -1m 1m 1m
+  let vo = v(outp) - v(outn)
+  let voo = v(outpo) - v(outno)
+  let h_dc = (vo[2] - vo[0]) / 2m
+  let a_dc = (voo[2] - voo[0]) / 2m
+  * refuse a gain that is not positive
+  if h_dc <= 0
+    echo "dc: closed-loop gain is not positive"
+    quit 1
+  end
+  if a_dc <= 0
+    echo "dc: open-loop gain is not positive"
+    quit 1
+  end
+  let gain_enh_db = 20 * log10(h_dc / a_dc)
+  echo "h_dc = $&h_dc"
+  echo "a_dc = $&a_dc"
+  echo "gain_enh_db = $&gain_enh_db"
+  quit 0
+.endc
+.end

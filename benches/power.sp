@@ -1,0 +1,21 @@
+* power: VDD current of pfbamp, bias included
+*
+* PD low, inputs at VCM = 1.376 V (benches/vcm.sp at tt). Prints
+* idd_ma, the current that VDD delivers.
+
+.param vcm = 1.376
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vcm inp 0 {vcm}
+Vcn inn inp 0
+Xdut inp inn outp outn pd vdd vss pfbamp
+
+.control
+  * solve the operating point
+  op
+  let idd_ma = -i(vdd) * 1e3
+  echo "idd_ma = $&idd_ma"
+  quit 0
+.endc
+.end
