@@ -54,13 +54,15 @@ check-geometry: views
 	if [ $$failed -ne 0 ]; then echo "check-geometry: $$failed cells failed"; exit 1; fi; \
 	echo "check-geometry: every cell of $(KIT) passed"
 
-# Compare a strip's resistance and the mirror's ratio with hand values in ngspice
+# Compare figures with hand values in ngspice, in the kit's own compatibility mode
+HAND_DECKS := res_strip mirror_ratio hand_pair_op hand_offset hand_bias
 hand-checks: views
 	@mkdir -p build/hand
-	@for deck in res_strip mirror_ratio; do \
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/hand/.spiceinit
+	@for deck in $(HAND_DECKS); do \
 	  echo "hand-checks: $$deck"; \
 	  sed "s|\$$PDK_ROOT|$(PDK_ROOT)|" tests/cases/spice/$$deck.sp > build/hand/$$deck.sp; \
-	  ngspice -b build/hand/$$deck.sp > build/hand/$$deck.txt 2>&1; status=$$?; \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/hand ngspice -b build/hand/$$deck.sp > build/hand/$$deck.txt 2>&1; status=$$?; \
 	  grep "^$$deck:" build/hand/$$deck.txt; \
 	  [ $$status -eq 0 ] || { echo "hand-checks: $$deck failed (build/hand/$$deck.txt)"; exit 1; }; \
 	done

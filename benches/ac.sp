@@ -17,6 +17,7 @@ Cp outp vss 50f
 Cn outn vss 50f
 
 .control
+  set num_threads=1
   * sweep from 1 kHz to 100 GHz
   ac dec 40 1k 100g
   let h = mag(v(outp) - v(outn))

@@ -22,6 +22,7 @@ Xbias nbias ncas pd vdd vss bias_cgm
 Xopen inp inn outpo outno nbias ncas pd vdd vss amp_open
 
 .control
+  set num_threads=1
   * sweep the differential input
   dc vd -1m 1m 1m
   let vo = v(outp) - v(outn)

@@ -24,6 +24,7 @@ En inn cm vd 0 -0.5
 Xdut inp inn outp outn pd vdd vss pfbamp
 
 .control
+  set num_threads=1
   * sweep up, then down
   dc vd -0.1 0.1 2m
   let up = v(outp) - v(outn)

@@ -18,6 +18,7 @@ Xdut inp inn outp outn pd vdd vss pfbamp
 Es vd 0 outn outp 1e4
 
 .control
+  set num_threads=1
   * solve the balanced operating point
   op
   let vout = v(outp) - v(outn)

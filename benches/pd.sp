@@ -2,7 +2,7 @@
 *
 * Inputs held at VCM = 1.376 V (benches/vcm.sp at tt). The tail current
 * is read on a replica of one output unit of the tail mirror (2 bottom
-* and 2 cascode fingers of 4/1 um, a tenth of the tail) whose gates copy
+* and 2 cascode fingers of 4/0.5 um, a tenth of the tail) whose gates copy
 * the labelled nets NBIAS and NCAS through ideal buffers, and whose drain
 * sits at 0.576 V, near the tail's own drain. Its ON value comes from an
 * operating point of this netlist with PD low.
@@ -30,6 +30,7 @@ XMb1 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 
 .control
+  set num_threads=1
   * ON value, PD low
   alter vpd pulse = [ 0 0 0 1n 1n 10 20 ]
   op

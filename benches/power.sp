@@ -12,6 +12,7 @@ Vcn inn inp 0
 Xdut inp inn outp outn pd vdd vss pfbamp
 
 .control
+  set num_threads=1
   * solve the operating point
   op
   let idd_ma = -i(vdd) * 1e3

@@ -55,6 +55,7 @@ Xu10u d10u nb10u nc10u vss tail_unit
 Xurest drest nbrest ncrest vss tail_unit
 
 .control
+  set num_threads=1
   * ON value: steady supply, PD low
   op
   let ion = -i(vdrest)

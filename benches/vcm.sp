@@ -13,6 +13,7 @@ Vcn inn inp 0
 Xdut inp inn outp outn pd vdd vss pfbamp
 
 .control
+  set num_threads=1
   * iterate VCM to the output common mode
   let vcm = 1.4
   let step = 1
