@@ -37,12 +37,12 @@ end
 let i_mp1 = 0
 let i_mp2 = 0
 let i_mp4 = 0
-foreach f 1 2 3 4
+foreach f 1 2 3 4 5 6 7 8
   let i_mp1 = i_mp1 + @m.xdut.xbias.xmp1_$f$pid
   let i_mp2 = i_mp2 + @m.xdut.xbias.xmp2_$f$pid
   let i_mp4 = i_mp4 + @m.xdut.xbias.xmp4_$f$pid
 end
-let i_mp3 = @m.xdut.xbias.xmp3_1.msky130_fd_pr__pfet_01v8[id]
+let i_mp3 = @m.xdut.xbias.xmp3_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp3_2.msky130_fd_pr__pfet_01v8[id]
 let i_pull = @m.xdut.xbias.xsu_pull_1.msky130_fd_pr__pfet_01v8[id]
 let i_inv = abs(@m.xdut.xbias.xinv_p_1.msky130_fd_pr__pfet_01v8[id])
 let i_pdpg = abs(@m.xdut.xbias.xpd_pg_1.msky130_fd_pr__pfet_01v8[id])
@@ -55,7 +55,7 @@ foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let i_tail = i_tail + @m.xdut.xamp.xcore.xtail.xmco$f$nid
 end
 
-* predict VDD from the MP2 finger current, 13 PMOS fingers plus a tail of 10 x 4
+* predict VDD from MP2: MP1, MP2 and MP4 at 1, MP3 at 1/4, the tail at 10
 let i_design = 53 * i_mp2 / 4 + i_pull
 
 * report currents in uA
@@ -120,9 +120,9 @@ let c_su = $inj$cgg + $inj$cgso + $inj$cgdo
 let c_su = c_su + $pull$cdd + $pull$cgdo + $pull$capbd
 let c_su = c_su + $sense$cdd + $sense$cgdo + $sense$capbd
 let c_su = c_su + $pdsu$cdd + $pdsu$cgdo + $pdsu$capbd
-let c_pg = 4 * ($mp1$cgg + $mp1$cgso + $mp1$cgdo) + ($mp3$cgg + $mp3$cgso + $mp3$cgdo)
-let c_pg = c_pg + 4 * ($mp4$cgg + $mp4$cgso + $mp4$cgdo)
-let c_pg = c_pg + 4 * ($mp2$cgg + $mp2$cgd + $mp2$cdg + $mp2$cdd + $mp2$cgso + $mp2$capbd)
+let c_pg = 8 * ($mp1$cgg + $mp1$cgso + $mp1$cgdo) + 2 * ($mp3$cgg + $mp3$cgso + $mp3$cgdo)
+let c_pg = c_pg + 8 * ($mp4$cgg + $mp4$cgso + $mp4$cgdo)
+let c_pg = c_pg + 8 * ($mp2$cgg + $mp2$cgd + $mp2$cdg + $mp2$cdd + $mp2$cgso + $mp2$capbd)
 let c_pg = c_pg + 2 * ($mc2$cdd + $mc2$cgdo + $mc2$capbd) + ($inj$cdd + $inj$cgdo + $inj$capbd)
 let c_pg = c_pg + $pdpg$cdd + $pdpg$cgdo + $pdpg$capbd
 * MN2 follows NG into R0, so its gate-source charge is discounted by the follower gain.
@@ -130,14 +130,14 @@ let r0 = 5 * (@r.xdut.xbias.xr0.xrr1.rbody[resistance] + @r.xdut.xbias.xr0.xrr1.
 let follow = $mn2$gm / ($mn2$gm + $mn2$gmbs + $mn2$gds + 1 / (44 * r0))
 let c_ng = 4 * ($mn1$cgg + $mn1$cgso + $mn1$cgdo)
 let c_ng = c_ng + 44 * ($mn2$cgg + follow * $mn2$cgs + (1 - follow) * $mn2$cgso + $mn2$cgdo)
-let c_ng = c_ng + 2 * ($mc1$cdd + $mc1$cgdo + $mc1$capbd) + 4 * ($mp1$cdd + $mp1$cgdo + $mp1$capbd)
+let c_ng = c_ng + 2 * ($mc1$cdd + $mc1$cgdo + $mc1$capbd) + 8 * ($mp1$cdd + $mp1$cgdo + $mp1$capbd)
 let c_ng = c_ng + ($sense$cgg + $sense$cgso + $sense$cgdo) + ($pdng$cdd + $pdng$cgdo + $pdng$capbd)
 let c_ncas = 2 * ($mc1$cgg + $mc1$cgso + $mc1$cgdo) + 2 * ($mc2$cgg + $mc2$cgso + $mc2$cgdo)
 let c_ncas = c_ncas + 20 * ($mco$cgg + $mco$cgso + $mco$cgdo) + 2 * ($mcr$cgg + $mcr$cgso + $mcr$cgdo)
 let c_ncas = c_ncas + ($mcas$cgg + $mcas$cgd + $mcas$cdg + $mcas$cdd + $mcas$cgso + $mcas$capbd)
-let c_ncas = c_ncas + ($mp3$cdd + $mp3$cgdo + $mp3$capbd) + ($pdncas$cdd + $pdncas$cgdo + $pdncas$capbd)
+let c_ncas = c_ncas + 2 * ($mp3$cdd + $mp3$cgdo + $mp3$capbd) + ($pdncas$cdd + $pdncas$cgdo + $pdncas$capbd)
 let c_nbias = 20 * ($mo$cgg + $mo$cgso + $mo$cgdo) + 2 * ($mr$cgg + $mr$cgso + $mr$cgdo)
-let c_nbias = c_nbias + 4 * ($mp4$cdd + $mp4$cgdo + $mp4$capbd) + 2 * ($mcr$cdd + $mcr$cgdo + $mcr$capbd)
+let c_nbias = c_nbias + 8 * ($mp4$cdd + $mp4$cgdo + $mp4$capbd) + 2 * ($mcr$cdd + $mcr$cgdo + $mcr$capbd)
 let c_nbias = c_nbias + ($pdnbias$cdd + $pdnbias$cgdo + $pdnbias$capbd)
 
 * estimate the start-up phases as C dV / I
@@ -151,7 +151,7 @@ let t_nbias = c_nbias * v(xdut.nbias) / i_mp4
 let t_ncas = c_ncas * 0.9 * v(xdut.ncas) / i_mp3
 let t_last = max(t_ncas, max(t_ng, t_nbias))
 let t90 = t_su + t_pg + t_last
-let tau_pg = c_pg / (4 * $mp2$gm)
+let tau_pg = c_pg / (8 * $mp2$gm)
 let tau_ncas = c_ncas / $mcas$gm
 
 * report capacitances in fF and times in ns
