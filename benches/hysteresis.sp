@@ -1,6 +1,6 @@
 * hysteresis: up and down DC sweep of pfbamp's closed loop
 *
-* Inputs centred on VCM = 1.376 V (benches/vcm.sp at tt); VD = INP - INN
+* Inputs centred on VCM = 1.367 V (benches/vcm.sp at tt); VD = INP - INN
 * sweeps from -100 to +100 mV and back in 2 mV steps. Each sweep starts
 * every point from the one before. A latch (T > 1) shows in two ways:
 * the sweeps part between the folds, or Newton lands on the unstable
@@ -8,7 +8,7 @@
 * the largest difference of OUTP - OUTN between the sweeps at one VD,
 * and least_gain, the least slope of OUTP - OUTN over VD in either sweep.
 
-.param vcm = 1.376
+.param vcm = 1.367
 
 * Gmin stepping at each sweep point took 0.3 s a point and left up to
 * 0.2 mV of solver error between the sweeps; plain Newton from the point

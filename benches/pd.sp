@@ -1,6 +1,6 @@
 * pd: power-down current and bias settling of pfbamp
 *
-* Inputs held at VCM = 1.376 V (benches/vcm.sp at tt). The tail current
+* Inputs held at VCM = 1.367 V (benches/vcm.sp at tt). The tail current
 * is read on a replica of one output unit of the tail mirror (2 bottom
 * and 2 cascode fingers of 4/0.5 um, a tenth of the tail) whose gates copy
 * the labelled nets NBIAS and NCAS through ideal buffers, and whose drain
@@ -11,7 +11,7 @@
 * enters 90 to 110 % of its ON value. A current still outside the band
 * at the end of the run fails the run.
 
-.param vcm = 1.376
+.param vcm = 1.367
 .param tfall = 100n
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,9 +1,9 @@
 * power: VDD current of pfbamp, bias included
 *
-* PD low, inputs at VCM = 1.376 V (benches/vcm.sp at tt). Prints
+* PD low, inputs at VCM = 1.367 V (benches/vcm.sp at tt). Prints
 * idd_ma, the current that VDD delivers.
 
-.param vcm = 1.376
+.param vcm = 1.367
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

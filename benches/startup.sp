@@ -1,6 +1,6 @@
 * startup: pfbamp's bias starts with PD low, after VDD ramps and from rest
 *
-* Three copies of pfbamp, PD low throughout, inputs at VCM = 1.376 V
+* Three copies of pfbamp, PD low throughout, inputs at VCM = 1.367 V
 * scaled with their own supply (benches/vcm.sp at tt):
 *   r10n  VDD ramps from 0 in 10 ns
 *   r10u  VDD ramps from 0 in 10 us
@@ -12,7 +12,7 @@
 * replica current 2 us after the ramp ends over the ON value, and
 * t_on_us, the time at which the current last enters 90 to 110 %.
 
-.param vcm = 1.376
+.param vcm = 1.367
 .param vdd_nom = 1.8
 Vss vss 0 0
 Vpd pd 0 0

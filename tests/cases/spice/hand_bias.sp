@@ -13,7 +13,7 @@ pfbamp supply current, tail current and bias settling at tt against hand sums
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vpd pd 0 0
-Vcm inp 0 1.376
+Vcm inp 0 1.367
 Vcn inn inp 0
 Xdut inp inn outp outn pd vdd vss pfbamp
 

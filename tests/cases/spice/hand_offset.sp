@@ -15,7 +15,7 @@ pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vpd pd 0 0
-Vcm cm 0 1.376
+Vcm cm 0 1.367
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 Xdut inp inn outp outn pd vdd vss pfbamp

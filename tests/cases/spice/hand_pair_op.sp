@@ -17,8 +17,8 @@ Pair operating point of pfbamp at tt with the chooser's T and two-node GBW
 * amplifier at its balanced point
 VDD vdd 0 1.8
 VPD pd 0 0
-VINP inp 0 1.376
-VINN inn 0 1.376
+VINP inp 0 1.367
+VINN inn 0 1.367
 Xdut inp inn outp outn pd vdd 0 pfbamp
 
 * unit strips
