@@ -1,57 +1,55 @@
-* hysteresis: up and down DC sweep of pfbamp's closed loop
+* hysteresis: up and down sweep of pfbamp's closed loop
 *
 * Inputs centred on VCM = 1.367 V (benches/vcm.sp at tt); VD = INP - INN
-* sweeps from -100 to +100 mV and back in 2 mV steps. Each sweep starts
-* every point from the one before. A latch (T > 1) shows in two ways:
-* the sweeps part between the folds, or Newton lands on the unstable
-* middle branch, where OUTP - OUTN falls as VD rises. Prints hyst_mv,
-* the largest difference of OUTP - OUTN between the sweeps at one VD,
-* and least_gain, the least slope of OUTP - OUTN over VD in either sweep.
+* ramps from -100 to +100 mV in 10 us and back in 10 us, read every 2 mV.
+* A latch (T > 1) follows one stable branch up and the other down, so the
+* two sweeps part between its folds. Prints hyst_mv, the largest
+* difference of OUTP - OUTN between the sweeps at one VD, and least_gain,
+* the least slope of OUTP - OUTN over VD in either sweep.
 
 .param vcm = 1.367
 
-* Gmin stepping at each sweep point took 0.3 s a point and left up to
-* 0.2 mV of solver error between the sweeps; plain Newton from the point
-* before converges at every point.
-.options gminsteps=0
+* The ramp stands in for a DC sweep. In the kit's HSPICE mode Newton's
+* method failed from the point before at every step of a .dc sweep, and
+* source stepping took 0.35 s a point. At 20 mV/us the output lags by
+* about 0.25 mV a sweep, so a circuit without hysteresis reads about
+* 0.5 mV.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
 Vcm cm 0 {vcm}
-Vd vd 0 0
+Vd vd 0 pwl(0 -0.1 10u 0.1 20u -0.1)
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 Xdut inp inn outp outn pd vdd vss pfbamp
 
 .control
   set num_threads=1
-  * sweep up, then down
-  dc vd -0.1 0.1 2m
-  let up = v(outp) - v(outn)
-  set up_plot = $curplot
-  dc vd 0.1 -0.1 -2m
-  let dn = v(outp) - v(outn)
-  let upv = {$up_plot}.up
-  let n = length(dn)
+  * ramp up, then down, on a 10 ns grid
+  tran 10n 20u 0 20n
+  linearize
+  let dv = v(outp) - v(outn)
 
-  * refuse sweeps of unequal length
-  if n ne length(upv)
-    echo "hysteresis: the sweeps have unequal lengths"
+  * refuse a run of the wrong length
+  if length(dv) ne 2001
+    echo "hysteresis: the ramp has the wrong number of points"
     quit 1
   end
 
-  * compare at each VD, the down sweep read backwards
+  * compare at each VD, up at k, down at 100 - k
   let worst = 0
   let least = 1e9
   let k = 0
-  while k < n
-    let diff = abs(upv[k] - dn[n - 1 - k])
+  while k <= 100
+    let up = dv[k * 10]
+    let dn = dv[2000 - k * 10]
+    let diff = abs(up - dn)
     if diff > worst
       let worst = diff
     end
     if k > 0
-      let slope_up = (upv[k] - upv[k - 1]) / 2m
-      let slope_dn = (dn[n - 1 - k] - dn[n - k]) / 2m
+      let slope_up = (up - dv[(k - 1) * 10]) / 2m
+      let slope_dn = (dn - dv[2000 - (k - 1) * 10]) / 2m
       if slope_up < least
         let least = slope_up
       end
