@@ -9,7 +9,7 @@
 * Prints ipd_ua (VDD current with PD high), ion_ua (replica, ON) and
 * t90_ns: from PD falling through VDD/2 until the replica current last
 * enters 90 to 110 % of its ON value. A current still outside the band
-* at the end of the run fails the run.
+* at the end of the run gives the run's length after the edge, 1900 ns.
 
 .param vcm = 1.367
 .param tfall = 100n
@@ -56,13 +56,18 @@ XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
   let itail = -i(vrd)
   let off = abs(itail - ion) gt 0.1 * ion
   let n = length(time)
-  if off[n - 1] > 0
-    echo "pd: the tail current ends outside 90 to 110 % of its ON value"
-    quit 1
-  end
   let ix = vector(n)
   let last = vecmax(off * ix)
-  let t90_ns = (time[last + 1] - 100n) * 1e9
+
+  * A current still outside the band at the end has not settled within
+  * the run, so t90 is longer than the run after the edge. Print that
+  * length as t90, a lower bound, so that the row fails on a figure.
+  if off[n - 1] > 0
+    echo "pd: the tail current ends outside 90 to 110 % of its ON value; t90 is longer than the run"
+    let t90_ns = (time[n - 1] - 100n) * 1e9
+  else
+    let t90_ns = (time[last + 1] - 100n) * 1e9
+  end
   echo "ipd_ua = $ipd_ua_s"
   echo "ion_ua = $ion_ua_s"
   echo "t90_ns = $&t90_ns"
