@@ -12,18 +12,21 @@ The severities are those of the design review of the plan. Section and
 equation numbers refer to the thesis "Circuit Solutions to Compensate for
 Device Degradation in Analog Design in Scaled Technologies".
 
-So far the project has built the four primitives on SKY130: ``pair_abba``,
+The project has built the four primitives on SKY130: ``pair_abba``,
 ``mirror_cascode`` (an NMOS cell and a PMOS cell, ``mirror_cascode_p``),
 ``res_array`` and ``guard_ring``. signoff's drc, pex and lef pass for all five
 cells, and its lvs passes for all but ``guard_ring``. The geometric check
-``make check-geometry KIT=sky130`` passes on all five, and signoff catches
-its three planted faults. The verdict is SIGNOFF OPEN, because the lvs item of
-``guard_ring`` is open (see the last table) and no row of the specification is
-met yet. The thesis's method is built as ``tuspa design`` (see
-``doc/design-method.md``), which covers the model parts of findings 3 and 5.
-Only parts of findings 3, 5 and 8 are covered by a test or run. The other rows
-name the part and the issue that will cover them, and each specification row
-that is not met yet stands in ``signoff/pending``.
+``make check-geometry KIT=sky130`` passes on all five. The block is built on
+SKY130 as a schematic only (``amp_core``, ``amp_pfb``, ``amp_open``,
+``bias_cgm`` and ``pfbamp``, see ``doc/block-sky130.md``), and every row of
+the specification and every project row that has a bench is met on it at the
+three CI corners and over 40 samples. signoff judges the rows after
+extraction, so they stay open in ``signoff/pending`` until the layout exists
+(issue 7). The thesis's method is built as ``tuspa design`` (see
+``doc/design-method.md``). Findings 1, 2, 6 and 7 are covered on the
+schematic, 3, 5 and 8 in part, and 4 not yet. The rows name the part and
+the issue that will cover what is left, and each open item stands in
+``signoff/pending``.
 
 Findings of the design review
 =============================
@@ -51,11 +54,14 @@ Findings of the design review
        unchanged. Its on-resistance counts in the common-mode budget.
        ``amp_open`` gets the same header, and the pd bench holds the inputs
        at their common mode.
-     - Not yet. Issue 5 puts the header into ``amp_pfb`` and ``amp_open``
-       and adds the pd bench, which prints ``ipd_ua`` on the schematic.
-       Issue 7 repeats the row after extraction. Until then the row
-       ``pfbamp_sky130:spec:powerdown_current`` belongs in
-       ``signoff/pending``, which issue 2 writes.
+     - On the schematic. ``amp_core`` (the core of ``amp_pfb`` and
+       ``amp_open``) holds one header of 8 fingers of 5/0.15 µm, gated by
+       PD. ``benches/pd.sp`` holds both inputs at 1.367 V and prints
+       ``ipd_ua``, at most 1.29 nA at the three CI corners in
+       ``signoff run signoff/pfbamp_sky130.toml`` (see
+       ``doc/block-sky130.md``). Not yet after extraction: the row
+       ``pfbamp_sky130:spec:powerdown_current`` stays in
+       ``signoff/pending`` until the layout exists (issue 7).
    * - 2
      - The loop-gain bench can read a latched loop as stable.
      - The fault ``r2_cut`` sets T = 1.3. With the broken gates biased at the
@@ -70,10 +76,15 @@ Findings of the design review
        point. T is the slope from two injections of opposite sign, and every
        gate piece of an RC-extracted net is rewired. A hysteresis row (an up
        and down DC sweep) is added.
-     - Not yet. Issue 5 adds ``benches/loop.py`` with its tests (a netlist
-       with T = 1.3 must read above 1, and the gate pieces XP__1 and XP__2
-       must both move) and the hysteresis row. Issue 7 adds the fault
-       ``r2_cut``, which must fail ``spec:loop_gain``.
+     - On the schematic. ``benches/loop.py`` with ``tests/test_loop.py``
+       (the netlist with T = 1.3 reads 1.3, and the gate pieces XP__1 and
+       XP__2 both move), run by ``make unit``. The project rows
+       ``hysteresis``, ``hysteresis_mc``, ``hysteresis_slope`` and
+       ``hysteresis_slope_mc`` run ``benches/hysteresis.sp``. The fault
+       ``r2_cut`` (R2 cut from 12 to 4 strips a side, T = 1.30 at tt) must
+       fail ``spec:loop_gain/schematic`` in signoff's faults check. Not yet
+       after extraction (issue 7), and the hysteresis rows with Rs,max are
+       open (``tuspa:case:driver_resistance``).
    * - 3
      - The gate node sets GBW, and the offset area makes it worse.
      - The review reports about 10 mV·µm for σ(ΔVgs) from a mismatch run on
@@ -98,9 +109,12 @@ Findings of the design review
        gate to ground (``gbw_against_ngspice_with_a_leaky_gate``) agrees as
        closely. The test ``gbw_without_miller_is_far_off`` shows that Cgd
        taken to ground moves GBW by 35 %, so the tolerance catches a Miller
-       term of the wrong sense. Not yet covered: the ac bench and the
-       GBW hand check against the block (issue 5), and the sizing at the slow
-       and fast corners in ``doc/study-sky130.md`` (issue 6).
+       term of the wrong sense. ``benches/ac.sp`` measures the block, and
+       the hand check ``tests/cases/spice/hand_pair_op.sp`` (run by
+       ``make hand-checks``) puts the two-node model, with the pair's
+       operating point and the strips' capacitance, 3.5 % above the bench's
+       2.940 GHz at tt. Not yet covered: the sizing over the 45-corner grid
+       in ``doc/study-sky130.md`` (issue 6).
    * - 4
      - The fault ``pair_narrow`` narrowed one finger, which the offset rows
        cannot see.
@@ -162,9 +176,19 @@ Findings of the design review
        that never reaches that value fails. A startup row ramps VDD in 10 ns
        and in 10 µs with PD low. The fault ``startup_removed`` must fail
        bias_settling.
-     - Not yet. Issue 5 adds the pd bench, the startup row and a hand check
-       of t90 against the bias loop's time constant. Issue 7 adds the fault
-       ``startup_removed``, which must fail ``spec:bias_settling``.
+     - On the schematic. ``benches/pd.sp`` times the current of a replica
+       of one tail unit whose gates follow the labelled nets NBIAS and NCAS
+       of ``pfbamp``, against its ON value from an operating point with PD
+       low. A current still outside the band at the end of the 2 µs run
+       gives t90 = 1900 ns, the run's length after the PD edge, which
+       fails the row on a figure (an error would not count as a catch in
+       signoff's faults check).
+       ``benches/startup.sp`` carries the project row ``startup``. The
+       fault ``startup_removed`` must fail ``spec:bias_settling/schematic``
+       in signoff's faults check. The hand check
+       ``tests/cases/spice/hand_bias.sp`` adds up the start-up phases as
+       C·ΔV/I and gives 31.1 ns against the bench's 38.2 ns at tt. Not yet
+       after extraction (issue 7).
    * - 7
      - DC current through R1 and R2 loads the supply row.
      - With the input common mode at the open core's best gain, the output
@@ -177,10 +201,15 @@ Findings of the design review
        nominal supply (the thesis, section 4.1.4.2, equations (4.4) and
        (4.5)), which keeps this current near zero there. Its drift over the
        ±10 % supply range is carried in the budget.
-     - Not yet. Issue 5 sets the input common mode, records how it was found
-       and adds the power bench with a hand check of idd against the sum of
-       branch currents. The row supply_current at the slow and fast corners
-       will carry the supply drift.
+     - On the schematic. ``benches/vcm.sp`` iterates the input level to the
+       closed-loop output common mode at tt and 1.8 V and gives 1.3667 V,
+       so the benches and the loop bench hold the inputs at 1.367 V.
+       ``benches/power.sp`` prints ``idd_ma``,
+       and the row supply_current holds at the slow and fast corners with
+       the supply drift included (1.145 mA at fast). The hand check
+       ``tests/cases/spice/hand_bias.sp`` adds up the branch currents to
+       0.9446 mA against the bench's 0.9446 mA at tt. Not yet after
+       extraction (issue 7).
    * - 8
      - Requirements of the mission are missing from the plan.
      - The first plan had CI within 120 minutes and named a review file other
@@ -212,10 +241,11 @@ Cases from the second review
 Issue 9 lists five cases from a second review of the plan, found by reading
 the plan and the specification without simulation. The arithmetic of each case
 was redone and holds (for example T = 6 · 500/4286 = 0.70, and T = 1 at
-Rs = 257 Ω in case 1). None of them was simulated, because the block, its bias
-and its benches are not built yet. Each case stands in ``signoff/pending``
-under the key given in its row. The rows keep the issue's numbers, and the
-issue gives no severity.
+Rs = 257 Ω in case 9). The rows carry the numbers 9 to 13 of the design
+review of the plan, which are the issue's cases 1 to 5 in that order, and the
+review gives no severity. Cases 10 and 13 are built into the benches of the
+schematic. The others stand in ``signoff/pending`` under the key given in
+their rows.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +257,7 @@ issue gives no severity.
      - Severity
      - Fix suggested in the issue
      - Covered by
-   * - 1
+   * - 9
      - A real driver's output resistance pushes the loop gain past 1 and the
        amplifier latches.
      - With gm·RL = 6, RL = 1 kΩ, R1 = 500 Ω and R2 = 2786 Ω, T = 0.70. A
@@ -241,7 +271,7 @@ issue gives no severity.
        with each input, and choose R1 and R2 to meet them.
      - Not yet: ``tuspa:case:driver_resistance``. No bench exists yet to
        carry the driver resistance in series with each input.
-   * - 2
+   * - 10
      - The row bias_settling times a gate voltage and passes with the bias
        current under half its ON value.
      - A mirror gate that settles at 0.70 V is at 90 % at 0.63 V, which is
@@ -252,9 +282,12 @@ issue gives no severity.
      - Not given
      - Time the tail current instead of the gate voltage. Take t90 as the
        last time it enters the band from 90 % to 110 % of its ON value.
-     - Not yet: ``tuspa:case:tail_current_t90``. The pd bench (issue 5) is
-       not written yet.
-   * - 3
+     - ``benches/pd.sp`` times the current of a replica of one tail unit,
+       driven from the labelled nets NBIAS and NCAS, and takes t90 at its
+       last entry into the band from 90 % to 110 % of its ON value. At tt
+       the tail itself gives 711.4 µA and the replica 71.17 µA, a tenth to
+       0.04 % (``tests/cases/spice/hand_bias.sp``).
+   * - 11
      - The process and resistor crossings are run only with the shortest
        bench, which cannot see the loop gain.
      - At ff with high resistors (mobility +10 %, R +20 %) the bias current
@@ -268,7 +301,7 @@ issue gives no severity.
        the crossings before the corners count as closed.
      - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs
        (issue 6) have not run.
-   * - 4
+   * - 12
      - The input common mode is set at nominal supply, but the previous
        stage's level moves with VDD.
      - On SG13G2 a 0.35 V drop across RL puts the input common mode at
@@ -282,7 +315,7 @@ issue gives no severity.
        both ends.
      - Not yet: ``tuspa:case:input_cm_range``. Issue 5 sets the input
        common mode at 1.8 V on SKY130 only.
-   * - 5
+   * - 13
      - The start-up rows pass a start-up that works only on fast edges.
      - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
        10 µs ramp, and 18 pA on a 10 ms regulator ramp, which leakage can
@@ -293,8 +326,13 @@ issue gives no severity.
      - Add a startup case with VDD steady, PD low and the bias nodes
        initialised to the zero-current state. The bias must reach its ON
        current at every corner.
-     - Not yet: ``tuspa:case:startup_steady_vdd``. The startup row (issue 5)
-       is not written yet.
+     - The project row ``startup`` (``benches/startup.sp``) runs three
+       copies of ``pfbamp`` with PD low: VDD ramps of 10 ns and 10 µs, and
+       VDD steady with NG, NBIAS, NCAS and SU at 0 V and PG at VDD by
+       ``.ic``. Each copy's tail current must lie within 90 % to 110 % of
+       its ON value 2 µs after the ramp, at every CI corner and on the
+       schematic only. The start-up is a pull-up of 0.42/8 µm and an
+       injector, with no capacitor, so it works without a supply edge.
 
 Cases from the review of the plan's changes
 ===========================================
@@ -438,7 +476,13 @@ Changes made while building
        that deck's VC source is set to 0.9 V.
      - Medium
      - ``bias_cgm`` must supply VC at every corner (issue 5).
-     - Not yet. The bias is not built.
+     - ``bias_cgm`` drives NCAS from two fingers of its PMOS mirror (MP3,
+       a quarter of the reference current) into a diode of 1/2 µm.
+       At tt the tail carries 711.4 µA against ten times the reference's
+       71.28 µA, 0.2 % low (``tests/cases/spice/hand_bias.sp``, run by
+       ``make hand-checks``). The rows of gain and loop gain hold at the
+       slow and fast corners on the schematic, but the tail ratio is not
+       printed there.
    * - 6
      - The thesis's search is a bound for the chooser, not its choice.
      - The search of the thesis, section 3.2.1, maximises H_DC/A_DC over the
@@ -469,3 +513,101 @@ Changes made while building
        ``make char`` (issue 6) must write them.
      - ``tests/design_chooser.rs`` (``missing_column_is_refused`` and the
        other refusals) and ``doc/design-method.md``.
+   * - 8
+     - RL has 4 strips a side, where 3 were wanted.
+     - ``res_array`` needs the centroid of every resistor at the middle of
+       the array. With the strips of each resistor mirrored about that
+       middle, a resistor of an odd count would need a strip there, which
+       the even-length pattern has not got, so ``tuspa build`` refuses it.
+     - Low
+     - RL, R1 and R2 take even counts (4, 2 and 12 strips of 261.7 Ω at
+       tt). T depends on their ratios, so the choice of counts is coarser
+       than with odd counts allowed.
+     - The ``res_*`` centroid cases in ``tests/cases/`` and the sizes in
+       ``block/sky130/amp_core.toml``.
+   * - 9
+     - The gm device of the bias and the pair share W/L and current per
+       finger, but not L.
+     - MN1 has fingers of 12/0.5 µm and the pair fingers of 6/0.25 µm, both
+       at about 17.8 µA. The longer bias device keeps the bias current's
+       mismatch down, but short-channel effects differ between the two
+       lengths, so gm·RL follows 1/R0 less exactly over process and
+       temperature.
+     - Medium
+     - The spread of T over corners is measured, not assumed. On the
+       schematic it runs from 0.707 to 0.712 at the CI corners and from
+       0.680 to 0.732 over 40 samples at tt.
+     - ``signoff run signoff/pfbamp_sky130.toml`` (rows loop_gain and
+       loop_gain_mc on the schematic). The 45-corner grid is open
+       (issue 6).
+   * - 10
+     - The first hysteresis bench, a .dc sweep, missed a latch.
+     - With R2 cut to 4 strips (T = 1.29 at tt on the first sizing) Newton's method, started
+       from the point before, landed on the unstable middle branch of the
+       latch and followed it in both sweeps, so the sweeps agreed to
+       0.3 µV and ``hyst_mv`` passed. Only the slope told, for OUTP − OUTN
+       fell by 17.5 V/V as the input rose. Under signoff the same sweep
+       also fell back to source stepping at every point, which made each
+       run take about 70 s.
+     - High
+     - ``benches/hysteresis.sp`` ramps the input up and down in 10 µs each,
+       so the circuit follows a stable branch as a real one would, and
+       prints ``least_gain``, the least slope of OUTP − OUTN over the input,
+       beside ``hyst_mv``. The project rows ``hysteresis_slope`` and
+       ``hysteresis_slope_mc`` need it above 0. With R2 cut (T = 1.30 at tt
+       on the final sizing) the ramp reads 735 mV of hysteresis and a least
+       slope of −7.8 at tt. Without the
+       cut the output's lag on the ramp puts a floor of about 0.5 mV under
+       ``hyst_mv``.
+     - The fault ``r2_cut_slope`` (the patch of ``r2_cut``) must fail
+       ``spec:hysteresis_slope/schematic`` in signoff's faults check.
+   * - 11
+     - The settling time is read on a replica of one tail unit.
+     - The tail's own fingers sit inside ``amp_core``, and their names
+       differ between the schematic and an extracted netlist. A bench that
+       read them would need one form for each.
+     - Low
+     - ``benches/pd.sp`` and ``benches/startup.sp`` place 2 bottom and 2
+       cascode fingers of the tail's size, whose gates follow NBIAS and
+       NCAS of ``pfbamp`` through ideal buffers and whose drain sits at
+       0.576 V, near the tail's own drain. The buffers are in the bench,
+       not in the block.
+     - ``tests/cases/spice/hand_bias.sp``: a tenth of the tail, 71.14 µA,
+       against the replica's 71.17 µA at tt (within 2 %).
+   * - 12
+     - The block's faults are judged on the schematic.
+     - The plan names ``spec:loop_gain`` and ``spec:bias_settling``, which
+       are judged after extraction. ``pfbamp`` has no layout yet, so only
+       the schematic items can pass on a clean copy.
+     - Low
+     - ``r2_cut`` fails ``spec:loop_gain/schematic`` and
+       ``startup_removed`` fails ``spec:bias_settling/schematic``. Both move
+       to the extracted items when the layout exists (issue 7).
+     - signoff's faults check in ``signoff run
+       signoff/pfbamp_sky130.toml``.
+   * - 13
+     - The cascodes of the tail and of the bias sat in triode.
+     - In the first sizing MCAS was 1/4 µm and the PMOS mirror had 4 fingers
+       of 8/2 µm a device. NCAS sat at 1.40 V, so at tt the tail's cascode
+       fingers had 0.10 V across them against a saturation voltage of
+       0.20 V, and MC2 had 20 mV (15 mV at slow). The tail then acted as a
+       plain mirror, and its current fell 1.2 % as the input common mode
+       moved from 1.376 V to 1.238 V (1.8 V scaled to 1.62 V). The PMOS
+       diode took 1.38 V at tt, which left MN2 0.17 V at slow. Every row
+       still held, and the operating point showed it, read by a probe
+       deck of the cascodes' VDS and VDSAT.
+     - Medium
+     - MCAS is 1/2 µm (NCAS 1.15 V at tt), and MP1, MP2 and MP4 have 8
+       fingers of 8/2 µm each (MP3 2), which lifts PG from 0.42 V to
+       0.52 V at tt. The tail's cascode has 0.28 V against 0.17 V at tt and
+       stays saturated at the three CI corners, and its current moves
+       0.3 % over the same common-mode step. The spread of T over the CI
+       corners narrowed from 0.689–0.709 to 0.707–0.712, and its sigma
+       over 40 samples from 0.0133 to 0.0124 (both at the input common
+       mode of each sizing, 1.376 V and 1.367 V). MC2 is still
+       below its saturation voltage at slow (66 mV against 124 mV),
+       because the PMOS diode takes 1.22 V of the 1.62 V supply.
+     - ``tests/cases/spice/hand_bias.sp`` fails when a tail finger's VDS is
+       under its VDSAT at tt. The other corners are read by no test. The
+       figures come from ``signoff run signoff/pfbamp_sky130.toml`` on both
+       sizings (see ``doc/block-sky130.md``).

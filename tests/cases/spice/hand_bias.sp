@@ -1,7 +1,7 @@
 pfbamp supply current, tail current and bias settling at tt against hand sums
 * Bench figures at tt (signoff sim signoff/pfbamp_sky130.toml power pd --schematic
-* --corner tt, commit 7814862): power.idd_ma = 0.92705 mA, pd.ion_ua = 69.873 uA,
-* pd.t90_ns = 35 ns.
+* --corner tt, commit 2c000ab): power.idd_ma = 0.944628 mA, pd.ion_ua = 71.168 uA,
+* pd.t90_ns = 38.2 ns.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include views/sky130/amp_core.spice
 .include views/sky130/amp_pfb.spice
@@ -55,6 +55,12 @@ foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let i_tail = i_tail + @m.xdut.xamp.xcore.xtail.xmco$f$nid
 end
 
+* read the tail's headroom
+let mo_vds = @m.xdut.xamp.xcore.xtail.xmo1.msky130_fd_pr__nfet_01v8[vds]
+let mo_sat = @m.xdut.xamp.xcore.xtail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+let mco_vds = @m.xdut.xamp.xcore.xtail.xmco1.msky130_fd_pr__nfet_01v8[vds]
+let mco_sat = @m.xdut.xamp.xcore.xtail.xmco1.msky130_fd_pr__nfet_01v8[vdsat]
+
 * predict VDD from MP2: MP1, MP2 and MP4 at 1, MP3 at 1/4, the tail at 10
 let i_design = 53 * i_mp2 / 4 + i_pull
 
@@ -75,8 +81,9 @@ let tail_ua = i_tail * micro
 let tail10_ua = i_tail / 10 * micro
 echo "hand_bias: header (tail) $&header_ua uA, MP1 $&mp1_ua uA, MP2 $&mp2_ua uA, MP3 $&mp3_ua uA, MP4 $&mp4_ua uA"
 echo "hand_bias: start-up pull-up $&pull_ua uA, PD inverter and PG switch $&inv_ua uA, rest (leakage) $&leak_ua uA"
-echo "hand_bias: branch sum $&sum_ma mA, from the design's ratios $&design_ma mA, VDD current $&idd_ma mA, bench power.idd_ma 0.92705 mA"
-echo "hand_bias: tail $&tail_ua uA, tail / 10 = $&tail10_ua uA, reference (MP4) $&mp4_ua uA, bench pd.ion_ua 69.873 uA"
+echo "hand_bias: branch sum $&sum_ma mA, from the design's ratios $&design_ma mA, VDD current $&idd_ma mA, bench power.idd_ma 0.944628 mA"
+echo "hand_bias: tail bottom finger VDS $&mo_vds V over VDSAT $&mo_sat V, cascode finger VDS $&mco_vds V over VDSAT $&mco_sat V"
+echo "hand_bias: tail $&tail_ua uA, tail / 10 = $&tail10_ua uA, reference (MP4) $&mp4_ua uA, bench pd.ion_ua 71.168 uA"
 
 * name one finger of each device group
 set inj = "@m.xdut.xbias.xsu_inject_1.msky130_fd_pr__nfet_01v8"
@@ -175,7 +182,7 @@ echo "hand_bias: node capacitance SU $&c_su_ff fF, PG $&c_pg_ff fF, NG $&c_ng_ff
 echo "hand_bias: injector at full drive $&inj_ua uA"
 echo "hand_bias: SU rise $&t_su_ns ns, PG fall $&t_pg_ns ns, then NG $&t_ng_ns ns, NBIAS $&t_nbias_ns ns, NCAS to 90 % $&t_ncas_ns ns"
 echo "hand_bias: small-signal tau PG $&tau_pg_ns ns, NCAS $&tau_ncas_ns ns"
-echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 35 ns"
+echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 38.2 ns"
 
 * compare, t90 within 40 % catches a factor of 2 either way
 let fail = 0
@@ -187,15 +194,23 @@ if abs(design_ma / idd_ma - 1) > 0.02
   echo "hand_bias: FAIL, the VDD current is more than 2 % from the design's ratios"
   let fail = 1
 end
-if abs(idd_ma / 0.92705 - 1) > 0.01
+if abs(idd_ma / 0.944628 - 1) > 0.01
   echo "hand_bias: FAIL, the VDD current is more than 1 % from power.idd_ma"
   let fail = 1
 end
-if abs(tail10_ua / 69.873 - 1) > 0.02
+if abs(tail10_ua / 71.168 - 1) > 0.02
   echo "hand_bias: FAIL, a tenth of the tail is more than 2 % from pd.ion_ua"
   let fail = 1
 end
-if abs(t90_ns / 35 - 1) > 0.4
+if mo_vds < mo_sat
+  echo "hand_bias: FAIL, the tail's bottom fingers are in triode"
+  let fail = 1
+end
+if mco_vds < mco_sat
+  echo "hand_bias: FAIL, the tail's cascode fingers are in triode"
+  let fail = 1
+end
+if abs(t90_ns / 38.2 - 1) > 0.4
   echo "hand_bias: FAIL, the hand t90 is more than 40 % from pd.t90_ns"
   let fail = 1
 end

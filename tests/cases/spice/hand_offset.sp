@@ -1,6 +1,6 @@
 pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
-* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.4856 mV
-* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit 7814862).
+* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.4854 mV
+* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit 2c000ab).
 * Kit mismatch terms, per instance:
 *   nfet_01v8 VT: 3.356 mV / sqrt(W L) times the delvto size factor, no beta term
 *   res_high_po body: 2.06 % / sqrt(w l), head: 6.3 % / sqrt(w)
@@ -62,7 +62,7 @@ let strip_pct = sig_strip * 100
 echo "hand_offset: one finger sigma(VT) = $&finger_mv mV, one strip sigma(R)/R = $&strip_pct %"
 echo "hand_offset: offset factor (1 + R1/R2) gm R2 / (1 + gm R2) = $&factor with gm R2 = $&gmr2"
 echo "hand_offset: input-referred sigma, pair $&pair_mv mV, load $&rl_mv mV, R1/R2 $&r12_mv mV"
-echo "hand_offset: total $&sigma_mv mV by hand, bench 1.4856 mV over 40 samples"
+echo "hand_offset: total $&sigma_mv mV by hand, bench 1.4854 mV over 40 samples"
 
 * keep the figures across plots
 set vos0 = $&vos0
@@ -101,7 +101,7 @@ if abs(dvos_rl / $hand_rl - 1) > 0.1
   echo "hand_offset: FAIL, the load's offset is more than 10 % from the hand value or has the wrong sign"
   let fail = 1
 end
-if abs($sigma_mv / 1.4856 - 1) > 0.25
+if abs($sigma_mv / 1.4854 - 1) > 0.25
   echo "hand_offset: FAIL, the hand sigma is more than 25 % from the bench's"
   let fail = 1
 end

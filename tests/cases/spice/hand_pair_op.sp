@@ -1,7 +1,7 @@
 Pair operating point of pfbamp at tt with the chooser's T and two-node GBW
-* Bench figures at tt, commit 7814862, schematic:
-*   loop.abeta = 0.701773 from signoff sim signoff/pfbamp_sky130.toml loop --schematic --corner tt --samples 0
-*   ac.gbw_ghz = 2.91779 from signoff sim signoff/pfbamp_sky130.toml ac --schematic --corner tt --samples 0
+* Bench figures at tt, commit 2c000ab, schematic:
+*   loop.abeta = 0.711746 from signoff sim signoff/pfbamp_sky130.toml loop --schematic --corner tt --samples 0
+*   ac.gbw_ghz = 2.94035 from signoff sim signoff/pfbamp_sky130.toml ac --schematic --corner tt --samples 0
 * The model T must lie within 2 % of loop.abeta, and the model GBW with strip capacitance within 15 % of ac.gbw_ghz.
 * Leaving out ro puts the model T 9 % high, and taking Cgd to ground instead of to the opposite output puts the GBW 50 % high.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -93,12 +93,12 @@ echo "hand_pair_op: strip $&rstrip ohm and $&cstrip_ff fF, RL = $&rl ohm, R1 = $
 
 * loop gain, T = gm (RL||ro) R1 / ((RL||ro) + R1 + R2)
 let t = gm * rout * r1 / (rout + r1 + r2)
-let t_bench = 0.701773
+let t_bench = 0.711746
 let t_error = 100 * (t - t_bench) / t_bench
 echo "hand_pair_op: model T = $&t, loop.abeta = $&t_bench, difference $&t_error %"
 
 * two-node GBW, first with the pair alone, then with each strip chain's capacitance split evenly onto its two ends
-let gbw_bench = 2.91779
+let gbw_bench = 2.94035
 let g1 = 1 / r1
 let g2 = 1 / r2
 let gl = 1 / rout

@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the three CI corners and over 40 mismatch samples (see `doc/block-sky130.md`). Its layout is not drawn yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -11,8 +11,8 @@ Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-cen
 | Rust (cargo, edition 2024) | the compiler `tuspa` and its tests |
 | `signoff` | DRC, LVS, extraction, LEF and specification checks |
 | Magic, Netgen, KLayout | run by `signoff` |
-| ngspice | the hand checks (`make hand-checks`) and the AC check of the two-node model in `cargo test` |
-| Python 3 | the stand-in check for cells without devices |
+| ngspice | the benches in `benches/`, run by `signoff`, the hand checks (`make hand-checks`) and the AC check of the two-node model in `cargo test` |
+| Python 3 | the loop-gain bench and the stand-in check for cells without devices |
 | KLayout's Python module (`$PYTHON_EXE`) | the geometric check |
 | sky130A under `$PDK_ROOT` | the kit |
 
@@ -28,7 +28,8 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
-| `make hand-checks` | runs two ngspice decks at tt that compare a resistor strip and the mirror's ratio with their hand values, within 1 % |
+| `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values (see `doc/block-sky130.md`) |
+| `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -248,7 +249,9 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 
 signoff's faults check caught all three planted faults of the geometric check in the same run.
 
-The verdict is `SIGNOFF OPEN`. Every row of the specification fails for want of the block, and each stands in `signoff/pending`. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
+The block has no layout yet, so signoff simulates its schematic. At commit 2c000ab `signoff run signoff/pfbamp_sky130.toml` met every row of the specification and every project row that has a bench on the schematic, at tt, slow and fast and over 40 samples, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them.
+
+The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 
 ## Geometric check
 
@@ -291,7 +294,7 @@ Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched 
 [[bench]]
 name = "loop"
 cell = "pfbamp"
-command = "python3 benches/loop.py --cell pfbamp --vcm 1.2"
+command = "python3 benches/loop.py --cell pfbamp --vcm 1.367"
 ```
 
 The bench reads the netlist in `$SIGNOFF_NETLIST` and flattens the cell into its leaves, which are the element lines and the instances of subcircuits that the file does not define, such as the kit's transistors. Nets take hierarchical names joined with dots (`x1.XP`). A pair finger is an `M` element, or a leaf whose subcircuit name holds `fet` or `mos`, with its gate on XP or XN. That is a net whose last component, after `.`, `_` or `/`, is XP or XN, or one of its RC pieces such as `x1_XP__2` or `x1_XP__label0xt7` in Magic's resistance extraction. The bench moves every such gate to LOOP_GP or LOOP_GN and drives these from B sources at the mean of XP and XN plus or minus half of LOOP_VT. Where only pieces of a net are left, the lowest-numbered piece stands for the net. The common-mode loop stays closed and the differential loop is open at DC, so the pair sits at its balanced point even when T is above 1.
