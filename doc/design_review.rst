@@ -608,6 +608,8 @@ Changes made while building
        below its saturation voltage at slow (66 mV against 124 mV),
        because the PMOS diode takes 1.22 V of the 1.62 V supply.
      - ``tests/cases/spice/hand_bias.sp`` fails when a tail finger's VDS is
-       under its VDSAT at tt. The other corners are read by no test. The
+       under its VDSAT at tt. Run on a copy of the views with MCAS set back
+       to 1/4 µm, it failed with the cascode at 0.095 V against 0.207 V.
+       The other corners are read by no test. The
        figures come from ``signoff run signoff/pfbamp_sky130.toml`` on both
        sizings (see ``doc/block-sky130.md``).

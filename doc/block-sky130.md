@@ -32,7 +32,7 @@ Drive the inputs from a low-resistance source. A driver resistance adds to R1 an
 
 | device | kind | size | value at tt |
 |---|---|---|---|
-| pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 349 µA and gm = 6.6 mS per device |
+| pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 356 µA and gm = 6.7 mS per device |
 | RL | `res_array`, res_high_po | 4 strips of 2.85/1.04 µm a side | 1047 Ω |
 | R1 | same array | 2 strips a side | 523 Ω |
 | R2 | same array | 12 strips a side | 3140 Ω |
@@ -65,7 +65,7 @@ The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 time
 
 The start-up needs no supply edge. While NG is low, su_pull lifts SU, and su_inject pulls PG down until the loop conducts and su_sense, gated by NG, pulls SU back to about 18 mV. With PD high every bias node is held at its zero-current state and su_pull is off, so the start-up draws nothing.
 
-The tail's cascode is saturated at the three CI corners with the inputs at 1.367 V. MCAS sets NCAS at 1.15 V at tt, which leaves 0.28 V across both the bottom and the cascode fingers of the tail. At slow, MC2 has 66 mV across it against a saturation voltage of 124 mV, because the PMOS diode takes 1.22 V of the 1.62 V supply. The bias current is still set by the beta multiplier there, and the rows hold.
+A probe deck of the operating point, run outside the project at the three CI corners, found the tail's cascode saturated at each with the inputs at 1.376 V, the common mode of the first sizing. At slow it had 0.22 V against a saturation voltage of 0.20 V. MCAS sets NCAS at 1.15 V at tt, which leaves about 0.27 V across each of the bottom and the cascode fingers of the tail with the inputs at 1.367 V (`make hand-checks`). At slow, MC2 has 66 mV across it against a saturation voltage of 124 mV, because the PMOS diode takes 1.22 V of the 1.62 V supply. The bias current is still set by the beta multiplier there, and the rows hold.
 
 ## Input common mode
 
