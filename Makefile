@@ -9,7 +9,7 @@ TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
 
-.PHONY: all views tuspa test unit test-loop signoff check-empty-cells check-geometry hand-checks pending bench clean
+.PHONY: all views tuspa test unit test-loop test-benches signoff check-empty-cells check-geometry hand-checks pending bench clean
 
 all: views
 
@@ -24,7 +24,7 @@ views: tuspa
 # Run every test and the sign-off
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
-unit: test-loop
+unit: test-loop test-benches
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON_EXE) tests/test_geometry.py
@@ -32,6 +32,10 @@ unit: test-loop
 # Run the loop-gain bench on hand-made netlists of ideal parts
 test-loop:
 	$(PYTHON) tests/test_loop.py
+
+# Run the ngspice benches on stand-ins of ideal parts behind the kit's header
+test-benches:
+	$(PYTHON) tests/test_benches.py
 
 signoff: views
 	signoff run $(CONFIG)

@@ -19,11 +19,24 @@ Cn outn vss 50f
 .control
   set num_threads=1
   * sweep from 1 kHz to 100 GHz
+  let solved = 0
   ac dec 40 1k 100g
+  * refuse a run without a solution
+  let solved = length(v(outp))
+  if solved = 0
+    echo "ac: no AC solution"
+    quit 1
+  end
   let h = mag(v(outp) - v(outn))
   let h_dc = h[0]
   let h3 = h_dc / sqrt(2)
+  let f3db = 0
   meas ac f3db when h = h3 fall = 1
+  * refuse a response with no -3 dB point
+  if f3db <= 0
+    echo "ac: no -3 dB point below 100 GHz"
+    quit 1
+  end
   let gbw_ghz = h_dc * f3db / 1e9
   let f3db_mhz = f3db / 1e6
   echo "h_dc_ac = $&h_dc"

@@ -24,7 +24,14 @@ Xopen inp inn outpo outno nbias ncas pd vdd vss amp_open
 .control
   set num_threads=1
   * sweep the differential input
+  let solved = 0
   dc vd -1m 1m 1m
+  * refuse a run without a solution
+  let solved = length(v(outp))
+  if solved = 0
+    echo "dc: no DC sweep"
+    quit 1
+  end
   let vo = v(outp) - v(outn)
   let voo = v(outpo) - v(outno)
   let h_dc = (vo[2] - vo[0]) / 2m

@@ -26,12 +26,14 @@ Xdut inp inn outp outn pd vdd vss pfbamp
 .control
   set num_threads=1
   * ramp up, then down, on a 10 ns grid
+  let points = 0
   tran 10n 20u 0 20n
   linearize
   let dv = v(outp) - v(outn)
+  let points = length(dv)
 
   * refuse a run of the wrong length
-  if length(dv) ne 2001
+  if points ne 2001
     echo "hysteresis: the ramp has the wrong number of points"
     quit 1
   end

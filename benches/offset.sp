@@ -20,7 +20,14 @@ Es vd 0 outn outp 1e4
 .control
   set num_threads=1
   * solve the balanced operating point
+  let solved = 0
   op
+  * refuse a run without a solution
+  let solved = length(v(outp))
+  if solved = 0
+    echo "offset: no operating point"
+    quit 1
+  end
   let vout = v(outp) - v(outn)
   let vos_mv = v(vd) * 1e3
   * refuse a servo that did not balance the outputs

@@ -13,6 +13,11 @@
 
 .param vcm = 1.367
 .param tfall = 100n
+
+* Trapezoidal integration rings the replica's drain current by about
+* 10 % of its ON value from step to step after a fast bias edge; Gear's
+* method does not.
+.options method=gear
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 pulse({vdd} 0 {tfall - 0.5n} 1n 1n 10 20)
@@ -33,6 +38,7 @@ XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
   set num_threads=1
   * ON value, PD low
   alter vpd pulse = [ 0 0 0 1n 1n 10 20 ]
+  let ion = 0
   op
   let ion = -i(vrd)
   let ion_ua = ion * 1e6
@@ -51,7 +57,15 @@ XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
   set ipd_ua_s = $&ipd_ua
   * release PD and time the tail
   alter vpd pulse = [ $&vdd 0 99.5n 1n 1n 10 20 ]
+  let t_end = 0
   tran 0.1n 2u 0 0.2n
+  let t_end = time[length(time) - 1]
+
+  * refuse a run that stopped early
+  if t_end < 1.999u
+    echo "pd: the transient stopped at $&t_end s, before 2 us"
+    quit 1
+  end
   let ion = $ion_s
   let itail = -i(vrd)
   let off = abs(itail - ion) gt 0.1 * ion

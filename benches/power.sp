@@ -14,7 +14,14 @@ Xdut inp inn outp outn pd vdd vss pfbamp
 .control
   set num_threads=1
   * solve the operating point
+  let solved = 0
   op
+  * refuse a run without a solution
+  let solved = length(v(outp))
+  if solved = 0
+    echo "power: no operating point"
+    quit 1
+  end
   let idd_ma = -i(vdd) * 1e3
   echo "idd_ma = $&idd_ma"
   quit 0

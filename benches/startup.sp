@@ -14,6 +14,11 @@
 
 .param vcm = 1.367
 .param vdd_nom = 1.8
+
+* Trapezoidal integration rings the replica's drain current by about
+* 10 % of its ON value from step to step after a fast bias edge; Gear's
+* method does not.
+.options method=gear
 Vss vss 0 0
 Vpd pd 0 0
 
@@ -57,6 +62,7 @@ Xurest drest nbrest ncrest vss tail_unit
 .control
   set num_threads=1
   * ON value: steady supply, PD low
+  let ion = 0
   op
   let ion = -i(vdrest)
   if ion < 1e-6
@@ -65,7 +71,15 @@ Xurest drest nbrest ncrest vss tail_unit
   end
   set ion_s = $&ion
   * ramps and rest
+  let t_end = 0
   tran 0.2n 12u 0 5n
+  let t_end = time[length(time) - 1]
+
+  * refuse a run that stopped early
+  if t_end < 11.999u
+    echo "startup: the transient stopped at $&t_end s, before 12 us"
+    quit 1
+  end
   let ion = $ion_s
   let ix = vector(length(time))
   foreach copy 10n 10u rest

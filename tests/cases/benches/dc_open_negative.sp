@@ -1,0 +1,18 @@
+* pfbamp of gain 15 beside amp_open of gain -6
+*
+* a_dc = -6 is not positive, so the bench must exit non-zero with no
+* gain_enh_db.
+.subckt bias_cgm NBIAS NCAS PD VDD VSS
+Vnb NBIAS VSS 0.8127
+Vnc NCAS VSS 1.146
+.ends bias_cgm
+
+.subckt amp_open INP INN OUTP OUTN NBIAS NCAS PD VDD VSS
+Bop OUTP VSS v = 0.9 - 3.0 * v(nbias, vss) / 0.8127 * v(inp, inn)
+Bon OUTN VSS v = 0.9 + 3.0 * v(nbias, vss) / 0.8127 * v(inp, inn)
+.ends amp_open
+
+.subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Bop OUTP VSS v = 0.9 + 7.5 * v(inp, inn)
+Bon OUTN VSS v = 0.9 - 7.5 * v(inp, inn)
+.ends pfbamp
