@@ -187,7 +187,7 @@ Findings of the design review
        fault ``startup_removed`` must fail ``spec:bias_settling/schematic``
        in signoff's faults check. The hand check
        ``tests/cases/spice/hand_bias.sp`` adds up the start-up phases as
-       C·ΔV/I and gives 31.1 ns against the bench's 38.2 ns at tt. Not yet
+       C·ΔV/I and gives 31.1 ns against the bench's 38.4 ns at tt. Not yet
        after extraction (issue 7).
    * - 7
      - DC current through R1 and R2 loads the supply row.
@@ -613,3 +613,22 @@ Changes made while building
        The other corners are read by no test. The
        figures come from ``signoff run signoff/pfbamp_sky130.toml`` on both
        sizings (see ``doc/block-sky130.md``).
+   * - 14
+     - Four benches could pass a row on a run that did not measure.
+     - Tests of the benches on stand-ins of ideal parts found that a pd or
+       startup transient that stopped early was read as if it had ended
+       (t90 = 50 ns for a bias that never settled), that a hysteresis run
+       with no solution printed ``hyst_mv = 0`` and ``least_gain = 1e9``,
+       and that power, offset, dc, ac, pd and startup printed empty figures
+       with exit 0 when the operating point failed. Under trapezoidal
+       integration the replica's drain current rang by about 10 % of its
+       ON value for some 90 ns after a fast bias edge, so a bias that
+       stepped on at 20 ns read 110 ns.
+     - High
+     - Every bench refuses a run without a solution, pd and startup refuse
+       a transient that ends before its stop time, hysteresis refuses a
+       ramp with other than 2001 points, ac refuses a response without a
+       −3 dB point, and pd and startup integrate with Gear's method. On the
+       block at tt Gear's method moved t90 by about 0.2 ns.
+     - ``tests/test_benches.py`` (76 cases, run by ``make unit``), in which
+       the four cases that found the faults now pass.

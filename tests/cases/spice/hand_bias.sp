@@ -1,7 +1,7 @@
 pfbamp supply current, tail current and bias settling at tt against hand sums
 * Bench figures at tt (signoff sim signoff/pfbamp_sky130.toml power pd --schematic
-* --corner tt, commit 2c000ab): power.idd_ma = 0.944628 mA, pd.ion_ua = 71.168 uA,
-* pd.t90_ns = 38.2 ns.
+* --corner tt, commit c02730e): power.idd_ma = 0.944628 mA, pd.ion_ua = 71.168 uA,
+* pd.t90_ns = 38.361 ns.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include views/sky130/amp_core.spice
 .include views/sky130/amp_pfb.spice
@@ -182,7 +182,7 @@ echo "hand_bias: node capacitance SU $&c_su_ff fF, PG $&c_pg_ff fF, NG $&c_ng_ff
 echo "hand_bias: injector at full drive $&inj_ua uA"
 echo "hand_bias: SU rise $&t_su_ns ns, PG fall $&t_pg_ns ns, then NG $&t_ng_ns ns, NBIAS $&t_nbias_ns ns, NCAS to 90 % $&t_ncas_ns ns"
 echo "hand_bias: small-signal tau PG $&tau_pg_ns ns, NCAS $&tau_ncas_ns ns"
-echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 38.2 ns"
+echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 38.361 ns"
 
 * compare, t90 within 40 % catches a factor of 2 either way
 let fail = 0
@@ -210,7 +210,7 @@ if mco_vds < mco_sat
   echo "hand_bias: FAIL, the tail's cascode fingers are in triode"
   let fail = 1
 end
-if abs(t90_ns / 38.2 - 1) > 0.4
+if abs(t90_ns / 38.361 - 1) > 0.4
   echo "hand_bias: FAIL, the hand t90 is more than 40 % from pd.t90_ns"
   let fail = 1
 end

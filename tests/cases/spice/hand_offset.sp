@@ -1,6 +1,6 @@
 pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
 * Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.4854 mV
-* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit 2c000ab).
+* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit c02730e).
 * Kit mismatch terms, per instance:
 *   nfet_01v8 VT: 3.356 mV / sqrt(W L) times the delvto size factor, no beta term
 *   res_high_po body: 2.06 % / sqrt(w l), head: 6.3 % / sqrt(w)

@@ -1,5 +1,5 @@
 Pair operating point of pfbamp at tt with the chooser's T and two-node GBW
-* Bench figures at tt, commit 2c000ab, schematic:
+* Bench figures at tt, commit c02730e, schematic:
 *   loop.abeta = 0.711746 from signoff sim signoff/pfbamp_sky130.toml loop --schematic --corner tt --samples 0
 *   ac.gbw_ghz = 2.94035 from signoff sim signoff/pfbamp_sky130.toml ac --schematic --corner tt --samples 0
 * The model T must lie within 2 % of loop.abeta, and the model GBW with strip capacitance within 15 % of ac.gbw_ghz.

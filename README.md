@@ -28,6 +28,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
+| `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values (see `doc/block-sky130.md`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
@@ -249,7 +250,7 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 
 signoff's faults check caught all three planted faults of the geometric check in the same run.
 
-The block has no layout yet, so signoff simulates its schematic. At commit 2c000ab `signoff run signoff/pfbamp_sky130.toml` met every row of the specification and every project row that has a bench on the schematic, at tt, slow and fast and over 40 samples, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them.
+The block has no layout yet, so signoff simulates its schematic. At commit c02730e `signoff run signoff/pfbamp_sky130.toml` met every row of the specification and every project row that has a bench on the schematic, at tt, slow and fast and over 40 samples, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them.
 
 The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 

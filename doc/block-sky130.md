@@ -99,11 +99,13 @@ These come from that command at commit 24fda39, which holds the final sizing. At
 
 The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 4/0.5 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.576 V. The ON value is the replica's current in an operating point of the same netlist with PD low. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner reads 1900 ns.
 
+`tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, and it must refuse a missing cell, a cut-off cell file, a run without a solution and an aborted transient wherever a bench can meet them.
+
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. With R2 cut to 4 strips (T = 1.30) the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
 ## Results
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit 2c000ab, on the schematic. The verdict was `SIGNOFF OPEN`: every row below was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The faults check caught all six planted faults. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
+These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit c02730e, on the schematic. The verdict was `SIGNOFF OPEN`: every row below was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The faults check caught all six planted faults. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -111,7 +113,7 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit 2c000
 | loop_gain | loop.abeta | at most 0.75 | 0.712 | 0.707 | 0.712 |
 | gbw | ac.gbw_ghz | at least 2 GHz | 2.94 GHz | 2.57 GHz | 3.40 GHz |
 | supply_current | power.idd_ma | at most 1.2 mA | 0.945 mA | 0.837 mA | 1.145 mA |
-| bias_settling | pd.t90_ns | at most 100 ns | 38.2 ns | 52.2 ns | 28.8 ns |
+| bias_settling | pd.t90_ns | at most 100 ns | 38.4 ns | 52.2 ns | 29.0 ns |
 | powerdown_current | pd.ipd_ua | at most 1 µA | 0.46 nA | 1.23 nA | 1.29 nA |
 | hysteresis (project) | hysteresis.hyst_mv | at most 10 mV | 0.46 mV | 0.51 mV | 0.40 mV |
 | hysteresis_slope (project) | hysteresis.least_gain | above 0 | 1.26 | 1.59 | 1.13 |
@@ -125,7 +127,7 @@ Beside the rows, the benches printed these figures.
 | A_DC of `amp_open` (dc.a_dc) | 6.26 | 6.17 | 6.28 |
 | f−3dB with 50 fF (ac.f3db_mhz) | 189 MHz | 169 MHz | 219 MHz |
 | tail replica, ON (pd.ion_ua, a tenth of the tail) | 71.2 µA | 69.5 µA | 78.9 µA |
-| start-up after a 10 ns ramp, 10 µs ramp and from rest (startup.t_on_us) | 0.036, 7.87, 0.048 µs | 0.046, 8.48, 0.057 µs | 0.025, 7.29, 0.038 µs |
+| start-up after a 10 ns ramp, 10 µs ramp and from rest (startup.t_on_us) | 0.043, 7.87, 0.036 µs | 0.053, 8.49, 0.049 µs | 0.036, 7.29, 0.027 µs |
 
 The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended, and every copy's current lies within 0.0001 % of its ON value 2 µs after it.
 
@@ -152,7 +154,7 @@ Each kind of figure that signoff does not re-simulate in another way is compared
 | offset sigma | 1.485 mV over 40 samples | 1.459 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
 | idd | 0.9446 mA (power.idd_ma) | 0.9446 mA as the sum of the branch currents, 0.9489 mA from the mirror ratios | `hand_bias.sp` | 0.1 % and 2 % |
 | tail current | 71.17 µA (pd.ion_ua) | 71.14 µA, a tenth of the tail's 711.4 µA | `hand_bias.sp` | 2 % |
-| t90 | 38.2 ns (pd.t90_ns) | 31.1 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
+| t90 | 38.4 ns (pd.t90_ns) | 31.1 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
 
 The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 7 % more without the strips' capacitance, and 50 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense.
 
@@ -162,7 +164,7 @@ In the t90 estimate the start-up lifts SU in 2.7 ns and pulls PG down in 9.6 ns,
 
 The deck also fails when a tail finger's VDS is under its VDSAT at tt. The bottom fingers have 0.276 V against 0.166 V, and the cascode fingers 0.269 V against 0.169 V.
 
-These figures come from `make hand-checks` at commit 2c000ab plus the updated bench figures in the decks.
+These figures come from `make hand-checks` at commit c02730e plus the updated bench figures in the decks.
 
 ## What is open
 
