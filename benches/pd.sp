@@ -70,6 +70,12 @@ XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
   let itail = -i(vrd)
   let off = abs(itail - ion) gt 0.1 * ion
   let n = length(time)
+
+  * refuse a tail that is on while PD is high, which leaves nothing to time
+  if off[0] = 0
+    echo "pd: the tail current is within 10 % of its ON value while PD is high"
+    quit 1
+  end
   let ix = vector(n)
   let last = vecmax(off * ix)
 

@@ -594,14 +594,16 @@ Changes made while building
        plain mirror, and its current fell 1.2 % as the input common mode
        moved from 1.376 V to 1.238 V (1.8 V scaled to 1.62 V). The PMOS
        diode took 1.38 V at tt, which left MN2 0.17 V at slow. Every row
-       still held, and the operating point showed it, read by a probe
-       deck of the cascodes' VDS and VDSAT.
+       still held. These figures come from a probe deck of the cascodes'
+       VDS and VDSAT at the three CI corners, run outside the project on
+       the views of commit e031796 and not committed.
      - Medium
      - MCAS is 1/2 µm (NCAS 1.15 V at tt), and MP1, MP2 and MP4 have 8
        fingers of 8/2 µm each (MP3 2), which lifts PG from 0.42 V to
-       0.52 V at tt. The tail's cascode has 0.28 V against 0.17 V at tt and
-       stays saturated at the three CI corners, and its current moves
-       0.3 % over the same common-mode step. The spread of T over the CI
+       0.52 V at tt. The same probe deck, on the views of commit 24fda39,
+       gave the tail's cascode 0.28 V against 0.17 V at tt, saturated at
+       the three CI corners, and a current that moves 0.3 % over the same
+       common-mode step. The spread of T over the CI
        corners narrowed from 0.689–0.709 to 0.707–0.712, and its sigma
        over 40 samples from 0.0133 to 0.0124 (both at the input common
        mode of each sizing, 1.376 V and 1.367 V). MC2 is still

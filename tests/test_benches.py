@@ -290,6 +290,7 @@ CASES_RUN = [
     ("pd: replica ON current 1.1 uA", reads("pd", "pd_ion_1u1.sp", "ion_ua", 1.1, 0.01)),
     ("pd: replica ON current 0.9 uA", refused("pd", "pd_ion_0u9.sp", "the bias is off")),
     ("pd: bias off with PD low", refused("pd", "pd_bias_off.sp", "the bias is off")),
+    ("pd: bias on while PD is high", refused("pd", "pd_never_off.sp", "while PD is high")),
     ("pd: no NBIAS or NCAS net", refused("pd", "pd_no_nbias.sp", "check node xdut.ncas")),
     ("pd: transient aborted 50 ns after PD falls", refused("pd", "pd_aborts.sp", "tran simulation(s) aborted")),
 

@@ -65,7 +65,7 @@ The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 time
 
 The start-up needs no supply edge. While NG is low, su_pull lifts SU, and su_inject pulls PG down until the loop conducts and su_sense, gated by NG, pulls SU back to about 18 mV. With PD high every bias node is held at its zero-current state and su_pull is off, so the start-up draws nothing.
 
-A probe deck of the operating point, run outside the project at the three CI corners, found the tail's cascode saturated at each with the inputs at 1.376 V, the common mode of the first sizing. At slow it had 0.22 V against a saturation voltage of 0.20 V. MCAS sets NCAS at 1.15 V at tt, which leaves about 0.27 V across each of the bottom and the cascode fingers of the tail with the inputs at 1.367 V (`make hand-checks`). At slow, MC2 has 66 mV across it against a saturation voltage of 124 mV, because the PMOS diode takes 1.22 V of the 1.62 V supply. The bias current is still set by the beta multiplier there, and the rows hold.
+A probe deck of the operating point, run outside the project at the three CI corners on the views of commit 24fda39 and not committed, found the tail's cascode saturated at each with the inputs at 1.376 V, the common mode of the first sizing. At slow it had 0.22 V against a saturation voltage of 0.20 V. MCAS sets NCAS at 1.15 V at tt, which leaves about 0.27 V across each of the bottom and the cascode fingers of the tail with the inputs at 1.367 V (`make hand-checks`). The same probe found 66 mV across MC2 at slow, against a saturation voltage of 124 mV, because the PMOS diode takes 1.22 V of the 1.62 V supply. The bias current is still set by the beta multiplier there, and the rows hold.
 
 ## Input common mode
 
