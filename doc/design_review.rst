@@ -632,5 +632,5 @@ Changes made while building
        ramp with other than 2001 points, ac refuses a response without a
        −3 dB point, and pd and startup integrate with Gear's method. On the
        block at tt Gear's method moved t90 by about 0.2 ns.
-     - ``tests/test_benches.py`` (76 cases, run by ``make unit``), in which
+     - ``tests/test_benches.py`` (77 cases, run by ``make unit``), in which
        the four cases that found the faults now pass.
