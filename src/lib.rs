@@ -1,6 +1,7 @@
 //! TUSPA array compiler
 
 pub mod block;
+pub mod corners;
 pub mod design;
 pub mod device;
 pub mod emit;

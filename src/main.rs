@@ -7,6 +7,7 @@ use std::time::Instant;
 use clap::{Args, Parser, Subcommand};
 
 use tuspa::block;
+use tuspa::corners;
 use tuspa::design::{self, amplifier::Amplifier, chooser, pair::Pair, search::Search};
 use tuspa::emit;
 use tuspa::kit;
@@ -35,6 +36,21 @@ enum Command {
     },
     /// Choose R1 and R2 by the thesis's method and the specification.
     Design(Box<DesignArgs>),
+    /// Write the thesis's corner grid and the crossings, less the CI corners.
+    Grid {
+        /// Process kit.
+        #[arg(long)]
+        kit: String,
+        /// Output (default: signoff/corners_KIT_full.toml).
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Locked limits with the CI corners (default: signoff/pfbamp_KIT.limits.toml).
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// The project's added CI corners (default: signoff/corners_KIT_ci.toml).
+        #[arg(long)]
+        ci: Option<PathBuf>,
+    },
 }
 
 #[derive(Args)]
@@ -156,6 +172,7 @@ fn main() -> ExitCode {
             Some(Model::Pair { gm_ms, rl, r1, r2 }) => pair(gm_ms, rl, r1, r2),
             None => choose(&args),
         },
+        Command::Grid { kit, out, limits, ci } => grid(&kit, out, limits, ci),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -435,6 +452,47 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         judged.choice.r1_strips as f64 * unit,
         judged.choice.r2_strips,
         judged.choice.r2_strips as f64 * unit,
+        out.display()
+    );
+    Ok(())
+}
+
+/// Write the corner grid less every CI corner.
+fn grid(kit_name: &str, out: Option<PathBuf>, limits: Option<PathBuf>, ci: Option<PathBuf>) -> Result<(), Error> {
+    let kit = corners::kit(kit_name)?;
+    let signoff = Path::new("signoff");
+    let out = out.unwrap_or_else(|| signoff.join(format!("corners_{kit_name}_full.toml")));
+
+    // name the inputs in the first line only when they are not the defaults
+    let mut made_by = format!("tuspa grid --kit {kit_name}");
+    if let Some(path) = &limits {
+        made_by.push_str(&format!(" --limits {}", path.display()));
+    }
+    if let Some(path) = &ci {
+        made_by.push_str(&format!(" --ci {}", path.display()));
+    }
+    let limits = limits.unwrap_or_else(|| signoff.join(format!("pfbamp_{kit_name}.limits.toml")));
+    let ci = ci.unwrap_or_else(|| signoff.join(format!("corners_{kit_name}_ci.toml")));
+
+    // read the CI corners
+    let mut standing = corners::read_limits(&limits, kit)?;
+    println!("grid: {} CI corners in {}", standing.len(), limits.display());
+    let added = corners::read_ci(&ci, kit)?;
+    println!("grid: {} CI corners in {}", added.len(), ci.display());
+    standing.extend(added);
+
+    // leave out what CI runs
+    let selection = corners::select(corners::grid(kit), &standing)?;
+    for (grid_name, ci_name) in &selection.left_out {
+        println!("grid: {grid_name} left out, CI corner {ci_name} runs it");
+    }
+
+    chooser::write_file(&out, &corners::corner_file(&made_by, &selection))?;
+    println!(
+        "grid: wrote {} corners ({} of the grid, {} crossings) to {}",
+        selection.corners.len(),
+        selection.count(corners::Origin::Grid),
+        selection.count(corners::Origin::Crossing),
         out.display()
     );
     Ok(())

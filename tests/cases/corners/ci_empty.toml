@@ -1,0 +1,1 @@
+# No added CI corners

@@ -1,0 +1,6 @@
+# A corner without its supply
+
+[[corner]]
+name = "hot"
+process = "tt"
+temp = 80

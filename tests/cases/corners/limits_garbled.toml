@@ -1,0 +1,4 @@
+# A limits file whose kit is not quoted
+
+kind = "analog"
+kit = sky130

@@ -1,0 +1,10 @@
+# A limits file with the typical CI corner only
+
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

@@ -1,0 +1,283 @@
+//! tuspa grid on corner cases
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+mod common;
+
+const LIMITS: &str = "signoff/pfbamp_sky130.limits.toml";
+
+fn corner_case(name: &str) -> PathBuf {
+    common::root().join("tests/cases/corners").join(format!("{name}.toml"))
+}
+
+/// Run `tuspa grid` from the project's root into a fresh folder; return the output and the file it may write.
+fn grid(test: &str, kit: &str, limits: Option<&Path>, ci: Option<&Path>) -> (Output, PathBuf) {
+    let out = common::scratch(test).join("corners.toml");
+    let mut command = Command::new(env!("CARGO_BIN_EXE_tuspa"));
+    command.current_dir(common::root()).args(["grid", "--kit", kit, "--out"]).arg(&out);
+    if let Some(path) = limits {
+        command.arg("--limits").arg(path);
+    }
+    if let Some(path) = ci {
+        command.arg("--ci").arg(path);
+    }
+    let output = command.output().expect("tuspa runs");
+    println!("{test}: {}", String::from_utf8_lossy(&output.stdout));
+    println!("{test}: {}", String::from_utf8_lossy(&output.stderr));
+    (output, out)
+}
+
+/// Run on the locked limits and a CI case, and expect a file.
+fn written(test: &str, ci: &str) -> String {
+    written_with(test, &common::root().join(LIMITS), ci)
+}
+
+fn written_with(test: &str, limits: &Path, ci: &str) -> String {
+    let (output, out) = grid(test, "sky130", Some(limits), Some(&corner_case(ci)));
+    assert!(output.status.success(), "{test}: refused");
+    let text = std::fs::read_to_string(&out).expect("the corner file is written");
+    let _ = std::fs::remove_dir_all(out.parent().unwrap());
+    text
+}
+
+/// Expect a refusal that names `words` and writes nothing.
+fn refused(test: &str, kit: &str, limits: &Path, ci: &Path, words: &str) {
+    println!("{test}: expect '{words}'");
+    let (output, out) = grid(test, kit, Some(limits), Some(ci));
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    let exists = out.exists();
+    let _ = std::fs::remove_dir_all(out.parent().unwrap());
+    assert!(!output.status.success(), "{test}: written, but should be refused");
+    assert!(stderr.contains(words), "{test}: message '{stderr}' lacks '{words}'");
+    assert!(!exists, "{test}: a file was written after a refusal");
+}
+
+/// One written corner with the comment above it.
+#[derive(Debug)]
+struct Entry {
+    note: String,
+    table: toml::Table,
+}
+
+/// Read every entry by name, refusing a name that appears twice.
+fn entries(text: &str) -> BTreeMap<String, Entry> {
+    let table: toml::Table = text.parse().expect("the corner file parses");
+    let corners = table["corner"].as_array().unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let notes: Vec<String> = lines
+        .iter()
+        .enumerate()
+        .filter(|(_, line)| **line == "[[corner]]")
+        .map(|(i, _)| lines[i - 1].trim_start_matches("# ").to_string())
+        .collect();
+    assert_eq!(notes.len(), corners.len());
+    let mut by_name = BTreeMap::new();
+    for (corner, note) in corners.iter().zip(notes) {
+        let name = corner["name"].as_str().unwrap().to_string();
+        let entry = Entry { note, table: corner.as_table().unwrap().clone() };
+        assert!(by_name.insert(name.clone(), entry).is_none(), "{name} is written twice");
+    }
+    by_name
+}
+
+/// Names of the thesis's grid and the crossings, spelt out here by hand.
+fn expected_names() -> Vec<String> {
+    let mut names = Vec::new();
+    for process in ["tt", "ss", "ff", "sf", "fs"] {
+        for vdd in ["1v62", "1v8", "1v98"] {
+            for temp in ["0c", "27c", "80c"] {
+                names.push(format!("{process}_{vdd}_{temp}"));
+            }
+        }
+    }
+    for cross in ["ss_low", "ff_high", "tt_low", "tt_high", "sf_low", "sf_high", "fs_low", "fs_high"] {
+        for vdd in ["1v62", "1v98"] {
+            for temp in ["0c", "80c"] {
+                names.push(format!("{cross}_{vdd}_{temp}"));
+            }
+        }
+    }
+    names
+}
+
+/// Expect exactly the expected names less those given.
+fn expect_names(found: &BTreeMap<String, Entry>, absent: &[&str]) {
+    let expected: Vec<String> = expected_names().into_iter().filter(|n| !absent.contains(&n.as_str())).collect();
+    for name in &expected {
+        assert!(found.contains_key(name), "{name} is missing");
+    }
+    assert_eq!(found.len(), expected.len(), "corners beyond the expected ones: {:?}", found.keys());
+}
+
+#[test]
+fn empty_ci_file_leaves_74() {
+    let text = written("empty", "ci_empty");
+    let found = entries(&text);
+    println!("empty: {} corners", found.len());
+    assert_eq!(expected_names().len(), 77);
+    assert_eq!(found.len(), 74);
+    expect_names(&found, &["tt_1v8_27c", "ss_1v62_80c", "ff_1v98_0c"]);
+
+    // check the header
+    let lines: Vec<&str> = text.lines().take(3).collect();
+    println!("empty: header {lines:?}");
+    assert!(lines[0].starts_with("# Generated by tuspa grid --kit sky130"));
+    assert!(lines[0].ends_with("rerun it rather than edit this file"));
+    assert_eq!(lines[1], "# 74 corners: 42 of the thesis's grid of 45 and 32 crossings");
+    assert_eq!(lines[2], "# Left out as CI corners: tt_1v8_27c (tt), ss_1v62_80c (slow), ff_1v98_0c (fast)");
+}
+
+#[test]
+fn first_line_names_the_default_command() {
+    let (output, out) = grid("default", "sky130", None, None);
+    assert!(output.status.success());
+    let text = std::fs::read_to_string(&out).unwrap();
+    let _ = std::fs::remove_dir_all(out.parent().unwrap());
+    let first = text.lines().next().unwrap();
+    println!("default: first line: {first}");
+    assert_eq!(first, "# Generated by tuspa grid --kit sky130; rerun it rather than edit this file");
+}
+
+#[test]
+fn two_ci_corners_leave_72() {
+    let text = written("two", "ci_two");
+    let found = entries(&text);
+    println!("two: {} corners", found.len());
+    assert_eq!(found.len(), 72);
+    expect_names(&found, &["tt_1v8_27c", "ss_1v62_80c", "ff_1v98_0c", "tt_1v98_80c", "ss_low_1v62_80c"]);
+    assert!(text.contains("# 72 corners: 41 of the thesis's grid of 45 and 31 crossings"));
+    assert!(text.contains(
+        "# Left out as CI corners: tt_1v8_27c (tt), tt_1v98_80c (tt_1v98_80c), ss_1v62_80c (slow), ff_1v98_0c (fast), ss_low_1v62_80c (slow_low_passives)\n"
+    ));
+}
+
+#[test]
+fn near_ci_corners_leave_74() {
+    let found = entries(&written("near", "ci_near"));
+    println!("near: {} corners", found.len());
+    assert_eq!(found.len(), 74);
+    expect_names(&found, &["tt_1v8_27c", "ss_1v62_80c", "ff_1v98_0c"]);
+}
+
+#[test]
+fn limits_corners_are_left_out_too() {
+    let found = entries(&written_with("limits_one", &corner_case("limits_one"), "ci_empty"));
+    println!("limits_one: {} corners", found.len());
+    assert_eq!(found.len(), 76);
+    expect_names(&found, &["tt_1v8_27c"]);
+}
+
+#[test]
+fn passives_follow_the_process() {
+    let found = entries(&written("passives", "ci_empty"));
+    for (name, entry) in &found {
+        let res = entry.table.get("res").and_then(|v| v.as_str());
+        let cap = entry.table.get("cap").and_then(|v| v.as_str());
+        let process = entry.table["process"].as_str().unwrap();
+        println!("passives: {name}: {process}, res {res:?}, cap {cap:?}");
+        assert!(name.starts_with(&format!("{process}_")));
+        let expected = match name.split('_').nth(1).unwrap() {
+            "low" => Some("low"),
+            "high" => Some("high"),
+            _ if process == "ss" => Some("high"),
+            _ if process == "ff" => Some("low"),
+            _ => None,
+        };
+        assert_eq!(res, expected, "{name}: res");
+        assert_eq!(cap, expected, "{name}: cap");
+    }
+}
+
+#[test]
+fn conditions_follow_the_name() {
+    let found = entries(&written("conditions", "ci_empty"));
+    for (name, entry) in &found {
+        let vdd = entry.table["vdd"].as_float().unwrap();
+        let temp = entry.table["temp"].as_integer().unwrap();
+        let parts: Vec<&str> = name.split('_').collect();
+        let supply = format!("{vdd}").replace('.', "v");
+        println!("conditions: {name}: {vdd} V, {temp} C");
+        assert_eq!(parts[parts.len() - 2], supply, "{name}: vdd");
+        assert_eq!(parts[parts.len() - 1], format!("{temp}c"), "{name}: temp");
+        assert!([1.62, 1.8, 1.98].contains(&vdd));
+        assert!([0, 27, 80].contains(&temp));
+    }
+}
+
+#[test]
+fn comments_give_the_thesis_codes() {
+    let found = entries(&written("codes", "ci_empty"));
+    let cases = [
+        ("tt_1v62_27c", "abcv, corner 2"),
+        ("tt_1v62_0c", "abtv, corner 5"),
+        ("ss_1v62_0c", "nptv, corner 14"),
+        ("ss_1v98_80c", "npTV, corner 18"),
+        ("ff_1v8_27c", "NPcd, corner 19"),
+        ("ff_1v62_80c", "NPTv, corner 26"),
+        ("sf_1v8_0c", "nPtd, corner 31"),
+        ("sf_1v62_0c", "nPtv, corner 32"),
+        ("fs_1v98_0c", "NptV, corner 42"),
+        ("fs_1v98_80c", "NpTV, corner 45"),
+        ("ff_high_1v62_80c", "crossing"),
+        ("tt_low_1v98_0c", "crossing"),
+    ];
+    for (name, note) in cases {
+        println!("codes: {name}: {}", found[name].note);
+        assert_eq!(found[name].note, note);
+    }
+    let crossings = found.values().filter(|e| e.note == "crossing").count();
+    assert_eq!(crossings, 32);
+}
+
+#[test]
+fn kits_refused() {
+    let limits = common::root().join(LIMITS);
+    let ci = corner_case("ci_empty");
+    refused("nokit", "nokit", &limits, &ci, "unknown kit 'nokit'");
+    refused("sg13g2", "sg13g2", &limits, &ci, "the SG13G2 kit is not built yet");
+}
+
+#[test]
+fn bad_limits_refused() {
+    let ci = corner_case("ci_empty");
+    let missing = common::root().join("tests/cases/corners/no_such_limits.toml");
+    refused("limits_missing", "sky130", &missing, &ci, "cannot read");
+    refused("limits_garbled", "sky130", &corner_case("limits_garbled"), &ci, "limits_garbled.toml");
+    refused("limits_no_corner", "sky130", &corner_case("limits_no_corner"), &ci, "no [[corner]] entries");
+    refused("limits_other_kit", "sky130", &corner_case("limits_other_kit"), &ci, "kit 'nokit' is not sky130");
+    refused("limits_include", "sky130", &corner_case("limits_include"), &ci, "does not follow include");
+}
+
+#[test]
+fn bad_ci_files_refused() {
+    let limits = common::root().join(LIMITS);
+    let missing = common::root().join("tests/cases/corners/no_such_ci.toml");
+    refused("ci_missing", "sky130", &limits, &missing, "cannot read");
+    let cases = [
+        ("ci_garbled", "ci_garbled.toml"),
+        ("ci_missing_vdd", "corner 'hot' has no vdd"),
+        ("ci_bad_process", "process 'xx' is not one of tt, ss, ff, sf, fs"),
+        ("ci_bad_passive", "passive corner 'wcs' is neither low nor high"),
+        ("ci_params", "has the key 'params', which tuspa grid cannot match"),
+        ("ci_other_table", "'spec' does not belong in a CI corner file"),
+        ("ci_name_twice", "CI corner 'slow' is named twice"),
+        ("ci_same_conditions", "CI corners 'tt' and 'typical' have the same conditions"),
+    ];
+    for (case, words) in cases {
+        refused(case, "sky130", &limits, &corner_case(case), words);
+    }
+}
+
+#[test]
+fn name_clash_refused() {
+    let limits = common::root().join(LIMITS);
+    refused(
+        "ci_clash",
+        "sky130",
+        &limits,
+        &corner_case("ci_clash"),
+        "CI corner 'tt_1v62_0c' has the name of a grid corner but other conditions (tt, 1.8 V, 0 C, res typical, cap typical against tt, 1.62 V, 0 C, res typical, cap typical)",
+    );
+}
