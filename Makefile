@@ -9,16 +9,17 @@ TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
 
-.PHONY: all views tuspa test unit test-loop test-benches signoff check-empty-cells check-geometry hand-checks pending bench clean
+.PHONY: all views tuspa test unit test-loop test-benches signoff check-empty-cells check-geometry hand-checks pending bench corners clean
 
 all: views
 
 tuspa:
 	$(CARGO) build --release --locked
 
-# Build every kit's views into build/
+# Build every kit's views and corner grid into build/
 views: tuspa
 	@for kit in $(KITS); do echo "views: $$kit"; $(TUSPA) build --kit $$kit || exit 1; done
+	@for kit in $(KITS); do $(TUSPA) grid --kit $$kit --out build/corners/corners_$${kit}_full.toml || exit 1; done
 	@echo "views: sg13g2 is not built yet (signoff/pending: tuspa:kit:sg13g2)"
 
 # Run every test and the sign-off
@@ -39,6 +40,10 @@ test-benches:
 
 signoff: views
 	signoff run $(CONFIG)
+
+# Run the sign-off at the thesis's whole grid and the crossings too
+corners: views
+	signoff run $(CONFIG) -D grid=full
 
 # Stand in for signoff's lvs on cells that hold no device
 check-empty-cells: views
