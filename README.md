@@ -22,7 +22,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 
 | command | what it does |
 |---|---|
-| `make` | builds the views of every kit into `build/` (SG13G2 is not built yet) |
+| `make` | builds the views and the corner grid of every kit into `build/` (SG13G2 is not built yet) |
 | `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
@@ -32,10 +32,37 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values (see `doc/block-sky130.md`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
+| `tuspa grid --kit sky130` | writes the thesis's corner grid and the crossings, less the CI corners, to `signoff/corners_sky130_full.toml` (`--out` writes another file) |
+| `make corners KIT=sky130` | builds the views and runs `signoff run signoff/pfbamp_sky130.toml -D grid=full`, the sign-off at the CI corners and every corner of the full file; it takes long and is not part of CI |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 `tuspa build --kit sky130` reads every description in `prim/sky130/` and then in `block/sky130/`, or the files you name. It writes `build/gds/sky130/CELL.gds`, `build/views/sky130/CELL.spice` and `build/views/sky130/CELL.lef` for each primitive, and `build/views/sky130/CELL.spice` for each block. Each view is written to a scratch folder first and moved into place only when every cell has been built, so a refused description leaves no file behind. The SPICE and LEF views are committed in `views/sky130/`, and signoff's `rebuilt` check holds them equal to freshly built ones.
+
+## Corner files
+
+`signoff/pfbamp_sky130.toml` includes three corner files. The locked limits file holds the CI corners tt, slow and fast, and `signoff/corners_sky130_ci.toml` holds the corners that the project adds to CI once the full grid has shown where the rows are worst (none yet). The third file is `signoff/corners_sky130_$grid.toml`. By default `grid` is `none`, whose file holds no corner, so a run sees the CI corners only. With `-D grid=full` it reads `signoff/corners_sky130_full.toml` as well.
+
+| corners | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| grid (thesis, section 4.1.1) | tt, ss, ff, sf, fs | 1.62, 1.8 and 1.98 V | 0, 27 and 80 °C | high at ss, low at ff, typical otherwise |
+| crossings | ss, ff, tt, sf, fs | 1.62 and 1.98 V | 0 and 80 °C | low at ss, high at ff, low and high at tt, sf and fs |
+
+`tuspa grid --kit sky130` writes the full file from the 45 grid corners and the 32 crossings. It leaves out every corner whose process, supply, temperature and passives equal those of a CI corner in either file, so signoff never runs a corner twice. Today the file holds 42 grid corners and 32 crossings. Grid corners are named PROCESS_VDD_TEMPc (`ss_1v62_0c`) and crossings PROCESS_PASSIVES_VDD_TEMPc (`ff_high_1v62_80c`). A comment above each grid corner gives its code and number in Table 4.4 of the thesis. The codes are built from Tables 4.1 to 4.3, because Table 4.4 prints corners 31 and 32 as nPtD and nPtV where nPtd and nPtv are meant. At commit 5523b2a, `signoff sim signoff/pfbamp_sky130.toml power --schematic --samples 0 -D grid=full -j 2` ran the power bench at 77 corners.
+
+When you add corners to the CI file, rerun `tuspa grid --kit sky130` and commit the full file with it. `make views` writes a fresh copy to `build/corners/corners_sky130_full.toml`, and signoff's `rebuilt` check holds the committed file equal to it.
+
+You are refused, with a message and a non-zero exit, when:
+
+- the kit is unknown (`--kit nokit`) or not built yet (`--kit sg13g2`),
+- the limits file or the CI file is missing or garbled,
+- the limits file names another kit, includes a file or holds no corner,
+- the CI file holds anything but `[[corner]]` entries,
+- a corner has a key other than `name`, `process`, `vdd`, `temp`, `res` and `cap`, a process other than tt, ss, ff, sf and fs, or passives that the kit does not name,
+- two CI corners share a name or all their conditions,
+- a CI corner has the name of a grid corner or crossing but other conditions.
+
+The cases are in `tests/cases/corners/`, and `tests/corners.rs` runs them.
 
 ## Describing a pair
 
