@@ -42,6 +42,31 @@ pub fn stack(first: &Row, rows: usize, a: &str, b: &str) -> Vec<Row> {
     out
 }
 
+/// Spread each device's units evenly over a half row; on a tie the device listed first comes first.
+pub fn spread(halves: &[(&str, usize)]) -> Row {
+    let mut units: Vec<(usize, usize)> = Vec::new();
+    for (device, &(_, count)) in halves.iter().enumerate() {
+        units.extend((0..count).map(|k| (device, k)));
+    }
+
+    // place unit k of a device of n units at (2k + 1) / 2n, compared exactly
+    units.sort_by(|&(a, k), &(b, m)| {
+        let left = (2 * k as u128 + 1) * halves[b].1 as u128;
+        let right = (2 * m as u128 + 1) * halves[a].1 as u128;
+        left.cmp(&right).then(a.cmp(&b))
+    });
+    units.into_iter().map(|(device, _)| halves[device].0.to_string()).collect()
+}
+
+/// Close a half row with its mirror image and a dummy at each end.
+pub fn mirror_half(half: &Row, dummy: &str) -> Row {
+    let mut row = vec![dummy.to_string()];
+    row.extend(half.iter().cloned());
+    row.extend(half.iter().rev().cloned());
+    row.push(dummy.to_string());
+    row
+}
+
 /// Positions of a device's units in a row, by slot index.
 pub fn positions(row: &Row, device: &str) -> Vec<usize> {
     row.iter().enumerate().filter(|(_, t)| *t == device).map(|(i, _)| i).collect()
@@ -177,6 +202,16 @@ mod tests {
         assert!(check_centroid_ratio(&row("d A A B B d"), &["A", "B"]).is_err());
         assert!(check_centroid_ratio(&row("d B B A A d"), &["A", "B"]).is_err());
         assert!(check_centroid_ratio(&row("d A B B A d"), &["A", "C"]).is_err());
+    }
+
+    #[test]
+    fn half_rows_are_spread_and_mirrored() {
+        eprintln!("tiler: spread half rows");
+        assert_eq!(spread(&[("A", 1), ("B", 1)]).join(" "), "A B");
+        assert_eq!(spread(&[("B", 1), ("A", 1)]).join(" "), "B A");
+        assert_eq!(spread(&[("A", 1), ("B", 3)]).join(" "), "B A B B");
+        assert_eq!(spread(&[("B", 3), ("A", 1)]).join(" "), "B B A B");
+        assert_eq!(mirror_half(&spread(&[("A", 2), ("B", 2)]), "d").join(" "), "d A B A B B A B A d");
     }
 
     #[test]
