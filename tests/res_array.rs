@@ -142,7 +142,7 @@ fn heads_alternate_and_dummies_sit_on_the_ring() {
 fn drawn_bodies_share_the_centroid() {
     eprintln!("res_array: drawn bodies, one rectangle on poly.res each");
     let kit = tuspa::kit::lookup("sky130").unwrap();
-    for name in ["res_abba", "res_interleaved", "res_w_min", "res_w_max"] {
+    for name in ["res_abba", "res_interleaved", "res_w_min", "res_w_max", "res_strips_three", "res_feedback"] {
         let desc = described(name);
         let checked = res_array::check(kit, &desc).unwrap();
         let built = Description::ResArray(desc.clone()).build(kit).unwrap();
@@ -259,4 +259,85 @@ fn garbled_or_missing_description() {
 fn nothing_half_written() {
     // a good cell before a bad one leaves no file at all
     refused("half", &["res_abba", "res_aabb"], "sky130", "no common centroid");
+}
+
+/// Check a case and return its pattern and strips.
+fn checked(name: &str) -> res_array::Checked {
+    let kit = tuspa::kit::lookup("sky130").unwrap();
+    res_array::check(kit, &described(name)).unwrap()
+}
+
+#[test]
+fn patterns_made_from_strip_counts() {
+    let cases = [
+        ("res_strips", "d A B B A d"),
+        ("res_strips_interleaved", "d A B A B B A B A d"),
+        ("res_strips_unequal", "d B A B B B B A B d"),
+        ("res_strips_three", "d C A B C A C C A C B A C d"),
+        ("res_feedback", "d B A B B B A B B B A B B B A B B B B A B B B A B B B A B B B A B d"),
+    ];
+    for (name, want) in cases {
+        eprintln!("res_array: {name}: expect '{want}'");
+        let found = checked(name);
+        assert_eq!(found.pattern, want, "{name}");
+        let tokens: Vec<&str> = found.strips.iter().map(|s| s.token.as_str()).collect();
+        assert_eq!(tokens.join(" "), want, "{name}: strips follow the pattern");
+
+        // every resistor's mean slot is the middle slot, compared exactly
+        let last = tokens.len() - 1;
+        let mut names: Vec<&str> = tokens.iter().copied().filter(|t| *t != "d").collect();
+        names.sort();
+        names.dedup();
+        for token in names {
+            let slots: Vec<usize> = (0..tokens.len()).filter(|&i| tokens[i] == token).collect();
+            let sum: usize = slots.iter().sum();
+            eprintln!("res_array: {name}: {token} has {} strips, mean slot {}", slots.len(), sum as f64 / slots.len() as f64);
+            assert_eq!(2 * sum, slots.len() * last, "{name}: {token} off the middle slot {}", last as f64 / 2.0);
+        }
+    }
+}
+
+#[test]
+fn made_pattern_builds_like_the_typed_one() {
+    eprintln!("res_array: strips = 4 and 4 against the typed d A B A B B A B A d");
+    let (ok, stderr, _, out) = run("res-made", &["res_strips_interleaved", "res_interleaved"], "sky130");
+    assert!(ok, "{stderr}");
+    for view in ["spice", "lef"] {
+        let made = std::fs::read_to_string(out.join(format!("views/sky130/res_strips_interleaved.{view}"))).unwrap();
+        let typed = std::fs::read_to_string(out.join(format!("views/sky130/res_interleaved.{view}"))).unwrap();
+        let made = made.replace("res_strips_interleaved", "res_interleaved");
+        assert_eq!(made.lines().skip(1).collect::<Vec<_>>(), typed.lines().skip(1).collect::<Vec<_>>(), "{view}");
+    }
+    let made = checked("res_strips");
+    let typed = checked("res_abba");
+    assert_eq!(made.strips, typed.strips, "strips = 2 and 2 give the strips of d A B B A d");
+    assert_eq!(made.ports, typed.ports);
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn strip_counts_that_do_not_split_evenly() {
+    refused("strips-odd", &["res_strips_odd"], "sky130", "resistor 'B' has strips = 3, an odd count; give an even count");
+    refused("strips-zero", &["res_strips_zero"], "sky130", "resistor 'B' has strips = 0; give an even count of 2 or more");
+    refused("strips-negative", &["res_strips_negative"], "sky130", "resistor 'B' has strips = -2; give an even count of 2 or more");
+    refused("strips-fraction", &["res_strips_fraction"], "sky130", "resistor 'B' has strips = 2.5; give a whole number or a key");
+    accepted("strips-two", &["res_strips"]);
+    accepted("strips-six", &["res_strips_unequal"]);
+}
+
+#[test]
+fn pattern_or_strips() {
+    refused("strips-and-pattern", &["res_strips_and_pattern"], "sky130", "give either a pattern or strips, not both");
+    refused("strips-partly", &["res_strips_partly"], "sky130", "resistor 'B' has no strips, and there is no pattern");
+    accepted("pattern-only", &["res_abba"]);
+    accepted("strips-only", &["res_strips"]);
+}
+
+#[test]
+fn strips_keys_and_the_feedback_file() {
+    refused("key-unknown", &["res_strips_unknown_key"], "sky130", "strips = \"r3_strips\", which is not a strip key");
+    refused("key-without-file", &["res_feedback_absent"], "sky130", "resistor 'A' takes its strips from a key of the feedback file, but the description gives no feedback file");
+    refused("file-without-key", &["res_feedback_unused"], "sky130", "feedback = \"tests/cases/feedback/good.toml\" is given, but no resistor takes its strips from it");
+    refused("file-beside-pattern", &["res_feedback_pattern"], "sky130", "is given, but no resistor takes its strips from it");
+    accepted("key-with-file", &["res_feedback"]);
 }

@@ -3,6 +3,7 @@
 pub mod amplifier;
 pub mod chooser;
 pub mod core;
+pub mod feedback;
 pub mod pair;
 pub mod search;
 pub mod two_node;

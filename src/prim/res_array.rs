@@ -1,10 +1,12 @@
 //! Interdigitated poly-resistor array with dummy strips, in its guard ring
 
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use serde::Deserialize;
 
 use crate::Error;
+use crate::design::feedback::{self, Feedback, STRIP_KEYS};
 use crate::device::{draw_tap_ring, Channel, Layout};
 use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
 use crate::kit::{Kit, Layer};
@@ -23,7 +25,9 @@ pub struct ResArray {
     pub w: f64,
     pub l: f64,
     /// One token a strip, left to right; d is a dummy strip.
-    pub pattern: String,
+    pub pattern: Option<String>,
+    /// File that strip keys are read from, relative to where tuspa runs.
+    pub feedback: Option<String>,
     pub resistor: Vec<Resistor>,
 }
 
@@ -33,6 +37,8 @@ pub struct Resistor {
     pub name: String,
     pub ends: [String; 2],
     pub connect: Connect,
+    /// Strip count, or a strip key of the feedback file.
+    pub strips: Option<toml::Value>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
@@ -67,6 +73,8 @@ pub struct Checked {
     pub l: Nm,
     pub strips: Vec<Strip>,
     pub ports: Vec<String>,
+    /// Pattern as given or as made from the strip counts.
+    pub pattern: String,
 }
 
 fn is_net_name(text: &str) -> bool {
@@ -127,14 +135,15 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
     }
 
     // check the pattern: dummies at the ends, every token a resistor, every resistor centred
-    let row = tiler::parse_row(&desc.pattern)?;
+    let row = pattern_row(kit, desc)?;
+    let pattern = desc.pattern.clone().unwrap_or_else(|| row.join(" "));
     tiler::check_end_dummies(&row, DUMMY)?;
     if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
-        return Err(Error::new(format!("pattern '{}' has the token '{bad}', which no [[resistor]] names", desc.pattern)));
+        return Err(Error::new(format!("pattern '{pattern}' has the token '{bad}', which no [[resistor]] names")));
     }
     for res in &desc.resistor {
         if tiler::positions(&row, &res.name).is_empty() {
-            return Err(Error::new(format!("resistor '{}' has no strip in pattern '{}'", res.name, desc.pattern)));
+            return Err(Error::new(format!("resistor '{}' has no strip in pattern '{pattern}'", res.name)));
         }
     }
     let names: Vec<&str> = desc.resistor.iter().map(|res| res.name.as_str()).collect();
@@ -152,7 +161,102 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
 
     let strips = expand(&row, &desc.resistor);
     ports.push(GROUND.to_string());
-    Ok(Checked { w, l, strips, ports })
+    Ok(Checked { w, l, strips, ports, pattern })
+}
+
+/// Where a resistor's strip count comes from.
+enum Source<'a> {
+    Count(i64),
+    Key(&'a str),
+}
+
+fn source(res: &Resistor) -> Result<Option<Source<'_>>, Error> {
+    match &res.strips {
+        None => Ok(None),
+        Some(toml::Value::Integer(count)) => Ok(Some(Source::Count(*count))),
+        Some(toml::Value::String(key)) if STRIP_KEYS.contains(&key.as_str()) => Ok(Some(Source::Key(key))),
+        Some(toml::Value::String(key)) => Err(Error::new(format!(
+            "resistor '{}' has strips = \"{key}\", which is not a strip key of the feedback file; name {}",
+            res.name,
+            STRIP_KEYS.join(" or ")
+        ))),
+        Some(other) => Err(Error::new(format!(
+            "resistor '{}' has strips = {other}; give a whole number or a key, {}",
+            res.name,
+            STRIP_KEYS.join(" or ")
+        ))),
+    }
+}
+
+/// The row as the pattern gives it, or made from every resistor's strip count.
+pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<tiler::Row, Error> {
+    // take a given pattern as it stands
+    if let Some(pattern) = &desc.pattern {
+        if let Some(res) = desc.resistor.iter().find(|res| res.strips.is_some()) {
+            return Err(Error::new(format!(
+                "give either a pattern or strips, not both: the pattern is '{pattern}' and resistor '{}' has strips",
+                res.name
+            )));
+        }
+        if let Some(path) = &desc.feedback {
+            return Err(Error::new(format!("feedback = \"{path}\" is given, but no resistor takes its strips from it")));
+        }
+        return tiler::parse_row(pattern);
+    }
+    if desc.resistor.is_empty() {
+        return Err(Error::new("no pattern and no [[resistor]] to make one from".to_string()));
+    }
+    if let Some(res) = desc.resistor.iter().find(|res| res.strips.is_none()) {
+        return Err(Error::new(format!(
+            "resistor '{}' has no strips, and there is no pattern; give strips for every resistor, or a pattern",
+            res.name
+        )));
+    }
+    let mut sources = Vec::new();
+    for res in &desc.resistor {
+        sources.extend(source(res)?);
+    }
+    let keyed = desc.resistor.iter().zip(&sources).find(|(_, s)| matches!(s, Source::Key(_)));
+
+    // read the feedback file exactly when a resistor names one of its keys
+    let chosen: Option<Feedback> = match (&desc.feedback, keyed) {
+        (Some(path), Some(_)) => Some(feedback::read(Path::new(path), kit.name)?),
+        (Some(path), None) => {
+            return Err(Error::new(format!("feedback = \"{path}\" is given, but no resistor takes its strips from it")));
+        }
+        (None, Some((res, _))) => {
+            return Err(Error::new(format!(
+                "resistor '{}' takes its strips from a key of the feedback file, but the description gives no feedback file",
+                res.name
+            )));
+        }
+        (None, None) => None,
+    };
+
+    // put half of each resistor's strips on each side of the middle
+    let mut halves = Vec::new();
+    for (res, source) in desc.resistor.iter().zip(&sources) {
+        let (count, said) = match source {
+            Source::Count(count) => (*count, format!("strips = {count}")),
+            Source::Key(key) => {
+                let file = chosen.as_ref().expect("the feedback file is read when a key is named");
+                let count = file.strips(key).expect("strip keys checked");
+                (count as i64, format!("strips = \"{key}\", which is {count} in {}", file.origin))
+            }
+        };
+        if count < 1 {
+            return Err(Error::new(format!("resistor '{}' has {said}; give an even count of 2 or more", res.name)));
+        }
+        if count % 2 == 1 {
+            return Err(Error::new(format!(
+                "resistor '{}' has {said}, an odd count; give an even count, half on each side of the middle",
+                res.name
+            )));
+        }
+        let half = usize::try_from(count / 2).expect("a positive count fits");
+        halves.push((res.name.as_str(), half));
+    }
+    Ok(tiler::mirror_half(&tiler::spread(&halves), DUMMY))
 }
 
 /// Give every strip of the pattern the nets of its heads.

@@ -1,0 +1,18 @@
+# R1 and R2 from a feedback file that is not there
+kind = "res_array"
+name = "res_feedback_missing"
+w = 1.41
+l = 3.15
+feedback = "tests/cases/feedback/no_such_file.toml"
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+strips = "r1_strips"
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "series"
+strips = "r2_strips"

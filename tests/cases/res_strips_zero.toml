@@ -1,0 +1,17 @@
+# A resistor of zero strips
+kind = "res_array"
+name = "res_strips_zero"
+w = 1.41
+l = 3.15
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+strips = 2
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "series"
+strips = 0
