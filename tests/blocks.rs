@@ -380,3 +380,30 @@ fn nothing_half_written() {
     // a good primitive and a good block before a bad block leave no file at all
     refused_blocks("half", &["pair_abba_row", "on_file_prim", "fingers_zero"], "fingers = 0");
 }
+
+#[test]
+fn resistor_strips_from_the_feedback_file() {
+    eprintln!("blocks: feedback_core with R1 and R2 from tests/cases/feedback/good.toml");
+    let out = built("feedback-core", &["feedback_core"]);
+    let text = spice(&out, "feedback_core");
+    let library = library_of(&out, &["feedback_core"]);
+    let _ = std::fs::remove_dir_all(&out);
+
+    // 4 strips for each load, 8 for each R1 and 24 for each R2, and two dummies
+    let (ports, strips) = &library["feedback_core_res"];
+    assert_eq!(ports.join(" "), "LP1 LP2 LN1 LN2 R1P1 R1P2 R1N1 R1N2 R2P1 R2P2 R2N1 R2N2 VSS");
+    for (token, want) in [("P", 4), ("N", 4), ("A", 8), ("B", 8), ("F", 24), ("G", 24), ("D", 2)] {
+        let found = strips.iter().filter(|(name, _, _, _)| name[1..].trim_end_matches(|c: char| c.is_ascii_digit()) == token).count();
+        eprintln!("blocks: feedback_core_res: {token} has {found} strips");
+        assert_eq!(found, want, "{token}");
+    }
+    assert!(text.contains("\nXres VH OUTP VH OUTN INP XP INN XN XP FP XN FN VSS feedback_core_res\n"), "{text}");
+    let leaves = flatten(&library, "feedback_core", &library["feedback_core"].0.clone(), "");
+    assert_eq!(leaves.len(), 178, "50 pair fingers, 74 strips, 46 tail fingers and 8 header fingers");
+}
+
+#[test]
+fn feedback_file_of_another_kit_inside_a_block() {
+    refused_blocks("feedback-nokit", &["feedback_nokit"], "block feedback_nokit: prim feedback_nokit_res: tests/cases/feedback/kit_nokit.toml: kit is 'nokit', but this build is for sky130");
+    accepted_blocks("feedback-kit", &["feedback_kit"]);
+}
