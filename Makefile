@@ -24,7 +24,7 @@ views: tuspa
 # Run every test and the sign-off
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
-unit: test-loop test-benches
+unit: tuspa test-loop test-benches
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON_EXE) tests/test_geometry.py
