@@ -139,6 +139,29 @@ connect = "parallel"
 
 Every strip is one `sky130_fd_pr__res_high_po` of width `w` and body length `l`. A series resistor joins its strips end to end from left to right, through its top and bottom heads in turn, and its inner nodes are named `A_1`, `A_2` and so on. A parallel resistor has every top head on its first end and every bottom head on its second. The ports are the ends of every resistor in the order listed, then VSS.
 
+You can leave out `pattern` and give each `[[resistor]]` a count of `strips` instead, and the compiler then makes the pattern. It spreads half of each resistor's strips evenly over the left half of the array, with the resistor listed first ahead on a tie. The right half is the mirror image of the left, and a dummy strip is placed at each end, so the centroid of every resistor is at the middle. For example, `strips = 4` for A and `strips = 2` for B give `d A B A A B A d`. Every count must be even, so that half of it lies on each side.
+
+A count can also come from the file `design/KIT/feedback.toml` that `tuspa design` writes (see Choosing R1 and R2). The resistor then names the key `"r1_strips"` or `"r2_strips"`, and the description names the file:
+
+```toml
+feedback = "design/sky130/feedback.toml"
+
+[[resistor]]
+name = "A"
+ends = ["R1P1", "R1P2"]
+connect = "series"
+strips = "r1_strips"
+```
+
+| field | meaning |
+|---|---|
+| `w`, `l` | strip width and body length between the contact heads, µm |
+| `pattern` | one token a strip, left to right, with `d` for a dummy strip (left out when the resistors give `strips`) |
+| `feedback` | path of the feedback file relative to where you run tuspa (normally the project's root), given exactly when a resistor names a key |
+| `[[resistor]]` `name`, `ends` | token of the resistor and its two end nets |
+| `[[resistor]]` `connect` | `series` or `parallel` |
+| `[[resistor]]` `strips` | an even count of strips, or `"r1_strips"` or `"r2_strips"` to take the count from the feedback file |
+
 You are refused, with a message and a non-zero exit, when:
 
 - the kit is unknown,
@@ -148,7 +171,21 @@ You are refused, with a message and a non-zero exit, when:
 - the pattern does not begin and end with `d`, or has a `d` inside,
 - a token has no `[[resistor]]`, or a `[[resistor]]` has no strip,
 - the strips of a resistor do not have their centroid at the middle of the array (for example `d A A B B d`),
-- a port is named like an inner node, or the description has an unknown key.
+- a port is named like an inner node, or the description has an unknown key,
+- the description gives both a pattern and `strips`, or gives no pattern and leaves out `strips` for a resistor,
+- a count of strips is odd, zero or negative, or `strips` is neither a whole number nor one of the two keys,
+- a resistor names a key and the description gives no `feedback`, or `feedback` is given and no resistor names a key.
+
+`tuspa build` reads the feedback file and refuses it, with a message that names the file, when:
+
+- the file is missing or is not TOML, or it lacks one of `kit`, `unit_ohm`, `r1_strips`, `r2_strips`, `r1_ohm`, `r2_ohm`, `window_r2_ohm` and `asymptote_r2_ohm`,
+- its `kit` is not the kit of the build,
+- `r1_strips` or `r2_strips` is not a positive whole number, or `unit_ohm` is not above zero,
+- `r1_ohm` or `r2_ohm` differs from its strips × `unit_ohm` by more than 0.0005 Ω × (strips + 1), which is as far as rounding every value to 0.001 Ω can move it,
+- `r2_ohm` lies outside `window_r2_ohm` (an edge counts as inside), or `window_r2_ohm` is not two numbers, low then high,
+- `r2_ohm` is not above `asymptote_r2_ohm`.
+
+A count from the file must be even as well. Note that `tuspa design` tries every whole count, so the file it writes can hold an odd one, and the build then refuses it. For example, `tuspa design --kit sky130 --core tests/cases/design/core_tight.csv --generations 20` chose R1 = 7 and R2 = 23 strips at commit 875815d, and `tuspa build` refused an array that took `r1_strips` from that file. The cases are `tests/cases/res_strips*.toml` and `tests/cases/res_feedback*.toml`, with the feedback files in `tests/cases/feedback/`. Each limit of the file has a case just past it and one just inside it.
 
 The width rule follows Magic's tech file, which extracts only those five widths as kit devices. The KLayout deck checks no resistor width. The length limit is Magic's too. Magic reads the body 0.16 µm shorter than the 66/13 marker, and its DRC wants the body at least 0.35 µm long, so a body of 0.50 µm fails with "xhrpoly resistor width < 0.35um". Magic's device generator offers 0.50 µm as its least length all the same.
 
@@ -216,7 +253,7 @@ The whole case, with its feedback resistors, tail and loads, is `tests/cases/blo
 | `[[device]]` `w`, `l` | finger width and gate length, µm |
 | `[[device]]` `fingers` | number of fingers, each written as its own instance |
 
-A primitive of a block is built with every check of its own kind, but only its netlist is kept for now. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block, counting every kit device at every level below it.
+A primitive of a block is built with every check of its own kind, but only its netlist is kept for now. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block, counting every kit device at every level below it.
 
 You are refused, with a message and a non-zero exit, when:
 
@@ -231,7 +268,8 @@ You are refused, with a message and a non-zero exit, when:
 - two instances or devices of a block share a name in any case, or an instance would share its SPICE name with a finger of a device (an instance `tie_1` beside a device `tie`),
 - two cells share a name in any case, across all primitive and block files and the primitives that blocks own,
 - a port is listed twice, or no instance or device of the block uses it,
-- a block instances itself, directly or through other blocks.
+- a block instances itself, directly or through other blocks,
+- a primitive fails a check of its own kind (for a resistor array, also a check of its feedback file), with a message that names the block and the primitive.
 
 Every limit has a case just past it and one just inside it in `tests/cases/block/`.
 
@@ -285,7 +323,7 @@ You can compare the centroids that the check prints with a hand calculation. In 
 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid.
+`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml` and `tests/cases/res_feedback.toml` with `target/release/tuspa`, whose patterns are made from strip counts, and must see every resistor of both at the middle of the array. A case whose build fails ends in FAIL.
 
 ## Loop-gain bench
 
@@ -324,4 +362,4 @@ The bench exits with status 1 and prints no `abeta` line when an environment var
 tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
 ```
 
-which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with.
+which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with. `tuspa build` takes R1 and R2 from the file that `tuspa design` writes when a resistor array names `r1_strips` or `r2_strips` (see Describing a resistor array).
