@@ -8,8 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-# Safety net for a hung ngspice; two operating points take seconds.
-TIME_LIMIT_S = 300
+# ngspice raises an iteration limit below 100 to 100, and reads one step as its adaptive stepping
+LEAST_ITERATIONS = 100
+LEAST_STEPS = 2
 
 PORT_NODES = {"inp": "INP", "inn": "INN", "outp": "OUTP", "outn": "OUTN", "pd": "PD", "vdd": "VDD", "vss": "0"}
 NEEDED_PORTS = ("inp", "inn", "vdd", "vss")
@@ -22,8 +23,11 @@ EXPRESSION_WORDS = ("value", "vol", "cur")
 FLAT_CARDS = (".param", ".model")
 
 VOLTAGE_CALL = re.compile(r"\bv\(\s*([^,\s()]+)\s*(?:,\s*([^,\s()]+)\s*)?\)", re.IGNORECASE)
+
+# Count ngspice's last fallback, a transient operating point, as a failure, because it ends where a
+# fixed run stops, which need not be a DC solution
 NGSPICE_FAULTS = re.compile(
-    r"^\s*error|singular matrix|source stepping failed|iteration limit|timestep too small"
+    r"^\s*error|singular matrix|source stepping failed|iteration limit|timestep too small|transient op started"
     r"|simulation\(s\) aborted|simulation interrupted|no such vector",
     re.IGNORECASE)
 
@@ -344,7 +348,7 @@ def spice_number(value):
     return format(value, ".12g")
 
 
-def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn, corner):
+def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn, corner, limits):
     keys = {port.lower() for port in ports}
     lines = [f"* loop gain of {cell}, corner {corner}",
              f'.include "{header}"',
@@ -359,6 +363,8 @@ def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn
             lines.append(f"V{pin} {pin} 0 {spice_number(vcm)}")
     lines += ["VLOOP_VT LOOP_VT 0 0",
               f"XDUT {' '.join(deck_nodes(ports))} LOOP_VT {subckt}",
+              f".options itl1={limits.iterations} itl2={limits.step_iterations}"
+              f" gminsteps={limits.gmin_steps} srcsteps={limits.source_steps}",
               ".control",
               "set num_threads=1",
               "set numdgt=12"]
@@ -395,15 +401,13 @@ def check_log(text, returncode):
         raise Refused(f"ngspice exited with status {returncode}")
 
 
-def run_ngspice(deck, folder, limit):
+def run_ngspice(deck, folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=limit)
+                             capture_output=True, text=True)
     except FileNotFoundError:
         raise Refused("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise Refused(f"ngspice ran past the {limit:g} s limit")
     log = run.stdout + run.stderr
     (folder / "loop.log").write_text(log)
     check_log(log, run.returncode)
@@ -438,6 +442,24 @@ def number(text, what):
     return value
 
 
+def count(text, what, least, reason):
+    if not re.fullmatch(r"[0-9]+", text) or int(text) == 0:
+        raise Refused(f"{what} is {text}, not a positive integer")
+    if int(text) < least:
+        raise Refused(f"{what} is {text}, below {least}, because {reason}")
+    return int(text)
+
+
+class Limits:
+    def __init__(self, options):
+        iterations = f"ngspice raises a limit below {LEAST_ITERATIONS} to {LEAST_ITERATIONS}"
+        adaptive = "ngspice takes 1 as its adaptive stepping, whose number of steps has no limit"
+        self.iterations = count(options.iterations, "--iterations", LEAST_ITERATIONS, iterations)
+        self.step_iterations = count(options.step_iterations, "--step-iterations", LEAST_ITERATIONS, iterations)
+        self.gmin_steps = count(options.gmin_steps, "--gmin-steps", LEAST_STEPS, adaptive)
+        self.source_steps = count(options.source_steps, "--source-steps", LEAST_STEPS, adaptive)
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="DC loop gain of the pair's positive feedback")
     parser.add_argument("--cell", default="pfbamp")
@@ -446,7 +468,10 @@ def parse_arguments(argv):
     parser.add_argument("--vdd-nominal", default="1.8", help="V, for --vcm-scale")
     parser.add_argument("--rs", default="0", help="series source resistance per input, ohm")
     parser.add_argument("--vt", default="1e-3", help="test voltage of each injection, V")
-    parser.add_argument("--time-limit", default=str(TIME_LIMIT_S), help="limit for ngspice, s")
+    parser.add_argument("--iterations", default="300", help="Newton iterations of a direct operating point")
+    parser.add_argument("--step-iterations", default="200", help="Newton iterations of each gmin or source step")
+    parser.add_argument("--gmin-steps", default="10", help="gmin steps, one decade each")
+    parser.add_argument("--source-steps", default="50", help="source steps from zero to full supply")
     return parser.parse_args(argv)
 
 
@@ -454,13 +479,11 @@ def measure(options):
     vcm = number(options.vcm, "--vcm")
     rs = number(options.rs, "--rs")
     vt = number(options.vt, "--vt")
-    limit = number(options.time_limit, "--time-limit")
+    limits = Limits(options)
     if rs < 0:
         raise Refused(f"--rs is {options.rs}, below 0")
     if vt <= 0:
         raise Refused(f"--vt is {options.vt}, not above 0")
-    if limit <= 0:
-        raise Refused(f"--time-limit is {options.time_limit}, not above 0")
 
     # read the environment
     header = readable_file("SIGNOFF_HEADER")
@@ -492,9 +515,12 @@ def measure(options):
 
     # run the two injections
     deck = folder / "loop.sp"
-    write_deck(deck, header.resolve(), copy.resolve(), flat.cell, subckt, flat.ports, vdd, vcm, rs, vt, xp, xn, corner)
+    write_deck(deck, header.resolve(), copy.resolve(), flat.cell, subckt, flat.ports, vdd, vcm, rs, vt, xp, xn, corner,
+               limits)
     progress(f"ngspice -b {deck}: VDD {vdd:g} V, Vcm {vcm:g} V, Rs {rs:g} ohm, test voltage +-{vt:g} V")
-    log = run_ngspice(deck, folder, limit)
+    progress(f"operating point within {limits.iterations} iterations, or {limits.gmin_steps} gmin steps"
+             f" and then {limits.source_steps} source steps of {limits.step_iterations} iterations each")
+    log = run_ngspice(deck, folder)
     plus = read_result(log, "loop_plus")
     minus = read_result(log, "loop_minus")
     progress(f"XP - XN is {plus:.6g} V at +{vt:g} V and {minus:.6g} V at -{vt:g} V")

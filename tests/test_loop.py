@@ -44,7 +44,7 @@ def run_bench(netlist, arguments=("--vcm", "1.2"), vdd="1.8", drop=(), change=No
     if path is not None:
         environment["PATH"] = path
     process = subprocess.run([sys.executable, str(SCRIPT), *arguments], env=environment,
-                             capture_output=True, text=True, timeout=120)
+                             capture_output=True, text=True)
     return Run(process, folder)
 
 
@@ -56,7 +56,7 @@ def fake_ngspice(body):
     """A folder whose only ngspice is a script with the given body."""
     folder = Path(tempfile.mkdtemp(dir=SCRATCH))
     script = folder / "ngspice"
-    script.write_text(f"#!{sys.executable}\nimport sys, time\n{body}\n")
+    script.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     return str(folder)
 
@@ -152,10 +152,52 @@ def case_fake_numbers():
     return near(run.abeta(), 0.6, 1e-9), f"abeta {run.abeta()} from a stand-in ngspice that prints both values"
 
 
-def case_inside_time_limit():
-    path = fake_ngspice('time.sleep(0.5)\nprint("loop_plus = 6e-4")\nprint("loop_minus = -6e-4")')
-    run = run_bench("flat_t06.sp", ("--vcm", "1.2", "--time-limit", "2"), path=path)
-    return near(run.abeta(), 0.6, 1e-9), f"abeta {run.abeta()} from a stand-in ngspice that takes 0.5 s of 2 s"
+def deck_options(run):
+    found = re.findall(r"^\.options .*", run.text("loop.sp"), re.MULTILINE)
+    return found[0] if len(found) == 1 else None
+
+
+def case_limits_in_deck():
+    run = run_bench("flat_t06.sp", ("--vcm", "1.2", "--iterations", "150", "--step-iterations", "200",
+                                    "--gmin-steps", "3", "--source-steps", "4"))
+    options = deck_options(run)
+    good = options == ".options itl1=150 itl2=200 gminsteps=3 srcsteps=4"
+    return good and near(run.abeta(), 0.6, 0.01), f"{options}, abeta {run.abeta()}"
+
+
+def case_default_limits():
+    run = run_bench("flat_t06.sp")
+    options = deck_options(run)
+    good = options == ".options itl1=300 itl2=200 gminsteps=10 srcsteps=50"
+    return good and near(run.abeta(), 0.6, 0.01), f"{options}, abeta {run.abeta()}"
+
+
+def case_least_limits():
+    run = run_bench("flat_t06.sp", ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100",
+                                    "--gmin-steps", "2", "--source-steps", "2"))
+    return near(run.abeta(), 0.6, 0.01), f"{deck_options(run)}, abeta {run.abeta()}"
+
+
+def case_stiff_default():
+    run = run_bench("stiff.sp")
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()}, want 0.6 within 1 %"
+
+
+def case_stiff_source_steps():
+    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--source-steps", "4"))
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 4 source steps, want 0.6 within 1 %"
+
+
+def case_stiff_iterations():
+    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "121", "--gmin-steps", "2", "--source-steps", "2",
+                                 "--step-iterations", "100"))
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 121 iterations, want 0.6 within 1 %"
+
+
+def case_stiff_step_iterations():
+    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "100", "--gmin-steps", "2", "--source-steps", "2",
+                                 "--step-iterations", "142"))
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 142 iterations a step, want 0.6 within 1 %"
 
 
 # Refused cases: name, netlist, options, changes, expected words in the message
@@ -193,8 +235,40 @@ REFUSED = [
     ("ngspice prints nan", "flat_t06.sp", {"path": 'print("loop_plus = nan")\nprint("loop_minus = -6e-4")'}, "nan"),
     ("ngspice fails after printing", "flat_t06.sp",
      {"path": 'print("loop_plus = 6e-4")\nprint("loop_minus = -6e-4")\nsys.exit(1)'}, "status 1"),
-    ("ngspice past the time limit", "flat_t06.sp",
-     {"path": "time.sleep(5)", "arguments": ("--vcm", "1.2", "--time-limit", "1")}, "1 s limit"),
+    ("ngspice falls back to a transient operating point", "flat_t06.sp",
+     {"path": 'print("Note: Transient op started")\nprint("loop_plus = 6e-4")\nprint("loop_minus = -6e-4")'},
+     "Transient op started"),
+    ("--iterations at zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--iterations", "0")},
+     "--iterations is 0, not a positive integer"),
+    ("--iterations just below 100", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--iterations", "99")},
+     "--iterations is 99, below 100"),
+    ("--iterations garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--iterations", "1e3")},
+     "--iterations is 1e3, not a positive integer"),
+    ("--step-iterations just below 100", "flat_t06.sp",
+     {"arguments": ("--vcm", "1.2", "--step-iterations", "99")}, "--step-iterations is 99, below 100"),
+    ("--step-iterations negative", "flat_t06.sp",
+     {"arguments": ("--vcm", "1.2", "--step-iterations=-100")}, "--step-iterations is -100, not a positive integer"),
+    ("--gmin-steps at one", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--gmin-steps", "1")},
+     "--gmin-steps is 1, below 2"),
+    ("--gmin-steps garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--gmin-steps", "2.5")},
+     "--gmin-steps is 2.5, not a positive integer"),
+    ("--source-steps at zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "0")},
+     "--source-steps is 0, not a positive integer"),
+    ("--source-steps at one", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "1")},
+     "--source-steps is 1, below 2"),
+    ("--source-steps garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "ten")},
+     "--source-steps is ten, not a positive integer"),
+    ("stiff branch, 3 source steps", "stiff.sp",
+     {"arguments": ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--source-steps", "3")},
+     "source stepping failed"),
+    ("stiff branch, 120 iterations", "stiff.sp",
+     {"arguments": ("--vcm", "1.2", "--iterations", "120", "--gmin-steps", "2", "--source-steps", "2",
+                    "--step-iterations", "100")},
+     "source stepping failed"),
+    ("stiff branch, 141 iterations a step", "stiff.sp",
+     {"arguments": ("--vcm", "1.2", "--iterations", "100", "--gmin-steps", "2", "--source-steps", "2",
+                    "--step-iterations", "141")},
+     "source stepping failed"),
 ]
 
 
@@ -243,7 +317,13 @@ CASES_RUN = [
     ("source resistance adds to R1", case_source_resistance),
     ("--vcm-scale", case_vcm_scale),
     ("values from a stand-in ngspice", case_fake_numbers),
-    ("stand-in ngspice inside the time limit", case_inside_time_limit),
+    ("limits written to the deck", case_limits_in_deck),
+    ("default limits", case_default_limits),
+    ("least limits accepted", case_least_limits),
+    ("stiff branch at the default limits", case_stiff_default),
+    ("stiff branch, 4 source steps", case_stiff_source_steps),
+    ("stiff branch, 121 iterations", case_stiff_iterations),
+    ("stiff branch, 142 iterations a step", case_stiff_step_iterations),
     ("net names on both sides of each rule", case_net_names),
     ("main net of the pieces, both orders", case_main_net),
     *((f"refused: {name}", refused_case(netlist, options, words)) for name, netlist, options, words in REFUSED),
