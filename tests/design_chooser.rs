@@ -353,6 +353,23 @@ fn unknown_kit_is_refused() {
 }
 
 #[test]
+fn kit_not_built_is_refused() {
+    let output = design(&["--kit", "sg13g2", "--core", core_case("core_tight").to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("the SG13G2 kit is not built yet"));
+}
+
+#[test]
+fn kits_follow_the_kit_modules() {
+    for name in chooser::KITS {
+        assert_eq!(chooser::check_kit(name).is_ok(), tuspa::kit::lookup(name).is_ok(), "kit {name}");
+    }
+    assert!(chooser::check_kit("sky130").is_ok());
+    let refused = chooser::check_kit("nokit").unwrap_err().message;
+    assert!(refused.contains("unknown kit 'nokit' (known: ") && refused.contains("sky130"), "{refused}");
+}
+
+#[test]
 fn garbled_limits_are_refused() {
     let dir = common::scratch("limits");
     std::fs::create_dir_all(&dir).unwrap();

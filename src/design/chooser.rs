@@ -12,12 +12,17 @@ use super::{db, non_negative, positive, Error};
 /// Kits whose specification the chooser knows.
 pub const KITS: [&str; 2] = ["sky130", "sg13g2"];
 
-/// Refuse a kit that has no specification here.
+/// Refuse a kit that has no specification here, or whose kit module is not built.
 pub fn check_kit(kit: &str) -> Result<(), Error> {
-    if KITS.contains(&kit) {
-        Ok(())
-    } else {
-        Err(Error::new(format!("unknown kit '{kit}' (known: {})", KITS.join(", "))))
+    if !KITS.contains(&kit) {
+        let built: Vec<&str> = KITS.iter().copied().filter(|name| crate::kit::lookup(name).is_ok()).collect();
+        return Err(Error::new(format!("unknown kit '{kit}' (known: {})", built.join(", "))));
+    }
+
+    // Follow the kit modules, so that a kit is accepted once its module lands.
+    match crate::kit::lookup(kit) {
+        Ok(_) => Ok(()),
+        Err(_) => Err(Error::new(format!("the {} kit is not built yet (tuspa has no kit module '{kit}')", kit.to_uppercase()))),
     }
 }
 

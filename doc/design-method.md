@@ -34,7 +34,7 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 | `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file. It is needed only when no row is named `tt`, and is refused when it differs from that row's strip |
 | `--spread`, `--seed`, `--generations`, `--population` | 0.2, 1, 1000, 200 | the thesis's search |
 
-The limits are read from the kit's locked limits file (rows `loop_gain`, `gain_enhancement` and `gbw`), so the chooser and signoff judge against the same numbers. The kits known are `sky130` and `sg13g2`. Any other name, such as `nokit`, is refused.
+The limits are read from the kit's locked limits file (rows `loop_gain`, `gain_enhancement` and `gbw`), so the chooser and signoff judge against the same numbers. The chooser has limits for `sky130` and `sg13g2`, but it runs only on a kit whose kit module is built, which today is `sky130`. It refuses `sg13g2` with the message that the SG13G2 kit is not built yet, and accepts it without a change here once the kit module lands. Any other name, such as `nokit`, is refused.
 
 ## The core file
 
