@@ -23,10 +23,14 @@ the specification and every project row that has a bench is met on it at the
 three CI corners and over 40 samples. signoff judges the rows after
 extraction, so they stay open in ``signoff/pending`` until the layout exists
 (issue 7). The thesis's method is built as ``tuspa design`` (see
-``doc/design-method.md``). Findings 1, 2, 6 and 7 are covered on the
-schematic, 3, 5 and 8 in part, and 4 not yet. The rows name the part and
-the issue that will cover what is left, and each open item stands in
-``signoff/pending``.
+``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
+design review of the plan across all its sections. Findings 1, 2, 6 and 7
+are covered on the schematic, 3, 5 and 8 in part, and 4 not yet. Of the
+later cases, 10 and 13 are built into the benches of the schematic, 22 is
+met by the built check but waits for its planted case, and the rest are
+open, 23 to 26 until the SG13G2 block exists. The rows name the
+part and the issue that will cover what is left, and each open item stands
+in ``signoff/pending``.
 
 Findings of the design review
 =============================
@@ -74,8 +78,9 @@ Findings of the design review
        minus half the test voltage. The common-mode loop stays closed and the
        differential loop is open at DC, which holds the pair at its balanced
        point. T is the slope from two injections of opposite sign, and every
-       gate piece of an RC-extracted net is rewired. A hysteresis row (an up
-       and down DC sweep) is added.
+       gate piece of an RC-extracted net is rewired. A test netlist with
+       T = 1.3 must read above 1, and a hysteresis row (an up and down DC
+       sweep) is added.
      - On the schematic. ``benches/loop.py`` with ``tests/test_loop.py``
        (the netlist with T = 1.3 reads 1.3, and the gate pieces XP__1 and
        XP__2 both move), run by ``make unit``. The project rows
@@ -269,8 +274,16 @@ their rows.
      - State a maximum driver resistance in the datasheet. Add own rows for
        loop gain (at most 0.75) and hysteresis with that resistance in series
        with each input, and choose R1 and R2 to meet them.
-     - Not yet: ``tuspa:case:driver_resistance``. No bench exists yet to
-       carry the driver resistance in series with each input.
+     - Not yet: ``tuspa:case:driver_resistance``, with the project rows
+       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
+       ``tuspa:spec:pfbamp_sky130/hysteresis_rs`` in ``signoff/pending``.
+       The loop bench can already carry a driver resistance:
+       ``benches/loop.py --rs`` puts it in series with each input, and
+       ``tests/test_loop.py`` reads T = 1.04762 with 1 kΩ against 1.0476 by
+       hand. ``tuspa design --rs-max`` holds T with it (test
+       ``rs_max_raises_t`` in ``tests/design_chooser.rs``). The maximum is
+       not chosen, and ``benches/hysteresis.sp`` has no driver
+       resistance.
    * - 10
      - The row bias_settling times a gate voltage and passes with the bias
        current under half its ON value.
@@ -298,7 +311,8 @@ their rows.
        corners count as closed with loop_gain missed.
      - Not given
      - Run every specification row, at least dc, loop, ac, power and pd, at
-       the crossings before the corners count as closed.
+       the crossings before the corners count as closed. The review's fix
+       runs every bench except the Monte Carlo at the crossings.
      - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs
        (issue 6) have not run.
    * - 12
@@ -312,9 +326,10 @@ their rows.
      - Not given
      - State the input common-mode range at each supply, covering both the
        fixed level and the previous stage's level. Run dc, loop and ac at
-       both ends.
-     - Not yet: ``tuspa:case:input_cm_range``. Issue 5 sets the input
-       common mode at 1.8 V on SKY130 only.
+       both ends, as the project row input_cm.
+     - Not yet: ``tuspa:case:input_cm_range`` and the project row
+       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``. Issue 5
+       sets the input common mode at 1.8 V on SKY130 only.
    * - 13
      - The start-up rows pass a start-up that works only on fast edges.
      - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
@@ -386,7 +401,10 @@ built yet.
      - Medium
      - loop_gain_rs and hysteresis with Rs,max also run on the 40 samples.
      - Not yet: ``tuspa:case:driver_resistance`` and the project rows
-       ``loop_gain_rs`` and ``hysteresis`` in ``signoff/pending``.
+       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
+       ``tuspa:spec:pfbamp_sky130/hysteresis_rs`` in ``signoff/pending``.
+       ``benches/loop.py --rs`` can run the samples with a driver
+       resistance (see finding 9), but no row runs it.
    * - 17
      - The low end of the input common-mode range came from a like stage.
      - A like stage has an output resistance of
@@ -397,7 +415,216 @@ built yet.
        (a VDD-referenced termination). The datasheet states that a like
        stage cannot drive the block directly.
      - Not yet: ``tuspa:case:input_cm_range`` and the project row
-       ``input_cm`` in ``signoff/pending``.
+       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``.
+
+Cases from the review of the measured schematic
+===============================================
+
+A fourth reading covered the section "Measured on the SKY130 schematic" of
+the plan and the changes beside it, and redid its figures by hand. The
+reviewer also ran one operating point with the inputs at the block's own
+output common mode, which drew 1.258 mA at ff, 1.98 V and 80 °C and
+1.268 mA at ss with low passives, 1.98 V and 80 °C. This project did not
+repeat that run, and its CI corners do not include those two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The ways listed to meet the supply row were not sized.
+     - At the worst corner the block itself draws 1.27 mA, so removing the
+       input current alone leaves it about 6 % over the row. Halving MN1 and
+       MN2 saves about 94 µA, but the bias's mismatch sets most of σ(T), so
+       σ(T) rises toward 0.020 and about two draws of 40 in three fail
+       loop_gain_mc. A pair wide enough to save 50 µA costs about 10 % of
+       GBW.
+     - High
+     - The plan tables each change with the current it saves and what it
+       costs, and the options are sized together. σ(T) is measured again
+       after any change to the bias, and bias devices shrink only with their
+       gate area kept.
+     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
+       the 1000-sample draw). Today ``benches/power.sp`` prints ``idd_ma``,
+       and the row supply_current is met on the schematic at the three CI
+       corners (1.145 mA at fast), which stands in ``signoff/pending`` as
+       ``pfbamp_sky130:spec:supply_current`` until the layout exists. Over
+       the 40 samples at tt, σ(T) is 0.0124 (``signoff sim
+       signoff/pfbamp_sky130.toml loop --schematic -j 2`` at commit
+       4d5a46b). No resizing is tabled or measured yet, and the grid stands
+       in ``signoff/pending`` as ``tuspa:corners:grid_sky130``.
+   * - 19
+     - The 25 Ω goal for the driver resistance cannot be met by a larger R1.
+     - A larger R1 would need 1.26 kΩ and cut the GBW to about 1.2 to
+       1.7 GHz. The real limit is where T sits at tt, a band of about 0.675
+       to 0.694, while one R2 strip moves T by 5.3 %. Over 1000 samples 29
+       lie above 0.7375, which 10 Ω lifts past 0.75, so even 10 Ω has no
+       margin once the samples count.
+     - High
+     - R1 and R2 get steps finer than 1 % of T (fractions of a unit from
+       unit strips in parallel). The chooser places T from a written budget
+       of corner spread, samples, Rs,max, rounding step and extraction
+       shift, and Rs,max holds over the samples too.
+     - Not yet. Issue 16 (drive conditions). Today ``tuspa design --rs-max``
+       holds T with a given driver resistance in series with R1 (test
+       ``rs_max_raises_t`` in ``tests/design_chooser.rs``), and
+       ``benches/loop.py --rs`` puts a resistance in series with each input
+       (``tests/test_loop.py`` reads 1.04762 with 1 kΩ against 1.0476 by
+       hand). The chooser still takes whole strips, and RL, R1 and R2 take
+       even counts (change 8 under "Changes made while building"), so there
+       is no step finer than 1 % of T
+       and no written budget for T. Rs,max is not chosen, and the case
+       stands in ``signoff/pending`` as ``tuspa:case:driver_resistance``,
+       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
+       ``tuspa:spec:pfbamp_sky130/hysteresis_rs``.
+   * - 20
+     - A score row from a 1000-sample draw would block a release for a run
+       that is never a gate.
+     - A ``tuspa:score:`` row from a 1000-sample draw fails nothing in CI,
+       so it would block a release for a run that never gates, and the
+       sensor's row blocks this release for work of the next release.
+     - Medium
+     - Taken in part. A failing sample of a larger draw is a known miss, so
+       its row stays and says that it gates no CI. A release needs it gone
+       or shown out of reach, and the design aims for about 3.5 sigma. The
+       sensor's row stays too, because the pending list holds every cell of
+       the requirements not yet built, and its reason says next release.
+     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
+       the 1000-sample draw). Today the Monte Carlo rows draw 40 samples at
+       tt, and no larger draw has run, so ``signoff/pending`` holds no
+       ``tuspa:score:`` row yet.
+       The sensor's row is there as ``tuspa:cell:gmr_sensor``, whose reason
+       says that it is the next release's sensor.
+   * - 21
+     - The worst corners came from corner files outside the project.
+     - The worst corners were all crossings, found with corner files outside
+       the project, so nobody could pick the CI corners again after a
+       change. The section also counted 80 corners where 45 and 32 make 77.
+     - Medium
+     - ``tuspa grid`` writes the crossings into the full corner file,
+       ``make corners`` runs them, and the CI corner file is chosen again
+       after each change to the bias or the pair. The count is 77.
+     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
+       the 1000-sample draw). Today there is no ``tuspa grid`` and no
+       ``make corners``, and the only corners of the project are the three
+       CI corners (tt, slow and fast) in
+       ``signoff/pfbamp_sky130.limits.toml``. The grid and the crossings
+       stand in ``signoff/pending`` as ``tuspa:corners:grid_sky130`` and
+       ``tuspa:corners:crossings``.
+   * - 22
+     - The plan said tap, contacts and metal merge into one ring polygon.
+     - A check on such a merged polygon would pass a tap cut under an intact
+       strap.
+     - Medium
+     - Not a fault of the built check, which already proves the tap layer by
+       itself. The plan's wording now says so, and a planted case with the
+       tap cut under an intact strap comes with the block-level check.
+     - Issue 17 (core layout) brings the planted case with the block-level
+       check. The built check already proves the tap alone:
+       ``make check-geometry KIT=sky130`` reads "tap is one polygon with 1
+       hole" on every built cell, and the fault ``ring_gap`` must make it
+       read "tap is one polygon with 0 holes". In ``tests/test_geometry.py``
+       the cases "guard ring with li cut" and "guard ring with metal 1 cut"
+       open one conductor over an intact tap, but no case yet cuts the tap
+       under an intact strap.
+
+Cases from the review of the SG13G2 probe
+=========================================
+
+A fifth reading covered the results of the second SG13G2 probe and the row
+that the plan first added for them (ac_peaking, at most 1 dB above H_DC).
+The reviewer checked them against a two-node model fitted to the probe's GBW
+at four capacitor values. This repository holds none of the probe's decks,
+and nothing is built on SG13G2 (``tuspa:kit:sg13g2`` in ``signoff/pending``),
+so every case stays open until the SG13G2 block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 24 24
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The chooser's two-node model puts Cgd on the gate node by its DC
+       Miller factor.
+     - Without the neutralising capacitor Cn the model predicts about
+       3.1 GHz for a point that measures 5.31 GHz with Cn. With Cn in the
+       same form it predicts a right-half-plane pole at 97 fF, where the
+       probe measured a stable response. ``feedback.toml`` and the build
+       carry no capacitor.
+     - High
+     - On SG13G2 the model solves the two nodes as a full 2 × 2 admittance
+       with Cgd and Cn as coupling elements, ``make char`` reports Cgs, Cgd
+       and Cdb apart, and the chooser chooses Cn with R1 and R2 and writes
+       it for the build. The GBW hand check covers a point with Cn and one
+       without.
+     - Open until the SG13G2 block. Today the two-node model in
+       ``src/design/two_node.rs`` solves the gate and output nodes as one
+       2 × 2 admittance with Cgd from the gate to the opposite output, and
+       ``gbw_against_ngspice`` in ``tests/design_ac.rs`` compares it with
+       ngspice on an ideal circuit. It has no Cn, and ``feedback.toml``
+       writes no capacitor. ``make char`` on SG13G2 stands in
+       ``signoff/pending`` as ``tuspa:design:char_sg13g2``.
+   * - 24
+     - An AC sweep cannot show an unstable loop.
+     - A pole pair at +σ ± jω0 has the same magnitude response as the pair at
+       −σ ± jω0, and ngspice linearises about the balanced point either way.
+       In the fitted model a Cn of 350 fF oscillates while \|H\| peaks by
+       under 0.1 dB and the −3 dB GBW reads 5.0 to 5.7 GHz, and no DC bench
+       sees it.
+     - High
+     - The row ac_peaking is replaced by a step row. A 2 mV differential
+       step, from an ideal source and through Rs,max, at every corner and in
+       the 40 samples, overshoots by at most 5 % and settles within 1 % by
+       the end of a 20 ns window. The planted fault neutralisation_large (Cn
+       five times its value) must fail it, and the worst overshoot corner
+       joins the CI corners.
+     - On SKY130, not yet. Issue 16 (drive conditions). Today
+       ``benches/ac.sp`` reads GBW from an AC sweep, no bench applies a
+       step, and neither the step row nor the fault is in
+       ``signoff/pending`` yet. On SG13G2, open until the SG13G2 block.
+   * - 25
+     - The supply row on SG13G2 leaves too little GBW after extraction.
+     - The supply row at ff, 80 °C and 1.32 V (1.46 mA) needs the tail at tt
+       about 18 % lower, which takes the slow GBW to about 4.65 GHz before
+       extraction. Gate-to-drain coupling that Cn does not cancel costs about
+       0.15 GHz per fF, so 5 fF of it and ordinary wiring bring the slow GBW
+       to about 3.7 to 3.95 GHz after extraction.
+     - High
+     - The SG13G2 point is sized for the full grid and the crossings at
+       once, the chooser holds GBW after a written allowance for extraction
+       coupling and wiring, and Cn is chosen again from the extracted Cgd,
+       between the GBW edge and the overshoot edge at every corner.
+     - Open until the SG13G2 block. The rows stand in ``signoff/pending`` as
+       ``pfbamp_sg13g2:spec:supply_current`` and
+       ``pfbamp_sg13g2:spec:gbw``, and the grid as
+       ``tuspa:corners:grid_sg13g2``.
+   * - 26
+     - The probe's T leaves no room for the crossings.
+     - The probe's T reaches 0.741 at fast before any crossing, while on
+       SKY130 the crossings raised the worst T by 0.013, which would give
+       about 0.754 here. At the low end T = 0.656 leaves about 0.4 dB of gain
+       enhancement. The probe's Rs,max is about 5 Ω.
+     - High
+     - The SG13G2 crossings run on the schematic before R1 and R2 are
+       chosen, and their spread enters the chooser's T budget. If it does not
+       fit the window, the tail trim or a replica gm·RL servo comes in this
+       release.
+     - Open until the SG13G2 block. The rows stand in ``signoff/pending`` as
+       ``pfbamp_sg13g2:spec:loop_gain``, ``pfbamp_sg13g2:spec:loop_gain_mc``,
+       ``pfbamp_sg13g2:spec:gain_enhancement`` and
+       ``tuspa:spec:pfbamp_sg13g2/loop_gain_rs``, and the grid as
+       ``tuspa:corners:grid_sg13g2``.
 
 Changes made while building
 ===========================
