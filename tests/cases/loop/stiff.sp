@@ -4,10 +4,10 @@
 * B source, so ngspice limits none of its Newton steps. It sits on its own
 * branch from VDD through RSTIFF, so T stays 0.6. By hand, DX settles where
 * (1.8 V - V) / 10k = 1e-14 A * exp(V / 5 mV), at V = 0.1177 V.
-* In ngspice-45 at 100 iterations a step, the direct solution and ten gmin steps fail on it,
-* and source stepping converges in 4 steps or more but not in 3. With two gmin
-* steps and two source steps, it converges when a step may take 142 iterations,
-* or when the solution after the last gmin step may take 121.
+* In ngspice-45 with both iteration limits at 100, the direct solution and ten
+* gmin steps fail on it, and source stepping converges in 4 steps but not in 3.
+* With two gmin steps and two source steps, it converges when a step may take
+* 142 iterations, or when the solution that closes gmin stepping may take 121.
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 R1P INP XP 1.2k
 R1N INN XN 1.2k

@@ -319,7 +319,7 @@ The deck passes the four counts to ngspice as `.options itl1 itl2 gminsteps srcs
 
 The bench exits with status 1 and prints no `abeta` line when an environment variable or file is missing, when the netlist holds a line it cannot read, an instance whose node count differs from its subcircuit's ports, `m=` or parameters on an instance of a subcircuit in the file, or an unbalanced `.subckt` and `.ends`, when the cell is not defined or has a port other than INP, INN, OUTP, OUTN, PD, VDD and VSS, when either side has no finger or its fingers sit on two different XP (or XN) nets, and when ngspice reports an error, a singular matrix or failed source stepping, falls back to a transient operating point, prints no number or exits non-zero. A transient operating point ends where a fixed run stops, which need not be a DC solution. When the counts run out, ngspice reports failed source stepping, so the run fails. It reads `.param`, `.model` and `.global` cards, and element lines of types R, C, L, D, V, I, M, B, E, G and X. It refuses `.include` and `.lib`, because it cannot follow them, and subcircuit parameters.
 
-`tests/test_loop.py` runs the bench on the netlists in `tests/cases/loop/`, which are built from level-1 NMOS fingers with an ideal tail. Each file gives its hand calculation. The flat case with T = 0.6 reads 0.599999, the case with T = 1.3 reads 1.3, the same circuit with R2 taken to the opposite output reads −0.599999, and the hierarchical twin reads as the flat one. With `--rs 1000` the flat case reads 1.04762 against 1.0476 by hand. A side branch with a diode of 5 mV thermal voltage, written as a B source, needs steps to converge. With 100 iterations a step it converges in 4 source steps and fails in 3, and with two gmin steps and two source steps it converges at 142 iterations a step and fails at 141, or at 121 iterations after the last gmin step and fails at 120. Other cases cover gate pieces, extraction-style names, a nested B source, the counts written to the deck and every refusal above.
+`tests/test_loop.py` runs the bench on the netlists in `tests/cases/loop/`, which are built from level-1 NMOS fingers with an ideal tail. Each file gives its hand calculation. The flat case with T = 0.6 reads 0.599999, the case with T = 1.3 reads 1.3, the same circuit with R2 taken to the opposite output reads −0.599999, and the hierarchical twin reads as the flat one. With `--rs 1000` the flat case reads 1.04762 against 1.0476 by hand. A side branch with a diode of 5 mV thermal voltage, written as a B source, needs steps to converge. With both iteration counts at 100 it converges in 4 source steps and fails in 3. With two gmin steps and two source steps it converges at 142 iterations a step and fails at 141, or, at 100 a step, converges at 121 iterations for the solution that closes gmin stepping and fails at 120. Other cases cover gate pieces, extraction-style names, a nested B source, the counts written to the deck and every refusal above.
 
 ## Choosing R1 and R2
 
