@@ -8,8 +8,11 @@ PYTHON_EXE ?= python3
 TUSPA := target/release/tuspa
 CONFIG = signoff/pfbamp_$(KIT).toml
 BENCH_RUNS ?= 20
+JOBS ?= 2
+GRID ?= full
+CHAR_RUNS = build/signoff/char_$(KIT)
 
-.PHONY: all views tuspa test unit test-loop test-benches signoff check-empty-cells check-geometry hand-checks pending bench clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks pending bench clean
 
 all: views
 
@@ -24,7 +27,7 @@ views: tuspa
 # Run every test and the sign-off
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
-unit: test-loop test-benches
+unit: test-loop test-benches test-char
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON_EXE) tests/test_geometry.py
@@ -36,6 +39,16 @@ test-loop:
 # Run the ngspice benches on stand-ins of ideal parts behind the kit's header
 test-benches:
 	$(PYTHON) tests/test_benches.py
+
+# Read the char runs into core.csv on fake run folders, and the char deck on stand-ins
+test-char:
+	$(PYTHON) tests/test_char.py
+
+# Characterise amp_open at every corner and sample, then choose R1 and R2
+char: views
+	signoff sim signoff/char_$(KIT).toml char --schematic -D grid=$(GRID) -j $(JOBS) --out $(CHAR_RUNS)
+	$(PYTHON) char/core_csv.py --config signoff/char_$(KIT).toml -D grid=$(GRID) --runs $(CHAR_RUNS)/spec/char --out design/$(KIT)/core.csv
+	$(TUSPA) design --kit $(KIT)
 
 signoff: views
 	signoff run $(CONFIG)
