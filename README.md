@@ -30,8 +30,10 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values (see `doc/block-sky130.md`) |
+| `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design` on it (`JOBS`, default 2, sets signoff's cores) |
+| `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
-| `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`, which is not built yet) |
+| `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`) |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -325,3 +327,5 @@ tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
 ```
 
 which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with.
+
+The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.367 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. At commit 8a130ce the 117 rows gave a = gm·R_out from 5.889 (ss_low_1v62_80c) to 6.508 (tt_sample_20), ±5.0 % about the middle, and `tuspa design` found no choice that holds every row. Its best, the present R1 = 2 and R2 = 12 strips, misses only at tt_sample_20, where T is 0.7414 against 0.74. `doc/design-method.md` describes the measurement and these results.

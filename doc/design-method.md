@@ -21,7 +21,7 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 | `tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800` | prints the voltage-amplifier model of section 3.1.3 at one point, and with `--search` runs the search of section 3.2.1 |
 | `tuspa design pair --gm-ms 26.3 --rl 168 --r1 118 --r2 314` | prints the differential model of section 3.1.4 at one point |
 
-`--core`, `--limits` and `--out` move the files. `design/KIT/core.csv` is written by `make char` (not built yet), so today the chooser runs on the hand-written cases in `tests/cases/design/`.
+`--core`, `--limits` and `--out` move the files. `design/KIT/core.csv` is written by `make char KIT=...`, which is described below.
 
 | option | default | meaning |
 |---|---|---|
@@ -58,6 +58,41 @@ The chooser refuses the file, and writes nothing, when it is missing, a column i
 The thesis's bounds and its search use the measured A_DC. T, the gain enhancement and GBW use gm and R_out, and the gain enhancement is the model's H_DC over gm·R_out, so that both gains come from the same small-signal figures.
 
 R1 and R2 are made of the same strips as RL and R0, so at a row they are the strip counts times that row's `r_unit_ohm`. A resistor corner therefore moves RL, R1 and R2 together, and T moves only with gm·RL.
+
+## Characterising the core
+
+`make char KIT=sky130` builds the views, runs `signoff sim signoff/char_sky130.toml char --schematic -D grid=full -j 2` (`JOBS` sets the cores), reads every run with `char/core_csv.py` and runs `tuspa design --kit sky130`. signoff draws the corners from the configuration's corner files (77 with `grid=full`) and its own 40 samples at tt, and it keeps each run's `run.log` in `build/signoff/char_sky130/spec/char/CORNER/` or `.../tt_sample_N/`. The configuration holds only characterisation rows on the char figures (A_DC above 1, and A_DC within 2 % of gm·R_out), and `signoff run` is never run on it. `char/core_csv.py` refuses, and writes nothing, when a corner or sample has no run, a figure is missing, garbled, not a number, nan or printed twice, a run reports an ngspice error, or a folder holds a run that the configuration does not name.
+
+The deck `char/core.sp` feeds `amp_open` from its own `bias_cgm`, with both inputs at the common mode `vcm` (a `.param` of the deck, 1.367 V today) and a differential input VD split evenly between them.
+
+| column | how `char/core.sp` measures it |
+|---|---|
+| `a_dc` | slope of OUTP − OUTN over VD from −1 to +1 mV |
+| `r_out_ohm` | half the slope of OUTP − OUTN over a test current from −1 to +1 µA that enters OUTP and leaves OUTN |
+| `gm_ms` | twice the current through a 1 mΩ short that holds OUTP − OUTN at its operating point, over the same VD |
+| `r_in_ohm` | the change of XP over the change of current into INP, over the same VD |
+| `rl_ohm` | the RL chain of a separate `amp_res` at 0.1 V |
+| `r_unit_ohm` | a separate res_high_po strip of 2.85/1.04 µm at 0.1 V |
+| `cgs_ff` | Cgg less Cgd of one pair device at the operating point, plus half the capacitance of the R1 and R2 chains |
+| `cgd_ff` | Cgd of one pair device, its overlap included |
+| `cout_ff` | Cdd less Cgd of one pair device, plus half the capacitance of the RL and R2 chains |
+
+The figures of one device are the mean of devices A and B, which is also what the differential measurements at the ports give. The kit reports cgg, cgd and cdd without overlap and junction, and cgd as the negative dQg/dVd, so the deck adds the overlaps and the drain junction as `tests/cases/spice/hand_pair_op.sp` does. Each chain's capacitance to the substrate is measured at 1 MHz on the separate `amp_res` and split half to each end, as in `amp_pfb`, so it is that of the array as built (R1 = 2 and R2 = 12 strips). After R1 and R2 change, rebuild the views and run `make char` again. The operating point is read by the schematic's device names, so the run uses `--schematic`. In a mismatch sample the separate array and strip draw their own mismatch, so `rl_ohm` and `r_unit_ohm` are strips of the same statistics, not those inside `amp_open`.
+
+The kit's nfet_01v8 has igcmod = igbmod = 0, so the gate draws no current and R_in is unbounded. Where the change of current into INP stays within abstol (1 pA), the deck prints the bound that abstol sets over the 1 mV step, 1 GΩ, with `r_in_bound = 1`, and `core.csv` names those rows in a comment. A gate conductance of 1 nS is 5 × 10⁻⁷ of G1 = 1/R1, which is 1.9 mS with R1 = 2 strips.
+
+The deck also prints the gm of the kit's operating point, which is 0.43 % above the gm at the ports at tt, because the kit places a source and a drain resistance (rsh times nrs and nrd) outside each finger's intrinsic device. A probe of one finger at the same bias, run in ngspice outside the project and not committed, read the same 0.43 % with the kit's nrs and nrd and no difference with both set to 0. The chooser's T at tt comes out 0.7117 with the gm at the ports, against 0.7146 with the operating point's gm in `hand_pair_op.sp` and 0.7117 from the loop bench (loop.abeta = 0.711746 at commit c02730e). The figures below come from `make char KIT=sky130 JOBS=2` and from `hand_pair_op.sp` run alone in ngspice, both at commit 8a130ce.
+
+| figure at tt | `make char` | `hand_pair_op.sp` |
+|---|---|---|
+| gm of one device | 6.6467 mS at the ports, 6.6753 mS at the operating point | 6.6753 mS at the operating point |
+| R_out, RL ∥ ro | 942.39 Ω | 941.99 Ω |
+| RL, one strip | 1046.73 Ω, 261.683 Ω | 1046.73 Ω, 261.683 Ω |
+| Cgs with Cgb, Cgd, Cout of the device | 174.643, 28.549, 14.619 fF | 174.643, 28.549, 14.619 fF |
+| strip capacitance | 0.9422 fF | 0.9422 fF |
+| gate and output node with the strips' share | 181.24 and 22.157 fF | 7 and 8 strips added in its model, the same |
+
+Over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 (ss_low_1v62_80c) to 6.488 (ff_high_1v98_80c) over the 77 corners and from 6.066 (tt_sample_17) to 6.508 (tt_sample_20) over the 40 samples. The whole spread is ±5.0 % about 6.198. `tuspa design` then found no choice that holds every row. Its best, R1 = 2 and R2 = 12 strips (the cell as built), holds every row but tt_sample_20, where T is 0.7414 against 0.75 less the 0.01 margin, and it wrote no `feedback.toml`. With those strips the 6 dB and T rows allow a from 5.633 to 6.600 at tt (±7.9 %). The worst gain enhancement was 6.78 dB at ss_low_1v62_80c and the least GBW 2.601 GHz at fs_high_1v62_80c. The corner file behind this run was a scratch file of the 74 corners beyond tt, slow and fast, in place of `signoff/corners_sky130_full.toml`, which is not committed yet.
 
 ## What is held at each row
 
@@ -147,4 +182,4 @@ Both files are written by hand for the tests, with round estimates for gm, R_out
 
 ## What the model leaves out
 
-The two-node model lumps each node. R2 runs between a gate and an output, so its strip capacitance must be split between `cgs_ff` and `cout_ff` by `make char`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. With `--rs-max` only T is held at the driver's resistance, as the row loop_gain_rs asks.
+The two-node model lumps each node. R2 runs between a gate and an output, so `make char` splits its strip capacitance between `cgs_ff` and `cout_ff`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. With `--rs-max` only T is held at the driver's resistance, as the row loop_gain_rs asks.
