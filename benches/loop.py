@@ -11,6 +11,7 @@ from pathlib import Path
 # ngspice raises an iteration limit below 100 to 100, and reads one step as its adaptive stepping
 LEAST_ITERATIONS = 100
 LEAST_STEPS = 2
+LEAST_GMIN_STEPS = 1
 
 PORT_NODES = {"inp": "INP", "inn": "INN", "outp": "OUTP", "outn": "OUTN", "pd": "PD", "vdd": "VDD", "vss": "0"}
 NEEDED_PORTS = ("inp", "inn", "vdd", "vss")
@@ -456,7 +457,7 @@ class Limits:
         adaptive = "ngspice takes 1 as its adaptive stepping, whose number of steps has no limit"
         self.iterations = count(options.iterations, "--iterations", LEAST_ITERATIONS, iterations)
         self.step_iterations = count(options.step_iterations, "--step-iterations", LEAST_ITERATIONS, iterations)
-        self.gmin_steps = count(options.gmin_steps, "--gmin-steps", LEAST_STEPS, adaptive)
+        self.gmin_steps = count(options.gmin_steps, "--gmin-steps", LEAST_GMIN_STEPS, adaptive)
         self.source_steps = count(options.source_steps, "--source-steps", LEAST_STEPS, adaptive)
 
 
@@ -470,7 +471,8 @@ def parse_arguments(argv):
     parser.add_argument("--vt", default="1e-3", help="test voltage of each injection, V")
     parser.add_argument("--iterations", default="300", help="Newton iterations of a direct operating point")
     parser.add_argument("--step-iterations", default="200", help="Newton iterations of each gmin or source step")
-    parser.add_argument("--gmin-steps", default="10", help="gmin steps, one decade each")
+    parser.add_argument("--gmin-steps", default="1",
+                        help="gmin steps of one decade each, or 1 for ngspice's dynamic gmin stepping")
     parser.add_argument("--source-steps", default="50", help="source steps from zero to full supply")
     return parser.parse_args(argv)
 

@@ -168,7 +168,7 @@ def case_limits_in_deck():
 def case_default_limits():
     run = run_bench("flat_t06.sp")
     options = deck_options(run)
-    good = options == ".options itl1=300 itl2=200 gminsteps=10 srcsteps=50"
+    good = options == ".options itl1=300 itl2=200 gminsteps=1 srcsteps=50"
     return good and near(run.abeta(), 0.6, 0.01), f"{options}, abeta {run.abeta()}"
 
 
@@ -184,7 +184,8 @@ def case_stiff_default():
 
 
 def case_stiff_source_steps():
-    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--source-steps", "4"))
+    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--gmin-steps", "10",
+                                 "--source-steps", "4"))
     return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 4 source steps, want 0.6 within 1 %"
 
 
@@ -248,8 +249,8 @@ REFUSED = [
      {"arguments": ("--vcm", "1.2", "--step-iterations", "99")}, "--step-iterations is 99, below 100"),
     ("--step-iterations negative", "flat_t06.sp",
      {"arguments": ("--vcm", "1.2", "--step-iterations=-100")}, "--step-iterations is -100, not a positive integer"),
-    ("--gmin-steps at one", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--gmin-steps", "1")},
-     "--gmin-steps is 1, below 2"),
+    ("--gmin-steps at zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--gmin-steps", "0")},
+     "--gmin-steps is 0, not a positive integer"),
     ("--gmin-steps garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--gmin-steps", "2.5")},
      "--gmin-steps is 2.5, not a positive integer"),
     ("--source-steps at zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "0")},
@@ -259,7 +260,8 @@ REFUSED = [
     ("--source-steps garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "ten")},
      "--source-steps is ten, not a positive integer"),
     ("stiff branch, 3 source steps", "stiff.sp",
-     {"arguments": ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--source-steps", "3")},
+     {"arguments": ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--gmin-steps", "10",
+                   "--source-steps", "3")},
      "source stepping failed"),
     ("stiff branch, 120 iterations", "stiff.sp",
      {"arguments": ("--vcm", "1.2", "--iterations", "120", "--gmin-steps", "2", "--source-steps", "2",
