@@ -6,6 +6,7 @@ pub mod core;
 pub mod feedback;
 pub mod pair;
 pub mod search;
+pub mod strips;
 pub mod two_node;
 
 use crate::Error;
