@@ -6,6 +6,7 @@ use common::*;
 use std::path::Path;
 
 use tuspa::design::feedback;
+use tuspa::design::strips::Strips;
 use tuspa::prim::{res_array, Description};
 
 fn feedback_case(name: &str) -> String {
@@ -46,11 +47,14 @@ fn file_taken(name: &str) -> feedback::Feedback {
 #[test]
 fn good_file_gives_the_counts() {
     let read = file_taken("good");
-    assert_eq!((read.r1_strips, read.r2_strips), (8, 24));
+    assert_eq!((read.r1_strips, read.r2_strips), (Strips::whole(8), Strips::whole(24)));
     assert_eq!((read.unit_ohm, read.r1_ohm, read.r2_ohm), (100.0, 800.0, 2400.0));
     assert_eq!(read.asymptote_r2_ohm, 1224.455);
     assert_eq!(read.window_r2_ohm, (1530.806, 1.4524e12));
-    assert_eq!((read.strips("r1_strips"), read.strips("r2_strips"), read.strips("unit_ohm")), (Some(8), Some(24), None));
+    assert_eq!(
+        (read.strips("r1_strips"), read.strips("r2_strips"), read.strips("unit_ohm")),
+        (Some(Strips::whole(8)), Some(Strips::whole(24)), None)
+    );
     let checked = check_with("good").unwrap();
     let count = |token: &str| checked.strips.iter().filter(|s| s.token == token).count();
     assert_eq!((count("A"), count("B"), count("d")), (8, 24, 2));
@@ -74,18 +78,40 @@ fn missing_or_garbled_file() {
     file_refused("window_reversed", "window_r2_ohm = [1452400000000.0, 1530.806] is not two numbers, low then high");
 }
 
-#[test]
-fn strip_counts_whole_and_positive() {
-    file_refused("r1_strips_zero", "r1_strips = 0 is not a positive whole number");
-    file_refused("r2_strips_fraction", "r2_strips = 24.5 is not a positive whole number");
+/// Strips of a resistor in the array: in series, and in groups of parallel strips.
+fn built_of(checked: &res_array::Checked, token: &str) -> (usize, usize) {
+    let series = checked.strips.iter().filter(|s| s.token == token && s.group.is_none()).count();
+    let grouped = checked.strips.iter().filter(|s| s.token == token && s.group.is_some()).count();
+    (series, grouped)
+}
 
-    // one strip is a whole count, which the array then refuses as odd
-    assert_eq!(file_taken("r1_strips_one").r1_strips, 1);
-    let message = check_with("r1_strips_one").unwrap_err().message;
-    assert!(
-        message.contains("resistor 'A' has strips = \"r1_strips\", which is 1 in tests/cases/feedback/r1_strips_one.toml, an odd count"),
-        "{message}"
-    );
+#[test]
+fn strips_that_can_be_built() {
+    file_refused("r1_strips_zero", "r1_strips = 0 is not above zero");
+    file_refused("r2_strips_negative", "r2_strips = -12.25 is not above zero");
+    file_refused("r2_strips_unbuildable", "r2_strips = 12.3 is not made of whole strips and groups of 2, 4 or 8 strips in parallel; the nearest values that are: 12.25 and 12.375");
+
+    // 12.25 is twelve strips and a group of four, and 13 twelve strips and two groups of two
+    let read = file_taken("fraction");
+    assert_eq!((read.r1_strips.value(), read.r2_strips.value()), (13.0, 12.25));
+    let checked = check_with("fraction").unwrap();
+    assert_eq!((built_of(&checked, "A"), built_of(&checked, "B")), ((12, 4), (12, 4)));
+
+    // 24.5 is 24 strips and a group of two
+    assert_eq!(file_taken("r2_strips_fraction").r2_strips.value(), 24.5);
+    assert_eq!(built_of(&check_with("r2_strips_fraction").unwrap(), "B"), (24, 2));
+
+    // one strip of a keyed resistor never takes the middle slot, so it is two groups of two
+    assert_eq!(file_taken("r1_strips_one").r1_strips, Strips::whole(1));
+    let checked = check_with("r1_strips_one").unwrap();
+    assert_eq!(built_of(&checked, "A"), (0, 4));
+    assert_eq!(checked.strips.len() % 2, 0, "no strip in a middle slot");
+}
+
+#[test]
+fn strips_used_agree_with_the_split() {
+    file_refused("r2_strips_used_off", "r2_strips_used = 14, but 12.25 strips are built of 16");
+    file_taken("fraction");
 }
 
 #[test]

@@ -142,7 +142,7 @@ fn heads_alternate_and_dummies_sit_on_the_ring() {
 fn drawn_bodies_share_the_centroid() {
     eprintln!("res_array: drawn bodies, one rectangle on poly.res each");
     let kit = tuspa::kit::lookup("sky130").unwrap();
-    for name in ["res_abba", "res_interleaved", "res_w_min", "res_w_max", "res_strips_three", "res_feedback"] {
+    for name in ["res_abba", "res_interleaved", "res_w_min", "res_w_max", "res_strips_three", "res_feedback", "res_strips_mixed", "res_feedback_fraction"] {
         let desc = described(name);
         let checked = res_array::check(kit, &desc).unwrap();
         let built = Description::ResArray(desc.clone()).build(kit).unwrap();
@@ -275,6 +275,10 @@ fn patterns_made_from_strip_counts() {
         ("res_strips_unequal", "d B A B B B B A B d"),
         ("res_strips_three", "d C A B C A C C A C B A C d"),
         ("res_feedback", "d B A B B B A B B B A B B B A B B B B A B B B A B B B A B B B A B d"),
+        ("res_strips_half", "d A B B A B B A B B A d"),
+        ("res_strips_odd", "d A B B B A d"),
+        ("res_strips_lone", "d R R R R R R R R R R R d"),
+        ("res_strips_mixed", "d C C A C C C A B E C C A C C C E C C C A C C E B A C C C A C C d"),
     ];
     for (name, want) in cases {
         eprintln!("res_array: {name}: expect '{want}'");
@@ -316,13 +320,142 @@ fn made_pattern_builds_like_the_typed_one() {
 }
 
 #[test]
-fn strip_counts_that_do_not_split_evenly() {
-    refused("strips-odd", &["res_strips_odd"], "sky130", "resistor 'B' has strips = 3, an odd count; give an even count");
-    refused("strips-zero", &["res_strips_zero"], "sky130", "resistor 'B' has strips = 0; give an even count of 2 or more");
-    refused("strips-negative", &["res_strips_negative"], "sky130", "resistor 'B' has strips = -2; give an even count of 2 or more");
-    refused("strips-fraction", &["res_strips_fraction"], "sky130", "resistor 'B' has strips = 2.5; give a whole number or a key");
+fn values_that_cannot_be_built() {
+    refused("strips-two-odd", &["res_strips_two_odd"], "sky130", "resistor 'B' has strips = 3, an odd count, but resistor 'A' already stands in the middle slot with 11; only one odd resistor fits an array, so give 'B' 2 or 4 strips, or a fraction such as 2.875 or 3.125");
+    refused("strips-zero", &["res_strips_zero"], "sky130", "resistor 'B' has strips = 0, which is not above zero; the least value is 0.125");
+    refused("strips-negative", &["res_strips_negative"], "sky130", "resistor 'B' has strips = -2, which is not above zero");
+    refused("strips-unbuildable", &["res_strips_unbuildable"], "sky130", "resistor 'B' has strips = 12.3, which is not made of whole strips and groups of 2, 4 or 8 strips in parallel; the nearest values that are: 12.25 and 12.375");
+    refused("strips-parallel-fraction", &["res_strips_parallel_fraction"], "sky130", "resistor 'B' is parallel and has strips = 2.5; a parallel resistor takes a whole count of strips");
+    accepted("strips-one-odd", &["res_strips_odd"]);
+    accepted("strips-lone-odd", &["res_strips_lone"]);
+    accepted("strips-parallel-odd", &["res_strips_parallel_odd"]);
+    accepted("strips-fraction", &["res_strips_fraction"]);
+    accepted("strips-eighth", &["res_strips_eighth"]);
+    accepted("strips-whole-floats", &["res_strips_whole_float"]);
     accepted("strips-two", &["res_strips"]);
     accepted("strips-six", &["res_strips_unequal"]);
+}
+
+/// Series strips, the sizes of the groups in chain order, and whether a strip of the resistor has the middle slot.
+fn parts(found: &res_array::Checked, token: &str) -> (usize, Vec<usize>, bool) {
+    let series = found.strips.iter().filter(|s| s.token == token && s.group.is_none()).count();
+    let mut groups: BTreeMap<u64, usize> = BTreeMap::new();
+    for strip in found.strips.iter().filter(|s| s.token == token) {
+        if let Some(group) = strip.group {
+            *groups.entry(group).or_insert(0) += 1;
+        }
+    }
+    let numbers: Vec<u64> = groups.keys().copied().collect();
+    assert_eq!(numbers, (1..=numbers.len() as u64).collect::<Vec<_>>(), "{token}: groups numbered from 1");
+    let middle = found.strips.len() % 2 == 1 && found.strips[found.strips.len() / 2].token == token;
+    (series, groups.into_values().collect(), middle)
+}
+
+#[test]
+fn values_split_into_series_strips_and_groups() {
+    let cases = [
+        ("res_strips_half", "B", 4.5, (4, vec![2], false)),
+        ("res_strips_quarter", "B", 12.25, (12, vec![4], false)),
+        ("res_feedback_fraction", "A", 13.0, (12, vec![2, 2], false)),
+        ("res_feedback_fraction", "B", 12.25, (12, vec![4], false)),
+        ("res_strips_mixed", "B", 0.5, (0, vec![2], false)),
+        ("res_strips_eighth", "B", 12.125, (12, vec![8], false)),
+        ("res_strips_mixed", "C", 12.125, (12, vec![8], false)),
+        ("res_strips_lone", "R", 11.0, (11, vec![], true)),
+        ("res_strips_mixed", "E", 3.0, (3, vec![], true)),
+        ("res_strips_whole_float", "A", 2.0, (2, vec![], false)),
+    ];
+    for (name, token, value, want) in cases {
+        let found = parts(&checked(name), token);
+        eprintln!("res_array: {name}: {token} of {value} strips: {} in series, groups of {:?}, middle slot {}", found.0, found.1, found.2);
+        assert_eq!(found, want, "{name}: {token}");
+
+        // the parts add up to the value: a group of k strips in parallel counts 1/k
+        let sum = found.0 as f64 + found.1.iter().map(|&k| 1.0 / k as f64).sum::<f64>();
+        assert_eq!(sum, value, "{name}: {token}");
+    }
+}
+
+#[test]
+fn netlist_of_fractional_strips() {
+    eprintln!("res_array: SPICE of 4.5 and 12.25 strips");
+    let (ok, stderr, _, out) = run("res-fractions", &["res_strips_half", "res_strips_quarter"], "sky130");
+    assert!(ok, "{stderr}");
+    let half = std::fs::read_to_string(out.join("views/sky130/res_strips_half.spice")).unwrap();
+    let quarter = std::fs::read_to_string(out.join("views/sky130/res_strips_quarter.spice")).unwrap();
+    let _ = std::fs::remove_dir_all(&out);
+    for text in [&half, &quarter] {
+        assert!(!text.contains(" m="), "no m= on any instance");
+        let mut names: Vec<&str> = devices(text).iter().map(|d| d[0]).collect();
+        names.sort();
+        let count = names.len();
+        names.dedup();
+        assert_eq!(names.len(), count, "instance names are unique");
+    }
+
+    // 4.5: PB, B_1 to B_4 in series, then two strips in parallel from B_4 to MB
+    let mut strips: Vec<String> =
+        devices(&half).iter().filter(|d| d[0].starts_with("XRB")).map(|d| d[..3].join(" ")).collect();
+    strips.sort();
+    eprintln!("res_array: 4.5 strips: {strips:?}");
+    assert_eq!(
+        strips,
+        ["XRB1 PB B_1", "XRB2 B_1 B_2", "XRB3 B_2 B_3", "XRB4 B_3 B_4", "XRB_1_1 B_4 MB", "XRB_1_2 B_4 MB"]
+    );
+
+    // 12.25: twelve strips in series to B_12, then four in parallel from B_12 to MB
+    let mut series: Vec<String> = Vec::new();
+    let mut group: Vec<String> = Vec::new();
+    for device in devices(&quarter).iter().filter(|d| d[0].starts_with("XRB")) {
+        let line = device[..3].join(" ");
+        if device[0].starts_with("XRB_") { group.push(line) } else { series.push(line) }
+    }
+    series.sort_by_key(|line| line.split_whitespace().next().unwrap()[3..].parse::<usize>().unwrap());
+    group.sort();
+    eprintln!("res_array: 12.25 strips: {series:?} {group:?}");
+    let nodes: Vec<String> =
+        std::iter::once("PB".to_string()).chain((1..=12).map(|i| format!("B_{i}"))).collect();
+    let want: Vec<String> = (1..=12).map(|i| format!("XRB{i} {} {}", nodes[i - 1], nodes[i])).collect();
+    assert_eq!(series, want);
+    assert_eq!(group, ["XRB_1_1 B_12 MB", "XRB_1_2 B_12 MB", "XRB_1_3 B_12 MB", "XRB_1_4 B_12 MB"]);
+}
+
+#[test]
+fn every_part_shares_the_centroid() {
+    for name in ["res_strips_half", "res_strips_quarter", "res_strips_eighth", "res_strips_lone", "res_strips_mixed", "res_feedback_fraction", "res_strips_odd"] {
+        let found = checked(name);
+        let last = found.strips.len() - 1;
+
+        // sum the slots of each resistor and of each part: its series strips, and each group
+        let mut sums: BTreeMap<(String, Option<u64>), (usize, usize)> = BTreeMap::new();
+        for (slot, strip) in found.strips.iter().enumerate().filter(|(_, s)| !s.is_dummy()) {
+            for key in [(strip.token.clone(), None), (format!("{} part", strip.token), strip.group)] {
+                let entry = sums.entry(key).or_insert((0, 0));
+                entry.0 += slot;
+                entry.1 += 1;
+            }
+        }
+        for ((what, group), (sum, count)) in sums {
+            eprintln!("res_array: {name}: {what} {group:?}: {count} strips, mean slot {}", sum as f64 / count as f64);
+            assert_eq!(2 * sum, count * last, "{name}: {what} {group:?} off the middle slot {}", last as f64 / 2.0);
+        }
+    }
+}
+
+#[test]
+fn inner_nodes_stay_on_one_side() {
+    for name in ["res_strips_mixed", "res_feedback_fraction", "res_strips_lone", "res_interleaved"] {
+        eprintln!("res_array: {name}: heads of every inner node");
+        let found = checked(name);
+        let mut sides: BTreeMap<&str, (usize, usize)> = BTreeMap::new();
+        for strip in found.strips.iter().filter(|s| !s.is_dummy()) {
+            sides.entry(strip.top.as_str()).or_insert((0, 0)).0 += 1;
+            sides.entry(strip.bottom.as_str()).or_insert((0, 0)).1 += 1;
+        }
+        for (node, (top, bottom)) in sides.iter().filter(|(node, _)| node.contains('_')) {
+            assert!(*top == 0 || *bottom == 0, "{name}: {node} has {top} heads at the top and {bottom} at the bottom");
+        }
+    }
 }
 
 #[test]

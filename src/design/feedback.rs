@@ -3,6 +3,7 @@
 use std::path::Path;
 
 use crate::Error;
+use super::strips::Strips;
 
 /// Keys of the file that a resistor array can take its strip counts from.
 pub const STRIP_KEYS: [&str; 2] = ["r1_strips", "r2_strips"];
@@ -13,8 +14,8 @@ pub struct Feedback {
     pub origin: String,
     pub kit: String,
     pub unit_ohm: f64,
-    pub r1_strips: u32,
-    pub r2_strips: u32,
+    pub r1_strips: Strips,
+    pub r2_strips: Strips,
     pub r1_ohm: f64,
     pub r2_ohm: f64,
     pub asymptote_r2_ohm: f64,
@@ -22,8 +23,8 @@ pub struct Feedback {
 }
 
 impl Feedback {
-    /// Strip count under one of the strip keys.
-    pub fn strips(&self, key: &str) -> Option<u32> {
+    /// Value under one of the strip keys.
+    pub fn strips(&self, key: &str) -> Option<Strips> {
         match key {
             "r1_strips" => Some(self.r1_strips),
             "r2_strips" => Some(self.r2_strips),
@@ -53,16 +54,23 @@ pub fn parse(text: &str, origin: &str, kit: &str) -> Result<Feedback, Error> {
         return Err(refuse(format!("kit is '{written}', but this build is for {kit}")));
     }
 
-    // strips, whole and above zero
-    let strips = |key: &str| -> Result<u32, Error> {
+    // strips that a keyed resistor can be built of
+    let strips = |key: &str| -> Result<Strips, Error> {
         let value = get(key)?;
-        value
-            .as_integer()
-            .filter(|&n| n > 0)
-            .and_then(|n| u32::try_from(n).ok())
-            .ok_or_else(|| refuse(format!("{key} = {value} is not a positive whole number")))
+        let number = number(value).ok_or_else(|| refuse(format!("{key} = {value} is not a number")))?;
+        Strips::from_value(number).map_err(|why| refuse(format!("{key} = {value} {why}")))
     };
     let (r1_strips, r2_strips) = (strips("r1_strips")?, strips("r2_strips")?);
+
+    // strips used, where the file gives them, against the split
+    for (key, strips) in [("r1_strips_used", r1_strips), ("r2_strips_used", r2_strips)] {
+        if let Some(value) = table.get(key) {
+            let used = strips.split(false).used();
+            if value.as_integer() != Some(used as i64) {
+                return Err(refuse(format!("{key} = {value}, but {strips} strips are built of {used}")));
+            }
+        }
+    }
 
     // ohms against strips, each written to 0.001 ohm
     let unit_ohm = ohm("unit_ohm")?;
@@ -70,14 +78,15 @@ pub fn parse(text: &str, origin: &str, kit: &str) -> Result<Feedback, Error> {
         return Err(refuse(format!("unit_ohm = {unit_ohm} is not above zero")));
     }
     let (r1_ohm, r2_ohm) = (ohm("r1_ohm")?, ohm("r2_ohm")?);
-    for (name, count, value) in [("r1", r1_strips, r1_ohm), ("r2", r2_strips, r2_ohm)] {
-        let product = count as f64 * unit_ohm;
+    for (name, strips, value) in [("r1", r1_strips, r1_ohm), ("r2", r2_strips, r2_ohm)] {
+        let count = strips.value();
+        let product = count * unit_ohm;
 
         // allow the rounding of unit_ohm in every strip and of the total once
-        let allowed = 0.0005 * (count as f64 + 1.0) * (1.0 + 1e-9);
+        let allowed = 0.0005 * (count + 1.0) * (1.0 + 1e-9);
         if (value - product).abs() > allowed {
             return Err(refuse(format!(
-                "{name}_ohm = {value} disagrees with {name}_strips × unit_ohm = {count} × {unit_ohm} = {product} ohm"
+                "{name}_ohm = {value} disagrees with {name}_strips × unit_ohm = {strips} × {unit_ohm} = {product} ohm"
             )));
         }
     }

@@ -1,12 +1,13 @@
 //! Interdigitated poly-resistor array with dummy strips, in its guard ring
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use serde::Deserialize;
 
 use crate::Error;
 use crate::design::feedback::{self, Feedback, STRIP_KEYS};
+use crate::design::strips::{Split, Strips};
 use crate::device::{draw_tap_ring, Channel, Layout};
 use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
 use crate::kit::{Kit, Layer};
@@ -37,7 +38,7 @@ pub struct Resistor {
     pub name: String,
     pub ends: [String; 2],
     pub connect: Connect,
-    /// Strip count, or a strip key of the feedback file.
+    /// Value in strips, or a strip key of the feedback file.
     pub strips: Option<toml::Value>,
 }
 
@@ -58,6 +59,8 @@ pub struct Strip {
     /// Pins in the netlist: the end nearer ends[0] first.
     pub first: String,
     pub second: String,
+    /// Group of parallel strips that it stands in, counted from 1 along the chain.
+    pub group: Option<u64>,
 }
 
 impl Strip {
@@ -135,23 +138,24 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
     }
 
     // check the pattern: dummies at the ends, every token a resistor, every resistor centred
-    let row = pattern_row(kit, desc)?;
+    let plan = pattern_row(kit, desc)?;
+    let row = &plan.row;
     let pattern = desc.pattern.clone().unwrap_or_else(|| row.join(" "));
-    tiler::check_end_dummies(&row, DUMMY)?;
+    tiler::check_end_dummies(row, DUMMY)?;
     if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
         return Err(Error::new(format!("pattern '{pattern}' has the token '{bad}', which no [[resistor]] names")));
     }
     for res in &desc.resistor {
-        if tiler::positions(&row, &res.name).is_empty() {
+        if tiler::positions(row, &res.name).is_empty() {
             return Err(Error::new(format!("resistor '{}' has no strip in pattern '{pattern}'", res.name)));
         }
     }
     let names: Vec<&str> = desc.resistor.iter().map(|res| res.name.as_str()).collect();
-    tiler::check_centroid_ratio(&row, &names)?;
+    tiler::check_centroid_ratio(row, &names)?;
 
     // keep inner series nodes apart from the ports
     for res in desc.resistor.iter().filter(|res| res.connect == Connect::Series) {
-        for i in 1..tiler::positions(&row, &res.name).len() {
+        for i in 1..links(&plan, &res.name) {
             let node = format!("{}_{i}", res.name);
             if let Some(port) = ports.iter().find(|p| p.eq_ignore_ascii_case(&node)) {
                 return Err(Error::new(format!("port '{port}' has the name of an inner node of resistor '{}'", res.name)));
@@ -159,21 +163,22 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         }
     }
 
-    let strips = expand(&row, &desc.resistor);
+    let strips = expand(&plan, &desc.resistor);
     ports.push(GROUND.to_string());
     Ok(Checked { w, l, strips, ports, pattern })
 }
 
-/// Where a resistor's strip count comes from.
+/// Where a resistor's strips come from.
 enum Source<'a> {
-    Count(i64),
+    Value(f64),
     Key(&'a str),
 }
 
 fn source(res: &Resistor) -> Result<Option<Source<'_>>, Error> {
     match &res.strips {
         None => Ok(None),
-        Some(toml::Value::Integer(count)) => Ok(Some(Source::Count(*count))),
+        Some(toml::Value::Integer(count)) => Ok(Some(Source::Value(*count as f64))),
+        Some(toml::Value::Float(value)) => Ok(Some(Source::Value(*value))),
         Some(toml::Value::String(key)) if STRIP_KEYS.contains(&key.as_str()) => Ok(Some(Source::Key(key))),
         Some(toml::Value::String(key)) => Err(Error::new(format!(
             "resistor '{}' has strips = \"{key}\", which is not a strip key of the feedback file; name {}",
@@ -181,15 +186,37 @@ fn source(res: &Resistor) -> Result<Option<Source<'_>>, Error> {
             STRIP_KEYS.join(" or ")
         ))),
         Some(other) => Err(Error::new(format!(
-            "resistor '{}' has strips = {other}; give a whole number or a key, {}",
+            "resistor '{}' has strips = {other}; give a number of strips or a key, {}",
             res.name,
             STRIP_KEYS.join(" or ")
         ))),
     }
 }
 
-/// The row as the pattern gives it, or made from every resistor's strip count.
-pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<tiler::Row, Error> {
+/// The row of strips, with the group of each strip that stands in a group of parallel strips.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Plan {
+    pub row: tiler::Row,
+    pub groups: Vec<Option<u64>>,
+}
+
+/// Links of a series resistor's chain: each strip of its series run and each group.
+fn links(plan: &Plan, token: &str) -> usize {
+    let mut series = 0;
+    let mut groups = BTreeSet::new();
+    for (_, group) in plan.row.iter().zip(&plan.groups).filter(|(name, _)| *name == token) {
+        match group {
+            None => series += 1,
+            Some(group) => {
+                groups.insert(*group);
+            }
+        }
+    }
+    series + groups.len()
+}
+
+/// The row as the pattern gives it, or made from every resistor's strips.
+pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
     // take a given pattern as it stands
     if let Some(pattern) = &desc.pattern {
         if let Some(res) = desc.resistor.iter().find(|res| res.strips.is_some()) {
@@ -201,7 +228,9 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<tiler::Row, Error> {
         if let Some(path) = &desc.feedback {
             return Err(Error::new(format!("feedback = \"{path}\" is given, but no resistor takes its strips from it")));
         }
-        return tiler::parse_row(pattern);
+        let row = tiler::parse_row(pattern)?;
+        let groups = vec![None; row.len()];
+        return Ok(Plan { row, groups });
     }
     if desc.resistor.is_empty() {
         return Err(Error::new("no pattern and no [[resistor]] to make one from".to_string()));
@@ -233,37 +262,90 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<tiler::Row, Error> {
         (None, None) => None,
     };
 
-    // put half of each resistor's strips on each side of the middle
-    let mut halves = Vec::new();
+    // split every resistor into a series run and groups of parallel strips
+    let mut splits: Vec<Split> = Vec::new();
+    let mut middle: Option<(&str, Strips)> = None;
     for (res, source) in desc.resistor.iter().zip(&sources) {
-        let (count, said) = match source {
-            Source::Count(count) => (*count, format!("strips = {count}")),
+        let (value, said, keyed) = match source {
+            Source::Value(value) => (*value, format!("strips = {value}"), false),
             Source::Key(key) => {
                 let file = chosen.as_ref().expect("the feedback file is read when a key is named");
-                let count = file.strips(key).expect("strip keys checked");
-                (count as i64, format!("strips = \"{key}\", which is {count} in {}", file.origin))
+                let strips = file.strips(key).expect("strip keys checked");
+                (strips.value(), format!("strips = \"{key}\", which is {strips} in {}", file.origin), true)
             }
         };
-        if count < 1 {
-            return Err(Error::new(format!("resistor '{}' has {said}; give an even count of 2 or more", res.name)));
-        }
-        if count % 2 == 1 {
+        let strips = Strips::from_value(value)
+            .map_err(|why| Error::new(format!("resistor '{}' has {said}, which {why}", res.name)))?;
+
+        // R1 and R2 come in pairs, so a keyed odd count is made of groups rather than taking the middle slot
+        let split = strips.split(!keyed);
+        if res.connect == Connect::Parallel && split.groups > 0 {
+            let count = if keyed { "an even count" } else { "a whole count" };
             return Err(Error::new(format!(
-                "resistor '{}' has {said}, an odd count; give an even count, half on each side of the middle",
+                "resistor '{}' is parallel and has {said}; a parallel resistor takes {count} of strips",
                 res.name
             )));
         }
-        let half = usize::try_from(count / 2).expect("a positive count fits");
-        halves.push((res.name.as_str(), half));
+        if split.middle {
+            if let Some((other, held)) = middle {
+                return Err(two_odd(&res.name, &said, strips, other, held));
+            }
+            middle = Some((res.name.as_str(), strips));
+        }
+        splits.push(split);
     }
-    Ok(tiler::mirror_half(&tiler::spread(&halves), DUMMY))
+
+    // spread each part over the left half: a resistor's series run, then each of its groups
+    let mut parts: Vec<(String, usize)> = Vec::new();
+    for (res, split) in desc.resistor.iter().zip(&splits) {
+        if split.series >= 2 {
+            parts.push((res.name.clone(), (split.series / 2) as usize));
+        }
+        for group in 1..=split.groups {
+            parts.push((format!("{}.{group}", res.name), (split.width / 2) as usize));
+        }
+    }
+    let halves: Vec<(&str, usize)> = parts.iter().map(|(part, count)| (part.as_str(), *count)).collect();
+    let mut slots = tiler::mirror_half(&tiler::spread(&halves), DUMMY);
+    if let Some((name, _)) = middle {
+        slots.insert(slots.len() / 2, name.to_string());
+    }
+
+    // part names back to tokens and groups
+    let mut plan = Plan { row: Vec::new(), groups: Vec::new() };
+    for slot in slots {
+        match slot.split_once('.') {
+            Some((token, group)) => {
+                plan.row.push(token.to_string());
+                plan.groups.push(Some(group.parse().expect("group numbers are written above")));
+            }
+            None => {
+                plan.row.push(slot);
+                plan.groups.push(None);
+            }
+        }
+    }
+    Ok(plan)
 }
 
-/// Give every strip of the pattern the nets of its heads.
-pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
+/// Refuse a second odd resistor, naming the values it could take.
+fn two_odd(name: &str, said: &str, strips: Strips, other: &str, held: Strips) -> Error {
+    let whole = strips.eighths() / 8;
+    let even: Vec<String> = [whole - 1, whole + 1].iter().filter(|&&n| n > 0).map(u64::to_string).collect();
+    let below = Strips::from_eighths(strips.eighths() - 1);
+    let above = Strips::from_eighths(strips.eighths() + 1);
+    Error::new(format!(
+        "resistor '{name}' has {said}, an odd count, but resistor '{other}' already stands in the middle slot with {held}; \
+         only one odd resistor fits an array, so give '{name}' {} strips, or a fraction such as {below} or {above}",
+        even.join(" or ")
+    ))
+}
+
+/// Give every strip of the row the nets of its heads.
+pub fn expand(plan: &Plan, resistors: &[Resistor]) -> Vec<Strip> {
     let mut strips = Vec::new();
     let mut done: BTreeMap<&str, usize> = BTreeMap::new();
-    for token in row {
+    for (token, group) in plan.row.iter().zip(&plan.groups) {
         if token == DUMMY {
             let ground = GROUND.to_string();
             strips.push(Strip {
@@ -272,13 +354,11 @@ pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
                 bottom: ground.clone(),
                 first: ground.clone(),
                 second: ground,
+                group: None,
             });
             continue;
         }
         let res = resistors.iter().find(|r| &r.name == token).expect("tokens checked against resistors");
-        let count = tiler::positions(row, token).len();
-        let k = done.entry(token.as_str()).or_insert(0);
-        *k += 1;
         let strip = match res.connect {
             Connect::Parallel => Strip {
                 token: token.clone(),
@@ -286,9 +366,20 @@ pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
                 bottom: res.ends[1].clone(),
                 first: res.ends[0].clone(),
                 second: res.ends[1].clone(),
+                group: None,
             },
             Connect::Series => {
-                // walk the nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]; odd strips enter at the top
+                // walk the nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]: the series run left to right, then group by group
+                let count = links(plan, token);
+                let series = plan.row.iter().zip(&plan.groups).filter(|(t, g)| *t == token && g.is_none()).count();
+                let place = match group {
+                    None => {
+                        let k = done.entry(token.as_str()).or_insert(0);
+                        *k += 1;
+                        *k
+                    }
+                    Some(group) => series + *group as usize,
+                };
                 let node = |i: usize| -> String {
                     if i == 0 {
                         res.ends[0].clone()
@@ -298,9 +389,11 @@ pub fn expand(row: &tiler::Row, resistors: &[Resistor]) -> Vec<Strip> {
                         format!("{}_{i}", res.name)
                     }
                 };
-                let (first, second) = (node(*k - 1), node(*k));
-                let (top, bottom) = if *k % 2 == 1 { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) };
-                Strip { token: token.clone(), top, bottom, first, second }
+
+                // enter odd links at the top, so that every inner node stays on one side
+                let (first, second) = (node(place - 1), node(place));
+                let (top, bottom) = if place % 2 == 1 { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) };
+                Strip { token: token.clone(), top, bottom, first, second, group: *group }
             }
         };
         strips.push(strip);
@@ -313,13 +406,18 @@ fn netlist(kit: &Kit, desc: &ResArray, checked: &Checked) -> Subckt {
     let ports: Vec<&str> = checked.ports.iter().map(String::as_str).collect();
     let mut sub = Subckt::new(&desc.name, &ports);
     let (w, l) = (fmt_um(checked.w), fmt_um(checked.l));
-    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    let mut count: BTreeMap<(String, Option<u64>), usize> = BTreeMap::new();
     for strip in &checked.strips {
-        let n = count.entry(strip.token.clone()).or_insert(0);
+        let n = count.entry((strip.token.clone(), strip.group)).or_insert(0);
         *n += 1;
-        // keep A1's first strip (RA1_1) apart from A's eleventh (RA11)
+
+        // keep A1's first strip (RA1_1) apart from A's eleventh (RA11), and name strip 2 of A's first group RA_1_2
         let token = strip.token.to_ascii_uppercase();
-        let name = if token.ends_with(|c: char| c.is_ascii_digit()) { format!("R{token}_{n}") } else { format!("R{token}{n}") };
+        let name = match strip.group {
+            Some(group) => format!("R{token}_{group}_{n}"),
+            None if token.ends_with(|c: char| c.is_ascii_digit()) => format!("R{token}_{n}"),
+            None => format!("R{token}{n}"),
+        };
         sub.device(
             &name,
             kit.resistor,

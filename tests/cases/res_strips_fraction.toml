@@ -1,4 +1,4 @@
-# A resistor of 2.5 strips
+# A resistor of 2.5 strips, two in series and one group of two
 kind = "res_array"
 name = "res_strips_fraction"
 w = 1.41

@@ -1,4 +1,4 @@
-# A resistor of three strips, which cannot be split evenly about the middle
+# A resistor of three strips, whose odd strip stands in the middle slot
 kind = "res_array"
 name = "res_strips_odd"
 w = 1.41

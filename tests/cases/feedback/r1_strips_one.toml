@@ -1,4 +1,4 @@
-# Test case: R1 of one strip, the least whole count, which is odd
+# Test case: R1 of one strip, an odd count, which a keyed resistor builds of two groups of two
 
 kit = "sky130"
 unit_ohm = 100.000

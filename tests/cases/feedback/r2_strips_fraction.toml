@@ -1,4 +1,4 @@
-# Test case: R2 of 24.5 strips, not a whole number
+# Test case: R2 of 24.5 strips, 24 in series and one group of two
 
 kit = "sky130"
 unit_ohm = 100.000
