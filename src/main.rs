@@ -8,7 +8,7 @@ use clap::{Args, Parser, Subcommand};
 
 use tuspa::block;
 use tuspa::corners;
-use tuspa::design::{self, amplifier::Amplifier, chooser, pair::Pair, search::Search};
+use tuspa::design::{self, amplifier::Amplifier, chooser, pair::Pair, search::Search, strips::Strips};
 use tuspa::emit;
 use tuspa::kit;
 use tuspa::prim::Description;
@@ -73,12 +73,12 @@ struct DesignArgs {
     /// Nominal unit strip, ohm (default: r_unit_ohm of the row named tt).
     #[arg(long)]
     unit: Option<f64>,
-    /// Judge this R1 in strips instead of choosing one.
+    /// Judge this R1 in strips (12, 13 or 12.25) instead of choosing one.
     #[arg(long, requires = "r2_strips")]
-    r1_strips: Option<u32>,
+    r1_strips: Option<f64>,
     /// Judge this R2 in strips instead of choosing one.
     #[arg(long, requires = "r1_strips")]
-    r2_strips: Option<u32>,
+    r2_strips: Option<f64>,
     /// Margin under the loop-gain row.
     #[arg(long, default_value_t = 0.01)]
     t_margin: f64,
@@ -97,6 +97,9 @@ struct DesignArgs {
     /// Most strips for R1 and for R2.
     #[arg(long, default_value_t = 64)]
     max_strips: u32,
+    /// Most strips in parallel in a group of the choice: 1 (whole even counts only), 2, 4 or 8.
+    #[arg(long, default_value_t = 8)]
+    finest: u64,
     #[command(flatten)]
     search: SearchArgs,
 }
@@ -354,6 +357,7 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         cload: args.cload_ff * 1e-15,
         rs_max: args.rs_max,
         max_strips: args.max_strips,
+        finest: args.finest,
         search: search_settings(args.search, (1.0, 1.0)),
     };
     settings.check()?;
@@ -388,13 +392,33 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
 
     // choose, or judge the given strips
     let judged = match (args.r1_strips, args.r2_strips) {
-        (Some(r1_strips), Some(r2_strips)) => {
-            println!("design: judging R1 = {r1_strips} and R2 = {r2_strips} strips");
-            chooser::judge(&rows, chooser::Choice { r1_strips, r2_strips }, &settings, &limits)
+        (Some(r1), Some(r2)) => {
+            let read = |option: &str, value: f64| {
+                Strips::from_value(value).map_err(|why| Error::new(format!("--{option} {value} {why}")))
+            };
+            let choice = chooser::Choice { r1_strips: read("r1-strips", r1)?, r2_strips: read("r2-strips", r2)? };
+            println!(
+                "design: judging R1 = {} and R2 = {} strips, built of {} and {}",
+                choice.r1_strips,
+                choice.r2_strips,
+                choice.r1_strips.split(false).used(),
+                choice.r2_strips.split(false).used()
+            );
+            chooser::judge(&rows, choice, &settings, &limits)
         }
         _ => {
-            println!("design: trying 1 to {} strips of {unit:.2} ohm for R1 and for R2", settings.max_strips);
-            chooser::choose(&rows, &settings, &limits)?
+            let values = chooser::candidates(&settings);
+            let finest = if settings.finest == 1 { "whole even counts".to_string() } else { format!("steps down to 1/{}", settings.finest) };
+            println!(
+                "design: trying {} values for R1 and for R2 ({} pairs), {finest}, each of at most {} strips of {unit:.2} ohm",
+                values.len(),
+                values.len() * values.len(),
+                settings.max_strips
+            );
+            let start = Instant::now();
+            let chosen = chooser::choose(&rows, &settings, &limits)?;
+            println!("design: ranked the pairs in {:.2} s", start.elapsed().as_secs_f64());
+            chosen
         }
     };
     for row in &judged.rows {
@@ -446,12 +470,15 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
     let made_by = format!("tuspa design --kit {kit} (tuspa {}) from {}", env!("CARGO_PKG_VERSION"), core.display());
     let text = chooser::feedback_toml(&made_by, kit, unit, &judged, &picks, &settings, &limits);
     chooser::write_file(&out, &text)?;
+    let choice = judged.choice;
     println!(
-        "design: R1 = {} strips ({:.1} ohm), R2 = {} strips ({:.1} ohm); wrote {}",
-        judged.choice.r1_strips,
-        judged.choice.r1_strips as f64 * unit,
-        judged.choice.r2_strips,
-        judged.choice.r2_strips as f64 * unit,
+        "design: R1 = {} strips ({:.1} ohm, built of {}), R2 = {} strips ({:.1} ohm, built of {}); wrote {}",
+        choice.r1_strips,
+        choice.r1_strips.value() * unit,
+        choice.r1_strips.split(false).used(),
+        choice.r2_strips,
+        choice.r2_strips.value() * unit,
+        choice.r2_strips.split(false).used(),
         out.display()
     );
     Ok(())

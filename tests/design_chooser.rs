@@ -3,8 +3,9 @@
 use std::path::PathBuf;
 use std::process::{Command, Output};
 
-use tuspa::design::chooser::{self, Choice, Judged, Limits, Settings};
+use tuspa::design::chooser::{self, Choice, Judged, Limits, Rank, Settings};
 use tuspa::design::core::{self, Row};
+use tuspa::design::strips::Strips;
 
 mod common;
 
@@ -77,10 +78,18 @@ fn tight_case_is_chosen_and_written() {
         println!("{}: T {t}, gain {gain} dB, GBW {gbw} GHz", row["name"]);
         assert!(t <= 0.74 && gain >= 6.25 && gbw >= 2.1);
     }
-    let r1 = table["r1_strips"].as_integer().unwrap();
-    let r2 = table["r2_strips"].as_integer().unwrap();
-    assert_eq!(table["r1_ohm"].as_float().unwrap(), r1 as f64 * 100.0);
-    assert_eq!(table["r2_ohm"].as_float().unwrap(), r2 as f64 * 100.0);
+
+    // strips may be whole or fractional; ohms and strips used follow from them
+    for key in ["r1", "r2"] {
+        let value = &table[&format!("{key}_strips")];
+        let strips = value.as_float().or_else(|| value.as_integer().map(|n| n as f64)).unwrap();
+        let read = Strips::from_value(strips).unwrap();
+        println!("{key}: {strips} strips, built of {}", table[&format!("{key}_strips_used")]);
+        assert_eq!(value.is_integer(), read.is_whole(), "{key}: a whole count is written as an integer");
+        assert_eq!(table[&format!("{key}_ohm")].as_float().unwrap(), strips * 100.0);
+        assert_eq!(table[&format!("{key}_strips_used")].as_integer().unwrap(), read.split(false).used() as i64);
+        assert!(read.split(false).used() <= 64);
+    }
     assert!(text(&output).contains("a = gm·R_out runs from 3.740 (slow) to 3.920 (fast)"));
 }
 
@@ -156,7 +165,7 @@ fn worst_rows_in_both_orders() {
 fn worst_counts_an_unfound_figure_first() {
     // an unstable row has no gain; it is the worst whatever its place
     let rows = core::read(&core_case("core_order_low_high")).unwrap();
-    let judged = chooser::judge(&rows, Choice { r1_strips: 1, r2_strips: 2 }, &Settings::default(), &limits());
+    let judged = chooser::judge(&rows, whole(1, 2), &Settings::default(), &limits());
     for order in [[0, 1], [1, 0]] {
         for unfound in ["low", "high"] {
             let mut figures = vec![judged.rows[order[0]].clone(), judged.rows[order[1]].clone()];
@@ -175,17 +184,19 @@ fn worst_counts_an_unfound_figure_first() {
     }
 }
 
-#[test]
-fn chooser_prefers_the_centred_choice() {
-    // rank every holding choice by T's distance inside [T for 6.25 dB, 0.74] at its worst row,
-    // worked out here from T = gm·R_out·R1/(R_out + R1 + R2) and T >= (k - 1 + ρ(1 - 1/a))/(k - 1/a)
-    let rows = core::read(&core_case("core_tight")).unwrap();
-    let settings = Settings::default();
+fn whole(r1: u64, r2: u64) -> Choice {
+    Choice { r1_strips: Strips::whole(r1), r2_strips: Strips::whole(r2) }
+}
+
+/// The choice that a plain double loop over `values` finds: every holding choice ranked by T's distance inside
+/// [T for 6.25 dB, 0.74] at its worst row, worked out here from T = gm·R_out·R1/(R_out + R1 + R2) and
+/// T >= (k - 1 + ρ(1 - 1/a))/(k - 1/a).
+fn centred_by_hand(rows: &[Row], values: &[Strips], settings: &Settings) -> (Choice, f64) {
     let ratio = 10f64.powf(6.25 / 20.0);
     let centred = |choice: Choice| -> f64 {
         rows.iter()
             .map(|row| {
-                let (r1, r2) = (choice.r1_strips as f64 * row.r_unit, choice.r2_strips as f64 * row.r_unit);
+                let (r1, r2) = (choice.r1_strips.value() * row.r_unit, choice.r2_strips.value() * row.r_unit);
                 let a = row.gm * row.r_out;
                 let rho = row.r_out / (row.r_out + r1 + r2);
                 let t = a * r1 / (row.r_out + r1 + r2);
@@ -194,11 +205,12 @@ fn chooser_prefers_the_centred_choice() {
             })
             .fold(f64::INFINITY, f64::min)
     };
+    let limits = limits();
     let mut best: Option<(Choice, f64)> = None;
-    for r1_strips in 1..=settings.max_strips {
-        for r2_strips in 1..=settings.max_strips {
+    for &r1_strips in values {
+        for &r2_strips in values {
             let choice = Choice { r1_strips, r2_strips };
-            if chooser::judge(&rows, choice, &settings, &limits()).failures() == 0 {
+            if chooser::judge(rows, choice, settings, &limits).failures() == 0 {
                 let distance = centred(choice);
                 if best.is_none_or(|(_, held)| distance > held) {
                     best = Some((choice, distance));
@@ -206,11 +218,141 @@ fn chooser_prefers_the_centred_choice() {
             }
         }
     }
-    let (expected, distance) = best.expect("a choice holds core_tight");
+    best.expect("a choice holds")
+}
+
+#[test]
+fn chooser_prefers_the_centred_choice() {
+    let rows = core::read(&core_case("core_tight")).unwrap();
+
+    // whole even counts of 2 to 64 strips, as --finest 1 tries them
+    let settings = Settings { finest: 1, ..Settings::default() };
+    let values: Vec<Strips> = (1..=32).map(|n| Strips::whole(2 * n)).collect();
+    let (expected, distance) = centred_by_hand(&rows, &values, &settings);
     let chosen = chooser::choose(&rows, &settings, &limits()).unwrap();
-    println!("expected {expected:?} at {distance:.5}, chosen {:?} at {:.5}", chosen.choice, chosen.margin());
+    println!("whole even: expected {expected:?} at {distance:.5}, chosen {:?} at {:.5}", chosen.choice, chosen.margin());
     assert_eq!(chosen.choice, expected);
     assert!((chosen.margin() - distance).abs() < 1e-6);
+
+    // every eighth whose split takes at most 64 strips, the default
+    let settings = Settings::default();
+    let values: Vec<Strips> =
+        (1..=8 * 64).map(Strips::from_eighths).filter(|strips| strips.split(false).used() <= 64).collect();
+    let (expected, distance) = centred_by_hand(&rows, &values, &settings);
+    let chosen = chooser::choose(&rows, &settings, &limits()).unwrap();
+    println!("eighths: expected {expected:?} at {distance:.5}, chosen {:?} at {:.5}", chosen.choice, chosen.margin());
+    assert_eq!(chosen.choice, expected);
+    assert!((chosen.margin() - distance).abs() < 1e-6);
+}
+
+#[test]
+fn candidates_follow_the_finest_group() {
+    let listed = |finest: u64| -> Vec<String> {
+        let settings = Settings { max_strips: 6, finest, ..Settings::default() };
+        chooser::candidates(&settings).iter().map(Strips::to_string).collect()
+    };
+    for finest in [1, 2, 4, 8] {
+        println!("finest {finest}: {:?}", listed(finest));
+    }
+    assert_eq!(listed(1), ["2", "4", "6"]);
+    assert_eq!(listed(2), ["0.5", "1", "1.5", "2", "2.5", "3", "4", "4.5", "6"]);
+    assert_eq!(listed(4), ["0.25", "0.5", "1", "1.5", "2", "2.25", "2.5", "3", "4", "4.5", "6"]);
+    assert_eq!(listed(8), listed(4), "a group of eight takes more than six strips");
+    let settings = Settings { max_strips: 8, ..Settings::default() };
+    let found: Vec<String> = chooser::candidates(&settings).iter().map(Strips::to_string).collect();
+    assert!(found.contains(&"0.125".to_string()) && found.contains(&"6.5".to_string()), "{found:?}");
+    assert!(!found.contains(&"6.125".to_string()), "6.125 takes 14 strips: {found:?}");
+    assert!(!found.contains(&"0.375".to_string()), "0.375 takes 24 strips: {found:?}");
+}
+
+#[test]
+fn rank_agrees_with_judge() {
+    // the quick ranking of the search against the full figures, over every pair of a small set
+    let rows = core::read(&core_case("core_tight")).unwrap();
+    let settings = Settings { max_strips: 24, ..Settings::default() };
+    let limits = limits();
+    let values = chooser::candidates(&settings);
+    let mut holding = 0;
+    for &r1_strips in &values {
+        for &r2_strips in &values {
+            let choice = Choice { r1_strips, r2_strips };
+            let judged = chooser::judge(&rows, choice, &settings, &limits);
+            let ranked = chooser::rank(&rows, choice, &settings, &limits, None).unwrap();
+            assert_eq!(ranked, Rank::of(&judged), "{choice:?}");
+            holding += usize::from(judged.failures() == 0);
+
+            // a choice never beats itself, so the search keeps the first of equal choices
+            assert!(chooser::rank(&rows, choice, &settings, &limits, Some(&ranked)).is_none(), "{choice:?}");
+        }
+    }
+    println!("{} pairs ranked as judged, {holding} hold every row", values.len() * values.len());
+    assert!(holding > 0);
+}
+
+#[test]
+fn fraction_wins_where_no_whole_count_holds() {
+    // no pair of whole counts of 1 to 6 strips holds the row
+    let rows = core::read(&core_case("core_fraction")).unwrap();
+    let settings = Settings { max_strips: 6, ..Settings::default() };
+    for r1 in 1..=6 {
+        for r2 in 1..=6 {
+            let judged = chooser::judge(&rows, whole(r1, r2), &settings, &limits());
+            assert!(judged.failures() > 0, "R1 = {r1} and R2 = {r2} strips hold");
+        }
+    }
+
+    // whole even counts alone fail and write nothing
+    let (output, out) = choose("fraction_whole", "core_fraction", &["--max-strips", "6", "--finest", "1"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("trying 3 values for R1 and for R2 (9 pairs), whole even counts"));
+    assert!(text(&output).contains("no choice holds every row"));
+    assert!(!out.exists());
+
+    // R1 of 2.25 strips, two in series and a group of four, holds
+    let (output, out) = choose("fraction", "core_fraction", &["--max-strips", "6"]);
+    assert!(output.status.success());
+    assert!(text(&output).contains("trying 11 values for R1 and for R2 (121 pairs), steps down to 1/8"));
+    let table: toml::Table = std::fs::read_to_string(&out).unwrap().parse().unwrap();
+    assert_eq!(table["r1_strips"].as_float(), Some(2.25));
+    assert_eq!(table["r2_strips"].as_integer(), Some(6));
+    assert_eq!((table["r1_strips_used"].as_integer(), table["r2_strips_used"].as_integer()), (Some(6), Some(6)));
+    assert_eq!((table["r1_ohm"].as_float(), table["r2_ohm"].as_float()), (Some(562.5), Some(1500.0)));
+    assert_eq!(table["worst_t"]["value"].as_float(), Some(0.7347));
+}
+
+#[test]
+fn finest_group_is_one_two_four_or_eight() {
+    for finest in ["3", "16"] {
+        let mut args = EXACT.to_vec();
+        args.extend(["--finest", finest]);
+        let (output, out) = choose("finest", "core_t_under", &args);
+        assert!(!output.status.success(), "--finest {finest} was taken");
+        assert!(text(&output).contains(&format!("finest = {finest} is not 1 (whole even counts only), 2, 4 or 8")));
+        assert!(!out.exists());
+    }
+    for finest in ["1", "8"] {
+        let mut args = EXACT.to_vec();
+        args.extend(["--finest", finest]);
+        assert!(choose("finest", "core_t_under", &args).0.status.success(), "--finest {finest} was refused");
+    }
+}
+
+#[test]
+fn judged_strips_must_be_buildable() {
+    let judged = |r2: &str| {
+        let mut args = EXACT.to_vec();
+        args[3] = r2;
+        choose("judged_strips", "core_t_under", &args)
+    };
+    let (output, out) = judged("12.3");
+    assert!(!output.status.success());
+    assert!(text(&output).contains("--r2-strips 12.3 is not made of whole strips and groups of 2, 4 or 8 strips in parallel; the nearest values that are: 12.25 and 12.375"));
+    assert!(!out.exists());
+
+    // 12.25 is built, and then judged against the rows
+    let (output, _) = judged("12.25");
+    assert!(text(&output).contains("judging R1 = 1 and R2 = 12.25 strips, built of 4 and 16"), "{}", text(&output));
+    assert!(text(&output).contains("row tt: a 3.000, T "));
 }
 
 /// One row with small capacitances, RL equal to R_out and strips of 1 kohm.
@@ -237,7 +379,7 @@ fn bounds_just_either_side() {
         ("(3.58)", 2, bound_row(3.999, 1e15, 1000.0, 3.999e-3), bound_row(4.001, 1e15, 1000.0, 4.001e-3)),
     ];
     for (bound, r2_strips, inside, past) in cases {
-        let choice = Choice { r1_strips: 1, r2_strips };
+        let choice = whole(1, r2_strips);
         let settings = Settings::default();
         let held = chooser::evaluate(&inside, choice, &settings, &limits());
         let broken = chooser::evaluate(&past, choice, &settings, &limits());
@@ -252,7 +394,7 @@ fn bounds_just_either_side() {
 fn rs_max_raises_t() {
     // a driver's resistance adds to R1, so T grows with it
     let rows = core::read(&core_case("core_t_under")).unwrap();
-    let choice = Choice { r1_strips: 1, r2_strips: 2 };
+    let choice = whole(1, 2);
     let settings = Settings { t_margin: 0.0, rs_max: 25.0, ..Settings::default() };
     let judged = chooser::judge(&rows, choice, &settings, &limits());
     // 2.9996 mS · 1000 · 1025/4025 = 0.76387

@@ -6,6 +6,7 @@ use std::path::Path;
 use super::core::Row;
 use super::pair::Pair;
 use super::search::{self, Pick, Search};
+use super::strips::Strips;
 use super::two_node::TwoNode;
 use super::{db, non_negative, positive, Error};
 
@@ -78,7 +79,10 @@ pub struct Settings {
     pub cload: f64,
     /// greatest driver resistance per side, ohm
     pub rs_max: f64,
+    /// most strips that R1 or R2 may take
     pub max_strips: u32,
+    /// most strips in parallel in a group; 1 tries whole even counts only
+    pub finest: u64,
     pub search: Search,
 }
 
@@ -91,6 +95,7 @@ impl Default for Settings {
             cload: 50e-15,
             rs_max: 0.0,
             max_strips: 64,
+            finest: 8,
             search: Search::default(),
         }
     }
@@ -103,18 +108,27 @@ impl Settings {
         non_negative("GBW margin", self.gbw_margin)?;
         positive("load capacitance", self.cload)?;
         non_negative("Rs,max", self.rs_max)?;
-        if self.max_strips < 1 {
-            return Err(Error::new("at least one strip is needed".to_string()));
+        if self.max_strips < 2 {
+            return Err(Error::new(format!(
+                "at least two strips are needed, the fewest that any value takes, not {}",
+                self.max_strips
+            )));
+        }
+        if ![1, 2, 4, 8].contains(&self.finest) {
+            return Err(Error::new(format!(
+                "finest = {} is not 1 (whole even counts only), 2, 4 or 8 strips in parallel",
+                self.finest
+            )));
         }
         self.search.check()
     }
 }
 
-/// R1 and R2 in whole unit strips.
+/// R1 and R2 in unit strips.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Choice {
-    pub r1_strips: u32,
-    pub r2_strips: u32,
+    pub r1_strips: Strips,
+    pub r2_strips: Strips,
 }
 
 /// Figures of one choice at one row.
@@ -161,10 +175,29 @@ fn a_for_gain(row: &Row, r1: f64, r2: f64, gain_min_db: f64) -> f64 {
     high
 }
 
-/// Evaluate one choice at one row against every bound and row.
-pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits) -> RowFigures {
-    let r1 = choice.r1_strips as f64 * row.r_unit;
-    let r2 = choice.r2_strips as f64 * row.r_unit;
+/// Figures of one choice at one row that the ranking and the failures need.
+struct Assessed {
+    asymptote: f64,
+    r2_min: f64,
+    r2_max: f64,
+    window: (f64, f64),
+    t: f64,
+    t_rs: f64,
+    h_dc: f64,
+    gain_db: f64,
+    gbw_ghz: f64,
+    margin: f64,
+}
+
+/// Check one choice at one row, handing each failure to `fail` as a message still to be written.
+fn assess(
+    row: &Row,
+    r1: f64,
+    r2: f64,
+    settings: &Settings,
+    limits: &Limits,
+    fail: &mut dyn FnMut(&dyn Fn() -> String),
+) -> Assessed {
     let amp = row.amplifier();
     let pair = Pair { gm: row.gm, rl: row.r_out };
     let circuit = TwoNode {
@@ -176,39 +209,42 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
         cout: row.cout,
         cload: settings.cload,
     };
-    let mut failures = Vec::new();
 
     // thesis bounds, sections 3.1.3 and 3.1.4
     if r1 <= pair.r1_min() {
-        failures.push(format!("R1 {r1:.1} ohm is not above 1/gm = {:.1} ohm (3.57)", pair.r1_min()));
+        fail(&|| format!("R1 {r1:.1} ohm is not above 1/gm = {:.1} ohm (3.57)", pair.r1_min()));
     }
     let least_gain = amp.a_dc_min(r1).exact;
     if row.a_dc <= least_gain {
-        failures.push(format!("A_DC {:.3} is not above 1 + (G1 + Gin)/Gout = {least_gain:.3} (3.41)", row.a_dc));
+        fail(&|| format!("A_DC {:.3} is not above 1 + (G1 + Gin)/Gout = {least_gain:.3} (3.41)", row.a_dc));
     }
     let greatest_gain = amp.a_dc_max(r1, r2).exact;
     if row.a_dc >= greatest_gain {
-        failures.push(format!("A_DC {:.3} is not under 1 + (R2 + Rout)(G1 + Gin) = {greatest_gain:.3} (3.42)", row.a_dc));
+        fail(&|| format!("A_DC {:.3} is not under 1 + (R2 + Rout)(G1 + Gin) = {greatest_gain:.3} (3.42)", row.a_dc));
     }
     let (r2_min, r2_max) = (amp.r2_min(r1), amp.r2_max(r1));
     let window = search::window(&amp, r1, settings.search.spread);
     if r2 < window.0 {
-        failures.push(format!(
-            "R2 {r2:.1} ohm is under R2min/(1 - s) = {:.1} ohm, (3.39) with {:.0} % spread",
-            window.0,
-            settings.search.spread * 100.0
-        ));
+        fail(&|| {
+            format!(
+                "R2 {r2:.1} ohm is under R2min/(1 - s) = {:.1} ohm, (3.39) with {:.0} % spread",
+                window.0,
+                settings.search.spread * 100.0
+            )
+        });
     }
     if r2 > window.1 {
-        failures.push(format!(
-            "R2 {r2:.1} ohm is over R2max/(1 + s) = {:.4e} ohm, (3.40) with {:.0} % spread",
-            window.1,
-            settings.search.spread * 100.0
-        ));
+        fail(&|| {
+            format!(
+                "R2 {r2:.1} ohm is over R2max/(1 + s) = {:.4e} ohm, (3.40) with {:.0} % spread",
+                window.1,
+                settings.search.spread * 100.0
+            )
+        });
     }
     let asymptote = pair.r2_asymptote(r1);
     if r2 <= asymptote {
-        failures.push(format!("R2 {r2:.1} ohm is not above the asymptote {asymptote:.1} ohm (3.58)"));
+        fail(&|| format!("R2 {r2:.1} ohm is not above the asymptote {asymptote:.1} ohm (3.58)"));
     }
 
     // specification rows on the two-node model
@@ -216,8 +252,10 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
     let t_rs = circuit.loop_gain(r1, r2, settings.rs_max);
     let t_high = limits.t_max - settings.t_margin;
     if t_rs.is_nan() || t_rs > t_high {
-        let at = if settings.rs_max > 0.0 { format!(" with Rs = {} ohm", settings.rs_max) } else { String::new() };
-        failures.push(format!("T {t_rs:.4}{at} is over {t_high:.4}"));
+        fail(&|| {
+            let at = if settings.rs_max > 0.0 { format!(" with Rs = {} ohm", settings.rs_max) } else { String::new() };
+            format!("T {t_rs:.4}{at} is over {t_high:.4}")
+        });
     }
     let gain_low = limits.gain_min_db + settings.gain_margin_db;
     let gbw_low = limits.gbw_min_ghz * (1.0 + settings.gbw_margin);
@@ -225,26 +263,40 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
         Ok(response) => {
             let gain_db = db(response.h_dc / row.a());
             if gain_db.is_nan() || gain_db < gain_low {
-                failures.push(format!("gain enhancement {gain_db:.3} dB is under {gain_low:.3} dB"));
+                fail(&|| format!("gain enhancement {gain_db:.3} dB is under {gain_low:.3} dB"));
             }
             let gbw_ghz = response.gbw * 1e-9;
             if gbw_ghz.is_nan() || gbw_ghz < gbw_low {
-                failures.push(format!("GBW {gbw_ghz:.3} GHz is under {gbw_low:.3} GHz"));
+                fail(&|| format!("GBW {gbw_ghz:.3} GHz is under {gbw_low:.3} GHz"));
             }
             (response.h_dc, gain_db, gbw_ghz)
         }
         Err(e) => {
-            failures.push(e.message);
+            fail(&|| e.message.clone());
             (f64::NAN, f64::NAN, f64::NAN)
         }
     };
 
     // place of T inside its window
-    let a_low = a_for_gain(row, r1, r2, limits.gain_min_db);
-    let a_high = limits.t_max * (row.r_out + r1 + settings.rs_max + r2) / (r1 + settings.rs_max);
     let t_low = pair.loop_gain_for_ratio(10f64.powf(gain_low / 20.0), pair.rho(r1, r2));
     let margin = (t_high - t_rs).min(t - t_low);
     let margin = if margin.is_nan() { f64::NEG_INFINITY } else { margin };
+
+    Assessed { asymptote, r2_min, r2_max, window, t, t_rs, h_dc, gain_db, gbw_ghz, margin }
+}
+
+/// Evaluate one choice at one row against every bound and row.
+pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits) -> RowFigures {
+    let r1 = choice.r1_strips.value() * row.r_unit;
+    let r2 = choice.r2_strips.value() * row.r_unit;
+    let mut failures = Vec::new();
+    let found = assess(row, r1, r2, settings, limits, &mut |message| failures.push(message()));
+
+    // a that the 6 dB and T rows allow
+    let amp = row.amplifier();
+    let pair = Pair { gm: row.gm, rl: row.r_out };
+    let a_low = a_for_gain(row, r1, r2, limits.gain_min_db);
+    let a_high = limits.t_max * (row.r_out + r1 + settings.rs_max + r2) / (r1 + settings.rs_max);
 
     RowFigures {
         name: row.name.clone(),
@@ -252,20 +304,20 @@ pub fn evaluate(row: &Row, choice: Choice, settings: &Settings, limits: &Limits)
         r_unit: row.r_unit,
         r1,
         r2,
-        asymptote,
-        r2_min,
-        r2_max,
-        window,
-        t,
-        t_rs,
-        h_dc,
-        gain_db,
-        gbw_ghz,
+        asymptote: found.asymptote,
+        r2_min: found.r2_min,
+        r2_max: found.r2_max,
+        window: found.window,
+        t: found.t,
+        t_rs: found.t_rs,
+        h_dc: found.h_dc,
+        gain_db: found.gain_db,
+        gbw_ghz: found.gbw_ghz,
         offset_factor: pair.offset_factor(r1, r2),
         gbp_ratio: pair.gbp_ratio(r1, r2),
         log_sensitivities: search::log_sensitivities(&amp, r1, r2),
         a_window: (a_low, a_high),
-        margin,
+        margin: found.margin,
         failures,
     }
 }
@@ -322,33 +374,82 @@ pub fn judge(rows: &[Row], choice: Choice, settings: &Settings, limits: &Limits)
     Judged { choice, rows: rows.iter().map(|row| evaluate(row, choice, settings, limits)).collect() }
 }
 
-/// Try every whole-strip R1 and R2; the best holds every row with T furthest inside its window.
+/// Values that R1 or R2 may take, in rising order: whole even counts and fractions whose groups are no finer
+/// than `finest`, each built of at most `max_strips` strips.
+pub fn candidates(settings: &Settings) -> Vec<Strips> {
+    let most = u64::from(settings.max_strips);
+    (1..=8 * most)
+        .map(Strips::from_eighths)
+        .filter(|strips| {
+            let split = strips.split(false);
+            split.used() <= most && (split.groups == 0 || split.width <= settings.finest)
+        })
+        .collect()
+}
+
+/// Figures that rank a choice: failures over the rows, least T margin and least GBW.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Rank {
+    pub failures: usize,
+    pub margin: f64,
+    pub gbw_ghz: f64,
+}
+
+impl Rank {
+    pub fn of(judged: &Judged) -> Rank {
+        Rank { failures: judged.failures(), margin: judged.margin(), gbw_ghz: judged.gbw_ghz() }
+    }
+
+    /// Fewer failures, then T further inside its window, then the greater least GBW.
+    pub fn beats(&self, held: &Rank) -> bool {
+        let same = self.failures == held.failures;
+        self.failures < held.failures
+            || (same && self.margin > held.margin + 1e-12)
+            || (same && (self.margin - held.margin).abs() <= 1e-12 && self.gbw_ghz > held.gbw_ghz)
+    }
+}
+
+/// Rank one choice as `judge` would, or give None as soon as it cannot beat `held`.
+pub fn rank(rows: &[Row], choice: Choice, settings: &Settings, limits: &Limits, held: Option<&Rank>) -> Option<Rank> {
+    let mut failures = 0;
+    let mut margin = f64::INFINITY;
+    let mut gbw_ghz = f64::INFINITY;
+    for row in rows {
+        let r1 = choice.r1_strips.value() * row.r_unit;
+        let r2 = choice.r2_strips.value() * row.r_unit;
+        let found = assess(row, r1, r2, settings, limits, &mut |_| failures += 1);
+        margin = margin.min(found.margin);
+        gbw_ghz = if found.gbw_ghz.is_nan() { f64::NEG_INFINITY } else { gbw_ghz.min(found.gbw_ghz) };
+
+        // stop once failures can only grow and the margin only shrink past the held choice
+        if let Some(held) = held {
+            if failures > held.failures || (failures >= held.failures && margin < held.margin - 1e-12) {
+                return None;
+            }
+        }
+    }
+    let rank = Rank { failures, margin, gbw_ghz };
+    if held.is_none_or(|held| rank.beats(held)) { Some(rank) } else { None }
+}
+
+/// Try every candidate R1 and R2; the best holds every row with T furthest inside its window.
 pub fn choose(rows: &[Row], settings: &Settings, limits: &Limits) -> Result<Judged, Error> {
     settings.check()?;
     if rows.is_empty() {
         return Err(Error::new("no rows to choose for".to_string()));
     }
-    let mut best: Option<Judged> = None;
-    for r1_strips in 1..=settings.max_strips {
-        for r2_strips in 1..=settings.max_strips {
-            let judged = judge(rows, Choice { r1_strips, r2_strips }, settings, limits);
-            let better = match &best {
-                None => true,
-                Some(held) => {
-                    let (a, b) = (judged.failures(), held.failures());
-                    a < b
-                        || (a == b && judged.margin() > held.margin() + 1e-12)
-                        || (a == b
-                            && (judged.margin() - held.margin()).abs() <= 1e-12
-                            && judged.gbw_ghz() > held.gbw_ghz())
-                }
-            };
-            if better {
-                best = Some(judged);
+    let values = candidates(settings);
+    let mut best: Option<(Choice, Rank)> = None;
+    for &r1_strips in &values {
+        for &r2_strips in &values {
+            let choice = Choice { r1_strips, r2_strips };
+            if let Some(found) = rank(rows, choice, settings, limits, best.as_ref().map(|(_, held)| held)) {
+                best = Some((choice, found));
             }
         }
     }
-    Ok(best.expect("at least one candidate"))
+    let (choice, _) = best.ok_or_else(|| Error::new(format!("no value of R1 or R2 fits in {} strips", settings.max_strips)))?;
+    Ok(judge(rows, choice, settings, limits))
 }
 
 /// The thesis's search at one row, with R1 and R2 between one strip and the most strips.
@@ -399,8 +500,10 @@ pub fn feedback_toml(
     let _ = writeln!(text, "unit_ohm = {unit:.3}");
     let _ = writeln!(text, "r1_strips = {}", choice.r1_strips);
     let _ = writeln!(text, "r2_strips = {}", choice.r2_strips);
-    let _ = writeln!(text, "r1_ohm = {:.3}", choice.r1_strips as f64 * unit);
-    let _ = writeln!(text, "r2_ohm = {:.3}", choice.r2_strips as f64 * unit);
+    let _ = writeln!(text, "r1_strips_used = {}", choice.r1_strips.split(false).used());
+    let _ = writeln!(text, "r2_strips_used = {}", choice.r2_strips.split(false).used());
+    let _ = writeln!(text, "r1_ohm = {:.3}", choice.r1_strips.value() * unit);
+    let _ = writeln!(text, "r2_ohm = {:.3}", choice.r2_strips.value() * unit);
 
     // worst rows, in ohms of the nominal strip
     let nominal = |row: &RowFigures, ohm: f64| ohm * unit / row.r_unit;
