@@ -23,4 +23,11 @@ CASES = [
          "MA-PA (4 strips) 12250 nm, MB-PB (2 strips) 12250 nm, MC-PC (6 strips) 12250 nm"),
     Case("built array of R1 and R2 from the feedback file", built("tests/cases/res_feedback.toml", "res_feedback"), "pass",
          "MA-PA (8 strips) 28450 nm, MB-PB (24 strips) 28450 nm"),
+
+    # series strips and groups of parallel strips read as one resistor
+    Case("built array of 4.5, 0.5, 12.125 and 3 strips", built("tests/cases/res_strips_mixed.toml", "res_strips_mixed"), "pass",
+         "MA-PA (6 strips) 27640 nm, MB-PB (2 strips) 27640 nm, MC-PC (20 strips) 27640 nm, ME-PE (3 strips) 27640 nm"),
+    Case("built array of R1 = 13 and R2 = 12.25 from the feedback file",
+         built("tests/cases/res_feedback_fraction.toml", "res_feedback_fraction"), "pass",
+         "MA-PA (16 strips) 28450 nm, MB-PB (16 strips) 28450 nm"),
 ]
