@@ -168,9 +168,26 @@ connect = "parallel"
 
 Every strip is one `sky130_fd_pr__res_high_po` of width `w` and body length `l`. A series resistor joins its strips end to end from left to right, through its top and bottom heads in turn, and its inner nodes are named `A_1`, `A_2` and so on. A parallel resistor has every top head on its first end and every bottom head on its second. The ports are the ends of every resistor in the order listed, then VSS.
 
-You can leave out `pattern` and give each `[[resistor]]` a count of `strips` instead, and the compiler then makes the pattern. It spreads half of each resistor's strips evenly over the left half of the array, with the resistor listed first ahead on a tie. The right half is the mirror image of the left, and a dummy strip is placed at each end, so the centroid of every resistor is at the middle. For example, `strips = 4` for A and `strips = 2` for B give `d A B A A B A d`. Every count must be even, so that half of it lies on each side.
+You can leave out `pattern` and give each `[[resistor]]` its value in `strips` instead, and the compiler then makes the pattern. It spreads half of each resistor's strips evenly over the left half of the array, with the resistor listed first ahead on a tie. The right half is the mirror image of the left, and a dummy strip is placed at each end, so the centroid of every resistor is at the middle. For example, `strips = 4` for A and `strips = 2` for B give `d A B A A B A d`.
 
-A count can also come from the file `design/KIT/feedback.toml` that `tuspa design` writes (see Choosing R1 and R2). The resistor then names the key `"r1_strips"` or `"r2_strips"`, and the description names the file:
+A value between whole strips is made of unit strips too, so every strip keeps the size of the others. The compiler takes n, the largest even whole number not above the value v, and puts n strips in series. The rest, v − n, is made of g groups in series after them, each group of k strips in parallel, where k is the smallest of 2, 4 and 8 for which g = (v − n) · k is whole within 10⁻⁹. The resistor then takes n + g · k strips.
+
+| `strips` | made of | strips taken |
+|---|---|---|
+| 4.5 | 4 in series and one group of 2 | 6 |
+| 12.25 | 12 in series and one group of 4 | 16 |
+| 12.125 | 12 in series and one group of 8 | 20 |
+| 0.5 | one group of 2 | 2 |
+| 13 from the feedback file | 12 in series and two groups of 2 | 16 |
+| 11 | 11 in series, one of them in the middle slot | 11 |
+
+The series strips of a resistor are spread and mirrored as one part, and each group as a part of its own with k/2 strips on each side, so every part has its centroid at the middle, and so has the whole resistor. An odd whole count puts its odd strip in the middle slot. Only one resistor of an array can do that, which suits a lone resistor such as the bias's R0. A value from the feedback file never takes the middle slot, because R1 and R2 come in pairs, so an odd count from the file is made with two groups of 2. You write a whole count as an integer and a fraction as a float (`strips = 4.5`). A float that is a whole number, such as 12.0, counts as whole. A parallel resistor takes a whole count.
+
+The chain of a series resistor B with n series strips and g groups runs through the nodes of its first end, `B_1` to `B_(n+g-1)` and its second end. The series strips come first, from left to right, and group i then joins `B_(n+i-1)` to `B_(n+i)` with all of its strips in parallel. A group strip takes the sides that a series strip in the same place of the chain would take, so every inner node stays on one side. Its instance is named by resistor, group and strip, so `strips = 4.5` for B gives `XRB1 PB B_1` to `XRB4 B_3 B_4` and then `XRB_1_1 B_4 MB` and `XRB_1_2 B_4 MB`.
+
+Fine steps cost strips. A value with a group of 8 takes at least 8 more strips, and 1.875 takes 15 groups of 8, which is 120 strips.
+
+A value can also come from the file `design/KIT/feedback.toml` that `tuspa design` writes (see Choosing R1 and R2). The resistor then names the key `"r1_strips"` or `"r2_strips"`, and the description names the file:
 
 ```toml
 feedback = "design/sky130/feedback.toml"
@@ -189,7 +206,7 @@ strips = "r1_strips"
 | `feedback` | path of the feedback file relative to where you run tuspa (normally the project's root), given exactly when a resistor names a key |
 | `[[resistor]]` `name`, `ends` | token of the resistor and its two end nets |
 | `[[resistor]]` `connect` | `series` or `parallel` |
-| `[[resistor]]` `strips` | an even count of strips, or `"r1_strips"` or `"r2_strips"` to take the count from the feedback file |
+| `[[resistor]]` `strips` | the value in strips (an even or odd count, or a fraction such as 4.5), or `"r1_strips"` or `"r2_strips"` to take it from the feedback file |
 
 You are refused, with a message and a non-zero exit, when:
 
@@ -202,19 +219,21 @@ You are refused, with a message and a non-zero exit, when:
 - the strips of a resistor do not have their centroid at the middle of the array (for example `d A A B B d`),
 - a port is named like an inner node, or the description has an unknown key,
 - the description gives both a pattern and `strips`, or gives no pattern and leaves out `strips` for a resistor,
-- a count of strips is odd, zero or negative, or `strips` is neither a whole number nor one of the two keys,
+- a value of `strips` is zero or negative, or is not made of whole strips and groups of 2, 4 or 8 (12.3 is refused, and the message names 12.25 and 12.375 as the nearest values that are),
+- two resistors have odd whole counts, a parallel resistor has a fraction, or `strips` is neither a number nor one of the two keys,
 - a resistor names a key and the description gives no `feedback`, or `feedback` is given and no resistor names a key.
 
 `tuspa build` reads the feedback file and refuses it, with a message that names the file, when:
 
 - the file is missing or is not TOML, or it lacks one of `kit`, `unit_ohm`, `r1_strips`, `r2_strips`, `r1_ohm`, `r2_ohm`, `window_r2_ohm` and `asymptote_r2_ohm`,
 - its `kit` is not the kit of the build,
-- `r1_strips` or `r2_strips` is not a positive whole number, or `unit_ohm` is not above zero,
+- `r1_strips` or `r2_strips` is not a number above zero that whole strips and groups of 2, 4 or 8 make, or `unit_ohm` is not above zero,
+- `r1_strips_used` or `r2_strips_used`, where the file has them, differs from the strips that the value takes,
 - `r1_ohm` or `r2_ohm` differs from its strips × `unit_ohm` by more than 0.0005 Ω × (strips + 1), which is as far as rounding every value to 0.001 Ω can move it,
 - `r2_ohm` lies outside `window_r2_ohm` (an edge counts as inside), or `window_r2_ohm` is not two numbers, low then high,
 - `r2_ohm` is not above `asymptote_r2_ohm`.
 
-A count from the file must be even as well. Note that `tuspa design` tries every whole count, so the file it writes can hold an odd one, and the build then refuses it. For example, `tuspa design --kit sky130 --core tests/cases/design/core_tight.csv --generations 20` chose R1 = 7 and R2 = 23 strips at commit 875815d, and `tuspa build` refused an array that took `r1_strips` from that file. The cases are `tests/cases/res_strips*.toml` and `tests/cases/res_feedback*.toml`, with the feedback files in `tests/cases/feedback/`. Each limit of the file has a case just past it and one just inside it.
+`tuspa design` tries only values that can be built this way, so the build takes every choice that it writes. The cases are `tests/cases/res_strips*.toml` and `tests/cases/res_feedback*.toml`, with the feedback files in `tests/cases/feedback/`. Each limit of the file has a case just past it and one just inside it.
 
 The width rule follows Magic's tech file, which extracts only those five widths as kit devices. The KLayout deck checks no resistor width. The length limit is Magic's too. Magic reads the body 0.16 µm shorter than the 66/13 marker, and its DRC wants the body at least 0.35 µm long, so a body of 0.50 µm fails with "xhrpoly resistor width < 0.35um". Magic's device generator offers 0.50 µm as its least length all the same.
 
@@ -352,7 +371,7 @@ You can compare the centroids that the check prints with a hand calculation. In 
 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml` and `tests/cases/res_feedback.toml` with `target/release/tuspa`, whose patterns are made from strip counts, and must see every resistor of both at the middle of the array. A case whose build fails ends in FAIL.
+`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
 
 ## Loop-gain bench
 
@@ -390,7 +409,7 @@ The bench exits with status 1 and prints no `abeta` line when an environment var
 
 ## Choosing R1 and R2
 
-`tuspa design` reads one row per corner or mismatch sample of the open core (A_DC, R_in, R_out, gm, RL, one strip's resistance and the pair's capacitances), applies the voltage-amplifier and differential models of the thesis, sections 3.1.3 and 3.1.4, with the search of section 3.2, and then chooses R1 and R2 in whole strips so that T, the gain enhancement and GBW hold their rows at every row with margin. GBW comes from a two-node model of the gate and output nodes with the Miller Cgd. You run the models alone on the thesis's worked case with
+`tuspa design` reads one row per corner or mismatch sample of the open core (A_DC, R_in, R_out, gm, RL, one strip's resistance and the pair's capacitances), applies the voltage-amplifier and differential models of the thesis, sections 3.1.3 and 3.1.4, with the search of section 3.2, and then chooses R1 and R2 in unit strips, whole or in steps down to an eighth of a strip (see Describing a resistor array), so that T, the gain enhancement and GBW hold their rows at every row with margin. GBW comes from a two-node model of the gate and output nodes with the Miller Cgd. You run the models alone on the thesis's worked case with
 
 ```sh
 tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
@@ -398,4 +417,4 @@ tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
 
 which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with. `tuspa build` takes R1 and R2 from the file that `tuspa design` writes when a resistor array names `r1_strips` or `r2_strips` (see Describing a resistor array).
 
-The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.367 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. At commit 8a130ce the 117 rows gave a = gm·R_out from 5.889 (ss_low_1v62_80c) to 6.508 (tt_sample_20), ±5.0 % about the middle, and `tuspa design` found no choice that holds every row. Its best, the present R1 = 2 and R2 = 12 strips, misses only at tt_sample_20, where T is 0.7414 against 0.74. `doc/design-method.md` describes the measurement and these results.
+The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.367 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. At commit 8a130ce the 117 rows gave a = gm·R_out from 5.889 (ss_low_1v62_80c) to 6.508 (tt_sample_20), ±5.0 % about the middle, and `tuspa design` found no choice that holds every row. Its best, the present R1 = 2 and R2 = 12 strips, misses only at tt_sample_20, where T is 0.7414 against 0.74. With fractional strips, `tuspa design --kit sky130` at commit 7e281ec chose R1 = 2.75 and R2 = 18.75 strips (14 and 30 strips taken), which hold every row of the same file with a worst T of 0.7143 at tt_sample_20. With `--finest 1` it tries whole even counts only and again finds R1 = 2 and R2 = 12 the best, failing at tt_sample_20. The block is not rebuilt with the new values yet. `doc/design-method.md` describes the measurement and these results.

@@ -16,8 +16,8 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 
 | command | what it does |
 |---|---|
-| `tuspa design --kit sky130` | reads `design/sky130/core.csv` and the limits in `signoff/pfbamp_sky130.limits.toml`, chooses R1 and R2 in whole strips and writes `design/sky130/feedback.toml` |
-| `tuspa design --kit sky130 --r1-strips 7 --r2-strips 23` | judges that choice at every row instead of choosing one, and writes the file only when every row holds |
+| `tuspa design --kit sky130` | reads `design/sky130/core.csv` and the limits in `signoff/pfbamp_sky130.limits.toml`, chooses R1 and R2 in unit strips, whole or fractional, and writes `design/sky130/feedback.toml` |
+| `tuspa design --kit sky130 --r1-strips 2.75 --r2-strips 18.75` | judges that choice at every row instead of choosing one, and writes the file only when every row holds. A value that no array can build, such as 12.3, is refused |
 | `tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800` | prints the voltage-amplifier model of section 3.1.3 at one point, and with `--search` runs the search of section 3.2.1 |
 | `tuspa design pair --gm-ms 26.3 --rl 168 --r1 118 --r2 314` | prints the differential model of section 3.1.4 at one point |
 
@@ -30,7 +30,8 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 | `--gbw-margin` | 0.05 | GBW must exceed the kit's row by this fraction |
 | `--cload-ff` | 50 | load per output, as in the ac bench |
 | `--rs-max` | 0 | driver resistance per side at which T is held |
-| `--max-strips` | 64 | most strips for R1 and for R2 |
+| `--max-strips` | 64 | most strips that R1 and R2 may each take in the array |
+| `--finest` | 8 | most strips in parallel in one group: 1 (whole even counts only), 2, 4 or 8 |
 | `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file. It is needed only when no row is named `tt`, and is refused when it differs from that row's strip |
 | `--spread`, `--seed`, `--generations`, `--population` | 0.2, 1, 1000, 200 | the thesis's search |
 
@@ -57,7 +58,7 @@ The chooser refuses the file, and writes nothing, when it is missing, a column i
 
 The thesis's bounds and its search use the measured A_DC. T, the gain enhancement and GBW use gm and R_out, and the gain enhancement is the model's H_DC over gm·R_out, so that both gains come from the same small-signal figures.
 
-R1 and R2 are made of the same strips as RL and R0, so at a row they are the strip counts times that row's `r_unit_ohm`. A resistor corner therefore moves RL, R1 and R2 together, and T moves only with gm·RL.
+R1 and R2 are made of the same strips as RL and R0, so at a row they are their values in strips times that row's `r_unit_ohm`. A resistor corner therefore moves RL, R1 and R2 together, and T moves only with gm·RL.
 
 ## Characterising the core
 
@@ -92,7 +93,9 @@ The deck also prints the gm of the kit's operating point, which is 0.43 % above 
 | strip capacitance | 0.9422 fF | 0.9422 fF |
 | gate and output node with the strips' share | 181.24 and 22.157 fF | 7 and 8 strips added in its model, the same |
 
-Over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 (ss_low_1v62_80c) to 6.488 (ff_high_1v98_80c) over the 77 corners and from 6.066 (tt_sample_17) to 6.508 (tt_sample_20) over the 40 samples. The whole spread is ±5.0 % about 6.198. `tuspa design` then found no choice that holds every row. Its best, R1 = 2 and R2 = 12 strips (the cell as built), holds every row but tt_sample_20, where T is 0.7414 against 0.75 less the 0.01 margin, and it wrote no `feedback.toml`. With those strips the 6 dB and T rows allow a from 5.633 to 6.600 at tt (±7.9 %). The worst gain enhancement was 6.78 dB at ss_low_1v62_80c and the least GBW 2.601 GHz at fs_high_1v62_80c. The corner file behind this run was a scratch file of the 74 corners beyond tt, slow and fast, in place of `signoff/corners_sky130_full.toml`, which is not committed yet.
+Over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 (ss_low_1v62_80c) to 6.488 (ff_high_1v98_80c) over the 77 corners and from 6.066 (tt_sample_17) to 6.508 (tt_sample_20) over the 40 samples. The whole spread is ±5.0 % about 6.198. `tuspa design` then found no choice that holds every row. Its best, R1 = 2 and R2 = 12 strips (the cell as built), holds every row but tt_sample_20, where T is 0.7414 against 0.75 less the 0.01 margin, and it wrote no `feedback.toml`. This was before the chooser tried fractional strips, and with `--finest 1` it still finds that best.
+
+At commit 7e281ec, `tuspa design --kit sky130` on the same file tried 293 values for R1 and for R2 and chose R1 = 2.75 strips (2 in series and three groups of 4, 719.6 Ω) and R2 = 18.75 strips (18 in series and three groups of 4, 4906.6 Ω), which hold every row. The worst T was 0.7143 at tt_sample_20, the worst gain enhancement 6.79 dB at ss_low_1v62_80c and the least GBW 2.135 GHz at ff_high_1v62_80c. With those strips the 6 dB and T rows allow a from 5.593 to 6.846 at tt (±10.1 %). With `--finest 2` the best was R1 = 2.5 and R2 = 16.5 strips, with a worst T of 0.7213. Ranking the 85849 pairs took 0.05 s, and the whole run 6.2 s, most of which is the thesis's search at every row. A scratch test, not committed, that ranked every pair without stopping early took 2.5 s in a release build. With those strips the 6 dB and T rows allow a from 5.633 to 6.600 at tt (±7.9 %). The worst gain enhancement was 6.78 dB at ss_low_1v62_80c and the least GBW 2.601 GHz at fs_high_1v62_80c. The corner file behind this run was a scratch file of the 74 corners beyond tt, slow and fast, in place of `signoff/corners_sky130_full.toml`, which is not committed yet.
 
 ## What is held at each row
 
@@ -109,7 +112,9 @@ Over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain
 
 The two-node model is the differential half circuit. The gate node XP has R1 to the input, R2 to OUTP, R_in and Cgs to ground, and Cgd to OUTN. The output node OUTP has R_out and Cout plus the load to ground, R2 to XP, Cgd to XN, and the current gm·v(XP) of the opposite device. Because OUTN moves against OUTP, Cgd is multiplied by about 1 + H at the gate, which is the Miller effect that finding 3 of the design review names. The −3 dB frequency is solved in closed form from |H(jω)|² = H_DC²/2, which has exactly one positive root in ω².
 
-The chooser tries every R1 and R2 from 1 to `--max-strips` strips. Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, and exits non-zero. It writes nothing, and it removes a `feedback.toml` left at the output path by an earlier run, because those rows no longer support that choice.
+The chooser tries every value of R1 and R2 that a resistor array can build from R1 and R2 of the feedback file (see Describing a resistor array in the README). These are the whole even counts, and every value with groups of at most `--finest` strips in parallel, as long as it takes at most `--max-strips` strips. An odd count is such a value, made with two groups of 2. With the defaults there are 293 values from 0.125 to 64 strips, so 85849 pairs. It prints the number of values and pairs. Every pair is judged at every row, with two savings that leave the outcome unchanged. The ranking leaves out the figures that only the report needs, and it stops judging a pair as soon as the pair has more failures than the best so far, or as many and a smaller margin, because neither can improve over more rows.
+
+Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, and exits non-zero. It writes nothing, and it removes a `feedback.toml` left at the output path by an earlier run, because those rows no longer support that choice.
 
 For the choice it prints the spread of a = gm·R_out over the rows beside the window of a that the 6 dB and 0.75 rows allow with those resistors at the row `tt`. Finding 5 of the design review is about exactly this comparison. If the spread is wider than the window, no choice of R1 and R2 can hold every row, and the bias must change.
 
@@ -121,7 +126,8 @@ It then runs the thesis's search at every row (R1 and R2 from one strip to the m
 
 | key | meaning |
 |---|---|
-| `r1_strips`, `r2_strips`, `r1_ohm`, `r2_ohm`, `unit_ohm` | the choice, in strips and in ohms of the nominal strip |
+| `r1_strips`, `r2_strips`, `r1_ohm`, `r2_ohm`, `unit_ohm` | the choice, in strips and in ohms of the nominal strip. A whole count is an integer and a fraction a float |
+| `r1_strips_used`, `r2_strips_used` | the strips that each resistor takes in the array, as integers |
 | `asymptote_r2_ohm`, `asymptote_row` | the greatest asymptote (3.58) over the rows, in nominal ohms |
 | `window_r2_ohm` | the R2 range of (3.39) and (3.40) with spread that every row allows |
 | `worst_t`, `worst_gain_db`, `worst_gbw_ghz` | each figure's worst row and value |
@@ -171,12 +177,15 @@ The same test shows that taking Cgd to ground instead of to the opposite output 
 
 ## The hand-written cases
 
-The results below come from `tuspa design --kit sky130 --core tests/cases/design/CASE.csv --out /tmp/feedback.toml` at commit c597b69.
+The results below come from `tuspa design --kit sky130 --core tests/cases/design/CASE.csv --out /tmp/feedback.toml` at commit 7e281ec.
 
 | case | result with the default margins |
 |---|---|
-| `core_tight.csv`, a within ±2.3 % | R1 = 7 and R2 = 23 strips of 100 Ω. Worst T 0.718 (fast), gain 6.43 dB (slow), GBW 2.14 GHz (ff_high_80_1p62). The window of a at tt is 3.650 to 4.093 (±5.7 %) |
-| `core_probe.csv`, a within ±7.5 % (the SKY130 probe's a) | no choice holds. The best (R1 = 5, R2 = 15 strips) misses the 6.25 dB at tt, slow and ff_high_80_1p62 |
+| `core_tight.csv`, a within ±2.3 % | R1 = 7 and R2 = 22.625 strips of 100 Ω (10 and 62 strips taken). Worst T 0.7255 (fast), gain 6.58 dB (slow), GBW 2.137 GHz (ff_high_80_1p62). The window of a at tt is 3.622 to 4.053 (±5.6 %) |
+| `core_probe.csv`, a within ±7.5 % (the SKY130 probe's a) | no choice holds. The best (R1 = 4.875, R2 = 12.625 strips) misses the 6.25 dB at slow and ff_high_80_1p62 and T at fast |
+| `core_fraction.csv`, one row, with `--max-strips 6` | R1 = 2.25 and R2 = 6 strips of 250 Ω, T 0.7347. No pair of whole counts up to 6 strips holds the row, and `--finest 1` finds no choice |
+
+At commit c597b69, when the chooser tried whole counts from 1 to 64 strips, `core_tight.csv` gave R1 = 7 and R2 = 23 strips and `core_probe.csv` held no choice either.
 
 Both files are written by hand for the tests, with round estimates for gm, R_out and the capacitances. They are not characterisations of a SKY130 core.
 
