@@ -11,6 +11,8 @@ BENCH_RUNS ?= 20
 JOBS ?= 2
 GRID ?= full
 CHAR_RUNS = build/signoff/char_$(KIT)
+# Hold 20 % of GBW for the layout's wiring, and bound each of R1 and R2 to 24 strips a side
+DESIGN_ARGS ?= --gbw-margin 0.2 --max-strips 24
 
 .PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks pending bench corners clean
 
@@ -49,7 +51,7 @@ test-char:
 char: views
 	signoff sim signoff/char_$(KIT).toml char --schematic -D grid=$(GRID) -j $(JOBS) --out $(CHAR_RUNS)
 	$(PYTHON) char/core_csv.py --config signoff/char_$(KIT).toml -D grid=$(GRID) --runs $(CHAR_RUNS)/spec/char --out design/$(KIT)/core.csv
-	$(TUSPA) design --kit $(KIT)
+	$(TUSPA) design --kit $(KIT) $(DESIGN_ARGS)
 
 signoff: views
 	signoff run $(CONFIG)

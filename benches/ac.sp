@@ -1,10 +1,10 @@
 * ac: closed-loop gain-bandwidth product of pfbamp, 50 fF per output
 *
-* Inputs at VCM = 1.367 V (benches/vcm.sp at tt), driven by +-1/2 of a
+* Inputs at VCM = 1.377 V (benches/vcm.sp at tt), driven by +-1/2 of a
 * unit AC source. Reads the DC gain H_DC of OUTP - OUTN at 1 kHz, finds
 * the -3 dB frequency and prints gbw_ghz = H_DC * f3db.
 
-.param vcm = 1.367
+.param vcm = 1.377
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

@@ -1,13 +1,13 @@
 * hysteresis: up and down sweep of pfbamp's closed loop
 *
-* Inputs centred on VCM = 1.367 V (benches/vcm.sp at tt); VD = INP - INN
+* Inputs centred on VCM = 1.377 V (benches/vcm.sp at tt); VD = INP - INN
 * ramps from -100 to +100 mV in 10 us and back in 10 us, read every 2 mV.
 * A latch (T > 1) follows one stable branch up and the other down, so the
 * two sweeps part between its folds. Prints hyst_mv, the largest
 * difference of OUTP - OUTN between the sweeps at one VD, and least_gain,
 * the least slope of OUTP - OUTN over VD in either sweep.
 
-.param vcm = 1.367
+.param vcm = 1.377
 
 * The ramp stands in for a DC sweep. In the kit's HSPICE mode Newton's
 * method failed from the point before at every step of a .dc sweep, and

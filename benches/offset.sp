@@ -1,11 +1,11 @@
 * offset: input-referred offset of pfbamp, by a servo
 *
 * A high-gain source drives VD = INP - INN until OUTP = OUTN (thesis,
-* section 4.1.3.3), with the inputs centred on VCM = 1.367 V
+* section 4.1.3.3), with the inputs centred on VCM = 1.377 V
 * (benches/vcm.sp at tt). Prints vos_mv, the signed VD at balance:
 * positive when INP must sit above INN.
 
-.param vcm = 1.367
+.param vcm = 1.377
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

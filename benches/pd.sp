@@ -1,17 +1,17 @@
 * pd: power-down current and bias settling of pfbamp
 *
-* Inputs held at VCM = 1.367 V (benches/vcm.sp at tt). The tail current
+* Inputs held at VCM = 1.377 V (benches/vcm.sp at tt). The tail current
 * is read on a replica of one output unit of the tail mirror (2 bottom
-* and 2 cascode fingers of 4/0.5 um, a tenth of the tail) whose gates copy
+* and 2 cascode fingers of 5/0.625 um, a tenth of the tail) whose gates copy
 * the labelled nets NBIAS and NCAS through ideal buffers, and whose drain
-* sits at 0.576 V, near the tail's own drain. Its ON value comes from an
+* sits at 0.562 V, near the tail's own drain. Its ON value comes from an
 * operating point of this netlist with PD low.
 * Prints ipd_ua (VDD current with PD high), ion_ua (replica, ON) and
 * t90_ns: from PD falling through VDD/2 until the replica current last
 * enters 90 to 110 % of its ON value. A current still outside the band
 * at the end of the run gives the run's length after the edge, 1900 ns.
 
-.param vcm = 1.367
+.param vcm = 1.377
 .param tfall = 100n
 
 * Trapezoidal integration rings the replica's drain current by about
@@ -28,11 +28,11 @@ Xdut inp inn outp outn pd vdd vss pfbamp
 * tail replica
 Bnb rnb 0 v = v(xdut.nbias)
 Bnc rnc 0 v = v(xdut.ncas)
-Vrd rd 0 0.576
-XMc1 rd rnc rx vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMc2 rd rnc rx vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb1 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+Vrd rd 0 0.562
+XMc1 rd rnc rx vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMc2 rd rnc rx vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb1 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
 
 .control
   set num_threads=1

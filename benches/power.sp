@@ -1,9 +1,9 @@
 * power: VDD current of pfbamp, bias included
 *
-* PD low, inputs at VCM = 1.367 V (benches/vcm.sp at tt). Prints
+* PD low, inputs at VCM = 1.377 V (benches/vcm.sp at tt). Prints
 * idd_ma, the current that VDD delivers.
 
-.param vcm = 1.367
+.param vcm = 1.377
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

@@ -1,6 +1,6 @@
 * startup: pfbamp's bias starts with PD low, after VDD ramps and from rest
 *
-* Three copies of pfbamp, PD low throughout, inputs at VCM = 1.367 V
+* Three copies of pfbamp, PD low throughout, inputs at VCM = 1.377 V
 * scaled with their own supply (benches/vcm.sp at tt):
 *   r10n  VDD ramps from 0 in 10 ns
 *   r10u  VDD ramps from 0 in 10 us
@@ -12,7 +12,7 @@
 * replica current 2 us after the ramp ends over the ON value, and
 * t_on_us, the time at which the current last enters 90 to 110 %.
 
-.param vcm = 1.367
+.param vcm = 1.377
 .param vdd_nom = 1.8
 
 * Trapezoidal integration rings the replica's drain current by about
@@ -41,10 +41,10 @@ Xrest irest irest orestp orestn pd srest vss pfbamp
 
 * tail replicas, one output unit each
 .subckt tail_unit d nb nc vss
-XMc1 d nc x vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMc2 d nc x vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb1 x nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb2 x nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XMc1 d nc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMc2 d nc x vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb1 x nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb2 x nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
 .ends tail_unit
 Bnb10n nb10n 0 v = v(x10n.nbias)
 Bnc10n nc10n 0 v = v(x10n.ncas)
@@ -52,9 +52,9 @@ Bnb10u nb10u 0 v = v(x10u.nbias)
 Bnc10u nc10u 0 v = v(x10u.ncas)
 Bnbrest nbrest 0 v = v(xrest.nbias)
 Bncrest ncrest 0 v = v(xrest.ncas)
-Vd10n d10n 0 0.576
-Vd10u d10u 0 0.576
-Vdrest drest 0 0.576
+Vd10n d10n 0 0.562
+Vd10u d10u 0 0.562
+Vdrest drest 0 0.562
 Xu10n d10n nb10n nc10n vss tail_unit
 Xu10u d10u nb10u nc10u vss tail_unit
 Xurest drest nbrest ncrest vss tail_unit

@@ -1,6 +1,6 @@
 * char: open core amp_open for tuspa design
 
-.param vcm = 1.367
+.param vcm = 1.377
 
 * Tighten reltol so that slopes over 1 mV steps do not rest on the default tolerance.
 * abstol is written out because it is also the floor of the gate current.
