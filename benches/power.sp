@@ -1,9 +1,12 @@
 * power: VDD current of pfbamp, bias included
 *
-* PD low, inputs at VCM = 1.377 V (benches/vcm.sp at tt). Prints
-* idd_ma, the current that VDD delivers.
+* PD low, inputs at VCM = 1.377 V (benches/vcm.sp at tt), or with
+* cm_scale = 1 at that level scaled by VDD/1.8, as behind a termination
+* to VDD. Prints idd_ma, the current that VDD delivers.
 
-.param vcm = 1.377
+.param cm_scale = 0
+.param scaled = {cm_scale}
+.param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
