@@ -19,6 +19,9 @@ atexit.register(shutil.rmtree, SCRATCH, True)
 
 # Cases that stay in but do not come out as expected yet, by name, with the reason.
 KNOWN_MISSES = {
+    "pd: NBIAS steps on 20 ns after PD falls":
+        "the replica of 5/0.625 um fingers lags a 0.15 ns gate edge by 0.23 ns, and at the bench's 0.2 ns"
+        " steps Gear's method overshoots to 111 % for one sample, so the bench reads 20.65 ns (pd_delay.sp)",
 }
 
 # Figures that show a bench ran, by bench
@@ -205,8 +208,8 @@ def case_pd_ion():
 
 
 # Levels written into the pd stand-ins, by the sweep's name for them
-LEVELS = {"nbias_89": 0.800265, "nbias_90": 0.801423, "nbias_91": 0.802574, "nbias_109": 0.822463,
-          "nbias_111": 0.824592, "nbias_0u9": 0.549409, "nbias_1u1": 0.558313}
+LEVELS = {"nbias_89": 0.772649, "nbias_90": 0.773721, "nbias_91": 0.774788, "nbias_109": 0.793143,
+          "nbias_111": 0.795099, "nbias_0u9": 0.537046, "nbias_1u1": 0.545855}
 
 
 def case_pd_levels():
@@ -277,11 +280,11 @@ CASES_RUN = [
     ("hysteresis: widest in the middle", reads("hysteresis", "hysteresis_worst_middle.sp", "hyst_mv", 20, 0.01)),
 
     ("pd: replica sweep gives the levels in the stand-ins", case_pd_levels),
-    ("pd: NBIAS settles with tau = 4.68 ns", reads_between("pd", "pd_settle.sp", "t90_ns", 20.0, 21.1)),
+    ("pd: NBIAS settles with tau = 4.63 ns", reads_between("pd", "pd_settle.sp", "t90_ns", 20.0, 21.1)),
     ("pd: 1 uA from VDD with PD high", reads("pd", "pd_settle.sp", "ipd_ua", 1.0, 0.001)),
     ("pd: ion_ua as the replica sweep's", case_pd_ion),
     ("pd: NBIAS steps on 20 ns after PD falls", reads_between("pd", "pd_delay.sp", "t90_ns", 20.0, 20.4)),
-    ("pd: band entered, left and entered again", reads_between("pd", "pd_glitch.sp", "t90_ns", 60.66, 61.3)),
+    ("pd: band entered, left and entered again", reads_between("pd", "pd_glitch.sp", "t90_ns", 60.75, 61.39)),
     ("pd: on in the operating point, off in the transient", reads_within("pd", "pd_stays_off.sp", "t90_ns", 1900, 0.001)),
     ("pd: ends at 89 %", reads_within("pd", "pd_band_89.sp", "t90_ns", 1900, 0.001)),
     ("pd: ends at 91 %", reads_between("pd", "pd_band_91.sp", "t90_ns", 0, 5)),

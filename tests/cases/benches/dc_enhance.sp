@@ -1,16 +1,18 @@
 * pfbamp of gain 15 over amp_open of gain 6
 *
-* h_dc = 15 and a_dc = 6 (amp_open's gain scales with NBIAS over 0.8127 V, so it
-* reads 6 only when the bench feeds it from bias_cgm), so
-* gain_enh_db = 20 * log10(15 / 6) = 20 * log10(2.5) = +7.9588 dB.
+* h_dc = 15 and a_dc = 6 (amp_open's gain scales with NBIAS over 0.78415 V, so
+* it reads 6 only when the bench feeds it from bias_cgm), so
+* gain_enh_db = 20 * log10(15 / 6) = 20 * log10(2.5) = +7.9588 dB. The
+* bias_cgm stand-in holds NBIAS and NCAS at pfbamp's levels at tt
+* (pd_replica_sweep.sp).
 .subckt bias_cgm NBIAS NCAS PD VDD VSS
-Vnb NBIAS VSS 0.8127
-Vnc NCAS VSS 1.146
+Vnb NBIAS VSS 0.78415
+Vnc NCAS VSS 1.10834
 .ends bias_cgm
 
 .subckt amp_open INP INN OUTP OUTN NBIAS NCAS PD VDD VSS
-Bop OUTP VSS v = 0.9 + 3.0 * v(nbias, vss) / 0.8127 * v(inp, inn)
-Bon OUTN VSS v = 0.9 - 3.0 * v(nbias, vss) / 0.8127 * v(inp, inn)
+Bop OUTP VSS v = 0.9 + 3.0 * v(nbias, vss) / 0.78415 * v(inp, inn)
+Bon OUTN VSS v = 0.9 - 3.0 * v(nbias, vss) / 0.78415 * v(inp, inn)
 .ends amp_open
 
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS

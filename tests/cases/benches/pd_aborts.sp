@@ -11,10 +11,10 @@
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)
-Rsettle ON RC 4.6755k
+Rsettle ON RC 4.6296k
 Csettle RC VSS 1
-Bnbias NBIAS VSS v = 0.8127 * v(rc, vss)
-Bncas NCAS VSS v = 1.146 * v(on, vss)
+Bnbias NBIAS VSS v = 0.78415 * v(rc, vss)
+Bncas NCAS VSS v = 1.10834 * v(on, vss)
 Bstop STOP VSS v = sqrt((150n - time) * 1e9)
 Rstop STOP VSS 1k
 .ends pfbamp

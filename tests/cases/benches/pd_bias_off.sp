@@ -2,11 +2,11 @@
 *
 * NBIAS = 0 V at all times, so the replica carries only leakage (picoamperes)
 * in the ON operating point, below the bench's 1 uA. The bench must exit
-* non-zero with no t90_ns.
+* non-zero with no t90_ns. NCAS is pfbamp's level at tt (pd_replica_sweep.sp).
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)
 Vnbias NBIAS VSS 0
-Bncas NCAS VSS v = 1.146 * v(on, vss)
+Bncas NCAS VSS v = 1.10834 * v(on, vss)
 .ends pfbamp

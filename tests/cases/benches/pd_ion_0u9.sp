@@ -1,12 +1,12 @@
 * pfbamp stand-in whose replica carries 0.9 uA with PD low
 *
-* NBIAS = 0.549409 V whenever PD is low, where pd_replica_sweep.sp finds the
-* bench's replica (NCAS at 1.146 V) carrying 0.9 uA. That is below the bench's
-* 1 uA, so the bench must exit non-zero with no t90_ns.
+* NBIAS = 0.537046 V whenever PD is low, where pd_replica_sweep.sp finds the
+* bench's replica (NCAS at pfbamp's 1.10834 V) carrying 0.9 uA. That is below
+* the bench's 1 uA, so the bench must exit non-zero with no t90_ns.
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)
-Bnbias NBIAS VSS v = 0.549409 * v(on, vss)
-Bncas NCAS VSS v = 1.146 * v(on, vss)
+Bnbias NBIAS VSS v = 0.537046 * v(on, vss)
+Bncas NCAS VSS v = 1.10834 * v(on, vss)
 .ends pfbamp

@@ -1,13 +1,13 @@
 * pfbamp stand-in with its bias nets named BIASN and CASN in place of NBIAS and NCAS
 *
 * The bench's replica copies v(xdut.nbias) and v(xdut.ncas). With no such
-* nodes the copies float, ngspice finds no operating point, and the bench
-* must exit non-zero or print no t90_ns. It exits 0 and prints the three
-* names with no values.
+* nodes the copies float, ngspice finds no operating point, and the bench must
+* exit non-zero or print no t90_ns. It exits 0 and prints the three names with
+* no values. NBIAS and NCAS are pfbamp's levels at tt (pd_replica_sweep.sp).
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)
-Bnbias BIASN VSS v = 0.8127 * v(on, vss)
-Bncas CASN VSS v = 1.146 * v(on, vss)
+Bnbias BIASN VSS v = 0.78415 * v(on, vss)
+Bncas CASN VSS v = 1.10834 * v(on, vss)
 .ends pfbamp

@@ -1,18 +1,21 @@
 * pd: NBIAS levels that put the bench's tail replica at set fractions of its ON current
 *
-* The replica is copied from benches/pd.sp with NCAS held at 1.146 V. The ON
-* current is read at NBIAS = 0.8127 V, and NBIAS is swept from 0.3 to 0.9 V in
-* 0.1 mV steps; each level is where the swept current crosses its fraction,
-* interpolated between steps. Run by tests/test_benches.py behind the kit's
+* The replica is copied from benches/pd.sp (2 bottom and 2 cascode fingers
+* of 5/0.625 um, drain at 0.562 V) with NCAS held at 1.10834 V. The ON
+* current is read at NBIAS = 0.78415 V, and NBIAS is swept from 0.3 to 0.9 V
+* in 0.1 mV steps; each level is where the swept current crosses its
+* fraction, interpolated between steps. NBIAS and NCAS are pfbamp's own at
+* tt and 1.8 V with the inputs at 1.377 V, from an operating point of the
+* views at commit b39c3e7. Run by tests/test_benches.py behind the kit's
 * header; the pd stand-ins hold the levels it prints.
 
-Vnb rnb 0 0.8127
-Vnc rnc 0 1.146
-Vrd rd 0 0.576
-XMc1 rd rnc rx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMc2 rd rnc rx 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb1 rx rnb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMb2 rx rnb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+Vnb rnb 0 0.78415
+Vnc rnc 0 1.10834
+Vrd rd 0 0.562
+XMc1 rd rnc rx 0 sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMc2 rd rnc rx 0 sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb1 rx rnb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.625
+XMb2 rx rnb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.625
 
 .control
   set num_threads=1

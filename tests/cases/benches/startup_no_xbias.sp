@@ -13,8 +13,8 @@ Rsu SD SU 1k
 Csu SU VSS 1p
 Binject VSS NG i = 100u * v(su, vss)
 Bpg PG VSS v = v(vdd, vss) - 0.6 * v(ng, vss)
-Enbias NBIAS VSS NG VSS 0.8127
-Encas NCAS VSS NG VSS 1.146
+Enbias NBIAS VSS NG VSS 0.78415
+Encas NCAS VSS NG VSS 1.10834
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 .ends pfbamp

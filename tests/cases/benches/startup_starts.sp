@@ -6,9 +6,10 @@
 * injects 100 uA/V * SU into NG, where SU follows
 * V(VDD) * (1 - tanh((NG - 0.5 V) / 20 mV)) / 2 through 1 kohm and 1 pF
 * (1 ns), so it drives NG past 0.5 V and lets go. With it, 1.8 V leaves one
-* operating point, on (NG = 1 V, NBIAS = 0.8127 V, NCAS = 1.146 V). The
-* ramped copies start from VDD = 0 and the rest copy from NG = SU = 0 (.ic),
-* and every copy ends on: ion_ratio = 1.000 for r10n, r10u and rest.
+* operating point, on (NG = 1 V, NBIAS = 0.78415 V, NCAS = 1.10834 V, which
+* are pfbamp's levels at tt as in pd_replica_sweep.sp). The ramped copies
+* start from VDD = 0 and the rest copy from NG = SU = 0 (.ic), and every copy
+* ends on: ion_ratio = 1.000 for r10n, r10u and rest.
 .subckt bias_cgm NBIAS NCAS PD VDD VSS
 Bloop T VSS v = v(vdd, vss) / 1.8 * (1 + tanh((v(ng, vss) - 0.3) / 30m)) / 2
 Rloop T NG 10k
@@ -18,8 +19,8 @@ Rsu SD SU 1k
 Csu SU VSS 1p
 Binject VSS NG i = 100u * v(su, vss)
 Bpg PG VSS v = v(vdd, vss) - 0.6 * v(ng, vss)
-Enbias NBIAS VSS NG VSS 0.8127
-Encas NCAS VSS NG VSS 1.146
+Enbias NBIAS VSS NG VSS 0.78415
+Encas NCAS VSS NG VSS 1.10834
 .ends bias_cgm
 
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
