@@ -1,7 +1,8 @@
 pfbamp supply current, tail current and bias settling at tt against hand sums
-* Bench figures at tt (signoff sim signoff/pfbamp_sky130.toml power pd --schematic
-* --corner tt, commit c02730e): power.idd_ma = 0.944628 mA, pd.ion_ua = 71.168 uA,
-* pd.t90_ns = 38.361 ns.
+* Bench figures at tt, commit b39c3e7, schematic: power.idd_ma = 0.769705 mA from
+* signoff sim signoff/pfbamp_sky130.toml loop dc ac power --schematic --samples 0 --corner tt,
+* pd.ion_ua = 62.6894 uA and pd.t90_ns = 43.1611 ns from
+* signoff sim signoff/pfbamp_sky130.toml pd --schematic --samples 0 --corner tt.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include views/sky130/amp_core.spice
 .include views/sky130/amp_pfb.spice
@@ -13,7 +14,7 @@ pfbamp supply current, tail current and bias settling at tt against hand sums
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vpd pd 0 0
-Vcm inp 0 1.367
+Vcm inp 0 1.377
 Vcn inn inp 0
 Xdut inp inn outp outn pd vdd vss pfbamp
 
@@ -37,9 +38,11 @@ end
 let i_mp1 = 0
 let i_mp2 = 0
 let i_mp4 = 0
-foreach f 1 2 3 4 5 6 7 8
+foreach f 1 2 3 4
   let i_mp1 = i_mp1 + @m.xdut.xbias.xmp1_$f$pid
   let i_mp2 = i_mp2 + @m.xdut.xbias.xmp2_$f$pid
+end
+foreach f 1 2 3 4 5 6 7 8
   let i_mp4 = i_mp4 + @m.xdut.xbias.xmp4_$f$pid
 end
 let i_mp3 = @m.xdut.xbias.xmp3_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmp3_2.msky130_fd_pr__pfet_01v8[id]
@@ -61,8 +64,8 @@ let mo_sat = @m.xdut.xamp.xcore.xtail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
 let mco_vds = @m.xdut.xamp.xcore.xtail.xmco1.msky130_fd_pr__nfet_01v8[vds]
 let mco_sat = @m.xdut.xamp.xcore.xtail.xmco1.msky130_fd_pr__nfet_01v8[vdsat]
 
-* predict VDD from MP2: MP1, MP2 and MP4 at 1, MP3 at 1/4, the tail at 10
-let i_design = 53 * i_mp2 / 4 + i_pull
+* predict VDD from MP2: MP1 and MP2 at 1, MP3 at 1/2, MP4 at 2, the tail at 20
+let i_design = 49 * i_mp2 / 2 + i_pull
 
 * report currents in uA
 let micro = 1e6
@@ -81,9 +84,9 @@ let tail_ua = i_tail * micro
 let tail10_ua = i_tail / 10 * micro
 echo "hand_bias: header (tail) $&header_ua uA, MP1 $&mp1_ua uA, MP2 $&mp2_ua uA, MP3 $&mp3_ua uA, MP4 $&mp4_ua uA"
 echo "hand_bias: start-up pull-up $&pull_ua uA, PD inverter and PG switch $&inv_ua uA, rest (leakage) $&leak_ua uA"
-echo "hand_bias: branch sum $&sum_ma mA, from the design's ratios $&design_ma mA, VDD current $&idd_ma mA, bench power.idd_ma 0.944628 mA"
+echo "hand_bias: branch sum $&sum_ma mA, from the design's ratios $&design_ma mA, VDD current $&idd_ma mA, bench power.idd_ma 0.769705 mA"
 echo "hand_bias: tail bottom finger VDS $&mo_vds V over VDSAT $&mo_sat V, cascode finger VDS $&mco_vds V over VDSAT $&mco_sat V"
-echo "hand_bias: tail $&tail_ua uA, tail / 10 = $&tail10_ua uA, reference (MP4) $&mp4_ua uA, bench pd.ion_ua 71.168 uA"
+echo "hand_bias: tail $&tail_ua uA, tail / 10 = $&tail10_ua uA, reference (MP4) $&mp4_ua uA, bench pd.ion_ua 62.6894 uA"
 
 * name one finger of each device group
 set inj = "@m.xdut.xbias.xsu_inject_1.msky130_fd_pr__nfet_01v8"
@@ -127,17 +130,17 @@ let c_su = $inj$cgg + $inj$cgso + $inj$cgdo
 let c_su = c_su + $pull$cdd + $pull$cgdo + $pull$capbd
 let c_su = c_su + $sense$cdd + $sense$cgdo + $sense$capbd
 let c_su = c_su + $pdsu$cdd + $pdsu$cgdo + $pdsu$capbd
-let c_pg = 8 * ($mp1$cgg + $mp1$cgso + $mp1$cgdo) + 2 * ($mp3$cgg + $mp3$cgso + $mp3$cgdo)
+let c_pg = 4 * ($mp1$cgg + $mp1$cgso + $mp1$cgdo) + 2 * ($mp3$cgg + $mp3$cgso + $mp3$cgdo)
 let c_pg = c_pg + 8 * ($mp4$cgg + $mp4$cgso + $mp4$cgdo)
-let c_pg = c_pg + 8 * ($mp2$cgg + $mp2$cgd + $mp2$cdg + $mp2$cdd + $mp2$cgso + $mp2$capbd)
+let c_pg = c_pg + 4 * ($mp2$cgg + $mp2$cgd + $mp2$cdg + $mp2$cdd + $mp2$cgso + $mp2$capbd)
 let c_pg = c_pg + 2 * ($mc2$cdd + $mc2$cgdo + $mc2$capbd) + ($inj$cdd + $inj$cgdo + $inj$capbd)
 let c_pg = c_pg + $pdpg$cdd + $pdpg$cgdo + $pdpg$capbd
 * MN2 follows NG into R0, so its gate-source charge is discounted by the follower gain.
-let r0 = 5 * (@r.xdut.xbias.xr0.xrr1.rbody[resistance] + @r.xdut.xbias.xr0.xrr1.rhead[resistance])
-let follow = $mn2$gm / ($mn2$gm + $mn2$gmbs + $mn2$gds + 1 / (44 * r0))
-let c_ng = 4 * ($mn1$cgg + $mn1$cgso + $mn1$cgdo)
-let c_ng = c_ng + 44 * ($mn2$cgg + follow * $mn2$cgs + (1 - follow) * $mn2$cgso + $mn2$cgdo)
-let c_ng = c_ng + 2 * ($mc1$cdd + $mc1$cgdo + $mc1$capbd) + 8 * ($mp1$cdd + $mp1$cgdo + $mp1$capbd)
+let r0 = 11 * (@r.xdut.xbias.xr0.xrr1.rbody[resistance] + @r.xdut.xbias.xr0.xrr1.rhead[resistance])
+let follow = $mn2$gm / ($mn2$gm + $mn2$gmbs + $mn2$gds + 1 / (22 * r0))
+let c_ng = 2 * ($mn1$cgg + $mn1$cgso + $mn1$cgdo)
+let c_ng = c_ng + 22 * ($mn2$cgg + follow * $mn2$cgs + (1 - follow) * $mn2$cgso + $mn2$cgdo)
+let c_ng = c_ng + 2 * ($mc1$cdd + $mc1$cgdo + $mc1$capbd) + 4 * ($mp1$cdd + $mp1$cgdo + $mp1$capbd)
 let c_ng = c_ng + ($sense$cgg + $sense$cgso + $sense$cgdo) + ($pdng$cdd + $pdng$cgdo + $pdng$capbd)
 let c_ncas = 2 * ($mc1$cgg + $mc1$cgso + $mc1$cgdo) + 2 * ($mc2$cgg + $mc2$cgso + $mc2$cgdo)
 let c_ncas = c_ncas + 20 * ($mco$cgg + $mco$cgso + $mco$cgdo) + 2 * ($mcr$cgg + $mcr$cgso + $mcr$cgdo)
@@ -158,7 +161,7 @@ let t_nbias = c_nbias * v(xdut.nbias) / i_mp4
 let t_ncas = c_ncas * 0.9 * v(xdut.ncas) / i_mp3
 let t_last = max(t_ncas, max(t_ng, t_nbias))
 let t90 = t_su + t_pg + t_last
-let tau_pg = c_pg / (8 * $mp2$gm)
+let tau_pg = c_pg / (4 * $mp2$gm)
 let tau_ncas = c_ncas / $mcas$gm
 
 * report capacitances in fF and times in ns
@@ -182,7 +185,7 @@ echo "hand_bias: node capacitance SU $&c_su_ff fF, PG $&c_pg_ff fF, NG $&c_ng_ff
 echo "hand_bias: injector at full drive $&inj_ua uA"
 echo "hand_bias: SU rise $&t_su_ns ns, PG fall $&t_pg_ns ns, then NG $&t_ng_ns ns, NBIAS $&t_nbias_ns ns, NCAS to 90 % $&t_ncas_ns ns"
 echo "hand_bias: small-signal tau PG $&tau_pg_ns ns, NCAS $&tau_ncas_ns ns"
-echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 38.361 ns"
+echo "hand_bias: t90 by hand $&t90_ns ns, bench pd.t90_ns 43.1611 ns"
 
 * compare, t90 within 40 % catches a factor of 2 either way
 let fail = 0
@@ -194,11 +197,11 @@ if abs(design_ma / idd_ma - 1) > 0.02
   echo "hand_bias: FAIL, the VDD current is more than 2 % from the design's ratios"
   let fail = 1
 end
-if abs(idd_ma / 0.944628 - 1) > 0.01
+if abs(idd_ma / 0.769705 - 1) > 0.01
   echo "hand_bias: FAIL, the VDD current is more than 1 % from power.idd_ma"
   let fail = 1
 end
-if abs(tail10_ua / 71.168 - 1) > 0.02
+if abs(tail10_ua / 62.6894 - 1) > 0.02
   echo "hand_bias: FAIL, a tenth of the tail is more than 2 % from pd.ion_ua"
   let fail = 1
 end
@@ -210,7 +213,7 @@ if mco_vds < mco_sat
   echo "hand_bias: FAIL, the tail's cascode fingers are in triode"
   let fail = 1
 end
-if abs(t90_ns / 38.361 - 1) > 0.4
+if abs(t90_ns / 43.1611 - 1) > 0.4
   echo "hand_bias: FAIL, the hand t90 is more than 40 % from pd.t90_ns"
   let fail = 1
 end

@@ -1,6 +1,6 @@
 pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
-* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.4854 mV
-* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit c02730e).
+* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.2345 mV, mean -0.540 mV
+* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt, commit b39c3e7).
 * Kit mismatch terms, per instance:
 *   nfet_01v8 VT: 3.356 mV / sqrt(W L) times the delvto size factor, no beta term
 *   res_high_po body: 2.06 % / sqrt(w l), head: 6.3 % / sqrt(w)
@@ -15,7 +15,7 @@ pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vpd pd 0 0
-Vcm cm 0 1.367
+Vcm cm 0 1.377
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 Xdut inp inn outp outn pd vdd vss pfbamp
@@ -40,18 +40,21 @@ let size = (0.008 * 8 / 0.25 + 0.992) * (0.035 * 7 / 6 + 0.965) * (0.001 * 56 / 
 let sig_finger = 3.356e-3 / sqrt(1.5) * size
 let sig_pair = sig_finger * sqrt(2 / 20)
 
-* load mismatch, 4 strips a side, as a drain current error
+* load mismatch, 4.5 strips a side, as a drain current error
+* A group of n strips in parallel is 1/n of a strip, with 1/n^3 of one strip's variance,
+* so RL (4 strips and 2 in parallel) has 4 + 1/8 strips' variance on a value of 4.5 strips.
 let sig_strip = sqrt((rbody * 0.0206 / sqrt(2.85 * 1.04))^2 + (rhead * 0.063 / sqrt(2.85))^2) / strip
-let sig_rl = sig_strip * sqrt(2 / 4)
+let sig_rl = sig_strip * sqrt(2 * (4 + 1 / 8)) / 4.5
 let vos_rl = i_rl / gm_side * sig_rl
 
-* R1/R2 ratio mismatch, 2 and 12 strips a side
-let sig_ratio = sig_strip * sqrt(2 * (1 / 2 + 1 / 12))
-let vos_r12 = abs(v(outp) - v(inp)) * (2 / 14) * sig_ratio
+* R1/R2 ratio mismatch, 2 and 12.25 strips a side
+* R2 (12 strips and 4 in parallel) has 12 + 1/64 strips' variance on a value of 12.25 strips.
+let sig_ratio = sig_strip * sqrt(2 * (1 / 2 + (12 + 1 / 64) / 12.25^2))
+let vos_r12 = abs(v(outp) - v(inp)) * (2 / 14.25) * sig_ratio
 
 * refer to the input, thesis equation (3.67) with beta = R1/R2
-let gmr2 = gm_side * 12 * strip
-let factor = (1 + 2 / 12) * gmr2 / (1 + gmr2)
+let gmr2 = gm_side * 12.25 * strip
+let factor = (1 + 2 / 12.25) * gmr2 / (1 + gmr2)
 let sigma = sqrt((factor * sig_pair)^2 + (factor * vos_rl)^2 + vos_r12^2)
 let sigma_mv = sigma * 1e3
 let pair_mv = factor * sig_pair * 1e3
@@ -62,13 +65,13 @@ let strip_pct = sig_strip * 100
 echo "hand_offset: one finger sigma(VT) = $&finger_mv mV, one strip sigma(R)/R = $&strip_pct %"
 echo "hand_offset: offset factor (1 + R1/R2) gm R2 / (1 + gm R2) = $&factor with gm R2 = $&gmr2"
 echo "hand_offset: input-referred sigma, pair $&pair_mv mV, load $&rl_mv mV, R1/R2 $&r12_mv mV"
-echo "hand_offset: total $&sigma_mv mV by hand, bench 1.4854 mV over 40 samples"
+echo "hand_offset: total $&sigma_mv mV by hand, bench 1.2345 mV over 40 samples"
 
 * keep the figures across plots
 set vos0 = $&vos0
 set factor = $&factor
 set sigma_mv = $&sigma_mv
-let rl_step = rbody + 0.04 * strip
+let rl_step = rbody + 0.045 * strip
 set rl_step = $&rl_step
 let hand_rl = factor * i_rl * 0.01 / gm_side * 1e3
 set hand_rl = $&hand_rl
@@ -101,7 +104,7 @@ if abs(dvos_rl / $hand_rl - 1) > 0.1
   echo "hand_offset: FAIL, the load's offset is more than 10 % from the hand value or has the wrong sign"
   let fail = 1
 end
-if abs($sigma_mv / 1.4854 - 1) > 0.25
+if abs($sigma_mv / 1.2345 - 1) > 0.25
   echo "hand_offset: FAIL, the hand sigma is more than 25 % from the bench's"
   let fail = 1
 end
