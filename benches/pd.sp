@@ -25,6 +25,12 @@ Vcm inp 0 {vcm}
 Vcn inn inp 0
 Xdut inp inn outp outn pd vdd vss pfbamp
 
+* Steer the ON operating point to the ON state. Without the start-up the
+* zero-current state also solves it, and at hot corners Newton finds that
+* one; the nodesets guide only its first iterations. PG sits about 1.2 V
+* below VDD and NG about 0.65 V above VSS at every corner of the grid.
+.nodeset v(xdut.xbias.pg) = {vdd - 1.2} v(xdut.xbias.ng) = 0.65
+
 * tail replica
 Bnb rnb 0 v = v(xdut.nbias)
 Bnc rnc 0 v = v(xdut.ncas)

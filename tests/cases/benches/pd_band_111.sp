@@ -6,7 +6,13 @@
 * at which the bench's replica, with NCAS at pfbamp's 1.10834 V, carries 111 %
 * of its current at 0.78415 V (an operating-point sweep of NBIAS in 0.1 mV
 * steps, interpolated). The current ends outside the band, so t90_ns = 1900.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)

@@ -8,7 +8,13 @@
 * steps, interpolated). The current enters the band once ON passes 0.773721 /
 * 0.774788 = 0.9986, at the end of PD's 1 ns edge, about 0.5 ns after its
 * middle, and stays there: t90_ns is a nanosecond or so, far below 1900.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)

@@ -25,7 +25,13 @@
 * value from one time step to the next for some 90 ns after the step
 * (ringing of the charge on the replica's drain, which the source Vrd
 * holds). The bench uses Gear's method since.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)

@@ -10,7 +10,13 @@
 * (pd_settle.sp) against a rise of 4.5 %/ns here could delay it by up to
 * 0.4 ns. t90_ns = 60.75 to 61.39. The dip is nil at t = 0, so the
 * operating points are those of pd_settle.sp.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)

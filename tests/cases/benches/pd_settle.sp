@@ -15,7 +15,13 @@
 * crossing show none. t90_ns = 20.0 to 21.1.
 * The operating points see ON = RC = 1 with PD low and ON = 0 with PD high,
 * where Ioff = 1 uA * (1 - ON) = 1 uA flows from VDD: ipd_ua = 1.000.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)

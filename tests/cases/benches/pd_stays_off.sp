@@ -6,7 +6,13 @@
 * transient RC charges with tau = 4.6 ks and NBIAS stays at 0 V. The tail
 * current never enters the band, and the bench prints the run's length
 * after the edge: t90_ns = 2000 - 100 = 1900.
+* PG and NG of bias_cgm, which the bench's ON nodesets name
+.subckt bias_nodes VSS
+Rpg PG VSS 1g
+Rng NG VSS 1g
+.ends bias_nodes
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
+Xbias VSS bias_nodes
 Eop OUTP VSS INP VSS 1
 Eon OUTN VSS INN VSS 1
 Bon ON VSS v = 1 - v(pd, vss) / v(vdd, vss)
