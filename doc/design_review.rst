@@ -20,15 +20,17 @@ cells, and its lvs passes for all but ``guard_ring``. The geometric check
 SKY130 as a schematic only (``amp_core``, ``amp_pfb``, ``amp_open``,
 ``bias_cgm`` and ``pfbamp``, see ``doc/block-sky130.md``), and every row of
 the specification and every project row that has a bench is met on it at the
-three CI corners and over 40 samples. signoff judges the rows after
-extraction, so they stay open in ``signoff/pending`` until the layout exists
-(issue 7). The thesis's method is built as ``tuspa design`` (see
+77 corners of the thesis's grid and its crossings and over 40 samples
+(``doc/corners-sky130.md``). The sizing study is ``doc/study-sky130.md``.
+signoff judges the rows after extraction, so they stay open in
+``signoff/pending`` until the layout exists (issues 17 and 18). The thesis's method is built as ``tuspa design`` (see
 ``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
-design review of the plan across all its sections. Findings 1, 2, 6 and 7
-are covered on the schematic, 3, 5 and 8 in part, and 4 not yet. Of the
-later cases, 10 and 13 are built into the benches of the schematic, 22 is
-met by the built check but waits for its planted case, and the rest are
-open, 23 to 26 until the SG13G2 block exists. The rows name the
+design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
+and 7 are covered on the schematic of SKY130, 8 in part, and 4 not yet. Of
+the later cases, 10, 11, 13, 14, 18, 20 and 21 are covered on the
+schematic of SKY130, 12 in part, 22 is met by the built check but waits for
+its planted case, and the rest are open, 23 to 26 until the SG13G2 block
+exists. The rows name the
 part and the issue that will cover what is left, and each open item stands
 in ``signoff/pending``.
 
@@ -65,7 +67,7 @@ Findings of the design review
        ``signoff run signoff/pfbamp_sky130.toml`` (see
        ``doc/block-sky130.md``). Not yet after extraction: the row
        ``pfbamp_sky130:spec:powerdown_current`` stays in
-       ``signoff/pending`` until the layout exists (issue 7).
+       ``signoff/pending`` until the layout exists (issues 17 and 18).
    * - 2
      - The loop-gain bench can read a latched loop as stable.
      - The fault ``r2_cut`` sets T = 1.3. With the broken gates biased at the
@@ -88,7 +90,7 @@ Findings of the design review
        ``hysteresis_slope_mc`` run ``benches/hysteresis.sp``. The fault
        ``r2_cut`` (R2 cut from 12 to 4 strips a side, T = 1.30 at tt) must
        fail ``spec:loop_gain/schematic`` in signoff's faults check. Not yet
-       after extraction (issue 7), and the hysteresis rows with Rs,max are
+       after extraction (issues 17 and 18), and the hysteresis rows with Rs,max are
        open (``tuspa:case:driver_resistance``).
    * - 3
      - The gate node sets GBW, and the offset area makes it worse.
@@ -118,8 +120,15 @@ Findings of the design review
        the hand check ``tests/cases/spice/hand_pair_op.sp`` (run by
        ``make hand-checks``) puts the two-node model, with the pair's
        operating point and the strips' capacitance, 3.5 % above the bench's
-       2.940 GHz at tt. Not yet covered: the sizing over the 45-corner grid
-       in ``doc/study-sky130.md`` (issue 6).
+       2.940 GHz at tt (3.9 % above 2.813 GHz after the resizing).
+       ``doc/study-sky130.md`` sizes the pair's area, R1, R2 and the tail
+       current together over the 77 corners of ``make corners`` and tables
+       offset sigma and GBW against each. ``make char`` passes
+       ``--gbw-margin 0.2`` to the chooser, so GBW is held 20 % above its
+       row in the model, which leaves the layout's wiring its share. The
+       least GBW on the schematic is 2.411 GHz (fs with high passives,
+       1.62 V, 80 °C). Covered on the schematic of SKY130; not yet after
+       extraction (issues 17 and 18).
    * - 4
      - The fault ``pair_narrow`` narrowed one finger, which the offset rows
        cannot see.
@@ -165,9 +174,14 @@ Findings of the design review
        ``gbw_just_either_side_of_the_row`` and ``bounds_just_either_side``
        (each thesis bound). In ``tests/design_model.rs``:
        ``six_db_needs_the_planned_least_t`` (0.695 at a = 2.9, ρ = 0.23).
-       Not yet covered: ``make char`` and the spread of a real core over the
-       grid and 40 samples, the study and ``signoff/corners_sky130_ci.toml``
-       (issue 6).
+       ``make char KIT=sky130`` characterises ``amp_open`` at the 77
+       corners and in the 40 samples into ``design/sky130/core.csv``, and
+       ``tuspa design`` chooses R1 and R2 from it. At commit b39c3e7 a ran
+       from 6.041 to 6.617, ±4.5 %, against a window of 5.906 to 6.861,
+       ±7.5 %, so no trim is needed (``doc/study-sky130.md``). The grid's
+       worst corners for T, gain enhancement, GBW and supply current are
+       CI corners in ``signoff/corners_sky130_ci.toml``. Covered on the
+       schematic of SKY130.
    * - 6
      - A bias that never starts passes the settling row.
      - The start-up branch is too weak at one corner, and the beta multiplier
@@ -193,7 +207,7 @@ Findings of the design review
        in signoff's faults check. The hand check
        ``tests/cases/spice/hand_bias.sp`` adds up the start-up phases as
        C·ΔV/I and gives 31.1 ns against the bench's 38.4 ns at tt. Not yet
-       after extraction (issue 7).
+       after extraction (issues 17 and 18).
    * - 7
      - DC current through R1 and R2 loads the supply row.
      - With the input common mode at the open core's best gain, the output
@@ -214,7 +228,7 @@ Findings of the design review
        the supply drift included (1.145 mA at fast). The hand check
        ``tests/cases/spice/hand_bias.sp`` adds up the branch currents to
        0.9446 mA against the bench's 0.9446 mA at tt. Not yet after
-       extraction (issue 7).
+       extraction (issues 17 and 18).
    * - 8
      - Requirements of the mission are missing from the plan.
      - The first plan had CI within 120 minutes and named a review file other
@@ -232,10 +246,10 @@ Findings of the design review
      - Partly. ``.ci/run`` bounds ``make test`` with a 55-minute
        time-out. The test ``pair_netlist`` in ``tests/views.rs`` (run by
        ``cargo test``) fails on any ``m=`` in the SPICE of a two-row pair,
-       which has one instance per finger. The crossing runs (issue 6) and
-       ``checks/ihp_rules.py`` are not written yet and stand in
-       ``signoff/pending`` as ``tuspa:corners:crossings`` and
-       ``tuspa:check:ihp_rules``.
+       which has one instance per finger. ``make corners KIT=sky130`` runs
+       every bench but the Monte Carlo at the 32 crossings beside the
+       grid (finding 11). ``checks/ihp_rules.py`` is not written yet and
+       stands in ``signoff/pending`` as ``tuspa:check:ihp_rules``.
 
 Every part named above is on SKY130. No issue is filed yet for SG13G2, so the
 same findings on that kit have no part that will cover them.
@@ -313,8 +327,12 @@ their rows.
      - Run every specification row, at least dc, loop, ac, power and pd, at
        the crossings before the corners count as closed. The review's fix
        runs every bench except the Monte Carlo at the crossings.
-     - Not yet: ``tuspa:case:crossings_all_rows``. The crossing runs
-       (issue 6) have not run.
+     - ``tuspa grid --kit sky130`` writes the 32 crossings into
+       ``signoff/corners_sky130_full.toml`` (less those that are CI
+       corners), and ``make corners KIT=sky130`` runs every bench except
+       the Monte Carlo at each. At commit 00f33fa every row held at all 77
+       corners (``doc/corners-sky130.md``). ff with high passives,
+       1.98 V and 80 °C is the highest T, 0.718, and a CI corner.
    * - 12
      - The input common mode is set at nominal supply, but the previous
        stage's level moves with VDD.
@@ -327,9 +345,15 @@ their rows.
      - State the input common-mode range at each supply, covering both the
        fixed level and the previous stage's level. Run dc, loop and ac at
        both ends, as the project row input_cm.
-     - Not yet: ``tuspa:case:input_cm_range`` and the project row
-       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``. Issue 5
-       sets the input common mode at 1.8 V on SKY130 only.
+     - Partly. The project row ``input_cm_supply`` holds the supply
+       current at both ends (the fixed 1.377 V and 1.377 V scaled by
+       VDD/1.8) at every corner, and ``char/headroom.sp`` reads VDS
+       against VDSAT there. A scratch run at the scaled level met the dc,
+       loop, ac and hysteresis rows at all 77 corners
+       (``doc/study-sky130.md``, Headroom). Not yet: the rows for dc,
+       loop and ac at both ends, ``tuspa:case:input_cm_range`` and
+       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``
+       (issue 16).
    * - 13
      - The start-up rows pass a start-up that works only on fast edges.
      - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
@@ -380,8 +404,12 @@ built yet.
      - Trim the tail current (mirror legs or R0), with no switch in the
        signal path. Size the range from the sigma of T that is left once the
        bias is improved.
-     - Not yet: ``tuspa:case:tail_trim``. The bias and its study (issues 5
-       and 6) are not built.
+     - No trim is built, so no switch sits in the R1 and R2 network. Over
+       the 77 corners and the 40 samples a spread of ±4.5 % against a
+       window of ±7.5 % (finding 5), and over 1000 samples at tt the
+       greatest T was 0.729, 4.4 sigma under the row
+       (``doc/study-sky130.md``). Should a later change need a trim, it
+       acts on the tail current.
    * - 15
      - The tail of SG13G2 runs out of headroom at the slow corner.
      - At ss, 1.08 V and 80 °C the pair's VGS is 0.46 V, so the tail has
@@ -450,15 +478,19 @@ repeat that run, and its CI corners do not include those two.
        costs, and the options are sized together. σ(T) is measured again
        after any change to the bias, and bias devices shrink only with their
        gate area kept.
-     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
-       the 1000-sample draw). Today ``benches/power.sp`` prints ``idd_ma``,
-       and the row supply_current is met on the schematic at the three CI
-       corners (1.145 mA at fast), which stands in ``signoff/pending`` as
-       ``pfbamp_sky130:spec:supply_current`` until the layout exists. Over
-       the 40 samples at tt, σ(T) is 0.0124 (``signoff sim
-       signoff/pfbamp_sky130.toml loop --schematic -j 2`` at commit
-       4d5a46b). No resizing is tabled or measured yet, and the grid stands
-       in ``signoff/pending`` as ``tuspa:corners:grid_sky130``.
+     - ``doc/study-sky130.md`` tables 14 attempts over the 77 corners,
+       each with what it changed and the worst figure of every row, and the
+       VDD current split into tail, bias branches and input current
+       (``char/split.sp``). The chosen point raises RL and R0 by half a
+       strip alike and halves the beta multiplier's loop current, with MN1
+       and MN2 lengthened to 0.7 µm to keep their gate area. The supply
+       row then holds at every corner at both ends of the input common
+       mode, 1.075 mA at its worst (fs with low passives, 1.98 V, 80 °C).
+       σ(T) was measured after each change to the bias, 0.0146 over the
+       40 samples and 0.0125 over 1000 at the chosen point. The PMOS
+       mirror was halved without keeping its area, because keeping it
+       raised t90 to 86.8 ns; the probe of the study puts its cost at
+       1.80 % against 1.92 % of gm's sigma (change 15 below).
    * - 19
      - The 25 Ω goal for the driver resistance cannot be met by a larger R1.
      - A larger R1 would need 1.26 kΩ and cut the GBW to about 1.2 to
@@ -495,12 +527,16 @@ repeat that run, and its CI corners do not include those two.
        or shown out of reach, and the design aims for about 3.5 sigma. The
        sensor's row stays too, because the pending list holds every cell of
        the requirements not yet built, and its reason says next release.
-     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
-       the 1000-sample draw). Today the Monte Carlo rows draw 40 samples at
-       tt, and no larger draw has run, so ``signoff/pending`` holds no
-       ``tuspa:score:`` row yet.
-       The sensor's row is there as ``tuspa:cell:gmr_sensor``, whose reason
-       says that it is the next release's sensor.
+     - The loop and offset benches ran over 1000 samples at tt
+       (``signoff sim signoff/pfbamp_sky130.toml loop offset --schematic
+       --samples 1000 --corner tt`` at 3452da1, tabled in
+       ``doc/study-sky130.md``). The row
+       ``tuspa:score:pfbamp_sky130/loop_gain_1000`` for the sample of
+       2c669a4 at T = 0.752 entered ``signoff/pending`` in c8b9f96 and
+       left it in 00f33fa, because the resized block's draw holds no
+       sample above 0.75 (greatest 0.729, the limit 4.4 sigma above the
+       mean). The sensor's row is there as ``tuspa:cell:gmr_sensor``,
+       whose reason says that it is the next release's sensor.
    * - 21
      - The worst corners came from corner files outside the project.
      - The worst corners were all crossings, found with corner files outside
@@ -510,13 +546,16 @@ repeat that run, and its CI corners do not include those two.
      - ``tuspa grid`` writes the crossings into the full corner file,
        ``make corners`` runs them, and the CI corner file is chosen again
        after each change to the bias or the pair. The count is 77.
-     - Not yet. Issue 15 (the full grid, the resizing for the supply row and
-       the 1000-sample draw). Today there is no ``tuspa grid`` and no
-       ``make corners``, and the only corners of the project are the three
-       CI corners (tt, slow and fast) in
-       ``signoff/pfbamp_sky130.limits.toml``. The grid and the crossings
-       stand in ``signoff/pending`` as ``tuspa:corners:grid_sky130`` and
-       ``tuspa:corners:crossings``.
+     - ``tuspa grid --kit sky130`` writes the 42 other grid corners and
+       the 32 crossings, less the CI corners, into
+       ``signoff/corners_sky130_full.toml``, with its tests in
+       ``tests/corners.rs`` (the count, every name once, ``nokit``
+       refused). ``make corners KIT=sky130`` runs ``signoff run
+       signoff/pfbamp_sky130.toml -D grid=full`` over 77 corners. The four
+       worst corners of that run are CI corners in
+       ``signoff/corners_sky130_ci.toml``, and ``doc/corners-sky130.md``
+       says to choose them again after each change to the bias or the
+       pair.
    * - 22
      - The plan said tap, contacts and metal merge into one ring polygon.
      - A check on such a merged polygon would pass a tap cut under an intact
@@ -737,7 +776,7 @@ Changes made while building
      - Medium
      - The columns ``r_unit_ohm``, ``cgs_ff`` and ``cgd_ff`` are added, and
        R1 and R2 are their strip counts times the row's ``r_unit_ohm``.
-       ``make char`` (issue 6) must write them.
+       ``make char`` writes them (``char/core.sp``).
      - ``tests/design_chooser.rs`` (``missing_column_is_refused`` and the
        other refusals) and ``doc/design-method.md``.
    * - 8
@@ -747,9 +786,10 @@ Changes made while building
        middle, a resistor of an odd count would need a strip there, which
        the even-length pattern has not got, so ``tuspa build`` refuses it.
      - Low
-     - RL, R1 and R2 take even counts (4, 2 and 12 strips of 261.7 Ω at
-       tt). T depends on their ratios, so the choice of counts is coarser
-       than with odd counts allowed.
+     - RL, R1 and R2 took even counts (4, 2 and 12 strips of 261.7 Ω at
+       tt). Since change 16 a resistor may also take groups of strips in
+       parallel after its even series part, so RL is 4.5 strips and R2
+       12.25, each part mirrored about the middle.
      - The ``res_*`` centroid cases in ``tests/cases/`` and the sizes in
        ``block/sky130/amp_core.toml``.
    * - 9
@@ -764,9 +804,10 @@ Changes made while building
      - The spread of T over corners is measured, not assumed. On the
        schematic it runs from 0.707 to 0.712 at the CI corners and from
        0.680 to 0.732 over 40 samples at tt.
-     - ``signoff run signoff/pfbamp_sky130.toml`` (rows loop_gain and
-       loop_gain_mc on the schematic). The 45-corner grid is open
-       (issue 6).
+     - ``make corners KIT=sky130`` (rows loop_gain and loop_gain_mc on
+       the schematic). After the resizing MN1 is 16.8/0.7 µm, and T runs
+       from 0.668 to 0.718 over the 77 corners of the grid and its
+       crossings (``doc/corners-sky130.md``).
    * - 10
      - The first hysteresis bench, a .dc sweep, missed a latch.
      - With R2 cut to 4 strips (T = 1.29 at tt on the first sizing) Newton's method, started
@@ -809,7 +850,7 @@ Changes made while building
      - Low
      - ``r2_cut`` fails ``spec:loop_gain/schematic`` and
        ``startup_removed`` fails ``spec:bias_settling/schematic``. Both move
-       to the extracted items when the layout exists (issue 7).
+       to the extracted items when the layout exists (issues 17 and 18).
      - signoff's faults check in ``signoff run
        signoff/pfbamp_sky130.toml``.
    * - 13
@@ -861,3 +902,76 @@ Changes made while building
        block at tt Gear's method moved t90 by about 0.2 ns.
      - ``tests/test_benches.py`` (77 cases, run by ``make unit``), in which
        the four cases that found the faults now pass.
+   * - 15
+     - The SKY130 block was resized for the supply row, and the PMOS mirror
+       shrank without its gate area.
+     - At 2c669a4 the supply row missed at six of the 77 corners, worst
+       1.309 mA. The bias's branches carried a third of the tail.
+     - High
+     - RL and R0 rise by half a strip alike (RL 4.5 strips, R0 11 strips
+       at half the loop current), the beta multiplier's loop current is
+       halved with MN1 and MN2 at 0.7 µm so that their gate area is kept,
+       MP4 carries twice the loop current so that the tail mirror's ratio
+       stays 10, and the tail's fingers grow to 5/0.625 µm against σ(T).
+       MP1 and MP2 keep their 8/2 µm fingers at half the count, so their
+       gate area halves. Keeping it (11.3/2.83 µm) slowed the start-up to
+       86.8 ns at ss, 1.62 V, 0 °C, and the mismatch probe of the study
+       put the area's worth at 1.80 % against 1.92 % of gm's sigma.
+     - ``doc/study-sky130.md`` (attempts 0 to 13), ``make corners
+       KIT=sky130`` (``doc/corners-sky130.md``) and the 1000-sample draw.
+   * - 16
+     - Resistors take fractions of a strip, and the chooser takes them in
+       steps of an eighth.
+     - One R2 strip moved T by about 5 % (finding 19), and the resizing
+       needed RL of 4.5 strips.
+     - Medium
+     - A resistor of a generated array is an even series part and groups
+       of 2, 4 or 8 strips in parallel, each part mirrored about the
+       middle. ``tuspa design`` tries every such value up to
+       ``--max-strips`` with ``--finest`` (default 8), and ``tuspa build``
+       takes R1 and R2 from ``design/sky130/feedback.toml``. ``make char``
+       passes ``--gbw-margin 0.2 --max-strips 24``: the GBW margin holds
+       2.4 GHz in the model for the layout's wiring, and with the default
+       5 % the chooser took 86 strips a side for R1 and R2 together.
+     - ``tests/res_array.rs``, ``tests/feedback.rs`` and
+       ``tests/design_chooser.rs`` (``cargo test``), and the geometric
+       check on two built fractional arrays in ``tests/test_geometry.py``.
+   * - 17
+     - The loop bench's default gmin stepping is ngspice's dynamic one.
+     - With fixed decade steps the resized bias failed gmin stepping at up
+       to 5 of 77 corners, and ngspice's fallback, a transient operating
+       point, read T 5 % low (0.652 against 0.689 at fs, 1.8 V, 80 °C).
+     - Medium
+     - ``--gmin-steps 1``, ngspice's dynamic gmin stepping, is the
+       default, followed by 50 source steps. The bench still refuses a
+       transient fallback.
+     - ``tests/test_loop.py`` (the counts in the deck, the stiff case at
+       the defaults and with fixed steps) and the 17 decks that had
+       failed, rerun by hand with the new options.
+   * - 18
+     - The pd bench's ON operating point landed in the zero-current state
+       without the start-up.
+     - With the start-up removed, the operating point with PD low found the
+       zero-current state at 10 of the 77 corners (all at 80 °C). The bench
+       then refused the run, and signoff's faults check counts an error as
+       no catch, so ``startup_removed`` went uncaught.
+     - High
+     - The bench sets nodesets on PG (VDD − 1.2 V) and NG (0.65 V), near
+       their ON levels at every corner. They guide only Newton's first
+       iterations. On the healthy block they moved ion_ua by at most
+       0.02 %, t90 by at most 0.2 ns and ipd_ua, a current of tens of
+       nanoamperes against the 1 µA row, by up to 7 %. After extraction PG and NG must
+       be labelled in the top cell (``tuspa:fault:startup_removed``).
+     - The fault ``startup_removed`` in ``make corners``, and the pd
+       stand-ins in ``tests/test_benches.py``, which now carry PG and NG.
+   * - 19
+     - The characterised gate resistance is a bound, not a measurement.
+     - The kit's nfet_01v8 model has no gate current (``igcmod`` and
+       ``igbmod`` are 0), so the gate's leakage cannot be measured.
+     - Low
+     - ``char/core.sp`` prints ``r_in_ohm = 1e9``, the resistance that the
+       1 pA ``abstol`` bounds over its 1 mV step, with ``r_in_bound = 1``,
+       and ``core.csv`` says so in a comment. The thesis's bounds (3.41)
+       and (3.42) barely move with a gate resistance of 1 GΩ or more.
+     - ``tests/test_char.py`` (gate leaks of 0.9 and 1.1 GΩ on either
+       side of the bound).

@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the three CI corners and over 40 mismatch samples (see `doc/block-sky130.md`). Its layout is not drawn yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its layout is not drawn yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -30,7 +30,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values (see `doc/block-sky130.md`) |
-| `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design` on it (`JOBS`, default 2, sets signoff's cores) |
+| `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.2 --max-strips 24`) |
 | `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`) |
@@ -381,7 +381,7 @@ Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched 
 [[bench]]
 name = "loop"
 cell = "pfbamp"
-command = "python3 benches/loop.py --cell pfbamp --vcm 1.367"
+command = "python3 benches/loop.py --cell pfbamp --vcm 1.377"
 ```
 
 The bench reads the netlist in `$SIGNOFF_NETLIST` and flattens the cell into its leaves, which are the element lines and the instances of subcircuits that the file does not define, such as the kit's transistors. Nets take hierarchical names joined with dots (`x1.XP`). A pair finger is an `M` element, or a leaf whose subcircuit name holds `fet` or `mos`, with its gate on XP or XN. That is a net whose last component, after `.`, `_` or `/`, is XP or XN, or one of its RC pieces such as `x1_XP__2` or `x1_XP__label0xt7` in Magic's resistance extraction. The bench moves every such gate to LOOP_GP or LOOP_GN and drives these from B sources at the mean of XP and XN plus or minus half of LOOP_VT. Where only pieces of a net are left, the lowest-numbered piece stands for the net. The common-mode loop stays closed and the differential loop is open at DC, so the pair sits at its balanced point even when T is above 1.
@@ -417,4 +417,4 @@ tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
 
 which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with. `tuspa build` takes R1 and R2 from the file that `tuspa design` writes when a resistor array names `r1_strips` or `r2_strips` (see Describing a resistor array).
 
-The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.367 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. At commit 8a130ce the 117 rows gave a = gm·R_out from 5.889 (ss_low_1v62_80c) to 6.508 (tt_sample_20), ±5.0 % about the middle, and `tuspa design` found no choice that holds every row. Its best, the present R1 = 2 and R2 = 12 strips, misses only at tt_sample_20, where T is 0.7414 against 0.74. With fractional strips, `tuspa design --kit sky130` at commit 7e281ec chose R1 = 2.75 and R2 = 18.75 strips (14 and 30 strips taken), which hold every row of the same file with a worst T of 0.7143 at tt_sample_20. With `--finest 1` it tries whole even counts only and again finds R1 = 2 and R2 = 12 the best, failing at tt_sample_20. The block is not rebuilt with the new values yet. `doc/design-method.md` describes the measurement and these results.
+The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.377 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. `make char` then runs `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24`, which holds GBW 20 % above its row in the model for the layout's wiring and keeps R1 and R2 to at most 24 strips a side. At commit b39c3e7 the 117 rows gave a = gm·R_out from 6.041 (ss_low_1v62_80c) to 6.617 (tt_sample_23), ±4.5 % about the middle, and the chooser took R1 = 2 and R2 = 12.25 strips, with a worst T of 0.7286 at tt_sample_23 in its model. `tuspa build` reads them from `design/sky130/feedback.toml`. `doc/design-method.md` describes the measurement, and `doc/study-sky130.md` the sizing around it.

@@ -1,14 +1,14 @@
 # pfbamp on SKY130
 
-`pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.71, below the 0.75 row and far from the latch at 1.
+`pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 the block exists as a schematic only. Its SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, and every row of the specification, and every project row that has a bench, is met on the schematic at the three CI corners and over 40 mismatch samples. signoff judges the rows after extraction, so they stay open in `signoff/pending` until the layout is drawn (issue 7).
+On SKY130 the block exists as a schematic only. Its SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction, so they stay open in `signoff/pending` until the layout is drawn (issues 17 and 18). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| INP, INN | input | differential input, at 1.367 V common mode |
+| INP, INN | input | differential input, at 1.377 V common mode, or at 1.377 V scaled by VDD/1.8 |
 | OUTP, OUTN | output | differential output, OUTP rises when INP rises |
 | PD | input | power-down, asserted high |
 | VDD | supply | 1.8 V, from 1.62 to 1.98 V |
@@ -32,29 +32,30 @@ Drive the inputs from a low-resistance source. A driver resistance adds to R1 an
 
 | device | kind | size | value at tt |
 |---|---|---|---|
-| pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 356 µA and gm = 6.7 mS per device |
-| RL | `res_array`, res_high_po | 4 strips of 2.85/1.04 µm a side | 1047 Ω |
-| R1 | same array | 2 strips a side | 523 Ω |
-| R2 | same array | 12 strips a side | 3140 Ω |
-| tail | `mirror_cascode`, nfet_01v8 | `D O O O O O R O O O O O D`, 4/0.5 µm | 10 × the bias's reference |
+| pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 313 µA and gm = 6.0 mS per device |
+| RL | `res_array`, res_high_po | 4.5 strips of 2.85/1.04 µm a side (4 in series, then 2 in parallel) | 1178 Ω |
+| R1 | same array | 2 strips a side, from `feedback.toml` | 523 Ω |
+| R2 | same array | 12.25 strips a side (12 in series, then 4 in parallel), from `feedback.toml` | 3206 Ω |
+| tail | `mirror_cascode`, nfet_01v8 | `D O O O O O R O O O O O D`, 5/0.625 µm | 10 × the bias's reference |
 | header | pfet_01v8 | 8 fingers of 5/0.15 µm | on while PD is low |
 
-RL, R1 and R2 are strips of one array of 40 (`d F G F G P N ... d`), in which every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. The array's rule of one centroid allows even strip counts only, which is why RL has 4 strips and not 3.
+RL, R1 and R2 are strips of one array of 50, dummies included, made by the compiler from their strip counts. Each resistor, and each part of it, is spread over the left half and mirrored, so every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
 
-The header carries the common-mode current of both loads, about 0.7 mA, and drops 60 mV at tt. It is off in power-down, so that no current flows from VDD through RL, R2 and R1 into an input held at its common mode.
+The header carries the common-mode current of both loads, about 0.63 mA at tt. It is off in power-down, so that no current flows from VDD through RL, R2 and R1 into an input held at its common mode.
 
 ## Bias
 
-The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 times MN1 and has R0 at its source, and the PMOS mirror MP1 and MP2 forces equal currents into both. The loop settles where gm of MN1 is set by R0, about 71 µA at tt. MN1's fingers have the W/L of a pair finger (24) and carry the current of a pair finger, so the pair's gm follows 1/R0 and gm·RL follows RL/R0, a ratio of strips.
+The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 times MN1 and has R0 at its source, and the PMOS mirror MP1 and MP2 forces equal currents into both. The loop settles where gm of MN1 is set by R0, about 31 µA at tt. MN1 has the W/L of two pair fingers (48) and carries their current, so the pair's gm follows 1/R0 and gm·RL follows RL/R0, a ratio of strips. MP4 is twice MP2 and feeds NBIAS with twice the loop current, a tenth of the tail.
 
 | device | kind | size | function |
 |---|---|---|---|
-| MN1 | nfet_01v8 | 4 × 12/0.5 µm | gm device, with its gate on NG |
-| MN2 | nfet_01v8 | 44 × 12/0.5 µm | K = 11, source on R0 |
-| R0 | res_high_po | 5 strips of 2.85/1.04 µm | 1308 Ω at tt |
+| MN1 | nfet_01v8 | 2 × 16.8/0.7 µm | gm device, with its gate on NG |
+| MN2 | nfet_01v8 | 22 × 16.8/0.7 µm | K = 11, source on R0 |
+| R0 | res_high_po | 11 strips of 2.85/1.04 µm | 2878 Ω at tt |
 | MC1, MC2 | nfet_01v8 | 2 × 5/0.15 µm each | cascodes of MN1 and MN2, gates on NCAS |
-| MP1, MP2, MP4 | pfet_01v8 | 8 × 8/2 µm each | mirror; MP2 is the diode on PG, MP4 feeds NBIAS |
-| MP3 | pfet_01v8 | 2 × 8/2 µm | a quarter of the current, into MCAS |
+| MP1, MP2 | pfet_01v8 | 4 × 8/2 µm each | mirror; MP2 is the diode on PG |
+| MP4 | pfet_01v8 | 8 × 8/2 µm | twice the loop current, into NBIAS |
+| MP3 | pfet_01v8 | 2 × 8/2 µm | half the loop current, into MCAS |
 | MCAS | nfet_01v8 | 1 × 1/2 µm | diode that sets NCAS |
 | su_pull | pfet_01v8 | 0.42/8 µm | weak pull-up of SU while PD is low |
 | su_sense | nfet_01v8 | 4/0.15 µm | pulls SU low once NG has risen |
@@ -65,7 +66,7 @@ The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 time
 
 The start-up needs no supply edge. While NG is low, su_pull lifts SU, and su_inject pulls PG down until the loop conducts and su_sense, gated by NG, pulls SU back to about 18 mV. With PD high every bias node is held at its zero-current state and su_pull is off, so the start-up draws nothing.
 
-A probe deck of the operating point, run outside the project at the three CI corners on the views of commit 24fda39 and not committed, found the tail's cascode saturated at each with the inputs at 1.376 V, the common mode of the first sizing. At slow it had 0.22 V against a saturation voltage of 0.20 V. MCAS sets NCAS at 1.15 V at tt, which leaves about 0.27 V across each of the bottom and the cascode fingers of the tail with the inputs at 1.367 V (`make hand-checks`). The same probe found 66 mV across MC2 at slow, against a saturation voltage of 124 mV, because the PMOS diode takes 1.22 V of the 1.62 V supply. The bias current is still set by the beta multiplier there, and the rows hold.
+At tt the tail's bottom fingers have 0.269 V across them against a saturation voltage of 0.158 V, and its cascode fingers 0.292 V against 0.160 V (`make hand-checks`). At 1.62 V the margin is gone at some corners. `char/headroom.sp` reads VDS against VDSAT of every cascoded finger over the grid at both ends of the input common mode, and finds MC2 and, with the inputs at the scaled level, the tail's cascode in triode at the hot corners, while the bottom devices that set the currents stay saturated. Every row holds there (`doc/study-sky130.md`, Headroom).
 
 ## Input common mode
 
@@ -77,11 +78,11 @@ signoff sim signoff/pfbamp_sky130.toml vcm --schematic --samples 0
 
 | corner | output common mode with the inputs at it | current through each R1 there |
 |---|---|---|
-| tt, 1.8 V | 1.3667 V | 23 pA |
-| slow, 1.62 V | 1.1377 V | 12 pA |
-| fast, 1.98 V | 1.5690 V | −35 pA |
+| tt, 1.8 V | 1.3774 V | 28 pA |
+| slow, 1.62 V | 1.1434 V | 14 pA |
+| fast, 1.98 V | 1.5802 V | −69 pA |
 
-These come from that command at commit 24fda39, which holds the final sizing. At tt it gave 1.3667 V, so every bench and the loop bench (`--vcm 1.367`) hold the inputs at 1.367 V. At the other corners the same fixed input level is used, and the difference to the output common mode drives a current through R1 and R2. At fast the outputs sit about 0.2 V above the inputs, so about 55 µA per side flows from VDD into the input sources, and the row supply_current carries it.
+These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every bench and the loop bench (`--vcm 1.377`) hold the inputs at 1.377 V. At the other corners the same fixed input level is used, and the difference to the output common mode drives a current through R1 and R2. At fs with low passives, 1.98 V and 80 °C the outputs sit 80 mV above the inputs, so about 25 µA per side flows from VDD into the input sources, and the row supply_current carries it. With the inputs at 1.377 V scaled by VDD/1.8 the current flows the other way at high supply, and the project row input_cm_supply holds the supply at both levels.
 
 ## Benches
 
@@ -92,56 +93,60 @@ These come from that command at commit 24fda39, which holds the final sizing. At
 | loop | `benches/loop.py` | `abeta` | T from two opposite injections at the pair's rewired gates |
 | ac | `benches/ac.sp` | `gbw_ghz`, `f3db_mhz` | H_DC × f−3dB of OUTP − OUTN with 50 fF from each output to VSS |
 | offset | `benches/offset.sp` | `vos_mv` | a servo of gain 10⁴ drives INP − INN until OUTP = OUTN |
-| power | `benches/power.sp` | `idd_ma` | VDD current with PD low and the inputs at 1.367 V |
+| power | `benches/power.sp` | `idd_ma` | VDD current with PD low and the inputs at 1.377 V, or with `cm_scale = 1` at 1.377 V scaled by VDD/1.8 |
 | pd | `benches/pd.sp` | `ipd_ua`, `ion_ua`, `t90_ns` | VDD current with PD high; time from PD falling to the last entry of the tail current into 90 % to 110 % of its ON value |
 | hysteresis | `benches/hysteresis.sp` | `hyst_mv`, `least_gain` | INP − INN ramped from −100 to +100 mV and back, 10 µs each way, read every 2 mV |
 | startup | `benches/startup.sp` | `ion_ratio` (three), `t_on_us` | three copies with PD low: VDD ramps of 10 ns and 10 µs, and VDD steady from the zero-current state |
 
-The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 4/0.5 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.576 V. The ON value is the replica's current in an operating point of the same netlist with PD low. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner reads 1900 ns.
+The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner of the grid reads 1900 ns.
+
+Two decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, and `char/headroom.sp` prints VDS and VDSAT of every cascoded finger. You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`).
 
 `tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, and it must refuse a missing cell, a cut-off cell file, a run without a solution and an aborted transient wherever a bench can meet them.
 
-The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. With R2 cut to 4 strips (T = 1.30) the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
+The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
 ## Results
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` at commit c02730e, on the schematic. The verdict was `SIGNOFF OPEN`: every row below was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The faults check caught all six planted faults. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
+These figures come from `make corners KIT=sky130` (`signoff run signoff/pfbamp_sky130.toml -D grid=full`) at commit 00f33fa, on the schematic, at the seven CI corners. `doc/corners-sky130.md` gives every row's worst corner over all 77. Every row was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| gain_enhancement | dc.gain_enh_db | at least 6 dB | 7.88 dB | 7.82 dB | 7.89 dB |
-| loop_gain | loop.abeta | at most 0.75 | 0.712 | 0.707 | 0.712 |
-| gbw | ac.gbw_ghz | at least 2 GHz | 2.94 GHz | 2.57 GHz | 3.40 GHz |
-| supply_current | power.idd_ma | at most 1.2 mA | 0.945 mA | 0.837 mA | 1.145 mA |
-| bias_settling | pd.t90_ns | at most 100 ns | 38.4 ns | 52.2 ns | 29.0 ns |
-| powerdown_current | pd.ipd_ua | at most 1 µA | 0.46 nA | 1.23 nA | 1.29 nA |
-| hysteresis (project) | hysteresis.hyst_mv | at most 10 mV | 0.46 mV | 0.51 mV | 0.40 mV |
-| hysteresis_slope (project) | hysteresis.least_gain | above 0 | 1.26 | 1.59 | 1.13 |
-| startup (project) | startup.ion_ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 |
+| row | limit | tt | slow | fast | ff, high passives, 1.98 V, 80 °C | ss, low passives, 1.62 V, 0 °C | fs, high passives, 1.62 V, 80 °C | fs, low passives, 1.98 V, 80 °C |
+|---|---|---|---|---|---|---|---|---|
+| gain_enhancement | at least 6 dB | 7.26 dB | 7.29 dB | 7.24 dB | 7.93 dB | **6.56 dB** | 7.42 dB | 7.18 dB |
+| loop_gain | at most 0.75 | 0.695 | 0.693 | 0.694 | **0.718** | 0.668 | 0.698 | 0.692 |
+| gbw | at least 2 GHz | 2.81 GHz | 2.45 GHz | 3.27 GHz | 2.45 GHz | 3.26 GHz | **2.41 GHz** | 3.21 GHz |
+| supply_current | at most 1.2 mA | 0.770 mA | 0.673 mA | 0.945 mA | 0.806 mA | 0.764 mA | 0.674 mA | **1.075 mA** |
+| bias_settling | at most 100 ns | 43.2 ns | **57.4 ns** | 34.0 ns | 39.4 ns | 52.2 ns | 54.0 ns | 40.8 ns |
+| powerdown_current | at most 1 µA | 0.45 nA | 1.2 nA | 1.3 nA | 96 nA | 0.04 nA | 29 nA | 55 nA |
+| hysteresis (project) | at most 10 mV | 0.43 mV | 0.49 mV | 0.37 mV | 0.62 mV | 0.29 mV | 0.52 mV | 0.37 mV |
+| hysteresis_slope (project) | above 0 | 1.26 | 1.58 | 1.13 | 1.49 | 1.21 | 1.56 | 1.68 |
+| startup (project) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 
-Beside the rows, the benches printed these figures.
+The worst of each row is in bold. With the inputs at the level scaled by VDD/1.8 the supply current is at most 1.015 mA (project row input_cm_supply).
+
+Beside the rows, the benches printed these figures at tt, slow and fast.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| H_DC of `pfbamp` (dc.h_dc) | 15.52 | 15.19 | 15.56 |
-| A_DC of `amp_open` (dc.a_dc) | 6.26 | 6.17 | 6.28 |
-| f−3dB with 50 fF (ac.f3db_mhz) | 189 MHz | 169 MHz | 219 MHz |
-| tail replica, ON (pd.ion_ua, a tenth of the tail) | 71.2 µA | 69.5 µA | 78.9 µA |
-| start-up after a 10 ns ramp, 10 µs ramp and from rest (startup.t_on_us) | 0.043, 7.87, 0.036 µs | 0.053, 8.49, 0.049 µs | 0.036, 7.29, 0.027 µs |
+| H_DC of `pfbamp` (dc.h_dc) | 14.65 | 14.56 | 14.63 |
+| A_DC of `amp_open` (dc.a_dc) | 6.35 | 6.29 | 6.36 |
+| f−3dB with 50 fF (ac.f3db_mhz) | 192 MHz | 168 MHz | 223 MHz |
+| tail replica, ON (pd.ion_ua, a tenth of the tail) | 62.7 µA | 61.6 µA | 69.3 µA |
+| start-up after a 10 ns ramp, 10 µs ramp and from rest (startup.t_on_us) | 0.050, 7.70, 0.039 µs | 0.063, 8.29, 0.055 µs | 0.039, 7.14, 0.032 µs |
 
-The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended, and every copy's current lies within 0.0001 % of its ON value 2 µs after it.
+The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended.
 
 The 40 Monte Carlo samples run at tt with signoff's fixed seeds.
 
-| row | figure | limit | result over 40 samples |
-|---|---|---|---|
-| loop_gain_mc | loop.abeta | at most 0.75 in each | 0.680 to 0.732, mean 0.711, sigma 0.0124 |
-| offset_sigma | offset.vos_mv | sigma at most 2.5 mV | 1.485 mV |
-| offset_3sigma | offset.vos_mv | mean ± 3 sigma within ±7.5 mV | −4.84 to 4.08 mV (mean −0.38 mV, samples from −3.50 to 3.16 mV) |
-| hysteresis_mc (project) | hysteresis.hyst_mv | at most 10 mV in each | 0.36 to 0.55 mV |
-| hysteresis_slope_mc (project) | hysteresis.least_gain | above 0 in each | 1.17 to 1.28 |
+| row | limit | result over 40 samples |
+|---|---|---|
+| loop_gain_mc | at most 0.75 in each | 0.655 to 0.723, mean 0.697, sigma 0.0146 |
+| offset_sigma | sigma at most 2.5 mV | 1.235 mV |
+| offset_3sigma | mean ± 3 sigma within ±7.5 mV | −4.24 to 3.16 mV (mean −0.54 mV, samples from −3.18 to 2.54 mV) |
+| hysteresis_mc (project) | at most 10 mV in each | 0.32 to 0.54 mV |
+| hysteresis_slope_mc (project) | above 0 in each | 1.19 to 1.28 |
 
-The first sizing (commit e031796, MCAS of 1/4 µm and 4 PMOS fingers a mirror device) also met every row, with T from 0.689 to 0.709 at the corners and a sigma of 0.0133 over the samples, but its tail's cascode worked in triode. The design review (`doc/design_review.rst`, change 13) gives both sets of figures.
+Over 1000 samples T had a mean of 0.6946 and a sigma of 0.0125, and no sample read above 0.729 (`doc/study-sky130.md`).
 
 ## Hand checks
 
@@ -149,23 +154,23 @@ Each kind of figure that signoff does not re-simulate in another way is compared
 
 | figure | bench at tt | by hand | deck | tolerance |
 |---|---|---|---|---|
-| T | 0.7117 (loop.abeta) | 0.7146, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
-| GBW | 2.940 GHz (ac.gbw_ghz) | 3.043 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
-| offset sigma | 1.485 mV over 40 samples | 1.459 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
-| idd | 0.9446 mA (power.idd_ma) | 0.9446 mA as the sum of the branch currents, 0.9489 mA from the mirror ratios | `hand_bias.sp` | 0.1 % and 2 % |
-| tail current | 71.17 µA (pd.ion_ua) | 71.14 µA, a tenth of the tail's 711.4 µA | `hand_bias.sp` | 2 % |
-| t90 | 38.4 ns (pd.t90_ns) | 31.1 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
+| T | 0.6947 (loop.abeta) | 0.6972, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
+| GBW | 2.813 GHz (ac.gbw_ghz) | 2.923 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
+| offset sigma | 1.235 mV over 40 samples | 1.406 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
+| idd | 0.7697 mA (power.idd_ma) | 0.7697 mA as the sum of the branch currents, 0.7721 mA from the design's ratios | `hand_bias.sp` | 0.1 % and 2 % |
+| tail current | 62.69 µA (pd.ion_ua) | 62.69 µA, a tenth of the tail's 626.9 µA | `hand_bias.sp` | 2 % |
+| t90 | 43.2 ns (pd.t90_ns) | 38.9 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
 
-The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 7 % more without the strips' capacitance, and 50 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense.
+The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, R2's group of four among them, split evenly between the two ends of each resistor.
 
-The offset deck also shifts the VT of every A finger by 2 mV and finds the offset moving by 1.105 times that, against 1.114 from the thesis's factor (1 + R1/R2)·gm·R2/(1 + gm·R2), and it lengthens one RL by 1 % and finds 0.592 mV against 0.593 mV by hand. Both have the right sign. By Pelgrom's law one finger of 6/0.25 µm has a VT sigma of 3.56 mV, and one strip a resistance sigma of 1.77 %. The pair gives 1.26 mV of the input-referred sigma, the loads 0.74 mV, and R1 against R2 almost nothing.
+The offset deck also shifts the VT of every A finger by 2 mV and finds the offset moving by 1.097 times that, against 1.106 from the thesis's factor (1 + R1/R2)·gm·R2/(1 + gm·R2), and it lengthens one RL by 1 % and finds 0.574 mV against 0.575 mV by hand. Both have the right sign. By Pelgrom's law one finger of 6/0.25 µm has a VT sigma of 3.56 mV, and one strip a resistance sigma of 1.77 %. The pair gives 1.25 mV of the input-referred sigma, the loads 0.65 mV, and R1 against R2 almost nothing. A group of n strips in parallel carries 1/n³ of one strip's variance.
 
-In the t90 estimate the start-up lifts SU in 2.7 ns and pulls PG down in 9.6 ns, and then MP1, MP3 and MP4 charge NG (8.5 ns), NCAS (18.8 ns to 90 %) and NBIAS (3.5 ns) side by side. NCAS, with 322 fF and the 17.7 µA of MP3, sets the pace. The estimate comes out 19 % under the bench, because the currents are taken at their ON values while the nodes are still charging. A time constant of a factor of 2 either way would fail the 40 % tolerance.
+In the t90 estimate the start-up lifts SU in 2.4 ns and pulls PG down in 6.8 ns, and then MP1, MP3 and MP4 charge NG (17.6 ns), NCAS (29.7 ns to 90 %) and NBIAS (5.7 ns) side by side. NCAS, with 464 fF and the 15.6 µA of MP3, sets the pace. The estimate comes out 10 % under the bench, because the currents are taken at their ON values while the nodes are still charging. A time constant of a factor of 2 either way would fail the 40 % tolerance.
 
-The deck also fails when a tail finger's VDS is under its VDSAT at tt. The bottom fingers have 0.276 V against 0.166 V, and the cascode fingers 0.269 V against 0.169 V.
+The deck also fails when a tail finger's VDS is under its VDSAT at tt.
 
-These figures come from `make hand-checks` at commit c02730e plus the updated bench figures in the decks.
+These figures come from `make hand-checks` at commit ca30fd3, with the bench figures of b39c3e7 typed into the decks (the offset sigma from `signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt`).
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 7). The rows with a driver resistance (loop_gain_rs and the hysteresis rows with Rs,max) and the input common-mode range (input_cm) have no bench yet. The 45-corner grid, the crossing runs and `make char` come with issue 6. The fault `pair_narrow` needs a width for each pair device in the pair's description.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The rows with a driver resistance (loop_gain_rs and the hysteresis rows with Rs,max), the step row and the rows of the dc, loop and ac benches at both ends of the input common mode (input_cm) have no bench or row yet (issue 16). The fault `pair_narrow` needs a width for each pair device in the pair's description.

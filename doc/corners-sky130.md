@@ -1,6 +1,6 @@
 # pfbamp on SKY130 over the full grid
 
-This page summarises one run of `make corners KIT=sky130`, which calls `signoff run signoff/pfbamp_sky130.toml -D grid=full`. It ran on a clean clone of commit 3452da1, on the schematic, because `pfbamp` has no layout yet. The run holds every bench except the Monte Carlo at 77 corners, and the Monte Carlo rows over the 40 fixed samples at tt.
+This page summarises one run of `make corners KIT=sky130`, which calls `signoff run signoff/pfbamp_sky130.toml -D grid=full`. It ran on a clean clone of commit 00f33fa, on the schematic, because `pfbamp` has no layout yet. The run holds every bench except the Monte Carlo at 77 corners, and the Monte Carlo rows over the 40 fixed samples at tt.
 
 ## Corners
 
@@ -24,7 +24,7 @@ All four of the project's CI corners are crossings.
 | fs_high_1v62_80c (fs, high passives, 1.62 V, 80 °C) | gbw |
 | fs_low_1v98_80c (fs, low passives, 1.98 V, 80 °C) | supply_current and input_cm_supply |
 
-They were chosen from the study runs of the sizing that commit b39c3e7 holds (`doc/study-sky130.md`), and this run confirms each as the worst corner of its row. Choose them again from `make corners` after every change to the bias or the pair. The step row, whose worst overshoot corner would join them, is not built yet.
+They were chosen from the study runs of the sizing that commit b39c3e7 holds (`doc/study-sky130.md`), and this run confirms each as the worst corner of its row. An earlier run at 3452da1 gave the same figures. Choose them again from `make corners` after every change to the bias or the pair. The step row, whose worst overshoot corner would join them, is not built yet.
 
 ## Results
 
@@ -50,7 +50,16 @@ Every row of the specification and every project row with a bench was met on the
 
 Over the 40 samples T had a mean of 0.6967 and a sigma of 0.0146, and the offset a mean of −0.540 mV and a sigma of 1.235 mV. The supply current is highest at the three hot, high-supply corners with low passives (fs, ss and tt, 1.0747 to 1.0753 mA), where the bias current is highest. With the inputs at the level scaled by VDD/1.8 the supply at that corner falls to 1.015 mA, because the inputs then sit above the outputs and feed current in.
 
-The planted faults of the configuration run on every corner of the file too. MARK
+The planted faults of the configuration run on every corner of the file too, and the faults check caught all six. The verdict was `SIGNOFF OPEN`, with lvs open for `guard_ring` (a 'tool:' row) and the spec rows open until the layout exists. The whole run took about 20 minutes on a machine of 8 cores that other runs shared (spec 324 s, faults 788 s).
+
+| fault | caught by | figure under the fault |
+|---|---|---|
+| r2_cut | spec:loop_gain/schematic | T 1.217 to 1.308 at all 77 corners |
+| r2_cut_slope | spec:hysteresis_slope/schematic | least slope below 0 at 70 of 77 corners, −16.5 at tt_1v98_27c |
+| startup_removed | spec:bias_settling/schematic | t90 1900 ns, the run's length, at all 77 corners |
+| dummy_removed, aabb_tiling, ring_gap | `make check-geometry KIT=sky130` | as in the README |
+
+Under r2_cut the least slope stays positive at 7 corners (0.18 to 0.70). The bench printed 597 to 787 mV of hysteresis at those corners in the same runs, so the hysteresis row, which the fault does not name, would see the latch there. Why the slope stays positive there was not looked into.
 
 ## What this run does not cover
 

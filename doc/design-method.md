@@ -62,9 +62,9 @@ R1 and R2 are made of the same strips as RL and R0, so at a row they are their v
 
 ## Characterising the core
 
-`make char KIT=sky130` builds the views, runs `signoff sim signoff/char_sky130.toml char --schematic -D grid=full -j 2` (`JOBS` sets the cores), reads every run with `char/core_csv.py` and runs `tuspa design --kit sky130`. signoff draws the corners from the configuration's corner files (77 with `grid=full`) and its own 40 samples at tt, and it keeps each run's `run.log` in `build/signoff/char_sky130/spec/char/CORNER/` or `.../tt_sample_N/`. The configuration holds only characterisation rows on the char figures (A_DC above 1, and A_DC within 2 % of gm·R_out), and `signoff run` is never run on it. `char/core_csv.py` refuses, and writes nothing, when a corner or sample has no run, a figure is missing, garbled, not a number, nan or printed twice, a run reports an ngspice error, or a folder holds a run that the configuration does not name.
+`make char KIT=sky130` builds the views, runs `signoff sim signoff/char_sky130.toml char --schematic -D grid=full -j 2` (`JOBS` sets the cores), reads every run with `char/core_csv.py` and runs `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24` (`DESIGN_ARGS` sets the arguments). The GBW margin of 20 % leaves the layout's wiring its share of the GBW row, and the limit of 24 strips a side keeps the chooser from taking groups of eight parallel strips for a hundredth of T. signoff draws the corners from the configuration's corner files (77 with `grid=full`) and its own 40 samples at tt, and it keeps each run's `run.log` in `build/signoff/char_sky130/spec/char/CORNER/` or `.../tt_sample_N/`. The configuration holds only characterisation rows on the char figures (A_DC above 1, and A_DC within 2 % of gm·R_out), and `signoff run` is never run on it. `char/core_csv.py` refuses, and writes nothing, when a corner or sample has no run, a figure is missing, garbled, not a number, nan or printed twice, a run reports an ngspice error, or a folder holds a run that the configuration does not name.
 
-The deck `char/core.sp` feeds `amp_open` from its own `bias_cgm`, with both inputs at the common mode `vcm` (a `.param` of the deck, 1.367 V today) and a differential input VD split evenly between them.
+The deck `char/core.sp` feeds `amp_open` from its own `bias_cgm`, with both inputs at the common mode `vcm` (a `.param` of the deck, 1.377 V today) and a differential input VD split evenly between them.
 
 | column | how `char/core.sp` measures it |
 |---|---|
@@ -78,11 +78,11 @@ The deck `char/core.sp` feeds `amp_open` from its own `bias_cgm`, with both inpu
 | `cgd_ff` | Cgd of one pair device, its overlap included |
 | `cout_ff` | Cdd less Cgd of one pair device, plus half the capacitance of the RL and R2 chains |
 
-The figures of one device are the mean of devices A and B, which is also what the differential measurements at the ports give. The kit reports cgg, cgd and cdd without overlap and junction, and cgd as the negative dQg/dVd, so the deck adds the overlaps and the drain junction as `tests/cases/spice/hand_pair_op.sp` does. Each chain's capacitance to the substrate is measured at 1 MHz on the separate `amp_res` and split half to each end, as in `amp_pfb`, so it is that of the array as built (R1 = 2 and R2 = 12 strips). After R1 and R2 change, rebuild the views and run `make char` again. The operating point is read by the schematic's device names, so the run uses `--schematic`. In a mismatch sample the separate array and strip draw their own mismatch, so `rl_ohm` and `r_unit_ohm` are strips of the same statistics, not those inside `amp_open`.
+The figures of one device are the mean of devices A and B, which is also what the differential measurements at the ports give. The kit reports cgg, cgd and cdd without overlap and junction, and cgd as the negative dQg/dVd, so the deck adds the overlaps and the drain junction as `tests/cases/spice/hand_pair_op.sp` does. Each chain's capacitance to the substrate is measured at 1 MHz on the separate `amp_res` and split half to each end, as in `amp_pfb`, so it is that of the array as built, with the R1 and R2 of `design/sky130/feedback.toml`. After R1 and R2 change, rebuild the views and run `make char` again. The two runs converge at once, because R1 and R2 carry no DC current in `amp_open` and move only the strips' share of capacitance. The operating point is read by the schematic's device names, so the run uses `--schematic`. In a mismatch sample the separate array and strip draw their own mismatch, so `rl_ohm` and `r_unit_ohm` are strips of the same statistics, not those inside `amp_open`.
 
 The kit's nfet_01v8 has igcmod = igbmod = 0, so the gate draws no current and R_in is unbounded. Where the change of current into INP stays within abstol (1 pA), the deck prints the bound that abstol sets over the 1 mV step, 1 GΩ, with `r_in_bound = 1`, and `core.csv` names those rows in a comment. A gate conductance of 1 nS is 5 × 10⁻⁷ of G1 = 1/R1, which is 1.9 mS with R1 = 2 strips.
 
-The deck also prints the gm of the kit's operating point, which is 0.43 % above the gm at the ports at tt, because the kit places a source and a drain resistance (rsh times nrs and nrd) outside each finger's intrinsic device. A probe of one finger at the same bias, run in ngspice outside the project and not committed, read the same 0.43 % with the kit's nrs and nrd and no difference with both set to 0. The chooser's T at tt comes out 0.7117 with the gm at the ports, against 0.7146 with the operating point's gm in `hand_pair_op.sp` and 0.7117 from the loop bench (loop.abeta = 0.711746 at commit c02730e). The figures below come from `make char KIT=sky130 JOBS=2` and from `hand_pair_op.sp` run alone in ngspice, both at commit 8a130ce.
+The deck also prints the gm of the kit's operating point, which is 0.43 % above the gm at the ports at tt, because the kit places a source and a drain resistance (rsh times nrs and nrd) outside each finger's intrinsic device. A probe of one finger at the same bias, run in ngspice outside the project and not committed, read the same 0.43 % with the kit's nrs and nrd and no difference with both set to 0. The chooser's T at tt comes out 0.7117 with the gm at the ports, against 0.7146 with the operating point's gm in `hand_pair_op.sp` and 0.7117 from the loop bench (loop.abeta = 0.711746 at commit c02730e). The figures below come from `make char KIT=sky130 JOBS=2` and from `hand_pair_op.sp` run alone in ngspice, both at commit 8a130ce, on the first sizing (RL 4, R1 2 and R2 12 strips). They compare the two ways of reading the same operating point, so they were not run again after the resizing.
 
 | figure at tt | `make char` | `hand_pair_op.sp` |
 |---|---|---|
@@ -93,9 +93,9 @@ The deck also prints the gm of the kit's operating point, which is 0.43 % above 
 | strip capacitance | 0.9422 fF | 0.9422 fF |
 | gate and output node with the strips' share | 181.24 and 22.157 fF | 7 and 8 strips added in its model, the same |
 
-Over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 (ss_low_1v62_80c) to 6.488 (ff_high_1v98_80c) over the 77 corners and from 6.066 (tt_sample_17) to 6.508 (tt_sample_20) over the 40 samples. The whole spread is ±5.0 % about 6.198. `tuspa design` then found no choice that holds every row. Its best, R1 = 2 and R2 = 12 strips (the cell as built), holds every row but tt_sample_20, where T is 0.7414 against 0.75 less the 0.01 margin, and it wrote no `feedback.toml`. This was before the chooser tried fractional strips, and with `--finest 1` it still finds that best.
+On the first sizing (commit 8a130ce), over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 to 6.508, ±5.0 % about 6.198, and with whole strips only the chooser found no choice that held every row. Its best, R1 = 2 and R2 = 12 strips, failed at tt_sample_20, where T was 0.7414 against 0.75 less the 0.01 margin. On the same file at commit 7e281ec, with fractional strips and its default margins, it chose R1 = 2.75 and R2 = 18.75 strips, with a worst T of 0.7143 but a least GBW of 2.135 GHz in its model, 44 strips a side for R1 and R2 together.
 
-At commit 7e281ec, `tuspa design --kit sky130` on the same file tried 293 values for R1 and for R2 and chose R1 = 2.75 strips (2 in series and three groups of 4, 719.6 Ω) and R2 = 18.75 strips (18 in series and three groups of 4, 4906.6 Ω), which hold every row. The worst T was 0.7143 at tt_sample_20, the worst gain enhancement 6.79 dB at ss_low_1v62_80c and the least GBW 2.135 GHz at ff_high_1v62_80c. With those strips the 6 dB and T rows allow a from 5.593 to 6.846 at tt (±10.1 %). With `--finest 2` the best was R1 = 2.5 and R2 = 16.5 strips, with a worst T of 0.7213. Ranking the 85849 pairs took 0.05 s, and the whole run 6.2 s, most of which is the thesis's search at every row. A scratch test, not committed, that ranked every pair without stopping early took 2.5 s in a release build. With those strips the 6 dB and T rows allow a from 5.633 to 6.600 at tt (±7.9 %). The worst gain enhancement was 6.78 dB at ss_low_1v62_80c and the least GBW 2.601 GHz at fs_high_1v62_80c. The corner file behind this run was a scratch file of the 74 corners beyond tt, slow and fast, in place of `signoff/corners_sky130_full.toml`, which is not committed yet.
+The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char KIT=sky130` characterised the resized core, and a ran from 6.041 (ss_low_1v62_80c) to 6.617 (tt_sample_23), ±4.5 % about 6.329. `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24` tried 76 values for R1 and for R2 (5776 pairs) and chose R1 = 2 strips and R2 = 12.25 strips (12 in series and a group of 4), which hold every row. In its model the worst T was 0.7286 at tt_sample_23, the worst gain enhancement 6.42 dB at tt_sample_13 and the least GBW 2.494 GHz at fs_high_1v62_80c, and the 6 dB and T rows allow a from 5.906 to 6.861 at tt (±7.5 %). At tt the model's T, 0.6947, equals the loop bench's, and the bench reads at most 0.718 over the 77 corners and 0.723 over the 40 samples (`doc/corners-sky130.md`). With the default margins it chose R1 = 2.625 and R2 = 17.75 strips, 86 strips a side, with 2.126 GHz in its model.
 
 ## What is held at each row
 

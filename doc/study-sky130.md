@@ -72,7 +72,7 @@ Over 1000 samples at tt (`signoff sim signoff/pfbamp_sky130.toml loop offset --s
 | T (loop.abeta) | at most 0.75 in each | 0.6946 | 0.0125 | 0.6531 | 0.7290 | 0 of 1000 |
 | offset (offset.vos_mv) | sigma at most 2.5 mV, mean ± 3 sigma within ±7.5 mV | −0.050 mV | 1.387 mV | −3.97 mV | 4.89 mV | none (mean ± 3 sigma is −4.21 to 4.11 mV) |
 
-The limit on T lies 4.4 sigma above the mean, against 2.7 sigma at 2c669a4, where one sample of 1000 read 0.752. The 40 fixed samples of `make corners` gave a mean T of 0.6967 and a sigma of 0.0146, and an offset sigma of 1.235 mV.
+The limit on T lies 4.4 sigma above the mean, against 2.7 sigma at 2c669a4, where one sample of 1000 read 0.752. The 40 fixed samples of `make corners` at 00f33fa gave a mean T of 0.6967 and a sigma of 0.0146, and an offset sigma of 1.235 mV.
 
 ## The window for gm·RL
 
@@ -144,9 +144,22 @@ With the inputs at the scaled level, the dc, loop, ac and hysteresis benches hel
 
 R1 and R2 were chosen by `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24`, the arguments that `make char` passes. The GBW margin of 20 % holds GBW at 2.4 GHz in the chooser's model, which leaves the layout's wiring its share, and the limit of 24 strips a side keeps the array from growing into groups of eight parallel strips for a hundredth of T. With the chooser's own default margin of 5 % it chose R1 = 2.625 and R2 = 17.75 strips, 86 strips a side, with 2.13 GHz in the model.
 
-The worst corner and margin of each row over the 77 corners and the 40 samples, from `make corners KIT=sky130` at 3452da1 (see `doc/corners-sky130.md`), are tabled below.
+The worst corner and margin of each row over the 77 corners and the 40 samples, from `make corners KIT=sky130` at 00f33fa (see `doc/corners-sky130.md`), are tabled below.
 
-MARGINS
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| gain_enhancement | at least 6 dB | 6.56 dB | ss with low passives, 1.62 V, 0 °C | 0.56 dB |
+| loop_gain | at most 0.75 | 0.718 | ff with high passives, 1.98 V, 80 °C | 0.032 |
+| loop_gain_mc | at most 0.75 in each | 0.723 | sample 36 | 0.027 |
+| offset_sigma | at most 2.5 mV | 1.235 mV | 40 samples | 1.27 mV |
+| offset_3sigma | within ±7.5 mV | −4.24 mV | 40 samples | 3.26 mV |
+| gbw | at least 2 GHz | 2.411 GHz | fs with high passives, 1.62 V, 80 °C | 21 % |
+| supply_current and input_cm_supply | at most 1.2 mA | 1.075 mA | fs with low passives, 1.98 V, 80 °C, fixed level | 0.125 mA, 10 % |
+| bias_settling | at most 100 ns | 57.4 ns | slow | 42.6 ns |
+| powerdown_current | at most 1 µA | 0.096 µA | ff, 1.98 V, 80 °C | 0.904 µA |
+| hysteresis, and over 40 samples | at most 10 mV | 0.62 mV, 0.54 mV | ff with high passives, 1.98 V, 80 °C; sample 36 | 9.4 mV |
+| hysteresis_slope, and over 40 samples | above 0 | 1.03, 1.19 | ff with high passives, 1.98 V, 0 °C; sample 11 | |
+| startup | 0.9 to 1.1 | 1.000 | every corner | 0.1 |
 
 ## How the figures were made
 
@@ -155,7 +168,7 @@ MARGINS
 | attempts 0 to 12, and the pair and R1 ∥ R2 rows | `signoff sim` on scratch copies, as the section on attempts says | descriptions of each attempt on the benches of 2c669a4 |
 | attempt 13 | `signoff sim signoff/pfbamp_sky130.toml ... --schematic` | b39c3e7 |
 | the 1000 samples | `signoff sim signoff/pfbamp_sky130.toml loop offset --schematic --samples 1000 --corner tt` | 3452da1 |
-| current split | `signoff sim signoff/char_sky130.toml split --schematic --samples 0 -D grid=full` | 3452da1, and a copy of 2c669a4 |
+| current split | `signoff sim signoff/char_sky130.toml split --schematic --samples 0 -D grid=full` | ca30fd3, and a copy of 2c669a4 |
 | spread of a and the window | `make char KIT=sky130` | b39c3e7 |
 | headroom | `signoff sim signoff/char_sky130.toml headroom --schematic --samples 0 -D grid=full` | 3452da1, and a copy of 2c669a4 |
-| every row's worst corner | `make corners KIT=sky130` | 3452da1 |
+| every row's worst corner | `make corners KIT=sky130` | 00f33fa (and 3452da1, with the same figures) |
