@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 CORE_CSV = ROOT / "char" / "core_csv.py"
 DECK = ROOT / "char" / "core.sp"
+SPLIT = ROOT / "char" / "split.sp"
+HEADROOM = ROOT / "char" / "headroom.sp"
 SCRATCH = Path(tempfile.mkdtemp(prefix="test_char_"))
 atexit.register(shutil.rmtree, SCRATCH, True)
 
@@ -131,14 +133,14 @@ class Run:
 
 
 @functools.lru_cache(maxsize=None)
-def run_deck(*netlists):
-    """Run the char deck behind the kit's tt corner and the stand-in files, as signoff assembles a run."""
+def run_deck(*netlists, source=DECK):
+    """Run a char deck behind the kit's tt corner and the stand-in files, as signoff assembles a run."""
     folder = Path(tempfile.mkdtemp(dir=SCRATCH))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = ["* run of char/core.sp at tt, 1.8 V, 27 C", *kit_header(False), ".option seed=1", ".temp 27",
+    deck = [f"* run of char/{source.name} at tt, 1.8 V, 27 C", *kit_header(False), ".option seed=1", ".temp 27",
             ".param vdd=1.8"]
     deck += [(CASES / netlist).read_text() for netlist in netlists]
-    deck.append(DECK.read_text())
+    deck.append(source.read_text())
     (folder / "run.sp").write_text("\n".join(deck))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
@@ -187,6 +189,46 @@ def deck_refused(netlists, words):
     return run
 
 
+def split_reads(wants):
+    def run():
+        result = run_deck("standin_split.sp", source=SPLIT)
+        seen = []
+        for name, want, tolerance in wants:
+            value = result.figure(name)
+            if value is None or abs(value - want) > tolerance:
+                return False, f"{name} = {value}, want {want} within {tolerance}; {result.stdout[-300:]}"
+            seen.append(f"{name} {value:g}")
+        tail, idd = result.figure("tail_ua"), result.figure("idd_ua")
+        if abs(idd - tail - 184.6) > 0.1:
+            return False, f"idd_ua {idd} less tail_ua {tail} is not the 184.6 uA of bias and inputs"
+        return True, ", ".join(seen)
+    return run
+
+
+def least_margin(netlist, device):
+    def run():
+        result = run_deck(netlist, source=HEADROOM)
+        margins = {name[:-len("_margin_mv")]: float(values[0]) for name, values in result.printed.items()
+                   if name.endswith("_margin_mv") and name != "least_margin_mv"}
+        least = result.figure("least_margin_mv")
+        if result.code != 0 or least is None or len(margins) != 8:
+            return False, f"exit {result.code}, least {least}, {len(margins)} margins"
+        if min(margins, key=margins.get) != device or least != margins[device] or least >= 0:
+            return False, f"least_margin_mv {least}, margins {margins}, want {device}'s, below 0"
+        return True, f"least_margin_mv {least:.1f} = {device}_margin_mv"
+    return run
+
+
+def voided(netlist, source, words):
+    def run():
+        result = run_deck(netlist, source=source)
+        said = result.stdout + result.stderr
+        if "rror" not in said or words not in said:
+            return False, f"no ngspice error naming '{words}'; {said[-300:]}"
+        return True, f"ngspice reports an error, which voids the run in signoff"
+    return run
+
+
 IDEAL = [("a_dc", 4.545455, 1e-4), ("r_out_ohm", 909.0909, 1e-4), ("gm_ms", 5.0, 1e-4), ("a_ratio", 1.0, 1e-4),
          ("rl_ohm", 1000, 1e-4), ("c_load_ff", 4, 1e-3), ("c_r1_ff", 2, 1e-3), ("c_r2_ff", 12, 1e-3),
          ("r_unit_ohm", 261.683, 1e-4), ("r_in_ohm", 1e9, 1e-4), ("r_in_bound", 1, 0)]
@@ -227,6 +269,14 @@ CASES_RUN = [
     ("deck: no operating point", deck_refused(("standin_parts.sp", "standin_no_solution.sp"), "out of range for sqrt")),
     ("deck: no amp_open", deck_refused(("standin_parts.sp", "standin_no_amp_open.sp"), "unknown subckt")),
     ("deck: no bias, pair or array", deck_refused(("standin_ideal.sp",), "unknown subckt")),
+
+    ("split: tail, bias and input currents", split_reads([("bias_ua", 100.0, 0.1), ("input_ua", 84.6, 0.1),
+                                                          ("output_cm_v", 1.377, 1e-4)])),
+    ("split: no tail fingers", voided("standin_headroom_first.sp", SPLIT, "xmco")),
+    ("headroom: least margin on the first finger read", least_margin("standin_headroom_first.sp", "mn1")),
+    ("headroom: least margin on the last finger read", least_margin("standin_headroom_last.sp",
+                                                                    "tail_reference_cascode")),
+    ("headroom: a finger missing", voided("standin_headroom_missing.sp", HEADROOM, "xmcr1")),
 ]
 
 

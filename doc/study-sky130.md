@@ -16,7 +16,7 @@ The VDD current splits into the tail, the bias's own branches and the current th
 | VDD current, fixed level | 944.6 µA | 1308.4 µA | 769.7 µA | 1075.3 µA |
 | VDD current, level scaled by VDD/1.8 | 944.6 µA | 1248.1 µA | 769.7 µA | 1014.8 µA |
 
-The 2c669a4 column ran on a copy of that commit with `char/split.sp` set to its common mode of 1.367 V. At the hot corner the outputs sit about 80 mV above the fixed input level, so about 25 µA a side flows into the sources. At the level scaled by VDD the inputs sit above the outputs, the current reverses and the supply reads lower, so the fixed level is the end that sets the row. The bias's branches carried 3.25 times the beta multiplier's loop current (MN1, MN2, NBIAS and a quarter for NCAS), about a third of the tail. With no current into the sources the block still drew 1.26 mA, so no change at the inputs alone could meet the row.
+At tt the split's VDD current equals the power bench's 0.7697 mA, and its tail equals the 626.9 µA that `tests/cases/spice/hand_bias.sp` reads from the tail's fingers. `tests/test_char.py` runs the deck on a stand-in whose tail, bias and input currents are known, 100 µA of bias and 84.6 µA into the sources. The 2c669a4 column ran on a copy of that commit with `char/split.sp` set to its common mode of 1.367 V. At the hot corner the outputs sit about 80 mV above the fixed input level, so about 25 µA a side flows into the sources. At the level scaled by VDD the inputs sit above the outputs, the current reverses and the supply reads lower, so the fixed level is the end that sets the row. The bias's branches carried 3.25 times the beta multiplier's loop current (MN1, MN2, NBIAS and a quarter for NCAS), about a third of the tail. With no current into the sources the block still drew 1.26 mA, so no change at the inputs alone could meet the row.
 
 ## Attempts
 
@@ -116,6 +116,8 @@ GBW falls by about 7 % for 13 % more R1 ∥ R2.
 ## Headroom
 
 `char/headroom.sp` prints VDS and VDSAT of one finger of each cascoded device, and the least margin between them (`signoff sim signoff/char_sky130.toml headroom --schematic --samples 0 -D grid=full` at 3452da1, both ends of the input common mode at every corner).
+
+At tt the deck reads the tail's bottom and cascode fingers at 0.2688 and 0.2915 V against 0.1578 and 0.1602 V, as `tests/cases/spice/hand_bias.sp` does, and `tests/test_char.py` checks on stand-ins that it picks the least margin whether that is the first or the last finger it reads.
 
 | device | least VDS − VDSAT | where |
 |---|---|---|
