@@ -20,7 +20,7 @@ SCRATCH = Path(tempfile.mkdtemp(prefix="test_char_"))
 atexit.register(shutil.rmtree, SCRATCH, True)
 
 sys.path.insert(0, str(ROOT / "tests"))
-from test_benches import kit_header  # noqa: E402
+from test_benches import Run, kit_header  # noqa: E402
 
 CONFIG = "tests/cases/char/char.toml"
 RUNS = ("tt", "slow", "tt_sample_1", "tt_sample_2")
@@ -114,23 +114,6 @@ def bounds_named(stdout, text):
 
 
 # the char deck on stand-ins
-
-class Run:
-    def __init__(self, process):
-        self.code, self.stdout, self.stderr = process.returncode, process.stdout, process.stderr
-        self.printed = {}
-        for name, text in re.findall(r"^(\w+) = (.*)$", self.stdout, re.MULTILINE):
-            self.printed.setdefault(name, []).append(text.strip())
-
-    def figure(self, name):
-        values = self.printed.get(name, [])
-        if self.code != 0 or len(values) != 1:
-            return None
-        try:
-            return float(values[0])
-        except ValueError:
-            return None
-
 
 @functools.lru_cache(maxsize=None)
 def run_deck(*netlists, source=DECK):
