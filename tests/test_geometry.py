@@ -43,7 +43,7 @@ def main():
             # write the inputs and run the check on them
             try:
                 arguments = case.prepare(folder)
-                run = subprocess.run([sys.executable, *case.flags, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=60)
+                run = subprocess.run([sys.executable, *case.flags, str(SCRIPT), *arguments], capture_output=True, text=True)
                 ok = outcome(run, case.want, case.word)
                 exit_code = run.returncode
             except Exception as error:

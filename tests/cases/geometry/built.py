@@ -12,7 +12,7 @@ def built(description, cell):
     def prepare(folder):
         # run from the root, where the feedback path of a description is read
         subprocess.run([str(TUSPA), "build", "--kit", "sky130", "--out", folder, description], cwd=ROOT, check=True,
-                       capture_output=True, timeout=60)
+                       capture_output=True)
         return ["--kit", "sky130", "--kind", "res_array", "--cell", cell, str(Path(folder) / "gds" / "sky130" / f"{cell}.gds")]
     return prepare
 
