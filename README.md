@@ -43,14 +43,14 @@ CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNO
 
 ## Corner files
 
-`signoff/pfbamp_sky130.toml` includes three corner files. The locked limits file holds the CI corners tt, slow and fast, and `signoff/corners_sky130_ci.toml` holds the corners that the project adds to CI once the full grid has shown where the rows are worst (none yet). The third file is `signoff/corners_sky130_$grid.toml`. By default `grid` is `none`, whose file holds no corner, so a run sees the CI corners only. With `-D grid=full` it reads `signoff/corners_sky130_full.toml` as well.
+`signoff/pfbamp_sky130.toml` includes three corner files. The locked limits file holds the CI corners tt, slow and fast, and `signoff/corners_sky130_ci.toml` holds the corners that the project adds to CI once the full grid has shown where the rows are worst: the worst corner of T, gain enhancement, GBW and supply current, all four of them crossings (`doc/corners-sky130.md`). The third file is `signoff/corners_sky130_$grid.toml`. By default `grid` is `none`, whose file holds no corner, so a run sees the CI corners only. With `-D grid=full` it reads `signoff/corners_sky130_full.toml` as well.
 
 | corners | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
 | grid (thesis, section 4.1.1) | tt, ss, ff, sf, fs | 1.62, 1.8 and 1.98 V | 0, 27 and 80 °C | high at ss, low at ff, typical otherwise |
 | crossings | ss, ff, tt, sf, fs | 1.62 and 1.98 V | 0 and 80 °C | low at ss, high at ff, low and high at tt, sf and fs |
 
-`tuspa grid --kit sky130` writes the full file from the 45 grid corners and the 32 crossings. It leaves out every corner whose process, supply, temperature and passives equal those of a CI corner in either file, so signoff never runs a corner twice. Today the file holds 42 grid corners and 32 crossings. Grid corners are named PROCESS_VDD_TEMPc (`ss_1v62_0c`) and crossings PROCESS_PASSIVES_VDD_TEMPc (`ff_high_1v62_80c`). A comment above each grid corner gives its code and number in Table 4.4 of the thesis. The codes are built from Tables 4.1 to 4.3, because Table 4.4 prints corners 31 and 32 as nPtD and nPtV where nPtd and nPtv are meant. At commit 5523b2a, `signoff sim signoff/pfbamp_sky130.toml power --schematic --samples 0 -D grid=full -j 2` ran the power bench at 77 corners.
+`tuspa grid --kit sky130` writes the full file from the 45 grid corners and the 32 crossings. It leaves out every corner whose process, supply, temperature and passives equal those of a CI corner in either file, so signoff never runs a corner twice. Today the file holds 42 grid corners and 28 crossings, and the CI files hold the other 3 grid corners and 4 crossings. Grid corners are named PROCESS_VDD_TEMPc (`ss_1v62_0c`) and crossings PROCESS_PASSIVES_VDD_TEMPc (`ff_high_1v62_80c`). A comment above each grid corner gives its code and number in Table 4.4 of the thesis. The codes are built from Tables 4.1 to 4.3, because Table 4.4 prints corners 31 and 32 as nPtD and nPtV where nPtd and nPtv are meant. At commit 5523b2a, `signoff sim signoff/pfbamp_sky130.toml power --schematic --samples 0 -D grid=full -j 2` ran the power bench at 77 corners.
 
 When you add corners to the CI file, rerun `tuspa grid --kit sky130` and commit the full file with it. `make views` writes a fresh copy to `build/corners/corners_sky130_full.toml`, and signoff's `rebuilt` check holds the committed file equal to it.
 
