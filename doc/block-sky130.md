@@ -39,13 +39,15 @@ Drive the inputs from a low-resistance source. A driver resistance adds to R1 an
 | tail | `mirror_cascode`, nfet_01v8 | `D O O O O O R O O O O O D`, 5/0.625 µm | 10 × the bias's reference |
 | header | pfet_01v8 | 8 fingers of 5/0.15 µm | on while PD is low |
 
+The values at tt come from `make hand-checks` at ca30fd3 (`hand_pair_op.sp` and `hand_bias.sp`).
+
 RL, R1 and R2 are strips of one array of 50, dummies included, made by the compiler from their strip counts. Each resistor, and each part of it, is spread over the left half and mirrored, so every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
 
 The header carries the common-mode current of both loads, about 0.63 mA at tt. It is off in power-down, so that no current flows from VDD through RL, R2 and R1 into an input held at its common mode.
 
 ## Bias
 
-The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 times MN1 and has R0 at its source, and the PMOS mirror MP1 and MP2 forces equal currents into both. The loop settles where gm of MN1 is set by R0, about 31 µA at tt. MN1 has the W/L of two pair fingers (48) and carries their current, so the pair's gm follows 1/R0 and gm·RL follows RL/R0, a ratio of strips. MP4 is twice MP2 and feeds NBIAS with twice the loop current, a tenth of the tail.
+The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 times MN1 and has R0 at its source, and the PMOS mirror MP1 and MP2 forces equal currents into both. The loop settles where gm of MN1 is set by R0, about 31 µA at tt (`hand_bias.sp`, `make hand-checks` at ca30fd3). MN1 has the W/L of two pair fingers (48) and carries their current, so the pair's gm follows 1/R0 and gm·RL follows RL/R0, a ratio of strips. MP4 is twice MP2 and feeds NBIAS with twice the loop current, a tenth of the tail.
 
 | device | kind | size | function |
 |---|---|---|---|

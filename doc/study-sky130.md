@@ -20,7 +20,7 @@ At tt the split's VDD current equals the power bench's 0.7697 mA, and its tail e
 
 ## Attempts
 
-Each attempt changed the block descriptions as listed and ran every bench but the Monte Carlo at the 77 corners (`signoff sim signoff/pfbamp_sky130.toml split split_scaled loop dc ac pd --schematic --samples 0 -D grid=full`) and the loop bench over the 40 fixed samples at tt. They ran on scratch copies of the project, with the benches and the configuration of commit 2c669a4 and the input common mode found again with `benches/vcm.sp` at tt for each attempt. The scratch copies built fractional strips as two resistors of the array joined at a block net, a strip chain in series with a group in parallel. The chosen point is commit b39c3e7, where the compiler builds them itself. A dash marks a figure that the attempt did not run.
+Each attempt changed the block descriptions as listed and ran every bench but the Monte Carlo at the 77 corners (`signoff sim signoff/pfbamp_sky130.toml split split_scaled loop dc ac pd --schematic --samples 0 -D grid=full`) and the loop bench over the 40 fixed samples at tt. They ran on scratch copies of the project, with the benches and the configuration of commit 2c669a4, except that attempts 3, 5, 6 and 8 to 12 ran the loop bench of commit 4d5a46b, with its fixed gmin steps, and with the input common mode found again with `benches/vcm.sp` at tt for each attempt. The scratch copies built fractional strips as two resistors of the array joined at a block net, a strip chain in series with a group in parallel. The chosen point is commit b39c3e7, where the compiler builds them itself. A dash marks a figure that the attempt did not run.
 
 | # | change from the attempt named | T at the corners | least gain enhancement | least GBW | greatest supply, fixed and scaled level | greatest t90 | σ(T) over 40 samples |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Halving the tail's reference leg instead (attempt 4) saved less, raised σ(T) by
 
 ## Mismatch of T
 
-T follows gm·RL, and gm follows the tail current, so σ(T) is set by whatever moves the tail current in a sample. A probe outside the project shifted the threshold of each device group of the chosen point by 1 mV at tt and read the change of the pair's gm, and then weighted each by the group's VT sigma from the kit's mismatch terms (3.356 mV·µm for nfet_01v8 and 5.856 mV·µm for pfet_01v8, with the kit's size factors, divided by the root of the finger count). The probe script is not committed.
+T follows gm·RL, and gm follows the tail current, so σ(T) is set by whatever moves the tail current in a sample. A probe outside the project, on the views of b39c3e7 at tt, shifted the threshold of each device group of the chosen point by 1 mV at tt and read the change of the pair's gm, and then weighted each by the group's VT sigma from the kit's mismatch terms (3.356 mV·µm for nfet_01v8 and 5.856 mV·µm for pfet_01v8, with the kit's size factors, divided by the root of the finger count). The probe script is not committed.
 
 | group | fingers | σ of the group's VT | share of σ(gm) |
 |---|---|---|---|
