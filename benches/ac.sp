@@ -1,10 +1,13 @@
 * ac: closed-loop gain-bandwidth product of pfbamp, 50 fF per output
 *
-* Inputs at VCM = 1.377 V (benches/vcm.sp at tt), driven by +-1/2 of a
-* unit AC source. Reads the DC gain H_DC of OUTP - OUTN at 1 kHz, finds
-* the -3 dB frequency and prints gbw_ghz = H_DC * f3db.
+* Inputs at VCM = 1.377 V (benches/vcm.sp at tt), or with cm_scale = 1
+* at that level scaled by VDD/1.8, driven by +-1/2 of a unit AC source.
+* Reads the DC gain H_DC of OUTP - OUTN at 1 kHz, finds the -3 dB
+* frequency and prints gbw_ghz = H_DC * f3db.
 
-.param vcm = 1.377
+.param cm_scale = 0
+.param scaled = {cm_scale}
+.param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

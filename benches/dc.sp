@@ -1,11 +1,14 @@
 * dc: DC gain of pfbamp over amp_open, the gain enhancement
 *
 * pfbamp and amp_open (fed by its own bias_cgm) see the same inputs,
-* VCM = 1.377 V (benches/vcm.sp at tt) with a differential VD split
-* evenly. Each gain is the slope of OUTP - OUTN over VD = -1 to +1 mV.
+* VCM = 1.377 V (benches/vcm.sp at tt), or with cm_scale = 1 that level
+* scaled by VDD/1.8, with a differential VD split evenly. Each gain is
+* the slope of OUTP - OUTN over VD = -1 to +1 mV.
 * Prints h_dc, a_dc and gain_enh_db = 20 log10(h_dc / a_dc).
 
-.param vcm = 1.377
+.param cm_scale = 0
+.param scaled = {cm_scale}
+.param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0

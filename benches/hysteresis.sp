@@ -5,9 +5,11 @@
 * A latch (T > 1) follows one stable branch up and the other down, so the
 * two sweeps part between its folds. Prints hyst_mv, the largest
 * difference of OUTP - OUTN between the sweeps at one VD, and least_gain,
-* the least slope of OUTP - OUTN over VD in either sweep.
+* the least slope of OUTP - OUTN over VD in either sweep. With rs > 0 each
+* input is driven through rs ohm, a driver's output resistance.
 
 .param vcm = 1.377
+.param rs = 0
 
 * The ramp stands in for a DC sweep. In the kit's HSPICE mode Newton's
 * method failed from the point before at every step of a .dc sweep, and
@@ -19,8 +21,12 @@ Vss vss 0 0
 Vpd pd 0 0
 Vcm cm 0 {vcm}
 Vd vd 0 pwl(0 -0.1 10u 0.1 20u -0.1)
-Ep inp cm vd 0 0.5
-En inn cm vd 0 -0.5
+Ep srcp cm vd 0 0.5
+En srcn cm vd 0 -0.5
+
+* driver resistance, 1 mohm at rs = 0
+Rsp srcp inp {max(rs, 1m)}
+Rsn srcn inn {max(rs, 1m)}
 Xdut inp inn outp outn pd vdd vss pfbamp
 
 .control

@@ -465,9 +465,11 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(description="DC loop gain of the pair's positive feedback")
     parser.add_argument("--cell", default="pfbamp")
     parser.add_argument("--vcm", required=True, help="input common mode, V")
-    parser.add_argument("--vcm-scale", action="store_true", help="scale --vcm by SIGNOFF_VDD / --vdd-nominal")
-    parser.add_argument("--vdd-nominal", default="1.8", help="V, for --vcm-scale")
-    parser.add_argument("--rs", default="0", help="series source resistance per input, ohm")
+    parser.add_argument("--cm-scale", default=os.environ.get("SIGNOFF_CM_SCALE", "0"),
+                        help="0 holds --vcm, 1 scales it by SIGNOFF_VDD / --vdd-nominal (default: SIGNOFF_CM_SCALE or 0)")
+    parser.add_argument("--vdd-nominal", default="1.8", help="V, for --cm-scale")
+    parser.add_argument("--rs", default=os.environ.get("SIGNOFF_RS", "0"),
+                        help="series source resistance per input, ohm (default: SIGNOFF_RS or 0)")
     parser.add_argument("--vt", default="1e-3", help="test voltage of each injection, V")
     parser.add_argument("--iterations", default="300", help="Newton iterations of a direct operating point")
     parser.add_argument("--step-iterations", default="200", help="Newton iterations of each gmin or source step")
@@ -496,11 +498,14 @@ def measure(options):
     vdd = number(environment_value("SIGNOFF_VDD"), "SIGNOFF_VDD")
     if vdd <= 0:
         raise Refused(f"SIGNOFF_VDD is {vdd}, not above 0")
-    if options.vcm_scale:
-        nominal = number(options.vdd_nominal, "--vdd-nominal")
-        if nominal <= 0:
-            raise Refused(f"--vdd-nominal is {options.vdd_nominal}, not above 0")
-        vcm *= vdd / nominal
+    # move the input level along its range, as the deck benches do
+    scale = number(options.cm_scale, "--cm-scale")
+    if not 0 <= scale <= 1:
+        raise Refused(f"--cm-scale is {options.cm_scale}, outside 0 to 1")
+    nominal = number(options.vdd_nominal, "--vdd-nominal")
+    if nominal <= 0:
+        raise Refused(f"--vdd-nominal is {options.vdd_nominal}, not above 0")
+    vcm *= 1 + scale * (vdd / nominal - 1)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
     # flatten and open the loop

@@ -139,11 +139,23 @@ def deck_vcm(run):
     return float(found[0]) if found else None
 
 
-def case_vcm_scale():
-    scaled = run_bench("flat_t06.sp", ("--vcm", "1.2", "--vcm-scale"), vdd="1.98")
+def case_cm_scale():
+    scaled = run_bench("flat_t06.sp", ("--vcm", "1.2", "--cm-scale", "1"), vdd="1.98")
     fixed = run_bench("flat_t06.sp", ("--vcm", "1.2"), vdd="1.98")
     good = near(deck_vcm(scaled), 1.32, 1e-9) and near(deck_vcm(fixed), 1.2, 1e-9)
     return good and scaled.abeta() is not None, f"Vcm {deck_vcm(scaled)} scaled, {deck_vcm(fixed)} fixed, want 1.32 and 1.2"
+
+
+def case_cm_scale_from_signoff():
+    scaled = run_bench("flat_t06.sp", vdd="1.62", change={"SIGNOFF_CM_SCALE": "1"})
+    half = run_bench("flat_t06.sp", vdd="1.62", change={"SIGNOFF_CM_SCALE": "0.5"})
+    good = near(deck_vcm(scaled), 1.08, 1e-9) and near(deck_vcm(half), 1.14, 1e-9)
+    return good, f"Vcm {deck_vcm(scaled)} and {deck_vcm(half)} at 1.62 V, want 1.08 and 1.14"
+
+
+def case_rs_from_signoff():
+    run = run_bench("flat_t06.sp", change={"SIGNOFF_RS": "1000"})
+    return near(run.abeta(), 1.0476, 0.01), f"abeta {run.abeta()}, want 1.0476 with SIGNOFF_RS = 1000"
 
 
 def case_fake_numbers():
@@ -229,6 +241,12 @@ REFUSED = [
     ("--vcm missing", "flat_t06.sp", {"arguments": ()}, "--vcm"),
     ("--vt at zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--vt", "0")}, "--vt is 0"),
     ("--rs just below zero", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--rs=-1e-9")}, "below 0"),
+    ("SIGNOFF_RS garbled", "flat_t06.sp", {"change": {"SIGNOFF_RS": "25ohm"}}, "--rs is 25ohm, not a number"),
+    ("--cm-scale just above 1", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--cm-scale", "1.001")},
+     "outside 0 to 1"),
+    ("--cm-scale just below 0", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--cm-scale=-0.001")},
+     "outside 0 to 1"),
+    ("SIGNOFF_CM_SCALE garbled", "flat_t06.sp", {"change": {"SIGNOFF_CM_SCALE": "one"}}, "not a number"),
     ("ngspice not on PATH", "flat_t06.sp", {"path": "fake:empty"}, "not on PATH"),
     ("ngspice prints no value", "flat_t06.sp", {"path": 'print("loop_plus = 6e-4")'}, "loop_minus 0 times"),
     ("ngspice prints a garbled value", "flat_t06.sp",
@@ -317,7 +335,9 @@ CASES_RUN = [
     ("hierarchy reads as its flat twin", case_hierarchy),
     ("nested B source reads its block's node", case_nested_expression),
     ("source resistance adds to R1", case_source_resistance),
-    ("--vcm-scale", case_vcm_scale),
+    ("--cm-scale 1", case_cm_scale),
+    ("cm_scale from signoff's parameter", case_cm_scale_from_signoff),
+    ("Rs from signoff's parameter", case_rs_from_signoff),
     ("values from a stand-in ngspice", case_fake_numbers),
     ("limits written to the deck", case_limits_in_deck),
     ("default limits", case_default_limits),
