@@ -94,6 +94,12 @@ struct DesignArgs {
     /// Greatest driver resistance per side, ohm.
     #[arg(long, default_value_t = 0.0)]
     rs_max: f64,
+    /// k of the samples' k·σ(T) in the T budget; 0 leaves the worst sample alone.
+    #[arg(long, default_value_t = 0.0, allow_negative_numbers = true)]
+    sample_sigmas: f64,
+    /// Allowance in T for the layout's shift.
+    #[arg(long, default_value_t = 0.005, allow_negative_numbers = true)]
+    extraction_shift: f64,
     /// Most strips for R1 and for R2.
     #[arg(long, default_value_t = 64)]
     max_strips: u32,
@@ -358,6 +364,8 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
         rs_max: args.rs_max,
         max_strips: args.max_strips,
         finest: args.finest,
+        sample_sigmas: args.sample_sigmas,
+        extraction_shift: args.extraction_shift,
         search: search_settings(args.search, (1.0, 1.0)),
     };
     settings.check()?;
@@ -421,37 +429,66 @@ fn choose(args: &DesignArgs) -> Result<(), Error> {
             chosen
         }
     };
+    let at_rs_max = |value: f64, digits: usize| {
+        if settings.rs_max > 0.0 { format!(" ({value:.digits$} at Rs,max)") } else { String::new() }
+    };
     for row in &judged.rows {
         println!(
-            "design: row {}: a {:.3}, T {:.4}{}, H_DC {:.3}, gain {:.2} dB, GBW {:.3} GHz{}",
+            "design: row {}: a {:.3}, T {:.4}{}, H_DC {:.3}, gain {:.2} dB, GBW {:.3} GHz{}{}",
             row.name,
             row.a,
             row.t,
-            if settings.rs_max > 0.0 { format!(" ({:.4} at Rs,max)", row.t_rs) } else { String::new() },
+            at_rs_max(row.t_rs, 4),
             row.h_dc,
             row.gain_db,
             row.gbw_ghz,
+            at_rs_max(row.gbw_rs_ghz, 3),
             if row.failures.is_empty() { String::new() } else { format!(", fails: {}", row.failures.join("; ")) }
         );
     }
     let t = judged.worst(|r| r.t_rs, true);
     let gain = judged.worst(|r| r.gain_db, false);
-    let gbw = judged.worst(|r| r.gbw_ghz, false);
-    println!("design: worst T {:.4} at {}, gain {:.2} dB at {}, GBW {:.3} GHz at {}", t.t_rs, t.name, gain.gain_db, gain.name, gbw.gbw_ghz, gbw.name);
+    let gbw = judged.worst(chooser::RowFigures::least_gbw_ghz, false);
+    println!(
+        "design: worst T {:.4} at {}, gain {:.2} dB at {}, GBW {:.3} GHz at {}",
+        t.t_rs,
+        t.name,
+        gain.gain_db,
+        gain.name,
+        gbw.least_gbw_ghz(),
+        gbw.name
+    );
     println!("design: {}", chooser::spread_text(&judged, "tt"));
 
-    // stop without writing when a row fails
+    // print the T budget term by term
+    match &judged.budget {
+        Ok(budget) => {
+            for line in budget.lines(&settings, &limits) {
+                println!("design: budget {line}");
+            }
+            let placed = if budget.failures.is_empty() { "inside" } else { "outside" };
+            println!("design: T at tt {:.4} lies {placed} [{:.4}, {:.4}]", budget.t_tt, budget.floor, budget.ceiling);
+        }
+        Err(why) => println!("design: budget: {why}"),
+    }
+
+    // stop without writing when a row or the budget fails
     let failing: Vec<&chooser::RowFigures> = judged.rows.iter().filter(|r| !r.failures.is_empty()).collect();
-    if !failing.is_empty() {
+    let budget_failures = judged.budget_failures();
+    if !failing.is_empty() || !budget_failures.is_empty() {
         let mut message = format!(
-            "no choice holds every row; with R1 = {} and R2 = {} strips {} of {} rows fail:",
+            "no choice holds every row and its T budget; with R1 = {} and R2 = {} strips {} of {} rows fail, and the budget {}:",
             judged.choice.r1_strips,
             judged.choice.r2_strips,
             failing.len(),
-            judged.rows.len()
+            judged.rows.len(),
+            if budget_failures.is_empty() { "holds" } else { "fails" }
         );
         for row in failing {
             message.push_str(&format!("\n  row {}: {}", row.name, row.failures.join("; ")));
+        }
+        if !budget_failures.is_empty() {
+            message.push_str(&format!("\n  budget: {}", budget_failures.join("; ")));
         }
         return Err(clear_choice(&out, message));
     }

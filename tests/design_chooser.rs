@@ -119,8 +119,24 @@ fn either_side(past: &str, inside: &str, words: &str) -> toml::Table {
 #[test]
 fn loop_gain_just_either_side_of_the_row() {
     // 3.0004 and 2.9996 mS · 250 ohm give T = 0.7501 and 0.7499
-    let table = either_side("core_t_over", "core_t_under", "row tt: T 0.7501 is over 0.7500");
-    assert_eq!(table["worst_t"]["value"].as_float().unwrap(), 0.7499);
+    let (output, out) = choose("t_over", "core_t_over", &EXACT);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("row tt: T 0.7501 is over 0.7500"));
+    assert!(!out.exists());
+
+    // the row holds just inside, and only the budget's ceiling, which leaves room for rounding, stops it
+    let rows = core::read(&core_case("core_t_under")).unwrap();
+    let exact = Settings { t_margin: 0.0, gain_margin_db: 0.0, gbw_margin: 0.0, ..Settings::default() };
+    let judged = chooser::judge(&rows, whole(1, 2), &exact, &limits());
+    println!("core_t_under: T {:.5}, row failures {:?}", judged.rows[0].t, judged.rows[0].failures);
+    assert!(judged.rows[0].failures.is_empty());
+    assert_eq!(format!("{:.4}", judged.rows[0].t_rs), "0.7499");
+    let (output, out) = choose("t_under", "core_t_under", &EXACT);
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("0 of 1 rows fail, and the budget fails"), "{said}");
+    assert!(said.contains("budget: T at tt 0.7499 is over the budget's ceiling"), "{said}");
+    assert!(!out.exists());
 }
 
 #[test]
@@ -149,15 +165,26 @@ fn margin_moves_the_limit() {
 
 #[test]
 fn worst_rows_in_both_orders() {
+    let exact = Settings { t_margin: 0.0, gain_margin_db: 0.0, gbw_margin: 0.0, ..Settings::default() };
     for case in ["core_order_low_high", "core_order_high_low"] {
+        // these rows have no tt, so no budget, and the run stops after printing the worst rows
         let (output, out) = choose(case, case, &EXACT);
-        assert!(output.status.success(), "{case}");
-        let table: toml::Table = std::fs::read_to_string(&out).unwrap().parse().unwrap();
+        let said = text(&output);
+        assert!(!output.status.success(), "{case}");
+        assert!(said.contains("worst T 0.7400 at high, gain 6.43 dB at low, GBW 2.160 GHz at high"), "{case}: {said}");
+        assert!(said.contains("budget: no row named tt, so T at tt cannot be placed from its budget"), "{case}");
+        assert!(!out.exists());
+
+        // the worst rows as the file names them
+        let rows = core::read(&core_case(case)).unwrap();
+        let judged = chooser::judge(&rows, whole(1, 2), &exact, &limits());
+        let written = chooser::feedback_toml("test", "sky130", 1000.0, &judged, &[], &exact, &limits());
+        let table: toml::Table = written.parse().unwrap();
         println!("{case}: {:?} {:?} {:?}", table["worst_t"], table["worst_gain_db"], table["worst_gbw_ghz"]);
         assert_eq!(table["worst_t"]["row"].as_str(), Some("high"), "{case}");
         assert_eq!(table["worst_gain_db"]["row"].as_str(), Some("low"), "{case}");
         assert_eq!(table["worst_gbw_ghz"]["row"].as_str(), Some("high"), "{case}");
-        assert!(text(&output).contains("worst T 0.7400 at high"), "{case}");
+        assert!(!table.contains_key("budget"), "{case}: a budget without a tt row");
     }
 }
 
@@ -172,7 +199,7 @@ fn worst_counts_an_unfound_figure_first() {
             let place = figures.iter().position(|r| r.name == unfound).unwrap();
             figures[place].gain_db = f64::NAN;
             figures[place].gbw_ghz = f64::NAN;
-            let both = Judged { choice: judged.choice, rows: figures };
+            let both = Judged { rows: figures, ..judged.clone() };
             println!("order {order:?}, no gain at {unfound}");
             assert_eq!(both.worst(|r| r.gain_db, false).name, unfound);
             assert_eq!(both.worst(|r| r.gbw_ghz, false).name, unfound);
@@ -189,21 +216,35 @@ fn whole(r1: u64, r2: u64) -> Choice {
 }
 
 /// The choice that a plain double loop over `values` finds: every holding choice ranked by T's distance inside
-/// [T for 6.25 dB, 0.74] at its worst row, worked out here from T = gm·R_out·R1/(R_out + R1 + R2) and
-/// T >= (k - 1 + ρ(1 - 1/a))/(k - 1/a).
+/// [T for 6.25 dB, 0.74] at its worst row and by T at tt under the budget's ceiling, worked out here from
+/// T = gm·R_out·R1/(R_out + R1 + R2) and T >= (k - 1 + ρ(1 - 1/a))/(k - 1/a). The rows have no samples and no
+/// driver, so the ceiling is 0.74 less the corners' spread, the rounding for a step of 1/8 strip and 0.005.
 fn centred_by_hand(rows: &[Row], values: &[Strips], settings: &Settings) -> (Choice, f64) {
     let ratio = 10f64.powf(6.25 / 20.0);
+    let loop_gain = |row: &Row, r1: f64, r2: f64| row.gm * row.r_out * r1 / (row.r_out + r1 + r2);
     let centred = |choice: Choice| -> f64 {
-        rows.iter()
+        let strips = |row: &Row| (choice.r1_strips.value() * row.r_unit, choice.r2_strips.value() * row.r_unit);
+        let within_rows = rows
+            .iter()
             .map(|row| {
-                let (r1, r2) = (choice.r1_strips.value() * row.r_unit, choice.r2_strips.value() * row.r_unit);
+                let (r1, r2) = strips(row);
                 let a = row.gm * row.r_out;
                 let rho = row.r_out / (row.r_out + r1 + r2);
-                let t = a * r1 / (row.r_out + r1 + r2);
+                let t = loop_gain(row, r1, r2);
                 let least = (ratio - 1.0 + rho * (1.0 - 1.0 / a)) / (ratio - 1.0 / a);
                 (0.74 - t).min(t - least)
             })
-            .fold(f64::INFINITY, f64::min)
+            .fold(f64::INFINITY, f64::min);
+
+        // T at tt under the ceiling
+        let tt = rows.iter().find(|row| row.name == "tt").unwrap();
+        let (r1, r2) = strips(tt);
+        let t_tt = loop_gain(tt, r1, r2);
+        let step = tt.r_unit / 8.0;
+        let rounding = 0.5 * (loop_gain(tt, r1, r2 - step) - t_tt).max(t_tt - loop_gain(tt, r1, r2 + step));
+        let highest = rows.iter().map(|row| { let (r1, r2) = strips(row); loop_gain(row, r1, r2) }).fold(0.0, f64::max);
+        let ceiling = 0.74 - (highest - t_tt) - rounding - 0.005;
+        within_rows.min(ceiling - t_tt)
     };
     let limits = limits();
     let mut best: Option<(Choice, f64)> = None;
@@ -224,15 +265,6 @@ fn centred_by_hand(rows: &[Row], values: &[Strips], settings: &Settings) -> (Cho
 #[test]
 fn chooser_prefers_the_centred_choice() {
     let rows = core::read(&core_case("core_tight")).unwrap();
-
-    // whole even counts of 2 to 64 strips, as --finest 1 tries them
-    let settings = Settings { finest: 1, ..Settings::default() };
-    let values: Vec<Strips> = (1..=32).map(|n| Strips::whole(2 * n)).collect();
-    let (expected, distance) = centred_by_hand(&rows, &values, &settings);
-    let chosen = chooser::choose(&rows, &settings, &limits()).unwrap();
-    println!("whole even: expected {expected:?} at {distance:.5}, chosen {:?} at {:.5}", chosen.choice, chosen.margin());
-    assert_eq!(chosen.choice, expected);
-    assert!((chosen.margin() - distance).abs() < 1e-6);
 
     // every eighth whose split takes at most 64 strips, the default
     let settings = Settings::default();
@@ -268,25 +300,30 @@ fn candidates_follow_the_finest_group() {
 #[test]
 fn rank_agrees_with_judge() {
     // the quick ranking of the search against the full figures, over every pair of a small set
-    let rows = core::read(&core_case("core_tight")).unwrap();
-    let settings = Settings { max_strips: 24, ..Settings::default() };
+    let cases = [
+        ("core_tight", Settings { max_strips: 24, ..Settings::default() }),
+        ("core_budget_samples", Settings { max_strips: 12, rs_max: 10.0, sample_sigmas: 1.5, ..Settings::default() }),
+    ];
     let limits = limits();
-    let values = chooser::candidates(&settings);
-    let mut holding = 0;
-    for &r1_strips in &values {
-        for &r2_strips in &values {
-            let choice = Choice { r1_strips, r2_strips };
-            let judged = chooser::judge(&rows, choice, &settings, &limits);
-            let ranked = chooser::rank(&rows, choice, &settings, &limits, None).unwrap();
-            assert_eq!(ranked, Rank::of(&judged), "{choice:?}");
-            holding += usize::from(judged.failures() == 0);
+    for (case, settings) in cases {
+        let rows = core::read(&core_case(case)).unwrap();
+        let values = chooser::candidates(&settings);
+        let mut holding = 0;
+        for &r1_strips in &values {
+            for &r2_strips in &values {
+                let choice = Choice { r1_strips, r2_strips };
+                let judged = chooser::judge(&rows, choice, &settings, &limits);
+                let ranked = chooser::rank(&rows, choice, &settings, &limits, None).unwrap();
+                assert_eq!(ranked, Rank::of(&judged), "{case}: {choice:?}");
+                holding += usize::from(judged.failures() == 0);
 
-            // a choice never beats itself, so the search keeps the first of equal choices
-            assert!(chooser::rank(&rows, choice, &settings, &limits, Some(&ranked)).is_none(), "{choice:?}");
+                // a choice never beats itself, so the search keeps the first of equal choices
+                assert!(chooser::rank(&rows, choice, &settings, &limits, Some(&ranked)).is_none(), "{case}: {choice:?}");
+            }
         }
+        println!("{case}: {} pairs ranked as judged, {holding} hold every row and the budget", values.len() * values.len());
+        assert!(holding > 0, "{case}");
     }
-    println!("{} pairs ranked as judged, {holding} hold every row", values.len() * values.len());
-    assert!(holding > 0);
 }
 
 #[test]
@@ -308,8 +345,9 @@ fn fraction_wins_where_no_whole_count_holds() {
     assert!(text(&output).contains("no choice holds every row"));
     assert!(!out.exists());
 
-    // R1 of 2.25 strips, two in series and a group of four, holds
-    let (output, out) = choose("fraction", "core_fraction", &["--max-strips", "6"]);
+    // R1 of 2.25 strips, two in series and a group of four, holds without an extraction shift
+    // Its T of 0.7347 lies only 0.0015 under the budget's ceiling before any shift.
+    let (output, out) = choose("fraction", "core_fraction", &["--max-strips", "6", "--extraction-shift", "0"]);
     assert!(output.status.success());
     assert!(text(&output).contains("trying 11 values for R1 and for R2 (121 pairs), steps down to 1/8"));
     let table: toml::Table = std::fs::read_to_string(&out).unwrap().parse().unwrap();
@@ -330,10 +368,13 @@ fn finest_group_is_one_two_four_or_eight() {
         assert!(text(&output).contains(&format!("finest = {finest} is not 1 (whole even counts only), 2, 4 or 8")));
         assert!(!out.exists());
     }
-    for finest in ["1", "8"] {
+    // whole even counts step R2 by two strips, so the budget rounds T for that step
+    for (finest, step) in [("1", "2 strips"), ("8", "0.125 strips")] {
         let mut args = EXACT.to_vec();
         args.extend(["--finest", finest]);
-        assert!(choose("finest", "core_t_under", &args).0.status.success(), "--finest {finest} was refused");
+        let said = text(&choose("finest", "core_t_under", &args).0);
+        assert!(said.contains("judging R1 = 1 and R2 = 2 strips"), "--finest {finest} was refused: {said}");
+        assert!(said.contains(&format!("for a step of R2 of {step}")), "--finest {finest}: {said}");
     }
 }
 
@@ -400,7 +441,263 @@ fn rs_max_raises_t() {
     // 2.9996 mS · 1000 · 1025/4025 = 0.76387
     println!("T at Rs,max: {}", judged.rows[0].t_rs);
     assert!((judged.rows[0].t_rs - 2.9996e-3 * 1000.0 * 1025.0 / 4025.0).abs() < 1e-6);
-    assert!(judged.rows[0].failures.iter().any(|f| f.contains("with Rs = 25 ohm")));
+    assert!(judged.rows[0].failures.iter().any(|f| f.contains("T 0.7639 at Rs = 25 ohm is over 0.7500")));
+}
+
+/// Judge R1 = 1 and R2 = 3 strips of a budget case with the default margins, Rs,max and k.
+fn budget_case(case: &str, rs_max: f64, sample_sigmas: f64, reversed: bool) -> Judged {
+    let mut rows = core::read(&core_case(case)).unwrap();
+    if reversed {
+        rows.reverse();
+    }
+    let settings = Settings { rs_max, sample_sigmas, ..Settings::default() };
+    chooser::judge(&rows, whole(1, 3), &settings, &limits())
+}
+
+fn near(value: f64, expected: f64) -> bool {
+    (value - expected).abs() < 1e-6
+}
+
+#[test]
+fn budget_terms_by_hand() {
+    // T = a/5 at each row, and the rise to 10 ohm is 3.6·(1010/5010 - 1/5) = 0.0057485 at the row with a = 3.6
+    // rounding: T at tt moves by 0.0179487 for R2 one eighth of a strip lower, so the term is 0.0089744
+    // floor: slow needs T = 0.6778785 for 6.25 dB with ρ = 0.2 and has 0.69, so T at tt may fall to 0.6878785
+    // ceiling: 0.74 - 0.02 - 0.0057485 - 0.0089744 - 0.005 = 0.7002771 whichever of corners and samples is 0.02
+    let cases = [
+        ("core_budget_corners", 0.02, "fast", 0.01, "tt_sample_1", 0.0076757),
+        ("core_budget_samples", 0.01, "fast", 0.02, "tt_sample_1", 0.0117863),
+    ];
+    for (case, corners, corners_row, samples, samples_row, sigma) in cases {
+        for reversed in [false, true] {
+            let judged = budget_case(case, 10.0, 0.0, reversed);
+            let budget = judged.budget.clone().unwrap();
+            println!("{case}, rows reversed {reversed}: {budget:?}");
+            assert!(near(budget.t_tt, 0.7));
+            assert!(near(budget.corners, corners) && budget.corners_row == corners_row, "{case}");
+            assert!(near(budget.samples.unwrap(), samples), "{case}");
+            assert_eq!(budget.samples_row.as_deref(), Some(samples_row), "{case}");
+            assert_eq!((budget.sample_rows, budget.sample_sigmas), (4, 0.0));
+            assert!(near(budget.sample_sigma.unwrap(), sigma), "{case}");
+            let rise_row = if case == "core_budget_corners" { "fast" } else { "tt_sample_1" };
+            assert!(near(budget.rs, 0.0057485) && budget.rs_row == rise_row, "{case}");
+            assert!(near(budget.rounding, 0.0089744) && budget.rounding_step == 0.125);
+            assert_eq!(budget.extraction, 0.005);
+            assert!(near(budget.ceiling, 0.7002771), "{case}");
+            assert!(near(budget.floor, 0.6878785) && budget.floor_row == "slow", "{case}");
+            assert!(budget.failures.is_empty(), "{case}");
+            assert_eq!(judged.failures(), 0, "{case}");
+            assert!(near(judged.margin(), 0.0002771), "{case}: T at tt sits 0.0002771 under the ceiling");
+        }
+    }
+}
+
+#[test]
+fn sample_sigmas_take_the_greater_term() {
+    // k = 2 gives 2σ = 0.0153514 under the corners' 0.02, but 0.0235726 over the samples' own 0.02
+    let judged = budget_case("core_budget_corners", 10.0, 2.0, false);
+    let budget = judged.budget.unwrap();
+    println!("corners, k = 2: samples {:?}, ceiling {}", budget.samples, budget.ceiling);
+    assert!(near(budget.samples.unwrap(), 0.0153514) && near(budget.ceiling, 0.7002771));
+    let judged = budget_case("core_budget_samples", 10.0, 2.0, false);
+    let budget = judged.budget.unwrap();
+    println!("samples, k = 2: samples {:?}, ceiling {}, {:?}", budget.samples, budget.ceiling, budget.failures);
+    assert!(near(budget.samples.unwrap(), 0.0235726) && near(budget.ceiling, 0.6967046));
+    assert_eq!(budget.failures, ["T at tt 0.7000 is over the budget's ceiling 0.6967"]);
+
+    // at 3.5σ = 0.026865 the samples set the ceiling of the corner case, 0.74 - 0.026865 - 0.0089744 - 0.005
+    let strips = ["--r1-strips", "1", "--r2-strips", "3"];
+    let (output, out) = choose("sigmas", "core_budget_corners", &[&strips[..], &["--sample-sigmas", "3.5"]].concat());
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("and k·σ = 3.5 × 0.0077"), "{said}");
+    assert!(said.contains("budget: T at tt 0.7000 is over the budget's ceiling 0.6992"), "{said}");
+    assert!(!out.exists());
+
+    // σ needs two samples
+    let (output, out) = choose("sigmas_alone", "core_t_under", &[&EXACT[..], &["--sample-sigmas", "1"]].concat());
+    assert!(!output.status.success());
+    assert!(text(&output).contains("k·σ with k = 1 needs two or more tt_sample_ rows, and there are 0"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn ceiling_just_either_side() {
+    // the ceiling of 0.7050256 less the extraction shift passes T at tt = 0.7 at 0.0110 and not at 0.0111
+    let strips = ["--r1-strips", "1", "--r2-strips", "3"];
+    let (output, out) = choose("ceiling_past", "core_budget_corners", &[&strips[..], &["--extraction-shift", "0.0111"]].concat());
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("0 of 7 rows fail, and the budget fails:\n  budget: T at tt 0.7000 is over the budget's ceiling 0.6999"), "{said}");
+    assert!(!out.exists());
+
+    let (output, out) = choose("ceiling_inside", "core_budget_corners", &[&strips[..], &["--extraction-shift", "0.0110"]].concat());
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("T at tt 0.7000 lies inside [0.6879, 0.7000]"));
+
+    // the file carries the budget, and tuspa build reads it
+    let written = std::fs::read_to_string(&out).unwrap();
+    let table: toml::Table = written.parse().unwrap();
+    let budget = table["budget"].as_table().unwrap();
+    println!("[budget] {budget:?}");
+    let number = |key: &str| budget[key].as_float().unwrap();
+    assert_eq!((number("t_tt"), number("corners"), number("samples")), (0.7, 0.02, 0.01));
+    assert_eq!((number("ceiling"), number("floor"), number("extraction")), (0.7, 0.6879, 0.011));
+    assert_eq!((number("rounding"), number("rs"), number("sample_sigma")), (0.009, 0.0, 0.0077));
+    assert_eq!(budget["sample_rows"].as_integer(), Some(4));
+    assert_eq!(budget["corners_row"].as_str(), Some("fast"));
+    assert_eq!(budget["floor_row"].as_str(), Some("slow"));
+    tuspa::design::feedback::parse(&written, "written", "sky130").unwrap();
+}
+
+#[test]
+fn floor_just_either_side() {
+    // slow keeps 6.5369 dB, so a gain margin of 0.535 dB leaves T at tt 0.00008 over the floor, and 0.539 dB
+    // puts the floor 0.00009 over it
+    let strips = ["--r1-strips", "1", "--r2-strips", "3"];
+    let (output, out) = choose("floor_past", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.539"]].concat());
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("budget: T at tt 0.7000 is under the budget's floor 0.7001"), "{said}");
+    assert!(said.contains("row slow: gain enhancement 6.537 dB is under 6.539 dB"), "{said}");
+    assert!(!out.exists());
+
+    let (output, _) = choose("floor_inside", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.535"]].concat());
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("floor = 0.6999, T at tt that keeps the gain row at slow"));
+}
+
+#[test]
+fn gbw_at_rs_max_just_either_side() {
+    // core_gbw_over gives 2.0017 GHz from an ideal source, 2.0003 GHz with 1 ohm of driver and 1.9989 GHz with 2 ohm
+    let (output, out) = choose("gbw_rs_past", "core_gbw_over", &[&EXACT[..], &["--rs-max", "2"]].concat());
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("row tt: GBW 1.999 GHz at Rs = 2 ohm is under 2.000 GHz"), "{said}");
+    assert!(!said.contains("GBW 2.002 GHz is under"), "{said}");
+    assert!(!out.exists());
+
+    let (output, out) = choose("gbw_rs_inside", "core_gbw_over", &[&EXACT[..], &["--rs-max", "1"]].concat());
+    assert!(output.status.success(), "{}", text(&output));
+    let table: toml::Table = std::fs::read_to_string(&out).unwrap().parse().unwrap();
+    let row = &table["row"].as_array().unwrap()[0];
+    println!("worst {:?}, row {} and {}", table["worst_gbw_ghz"], row["gbw_ghz"], row["gbw_rs_max_ghz"]);
+    assert_eq!(row["gbw_ghz"].as_float(), Some(2.002));
+    assert_eq!(row["gbw_rs_max_ghz"].as_float(), Some(2.0));
+    assert_eq!(table["worst_gbw_ghz"]["value"].as_float(), Some(2.0), "the lesser GBW, at Rs,max, is the worst");
+}
+
+#[test]
+fn lesser_gbw_in_both_orders() {
+    for (first, second) in [(2.0, 2.1), (2.1, 2.0)] {
+        assert_eq!(chooser::lesser(first, second), 2.0);
+        assert!(chooser::lesser(f64::NAN, second).is_nan() && chooser::lesser(first, f64::NAN).is_nan());
+    }
+
+    // the two-node model never raises GBW with Rs, so the ends are set by hand: low's lesser end is 2.2 GHz
+    let rows = core::read(&core_case("core_order_low_high")).unwrap();
+    let judged = chooser::judge(&rows, whole(1, 2), &Settings::default(), &limits());
+    for low in [(2.5, 2.2), (2.2, 2.5)] {
+        for order in [[0, 1], [1, 0]] {
+            let mut figures = vec![judged.rows[order[0]].clone(), judged.rows[order[1]].clone()];
+            for row in figures.iter_mut() {
+                (row.gbw_ghz, row.gbw_rs_ghz) = if row.name == "low" { low } else { (2.3, 2.4) };
+            }
+            let both = Judged { rows: figures, ..judged.clone() };
+            println!("low at {low:?}, order {order:?}: least {}", both.gbw_ghz());
+            assert_eq!(both.gbw_ghz(), 2.2);
+            assert_eq!(both.worst(|r| r.least_gbw_ghz(), false).name, "low");
+        }
+    }
+}
+
+#[test]
+fn bounds_hold_at_rs_max() {
+    // R1 = 1 strip of 1 kohm, and each bound holds from an ideal source and tightens as R1 + Rs grows
+    let cases = [
+        // (3.42): 1 + (R2 + R_out)/(R1 + Rs) = 4.9 at Rs = 25.64 ohm with R2 = 3 kohm
+        ("(3.42)", 3, 25.6, 25.7, bound_row(4.9, 1e15, 1000.0, 4.9e-3)),
+        // (3.39) with spread: (3.9·(R1 + Rs) - 800)/0.8 = 4 kohm at Rs = 25.64 ohm
+        ("(3.39) with", 4, 25.6, 25.7, bound_row(4.9, 1e15, 800.0, 4.9 / 800.0)),
+        // (3.58): (R1 + Rs)(a - 1) - R_out = 2 kohm at Rs = 34.48 ohm with a = 3.9
+        ("(3.58)", 2, 34.4, 34.5, bound_row(3.9, 1e15, 1000.0, 3.9e-3)),
+    ];
+    for (bound, r2_strips, inside, past, row) in cases {
+        let judge_at = |rs_max: f64| {
+            let settings = Settings { rs_max, ..Settings::default() };
+            chooser::evaluate(&row, whole(1, r2_strips), &settings, &limits()).failures
+        };
+        let (held, broken) = (judge_at(inside), judge_at(past));
+        println!("{bound}: at {inside} ohm {held:?}");
+        println!("{bound}: at {past} ohm {broken:?}");
+        assert!(!held.iter().any(|f| f.contains(bound)), "{bound} fails at {inside} ohm");
+        assert!(broken.iter().any(|f| f.contains(bound) && f.ends_with(&format!("at Rs = {past} ohm"))), "{bound}");
+        assert!(!broken.iter().any(|f| f.contains(bound) && !f.contains("at Rs =")), "{bound} fails at Rs = 0");
+    }
+
+    // bounds that bind from an ideal source are still held there when Rs,max is set
+    let gin = 4e-3 / 17.4;
+    let cases = [
+        ("(3.57)", 2, bound_row(4.995, 1e15, 5000.0, 1.0 / 1001.0)),
+        ("(3.41)", 3, bound_row(1.999, 1e15, 1000.0, 1.999e-3)),
+        ("(3.40) with", 4, bound_row(3.0, 0.999 / gin, 1000.0, 3e-3)),
+    ];
+    for (bound, r2_strips, row) in cases {
+        let settings = Settings { rs_max: 10.0, ..Settings::default() };
+        let broken = chooser::evaluate(&row, whole(1, r2_strips), &settings, &limits()).failures;
+        println!("{bound}: Rs,max 10 ohm, {broken:?}");
+        assert!(broken.iter().any(|f| f.contains(bound) && !f.contains("at Rs =")), "{bound} holds at Rs = 0");
+    }
+}
+
+#[test]
+fn negative_and_garbled_settings_are_refused() {
+    let refusals = [
+        ("--extraction-shift", "-0.001", "the extraction shift must be a finite number of zero or more, not -0.001"),
+        ("--extraction-shift", "nan", "the extraction shift must be a finite number of zero or more, not NaN"),
+        ("--extraction-shift", "0.0o5", "invalid value '0.0o5' for '--extraction-shift"),
+        ("--sample-sigmas", "-1", "the sample sigmas must be a finite number of zero or more, not -1"),
+        ("--sample-sigmas", "inf", "the sample sigmas must be a finite number of zero or more, not inf"),
+        ("--sample-sigmas", "three", "invalid value 'three' for '--sample-sigmas"),
+    ];
+    for (option, value, words) in refusals {
+        println!("{option} {value}");
+        let (output, out) = choose("settings", "core_budget_corners", &[option, value]);
+        assert!(!output.status.success(), "{option} {value} was taken");
+        assert!(text(&output).contains(words), "{option} {value}");
+        assert!(!out.exists());
+    }
+    let settings = Settings { extraction_shift: -1e-9, ..Settings::default() };
+    assert!(chooser::choose(&core::read(&core_case("core_budget_corners")).unwrap(), &settings, &limits()).is_err());
+}
+
+#[test]
+fn search_agrees_with_every_pair() {
+    // a full ranking of every pair finds what the search finds with its early stop
+    let cases = [
+        ("core_tight", Settings { finest: 1, ..Settings::default() }),
+        ("core_probe", Settings { max_strips: 16, ..Settings::default() }),
+        ("core_budget_corners", Settings { max_strips: 8, rs_max: 10.0, sample_sigmas: 2.0, ..Settings::default() }),
+        ("core_budget_samples", Settings { max_strips: 8, sample_sigmas: 3.0, ..Settings::default() }),
+    ];
+    let limits = limits();
+    for (case, settings) in cases {
+        let rows = core::read(&core_case(case)).unwrap();
+        let mut best: Option<(Choice, Rank)> = None;
+        for &r1_strips in &chooser::candidates(&settings) {
+            for &r2_strips in &chooser::candidates(&settings) {
+                let choice = Choice { r1_strips, r2_strips };
+                let rank = Rank::of(&chooser::judge(&rows, choice, &settings, &limits));
+                if best.as_ref().is_none_or(|(_, held)| rank.beats(held)) {
+                    best = Some((choice, rank));
+                }
+            }
+        }
+        let (expected, rank) = best.unwrap();
+        let chosen = chooser::choose(&rows, &settings, &limits).unwrap();
+        println!("{case}: every pair gives {expected:?} with {rank:?}, the search {:?}", chosen.choice);
+        assert_eq!(chosen.choice, expected, "{case}");
+    }
 }
 
 fn refused(test: &str, case: &str, words: &str) {

@@ -29,7 +29,9 @@ and the 6 dB row needs H/A ≥ 2. Both rows together leave a narrow window for a
 | `--gain-margin-db` | 0.25 | the gain enhancement must reach 6 dB plus this |
 | `--gbw-margin` | 0.05 | GBW must exceed the kit's row by this fraction |
 | `--cload-ff` | 50 | load per output, as in the ac bench |
-| `--rs-max` | 0 | driver resistance per side at which T is held |
+| `--rs-max` | 0 | greatest driver resistance per side. Every bound, T and GBW are held from 0 to this |
+| `--sample-sigmas` | 0 | k of the budget's samples term, which is at least k·σ(T) over the samples. 0 leaves the worst sample alone |
+| `--extraction-shift` | 0.005 | allowance in T that the budget keeps for the layout |
 | `--max-strips` | 64 | most strips that R1 and R2 may each take in the array |
 | `--finest` | 8 | most strips in parallel in one group: 1 (whole even counts only), 2, 4 or 8 |
 | `--unit` | `r_unit_ohm` of the row named `tt` | nominal strip, for the ohms written to the file. It is needed only when no row is named `tt`, and is refused when it differs from that row's strip |
@@ -107,14 +109,35 @@ The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char
 | R2min/(1 − s) ≤ R2 ≤ R2max/(1 + s) | (3.39) and (3.40) with the resistor spread s | |
 | R2 above the asymptote R1(a − 1) − RL | (3.58) | |
 | T at Rs,max | return ratio at the gates | 0.75 less the margin |
-| gain enhancement 20·log10(H_DC/a) | two-node model at DC | 6 dB plus the margin |
-| GBW, H_DC × f−3dB of OUTP − OUTN | two-node model | the kit's row plus the margin |
+| gain enhancement 20·log10(H_DC/a) | two-node model at DC, from an ideal source | 6 dB plus the margin |
+| GBW, H_DC × f−3dB of OUTP − OUTN | two-node model, from an ideal source and at Rs,max | the kit's row plus the margin |
+
+A driver's resistance Rs adds to R1. The thesis's bounds are therefore held with R1 + Rs in place of R1 at both ends of the range, Rs = 0 and Rs = Rs,max. Each bound moves one way as Rs grows, so the two ends hold the whole range. (3.57), (3.41) and (3.40) are tightest from an ideal source, and (3.42), (3.39) and (3.58) at Rs,max. GBW is found with R1 + Rs,max at the gate node as well as with R1, and the lesser counts. A failure found at Rs,max says "at Rs = 25 ohm", for example.
 
 The two-node model is the differential half circuit. The gate node XP has R1 to the input, R2 to OUTP, R_in and Cgs to ground, and Cgd to OUTN. The output node OUTP has R_out and Cout plus the load to ground, R2 to XP, Cgd to XN, and the current gm·v(XP) of the opposite device. Because OUTN moves against OUTP, Cgd is multiplied by about 1 + H at the gate, which is the Miller effect that finding 3 of the design review names. The −3 dB frequency is solved in closed form from |H(jω)|² = H_DC²/2, which has exactly one positive root in ω².
 
-The chooser tries every value of R1 and R2 that a resistor array can build from R1 and R2 of the feedback file (see Describing a resistor array in the README). These are the whole even counts, and every value with groups of at most `--finest` strips in parallel, as long as it takes at most `--max-strips` strips. An odd count is such a value, made with two groups of 2. With the defaults there are 293 values from 0.125 to 64 strips, so 85849 pairs. It prints the number of values and pairs. Every pair is judged at every row, with two savings that leave the outcome unchanged. The ranking leaves out the figures that only the report needs, and it stops judging a pair as soon as the pair has more failures than the best so far, or as many and a smaller margin, because neither can improve over more rows.
+## The T budget
 
-Among the choices that hold every row, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, and exits non-zero. It writes nothing, and it removes a `feedback.toml` left at the output path by an earlier run, because those rows no longer support that choice.
+Besides every row, the choice must place T at the row `tt` inside a band that a written budget leaves. The budget holds back room for each way in which T can move away from its value at tt, and the terms are computed for each candidate choice.
+
+| term | meaning |
+|---|---|
+| `t_tt` | T at the row `tt` from an ideal source |
+| `corners` | greatest T over the corner rows less `t_tt`. A corner row is any row whose name does not begin with `tt_sample_` |
+| `samples` | greatest T over the `tt_sample_` rows less `t_tt`, or k·σ(T) over those rows where that is greater, with k from `--sample-sigmas` and σ taken with n − 1 |
+| `rs` | greatest rise of T from Rs = 0 to Rs,max over every row |
+| `rounding` | half the change of T at tt for one step of R2, 1/finest strip, or two strips with `--finest 1` |
+| `extraction` | `--extraction-shift` |
+| `ceiling` | 0.75 − the T margin − the greater of `corners` and `samples` − `rs` − `rounding` − `extraction` |
+| `floor` | `t_tt` plus the greatest shortfall of T from the T that any row needs for 6 dB plus the margin |
+
+A choice whose `t_tt` lies over the ceiling or under the floor fails, with a message such as "T at tt 0.7000 is over the budget's ceiling 0.6999". The budget needs a row named `tt`, and k above 0 needs at least two samples. Without sample rows the corners alone set the spread, and the chooser prints so. The ceiling is tighter than the T row at every row by at least the rounding and the extraction allowance, so a choice that sits just inside the T row fails the budget.
+
+## Choosing among the pairs
+
+The chooser tries every value of R1 and R2 that a resistor array can build from R1 and R2 of the feedback file (see Describing a resistor array in the README). These are the whole even counts, and every value with groups of at most `--finest` strips in parallel, as long as it takes at most `--max-strips` strips. An odd count is such a value, made with two groups of 2. With the defaults there are 293 values from 0.125 to 64 strips, so 85849 pairs. It prints the number of values and pairs. Every pair is judged at every row, with two savings that leave the outcome unchanged. The ranking leaves out the figures that only the report needs, and it stops judging a pair as soon as the pair has more failures than the best so far, or as many and a smaller margin, because neither can improve over more rows. The budget's band so far counts in this test without the k·σ term, because over more rows the band can only narrow, while σ can also fall.
+
+Among the choices that hold every row and the budget, it keeps the one whose T lies furthest inside its window at the worst row, where the window runs from the T that gives 6 dB plus the margin up to 0.75 less the margin, and whose `t_tt` lies furthest inside the budget's band. The lesser of the two distances ranks the choice. It breaks ties by the greater least GBW. When no choice holds every row, it prints the choice with the fewest failures, names every row that fails and why, and exits non-zero. It writes nothing, and it removes a `feedback.toml` left at the output path by an earlier run, because those rows no longer support that choice.
 
 For the choice it prints the spread of a = gm·R_out over the rows beside the window of a that the 6 dB and 0.75 rows allow with those resistors at the row `tt`. Finding 5 of the design review is about exactly this comparison. If the spread is wider than the window, no choice of R1 and R2 can hold every row, and the bias must change.
 
@@ -130,9 +153,10 @@ It then runs the thesis's search at every row (R1 and R2 from one strip to the m
 | `r1_strips_used`, `r2_strips_used` | the strips that each resistor takes in the array, as integers |
 | `asymptote_r2_ohm`, `asymptote_row` | the greatest asymptote (3.58) over the rows, in nominal ohms |
 | `window_r2_ohm` | the R2 range of (3.39) and (3.40) with spread that every row allows |
-| `worst_t`, `worst_gain_db`, `worst_gbw_ghz` | each figure's worst row and value |
+| `worst_t`, `worst_gain_db`, `worst_gbw_ghz` | each figure's worst row and value, T at Rs,max and the lesser GBW |
 | `[limits]` | the limits, margins, load, Rs,max and spread used |
-| `[[row]]` | per row: a, R1, R2, asymptote, window, a window, T, H_DC, gain enhancement, GBW, offset factor (3.67), GBP ratio (3.81), the log sensitivities (3.82) to (3.86) and the search's pick |
+| `[budget]` | the T budget's terms, the rows that set them, the sample count, k and σ, the ceiling and the floor |
+| `[[row]]` | per row: a, R1, R2, asymptote, window, a window, T, H_DC, gain enhancement, GBW, offset factor (3.67), GBP ratio (3.81), the log sensitivities (3.82) to (3.86) and the search's pick. With Rs,max above 0 it also holds T and GBW at Rs,max |
 
 ## Results on the thesis's own numbers
 
@@ -191,4 +215,4 @@ Both files are written by hand for the tests, with round estimates for gm, R_out
 
 ## What the model leaves out
 
-The two-node model lumps each node. R2 runs between a gate and an output, so `make char` splits its strip capacitance between `cgs_ff` and `cout_ff`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. With `--rs-max` only T is held at the driver's resistance, as the row loop_gain_rs asks.
+The two-node model lumps each node. R2 runs between a gate and an output, so `make char` splits its strip capacitance between `cgs_ff` and `cout_ff`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. The budget adds the greatest rise of T with Rs to the greatest spread as if both fell on one row, so it is conservative where they do not.
