@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 20 % of GBW for the layout's wiring, and bound each of R1 and R2 to 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.2 --max-strips 24
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks pending bench corners clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive pending bench corners clean
 
 all: views
 
@@ -33,6 +33,7 @@ test: unit views pending signoff check-empty-cells check-geometry hand-checks
 unit: tuspa test-loop test-benches test-char
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
+	$(PYTHON) tests/test_hand_rs.py
 	$(PYTHON_EXE) tests/test_geometry.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
@@ -52,6 +53,12 @@ char: views
 	signoff sim signoff/char_$(KIT).toml char --schematic -D grid=$(GRID) -j $(JOBS) --out $(CHAR_RUNS)
 	$(PYTHON) char/core_csv.py --config signoff/char_$(KIT).toml -D grid=$(GRID) --runs $(CHAR_RUNS)/spec/char --out design/$(KIT)/core.csv
 	$(TUSPA) design --kit $(KIT) $(DESIGN_ARGS)
+
+# Read the block's input and output resistance at the CI corners, at both ends of the input common mode
+drive: views
+	@corners=$$($(PYTHON) -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb"))["corner"]))' signoff/pfbamp_$(KIT).limits.toml signoff/corners_$(KIT)_ci.toml) || exit 1; \
+	echo "drive: corners $$corners"; \
+	signoff sim signoff/char_$(KIT).toml drive --schematic -D grid=none --corner $$corners --at cm_scale=0,1 -j $(JOBS) --out build/signoff/drive
 
 signoff: views
 	signoff run $(CONFIG)
@@ -78,7 +85,7 @@ check-geometry: views
 	if [ $$failed -ne 0 ]; then echo "check-geometry: $$failed cells failed"; exit 1; fi; \
 	echo "check-geometry: every cell of $(KIT) passed"
 
-# Compare figures with hand values in ngspice, in the kit's own compatibility mode
+# Compare figures with hand values in ngspice, in the kit's own compatibility mode, and T against Rs with its model
 HAND_DECKS := res_strip mirror_ratio hand_pair_op hand_offset hand_bias
 hand-checks: views
 	@mkdir -p build/hand
@@ -90,6 +97,8 @@ hand-checks: views
 	  grep "^$$deck:" build/hand/$$deck.txt; \
 	  [ $$status -eq 0 ] || { echo "hand-checks: $$deck failed (build/hand/$$deck.txt)"; exit 1; }; \
 	done
+	@echo "hand-checks: hand_rs"
+	@$(PYTHON) tests/hand_rs.py --kit $(KIT)
 
 pending:
 	@echo "pending: open items in signoff/pending"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Characterisation: core_csv.py and the char deck"""
+"""Characterisation: core_csv.py and the char decks"""
 import atexit
 import functools
 import os
@@ -16,6 +16,7 @@ CORE_CSV = ROOT / "char" / "core_csv.py"
 DECK = ROOT / "char" / "core.sp"
 SPLIT = ROOT / "char" / "split.sp"
 HEADROOM = ROOT / "char" / "headroom.sp"
+DRIVE = ROOT / "char" / "drive.sp"
 SCRATCH = Path(tempfile.mkdtemp(prefix="test_char_"))
 atexit.register(shutil.rmtree, SCRATCH, True)
 
@@ -202,6 +203,30 @@ def least_margin(netlist, device):
     return run
 
 
+def drive_reads(netlist, wants):
+    def run():
+        result = run_deck(netlist, source=DRIVE)
+        seen = []
+        for name, want in wants:
+            value = result.figure(name)
+            if value is None or abs(value - want) > 1e-4 * abs(want):
+                return False, f"{name} = {value}, want {want} within 1e-4; {result.stdout[-300:]}"
+            seen.append(f"{name} {value:g}")
+        return True, ", ".join(seen)
+    return run
+
+
+def drive_refused(netlist, words):
+    def run():
+        result = run_deck(netlist, source=DRIVE)
+        if result.code == 0 or any(name.startswith(("rin_", "rout_", "iin")) for name in result.printed):
+            return False, f"exit {result.code}, printed {sorted(result.printed)}"
+        if not result.said(words):
+            return False, f"no '{words}' in the output"
+        return True, f"refused: {words}"
+    return run
+
+
 def voided(netlist, source, words):
     def run():
         result = run_deck(netlist, source=source)
@@ -260,6 +285,15 @@ CASES_RUN = [
     ("headroom: least margin on the last finger read", least_margin("standin_headroom_last.sp",
                                                                     "tail_reference_cascode")),
     ("headroom: a finger missing", voided("standin_headroom_missing.sp", HEADROOM, "xmcr1")),
+
+    ("drive: gain lifts the gate above INP", drive_reads("standin_drive.sp", [
+        ("rin_diff_ohm", -300), ("rin_cm_ohm", 4500), ("rout_ohm", 2333.333), ("iin_ua", -27.33333),
+        ("iinp_ua", -27.33333), ("iinn_ua", -27.33333)])),
+    ("drive: no gain, strips alone", drive_reads("standin_drive_passive.sp", [
+        ("rin_diff_ohm", 4500), ("rin_cm_ohm", 4500), ("rout_ohm", 777.7778), ("iin_ua", -27.33333)])),
+    ("drive: no operating point", drive_refused("standin_drive_no_solution.sp", "drive: no operating point")),
+    ("drive: no input current", drive_refused("standin_drive_open_inputs.sp", "drive: no change of the INP current")),
+    ("drive: no pfbamp", voided("standin_ideal.sp", DRIVE, "unknown subckt")),
 ]
 
 
