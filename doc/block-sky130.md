@@ -14,7 +14,7 @@ On SKY130 the block exists as a schematic only. Its SPICE views are built by `tu
 | VDD | supply | 1.8 V, from 1.62 to 1.98 V |
 | VSS | supply | ground |
 
-Drive the inputs from a low-resistance source. A driver resistance adds to R1 and raises T, and the largest resistance that the design holds is not chosen yet (`tuspa:case:driver_resistance` in `signoff/pending`).
+Drive the inputs from a low-resistance source. A driver resistance adds to R1 and raises T, and the largest resistance that the design holds is not chosen yet (`tuspa:case:driver_resistance` in `signoff/pending`). A like stage cannot drive the block directly (see Driving the block).
 
 ## Cells
 
@@ -86,6 +86,48 @@ signoff sim signoff/pfbamp_sky130.toml vcm --schematic --samples 0
 
 These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every bench and the loop bench (`--vcm 1.377`) hold the inputs at 1.377 V. At the other corners the same fixed input level is used, and the difference to the output common mode drives a current through R1 and R2. At fs with low passives, 1.98 V and 80 °C the outputs sit 80 mV above the inputs, so about 25 µA per side flows from VDD into the input sources, and the row supply_current carries it. With the inputs at 1.377 V scaled by VDD/1.8 the current flows the other way at high supply, and the project row input_cm_supply holds the supply at both levels.
 
+## Driving the block
+
+R1 and R2 join each input pin to the output that moves with it, so a driver sees the feedback network and not a gate. For a differential input the gate sits between INP and OUTP, and because OUTP moves about 14.7 times as far as INP, XP moves about 2.9 times as far. Current therefore flows out of INP as INP rises, and the differential input resistance is negative, −273 Ω per input at tt. Its magnitude is the source resistance at which T reaches 1, so a driver with that much resistance per side makes the block latch. For a common-mode change the tail holds the pair's current, and each input sees R1, R2, RL and its share of the load header in series, about 5.1 kΩ. The positive feedback also raises the output resistance per side to 1/(1/RL' + (1 − gm·R1)/(R1 + R2)), where RL' is RL ∥ ro.
+
+`char/drive.sp` measures these from ideal sources and prints them per input or per side. Each resistance is a central difference over ±1 mV of the differential or the common-mode input, or over ±1 µA into OUTP and out of OUTN. `iin_ua` is the DC current into each input at its common mode, positive into the block. You run it at the seven CI corners and at both ends of the input common mode with
+
+```sh
+make drive KIT=sky130
+```
+
+which calls `signoff sim signoff/char_sky130.toml drive --schematic -D grid=none --corner CORNERS --at cm_scale=0,1` and leaves the runs in `build/signoff/drive/spec/drive/`. The figures below come from that command at commit 73fd711. The model columns use gm and RL' (the `gm_ms` and `r_out_ohm` columns of `design/sky130/core.csv`) with R1 and R2 as 2 and 12.25 strips of that corner's `r_unit_ohm`.
+
+| corner | input level | rin_diff_ohm | model | rin_cm_ohm | rout_ohm | model | iin_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 1.377 V | −273.1 | −273.0 | 5071 | 2701 | 2701 | −0.09 |
+| slow | 1.377 V | −315.7 | −322.1 | 5825 | 3070 | 3013 | 41.00 |
+| slow | 1.239 V | −319.4 | | 5689 | 3058 | | 17.14 |
+| fast | 1.377 V | −235.1 | −234.1 | 4354 | 2319 | 2327 | −46.65 |
+| fast | 1.515 V | −233.9 | | 4356 | 2321 | | −15.03 |
+| ff, high passives, 1.98 V, 80 °C | 1.377 V | −280.5 | −279.5 | 5807 | 3370 | 3383 | −23.76 |
+| ff, high passives, 1.98 V, 80 °C | 1.515 V | −278.5 | | 5812 | 3379 | | −0.06 |
+| ss, low passives, 1.62 V, 0 °C | 1.377 V | −265.9 | −268.2 | 4402 | 2122 | 2104 | 40.57 |
+| ss, low passives, 1.62 V, 0 °C | 1.239 V | −268.0 | | 4326 | 2117 | | 9.11 |
+| fs, high passives, 1.62 V, 80 °C | 1.377 V | −309.3 | −314.5 | 5805 | 3125 | 3075 | 39.13 |
+| fs, high passives, 1.62 V, 80 °C | 1.239 V | −313.8 | | 5658 | 3106 | | 15.18 |
+| fs, low passives, 1.98 V, 80 °C | 1.377 V | −242.2 | −241.5 | 4387 | 2357 | 2363 | −24.52 |
+| fs, low passives, 1.98 V, 80 °C | 1.515 V | −240.0 | | 4440 | 2365 | | 6.63 |
+
+The model agrees within 2 % at every corner. `core.csv` is characterised at the fixed level only, so the scaled level has no model column. The model's T reaches 1 at exactly |rin_diff_ohm| of its own column, which checks the sign by hand: with the tt figures T = gm·RL'·(R1 + Rs)/(RL' + R1 + R2 + Rs) equals 1 at Rs = 273.0 Ω.
+
+A like stage as driver puts its own output resistance in series with each input. With the 2.70 kΩ of tt as Rs, the model gives T = 2.74 for the driven block, far past the latch at 1, so a like stage cannot drive the block directly. The loop bench was not run at that resistance, because its bench in `signoff/pfbamp_sky130.toml` takes no source resistance from `--at`.
+
+The loop bench with a source resistance in series with each input (`benches/loop.py --rs`) gives, at tt:
+
+| Rs per side | T | T by the model |
+|---|---|---|
+| 0 Ω | 0.6947 | |
+| 25 Ω | 0.7241 | 0.7241 |
+| 50 Ω | 0.7532 | 0.7532 |
+
+At 50 Ω, T at tt is already above the 0.75 of the loop_gain row. `tests/hand_rs.py` makes these runs and compares the growth of T with the model (see Hand checks).
+
 ## Benches
 
 | bench | deck | prints | what it does |
@@ -102,7 +144,7 @@ These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every
 
 The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner of the grid reads 1900 ns.
 
-Two decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, and `char/headroom.sp` prints VDS and VDSAT of every cascoded finger. You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`).
+Three decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, `char/headroom.sp` prints VDS and VDSAT of every cascoded finger, and `char/drive.sp` prints the input and output resistance (see Driving the block). You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`, or `drive`).
 
 `tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, and it must refuse a missing cell, a cut-off cell file, a run without a solution and an aborted transient wherever a bench can meet them.
 
@@ -162,6 +204,7 @@ Each kind of figure that signoff does not re-simulate in another way is compared
 | idd | 0.7697 mA (power.idd_ma) | 0.7697 mA as the sum of the branch currents, 0.7721 mA from the design's ratios | `hand_bias.sp` | 0.1 % and 2 % |
 | tail current | 62.69 µA (pd.ion_ua) | 62.69 µA, a tenth of the tail's 626.9 µA | `hand_bias.sp` | 2 % |
 | t90 | 43.2 ns (pd.t90_ns) | 38.9 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
+| growth of T with Rs | 0.02940 at 25 Ω and 0.05850 at 50 Ω (loop.abeta with `--rs`, less T at 0 Ω) | 0.02940 and 0.05850, T(0)·(R1 + Rs)/R1·Σ/(Σ + Rs) − T(0) with Σ = RL' + R1 + R2 | `tests/hand_rs.py` | 25 % |
 
 The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, R2's group of four among them, split evenly between the two ends of each resistor.
 
@@ -171,7 +214,9 @@ In the t90 estimate the start-up lifts SU in 2.4 ns and pulls PG down in 6.8 ns,
 
 The deck also fails when a tail finger's VDS is under its VDSAT at tt.
 
-These figures come from `make hand-checks` at commit ca30fd3, with the bench figures of b39c3e7 typed into the decks (the offset sigma from `signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt`).
+`tests/hand_rs.py` runs the loop bench at tt through `signoff sim` on a copy of `signoff/pfbamp_sky130.toml` in `build/hand/rs/`, to which it adds the benches `loop_rs25` and `loop_rs50` with `--rs 25` and `--rs 50`. It takes RL' from the `r_out_ohm` column of `design/sky130/core.csv` and R1 and R2 from `design/sky130/feedback.toml`. A source resistance that the bench left out of R1, or counted twice, would miss the 25 % tolerance. Its parsing is tested by `tests/test_hand_rs.py` on the run folders of `tests/cases/hand_rs/`.
+
+These figures come from `make hand-checks` at commit ca30fd3, with the bench figures of b39c3e7 typed into the decks (the offset sigma from `signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt`). The row of T against Rs comes from `make hand-checks` at commit 73fd711.
 
 ## What is open
 
