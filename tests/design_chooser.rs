@@ -864,3 +864,18 @@ fn core_without_tt_needs_a_unit() {
     assert!(!output.status.success());
     assert!(text(&output).contains("give the nominal strip with --unit"));
 }
+
+#[test]
+fn gain_row_holds_at_corners_only() {
+    // the same row under 6 dB fails as a corner and passes as a mismatch sample
+    let corner = core::read(&core_case("core_gain_under")).unwrap();
+    let mut sample = corner.clone();
+    sample[0].name = format!("{}1", chooser::SAMPLE_PREFIX);
+    let exact = Settings { t_margin: 0.0, gain_margin_db: 0.0, gbw_margin: 0.0, ..Settings::default() };
+    let as_corner = chooser::judge(&corner, whole(1, 2), &exact, &limits());
+    let as_sample = chooser::judge(&sample, whole(1, 2), &exact, &limits());
+    println!("corner {:?}, sample {:?}", as_corner.rows[0].failures, as_sample.rows[0].failures);
+    assert!(as_corner.rows[0].failures.iter().any(|f| f.contains("gain enhancement 5.999 dB is under 6.000 dB")));
+    assert!(as_sample.rows[0].failures.is_empty());
+    assert_eq!(format!("{:.3}", as_sample.rows[0].gain_db), "5.999");
+}

@@ -246,6 +246,9 @@ fn assess(
     let circuit = two_node(row, settings);
     let ends: &[f64] = if settings.rs_max > 0.0 { &[0.0, settings.rs_max] } else { &[0.0] };
 
+    // The gain row holds at the corners only; a mismatch sample answers to T.
+    let corner = !row.name.starts_with(SAMPLE_PREFIX);
+
     // thesis bounds, sections 3.1.3 and 3.1.4, with the driver in series with R1
     // Each bound moves one way as Rs grows, so holding both ends of 0 to Rs,max holds the whole range.
     let mut asymptote = f64::NEG_INFINITY;
@@ -305,7 +308,7 @@ fn assess(
     let (h_dc, gain_db, gbw_ghz) = match circuit.response(r1, r2) {
         Ok(response) => {
             let gain_db = db(response.h_dc / row.a());
-            if gain_db.is_nan() || gain_db < gain_low {
+            if corner && (gain_db.is_nan() || gain_db < gain_low) {
                 fail(&|| format!("gain enhancement {gain_db:.3} dB is under {gain_low:.3} dB"));
             }
             let gbw_ghz = response.gbw * 1e-9;
@@ -342,7 +345,7 @@ fn assess(
 
     // place of T inside its window
     let t_low = pair.loop_gain_for_ratio(10f64.powf(gain_low / 20.0), pair.rho(r1, r2));
-    let margin = (t_high - t_rs).min(t - t_low);
+    let margin = if corner { (t_high - t_rs).min(t - t_low) } else { t_high - t_rs };
     let margin = if margin.is_nan() { f64::NEG_INFINITY } else { margin };
 
     Assessed { asymptote, r2_min, r2_max, window, t, t_rs, t_low, h_dc, gain_db, gbw_ghz, gbw_rs_ghz, margin }
@@ -452,7 +455,7 @@ struct Tally {
     samples: Greatest,
     /// greatest rise of T from Rs = 0 to Rs,max
     rs: Greatest,
-    /// greatest T that a row needs for the gain row, less its T
+    /// greatest T that a corner row needs for the gain row, less its T
     need: Greatest,
     /// samples, their mean T and summed squares, by Welford's update
     count: usize,
@@ -482,9 +485,9 @@ impl Tally {
             self.squares += step * (t - self.mean);
         } else {
             self.corners.raise(t, index);
+            self.need.raise(t_low - t, index);
         }
         self.rs.raise(t_rs - t, index);
-        self.need.raise(t_low - t, index);
     }
 
     /// Standard deviation of T over the samples, with n - 1; none under two samples.
