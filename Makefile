@@ -33,6 +33,7 @@ test: unit views pending signoff check-empty-cells check-geometry hand-checks
 unit: tuspa test-loop test-benches test-char
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
+	$(PYTHON) tests/test_hand_step.py
 	$(PYTHON_EXE) tests/test_geometry.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
@@ -90,6 +91,8 @@ hand-checks: views
 	  grep "^$$deck:" build/hand/$$deck.txt; \
 	  [ $$status -eq 0 ] || { echo "hand-checks: $$deck failed (build/hand/$$deck.txt)"; exit 1; }; \
 	done
+	@echo "hand-checks: hand_step"
+	$(PYTHON) tests/hand_step.py --config $(CONFIG) --out build/hand
 
 pending:
 	@echo "pending: open items in signoff/pending"

@@ -27,7 +27,7 @@ KNOWN_MISSES = {
 # Figures that show a bench ran, by bench
 FIGURES = {
     "power": "idd_ma", "offset": "vos_mv", "dc": "gain_enh_db", "ac": "gbw_ghz",
-    "vcm": "vcm_v", "hysteresis": "hyst_mv", "pd": "t90_ns", "startup": "ion_ratio",
+    "vcm": "vcm_v", "hysteresis": "hyst_mv", "pd": "t90_ns", "startup": "ion_ratio", "step": "overshoot_pct",
 }
 
 
@@ -232,6 +232,40 @@ def case_startup_stuck():
     return good, f"ion_ratio {ratios} for 10n, 10u and rest, want near 0 each"
 
 
+def case_step_one_pole():
+    run = run_bench("step", "step_one_pole.sp")
+    overshoot, settle, rise = run.figure("overshoot_pct"), run.figure("settle_ns"), run.figure("rise_ns")
+    good = overshoot == 0 and within(settle, 4.605, 4.615) and near(rise, 2.1972, 0.005)
+    return good, f"overshoot_pct {overshoot}, settle_ns {settle}, rise_ns {rise}, want 0, 4.605 to 4.615 and 2.197"
+
+
+def case_step_ring():
+    run = run_bench("step", "step_ring.sp")
+    overshoot, settle, rise = run.figure("overshoot_pct"), run.figure("settle_ns"), run.figure("rise_ns")
+    good = within(overshoot, 16.25, 16.35) and within(settle, 8.78, 8.79) and near(rise, 1.6376, 0.005)
+    return good, f"overshoot_pct {overshoot}, settle_ns {settle}, rise_ns {rise}, want 16.30, 8.78 and 1.638"
+
+
+def case_step_grows():
+    run = run_bench("step", "step_grows.sp")
+    overshoot, settle = run.figure("overshoot_pct"), run.figure("settle_ns")
+    good = near(overshoot, 3232, 0.01) and within(settle, 39.999, 40.001)
+    return good, f"overshoot_pct {overshoot}, settle_ns {settle}, want 3232 (greatest at the end) and 40"
+
+
+def fails_step_rows(netlist):
+    """A case: the step bench refuses the run, or reads past 5 % or 20 ns."""
+    def check():
+        run = run_bench("step", netlist)
+        overshoot, settle = run.figure("overshoot_pct"), run.figure("settle_ns")
+        if run.code != 0:
+            reasons = [line for line in run.stdout.splitlines() if line.startswith("step:")]
+            return True, f"refused: {reasons[-1] if reasons else run.last_line()}"
+        good = overshoot is not None and settle is not None and (overshoot > 5 or settle > 20)
+        return good, f"overshoot_pct {overshoot}, settle_ns {settle}, want above 5 or 20"
+    return check
+
+
 def same_as_section(bench, netlist, names):
     """A case: the kit's .lib line gives the figures that its copied tt section gives."""
     def check():
@@ -301,6 +335,19 @@ CASES_RUN = [
     ("startup: start-up too slow in the transient", case_startup_stuck),
     ("startup: no xbias inside pfbamp", refused("startup", "startup_no_xbias.sp", "IC on non-existent node")),
     ("startup: transient aborted at 11 us", refused("startup", "startup_aborts.sp", "tran simulation(s) aborted")),
+
+    ("step: one pole of 1 ns", case_step_one_pole),
+    ("step: one pole, settles 19 ns after the edge", reads_within("step", "step_settle_19.sp", "settle_ns", 19.0, 0.01)),
+    ("step: one pole, settles 21 ns after the edge", reads_within("step", "step_settle_21.sp", "settle_ns", 21.0, 0.01)),
+    ("step: 10 ns pole, not settled by the end", reads_within("step", "step_slow.sp", "settle_ns", 40, 0.001)),
+    ("step: pole pair, zeta = 0.5", case_step_ring),
+    ("step: overshoot 4.60 %", reads_within("step", "step_ring_inside.sp", "overshoot_pct", 4.60, 0.02)),
+    ("step: overshoot 5.43 %", reads_within("step", "step_ring_outside.sp", "overshoot_pct", 5.43, 0.02)),
+    ("step: pole pair in the right half-plane", case_step_grows),
+    ("step: right half-plane pair fails the rows", fails_step_rows("step_grows.sp")),
+    ("step: latch, loop gain 1.3", fails_step_rows("hysteresis_latch.sp")),
+    ("step: gain -15", refused("step", "step_inverted.sp", "the final value is not positive")),
+    ("step: transient aborted at 20 ns", refused("step", "step_aborts.sp", "step: the transient stopped")),
 
     ("kit: pd with the .lib line", same_as_section("pd", "pd_settle.sp", ("ipd_ua", "ion_ua", "t90_ns"))),
     ("kit: startup with the .lib line", same_as_section("startup", "startup_starts.sp", ("ion_ratio", "t_on_us"))),
