@@ -99,14 +99,17 @@ These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every
 | pd | `benches/pd.sp` | `ipd_ua`, `ion_ua`, `t90_ns` | VDD current with PD high; time from PD falling to the last entry of the tail current into 90 % to 110 % of its ON value |
 | hysteresis | `benches/hysteresis.sp` | `hyst_mv`, `least_gain` | INP − INN ramped from −100 to +100 mV and back, 10 µs each way, read every 2 mV |
 | startup | `benches/startup.sp` | `ion_ratio` (three), `t_on_us` | three copies with PD low: VDD ramps of 10 ns and 10 µs, and VDD steady from the zero-current state |
+| step | `benches/step.sp` | `overshoot_pct`, `settle_ns`, `rise_ns` | a 2 mV step of INP − INN at 1 ns through `rs` in series with each input, 50 fF from each output to VSS |
 
 The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner of the grid reads 1900 ns.
 
 Two decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, and `char/headroom.sp` prints VDS and VDSAT of every cascoded finger. You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`).
 
-`tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, and it must refuse a missing cell, a cut-off cell file, a run without a solution and an aborted transient wherever a bench can meet them.
+`tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, one-pole and underdamped step responses with known overshoot, rise and settling (settling 19 and 21 ns, overshoot 4.60 % and 5.43 %), a pole pair in the right half-plane, and it must refuse a missing cell, a cut-off cell file, a run without a solution, an aborted transient and an output that falls when INP rises wherever a bench can meet them.
 
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
+
+The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 40 ns past the edge on steps of at most 5 ps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 40 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
 
 ## Results
 
@@ -138,6 +141,15 @@ Beside the rows, the benches printed these figures at tt, slow and fast.
 
 The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended.
 
+The step bench has no row yet. At the three corners it gave these figures, with the inputs driven directly and through 25 Ω a side.
+
+| figure | tt | slow | fast | tt, 25 Ω | slow, 25 Ω | fast, 25 Ω |
+|---|---|---|---|---|---|---|
+| settling to 1 % (step.settle_ns) | 3.84 ns | 4.38 ns | 3.30 ns | 4.38 ns | 4.90 ns | 3.85 ns |
+| rise, 10 to 90 % (step.rise_ns) | 1.81 ns | 2.07 ns | 1.56 ns | 2.07 ns | 2.32 ns | 1.82 ns |
+
+These come from `signoff sim signoff/pfbamp_sky130.toml step --schematic --corner tt,slow,fast --at rs=0,25` at commit 203f008. The overshoot (step.overshoot_pct) read 0 or less than 0.00002 % in every run, and settling takes about ln(100)/ln(9) of the rise, as for a single pole. The 25 Ω of source resistance slows the rise by 12 to 17 %.
+
 The 40 Monte Carlo samples run at tt with signoff's fixed seeds.
 
 | row | limit | result over 40 samples |
@@ -162,6 +174,7 @@ Each kind of figure that signoff does not re-simulate in another way is compared
 | idd | 0.7697 mA (power.idd_ma) | 0.7697 mA as the sum of the branch currents, 0.7721 mA from the design's ratios | `hand_bias.sp` | 0.1 % and 2 % |
 | tail current | 62.69 µA (pd.ion_ua) | 62.69 µA, a tenth of the tail's 626.9 µA | `hand_bias.sp` | 2 % |
 | t90 | 43.2 ns (pd.t90_ns) | 38.9 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
+| step rise | 1.814 ns (step.rise_ns) | 1.824 ns, 0.35 / f−3dB of the ac bench (191.9 MHz) | `tests/hand_step.py` | 35 % |
 
 The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, R2's group of four among them, split evenly between the two ends of each resistor.
 
@@ -173,6 +186,8 @@ The deck also fails when a tail finger's VDS is under its VDSAT at tt.
 
 These figures come from `make hand-checks` at commit ca30fd3, with the bench figures of b39c3e7 typed into the decks (the offset sigma from `signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt`).
 
+The step's rise time is compared with the ac bench's bandwidth by `tests/hand_step.py`, which runs both benches at tt with `signoff sim` into `build/hand/step` and `build/hand/ac` and reads their run logs. The closed loop behaves as a single pole, so 0.35/f−3dB stands in for the rise. A second pole would keep the product between 0.32 and 0.35 up to 25 % overshoot, while a rise off by a factor of 2 lands far outside 35 %. It gave 1.814 ns against 1.824 ns (a ratio of 0.995) from `python3 tests/hand_step.py`, the last step of `make hand-checks`, at commit 203f008.
+
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The rows with a driver resistance (loop_gain_rs and the hysteresis rows with Rs,max), the step row and the rows of the dc, loop and ac benches at both ends of the input common mode (input_cm) have no bench or row yet (issue 16). The fault `pair_narrow` needs a width for each pair device in the pair's description.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The step bench has no row in the configuration yet. The rows with a driver resistance (loop_gain_rs and the hysteresis rows with Rs,max) and the rows of the dc, loop and ac benches at both ends of the input common mode (input_cm) have no bench or row yet (issue 16). The fault `pair_narrow` needs a width for each pair device in the pair's description.
