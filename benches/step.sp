@@ -21,7 +21,8 @@ Vd vd 0 pulse(0 2m 0.995n 10p 10p 1 2)
 Ep inp_source cm vd 0 0.5
 En inn_source cm vd 0 -0.5
 
-* Keep 1 mohm in series at rs = 0, because ngspice refuses a resistor of zero.
+* Keep 1 mohm in series at rs = 0, where ngspice would warn and put in
+* 1e-12 ohm.
 Rsp inp_source inp {max(rs, 1m)}
 Rsn inn_source inn {max(rs, 1m)}
 Xdut inp inn outp outn pd vdd vss pfbamp
