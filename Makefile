@@ -34,6 +34,7 @@ unit: tuspa test-loop test-benches test-char
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON) tests/test_hand_rs.py
+	$(PYTHON) tests/test_hand_step.py
 	$(PYTHON_EXE) tests/test_geometry.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
@@ -99,6 +100,8 @@ hand-checks: views
 	done
 	@echo "hand-checks: hand_rs"
 	@$(PYTHON) tests/hand_rs.py --kit $(KIT)
+	@echo "hand-checks: hand_step"
+	@$(PYTHON) tests/hand_step.py --config $(CONFIG) --out build/hand
 
 pending:
 	@echo "pending: open items in signoff/pending"
