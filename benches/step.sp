@@ -64,10 +64,10 @@ Cn outn vss 50f
   end
   set final_s = $&final
 
-  * step at 1 ns, 40 ns after it on 5 ps steps
+  * step at 1 ns, 40 ns after it on 20 ps steps
   alter vd pulse = [ 0 2m 0.995n 10p 10p 1 2 ]
   let t_end = 0
-  tran 5p 41n 0 5p
+  tran 20p 41n 0 20p
   let t_end = time[length(time) - 1]
 
   * refuse a run that stopped early
@@ -98,7 +98,12 @@ Cn outn vss 50f
     echo "step: the response ends outside 1 % of its final value; settle_ns is longer than the run"
     let settle_ns = (time[n - 1] - 1n) * 1e9
   else
-    let settle_ns = (time[last + 1] - 1n) * 1e9
+    * interpolate the band's crossing between the last sample outside and the next
+    let band = 0.01 * final
+    let error_out = abs(response[last] - final)
+    let error_in = abs(response[last + 1] - final)
+    let crossing = time[last] + (time[last + 1] - time[last]) * (error_out - band) / (error_out - error_in)
+    let settle_ns = (crossing - 1n) * 1e9
   end
 
   * rise from 10 to 90 % of the final value
