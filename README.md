@@ -393,20 +393,22 @@ The deck in `$SIGNOFF_DIR/loop.sp` includes `$SIGNOFF_HEADER` and the edited cop
 |---|---|---|
 | `--cell` | subcircuit to measure | `pfbamp` |
 | `--vcm` | input common mode, V | required |
-| `--vcm-scale` | multiplies `--vcm` by `$SIGNOFF_VDD` / `--vdd-nominal`, for a VDD-referenced driver | off |
-| `--vdd-nominal` | nominal supply for `--vcm-scale`, V | 1.8 |
-| `--rs` | driver resistance in series with each input, Ω (0 connects the source directly) | 0 |
+| `--cm-scale` | 0 holds the inputs at `--vcm`, 1 at `--vcm` × `$SIGNOFF_VDD` / `--vdd-nominal` (a VDD-referenced driver), as the deck benches' `cm_scale` | `$SIGNOFF_CM_SCALE`, else 0 |
+| `--vdd-nominal` | nominal supply for `--cm-scale`, V | 1.8 |
+| `--rs` | driver resistance in series with each input, Ω (0 connects the source directly) | `$SIGNOFF_RS`, else 0 |
 | `--vt` | test voltage of each injection, V | 0.001 |
 | `--iterations` | Newton iterations allowed to the direct solution and to the solution that closes gmin stepping | 300 |
 | `--step-iterations` | Newton iterations allowed to each gmin or source step | 200 |
 | `--gmin-steps` | gmin steps of one decade each, down to ngspice's gmin of 1 pS, or 1 for ngspice's dynamic gmin stepping | 1 |
 | `--source-steps` | equal source steps from zero to the full supplies | 50 |
 
+A row's `at = { rs = 25 }` or `at = { cm_scale = [0, 1] }` reaches the bench as `SIGNOFF_RS` or `SIGNOFF_CM_SCALE`, which the two options take as their defaults, so the rows loop_gain_rs and input_cm_loop run the same bench entry as loop_gain. A `--cm-scale` outside 0 to 1 is refused.
+
 The deck passes the four counts to ngspice as `.options itl1 itl2 gminsteps srcsteps`. ngspice tries the direct solution first, then gmin stepping and then source stepping, so the counts bound every operating point. Each count must be a positive integer. The bench refuses an iteration count below 100, because ngspice raises it to 100 without a word, and a source step count of 1, because ngspice then steps adaptively and no count bounds the number of steps. One gmin step is ngspice's own default, dynamic gmin stepping, which shrinks its step after each failed step and gives up when the step falls under its floor, so it ends after a bounded number of steps of at most `--step-iterations` each. It is the default because the fixed decade steps failed where it converges: on the resized SKY130 bias, 58 of 77 corners needed gmin stepping, the fixed steps failed at up to 5 of them and ngspice then fell back to a transient operating point, which read T 5 % low at fs, 1.8 V, 80 °C (0.652 against 0.689). Dynamic gmin stepping, followed where it failed by 50 source steps, solved each of the 17 decks that had failed (runs of ngspice-45 on the decks that signoff wrote, with the `.options` line edited). Under signoff's start-up file, the direct solution of the SKY130 schematic at the slow corner needs 109 iterations, and mismatch samples 5, 6 and 31 converge only by source stepping. Sample 5 converges with 15, 20, 30 and 50 source steps but not with 10 or 12, so the defaults leave room on both counts. These counts were found by running ngspice-45 by hand on the decks that `signoff sim signoff/pfbamp_sky130.toml loop --schematic -j 2` wrote at commit 4d5a46b, with the `.options` line edited. That run itself met `loop_gain` at 0.712392 (fast) and `loop_gain_mc` at 0.731936 (sample 14), as the bench at commit 2c669a4 did, and no sample moved by more than 0.00025.
 
 The bench exits with status 1 and prints no `abeta` line when an environment variable or file is missing, when the netlist holds a line it cannot read, an instance whose node count differs from its subcircuit's ports, `m=` or parameters on an instance of a subcircuit in the file, or an unbalanced `.subckt` and `.ends`, when the cell is not defined or has a port other than INP, INN, OUTP, OUTN, PD, VDD and VSS, when either side has no finger or its fingers sit on two different XP (or XN) nets, and when ngspice reports an error, a singular matrix or failed source stepping, falls back to a transient operating point, prints no number or exits non-zero. A transient operating point ends where a fixed run stops, which need not be a DC solution. When the counts run out, ngspice reports failed source stepping, so the run fails. It reads `.param`, `.model` and `.global` cards, and element lines of types R, C, L, D, V, I, M, B, E, G and X. It refuses `.include` and `.lib`, because it cannot follow them, and subcircuit parameters.
 
-`tests/test_loop.py` runs the bench on the netlists in `tests/cases/loop/`, which are built from level-1 NMOS fingers with an ideal tail. Each file gives its hand calculation. The flat case with T = 0.6 reads 0.599999, the case with T = 1.3 reads 1.3, the same circuit with R2 taken to the opposite output reads −0.599999, and the hierarchical twin reads as the flat one. With `--rs 1000` the flat case reads 1.04762 against 1.0476 by hand. A side branch with a diode of 5 mV thermal voltage, written as a B source, needs steps to converge. With both iteration counts at 100 it converges in 4 source steps and fails in 3. With two gmin steps and two source steps it converges at 142 iterations a step and fails at 141, or, at 100 a step, converges at 121 iterations for the solution that closes gmin stepping and fails at 120. Other cases cover gate pieces, extraction-style names, a nested B source, the counts written to the deck and every refusal above.
+`tests/test_loop.py` runs the bench on the netlists in `tests/cases/loop/`, which are built from level-1 NMOS fingers with an ideal tail. Each file gives its hand calculation. The flat case with T = 0.6 reads 0.599999, the case with T = 1.3 reads 1.3, the same circuit with R2 taken to the opposite output reads −0.599999, and the hierarchical twin reads as the flat one. With `--rs 1000`, or with `SIGNOFF_RS` set to 1000, the flat case reads 1.04762 against 1.0476 by hand, and `SIGNOFF_CM_SCALE` of 1 and 0.5 at 1.62 V puts the inputs at 1.08 and 1.14 V. A side branch with a diode of 5 mV thermal voltage, written as a B source, needs steps to converge. With both iteration counts at 100 it converges in 4 source steps and fails in 3. With two gmin steps and two source steps it converges at 142 iterations a step and fails at 141, or, at 100 a step, converges at 121 iterations for the solution that closes gmin stepping and fails at 120. Other cases cover gate pieces, extraction-style names, a nested B source, the counts written to the deck and every refusal above.
 
 ## Choosing R1 and R2
 

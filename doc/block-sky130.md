@@ -151,7 +151,7 @@ Three decks in `char/` read the block without a row of their own in `signoff/pfb
 
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
-The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 40 ns past the edge on steps of at most 5 ps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 40 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
+The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 40 ns past the edge on a fixed 20 ps step, with the last crossing of the 1 % band interpolated between steps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 40 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
 
 ## Results
 

@@ -109,8 +109,10 @@ The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char
 | R2min/(1 − s) ≤ R2 ≤ R2max/(1 + s) | (3.39) and (3.40) with the resistor spread s | |
 | R2 above the asymptote R1(a − 1) − RL | (3.58) | |
 | T at Rs,max | return ratio at the gates | 0.75 less the margin |
-| gain enhancement 20·log10(H_DC/a) | two-node model at DC, from an ideal source | 6 dB plus the margin |
+| gain enhancement 20·log10(H_DC/a) | two-node model at DC, from an ideal source, at the corner rows | 6 dB plus the margin |
 | GBW, H_DC × f−3dB of OUTP − OUTN | two-node model, from an ideal source and at Rs,max | the kit's row plus the margin |
+
+The gain enhancement is held at the corner rows only, because the specification's row holds at every corner and not in the samples. A `tt_sample_` row answers to T, the thesis's bounds and GBW.
 
 A driver's resistance Rs adds to R1. The thesis's bounds are therefore held with R1 + Rs in place of R1 at both ends of the range, Rs = 0 and Rs = Rs,max. Each bound moves one way as Rs grows, so the two ends hold the whole range. (3.57), (3.41) and (3.40) are tightest from an ideal source, and (3.42), (3.39) and (3.58) at Rs,max. GBW is found with R1 + Rs,max at the gate node as well as with R1, and the lesser counts. A failure found at Rs,max says "at Rs = 25 ohm", for example.
 
@@ -129,7 +131,7 @@ Besides every row, the choice must place T at the row `tt` inside a band that a 
 | `rounding` | half the change of T at tt for one step of R2, 1/finest strip, or two strips with `--finest 1` |
 | `extraction` | `--extraction-shift` |
 | `ceiling` | 0.75 − the T margin − the greater of `corners` and `samples` − `rs` − `rounding` − `extraction` |
-| `floor` | `t_tt` plus the greatest shortfall of T from the T that any row needs for 6 dB plus the margin |
+| `floor` | `t_tt` plus the greatest shortfall of T from the T that any corner row needs for 6 dB plus the margin |
 
 A choice whose `t_tt` lies over the ceiling or under the floor fails, with a message such as "T at tt 0.7000 is over the budget's ceiling 0.6999". The budget needs a row named `tt`, and k above 0 needs at least two samples. Without sample rows the corners alone set the spread, and the chooser prints so. The ceiling is tighter than the T row at every row by at least the rounding and the extraction allowance, so a choice that sits just inside the T row fails the budget.
 
@@ -216,3 +218,5 @@ Both files are written by hand for the tests, with round estimates for gm, R_out
 ## What the model leaves out
 
 The two-node model lumps each node. R2 runs between a gate and an output, so `make char` splits its strip capacitance between `cgs_ff` and `cout_ff`, and its distributed delay is not modelled. The chooser scales every strip of a row by one `r_unit_ohm`, so strip mismatch between R1, R2 and RL reaches T only through the Monte Carlo rows of `core.csv`. The gain enhancement is judged from an ideal source. The budget adds the greatest rise of T with Rs to the greatest spread as if both fell on one row, so it is conservative where they do not.
+
+The `tt_sample_` rows are not the specification's 40 samples. signoff draws a sample's mismatch device by device, so the char deck's `amp_open` with its own `bias_cgm` and the benches' `pfbamp` get other values from the same seed, and sample 23 of `core.csv` is not sample 23 of the loop bench. On the views of commit cdd35c8 (R1 = 2, R2 = 12.25 strips) sample 23 read T = 0.7286 in the model and 0.6876 on the loop bench. The draw of `pfbamp` also changes whenever its netlist gains or loses a device, a strip of R1 or R2 among them. The samples term is therefore an estimate of the spread, not the worst of the row's own samples, and the 40 samples of the loop_gain_mc row are judged again by `signoff run` after each choice.
