@@ -29,8 +29,8 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
-| `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, and `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model (see `doc/block-sky130.md`) |
-| `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.2 --max-strips 24`) |
+| `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
+| `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`) |
 | `make drive KIT=sky130` | runs `char/drive.sp` with `signoff sim` at the CI corners and at both ends of the input common mode, and prints the block's input and output resistance and its input current (see `doc/block-sky130.md`, Driving the block) |
 | `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
@@ -420,4 +420,4 @@ tuspa design amplifier --a-dc 10 --r-in 10e6 --r-out 200 --r1 100 --r2 800
 
 which printed the asymptote of 699.991 Ω, the bounds of (3.42) of 699.991 Ω exact and 800 Ω approximate, R2max of 72.0 MΩ and H_DC = 81.99 at commit 3ea1c10. `doc/design-method.md` describes the input and output files, every check, the results on Tables 3.3 to 3.5 and 4.6 of the thesis, and the ngspice AC run that the two-node model is compared with. `tuspa build` takes R1 and R2 from the file that `tuspa design` writes when a resistor array names `r1_strips` or `r2_strips` (see Describing a resistor array).
 
-The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.377 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. `make char` then runs `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24`, which holds GBW 20 % above its row in the model for the layout's wiring and keeps R1 and R2 to at most 24 strips a side. At commit b39c3e7 the 117 rows gave a = gm·R_out from 6.041 (ss_low_1v62_80c) to 6.617 (tt_sample_23), ±4.5 % about the middle, and the chooser took R1 = 2 and R2 = 12.25 strips, with a worst T of 0.7286 at tt_sample_23 in its model. `tuspa build` reads them from `design/sky130/feedback.toml`. `doc/design-method.md` describes the measurement, and `doc/study-sky130.md` the sizing around it.
+The rows come from `make char KIT=sky130`. It runs the deck `char/core.sp` through `signoff sim` on its own configuration, `signoff/char_sky130.toml`, so that the corners of the grid and the 40 mismatch samples are signoff's own, and `char/core_csv.py` reads every run into `design/sky130/core.csv`. The deck feeds `amp_open` from its own `bias_cgm` with both inputs at 1.377 V, and it measures A_DC, R_out and gm in separate steps at the ports, so A_DC and gm·R_out check each other. `make char` then runs `tuspa design` with the arguments in `DESIGN_ARGS`. They hold GBW 10 % above its row in the model for the layout's wiring, place T at tt inside a budget for a driver of 25 Ω a side, 3.5 σ of T over the samples and 0.005 of T for extraction, and keep R1 and R2 to at most 24 strips a side. At commit 0715790 the 117 rows gave a = gm·R_out from 6.041 (ss_low_1v62_80c) to 6.571 (ff_high_1v98_80c), ±4.2 % about the middle, and the chooser took R1 = 2.25 and R2 = 15 strips, with T at tt of 0.6714 inside its band of 0.6658 to 0.6731. `tuspa build` reads them from `design/sky130/feedback.toml`. `doc/design-method.md` describes the measurement and the budget, and `doc/study-sky130.md` the sizing around it.

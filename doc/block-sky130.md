@@ -88,45 +88,65 @@ These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every
 
 ## Driving the block
 
-R1 and R2 join each input pin to the output that moves with it, so a driver sees the feedback network and not a gate. For a differential input the gate sits between INP and OUTP, and because OUTP moves about 14.7 times as far as INP, XP moves about 2.9 times as far. Current therefore flows out of INP as INP rises, and the differential input resistance is negative, −273 Ω per input at tt. Its magnitude is the source resistance at which T reaches 1, so a driver with that much resistance per side makes the block latch. For a common-mode change the tail holds the pair's current, and each input sees R1, R2, RL and its share of the load header in series, about 5.1 kΩ. The positive feedback also raises the output resistance per side to 1/(1/RL' + (1 − gm·R1)/(R1 + R2)), where RL' is RL ∥ ro.
+The block expects a differential driver whose common mode lies in the range below and whose output resistance is at most Rs,max a side.
 
-`char/drive.sp` measures these from ideal sources and prints them per input or per side. Each resistance is a central difference over ±1 mV of the differential or the common-mode input, or over ±1 µA into OUTP and out of OUTN. `iin_ua` is the DC current into each input at its common mode, positive into the block. You run it at the seven CI corners and at both ends of the input common mode with
+| supply | input common mode, fixed level | input common mode, level scaled by VDD/1.8 |
+|---|---|---|
+| 1.62 V | 1.377 V | 1.239 V |
+| 1.8 V | 1.377 V | 1.377 V |
+| 1.98 V | 1.377 V | 1.515 V |
+
+| figure | value |
+|---|---|
+| Rs,max, driver resistance a side | 25 Ω |
+| T at tt from an ideal source and through 25 Ω | 0.6714 and 0.6968 |
+| DC input resistance, differential, a side, at tt | −342 Ω |
+| DC input resistance, common mode, a side, at tt | 5.85 kΩ |
+| output resistance a side at tt | 2.61 kΩ |
+
+Every row of the specification holds with the inputs at either end of the range at every corner (project rows input_cm_gain, input_cm_loop, input_cm_gbw and input_cm_supply). The fixed level is the closed-loop output common mode at 1.8 V and tt. The scaled level is what a driver sees behind a termination to VDD. Between the ends the rows hold too, because each figure moves monotonically with the input level over this range.
+
+Rs,max is the greatest driver resistance for which `tuspa design` could place T at tt inside its budget (`doc/study-sky130.md`, Driver resistance). The rows loop_gain_rs and hysteresis_rs, and the step rows, run the loop, hysteresis and step benches with 25 Ω in series with each input at every corner and in the 40 samples. A driver's resistance adds to R1, so T grows with it, and T reaches 1 at the magnitude of the differential input resistance, 342 Ω at tt and 293 Ω at fast.
+
+R1 and R2 join each input pin to the output that moves with it, so a driver sees the feedback network and not a gate. For a differential input the gate moves further than the pin, because OUTP moves about 14.2 times as far as INP, and current therefore flows out of INP as INP rises. The differential input resistance is negative. For a common-mode change the tail holds the pair's current, and each input sees R1, R2, RL and its share of the load header in series. The positive feedback raises the output resistance per side to 1/(1/RL' + (1 − gm·R1)/(R1 + R2)), where RL' is RL ∥ ro.
+
+A like stage cannot drive the block directly. Its output resistance as Rs puts T far past 1 and the driven block latches. With 2.61 kΩ in series with each input the loop bench read T = 2.484 at tt (`signoff sim signoff/pfbamp_sky130.toml loop --schematic --corner tt --samples 0 --at rs=2610` at commit 0715790), and the model gives 2.48. A buffer with an output resistance under 25 Ω, or a line terminated in 50 Ω at the receiver, must sit between two stages.
+
+`char/drive.sp` measures the resistances from ideal sources and prints them per input or per side. Each resistance is a central difference over ±1 mV of the differential or the common-mode input, or over ±1 µA into OUTP and out of OUTN. `iin_ua` is the DC current into each input at its common mode, positive into the block. You run it at the seven CI corners and at both ends of the input common mode with
 
 ```sh
 make drive KIT=sky130
 ```
 
-which calls `signoff sim signoff/char_sky130.toml drive --schematic -D grid=none --corner CORNERS --at cm_scale=0,1` and leaves the runs in `build/signoff/drive/spec/drive/`. The figures below come from that command at commit 73fd711. The model columns use gm and RL' (the `gm_ms` and `r_out_ohm` columns of `design/sky130/core.csv`) with R1 and R2 as 2 and 12.25 strips of that corner's `r_unit_ohm`.
+which calls `signoff sim signoff/char_sky130.toml drive --schematic -D grid=none --corner CORNERS --at cm_scale=0,1` and leaves the runs in `build/signoff/drive/spec/drive/`. The figures below come from that command on the views of commit ad312e9, which equal those of 0715790. The model columns use gm and RL' (the `gm_ms` and `r_out_ohm` columns of `design/sky130/core.csv` at 0715790) with R1 and R2 as 2.25 and 15 strips of that corner's `r_unit_ohm`.
 
 | corner | input level | rin_diff_ohm | model | rin_cm_ohm | rout_ohm | model | iin_ua |
 |---|---|---|---|---|---|---|---|
-| tt | 1.377 V | −273.1 | −273.0 | 5071 | 2701 | 2701 | −0.09 |
-| slow | 1.377 V | −315.7 | −322.1 | 5825 | 3070 | 3013 | 41.00 |
-| slow | 1.239 V | −319.4 | | 5689 | 3058 | | 17.14 |
-| fast | 1.377 V | −235.1 | −234.1 | 4354 | 2319 | 2327 | −46.65 |
-| fast | 1.515 V | −233.9 | | 4356 | 2321 | | −15.03 |
-| ff, high passives, 1.98 V, 80 °C | 1.377 V | −280.5 | −279.5 | 5807 | 3370 | 3383 | −23.76 |
-| ff, high passives, 1.98 V, 80 °C | 1.515 V | −278.5 | | 5812 | 3379 | | −0.06 |
-| ss, low passives, 1.62 V, 0 °C | 1.377 V | −265.9 | −268.2 | 4402 | 2122 | 2104 | 40.57 |
-| ss, low passives, 1.62 V, 0 °C | 1.239 V | −268.0 | | 4326 | 2117 | | 9.11 |
-| fs, high passives, 1.62 V, 80 °C | 1.377 V | −309.3 | −314.5 | 5805 | 3125 | 3075 | 39.13 |
-| fs, high passives, 1.62 V, 80 °C | 1.239 V | −313.8 | | 5658 | 3106 | | 15.18 |
-| fs, low passives, 1.98 V, 80 °C | 1.377 V | −242.2 | −241.5 | 4387 | 2357 | 2363 | −24.52 |
-| fs, low passives, 1.98 V, 80 °C | 1.515 V | −240.0 | | 4440 | 2365 | | 6.63 |
+| tt | 1.377 V | −342.1 | −342.0 | 5854 | 2610 | 2610 | −0.07 |
+| slow | 1.377 V | −396.3 | −403.3 | 6721 | 2961 | 2913 | 35.53 |
+| slow | 1.239 V | −399.8 | | 6564 | 2957 | | 14.86 |
+| fast | 1.377 V | −294.2 | −293.2 | 5027 | 2242 | 2249 | −40.40 |
+| fast | 1.515 V | −293.1 | | 5030 | 2242 | | −13.02 |
+| ff, high passives, 1.98 V, 80 °C | 1.377 V | −354.3 | −353.2 | 6712 | 3230 | 3240 | −20.55 |
+| ff, high passives, 1.98 V, 80 °C | 1.515 V | −352.2 | | 6719 | 3234 | | −0.05 |
+| ss, low passives, 1.62 V, 0 °C | 1.377 V | −330.5 | −333.0 | 5069 | 2067 | 2052 | 35.23 |
+| ss, low passives, 1.62 V, 0 °C | 1.239 V | −332.6 | | 4982 | 2065 | | 7.91 |
+| fs, high passives, 1.62 V, 80 °C | 1.377 V | −388.9 | −394.5 | 6704 | 3009 | 2967 | 33.89 |
+| fs, high passives, 1.62 V, 80 °C | 1.239 V | −393.5 | | 6534 | 2998 | | 13.15 |
+| fs, low passives, 1.98 V, 80 °C | 1.377 V | −302.8 | −302.2 | 5065 | 2281 | 2286 | −21.24 |
+| fs, low passives, 1.98 V, 80 °C | 1.515 V | −300.6 | | 5126 | 2286 | | 5.74 |
 
-The model agrees within 2 % at every corner. `core.csv` is characterised at the fixed level only, so the scaled level has no model column. The model's T reaches 1 at exactly |rin_diff_ohm| of its own column, which checks the sign by hand: with the tt figures T = gm·RL'·(R1 + Rs)/(RL' + R1 + R2 + Rs) equals 1 at Rs = 273.0 Ω.
+The model agrees within 2 % at every corner. `core.csv` is characterised at the fixed level only, so the scaled level has no model column. The model's T reaches 1 at exactly |rin_diff_ohm| of its own column, which checks the sign by hand: with the tt figures T = gm·RL'·(R1 + Rs)/(RL' + R1 + R2 + Rs) equals 1 at Rs = 342.0 Ω.
 
-A like stage as driver puts its own output resistance in series with each input. With the 2.70 kΩ of tt as Rs, the model gives T = 2.74 for the driven block, far past the latch at 1, so a like stage cannot drive the block directly. The loop bench was not run at that resistance, because its bench in `signoff/pfbamp_sky130.toml` takes no source resistance from `--at`.
-
-The loop bench with a source resistance in series with each input (`benches/loop.py --rs`) gives, at tt:
+The loop bench with a source resistance in series with each input gives, at tt:
 
 | Rs per side | T | T by the model |
 |---|---|---|
-| 0 Ω | 0.6947 | |
-| 25 Ω | 0.7241 | 0.7241 |
-| 50 Ω | 0.7532 | 0.7532 |
+| 0 Ω | 0.6714 | |
+| 25 Ω | 0.6968 | 0.6968 |
+| 50 Ω | 0.7220 | 0.7220 |
 
-At 50 Ω, T at tt is already above the 0.75 of the loop_gain row. `tests/hand_rs.py` makes these runs and compares the growth of T with the model (see Hand checks).
+`tests/hand_rs.py` makes these runs and compares the growth of T with the model (see Hand checks).
 
 ## Benches
 

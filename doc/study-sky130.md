@@ -1,6 +1,6 @@
 # Sizing study of pfbamp on SKY130
 
-The first sizing of `pfbamp` (commit 2c669a4) met every row at the three CI corners, but the supply row missed at six of the 77 corners of the thesis's grid and its crossings. A constant-gm bias holds gm·RL, and so T, while its current goes as 1/(µ·R0²). The current therefore rises as mobility falls at 80 °C and as the resistor corner goes low, and the worst corners were the hot, high-supply ones with low passives. This study records how the block was resized so that the supply row holds at every corner, with the inputs at both ends of their common-mode range, while every other row still holds at every corner and over the mismatch samples. It ends with the chosen point.
+The first sizing of `pfbamp` (commit 2c669a4) met every row at the three CI corners, but the supply row missed at six of the 77 corners of the thesis's grid and its crossings. A constant-gm bias holds gm·RL, and so T, while its current goes as 1/(µ·R0²). The current therefore rises as mobility falls at 80 °C and as the resistor corner goes low, and the worst corners were the hot, high-supply ones with low passives. This study records how the block was resized so that the supply row holds at every corner, with the inputs at both ends of their common-mode range, while every other row still holds at every corner and over the mismatch samples. It then records how R1 and R2 were placed so that a driver of up to 25 Ω a side keeps T under 0.75 at every corner and in the samples, and it ends with the chosen point.
 
 You reproduce the chosen point's figures with the commands in the last section. Every figure here is from the schematic.
 
@@ -128,15 +128,77 @@ At tt the deck reads the tail's bottom and cascode fingers at 0.2688 and 0.2915 
 
 At 1.62 V the PMOS diode and MC2's gate leave MC2 in triode at the hot corners, and with the inputs at the scaled level of 1.239 V the tail node falls to 0.40 to 0.43 V, which cannot hold both tail devices in saturation. The bottom devices, which set the currents, stay saturated at every corner. The headroom is not mended in this release. Every row holds there, as the runs below show. MC2's triode costs nothing measurable, because MN2 keeps 125 mV of margin and sets the bias current. The tail cascode's triode lowers the tail's output resistance, which the differential signal does not see.
 
-With the inputs at the scaled level, the dc, loop, ac and hysteresis benches held every row at all 77 corners (a scratch copy of b39c3e7 with the benches' level scaled and `--vcm-scale` on the loop bench): T 0.663 to 0.719, gain enhancement at least 6.44 dB (ss with low passives, 1.62 V, 80 °C), GBW at least 2.398 GHz and hysteresis at most 0.62 mV. The gain enhancement at the scaled level is 0.12 dB lower at its worst corner than at the fixed level. The project row input_cm, which runs these benches at both levels in CI and in `make corners`, is not built yet.
+With the inputs at the scaled level, the dc, loop, ac and hysteresis benches held every row at all 77 corners (a scratch copy of b39c3e7 with the benches' level scaled and `--vcm-scale` on the loop bench): T 0.663 to 0.719, gain enhancement at least 6.44 dB (ss with low passives, 1.62 V, 80 °C), GBW at least 2.398 GHz and hysteresis at most 0.62 mV. The gain enhancement at the scaled level is 0.12 dB lower at its worst corner than at the fixed level. The project rows input_cm_gain, input_cm_loop, input_cm_gbw and input_cm_supply now run these benches at both levels, at the CI corners in CI and at every corner in `make corners` (`doc/corners-sky130.md`).
+
+## Driver resistance
+
+A driver's output resistance Rs adds to R1, so T grows with it, by 0.0254 at tt for 25 Ω a side on the chosen point. The specification's benches drive the block from ideal sources, and the project rows loop_gain_rs and hysteresis_rs run the loop and hysteresis benches with Rs,max in series with each input, at every corner and in each of the 40 samples. The goal is an Rs,max of at least 25 Ω, the resistance of a line terminated in 50 Ω at the receiver.
+
+The limit is where T sits at tt. T at tt must stay high enough for the 6 dB row at the lowest corner and low enough that the highest corner and the samples stay under 0.75 with Rs,max. `tuspa design --rs-max` places T at tt inside a written budget of these terms (`doc/design-method.md`, The T budget), and `feedback.toml` records it. The chosen point was placed with `--rs-max 25 --sample-sigmas 3.5 --extraction-shift 0.005 --gain-margin-db 0.1 --gbw-margin 0.1 --t-margin 0`.
+
+| term | T | where |
+|---|---|---|
+| T at tt (t_tt) | 0.6714 | tt |
+| corners, greatest T less t_tt | 0.0231 | ff with high passives, 1.98 V, 80 °C |
+| samples, 3.5 σ(T) over the 40 char samples (σ = 0.0115) | 0.0404 | |
+| rise with 25 Ω, greatest over the rows | 0.0295 | fast |
+| rounding, half of one 1/8-strip step of R2 | 0.0020 | tt |
+| extraction allowance | 0.0050 | |
+| ceiling, 0.75 less the greater spread and the rest | 0.6731 | |
+| floor, T at tt that keeps 6.1 dB at the lowest corner | 0.6658 | ss with low passives, 1.62 V, 80 °C |
+
+The samples term is 3.5 σ rather than the worst char sample, because the char deck's samples are another draw than the benches' (`doc/design-method.md`, What the model leaves out). With the same seeds, the char's worst sample lay 0.0334 above t_tt with one netlist and 0.0197 with the next.
+
+### Attempts
+
+Each attempt's T with a driver was measured with `signoff sim signoff/pfbamp_sky130.toml loop --schematic --at rs=0,25` at the seven CI corners and over the 40 samples, unless said otherwise.
+
+| # | change | T at 25 Ω, corners | T at 25 Ω, 40 samples | least gain enhancement | least GBW | t90 at slow |
+|---|---|---|---|---|---|---|
+| D1 | the point of issue 15: R1 2, R2 12.25 strips | 0.744 (ff with high passives, 1.98 V, 80 °C) | **0.753** (sample 36), 2 of 40 above 0.75 | 6.56 dB | 2.411 GHz | 57.4 ns |
+| D2 | from D1: tail fingers of 7/0.875 µm, twice the gate area at the same W/L | – | σ(T) 0.0128 against 0.0146 at 0 Ω, worst sample unchanged at 0.724 at 0 Ω | – | – | **82.0 ns** |
+| D4 | the choice of the search D3 below with a GBW allowance of 10 %: R1 2.25, R2 15 strips (chosen) | 0.717 (ff with high passives, 1.98 V, 80 °C) | 0.713 (sample 21) | 6.35 dB | 2.241 GHz | 57.4 ns |
+
+D1 ran at commit 93f565d on the views of cdd35c8. D2 ran on a scratch copy of cdd35c8 with the pd and startup benches' replicas of the same fingers (`signoff sim ... loop pd power --schematic`). A larger tail lowered σ(T) by 12 %, but not the worst of the 40 samples, and the settling row lost most of its margin, so it was not taken. D4 ran at commit ad312e9, whose views equal those of 0715790, together with the dc, ac, hysteresis and power benches.
+
+Attempt D3 was the chooser's own search. On the core file of commit 0715790 with the settings above, it found these choices as Rs,max and the GBW allowance were changed.
+
+| Rs,max | GBW allowance 20 % | GBW allowance 10 % |
+|---|---|---|
+| 0 Ω | R1 2, R2 12.5 strips, t_tt 0.6853 in 0.6788 to 0.7014 | R1 2.25, R2 14.5 strips, t_tt 0.6876 in 0.6685 to 0.7016 |
+| 10 Ω | R1 2, R2 12.5 strips, t_tt 0.6853 in 0.6788 to 0.6878 | R1 2.25, R2 15 strips, t_tt 0.6714 in 0.6658 to 0.6908 |
+| 15 Ω | none, the band 0.6788 to 0.6811 holds no step | as at 10 Ω, band 0.6658 to 0.6849 |
+| 20 Ω | none, the band is empty | as at 10 Ω, band 0.6658 to 0.6790 |
+| 25 Ω | none | as at 10 Ω, band 0.6658 to 0.6731 |
+| 30 Ω | none | none, the band 0.6658 to 0.6672 holds no step |
+
+A GBW allowance of 20 % keeps R1 ∥ R2 small, so R1 cannot grow, and T's rise with Rs, about 0.89·Rs/R1 of T, leaves no room past 10 Ω. With 10 % the chooser takes R1 from 2 to 2.25 strips, which cuts T's rise by a tenth, and moves T at tt down into the band. The least GBW falls from 2.411 to 2.241 GHz, 12 % above the row, which is what the layout's wiring may now spend. At 30 Ω the band is narrower than a step of R2, so Rs,max is 25 Ω, stopped by loop_gain_rs over the samples against gain_enhancement at the lowest corner.
+
+### The chosen point with a driver
+
+The loop bench at tt, with the model of `tuspa design` beside it (`tests/hand_rs.py`):
+
+| Rs a side | T, loop bench | T, model |
+|---|---|---|
+| 0 Ω | 0.6714 | 0.6714 |
+| 25 Ω | 0.6968 | 0.6968 |
+
+Over 1000 samples at tt (`signoff sim signoff/pfbamp_sky130.toml loop --schematic --samples 1000 --corner tt --at rs=0,25` on the views of ad312e9):
+
+| Rs a side | mean T | σ(T) | least | greatest | above 0.75 | limit above the mean |
+|---|---|---|---|---|---|---|
+| 0 Ω | 0.6712 | 0.0122 | 0.6367 | 0.7132 | 0 of 1000 | 6.5 σ |
+| 25 Ω | 0.6966 | 0.0126 | 0.6612 | 0.7399 | 0 of 1000 | 4.3 σ |
+
+No sample of the 1000 lies above 0.75 with 25 Ω, so the design's aim of about 3.5 σ holds with a driver, and no `tuspa:score:` row is needed. The offset over the same 1000 samples had a sigma of 1.400 mV, a mean of −0.068 mV and a range of −4.40 to 4.77 mV (`signoff sim signoff/pfbamp_sky130.toml offset --schematic --samples 1000 --corner tt`).
 
 ## The chosen point
 
 | part | chosen | 2c669a4 |
 |---|---|---|
 | RL | 4.5 strips a side (4 in series and 2 in parallel), 1178 Ω at tt | 4 strips, 1047 Ω |
-| R1 | 2 strips, 523 Ω | 2 strips |
-| R2 | 12.25 strips (12 in series and 4 in parallel), 3206 Ω | 12 strips |
+| R1 | 2.25 strips (2 in series and 4 in parallel), 589 Ω | 2 strips |
+| R2 | 15 strips (14 in series and two pairs in parallel), 3925 Ω | 12 strips |
 | R0 | 11 strips, 2878 Ω | 5 strips |
 | MN1, MN2 | 2 and 22 fingers of 16.8/0.7 µm, K = 11 | 4 and 44 fingers of 12/0.5 µm |
 | MP1, MP2, MP3, MP4 | 4, 4, 2 and 8 fingers of 8/2 µm | 8, 8, 2 and 8 |
@@ -144,7 +206,7 @@ With the inputs at the scaled level, the dc, loop, ac and hysteresis benches hel
 | pair, header, start-up, switches | unchanged | |
 | input common mode | 1.377 V | 1.367 V |
 
-R1 and R2 were chosen by `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24`, the arguments that `make char` passes. The GBW margin of 20 % holds GBW at 2.4 GHz in the chooser's model, which leaves the layout's wiring its share, and the limit of 24 strips a side keeps the array from growing into groups of eight parallel strips for a hundredth of T. With the chooser's own default margin of 5 % it chose R1 = 2.625 and R2 = 17.75 strips, 86 strips a side, with 2.13 GHz in the model.
+R1 and R2 were chosen at commit 0715790 by `make char KIT=sky130`, which ran `tuspa design --kit sky130 --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5` on the core file it wrote. The GBW allowance of 10 % holds GBW at 2.2 GHz in the chooser's model for the layout's wiring, and the limit of 24 strips a side keeps the array from growing into groups of eight parallel strips for a hundredth of T. Up to commit cdd35c8 the allowance was 20 %, and R1 and R2 were 2 and 12.25 strips. The section on the driver resistance shows why it was halved. The rows' worst corners below come from the schematic, before any extraction.
 
 The worst corner and margin of each row over the 77 corners and the 40 samples, from `make corners KIT=sky130` at 00f33fa (see `doc/corners-sky130.md`), are tabled below.
 
