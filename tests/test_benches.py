@@ -95,17 +95,26 @@ def kit_header(literal):
     raise RuntimeError(f"{library} has no complete .lib tt section")
 
 
+def set_params(text, params):
+    """Give each of the deck's own .param lines the value that a row's at would give it."""
+    for name, value in params:
+        text, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise RuntimeError(f"the deck has {count} lines '.param {name} = ...', not one")
+    return text
+
+
 @functools.lru_cache(maxsize=None)
-def run_deck(body, netlist, literal=False):
+def run_deck(body, netlist, literal=False, params=(), vdd="1.8"):
     """Run a deck body behind the kit's header and one cell file, as signoff assembles a run."""
     # write the deck and the kit's compatibility mode into a fresh folder
     folder = Path(tempfile.mkdtemp(dir=SCRATCH))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = [f"* run of {body.name} on {netlist or 'no cells'} at tt, 1.8 V, 27 C", *kit_header(literal),
-            ".option seed=1", ".temp 27", ".param vdd=1.8"]
+    deck = [f"* run of {body.name} on {netlist or 'no cells'} at tt, {vdd} V, 27 C", *kit_header(literal),
+            ".option seed=1", ".temp 27", f".param vdd={vdd}"]
     if netlist:
         deck.append(f".include {CASES / netlist}")
-    deck.append(body.read_text())
+    deck.append(set_params(body.read_text(), params))
     (folder / "run.sp").write_text("\n".join(deck))
 
     # run ngspice there
@@ -115,8 +124,8 @@ def run_deck(body, netlist, literal=False):
     return Run(process)
 
 
-def run_bench(bench, netlist, literal=False):
-    return run_deck(BENCHES / f"{bench}.sp", netlist, literal)
+def run_bench(bench, netlist, literal=False, params=(), vdd="1.8"):
+    return run_deck(BENCHES / f"{bench}.sp", netlist, literal, params, vdd)
 
 
 def run_sweep():
@@ -253,6 +262,39 @@ def case_step_grows():
     return good, f"overshoot_pct {overshoot}, settle_ns {settle}, want 3232 (greatest at the end) and 40"
 
 
+def case_step_rs():
+    direct = run_bench("step", "step_input_rc.sp")
+    driven = run_bench("step", "step_input_rc.sp", params=(("rs", "1k"),))
+    settle, rise = driven.figure("settle_ns"), driven.figure("rise_ns")
+    fast = direct.figure("settle_ns")
+    good = within(settle, 4.60, 4.62) and near(rise, 2.1972, 0.005) and fast is not None and fast < 0.1
+    return good, f"settle_ns {settle}, rise_ns {rise} through 1 kohm, settle_ns {fast} directly, want 4.605, 2.197 and near 0"
+
+
+def case_hysteresis_rs():
+    direct = run_bench("hysteresis", "hysteresis_input_load.sp").figure("least_gain")
+    driven = run_bench("hysteresis", "hysteresis_input_load.sp", params=(("rs", "1k"),)).figure("least_gain")
+    good = near(direct, 15, 0.001) and near(driven, 7.5, 0.001)
+    return good, f"least_gain {direct} directly and {driven} through 1 kohm, want 15 and 7.5"
+
+
+def case_power_cm_scale():
+    fixed = run_bench("power", "power_input_level.sp", params=(("cm_scale", "0"),), vdd="1.98").figure("idd_ma")
+    scaled = run_bench("power", "power_input_level.sp", params=(("cm_scale", "1"),), vdd="1.98").figure("idd_ma")
+    good = near(fixed, 1.377, 0.001) and near(scaled, 1.5147, 0.001)
+    return good, f"idd_ma {fixed} fixed and {scaled} scaled at 1.98 V, want 1.377 and 1.5147"
+
+
+def case_one_input_level():
+    # every bench that takes cm_scale places its inputs by power.sp's lines
+    lines = {}
+    for bench in ("power", "dc", "ac", "step"):
+        text = (BENCHES / f"{bench}.sp").read_text()
+        lines[bench] = re.findall(r"^\.param (?:cm_scale|scaled|vcm) = .*$", text, re.MULTILINE)
+    good = len(lines["power"]) == 3 and all(found == lines["power"] for found in lines.values())
+    return good, f"input level lines {lines}"
+
+
 def fails_step_rows(netlist):
     """A case: the step bench refuses the run, or reads past 5 % or 20 ns."""
     def check():
@@ -280,6 +322,8 @@ def same_as_section(bench, netlist, names):
 
 CASES_RUN = [
     ("power: 1.000 mA stand-in", reads("power", "power_1ma.sp", "idd_ma", 1.0, 0.001)),
+    ("power: inputs at 1.377 V and scaled to 1.5147 V at 1.98 V", case_power_cm_scale),
+    ("power, dc, ac and step: one input level", case_one_input_level),
 
     ("offset: Vos = +2 mV", reads("offset", "offset_plus2.sp", "vos_mv", 2.0, 0.01)),
     ("offset: Vos = -2 mV", reads("offset", "offset_minus2.sp", "vos_mv", -2.0, 0.01)),
@@ -306,6 +350,7 @@ CASES_RUN = [
 
     ("hysteresis: linear, gain 15, no capacitance", case_hysteresis_linear),
     ("hysteresis: linear, gain 15, 10 ns pole", case_hysteresis_lag),
+    ("hysteresis: 1 kohm a side into 1 kohm inputs halves the slope", case_hysteresis_rs),
     ("hysteresis: latch, loop gain 1.3", case_hysteresis_latch),
     ("hysteresis: falling, gain -5", reads("hysteresis", "hysteresis_falling.sp", "least_gain", -5, 0.01)),
     ("hysteresis: least slope in the down sweep", reads("hysteresis", "hysteresis_least_down.sp", "least_gain", 10, 0.01)),
@@ -337,6 +382,7 @@ CASES_RUN = [
     ("startup: transient aborted at 11 us", refused("startup", "startup_aborts.sp", "tran simulation(s) aborted")),
 
     ("step: one pole of 1 ns", case_step_one_pole),
+    ("step: 1 kohm a side into 1 pF inputs", case_step_rs),
     ("step: one pole, settles 19 ns after the edge", reads_within("step", "step_settle_19.sp", "settle_ns", 19.0, 0.01)),
     ("step: one pole, settles 21 ns after the edge", reads_within("step", "step_settle_21.sp", "settle_ns", 21.0, 0.01)),
     ("step: 10 ns pole, not settled by the end", reads_within("step", "step_slow.sp", "settle_ns", 40, 0.001)),
