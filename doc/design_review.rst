@@ -27,10 +27,10 @@ signoff judges the rows after extraction, so they stay open in
 ``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
 design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
 and 7 are covered on the schematic of SKY130, 8 in part, and 4 not yet. Of
-the later cases, 10, 11, 13, 14, 18, 20 and 21 are covered on the
-schematic of SKY130, 12 in part, 22 is met by the built check but waits for
-its planted case, and the rest are open, 23 to 26 until the SG13G2 block
-exists. The rows name the
+the later cases, 9 to 14 and 16 to 21 are covered on the schematic of
+SKY130, 24 on SKY130 except its planted fault, 22 is met by the built check
+but waits for its planted case, and 15 and 23 to 26 are open until the
+SG13G2 block exists. The rows name the
 part and the issue that will cover what is left, and each open item stands
 in ``signoff/pending``.
 
@@ -124,10 +124,11 @@ Findings of the design review
        ``doc/study-sky130.md`` sizes the pair's area, R1, R2 and the tail
        current together over the 77 corners of ``make corners`` and tables
        offset sigma and GBW against each. ``make char`` passes
-       ``--gbw-margin 0.2`` to the chooser, so GBW is held 20 % above its
-       row in the model, which leaves the layout's wiring its share. The
-       least GBW on the schematic is 2.411 GHz (fs with high passives,
-       1.62 V, 80 °C). Covered on the schematic of SKY130; not yet after
+       ``--gbw-margin 0.1`` to the chooser, so GBW is held 10 % above its
+       row in the model, with R1 + Rs,max at the gate node too, which
+       leaves the layout's wiring its share (change 21). The least GBW on
+       the schematic is 2.241 GHz (fs with high passives, 1.62 V, 80 °C)
+       at 0715790. Covered on the schematic of SKY130; not yet after
        extraction (issues 17 and 18).
    * - 4
      - The fault ``pair_narrow`` narrowed one finger, which the offset rows
@@ -288,16 +289,16 @@ their rows.
      - State a maximum driver resistance in the datasheet. Add own rows for
        loop gain (at most 0.75) and hysteresis with that resistance in series
        with each input, and choose R1 and R2 to meet them.
-     - Not yet: ``tuspa:case:driver_resistance``, with the project rows
-       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
-       ``tuspa:spec:pfbamp_sky130/hysteresis_rs`` in ``signoff/pending``.
-       The loop bench can already carry a driver resistance:
-       ``benches/loop.py --rs`` puts it in series with each input, and
-       ``tests/test_loop.py`` reads T = 1.04762 with 1 kΩ against 1.0476 by
-       hand. ``tuspa design --rs-max`` holds T with it (test
-       ``rs_max_raises_t`` in ``tests/design_chooser.rs``). The maximum is
-       not chosen, and ``benches/hysteresis.sp`` has no driver
-       resistance.
+     - ``signoff/pfbamp_sky130.toml`` holds the project rows loop_gain_rs,
+       hysteresis_rs and hysteresis_slope_rs with Rs,max = 25 Ω in series
+       with each input, at every corner and in each of 40 samples. The
+       chooser places T at tt for that Rs,max (``tuspa design --rs-max 25``,
+       ``doc/design-method.md``), and ``doc/block-sky130.md`` (Driving the
+       block) states Rs,max, the input resistance of −342 Ω a side and the
+       output resistance of 2.61 kΩ at tt. Met on the schematic at the 77
+       corners and 40 samples (``make corners KIT=sky130``,
+       ``doc/corners-sky130.md``). The rows stay open in ``signoff/pending``
+       until the layout exists (issues 17 and 18).
    * - 10
      - The row bias_settling times a gate voltage and passes with the bias
        current under half its ON value.
@@ -345,15 +346,15 @@ their rows.
      - State the input common-mode range at each supply, covering both the
        fixed level and the previous stage's level. Run dc, loop and ac at
        both ends, as the project row input_cm.
-     - Partly. The project row ``input_cm_supply`` holds the supply
-       current at both ends (the fixed 1.377 V and 1.377 V scaled by
-       VDD/1.8) at every corner, and ``char/headroom.sp`` reads VDS
-       against VDSAT there. A scratch run at the scaled level met the dc,
-       loop, ac and hysteresis rows at all 77 corners
-       (``doc/study-sky130.md``, Headroom). Not yet: the rows for dc,
-       loop and ac at both ends, ``tuspa:case:input_cm_range`` and
-       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``
-       (issue 16).
+     - The project rows input_cm_gain, input_cm_loop, input_cm_gbw and
+       input_cm_supply run the dc, loop, ac and power benches with the
+       inputs at 1.377 V and at 1.377 V scaled by VDD/1.8, at the CI corners
+       in CI and at all 77 corners in ``make corners KIT=sky130``. Met on
+       the schematic (``doc/corners-sky130.md``). ``tests/test_benches.py``
+       checks the scaled level on a stand-in at 1.98 V and that the four
+       benches place their inputs by the same lines, and ``tests/test_loop.py``
+       checks the loop bench's ``--cm-scale``. ``char/headroom.sp`` reads VDS
+       against VDSAT at both levels (``doc/study-sky130.md``, Headroom).
    * - 13
      - The start-up rows pass a start-up that works only on fast edges.
      - A capacitor-coupled start-up of 100 fF at 1.8 V injects 18 nA on a
@@ -428,11 +429,12 @@ built yet.
        reads 0.773 with a 25 Ω source.
      - Medium
      - loop_gain_rs and hysteresis with Rs,max also run on the 40 samples.
-     - Not yet: ``tuspa:case:driver_resistance`` and the project rows
-       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
-       ``tuspa:spec:pfbamp_sky130/hysteresis_rs`` in ``signoff/pending``.
-       ``benches/loop.py --rs`` can run the samples with a driver
-       resistance (see finding 9), but no row runs it.
+     - loop_gain_rs_mc, hysteresis_rs_mc and hysteresis_slope_rs_mc run the
+       loop and hysteresis benches with 25 Ω a side in each of the 40
+       samples, and the step rows do so too. On the schematic the 40
+       samples read T at most 0.713 with 25 Ω, and a draw of 1000 samples
+       at most 0.740 (mean 0.697, σ 0.0126), 4.3 σ under the limit
+       (``doc/study-sky130.md``, Driver resistance).
    * - 17
      - The low end of the input common-mode range came from a like stage.
      - A like stage has an output resistance of
@@ -442,8 +444,13 @@ built yet.
      - The range spans the fixed level and the level scaled by VDD/VDDnom
        (a VDD-referenced termination). The datasheet states that a like
        stage cannot drive the block directly.
-     - Not yet: ``tuspa:case:input_cm_range`` and the project row
-       ``tuspa:spec:pfbamp_sky130/input_cm`` in ``signoff/pending``.
+     - The range spans the fixed 1.377 V and 1.377 V scaled by VDD/1.8
+       (finding 12). ``doc/block-sky130.md`` (Driving the block) tables the
+       range at each supply and states that a like stage cannot drive the
+       block: its 2.61 kΩ of output resistance as Rs gave T = 2.484 on the
+       loop bench at tt, against 2.48 from the model. ``char/drive.sp``
+       (``make drive KIT=sky130``) measures the output resistance within
+       2 % of the model at the seven CI corners.
 
 Cases from the review of the measured schematic
 ===============================================
@@ -485,9 +492,10 @@ repeat that run, and its CI corners do not include those two.
        strip alike and halves the beta multiplier's loop current, with MN1
        and MN2 lengthened to 0.7 µm to keep their gate area. The supply
        row then holds at every corner at both ends of the input common
-       mode, 1.075 mA at its worst (fs with low passives, 1.98 V, 80 °C).
-       σ(T) was measured after each change to the bias, 0.0146 over the
-       40 samples and 0.0125 over 1000 at the chosen point. The PMOS
+       mode, 1.075 mA at its worst (fs with low passives, 1.98 V, 80 °C),
+       and 1.069 mA (ss with low passives, 1.98 V, 80 °C) with R1 and R2
+       of 0715790. σ(T) was measured after each change to the bias, 0.0146
+       over the 40 samples and 0.0125 over 1000 at the chosen point. The PMOS
        mirror was halved without keeping its area, because keeping it
        raised t90 to 86.8 ns; the probe of the study puts its cost at
        1.80 % against 1.92 % of gm's sigma (change 15 below).
@@ -503,18 +511,15 @@ repeat that run, and its CI corners do not include those two.
        unit strips in parallel). The chooser places T from a written budget
        of corner spread, samples, Rs,max, rounding step and extraction
        shift, and Rs,max holds over the samples too.
-     - Not yet. Issue 16 (drive conditions). Today ``tuspa design --rs-max``
-       holds T with a given driver resistance in series with R1 (test
-       ``rs_max_raises_t`` in ``tests/design_chooser.rs``), and
-       ``benches/loop.py --rs`` puts a resistance in series with each input
-       (``tests/test_loop.py`` reads 1.04762 with 1 kΩ against 1.0476 by
-       hand). The chooser still takes whole strips, and RL, R1 and R2 take
-       even counts (change 8 under "Changes made while building"), so there
-       is no step finer than 1 % of T
-       and no written budget for T. Rs,max is not chosen, and the case
-       stands in ``signoff/pending`` as ``tuspa:case:driver_resistance``,
-       ``tuspa:spec:pfbamp_sky130/loop_gain_rs`` and
-       ``tuspa:spec:pfbamp_sky130/hysteresis_rs``.
+     - R1 and R2 take steps of an eighth of a strip (change 16), one R2 step
+       moving T by about 0.004 at tt. ``tuspa design`` places T at tt
+       inside a written budget of corner spread, 3.5 σ of the samples,
+       Rs,max, half a rounding step and 0.005 for extraction, and writes it
+       to ``design/sky130/feedback.toml`` (``[budget]``, tests in
+       ``tests/design_chooser.rs``). With a GBW allowance of 10 % it chose
+       R1 = 2.25 and R2 = 15 strips, T at tt 0.6714 in a band of 0.6658 to
+       0.6731 for Rs,max = 25 Ω. At 30 Ω the band holds no step. The
+       attempts are in ``doc/study-sky130.md`` (Driver resistance).
    * - 20
      - A score row from a 1000-sample draw would block a release for a run
        that is never a gate.
@@ -628,10 +633,17 @@ so every case stays open until the SG13G2 block exists.
        the end of a 20 ns window. The planted fault neutralisation_large (Cn
        five times its value) must fail it, and the worst overshoot corner
        joins the CI corners.
-     - On SKY130, not yet. Issue 16 (drive conditions). Today
-       ``benches/ac.sp`` reads GBW from an AC sweep, no bench applies a
-       step, and neither the step row nor the fault is in
-       ``signoff/pending`` yet. On SG13G2, open until the SG13G2 block.
+     - On SKY130 the step rows step_overshoot and step_settling, and
+       step_overshoot_mc and step_settling_mc, run ``benches/step.sp`` from
+       an ideal source and through 25 Ω at every corner and in the 40
+       samples. The final value comes
+       from an operating point, not from the transient.
+       ``tests/test_benches.py`` makes the bench fail an unsettled one-pole
+       stand-in (τ = 10 ns), a ringing pair (ζ = 0.5, 16.3 %) and a pair in
+       the right half-plane, with cases just either side of 5 % and 20 ns.
+       The block itself is a single pole, with no overshoot at any corner
+       (``doc/corners-sky130.md``). Open: the fault neutralisation_large
+       and the SG13G2 rows, until the SG13G2 block.
    * - 25
      - The supply row on SG13G2 leaves too little GBW after extraction.
      - The supply row at ff, 80 °C and 1.32 V (1.46 mA) needs the tail at tt
@@ -975,3 +987,59 @@ Changes made while building
        and (3.42) barely move with a gate resistance of 1 GΩ or more.
      - ``tests/test_char.py`` (gate leaks of 0.9 and 1.1 GΩ on either
        side of the bound).
+   * - 20
+     - The chooser holds the gain row at the corners only, and its budget
+       takes 3.5 σ of T for the samples.
+     - The specification holds gain_enhancement at every corner, not in
+       the samples, and the char deck's samples are another draw than the
+       benches' (sample 23 read T = 0.7286 in the model and 0.6876 on the
+       loop bench). The worst char sample lay 0.0334 above T at tt with one
+       netlist and 0.0197 with the next, so a budget on it moved with the
+       draw.
+     - Medium
+     - A ``tt_sample_`` row answers to T, the thesis's bounds and GBW, and
+       the budget's floor comes from the corner rows. ``make char`` passes
+       ``--sample-sigmas 3.5``, the aim of the plan for a draw of 1000.
+     - ``gain_row_holds_at_corners_only`` and the budget tests in
+       ``tests/design_chooser.rs`` (``cargo test``), and the draw of 1000
+       samples at tt (``doc/study-sky130.md``, Driver resistance).
+   * - 21
+     - R1 and R2 moved to 2.25 and 15 strips, and the chooser's GBW
+       allowance for the wiring fell from 20 % to 10 %.
+     - With R1 = 2 and R2 = 12.25 strips, 25 Ω a side put 2 of the 40
+       samples above 0.75 (0.753 at sample 36), and with a GBW allowance of
+       20 % the budget held no driver past 10 Ω.
+     - High
+     - ``make char`` passes ``--gbw-margin 0.1 --rs-max 25 --t-margin 0
+       --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5``.
+       The least GBW on the schematic fell from 2.411 to 2.24 GHz, 12 %
+       over the row, which is what the layout's wiring may now spend
+       (issue 17).
+     - ``make corners KIT=sky130`` (``doc/corners-sky130.md``) and the
+       attempts D1 to D4 of ``doc/study-sky130.md``.
+   * - 22
+     - The step bench steps on 20 ps and interpolates the band's last
+       crossing.
+     - On 5 ps steps one run took 16 s, so the 94 step runs of CI took
+       about 25 minutes of one core. On 20 ps steps without interpolation
+       the stand-in with ζ = 0.5 read 8.795 ns against 8.78 ns by hand.
+     - Low
+     - The bench steps on 20 ps, 5.7 s a run, and places settle_ns on the
+       straight line between the last sample outside the 1 % band and the
+       next. At tt the block read 4.010 ns on 20 ps and 3.998 ns on 5 ps
+       before the interpolation.
+     - ``tests/test_benches.py`` (one pole, 19 and 21 ns, ζ = 0.5 within
+       0.01 ns of the hand values).
+   * - 23
+     - The loop bench takes the driver resistance and the input level from
+       signoff's parameters.
+     - A row's ``at = { rs = 25 }`` reaches a command bench only as
+       ``SIGNOFF_RS``, and ``--vcm-scale`` was a switch that a row could
+       not set, so loop_gain_rs and input_cm_loop would have needed bench
+       entries of their own.
+     - Low
+     - ``--rs`` and ``--cm-scale`` default to ``SIGNOFF_RS`` and
+       ``SIGNOFF_CM_SCALE``. ``--cm-scale`` replaces ``--vcm-scale`` and
+       moves the level as the deck benches' ``cm_scale`` does.
+     - ``tests/test_loop.py`` (both parameters from the environment, a
+       garbled one refused, ``--cm-scale`` just outside 0 and 1).

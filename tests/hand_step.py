@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 CORNER = "tt"
+
+# run folder of each bench at tt, the step from an ideal source as the rows name it
+RUNS = {"step": "tt_rs_0", "ac": "tt"}
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
@@ -28,7 +31,7 @@ def progress(text):
 
 def read_figure(runs, bench, name):
     """One figure of a bench's run at tt, from its run.log under a signoff sim folder."""
-    log = Path(runs) / "spec" / bench / CORNER / "run.log"
+    log = Path(runs) / "spec" / bench / RUNS[bench] / "run.log"
     if not log.is_file():
         raise Refused(f"missing run: {log} does not exist")
     values = []
@@ -53,7 +56,8 @@ def read_figure(runs, bench, name):
 
 def simulate(config, bench, out):
     """Run one bench at tt on the schematic into its own folder."""
-    command = ["signoff", "sim", config, bench, "--schematic", "--corner", CORNER, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", CORNER, "--samples", "0", "-j", "1",
+               "--out", str(out)]
     progress(" ".join(command))
     try:
         process = subprocess.run(command, capture_output=True, text=True)

@@ -34,14 +34,14 @@ Drive the inputs from a low-resistance source. A driver resistance adds to R1 an
 |---|---|---|---|
 | pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 313 µA and gm = 6.0 mS per device |
 | RL | `res_array`, res_high_po | 4.5 strips of 2.85/1.04 µm a side (4 in series, then 2 in parallel) | 1178 Ω |
-| R1 | same array | 2 strips a side, from `feedback.toml` | 523 Ω |
-| R2 | same array | 12.25 strips a side (12 in series, then 4 in parallel), from `feedback.toml` | 3206 Ω |
+| R1 | same array | 2.25 strips a side (2 in series, then 4 in parallel), from `feedback.toml` | 589 Ω |
+| R2 | same array | 15 strips a side (14 in series, then two pairs in parallel), from `feedback.toml` | 3925 Ω |
 | tail | `mirror_cascode`, nfet_01v8 | `D O O O O O R O O O O O D`, 5/0.625 µm | 10 × the bias's reference |
 | header | pfet_01v8 | 8 fingers of 5/0.15 µm | on while PD is low |
 
 The values at tt come from `make hand-checks` at ca30fd3 (`hand_pair_op.sp` and `hand_bias.sp`).
 
-RL, R1 and R2 are strips of one array of 50, dummies included, made by the compiler from their strip counts. Each resistor, and each part of it, is spread over the left half and mirrored, so every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
+RL, R1 and R2 are strips of one array of 62, dummies included, made by the compiler from their strip counts. Each resistor, and each part of it, is spread over the left half and mirrored, so every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
 
 The header carries the common-mode current of both loads, about 0.63 mA at tt. It is off in power-down, so that no current flows from VDD through RL, R2 and R1 into an input held at its common mode.
 
@@ -104,7 +104,7 @@ The block expects a differential driver whose common mode lies in the range belo
 | DC input resistance, common mode, a side, at tt | 5.85 kΩ |
 | output resistance a side at tt | 2.61 kΩ |
 
-Every row of the specification holds with the inputs at either end of the range at every corner (project rows input_cm_gain, input_cm_loop, input_cm_gbw and input_cm_supply). The fixed level is the closed-loop output common mode at 1.8 V and tt. The scaled level is what a driver sees behind a termination to VDD. Between the ends the rows hold too, because each figure moves monotonically with the input level over this range.
+Every row of the specification holds with the inputs at either end of the range at every corner (project rows input_cm_gain, input_cm_loop, input_cm_gbw and input_cm_supply). The fixed level is the closed-loop output common mode at 1.8 V and tt. The scaled level is what a driver sees behind a termination to VDD. The rows run at the two ends only, not at levels between them.
 
 Rs,max is the greatest driver resistance for which `tuspa design` could place T at tt inside its budget (`doc/study-sky130.md`, Driver resistance). The rows loop_gain_rs and hysteresis_rs, and the step rows, run the loop, hysteresis and step benches with 25 Ω in series with each input at every corner and in the 40 samples. A driver's resistance adds to R1, so T grows with it, and T reaches 1 at the magnitude of the differential input resistance, 342 Ω at tt and 293 Ω at fast.
 
@@ -153,13 +153,13 @@ The loop bench with a source resistance in series with each input gives, at tt:
 | bench | deck | prints | what it does |
 |---|---|---|---|
 | vcm | `benches/vcm.sp` | `vcm_v`, `ir1_ua` | finds the input common mode (no row) |
-| dc | `benches/dc.sp` | `h_dc`, `a_dc`, `gain_enh_db` | slopes of OUTP − OUTN over ±1 mV for `pfbamp` and for `amp_open` with its own `bias_cgm`, in one deck |
-| loop | `benches/loop.py` | `abeta` | T from two opposite injections at the pair's rewired gates |
-| ac | `benches/ac.sp` | `gbw_ghz`, `f3db_mhz` | H_DC × f−3dB of OUTP − OUTN with 50 fF from each output to VSS |
+| dc | `benches/dc.sp` | `h_dc`, `a_dc`, `gain_enh_db` | slopes of OUTP − OUTN over ±1 mV for `pfbamp` and for `amp_open` with its own `bias_cgm`, in one deck, with the inputs at 1.377 V or, with `cm_scale = 1`, at 1.377 V scaled by VDD/1.8 |
+| loop | `benches/loop.py` | `abeta` | T from two opposite injections at the pair's rewired gates, with `rs` in series with each input and the input level moved by `cm_scale` |
+| ac | `benches/ac.sp` | `gbw_ghz`, `f3db_mhz` | H_DC × f−3dB of OUTP − OUTN with 50 fF from each output to VSS, the input level moved by `cm_scale` |
 | offset | `benches/offset.sp` | `vos_mv` | a servo of gain 10⁴ drives INP − INN until OUTP = OUTN |
 | power | `benches/power.sp` | `idd_ma` | VDD current with PD low and the inputs at 1.377 V, or with `cm_scale = 1` at 1.377 V scaled by VDD/1.8 |
 | pd | `benches/pd.sp` | `ipd_ua`, `ion_ua`, `t90_ns` | VDD current with PD high; time from PD falling to the last entry of the tail current into 90 % to 110 % of its ON value |
-| hysteresis | `benches/hysteresis.sp` | `hyst_mv`, `least_gain` | INP − INN ramped from −100 to +100 mV and back, 10 µs each way, read every 2 mV |
+| hysteresis | `benches/hysteresis.sp` | `hyst_mv`, `least_gain` | INP − INN ramped from −100 to +100 mV and back, 10 µs each way, read every 2 mV, through `rs` in series with each input |
 | startup | `benches/startup.sp` | `ion_ratio` (three), `t_on_us` | three copies with PD low: VDD ramps of 10 ns and 10 µs, and VDD steady from the zero-current state |
 | step | `benches/step.sp` | `overshoot_pct`, `settle_ns`, `rise_ns` | a 2 mV step of INP − INN at 1 ns through `rs` in series with each input, 50 fF from each output to VSS |
 
@@ -167,7 +167,7 @@ The tail current of the pd and startup benches is read on a replica of one outpu
 
 Three decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, `char/headroom.sp` prints VDS and VDSAT of every cascoded finger, and `char/drive.sp` prints the input and output resistance (see Driving the block). You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`, or `drive`).
 
-`tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, one-pole and underdamped step responses with known overshoot, rise and settling (settling 19 and 21 ns, overshoot 4.60 % and 5.43 %), a pole pair in the right half-plane, and it must refuse a missing cell, a cut-off cell file, a run without a solution, an aborted transient and an output that falls when INP rises wherever a bench can meet them.
+`tests/test_benches.py` (run by `make unit`) runs each bench on stand-ins of ideal parts, with the kit's tt header that signoff writes, and compares the printed figures with hand values from `tests/cases/benches/`. It covers both signs of the offset and the gain enhancement, a known one-pole GBW, the fixed point of vcm with 20 and 21 steps, a linear, a lagging, a falling and a latching hysteresis stand-in, bias edges that settle, leave and re-enter the band, or stay off, tail currents ending just inside and just outside 90 % and 110 % of the ON value, one-pole and underdamped step responses with known overshoot, rise and settling (settling 19 and 21 ns, overshoot 4.60 % and 5.43 %), a pole pair in the right half-plane, a driver resistance of 1 kΩ into stand-ins with 1 pF or 1 kΩ at each input for the step and hysteresis benches, the scaled input level of the power bench at 1.98 V, and it must refuse a missing cell, a cut-off cell file, a run without a solution, an aborted transient and an output that falls when INP rises wherever a bench can meet them.
 
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
@@ -175,54 +175,57 @@ The step bench exists because an AC sweep cannot tell a stable loop from an unst
 
 ## Results
 
-These figures come from `make corners KIT=sky130` (`signoff run signoff/pfbamp_sky130.toml -D grid=full`) at commit 00f33fa, on the schematic, at the seven CI corners. `doc/corners-sky130.md` gives every row's worst corner over all 77. Every row was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
+These figures come from `make corners KIT=sky130` (`signoff run signoff/pfbamp_sky130.toml -D grid=full`) at commit 0715790, on the schematic. `doc/corners-sky130.md` gives every row's worst corner over all 77, with its margin. Every row was met on the schematic, and each stays open only because `pfbamp` has no layout to extract. The figures per corner are the values that the benches printed in `build/signoff/pfbamp_sky130/spec/BENCH/CORNER/`.
 
-| row | limit | tt | slow | fast | ff, high passives, 1.98 V, 80 °C | ss, low passives, 1.62 V, 0 °C | fs, high passives, 1.62 V, 80 °C | fs, low passives, 1.98 V, 80 °C |
-|---|---|---|---|---|---|---|---|---|
-| gain_enhancement | at least 6 dB | 7.26 dB | 7.29 dB | 7.24 dB | 7.93 dB | **6.56 dB** | 7.42 dB | 7.18 dB |
-| loop_gain | at most 0.75 | 0.695 | 0.693 | 0.694 | **0.718** | 0.668 | 0.698 | 0.692 |
-| gbw | at least 2 GHz | 2.81 GHz | 2.45 GHz | 3.27 GHz | 2.45 GHz | 3.26 GHz | **2.41 GHz** | 3.21 GHz |
-| supply_current | at most 1.2 mA | 0.770 mA | 0.673 mA | 0.945 mA | 0.806 mA | 0.764 mA | 0.674 mA | **1.075 mA** |
-| bias_settling | at most 100 ns | 43.2 ns | **57.4 ns** | 34.0 ns | 39.4 ns | 52.2 ns | 54.0 ns | 40.8 ns |
-| powerdown_current | at most 1 µA | 0.45 nA | 1.2 nA | 1.3 nA | 96 nA | 0.04 nA | 29 nA | 55 nA |
-| hysteresis (project) | at most 10 mV | 0.43 mV | 0.49 mV | 0.37 mV | 0.62 mV | 0.29 mV | 0.52 mV | 0.37 mV |
-| hysteresis_slope (project) | above 0 | 1.26 | 1.58 | 1.13 | 1.49 | 1.21 | 1.56 | 1.68 |
-| startup (project) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-
-The worst of each row is in bold. With the inputs at the level scaled by VDD/1.8 the supply current is at most 1.015 mA (project row input_cm_supply).
+| row | limit | tt | slow | fast | worst of 77 corners |
+|---|---|---|---|---|---|
+| gain_enhancement | at least 6 dB | 6.98 dB | 7.00 dB | 6.97 dB | 6.35 dB, ss with low passives, 1.62 V, 0 °C |
+| loop_gain | at most 0.75 | 0.671 | 0.669 | 0.671 | 0.694, ff with high passives, 1.98 V, 80 °C |
+| gbw | at least 2 GHz | 2.62 GHz | 2.28 GHz | 3.05 GHz | 2.24 GHz, fs with high passives, 1.62 V, 80 °C |
+| supply_current | at most 1.2 mA | 0.770 mA | 0.684 mA | 0.932 mA | 1.069 mA, ss with low passives, 1.98 V, 80 °C |
+| bias_settling | at most 100 ns | 43.2 ns | 57.4 ns | 34.0 ns | 57.4 ns, slow |
+| powerdown_current | at most 1 µA | 0.45 nA | 1.2 nA | 1.3 nA | 96 nA, ff, 1.98 V, 80 °C |
+| input_cm_gain, scaled level | at least 6 dB | 6.98 dB | 6.90 dB | 7.00 dB | 6.23 dB, ss with low passives, 1.62 V, 80 °C |
+| input_cm_loop, scaled level | at most 0.75 | 0.671 | 0.668 | 0.672 | 0.695, ff with high passives, 1.98 V, 80 °C |
+| input_cm_gbw, scaled level | at least 2 GHz | 2.62 GHz | 2.27 GHz | 3.06 GHz | 2.23 GHz, fs with high passives, 1.62 V, 80 °C |
+| input_cm_supply, scaled level | at most 1.2 mA | 0.770 mA | 0.723 mA | 0.878 mA | 1.069 mA at the fixed level |
+| loop_gain_rs, 25 Ω | at most 0.75 | 0.697 | 0.692 | 0.701 | 0.717, ff with high passives, 1.98 V, 80 °C |
+| hysteresis | at most 10 mV | 0.44 mV | 0.50 mV | 0.38 mV | 0.62 mV, ff with high passives, 1.98 V, 80 °C |
+| hysteresis_rs, 25 Ω | at most 10 mV | 0.53 mV | 0.58 mV | 0.47 mV | 0.74 mV, ff with high passives, 1.98 V, 80 °C |
+| hysteresis_slope | above 0 | 1.33 | 1.69 | 1.19 | 1.08, ff with high passives, 1.98 V, 0 °C |
+| hysteresis_slope_rs, 25 Ω | above 0 | 1.27 | 1.62 | 1.13 | 1.04, ff with high passives, 1.98 V, 0 °C |
+| step_overshoot, 0 and 25 Ω | at most 5 % | 0 and 0 % | 0.0001 % | 0.0002 % | 0.009 %, tt, 1.62 V, 27 °C, 25 Ω |
+| step_settling, 0 Ω | at most 20 ns | 4.00 ns | 4.56 ns | 3.43 ns | |
+| step_settling, 25 Ω | at most 20 ns | 4.45 ns | 5.00 ns | 3.89 ns | 5.63 ns, ff with high passives, 1.98 V, 80 °C |
+| startup | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 at every corner |
 
 Beside the rows, the benches printed these figures at tt, slow and fast.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| H_DC of `pfbamp` (dc.h_dc) | 14.65 | 14.56 | 14.63 |
+| H_DC of `pfbamp` (dc.h_dc) | 14.20 | 14.07 | 14.19 |
 | A_DC of `amp_open` (dc.a_dc) | 6.35 | 6.29 | 6.36 |
-| f−3dB with 50 fF (ac.f3db_mhz) | 192 MHz | 168 MHz | 223 MHz |
+| f−3dB with 50 fF (ac.f3db_mhz) | 184 MHz | 162 MHz | 215 MHz |
+| step rise, 10 to 90 %, 0 and 25 Ω (step.rise_ns) | 1.89, 2.11 ns | 2.15, 2.36 ns | 1.62, 1.84 ns |
 | tail replica, ON (pd.ion_ua, a tenth of the tail) | 62.7 µA | 61.6 µA | 69.3 µA |
 | start-up after a 10 ns ramp, 10 µs ramp and from rest (startup.t_on_us) | 0.050, 7.70, 0.039 µs | 0.063, 8.29, 0.055 µs | 0.039, 7.14, 0.032 µs |
 
-The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended.
-
-The step bench has no row yet. At the three corners it gave these figures, with the inputs driven directly and through 25 Ω a side.
-
-| figure | tt | slow | fast | tt, 25 Ω | slow, 25 Ω | fast, 25 Ω |
-|---|---|---|---|---|---|---|
-| settling to 1 % (step.settle_ns) | 3.84 ns | 4.38 ns | 3.30 ns | 4.38 ns | 4.90 ns | 3.85 ns |
-| rise, 10 to 90 % (step.rise_ns) | 1.81 ns | 2.07 ns | 1.56 ns | 2.07 ns | 2.32 ns | 1.82 ns |
-
-These come from `signoff sim signoff/pfbamp_sky130.toml step --schematic --corner tt,slow,fast --at rs=0,25` at commit 203f008. The overshoot (step.overshoot_pct) read 0 or less than 0.00002 % in every run, and settling takes about ln(100)/ln(9) of the rise, as for a single pole. The 25 Ω of source resistance slows the rise by 12 to 17 %.
+The start-up times count from the start of each ramp, so the 10 µs ramp reaches its ON current before the ramp has ended. The step's overshoot is a numerical ripple of at most 0.009 %, and the settling takes about ln(100)/ln(9) of the rise, as for a single pole. 25 Ω of source resistance slows the rise by 10 to 14 %.
 
 The 40 Monte Carlo samples run at tt with signoff's fixed seeds.
 
 | row | limit | result over 40 samples |
 |---|---|---|
-| loop_gain_mc | at most 0.75 in each | 0.655 to 0.723, mean 0.697, sigma 0.0146 |
-| offset_sigma | sigma at most 2.5 mV | 1.235 mV |
-| offset_3sigma | mean ± 3 sigma within ±7.5 mV | −4.24 to 3.16 mV (mean −0.54 mV, samples from −3.18 to 2.54 mV) |
-| hysteresis_mc (project) | at most 10 mV in each | 0.32 to 0.54 mV |
-| hysteresis_slope_mc (project) | above 0 in each | 1.19 to 1.28 |
+| loop_gain_mc | at most 0.75 in each | 0.640 to 0.687, mean 0.672, sigma 0.0110 |
+| loop_gain_rs_mc, 25 Ω | at most 0.75 in each | 0.665 to 0.713, mean 0.697, sigma 0.0112 |
+| offset_sigma | sigma at most 2.5 mV | 1.390 mV |
+| offset_3sigma | mean ± 3 sigma within ±7.5 mV | −4.63 to 3.71 mV (mean −0.46 mV, samples from −2.85 to 3.38 mV) |
+| hysteresis_mc and hysteresis_rs_mc | at most 10 mV in each | 0.34 to 0.50 mV, and 0.41 to 0.61 mV with 25 Ω |
+| hysteresis_slope_mc and hysteresis_slope_rs_mc | above 0 in each | 1.24 to 1.34, and 1.18 to 1.28 with 25 Ω |
+| step_overshoot_mc | at most 5 % in each | at most 0.0003 % |
+| step_settling_mc | at most 20 ns in each | 3.58 to 4.76 ns |
 
-Over 1000 samples T had a mean of 0.6946 and a sigma of 0.0125, and no sample read above 0.729 (`doc/study-sky130.md`).
+Over 1000 samples T had a mean of 0.6712 and a sigma of 0.0122, and 0.6966 and 0.0126 with 25 Ω, and no sample read above 0.740 (`doc/study-sky130.md`, Driver resistance). The 40 samples are a draw that changes whenever the netlist gains or loses a device, so these figures differ from those of earlier sizings by more than the sizing alone explains.
 
 ## Hand checks
 
@@ -230,18 +233,18 @@ Each kind of figure that signoff does not re-simulate in another way is compared
 
 | figure | bench at tt | by hand | deck | tolerance |
 |---|---|---|---|---|
-| T | 0.6947 (loop.abeta) | 0.6972, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
-| GBW | 2.813 GHz (ac.gbw_ghz) | 2.923 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
-| offset sigma | 1.235 mV over 40 samples | 1.406 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
+| T | 0.6714 (loop.abeta) | 0.6738, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
+| GBW | 2.620 GHz (ac.gbw_ghz) | 2.730 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
+| offset sigma | 1.390 mV over 40 samples | 1.403 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
 | idd | 0.7697 mA (power.idd_ma) | 0.7697 mA as the sum of the branch currents, 0.7721 mA from the design's ratios | `hand_bias.sp` | 0.1 % and 2 % |
 | tail current | 62.69 µA (pd.ion_ua) | 62.69 µA, a tenth of the tail's 626.9 µA | `hand_bias.sp` | 2 % |
 | t90 | 43.2 ns (pd.t90_ns) | 38.9 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
-| growth of T with Rs | 0.02940 at 25 Ω and 0.05850 at 50 Ω (loop.abeta with `--rs`, less T at 0 Ω) | 0.02940 and 0.05850, T(0)·(R1 + Rs)/R1·Σ/(Σ + Rs) − T(0) with Σ = RL' + R1 + R2 | `tests/hand_rs.py` | 25 % |
-| step rise | 1.814 ns (step.rise_ns) | 1.824 ns, 0.35 / f−3dB of the ac bench (191.9 MHz) | `tests/hand_step.py` | 35 % |
+| growth of T with Rs | 0.02538 at 25 Ω and 0.05054 at 50 Ω (loop.abeta with `--rs`, less T at 0 Ω) | 0.02538 and 0.05054, T(0)·(R1 + Rs)/R1·Σ/(Σ + Rs) − T(0) with Σ = RL' + R1 + R2 | `tests/hand_rs.py` | 25 % |
+| step rise | 1.888 ns (step.rise_ns) | 1.897 ns, 0.35 / f−3dB of the ac bench (184.5 MHz) | `tests/hand_step.py` | 35 % |
 
-The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, R2's group of four among them, split evenly between the two ends of each resistor.
+The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, the parallel groups of R1 and R2 among them, split evenly between the two ends of each resistor.
 
-The offset deck also shifts the VT of every A finger by 2 mV and finds the offset moving by 1.097 times that, against 1.106 from the thesis's factor (1 + R1/R2)·gm·R2/(1 + gm·R2), and it lengthens one RL by 1 % and finds 0.574 mV against 0.575 mV by hand. Both have the right sign. By Pelgrom's law one finger of 6/0.25 µm has a VT sigma of 3.56 mV, and one strip a resistance sigma of 1.77 %. The pair gives 1.25 mV of the input-referred sigma, the loads 0.65 mV, and R1 against R2 almost nothing. A group of n strips in parallel carries 1/n³ of one strip's variance.
+The offset deck also shifts the VT of every A finger by 2 mV and finds the offset moving by 1.095 times that, against 1.103 from the thesis's factor (1 + R1/R2)·gm·R2/(1 + gm·R2), and it lengthens one RL by 1 % and finds 0.572 mV against 0.574 mV by hand. Both have the right sign. By Pelgrom's law one finger of 6/0.25 µm has a VT sigma of 3.56 mV, and one strip a resistance sigma of 1.77 %. The pair gives 1.24 mV of the input-referred sigma, the loads 0.65 mV, and R1 against R2 almost nothing. A group of n strips in parallel carries 1/n³ of one strip's variance.
 
 In the t90 estimate the start-up lifts SU in 2.4 ns and pulls PG down in 6.8 ns, and then MP1, MP3 and MP4 charge NG (17.6 ns), NCAS (29.7 ns to 90 %) and NBIAS (5.7 ns) side by side. NCAS, with 464 fF and the 15.6 µA of MP3, sets the pace. The estimate comes out 10 % under the bench, because the currents are taken at their ON values while the nodes are still charging. A time constant of a factor of 2 either way would fail the 40 % tolerance.
 
@@ -249,10 +252,10 @@ The deck also fails when a tail finger's VDS is under its VDSAT at tt.
 
 `tests/hand_rs.py` runs the loop bench at tt through `signoff sim` on a copy of `signoff/pfbamp_sky130.toml` in `build/hand/rs/`, to which it adds the benches `loop_rs25` and `loop_rs50` with `--rs 25` and `--rs 50`. It takes RL' from the `r_out_ohm` column of `design/sky130/core.csv` and R1 and R2 from `design/sky130/feedback.toml`. A source resistance that the bench left out of R1, or counted twice, would miss the 25 % tolerance. Its parsing is tested by `tests/test_hand_rs.py` on the run folders of `tests/cases/hand_rs/`.
 
-These figures come from `make hand-checks` at commit ca30fd3, with the bench figures of b39c3e7 typed into the decks (the offset sigma from `signoff sim signoff/pfbamp_sky130.toml offset --schematic --corner tt`). The row of T against Rs comes from `make hand-checks` at commit 73fd711.
+The T, GBW and offset figures come from the decks of `make hand-checks` at commit 0715790 and later, with the bench figures of `make corners` at 0715790 typed into them. The idd, tail current and t90 rows come from `make hand-checks` at commit ca30fd3 with the bench figures of b39c3e7, which the bias has kept since (0.769681 mA, 62.6894 µA and 43.16 ns at 0715790). The row of T against Rs comes from `python3 tests/hand_rs.py` at 0715790.
 
-The step's rise time is compared with the ac bench's bandwidth by `tests/hand_step.py`, which runs both benches at tt with `signoff sim` into `build/hand/step` and `build/hand/ac` and reads their run logs. The closed loop behaves as a single pole, so 0.35/f−3dB stands in for the rise. A second pole would keep the product between 0.32 and 0.35 up to 25 % overshoot, while a rise off by a factor of 2 lands far outside 35 %. It gave 1.814 ns against 1.824 ns (a ratio of 0.995) from `python3 tests/hand_step.py`, the last step of `make hand-checks`, at commit 203f008.
+The step's rise time is compared with the ac bench's bandwidth by `tests/hand_step.py`, which runs both benches at tt with `signoff sim` into `build/hand/step` and `build/hand/ac` and reads their run logs. The closed loop behaves as a single pole, so 0.35/f−3dB stands in for the rise. A second pole would keep the product between 0.32 and 0.35 up to 25 % overshoot, while a rise off by a factor of 2 lands far outside 35 %. It gave 1.888 ns against 1.897 ns (a ratio of 0.995) from `python3 tests/hand_step.py`, the last step of `make hand-checks`, on the views of 0715790.
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The step bench has no row in the configuration yet. The rows with a driver resistance (loop_gain_rs and the hysteresis rows with Rs,max) and the rows of the dc, loop and ac benches at both ends of the input common mode (input_cm) have no bench or row yet (issue 16). The fault `pair_narrow` needs a width for each pair device in the pair's description.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
