@@ -65,16 +65,16 @@ Every row of the specification and every project row with a bench was met on the
 
 Over the 40 samples T had a mean of 0.6716 and a sigma of 0.0110 from an ideal source and 0.6970 and 0.0112 with 25 Ω, and the offset a mean of −0.462 mV and a sigma of 1.390 mV. The supply current is highest at the hot, high-supply corners with low passives (ss, fs and tt, 1.0675 to 1.0688 mA), where the bias current is highest. The gain enhancement is least at ss with low passives and 1.62 V, and with the inputs at the scaled level of 1.239 V it is 0.06 dB (0 °C) to 0.17 dB (80 °C) lower there than at the fixed level, because the tail's cascode then sits in triode (`doc/study-sky130.md`, Headroom). The block's step response is a single pole at every corner, so the settling time follows the bandwidth, and 25 Ω a side slows it by about 15 %.
 
-The planted faults of the configuration run on every corner of the file too, and the faults check caught all six. The verdict was `SIGNOFF OPEN`, with lvs open for `guard_ring` (a 'tool:' row) and the spec rows open until the layout exists. The whole run took about 20 minutes on a machine of 8 cores that other runs shared (spec 324 s, faults 788 s).
+The planted faults of the configuration run on every corner of the file too, and the faults check caught all six. The run read `SIGNOFF FAIL`, but only because the project rows that this run added (input_cm, the rows with 25 Ω and the step rows) were not yet listed in `signoff/pending` when it started, and each of them read "met on the schematic". With them listed the verdict is `SIGNOFF OPEN`, as in CI, with lvs open for `guard_ring` (a 'tool:' row) and the spec rows open until the layout exists. The whole run took about 40 minutes on a machine of 8 cores (spec 1303 s, faults 1066 s).
 
 | fault | caught by | figure under the fault |
 |---|---|---|
-| r2_cut | spec:loop_gain/schematic | T 1.217 to 1.308 at all 77 corners |
-| r2_cut_slope | spec:hysteresis_slope/schematic | least slope below 0 at 70 of 77 corners, −16.5 at tt_1v98_27c |
+| r2_cut | spec:loop_gain/schematic | T 1.335 to 1.436 at all 77 corners |
+| r2_cut_slope | spec:hysteresis_slope/schematic | least slope below 0 at 73 of 77 corners, −17.1 at fs_1v8_27c |
 | startup_removed | spec:bias_settling/schematic | t90 1900 ns, the run's length, at all 77 corners |
 | dummy_removed, aabb_tiling, ring_gap | `make check-geometry KIT=sky130` | as in the README |
 
-Under r2_cut the least slope stays positive at 7 corners (0.18 to 0.70). The bench printed 597 to 787 mV of hysteresis at those corners in the same runs, so the hysteresis row, which the fault does not name, would see the latch there. Why the slope stays positive there was not looked into.
+Under r2_cut the least slope stays positive at 4 corners (up to 0.47). This run did not read the hysteresis under the fault. In the run at 00f33fa, with R1 and R2 of 2 and 12.25 strips, the hysteresis bench printed 597 to 787 mV at the 7 corners where the slope stayed positive then. Why the slope stays positive there was not looked into.
 
 ## What this run does not cover
 

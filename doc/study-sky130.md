@@ -208,22 +208,29 @@ No sample of the 1000 lies above 0.75 with 25 Ω, so the design's aim of about 3
 
 R1 and R2 were chosen at commit 0715790 by `make char KIT=sky130`, which ran `tuspa design --kit sky130 --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5` on the core file it wrote. The GBW allowance of 10 % holds GBW at 2.2 GHz in the chooser's model for the layout's wiring, and the limit of 24 strips a side keeps the array from growing into groups of eight parallel strips for a hundredth of T. Up to commit cdd35c8 the allowance was 20 %, and R1 and R2 were 2 and 12.25 strips. The section on the driver resistance shows why it was halved. The rows' worst corners below come from the schematic, before any extraction.
 
-The worst corner and margin of each row over the 77 corners and the 40 samples, from `make corners KIT=sky130` at 00f33fa (see `doc/corners-sky130.md`), are tabled below.
+The worst corner and margin of each row over the 77 corners and the 40 samples, from `make corners KIT=sky130` at 0715790 (see `doc/corners-sky130.md`), are tabled below.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| gain_enhancement | at least 6 dB | 6.56 dB | ss with low passives, 1.62 V, 0 °C | 0.56 dB |
-| loop_gain | at most 0.75 | 0.718 | ff with high passives, 1.98 V, 80 °C | 0.032 |
-| loop_gain_mc | at most 0.75 in each | 0.723 | sample 36 | 0.027 |
-| offset_sigma | at most 2.5 mV | 1.235 mV | 40 samples | 1.27 mV |
-| offset_3sigma | within ±7.5 mV | −4.24 mV | 40 samples | 3.26 mV |
-| gbw | at least 2 GHz | 2.411 GHz | fs with high passives, 1.62 V, 80 °C | 21 % |
-| supply_current and input_cm_supply | at most 1.2 mA | 1.075 mA | fs with low passives, 1.98 V, 80 °C, fixed level | 0.125 mA, 10 % |
+| gain_enhancement | at least 6 dB | 6.35 dB | ss with low passives, 1.62 V, 0 °C | 0.35 dB |
+| input_cm_gain | at least 6 dB at both input levels | 6.23 dB | ss with low passives, 1.62 V, 80 °C, scaled level | 0.23 dB |
+| loop_gain and input_cm_loop | at most 0.75 | 0.695 | ff with high passives, 1.98 V, 80 °C, scaled level | 0.055 |
+| loop_gain_mc | at most 0.75 in each | 0.687 | sample 21 | 0.063 |
+| loop_gain_rs | at most 0.75 with 25 Ω | 0.717 | ff with high passives, 1.98 V, 80 °C | 0.033 |
+| loop_gain_rs_mc | at most 0.75 with 25 Ω in each | 0.713 | sample 21 | 0.037 |
+| offset_sigma | at most 2.5 mV | 1.390 mV | 40 samples | 1.11 mV |
+| offset_3sigma | within ±7.5 mV | −4.63 mV | 40 samples | 2.87 mV |
+| gbw and input_cm_gbw | at least 2 GHz | 2.230 GHz | fs with high passives, 1.62 V, 80 °C, scaled level | 11.5 % |
+| supply_current and input_cm_supply | at most 1.2 mA | 1.069 mA | ss with low passives, 1.98 V, 80 °C, fixed level | 0.131 mA, 11 % |
 | bias_settling | at most 100 ns | 57.4 ns | slow | 42.6 ns |
 | powerdown_current | at most 1 µA | 0.096 µA | ff, 1.98 V, 80 °C | 0.904 µA |
-| hysteresis, and over 40 samples | at most 10 mV | 0.62 mV, 0.54 mV | ff with high passives, 1.98 V, 80 °C; sample 36 | 9.4 mV |
-| hysteresis_slope, and over 40 samples | above 0 | 1.03, 1.19 | ff with high passives, 1.98 V, 0 °C; sample 11 | |
+| hysteresis and hysteresis_rs, and over 40 samples | at most 10 mV | 0.74 mV | ff with high passives, 1.98 V, 80 °C, 25 Ω | 9.3 mV |
+| hysteresis_slope and hysteresis_slope_rs, and over 40 samples | above 0 | 1.04 | ff with high passives, 1.98 V, 0 °C, 25 Ω | |
+| step_overshoot, and over 40 samples | at most 5 % | 0.009 % | tt, 1.62 V, 27 °C, 25 Ω | 5.0 % |
+| step_settling, and over 40 samples | at most 20 ns | 5.63 ns | ff with high passives, 1.98 V, 80 °C, 25 Ω | 14.4 ns |
 | startup | 0.9 to 1.1 | 1.000 | every corner | 0.1 |
+
+The thinnest margins are the gain enhancement at the scaled input level and the lowest corner, 0.23 dB, and the GBW, 11.5 %, which the layout's wiring will spend. The 25 Ω rows keep 0.033 of T.
 
 ## How the figures were made
 
@@ -231,8 +238,12 @@ The worst corner and margin of each row over the 77 corners and the 40 samples, 
 |---|---|---|
 | attempts 0 to 12, and the pair and R1 ∥ R2 rows | `signoff sim` on scratch copies, as the section on attempts says | descriptions of each attempt on the benches of 2c669a4 |
 | attempt 13 | `signoff sim signoff/pfbamp_sky130.toml ... --schematic` | b39c3e7 |
-| the 1000 samples | `signoff sim signoff/pfbamp_sky130.toml loop offset --schematic --samples 1000 --corner tt` | 3452da1 |
+| the 1000 samples with R1 and R2 of 2 and 12.25 strips | `signoff sim signoff/pfbamp_sky130.toml loop offset --schematic --samples 1000 --corner tt` | 3452da1 |
 | current split | `signoff sim signoff/char_sky130.toml split --schematic --samples 0 -D grid=full` | ca30fd3, and a copy of 2c669a4 |
 | spread of a and the window | `make char KIT=sky130` | b39c3e7 |
 | headroom | `signoff sim signoff/char_sky130.toml headroom --schematic --samples 0 -D grid=full` | 3452da1, and a copy of 2c669a4 |
-| every row's worst corner | `make corners KIT=sky130` | 00f33fa (and 3452da1, with the same figures) |
+| every row's worst corner | `make corners KIT=sky130` | 0715790 (R1 and R2 of 2 and 12.25 strips: 00f33fa and 3452da1) |
+| driver attempts D1 and D4 | `signoff sim signoff/pfbamp_sky130.toml loop --schematic --at rs=0,25` (D4 with dc, ac, hysteresis and power) | 93f565d on the views of cdd35c8, and ad312e9 |
+| driver attempt D2 | `signoff sim signoff/pfbamp_sky130.toml loop pd power --schematic` on a scratch copy | cdd35c8 with the tail of 7/0.875 µm fingers |
+| the chooser's choices over Rs,max (D3) | `tuspa design --kit sky130 ... --rs-max R --gbw-margin G` | 0715790 |
+| the 1000 samples with 25 Ω | `signoff sim signoff/pfbamp_sky130.toml loop --schematic --samples 1000 --corner tt --at rs=0,25`, and `offset` alike | views of ad312e9, equal to those of 0715790 |
