@@ -44,14 +44,14 @@ CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNO
 
 ## Corner files
 
-`signoff/pfbamp_sky130.toml` includes three corner files. The locked limits file holds the CI corners tt, slow and fast, and `signoff/corners_sky130_ci.toml` holds the corners that the project adds to CI once the full grid has shown where the rows are worst: the worst corner of T, gain enhancement, GBW and supply current, all four of them crossings (`doc/corners-sky130.md`). The third file is `signoff/corners_sky130_$grid.toml`. By default `grid` is `none`, whose file holds no corner, so a run sees the CI corners only. With `-D grid=full` it reads `signoff/corners_sky130_full.toml` as well.
+`signoff/pfbamp_sky130.toml` includes three corner files. The locked limits file holds the CI corners tt, slow and fast, and `signoff/corners_sky130_ci.toml` holds the corners that the project adds to CI once the full grid has shown where the rows are worst: the worst corner of T, gain enhancement (at each end of the input common-mode range), GBW, supply current and step overshoot, five crossings and one grid corner (`doc/corners-sky130.md`). The third file is `signoff/corners_sky130_$grid.toml`. By default `grid` is `none`, whose file holds no corner, so a run sees the CI corners only. With `-D grid=full` it reads `signoff/corners_sky130_full.toml` as well.
 
 | corners | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
 | grid (thesis, section 4.1.1) | tt, ss, ff, sf, fs | 1.62, 1.8 and 1.98 V | 0, 27 and 80 °C | high at ss, low at ff, typical otherwise |
 | crossings | ss, ff, tt, sf, fs | 1.62 and 1.98 V | 0 and 80 °C | low at ss, high at ff, low and high at tt, sf and fs |
 
-`tuspa grid --kit sky130` writes the full file from the 45 grid corners and the 32 crossings. It leaves out every corner whose process, supply, temperature and passives equal those of a CI corner in either file, so signoff never runs a corner twice. Today the file holds 42 grid corners and 28 crossings, and the CI files hold the other 3 grid corners and 4 crossings. Grid corners are named PROCESS_VDD_TEMPc (`ss_1v62_0c`) and crossings PROCESS_PASSIVES_VDD_TEMPc (`ff_high_1v62_80c`). A comment above each grid corner gives its code and number in Table 4.4 of the thesis. The codes are built from Tables 4.1 to 4.3, because Table 4.4 prints corners 31 and 32 as nPtD and nPtV where nPtd and nPtv are meant. At commit 5523b2a, `signoff sim signoff/pfbamp_sky130.toml power --schematic --samples 0 -D grid=full -j 2` ran the power bench at 77 corners.
+`tuspa grid --kit sky130` writes the full file from the 45 grid corners and the 32 crossings. It leaves out every corner whose process, supply, temperature and passives equal those of a CI corner in either file, so signoff never runs a corner twice. Today the file holds 41 grid corners and 27 crossings, and the CI files hold the other 4 grid corners and 5 crossings. Grid corners are named PROCESS_VDD_TEMPc (`ss_1v62_0c`) and crossings PROCESS_PASSIVES_VDD_TEMPc (`ff_high_1v62_80c`). A comment above each grid corner gives its code and number in Table 4.4 of the thesis. The codes are built from Tables 4.1 to 4.3, because Table 4.4 prints corners 31 and 32 as nPtD and nPtV where nPtd and nPtv are meant. At commit 5523b2a, `signoff sim signoff/pfbamp_sky130.toml power --schematic --samples 0 -D grid=full -j 2` ran the power bench at 77 corners.
 
 When you add corners to the CI file, rerun `tuspa grid --kit sky130` and commit the full file with it. `make views` writes a fresh copy to `build/corners/corners_sky130_full.toml`, and signoff's `rebuilt` check holds the committed file equal to it.
 
@@ -337,7 +337,7 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 
 signoff's faults check caught all three planted faults of the geometric check in the same run.
 
-The block has no layout yet, so signoff simulates its schematic. At commit c02730e `signoff run signoff/pfbamp_sky130.toml` met every row of the specification and every project row that has a bench on the schematic, at tt, slow and fast and over 40 samples, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them.
+The block has no layout yet, so signoff simulates its schematic. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row.
 
 The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 
