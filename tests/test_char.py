@@ -23,6 +23,8 @@ atexit.register(shutil.rmtree, SCRATCH, True)
 sys.path.insert(0, str(ROOT / "tests"))
 from test_benches import Run, kit_header  # noqa: E402
 
+from runner import run_cases  # noqa: E402
+
 CONFIG = "tests/cases/char/char.toml"
 RUNS = ("tt", "slow", "tt_sample_1", "tt_sample_2")
 
@@ -298,16 +300,7 @@ CASES_RUN = [
 
 
 def main():
-    passed = failed = 0
-    for name, check in CASES_RUN:
-        try:
-            ok, detail = check()
-        except Exception as error:
-            ok, detail = False, f"{type(error).__name__}: {error}"
-        passed, failed = (passed + 1, failed) if ok else (passed, failed + 1)
-        print(f"char: {'ok  ' if ok else 'FAIL'} {name}: {detail}", flush=True)
-    print(f"char: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases("char", CASES_RUN)
 
 
 if __name__ == "__main__":

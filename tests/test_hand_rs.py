@@ -8,6 +8,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from runner import run_cases
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "hand_rs"
 HAND_RS = ROOT / "tests" / "hand_rs.py"
@@ -100,16 +102,7 @@ CASES_RUN = [
 
 
 def main():
-    passed = failed = 0
-    for name, check in CASES_RUN:
-        try:
-            ok, detail = check()
-        except Exception as error:
-            ok, detail = False, f"{type(error).__name__}: {error}"
-        passed, failed = (passed + 1, failed) if ok else (passed, failed + 1)
-        print(f"hand_rs: {'ok  ' if ok else 'FAIL'} {name}: {detail}", flush=True)
-    print(f"hand_rs: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases("hand_rs", CASES_RUN)
 
 
 if __name__ == "__main__":

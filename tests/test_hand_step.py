@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from runner import run_cases
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "hand_step"
 SCRIPT = ROOT / "tests" / "hand_step.py"
@@ -81,16 +83,7 @@ CASES_RUN = [
 
 
 def main():
-    passed = failed = 0
-    for name, check in CASES_RUN:
-        try:
-            ok, detail = check()
-        except Exception as error:
-            ok, detail = False, f"{type(error).__name__}: {error}"
-        passed, failed = (passed + 1, failed) if ok else (passed, failed + 1)
-        print(f"hand_step: {'ok  ' if ok else 'FAIL'} {name}: {detail}", flush=True)
-    print(f"hand_step: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases("hand_step", CASES_RUN)
 
 
 if __name__ == "__main__":

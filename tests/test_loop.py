@@ -11,6 +11,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from runner import run_cases
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loop"
 SCRIPT = ROOT / "benches" / "loop.py"
@@ -353,16 +355,7 @@ CASES_RUN = [
 
 
 def main():
-    passed = failed = 0
-    for name, check in CASES_RUN:
-        try:
-            ok, detail = check()
-        except Exception as error:
-            ok, detail = False, f"{type(error).__name__}: {error}"
-        passed, failed = passed + ok, failed + (not ok)
-        print(f"loop: {'ok  ' if ok else 'FAIL'} {name}: {detail}", flush=True)
-    print(f"loop: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_cases("loop", CASES_RUN)
 
 
 if __name__ == "__main__":
