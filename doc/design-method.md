@@ -97,7 +97,9 @@ The deck also prints the gm of the kit's operating point, which is 0.43 % above 
 
 On the first sizing (commit 8a130ce), over the 117 rows, A_DC agreed with gm·R_out within 0.002 % (the rows char_gain_agreement and char_gain_agreement_mc). a = gm·R_out ran from 5.889 to 6.508, ±5.0 % about 6.198, and with whole strips only the chooser found no choice that held every row. Its best, R1 = 2 and R2 = 12 strips, failed at tt_sample_20, where T was 0.7414 against 0.75 less the 0.01 margin. On the same file at commit 7e281ec, with fractional strips and its default margins, it chose R1 = 2.75 and R2 = 18.75 strips, with a worst T of 0.7143 but a least GBW of 2.135 GHz in its model, 44 strips a side for R1 and R2 together.
 
-The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char KIT=sky130` characterised the resized core, and a ran from 6.041 (ss_low_1v62_80c) to 6.617 (tt_sample_23), ±4.5 % about 6.329. `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24` tried 76 values for R1 and for R2 (5776 pairs) and chose R1 = 2 strips and R2 = 12.25 strips (12 in series and a group of 4), which hold every row. In its model the worst T was 0.7286 at tt_sample_23, the worst gain enhancement 6.42 dB at tt_sample_13 and the least GBW 2.494 GHz at fs_high_1v62_80c, and the 6 dB and T rows allow a from 5.906 to 6.861 at tt (±7.5 %). At tt the model's T, 0.6947, equals the loop bench's, and the bench reads at most 0.718 over the 77 corners and 0.723 over the 40 samples (`doc/corners-sky130.md`). With the default margins it chose R1 = 2.625 and R2 = 17.75 strips, 86 strips a side, with 2.126 GHz in its model.
+The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char KIT=sky130` characterised the resized core, and a ran from 6.041 (ss_low_1v62_80c) to 6.617 (tt_sample_23), ±4.5 % about 6.329. `tuspa design --kit sky130 --gbw-margin 0.2 --max-strips 24` tried 76 values for R1 and for R2 (5776 pairs) and chose R1 = 2 strips and R2 = 12.25 strips (12 in series and a group of 4), which hold every row. In its model the worst T was 0.7286 at tt_sample_23, the worst gain enhancement 6.42 dB at tt_sample_13 and the least GBW 2.494 GHz at fs_high_1v62_80c, and the 6 dB and T rows allow a from 5.906 to 6.861 at tt (±7.5 %). At tt the model's T, 0.6947, equals the loop bench's, and the bench reads at most 0.718 over the 77 corners and 0.723 over the 40 samples (`make corners` at 00f33fa). With the default margins it chose R1 = 2.625 and R2 = 17.75 strips, 86 strips a side, with 2.126 GHz in its model.
+
+For a driver of 25 Ω a side the choice was made again at commit 0715790, where `make char KIT=sky130` characterised the core with the resulting strips and ran `tuspa design --kit sky130 --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`. a ran from 6.041 (ss_low_1v62_80c) to 6.571 (ff_high_1v98_80c), ±4.2 % about 6.306. The chooser took R1 = 2.25 strips (2 in series and a group of 4) and R2 = 15 strips (14 in series and two groups of 2), with T at tt of 0.6714 inside its budget's band of 0.6658 to 0.6731, 0.6968 at tt with 25 Ω, a worst gain enhancement of 6.22 dB at ss_low_1v62_80c and a least GBW of 2.262 GHz at ff_high_1v62_80c in its model. The loop bench reads 0.6714 at tt, 0.6968 with 25 Ω, and at most 0.717 with 25 Ω over the 77 corners (`doc/corners-sky130.md`). With a GBW allowance of 20 % the budget held no driver past 10 Ω (`doc/study-sky130.md`, Driver resistance).
 
 ## What is held at each row
 
