@@ -36,7 +36,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`) |
 | `tuspa grid --kit sky130` | writes the thesis's corner grid and the crossings, less the CI corners, to `signoff/corners_sky130_full.toml` (`--out` writes another file) |
-| `make corners KIT=sky130` | builds the views and runs `signoff run signoff/pfbamp_sky130.toml -D grid=full`, the sign-off at the CI corners and every corner of the full file; it takes long and is not part of CI |
+| `make corners KIT=sky130` | builds the views and runs `signoff run signoff/pfbamp_sky130.toml -D grid=full`, the sign-off at the CI corners and every corner of the full file; it took about 40 minutes on 8 cores at 0715790 and is not part of CI |
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
