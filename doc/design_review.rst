@@ -87,11 +87,12 @@ Findings of the design review
        (the netlist with T = 1.3 reads 1.3, and the gate pieces XP__1 and
        XP__2 both move), run by ``make unit``. The project rows
        ``hysteresis``, ``hysteresis_mc``, ``hysteresis_slope`` and
-       ``hysteresis_slope_mc`` run ``benches/hysteresis.sp``. The fault
-       ``r2_cut`` (R2 cut from 12 to 4 strips a side, T = 1.30 at tt) must
-       fail ``spec:loop_gain/schematic`` in signoff's faults check. Not yet
-       after extraction (issues 17 and 18), and the hysteresis rows with Rs,max are
-       open (``tuspa:case:driver_resistance``).
+       ``hysteresis_slope_mc`` run ``benches/hysteresis.sp``, and
+       ``hysteresis_rs`` and its kin run it with 25 Ω a side. The fault
+       ``r2_cut`` (R2 cut to 4 strips a side, T 1.335 to 1.436 over the 77
+       corners at 0715790) must fail ``spec:loop_gain/schematic`` in
+       signoff's faults check. Not yet after extraction (issues 17 and
+       18).
    * - 3
      - The gate node sets GBW, and the offset area makes it worse.
      - The review reports about 10 mV·µm for σ(ΔVgs) from a mismatch run on

@@ -14,7 +14,7 @@ On SKY130 the block exists as a schematic only. Its SPICE views are built by `tu
 | VDD | supply | 1.8 V, from 1.62 to 1.98 V |
 | VSS | supply | ground |
 
-Drive the inputs from a low-resistance source. A driver resistance adds to R1 and raises T, and the largest resistance that the design holds is not chosen yet (`tuspa:case:driver_resistance` in `signoff/pending`). A like stage cannot drive the block directly (see Driving the block).
+Drive the inputs from a source of at most 25 Ω a side. A driver resistance adds to R1 and raises T. A like stage cannot drive the block directly (see Driving the block).
 
 ## Cells
 
