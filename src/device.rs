@@ -1,5 +1,7 @@
 //! Unit devices drawn from layers
 
+use std::collections::BTreeMap;
+
 use crate::geom::{centre_run, floor_grid, Nm, Rect};
 use crate::kit::{Kit, Layer};
 
@@ -20,12 +22,40 @@ pub struct Label {
     pub text: String,
 }
 
-/// Flat drawing of one cell.
+/// A conductor of a port that a cell above may land a via on, at any point of the centre line along
+/// the longer side of `rect` that leaves the cut its enclosure.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A cell placed in another, moved by (dx, dy), with the nets its ports take there.
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub instance: String,
+    pub layout: Layout,
+    pub dx: Nm,
+    pub dy: Nm,
+    pub nets: BTreeMap<String, String>,
+}
+
+impl Placed {
+    /// Net in the cell above of a net of the placed cell.
+    pub fn net(&self, net: &str) -> String {
+        self.nets.get(net).cloned().unwrap_or_else(|| format!("{}/{net}", self.instance))
+    }
+}
+
+/// Drawing of one cell: its own shapes and the cells placed in it.
 #[derive(Clone, Debug, Default)]
 pub struct Layout {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    pub pins: Vec<Pin>,
+    pub children: Vec<Placed>,
 }
 
 impl Layout {
@@ -43,9 +73,15 @@ impl Layout {
         self.labels.push(Label { layer, x, y, text: text.to_string() });
     }
 
+    pub fn pin(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.pins.push(Pin { net: net.to_string(), layer, rect });
+    }
+
     pub fn append(&mut self, other: Layout) {
         self.shapes.extend(other.shapes);
         self.labels.extend(other.labels);
+        self.pins.extend(other.pins);
+        self.children.extend(other.children);
     }
 
     pub fn translate(&mut self, dx: Nm, dy: Nm) {
@@ -56,19 +92,63 @@ impl Layout {
             label.x += dx;
             label.y += dy;
         }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.translate(dx, dy);
+        }
+        for child in &mut self.children {
+            child.dx += dx;
+            child.dy += dy;
+        }
     }
 
+    /// Mirror about y = axis; cells placed inside cannot be mirrored.
     pub fn flip_y(&mut self, axis: Nm) {
+        assert!(self.children.is_empty(), "flip_y on a layout with placed cells");
         for shape in &mut self.shapes {
             shape.rect = shape.rect.flip_y(axis);
         }
         for label in &mut self.labels {
             label.y = 2 * axis - label.y;
         }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.flip_y(axis);
+        }
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        crate::geom::bounding_box(self.shapes.iter().map(|s| &s.rect))
+        let own = crate::geom::bounding_box(self.shapes.iter().map(|s| &s.rect));
+        self.children.iter().fold(own, |acc, child| {
+            let inner = child.layout.bbox().map(|b| b.translate(child.dx, child.dy));
+            match (acc, inner) {
+                (Some(a), Some(b)) => Some(a.union(&b)),
+                (a, b) => a.or(b),
+            }
+        })
+    }
+
+    /// Every shape at every level, moved into this cell, with nets as this cell names them.
+    pub fn flatten(&self) -> Vec<Shape> {
+        let mut shapes = self.shapes.clone();
+        for child in &self.children {
+            for shape in child.layout.flatten() {
+                let net = shape.net.as_deref().map(|n| child.net(n));
+                shapes.push(Shape { layer: shape.layer, rect: shape.rect.translate(child.dx, child.dy), net });
+            }
+        }
+        shapes
+    }
+
+    /// Pins of the placed cells on nets that this cell names, moved into this cell.
+    pub fn child_pins(&self) -> Vec<Pin> {
+        let mut pins = Vec::new();
+        for child in &self.children {
+            for pin in &child.layout.pins {
+                if let Some(net) = child.nets.get(&pin.net) {
+                    pins.push(Pin { net: net.clone(), layer: pin.layer, rect: pin.rect.translate(child.dx, child.dy) });
+                }
+            }
+        }
+        pins
     }
 
 }
@@ -359,6 +439,58 @@ pub struct RingPlan {
     pub li_inner: Rect,
     pub met1_inner: Rect,
     pub met1_outer: Rect,
+}
+
+impl RingPlan {
+    /// Metal 1 of the ring's bottom side.
+    pub fn bottom_band(&self) -> Rect {
+        Rect::new(self.met1_outer.x0, self.met1_outer.y0, self.met1_outer.x1, self.met1_inner.y0)
+    }
+
+    /// Metal 1 of the ring's top side.
+    pub fn top_band(&self) -> Rect {
+        Rect::new(self.met1_outer.x0, self.met1_inner.y1, self.met1_outer.x1, self.met1_outer.y1)
+    }
+}
+
+/// Which way an escape leaves the ring.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Escape {
+    Up,
+    Down,
+}
+
+/// Run a port's vertical metal-1 strap out through the ring on metal 2, from a via just past the strap's end to
+/// `reach` past the ring's outer edge, wide enough for a via2 anywhere along it, and make it the port's pin.
+/// The metal 2 begins at the strap's end, so every track that the strap feeds must stop a metal-2 space short
+/// of that end. Straps that leave the same way must stand two strap pitches apart.
+pub fn draw_escape(kit: &Kit, strap: &Rect, net: &str, way: Escape, ring: &RingPlan, out: &mut Layout) {
+    let r = &kit.rules;
+    let via = r.via_size.value;
+    let via2 = kit.routing.cut(1);
+    let width = (via + 2 * r.met2_via_enclosure.value).max(via2.size.value + 2 * via2.below.value);
+    let reach = via2.size.value + 2 * via2.below_dir.value + r.met2_space.value;
+    let x = (strap.x0 + strap.x1) / 2;
+
+    // extend the strap past its end to hold the via
+    let offset = via / 2 + r.met2_via_enclosure_dir.value;
+    let beyond = via / 2 + r.met1_via_enclosure_dir.value;
+    let (via_y, extension, rect) = match way {
+        Escape::Up => {
+            let y = strap.y1 + offset;
+            let end = ring.outer.y1 + r.implant_enclosure.value + reach;
+            (y, Rect::new(strap.x0, strap.y1 - via, strap.x1, y + beyond), Rect::new(x - width / 2, strap.y1, x - width / 2 + width, end))
+        }
+        Escape::Down => {
+            let y = strap.y0 - offset;
+            let end = ring.outer.y0 - r.implant_enclosure.value - reach;
+            (y, Rect::new(strap.x0, y - beyond, strap.x1, strap.y0 + via), Rect::new(x - width / 2, end, x - width / 2 + width, strap.y0))
+        }
+    };
+    out.add(Layer::Met1, extension, Some(net));
+    out.add(Layer::Via, Rect::new(x - via / 2, via_y - via / 2, x + via / 2, via_y + via / 2), Some(net));
+    out.add(Layer::Met2, rect, Some(net));
+    out.pin(Layer::Met2, rect, net);
 }
 
 /// Smallest finger width that holds one source-drain contact.

@@ -3,7 +3,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 use lef21::{
     LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse,
     LefPoint, LefPort, LefShape,
@@ -11,7 +11,7 @@ use lef21::{
 use rust_decimal::Decimal;
 
 use crate::Error;
-use crate::device::Layout;
+use crate::device::{Layout, Shape};
 use crate::geom::{fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
 
@@ -26,8 +26,8 @@ fn point(x: Nm, y: Nm) -> GdsPoint {
     GdsPoint::new(x as i32, y as i32)
 }
 
-/// One GDS library with one structure for the layout.
-pub fn gds_library(kit: &Kit, layout: &Layout) -> GdsLibrary {
+/// One structure: its own shapes, a reference to each placed cell, and its labels when it is the top.
+fn gds_struct(kit: &Kit, layout: &Layout, top: bool) -> GdsStruct {
     let mut cell = GdsStruct::new(layout.name.clone());
     for layer in Layer::ALL {
         let spec = (kit.gds)(layer);
@@ -41,19 +41,49 @@ pub fn gds_library(kit: &Kit, layout: &Layout) -> GdsLibrary {
             }));
         }
     }
-    for label in &layout.labels {
-        let spec = (kit.label)(label.layer).expect("labels sit on conductors");
-        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: label.text.clone(),
-            layer: spec.layer,
-            texttype: spec.datatype,
-            xy: point(label.x, label.y),
+    for child in &layout.children {
+        cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: child.layout.name.clone(),
+            xy: point(child.dx, child.dy),
             ..Default::default()
         }));
     }
+
+    // keep labels in the top structure only, so that no net below takes a second name
+    if top {
+        for label in &layout.labels {
+            let spec = (kit.label)(label.layer).expect("labels sit on conductors");
+            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: label.text.clone(),
+                layer: spec.layer,
+                texttype: spec.datatype,
+                xy: point(label.x, label.y),
+                ..Default::default()
+            }));
+        }
+    }
+    cell
+}
+
+/// Structures of every cell placed below, each once, inner ones first.
+fn gds_children(kit: &Kit, layout: &Layout, done: &mut Vec<String>, out: &mut Vec<GdsStruct>) {
+    for child in &layout.children {
+        if done.contains(&child.layout.name) {
+            continue;
+        }
+        gds_children(kit, &child.layout, done, out);
+        done.push(child.layout.name.clone());
+        out.push(gds_struct(kit, &child.layout, false));
+    }
+}
+
+/// One GDS library with a structure for the layout and one for each cell placed in it.
+pub fn gds_library(kit: &Kit, layout: &Layout) -> GdsLibrary {
     let mut lib = GdsLibrary::new("tuspa");
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs.push(cell);
+    let mut done = Vec::new();
+    gds_children(kit, layout, &mut done, &mut lib.structs);
+    lib.structs.push(gds_struct(kit, layout, true));
     lib
 }
 
@@ -74,12 +104,11 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 }
 
 /// Conductor shapes grouped by LEF layer, for the shapes that pass a filter.
-fn geometries(kit: &Kit, layout: &Layout, keep: impl Fn(Option<&str>) -> bool) -> Vec<LefLayerGeometries> {
+fn geometries(kit: &Kit, flat: &[Shape], keep: impl Fn(Option<&str>) -> bool) -> Vec<LefLayerGeometries> {
     let mut out = Vec::new();
     for layer in Layer::ALL.iter().filter(|l| l.is_routing()) {
         let Some(name) = (kit.lef_name)(*layer) else { continue };
-        let shapes: Vec<LefGeometry> = layout
-            .shapes
+        let shapes: Vec<LefGeometry> = flat
             .iter()
             .filter(|s| s.layer == *layer && keep(s.net.as_deref()))
             .map(|s| lef_rect(&s.rect))
@@ -98,8 +127,9 @@ pub fn lef_text(kit: &Kit, layout: &Layout, ports: &[String], origin: &str) -> R
     mac.class = Some(LefMacroClass::Block { tp: None });
     mac.origin = Some(LefPoint::new(um(-bbox.x0), um(-bbox.y0)));
     mac.size = Some((um(bbox.width()), um(bbox.height())));
+    let flat = layout.flatten();
     for port in ports {
-        let layers = geometries(kit, layout, |net| net == Some(port.as_str()));
+        let layers = geometries(kit, &flat, |net| net == Some(port.as_str()));
         if layers.is_empty() {
             return Err(Error::new(format!("port {port} of {} has no conductor to put in its LEF pin", layout.name)));
         }
@@ -116,7 +146,7 @@ pub fn lef_text(kit: &Kit, layout: &Layout, ports: &[String], origin: &str) -> R
             ..Default::default()
         });
     }
-    mac.obs = geometries(kit, layout, |net| net.is_none_or(|n| !ports.iter().any(|p| p == n)));
+    mac.obs = geometries(kit, &flat, |net| net.is_none_or(|n| !ports.iter().any(|p| p == n)));
     let mut lib = LefLibrary::new();
     lib.version = Some(Decimal::new(58, 1));
     lib.macros.push(mac);

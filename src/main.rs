@@ -257,7 +257,17 @@ fn build(kit_name: &str, out: &Path, files: Vec<PathBuf>) -> Result<(), Error> {
     // resolve the blocks against every cell read
     for built in block::build(kit, &mut cells, &blocks)? {
         views.push((views_dir.join(format!("{}.spice", built.name)), built.to_spice(&made_by(&built.origin)).into_bytes()));
-        println!("tuspa: {}: {} devices (block, no layout yet)", built.name, built.devices);
+        match &built.layout {
+            Some(layout) => {
+                let mut layout = layout.clone();
+                emit::normalise(&mut layout);
+                views.push((gds_dir.join(format!("{}.gds", built.name)), emit::gds_bytes(kit, &layout)?));
+                let lef = emit::lef_text(kit, &layout, &built.netlist.ports, &made_by(&built.origin))?;
+                views.push((views_dir.join(format!("{}.lef", built.name)), lef.into_bytes()));
+                println!("tuspa: {}: {} devices (block), {}", built.name, built.devices, emit::area_text(&layout));
+            }
+            None => println!("tuspa: {}: {} devices (block, no layout yet)", built.name, built.devices),
+        }
         count += 1;
     }
 

@@ -1,10 +1,15 @@
 //! Blocks of primitives, blocks and kit transistors
 
+pub mod layout;
+pub mod row;
+
 use std::collections::{BTreeMap, BTreeSet};
 
 use serde::Deserialize;
 
 use crate::Error;
+use crate::device::{Layout, Placed};
+use crate::emit;
 use crate::geom::fmt_um;
 use crate::kit::Kit;
 use crate::netlist::{Instance, Subckt};
@@ -24,6 +29,8 @@ pub struct Block {
     pub instance: Vec<CellInstance>,
     #[serde(default)]
     pub device: Vec<Device>,
+    /// Placement and wiring; a block without it has no layout yet.
+    pub layout: Option<layout::Floorplan>,
     /// File the block came from, for messages.
     #[serde(skip)]
     pub origin: String,
@@ -168,6 +175,7 @@ pub struct Built {
     pub netlist: Subckt,
     /// Kit devices at every level below.
     pub devices: usize,
+    pub layout: Option<Layout>,
 }
 
 impl Built {
@@ -186,11 +194,14 @@ impl Built {
 pub fn build(kit: &Kit, cells: &mut Cells, blocks: &[Block]) -> Result<Vec<Built>, Error> {
     // build each block's own primitives
     let mut owned = Vec::new();
+    let mut drawn: BTreeMap<String, Layout> = BTreeMap::new();
     for block in blocks {
         let mut subckts = Vec::new();
         for desc in &block.prim {
-            let built = desc.build(kit).map_err(|e| block.refuse(format!("prim {}: {e}", desc.name())))?;
+            let mut built = desc.build(kit).map_err(|e| block.refuse(format!("prim {}: {e}", desc.name())))?;
             cells.add_prim(&built.netlist, &block.origin)?;
+            emit::normalise(&mut built.layout);
+            drawn.insert(desc.name().to_string(), built.layout);
             subckts.push(built.netlist);
         }
         owned.push(subckts);
@@ -213,15 +224,66 @@ pub fn build(kit: &Kit, cells: &mut Cells, blocks: &[Block]) -> Result<Vec<Built
     for block in blocks {
         count_devices(cells, blocks, &block.name, &mut counts);
     }
+
+    // lay out the blocks that have a floorplan, inner blocks first
+    let mut order = Vec::new();
+    for block in blocks {
+        inner_first(blocks, block, &mut order);
+    }
+    for name in order {
+        let block = blocks.iter().find(|b| b.name == name).expect("order holds blocks");
+        if let Some(plan) = &block.layout {
+            let layout = draw(kit, cells, block, plan, &drawn).map_err(|e| block.refuse(e))?;
+            drawn.insert(block.name.clone(), layout);
+        }
+    }
+
     let mut built = Vec::new();
     for ((block, prims), netlist) in blocks.iter().zip(owned).zip(netlists) {
         let devices = counts[&block.name];
         if let Some(cell) = cells.cells.get_mut(&block.name) {
             cell.devices = devices;
         }
-        built.push(Built { name: block.name.clone(), origin: block.origin.clone(), prims, netlist, devices });
+        let layout = block.layout.as_ref().map(|_| drawn[&block.name].clone());
+        built.push(Built { name: block.name.clone(), origin: block.origin.clone(), prims, netlist, devices, layout });
     }
     Ok(built)
+}
+
+/// Names of a block and the blocks it places, those placed first.
+fn inner_first(blocks: &[Block], block: &Block, order: &mut Vec<String>) {
+    if order.contains(&block.name) {
+        return;
+    }
+    for inst in &block.instance {
+        if let Some(inner) = blocks.iter().find(|b| b.name == inst.cell) {
+            inner_first(blocks, inner, order);
+        }
+    }
+    order.push(block.name.clone());
+}
+
+/// Place a block's instances and devices by its floorplan and wire them.
+fn draw(kit: &Kit, cells: &Cells, block: &Block, plan: &layout::Floorplan, drawn: &BTreeMap<String, Layout>) -> Result<Layout, String> {
+    let mut parts = Vec::new();
+    for inst in &block.instance {
+        let Some(child) = drawn.get(&inst.cell) else {
+            return Err(format!("layout: instance {} places {}, which has no layout", inst.name, inst.cell));
+        };
+        let placed = Placed { instance: inst.name.clone(), layout: child.clone(), dx: 0, dy: 0, nets: inst.pins.clone() };
+        parts.push(layout::Part { placed, name: inst.name.clone() });
+    }
+    for dev in &block.device {
+        let cell = format!("{}_{}", block.name, dev.name);
+        if cells.get(&cell).is_some() {
+            return Err(format!("layout: the row cell of device {} would be named {cell}, which is a cell already", dev.name));
+        }
+        let (w, l) = prim::check_mos_size(kit, dev.w, dev.l).map_err(|e| format!("device {}: {e}", dev.name))?;
+        let mut placed = row::draw(kit, &cell, dev, w, l);
+        emit::normalise(&mut placed.layout);
+        parts.push(layout::Part { placed, name: dev.name.clone() });
+    }
+    layout::build(kit, &block.name, plan, parts, &block.ports).map_err(|e| e.message)
 }
 
 /// Check one block's instances, devices and nets, and write its subcircuit.

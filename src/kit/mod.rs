@@ -23,10 +23,14 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 15] = [
+    pub const ALL: [Layer; 19] = [
         Layer::Nwell,
         Layer::Diff,
         Layer::Tap,
@@ -42,11 +46,15 @@ impl Layer {
         Layer::Met1,
         Layer::Via,
         Layer::Met2,
+        Layer::Via2,
+        Layer::Met3,
+        Layer::Via3,
+        Layer::Met4,
     ];
 
     /// Conductors that a LEF abstract must cover.
     pub fn is_routing(&self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
+        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2 | Layer::Met3 | Layer::Met4)
     }
 }
 
@@ -127,6 +135,47 @@ pub struct Rules {
     pub res_npc_enclosure: Rule,
 }
 
+/// One routing metal with its width, space and least area (nm, nm²).
+#[derive(Clone, Copy, Debug)]
+pub struct Metal {
+    pub layer: Layer,
+    pub width: Rule,
+    pub space: Rule,
+    pub area: Rule,
+}
+
+/// One cut between two routing metals, with the enclosure each metal needs.
+#[derive(Clone, Copy, Debug)]
+pub struct Cut {
+    pub layer: Layer,
+    pub size: Rule,
+    pub space: Rule,
+    pub below: Rule,
+    /// Enclosure on one of each two adjacent sides.
+    pub below_dir: Rule,
+    pub above: Rule,
+    pub above_dir: Rule,
+}
+
+/// Metals from the first one above the contacts upward, and the cut above each but the last.
+#[derive(Clone, Copy, Debug)]
+pub struct Routing {
+    pub metals: [Metal; 4],
+    pub cuts: [Cut; 3],
+}
+
+impl Routing {
+    /// Metal of a level, counted from 0 for the first metal.
+    pub fn metal(&self, level: usize) -> &Metal {
+        &self.metals[level]
+    }
+
+    /// Cut from a level to the one above it.
+    pub fn cut(&self, level: usize) -> &Cut {
+        &self.cuts[level]
+    }
+}
+
 /// GDS layer and datatype.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct GdsLayer {
@@ -143,6 +192,7 @@ pub struct Kit {
     /// Poly resistor of the matched arrays.
     pub resistor: &'static str,
     pub rules: Rules,
+    pub routing: Routing,
     /// Map a drawn layer to its GDS pair.
     pub gds: fn(Layer) -> GdsLayer,
     /// GDS pair for text labels on a conductor.

@@ -1,6 +1,6 @@
 //! SKY130 layers and rules
 
-use super::{GdsLayer, Kit, Layer, Rule, Rules};
+use super::{Cut, GdsLayer, Kit, Layer, Metal, Routing, Rule, Rules};
 
 const fn rule(value: i64, name: &'static str) -> Rule {
     Rule { value, name }
@@ -91,6 +91,43 @@ pub static SKY130: Kit = Kit {
         res_psdm_enclosure: rule(110, "rpm.4"),
         res_npc_enclosure: rule(95, "rpm.5"),
     },
+    routing: Routing {
+        metals: [
+            Metal { layer: Layer::Met1, width: rule(140, "m1.1"), space: rule(140, "m1.2"), area: rule(83_000, "m1.6") },
+            Metal { layer: Layer::Met2, width: rule(140, "m2.1"), space: rule(140, "m2.2"), area: rule(67_600, "m2.6") },
+            Metal { layer: Layer::Met3, width: rule(300, "m3.1"), space: rule(300, "m3.2"), area: rule(240_000, "m3.6") },
+            Metal { layer: Layer::Met4, width: rule(300, "m4.1"), space: rule(300, "m4.2"), area: rule(240_000, "m4.4a") },
+        ],
+        cuts: [
+            Cut {
+                layer: Layer::Via,
+                size: rule(150, "via.1a"),
+                space: rule(170, "via.2"),
+                below: rule(55, "via.4a"),
+                below_dir: rule(85, "via.5a"),
+                above: rule(55, "m2.4"),
+                above_dir: rule(85, "m2.5"),
+            },
+            Cut {
+                layer: Layer::Via2,
+                size: rule(200, "via2.1a"),
+                space: rule(200, "via2.2"),
+                below: rule(40, "via2.4"),
+                below_dir: rule(85, "via2.5"),
+                above: rule(65, "m3.4"),
+                above_dir: rule(65, "m3.4"),
+            },
+            Cut {
+                layer: Layer::Via3,
+                size: rule(200, "via3.1"),
+                space: rule(200, "via3.2"),
+                below: rule(60, "via3.4"),
+                below_dir: rule(90, "via3.5"),
+                above: rule(65, "m4.3"),
+                above_dir: rule(65, "m4.3"),
+            },
+        ],
+    },
     gds,
     label,
     lef_name,
@@ -113,6 +150,10 @@ fn gds(layer: Layer) -> GdsLayer {
         Layer::Met1 => (68, 20),
         Layer::Via => (68, 44),
         Layer::Met2 => (69, 20),
+        Layer::Via2 => (69, 44),
+        Layer::Met3 => (70, 20),
+        Layer::Via3 => (70, 44),
+        Layer::Met4 => (71, 20),
     };
     GdsLayer { layer, datatype }
 }
@@ -122,6 +163,8 @@ fn label(layer: Layer) -> Option<GdsLayer> {
         Layer::Li => Some(GdsLayer { layer: 67, datatype: 5 }),
         Layer::Met1 => Some(GdsLayer { layer: 68, datatype: 5 }),
         Layer::Met2 => Some(GdsLayer { layer: 69, datatype: 5 }),
+        Layer::Met3 => Some(GdsLayer { layer: 70, datatype: 5 }),
+        Layer::Met4 => Some(GdsLayer { layer: 71, datatype: 5 }),
         _ => None,
     }
 }
@@ -131,6 +174,8 @@ fn lef_name(layer: Layer) -> Option<&'static str> {
         Layer::Li => Some("li1"),
         Layer::Met1 => Some("met1"),
         Layer::Met2 => Some("met2"),
+        Layer::Met3 => Some("met3"),
+        Layer::Met4 => Some("met4"),
         _ => None,
     }
 }

@@ -4,8 +4,8 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    draw_bar_npc, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack, Channel,
-    GateGroup, Layout, MosRow, Outward, Side,
+    draw_bar_npc, draw_escape, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack,
+    Channel, Escape, GateGroup, Layout, MosRow, Outward, Side,
 };
 use crate::geom::{floor_grid, fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
@@ -362,13 +362,24 @@ fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
         out.add(Layer::Li, li, Some(rail));
     }
 
+    // escape the output upward and both gate lines downward
+    for (net, rect) in &straps {
+        match *net {
+            "OUT" => draw_escape(kit, rect, net, Escape::Up, &ring, &mut out),
+            "IN" | "VC" => draw_escape(kit, rect, net, Escape::Down, &ring, &mut out),
+            _ => {}
+        }
+    }
+
     // port labels on the straps and the ring
     for (net, rect) in &straps {
         if ports(checked.channel)[..3].contains(net) {
             out.label(Layer::Met1, rect, net);
         }
     }
-    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    let bottom = ring.bottom_band();
     out.label(Layer::Met1, &bottom, rail);
+    out.pin(Layer::Met1, bottom, rail);
+    out.pin(Layer::Met1, ring.top_band(), rail);
     out
 }

@@ -4,8 +4,8 @@ use serde::Deserialize;
 
 use crate::Error;
 use crate::device::{
-    draw_bar_npc, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack, Channel,
-    GateGroup, Layout, MosRow, Outward, Side,
+    draw_bar_npc, draw_escape, draw_gate_strip, draw_mos_row, draw_tap_ring, dummy_heads, met1_column_width, row_stack,
+    Channel, Escape, GateGroup, Layout, MosRow, Outward, Side,
 };
 use crate::geom::{fmt_um, Nm, Rect};
 use crate::kit::{Kit, Layer};
@@ -187,26 +187,44 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
         row_width = plan.width;
         column_x = plan.column_x.clone();
 
+        // Turn every second row upside down, so that the bars facing across each gap between rows
+        // carry one gate net and the gates of A and B do not couple there.
+        let flipped = index % 2 == 1;
+        let place = |rect: Rect| if flipped { rect.flip_y(0).translate(0, w) } else { rect }.translate(0, y);
+
         // gate contacts up to a metal-1 strip per side
         for (side, net) in [(Side::Top, "GA"), (Side::Bottom, "GB")] {
             if let Some(strip) = draw_gate_strip(kit, &plan, side, net, &mut part) {
-                gate_strips.push((side, strip.translate(0, y)));
+                gate_strips.push((side, place(strip)));
             }
         }
 
         // dummy heads, tied to the ring later
-        dummy_licons.extend(dummy_heads(&plan, "VSS").into_iter().map(|(side, rect)| (side, rect.translate(0, y))));
+        dummy_licons.extend(dummy_heads(&plan, "VSS").into_iter().map(|(side, rect)| (side, place(rect))));
 
         // nitride cut over each side's poly contacts
-        draw_bar_npc(kit, &plan, w, &stack, index + 1 < checked.rows.len(), &mut part);
+        draw_bar_npc(kit, &plan, w, &stack, false, &mut part);
 
         // vias from each column to its track
         for (j, net) in columns.iter().enumerate() {
-            vias.push((net.clone(), plan.column_x[j], track_y(net) + y));
+            let at = place(Rect::new(plan.column_x[j], track_y(net), plan.column_x[j], track_y(net)));
+            vias.push((net.clone(), at.x0, at.y0));
         }
 
+        if flipped {
+            part.flip_y(0);
+            part.translate(0, w);
+        }
         part.translate(0, y);
         out.append(part);
+    }
+
+    // nitride cut over the gaps between rows
+    let npc_low = stack.licon_rel - r.npc_poly_licon_enclosure.value;
+    let npc_high = stack.licon_rel + r.licon_size.value + r.npc_poly_licon_enclosure.value;
+    for index in 1..checked.rows.len() {
+        let y = index as Nm * row_pitch;
+        out.add(Layer::Npc, Rect::new(0, y - row_pitch + w + npc_high, row_width, y - npc_low), None);
     }
 
     // vertical straps beside the rows: GA, S, DA on the left; GB, S, DB on the right
@@ -247,8 +265,9 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     let centre = |rect: &Rect| (rect.x0 + rect.x1) / 2;
     for index in 0..checked.rows.len() {
         let y = index as Nm * row_pitch;
+        let flipped = index % 2 == 1;
         for net in ["DA", "S", "DB"] {
-            let ty = track_y(net) + y;
+            let ty = if flipped { w - track_y(net) } else { track_y(net) } + y;
             let (x0, x1, ends): (Nm, Nm, Vec<Nm>) = match net {
                 "DA" => (centre(&straps[2].1) - track_end, row_width, vec![centre(&straps[2].1)]),
                 "DB" => (0, centre(&straps[5].1) + track_end, vec![centre(&straps[5].1)]),
@@ -284,13 +303,21 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
         out.add(Layer::Li, li, Some("VSS"));
     }
 
+    // escape gates and drains upward and the source downward, so that no two neighbours leave the same way
+    for (net, rect) in straps.iter() {
+        let way = if *net == "S" { Escape::Down } else { Escape::Up };
+        draw_escape(kit, rect, net, way, &ring, &mut out);
+    }
+
     // port labels on the straps and the ring
     for (net, rect) in straps.iter() {
         if !out.labels.iter().any(|l| &l.text == net) {
             out.label(Layer::Met1, rect, net);
         }
     }
-    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    let bottom = ring.bottom_band();
     out.label(Layer::Met1, &bottom, "VSS");
+    out.pin(Layer::Met1, bottom, "VSS");
+    out.pin(Layer::Met1, ring.top_band(), "VSS");
     out
 }

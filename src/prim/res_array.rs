@@ -29,6 +29,8 @@ pub struct ResArray {
     pub pattern: Option<String>,
     /// File that strip keys are read from, relative to where tuspa runs.
     pub feedback: Option<String>,
+    /// Space between the metal-2 tracks beside the heads, um (default: the kit's least).
+    pub track_space: Option<f64>,
     pub resistor: Vec<Resistor>,
 }
 
@@ -74,6 +76,7 @@ impl Strip {
 pub struct Checked {
     pub w: Nm,
     pub l: Nm,
+    pub track_space: Nm,
     pub strips: Vec<Strip>,
     pub ports: Vec<String>,
     /// Pattern as given or as made from the strip counts.
@@ -165,7 +168,22 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
 
     let strips = expand(&plan, &desc.resistor);
     ports.push(GROUND.to_string());
-    Ok(Checked { w, l, strips, ports, pattern })
+    let track_space = match desc.track_space {
+        None => r.met2_space.value,
+        Some(value) => {
+            let space = um_to_nm(value, r.grid.value, "track_space")?;
+            if space < r.met2_space.value {
+                return Err(Error::new(format!(
+                    "track_space = {} um is under the kit's least metal-2 space {} um ({})",
+                    fmt_um(space),
+                    fmt_um(r.met2_space.value),
+                    r.met2_space.name
+                )));
+            }
+            space
+        }
+    };
+    Ok(Checked { w, l, track_space, strips, ports, pattern })
 }
 
 /// Where a resistor's strips come from.
@@ -447,8 +465,11 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
     let mcon = r.mcon_size.value;
     let mcon_pitch = mcon + r.mcon_space.value;
     let via = r.via_size.value;
-    let track = via + 2 * r.met2_via_enclosure.value;
-    let track_pitch = track + r.met2_space.value;
+
+    // tracks wide enough for a via2 anywhere along them, so a block can land on any port track
+    let via2 = kit.routing.cut(1);
+    let track = (via + 2 * r.met2_via_enclosure.value).max(via2.size.value + 2 * via2.below.value);
+    let track_pitch = track + checked.track_space;
     let stub = via + 2 * r.met1_via_enclosure.value;
     let mut out = Layout::new(&desc.name);
 
@@ -512,7 +533,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
             }
         }
         let half_via = via / 2;
-        let track_end = half_via + r.met2_via_enclosure_dir.value;
+        let track_end = (half_via + r.met2_via_enclosure_dir.value).max(via2.size.value / 2 + via2.below_dir.value);
         let stub_end = half_via + r.met1_via_enclosure_dir.value;
         for (j, net) in nets.iter().enumerate() {
             let y = l + head + r.met2_space.value + track / 2 + j as Nm * track_pitch;
@@ -523,6 +544,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
             part.add(Layer::Met2, rect, Some(net));
             if checked.ports.iter().any(|p| p == net) {
                 part.label(Layer::Met2, &rect, net);
+                part.pin(Layer::Met2, rect, net);
             }
             for x in xs {
                 part.add(Layer::Met1, Rect::new(x - stub / 2, l + head / 2, x + stub / 2, y + stub_end), Some(net));
@@ -560,7 +582,9 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         out.add(Layer::Li, strap, Some(GROUND));
     }
 
-    let bottom = Rect::new(ring.met1_outer.x0, ring.met1_outer.y0, ring.met1_outer.x1, ring.met1_inner.y0);
+    let bottom = ring.bottom_band();
     out.label(Layer::Met1, &bottom, GROUND);
+    out.pin(Layer::Met1, bottom, GROUND);
+    out.pin(Layer::Met1, ring.top_band(), GROUND);
     out
 }
