@@ -35,6 +35,7 @@ unit: tuspa test-loop test-benches test-char
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON) tests/test_hand_rs.py
 	$(PYTHON) tests/test_hand_step.py
+	$(PYTHON) tests/test_block_instances.py
 	$(PYTHON_EXE) tests/test_geometry.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
@@ -73,9 +74,10 @@ check-empty-cells: views
 	signoff extract $(CONFIG) guard_ring
 	$(PYTHON) checks/empty_cell.py build/views/$(KIT)/guard_ring.spice build/extracted/guard_ring.spice
 
-# Prove centroids, dummies and rings on every built primitive of the kit
+# Prove centroids, dummies and rings on every built primitive of the kit, and on the primitives inside every laid-out block
 check-geometry: views
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "check-geometry: $(PYTHON_EXE) cannot import klayout.db"; exit 1; }
+	@mkdir -p build/geometry
 	@failed=0; \
 	for description in prim/$(KIT)/*.toml; do \
 	  cell=$$($(PYTHON_EXE) -c 'import sys, tomllib; d = tomllib.load(open(sys.argv[1], "rb")); print(d["kind"], d["name"])' $$description) || exit 1; \
@@ -83,6 +85,12 @@ check-geometry: views
 	  echo "check-geometry: $$2 ($$1) from $$description"; \
 	  $(PYTHON_EXE) checks/geometry.py --kit $(KIT) --kind $$1 --cell $$2 build/gds/$(KIT)/$$2.gds || failed=$$((failed + 1)); \
 	done; \
+	$(PYTHON) checks/block_instances.py --config $(CONFIG) --blocks block/$(KIT) --prims prim/$(KIT) > build/geometry/blocks_$(KIT).txt || exit 1; \
+	if [ ! -s build/geometry/blocks_$(KIT).txt ]; then echo "check-geometry: no block of $(KIT) has a layout in $(CONFIG), so no block was proven"; fi; \
+	while read -r name gds instances; do \
+	  echo "check-geometry: $$name (block) from block/$(KIT)/$$name.toml"; \
+	  $(PYTHON_EXE) checks/geometry.py --kit $(KIT) --kind block --cell $$name $$instances $$gds < /dev/null || failed=$$((failed + 1)); \
+	done < build/geometry/blocks_$(KIT).txt; \
 	if [ $$failed -ne 0 ]; then echo "check-geometry: $$failed cells failed"; exit 1; fi; \
 	echo "check-geometry: every cell of $(KIT) passed"
 

@@ -13,7 +13,10 @@ try:
 except ImportError:
     db = None
 
-KINDS = ("pair_abba", "mirror_cascode", "res_array", "guard_ring")
+KINDS = ("pair_abba", "mirror_cascode", "res_array", "guard_ring", "block")
+
+# Kinds that a block's --instance can name
+INSTANCE_KINDS = ("pair_abba", "res_array", "mirror_cascode")
 
 # Layer names are the kit's own, looked up in its KLayout layer file.
 KITS = {
@@ -30,11 +33,16 @@ KITS = {
             "met1": "met1.drawing",
             "via": "via.drawing",
             "met2": "met2.drawing",
+            "via2": "via2.drawing",
+            "met3": "met3.drawing",
+            "via3": "via3.drawing",
+            "met4": "met4.drawing",
             "nwell": "nwell.drawing",
             "nsdm": "nsdm.drawing",
             "psdm": "psdm.drawing",
         },
-        "labels": {"li": "li1.label", "met1": "met1.label", "met2": "met2.label"},
+        "labels": {"li": "li1.label", "met1": "met1.label", "met2": "met2.label", "met3": "met3.label",
+                   "met4": "met4.label"},
         "supplies": {"p": "VSS", "n": "VDD"},
     },
 }
@@ -90,6 +98,7 @@ def kit_layer_file(kit_name, kit):
 
 
 def read_cell(gds, cell_name):
+    """The layout and the named cell, not yet flattened."""
     path = Path(gds)
     if not path.is_file():
         raise Refused(f"{path}: no such file")
@@ -102,8 +111,47 @@ def read_cell(gds, cell_name):
     if cell is None:
         names = ", ".join(sorted(c.name for c in layout.each_cell())) or "none"
         raise Refused(f"{path}: no cell {cell_name} (cells: {names})")
-    cell.flatten(-1, True)
     return layout, cell
+
+
+def read_instances(values):
+    """Kind and cell of every --instance KIND:CELL, in the order given."""
+    instances = []
+    for value in values:
+        kind, colon, name = value.partition(":")
+        if not colon or not kind or not name or ":" in name:
+            raise Refused(f"--instance {value} is not KIND:CELL")
+        if kind not in INSTANCE_KINDS:
+            raise Refused(f"unknown kind {kind} in --instance {value} (known: {', '.join(INSTANCE_KINDS)})")
+        if name in [other for _, other in instances]:
+            raise Refused(f"--instance names cell {name} twice")
+        instances.append((kind, name))
+    return instances
+
+
+def placements(layout, top, names):
+    """Every placement of the named cells at any depth under top, as transformations into top."""
+    found = {}
+
+    def walk(cell):
+        if cell.cell_index() in found:
+            return found[cell.cell_index()]
+        placed = []
+        for instance in cell.each_inst():
+            child = layout.cell(instance.cell_index)
+            inner = walk(child)
+            for element in instance.cell_inst.each_cplx_trans():
+                if child.name in names:
+                    placed.append((child, element))
+                placed += [(cell_below, element * trans) for cell_below, trans in inner]
+        found[cell.cell_index()] = placed
+        return placed
+
+    return walk(top)
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def moment(polygon, axis):
@@ -165,6 +213,10 @@ class Strip:
         return self.first[axis] / (3 * self.area2[axis]) * self.scale
 
 
+def kit_labels(layers):
+    return [role[len("label:"):] for role in layers if role.startswith("label:")]
+
+
 class Extraction:
     """Connectivity, fingers, strips and the ring of one flattened cell."""
 
@@ -194,21 +246,22 @@ class Extraction:
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor("NMOS"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
         l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": psd, "G": pgate, "P": poly, "W": deep["nwell"]})
 
-        # connect the stack from diffusion and poly up to metal 2
-        stack = [nsd, psd, poly, deep["tap"], ntap, deep["nwell"], substrate,
-                 deep["licon"], deep["li"], deep["mcon"], deep["met1"], deep["via"], deep["met2"]]
+        # connect the stack from diffusion and poly up to metal 4
+        metals = ["licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+        stack = [nsd, psd, poly, deep["tap"], ntap, deep["nwell"], substrate] + [deep[name] for name in metals]
+        self.conductors = stack
         for region in stack:
             l2n.connect(region)
         for lower in (nsd, psd, poly, deep["tap"]):
             l2n.connect(lower, deep["licon"])
-        for lower, upper in (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")):
+        for lower, upper in zip(metals, metals[1:]):
             l2n.connect(deep[lower], deep[upper])
         l2n.connect(ntap, deep["tap"])
         l2n.connect(ntap, deep["nwell"])
         l2n.connect_global(substrate, "substrate")
 
         # attach the labels to the conductors under them
-        for role in ("li", "met1", "met2"):
+        for role in kit_labels(layers):
             text = l2n.make_text_layer(index["label:" + role], "label_" + role)
             l2n.connect(deep[role], text)
 
@@ -227,7 +280,7 @@ class Extraction:
         flat_pgate = flat_gate & flat["psdm"] & flat["nwell"]
         self.unclassified = (flat_gate - flat_ngate - flat_pgate).merged()
         self.gates = self._gates()
-        self.rows = self._rows()
+        self.rows = rows_of(self.flat["diff"], self.gates)
         self.strips = self._strips()
 
     def label(self, net):
@@ -238,6 +291,10 @@ class Extraction:
 
     def labels(self, net):
         return self.names.get(net, [])
+
+    def is_end(self, net):
+        """Whether a resistor head's net is an end of its resistor: a labelled net."""
+        return bool(self.labels(net))
 
     def net_at(self, region, polygon):
         point = interior_point(polygon)
@@ -274,18 +331,6 @@ class Extraction:
             ))
         return gates
 
-    def _rows(self):
-        diffusions = sorted(self.flat["diff"].merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
-        rows = [[] for _ in diffusions]
-        for gate in self.gates:
-            point = interior_point(gate.polygons[0])
-            point = db.Point(round(point.x), round(point.y))
-            home = [i for i, diffusion in enumerate(diffusions) if diffusion.inside(point)]
-            if len(home) != 1:
-                raise Refused(f"a gate at x {gate.x:.0f} nm lies in {len(home)} diffusion polygons")
-            rows[home[0]].append(gate)
-        return [sorted(row, key=lambda g: g.x) for row in rows if row]
-
     def _strips(self):
         bodies = (self.flat["poly"] & self.flat["poly_res"]).merged()
         heads = (self.flat["poly"] - self.flat["poly_res"]).merged()
@@ -295,6 +340,66 @@ class Extraction:
                               key=lambda head: (-head.bbox().center().y, head.bbox().center().x))
             strips.append(Strip(body, [(head, self.net_at(self.poly, head)) for head in touching], self.scale))
         return strips
+
+
+def rows_of(diffusion, gates):
+    """Gates grouped by the diffusion polygon they lie in, each row left to right."""
+    diffusions = sorted(diffusion.merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    rows = [[] for _ in diffusions]
+    for gate in gates:
+        point = interior_point(gate.polygons[0])
+        point = db.Point(round(point.x), round(point.y))
+        home = [i for i, polygon in enumerate(diffusions) if polygon.inside(point)]
+        if len(home) != 1:
+            raise Refused(f"a gate at x {gate.x:.0f} nm lies in {len(home)} diffusion polygons")
+        rows[home[0]].append(gate)
+    return [sorted(row, key=lambda g: g.x) for row in rows if row]
+
+
+class Window:
+    """The part of a block's extraction that lies inside one instance's box.
+
+    Nets and their labels are those of the whole block.
+    """
+
+    def __init__(self, extraction, box):
+        self.whole = extraction
+        self.box = box
+        self.area = db.Region(box)
+        self.dbu, self.scale = extraction.dbu, extraction.scale
+        self.l2n, self.tap, self.poly = extraction.l2n, extraction.tap, extraction.poly
+
+        # clip the layers and keep what lies wholly inside
+        self.flat = {role: region & self.area for role, region in extraction.flat.items()}
+        self.unclassified = extraction.unclassified.inside(self.area)
+        self.gates = [g for g in extraction.gates if all(self.holds(p) for p in g.polygons)]
+        self.rows = rows_of(self.flat["diff"], self.gates)
+        self.strips = [s for s in extraction.strips if self.holds(s.body)]
+        self.leaving = {}
+
+    def holds(self, polygon):
+        return self.box.contains(polygon.bbox().p1) and self.box.contains(polygon.bbox().p2)
+
+    def label(self, net):
+        return self.whole.label(net)
+
+    def labels(self, net):
+        return self.whole.labels(net)
+
+    def net_at(self, region, polygon):
+        return self.whole.net_at(region, polygon)
+
+    def is_end(self, net):
+        """Whether a resistor head's net is an end: labelled, or with conductor outside the box."""
+        if net is None or self.labels(net):
+            return net is not None
+        if net not in self.leaving:
+            found = self.whole.circuit.net_by_cluster_id(net)
+            if found is None:
+                raise Refused(f"net ${net} of a strip head is not in the extracted netlist")
+            self.leaving[net] = any(not (self.l2n.shapes_of_net(found, layer, True) - self.area).is_empty()
+                                    for layer in self.whole.conductors)
+        return self.leaving[net]
 
 
 class Report:
@@ -540,7 +645,7 @@ def prove_res_array(report, extraction, ring):
     report.proof("strips", f"width {nm(common[0])} nm and length {nm(common[1])} nm"
                  + (f"; {', '.join(odd)}" if odd else " for every strip"), not odd)
 
-    # join strips into resistors through unlabelled nets, then by their labelled ends
+    # join strips into resistors through inner nodes, then by their ends
     working = [s for s in strips if not (ring.net is not None and all(net == ring.net for _, net in s.heads))]
     parent = list(range(len(working)))
 
@@ -553,7 +658,7 @@ def prove_res_array(report, extraction, ring):
     by_net = {}
     for i, strip in enumerate(working):
         for _, net in strip.heads:
-            if not extraction.labels(net):
+            if not extraction.is_end(net):
                 by_net.setdefault(net, []).append(i)
     for members in by_net.values():
         for other in members[1:]:
@@ -563,7 +668,7 @@ def prove_res_array(report, extraction, ring):
         chains.setdefault(root(i), []).append(working[i])
     resistors = {}
     for chain in chains.values():
-        ends = frozenset(net for strip in chain for _, net in strip.heads if extraction.labels(net))
+        ends = frozenset(net for strip in chain for _, net in strip.heads if extraction.is_end(net))
         key = ends if ends else frozenset(net for strip in chain for _, net in strip.heads)
         resistors.setdefault(key, []).extend(chain)
 
@@ -585,6 +690,46 @@ def prove_res_array(report, extraction, ring):
                  f"farthest {nm(worst)} nm off", worst <= CENTROID_TOLERANCE_NM + EXACT_NM)
 
 
+def prove(kind, report, extraction, supplies):
+    ring = Ring(extraction)
+    ring.prove(report, supplies)
+    if kind == "pair_abba":
+        prove_pair(report, extraction, ring)
+    elif kind == "mirror_cascode":
+        prove_mirror(report, extraction, ring)
+    elif kind == "res_array":
+        prove_res_array(report, extraction, ring)
+
+
+def prove_block(arguments, kit, layout, cell, layers, instances):
+    dbu = layout.dbu
+
+    # find every instance and its box before flattening
+    placed = placements(layout, cell, {name for _, name in instances})
+    boxes = []
+    for kind, name in instances:
+        mine = sorted(((trans, child.bbox().transformed(trans)) for child, trans in placed if child.name == name),
+                      key=lambda item: (item[0].disp.y, item[0].disp.x))
+        if not mine:
+            raise Refused(f"no instance of {name} in {arguments.cell}")
+        boxes += [(kind, name, trans, box) for trans, box in mine]
+
+    # extract the whole block, so that its own labels name the nets
+    cell.flatten(-1, True)
+    extraction = Extraction(layout, cell, layers)
+
+    # prove each instance inside its box
+    failed = 0
+    for kind, name, trans, box in boxes:
+        where = f"{name} at ({um(trans.disp.x * dbu)}, {um(trans.disp.y * dbu)})"
+        print(f"geometry: {arguments.cell}: {where}: {kind} in the box ({um(box.left * dbu)}, {um(box.bottom * dbu)}) "
+              f"to ({um(box.right * dbu)}, {um(box.top * dbu)}) um", flush=True)
+        report = Report(f"{arguments.cell}: {where}")
+        prove(kind, report, Window(extraction, box), kit["supplies"])
+        failed += report.failed
+    return failed
+
+
 def run(arguments):
     if db is None:
         raise Refused(f"{sys.executable} cannot import klayout.db; run the check with $PYTHON_EXE")
@@ -593,21 +738,21 @@ def run(arguments):
         raise Refused(f"unknown kit {arguments.kit} (known: {', '.join(KITS)})")
     if arguments.kind not in KINDS:
         raise Refused(f"unknown kind {arguments.kind} (known: {', '.join(KINDS)})")
+    instances = read_instances(arguments.instance)
+    if arguments.kind == "block" and not instances:
+        raise Refused("a block needs at least one --instance KIND:CELL")
+    if arguments.kind != "block" and instances:
+        raise Refused(f"--instance goes with --kind block, not with {arguments.kind}")
     layer_path = Path(arguments.layers) if arguments.layers else kit_layer_file(arguments.kit, kit)
     layers = resolve_layers(kit, layer_path)
     layout, cell = read_cell(arguments.gds, arguments.cell)
     print(f"geometry: {arguments.cell}: {arguments.kind} from {arguments.gds}, layers from {layer_path}", flush=True)
 
-    extraction = Extraction(layout, cell, layers)
+    if arguments.kind == "block":
+        return prove_block(arguments, kit, layout, cell, layers, instances)
+    cell.flatten(-1, True)
     report = Report(arguments.cell)
-    ring = Ring(extraction)
-    ring.prove(report, kit["supplies"])
-    if arguments.kind == "pair_abba":
-        prove_pair(report, extraction, ring)
-    elif arguments.kind == "mirror_cascode":
-        prove_mirror(report, extraction, ring)
-    elif arguments.kind == "res_array":
-        prove_res_array(report, extraction, ring)
+    prove(arguments.kind, report, Extraction(layout, cell, layers), kit["supplies"])
     return report.failed
 
 
@@ -617,6 +762,8 @@ def main(argv):
     parser.add_argument("--kind", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--layers", help="KLayout layer file that replaces the kit's own")
+    parser.add_argument("--instance", action="append", default=[], metavar="KIND:CELL",
+                        help="with --kind block, a primitive cell to prove wherever it is placed")
     parser.add_argument("gds")
     arguments = parser.parse_args(argv[1:])
     try:

@@ -28,8 +28,8 @@ signoff judges the rows after extraction, so they stay open in
 design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
 and 7 are covered on the schematic of SKY130, 8 in part, and 4 not yet. Of
 the later cases, 9 to 14 and 16 to 21 are covered on the schematic of
-SKY130, 24 on SKY130 except its planted fault, 22 is met by the built check
-but waits for its planted case, and 15 and 23 to 26 are open until the
+SKY130, 24 on SKY130 except its planted fault, 22 by the built check and by
+its planted case on sketched blocks, and 15 and 23 to 26 are open until the
 SG13G2 block exists. The rows name the
 part and the issue that will cover what is left, and each open item stands
 in ``signoff/pending``.
@@ -570,14 +570,17 @@ repeat that run, and its CI corners do not include those two.
      - Not a fault of the built check, which already proves the tap layer by
        itself. The plan's wording now says so, and a planted case with the
        tap cut under an intact strap comes with the block-level check.
-     - Issue 17 (core layout) brings the planted case with the block-level
-       check. The built check already proves the tap alone:
+     - The built check proves the tap alone:
        ``make check-geometry KIT=sky130`` reads "tap is one polygon with 1
        hole" on every built cell, and the fault ``ring_gap`` must make it
-       read "tap is one polygon with 0 holes". In ``tests/test_geometry.py``
-       the cases "guard ring with li cut" and "guard ring with metal 1 cut"
-       open one conductor over an intact tap, but no case yet cuts the tap
-       under an intact strap.
+       read "tap is one polygon with 0 holes". The block-level check
+       (``checks/geometry.py --kind block``) has the planted case
+       ``tap_cut_under_strap`` in ``tests/test_geometry.py``. It removes a
+       0.2 µm slice of the tap of a pair's ring, placed in a sketched
+       block, under intact li and metal 1, and the check must fail reading
+       "tap is one polygon with 0 holes". ``make check-geometry`` runs the
+       block-level check on every block with a layout, and today no block
+       has one (issue 17).
 
 Cases from the review of the SG13G2 probe
 =========================================
@@ -719,7 +722,7 @@ Changes made while building
        pitch, and per cell a tap ring of one polygon with one hole around
        every device, tied to its supply label. For resistor arrays it proves
        the dummy end strips, one strip size and one centroid.
-     - ``tests/test_geometry.py`` (77 planted cases, run by ``make unit``),
+     - ``tests/test_geometry.py`` (97 planted cases, run by ``make unit``),
        ``make check-geometry KIT=sky130`` on every built cell, and the
        faults ``dummy_removed``, ``ring_gap`` and ``aabb_tiling`` in
        ``signoff run signoff/pfbamp_sky130.toml``.

@@ -26,7 +26,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
-| `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit |
+| `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives inside every block that has a layout |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
@@ -355,7 +355,7 @@ which reads `kind` and `name` from each description in `prim/sky130/` and checks
 $PYTHON_EXE checks/geometry.py --kit sky130 --kind pair_abba --cell pair_abba build/gds/sky130/pair_abba.gds
 ```
 
-The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`. The check looks up every layer by its name (for example `poly.drawing` or `met1.label`) in the kit's own KLayout layer file, `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, and `--layers FILE` gives it another one. It flattens the cell and extracts it with KLayout, one device per finger, with diffusion, poly, tap, licon, li, metal 1, metal 2 and their vias connected and the labels on li, metal 1 and metal 2 naming the nets. A row is one diffusion polygon, and a resistor strip is poly under `poly.res` with its two heads outside it.
+The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`, or `block` for the primitives placed in a block (see Blocks below). The check looks up every layer by its name (for example `poly.drawing` or `met1.label`) in the kit's own KLayout layer file, `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, and `--layers FILE` gives it another one. It flattens the cell and extracts it with KLayout, one device per finger, with diffusion, poly, tap, licon, li, metal 1 to metal 4 and their vias connected and the labels on li and metal 1 to metal 4 naming the nets. A row is one diffusion polygon, and a resistor strip is poly under `poly.res` with its two heads outside it.
 
 | kind | proofs |
 |---|---|
@@ -372,7 +372,26 @@ You can compare the centroids that the check prints with a hand calculation. In 
 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws 77 small cells with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
+`tests/test_geometry.py`, run by `make unit`, draws 77 small cells and the blocks of 20 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
+
+### Blocks
+
+A block's GDS holds one struct for each primitive, placed by translation, and a block inside a block puts its primitives one level further down. Only the top struct carries labels. With `--kind block` the check proves the primitives that you name with `--instance KIND:CELL`, where KIND is `pair_abba`, `res_array` or `mirror_cascode`:
+
+```sh
+$PYTHON_EXE checks/geometry.py --kit sky130 --kind block --cell amp_core \
+  --instance pair_abba:amp_pair --instance res_array:amp_res --instance mirror_cascode:amp_tail build/gds/sky130/amp_core.gds
+```
+
+The check finds every placement of each named cell at any depth below the top cell and takes the cell's bounding box in the top cell's coordinates. It then flattens and extracts the whole top cell, so that the block's labels name the nets, and runs the proofs of the cell's kind on what lies inside each box. Gates, rows and strip bodies count when they lie wholly inside it, and the layers, the ring's tap, li and metal 1 among them, are clipped to it. Each line names the placement by its origin in µm, as in `geometry: amp_core: amp_pair at (0, 0): ring: tap is one polygon with 1 hole: pass`.
+
+A resistor of an array placed in a block ends on every head net that is labelled or that has conductor outside the placement's box, because the block labels its own ports only. A net that stays inside the box is an inner series node. A `res_array` checked by itself still ends on its labelled nets only.
+
+The check fails when a named cell has no placement below the top cell, when `--kind block` comes without `--instance`, and on an unknown KIND, a value that is not KIND:CELL, a cell named twice or `--instance` with another kind.
+
+`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice and a laid-out block with nothing to prove. Today every block has `layout = ""`, so `make check-geometry` proves no block and says so.
+
+The block cases of `tests/test_geometry.py` place sketched primitives as sub-cells and move their labels up into the top cell. They cover a core of a pair, an array and a mirror in which the node between two resistors leaves the array on metal 3 and an output is labelled on metal 4, the same node kept inside the array or run on metal 3 to the box's edge (an inner node) or to 5 nm past it (an end), the core placed inside another block, two placements of one pair with either ring unlabelled, and each refusal above. In `tap_cut_under_strap` a 0.2 µm slice is removed from the tap of the pair's ring under intact li and metal 1, and the check must fail reading "tap is one polygon with 0 holes". `tests/test_block_instances.py`, also run by `make unit`, runs `checks/block_instances.py` on 15 small sets of descriptions.
 
 ## Loop-gain bench
 
