@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive pending bench corners clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive pending bench corners pictures clean
 
 all: views
 
@@ -36,6 +36,7 @@ unit: tuspa test-loop test-benches test-char
 	$(PYTHON) tests/test_hand_rs.py
 	$(PYTHON) tests/test_hand_step.py
 	$(PYTHON_EXE) tests/test_geometry.py
+	$(PYTHON_EXE) tests/test_render.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
 test-loop:
@@ -102,6 +103,13 @@ hand-checks: views
 	@$(PYTHON) tests/hand_rs.py --kit $(KIT)
 	@echo "hand-checks: hand_step"
 	@$(PYTHON) tests/hand_step.py --config $(CONFIG) --out build/hand
+
+# Render the layout pictures of the kit's cells into doc/pictures/
+PICTURES ?= pair_abba mirror_cascode res_array guard_ring
+pictures: views
+	@for cell in $(PICTURES); do \
+	  $(PYTHON_EXE) doc/pictures/render.py --cell $$cell --out doc/pictures/$$cell.png build/gds/$(KIT)/$$cell.gds || exit 1; \
+	done
 
 pending:
 	@echo "pending: open items in signoff/pending"
