@@ -1,0 +1,37 @@
+# Layout pictures
+
+The pictures in this folder show the layout of TUSPA cells as built for SKY130. Each one is a PNG of a single cell
+with every hierarchy level drawn, in the kit's own KLayout layer colours on a white background. Labels are left out.
+
+| picture | cell | cell size (um) | image (px) |
+| --- | --- | --- | --- |
+| pair_abba.png | ABBA input pair, 2 rows of 8 fingers | 9.10 x 8.83 | 800 x 778 |
+| mirror_cascode.png | NMOS tail mirror, ratio 1:2 | 25.08 x 5.40 | 800 x 229 |
+| res_array.png | resistor array of 6 strips, 2 of them dummies | 11.54 x 11.40 | 800 x 791 |
+| guard_ring.png | guard ring around an empty core | 6.07 x 4.07 | 800 x 560 |
+
+The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 794ddd3, from
+the GDS files that `make views` built at that commit. Commit them again whenever a layout changes.
+
+## Remaking the pictures
+
+You can remake every picture with
+
+```
+make pictures
+```
+
+which builds the views first and then renders each cell named in `PICTURES` from `build/gds/$(KIT)/` into this
+folder. To render other cells, name them on the command line, for example `make pictures PICTURES="pair_abba"`.
+
+The script needs the KLayout Python module (`$PYTHON_EXE`) and `$PDK_ROOT`, where it finds the kit's layer file. You
+can also run it on any GDS file yourself:
+
+```
+$PYTHON_EXE doc/pictures/render.py --cell pair_abba --out doc/pictures/pair_abba.png --width 800 build/gds/sky130/pair_abba.gds
+```
+
+The image is as wide as `--width` (800 px unless given). Its height follows the cell's shape, held between an eighth of
+the width and the width, and the cell is centred with a border of 5 % of its longer side. The script refuses with a
+message and a non-zero exit when the file is missing or unreadable, the cell is missing, or the cell has nothing to
+draw. It prints each file that it wrote with its size.
