@@ -300,8 +300,10 @@ fn route_net(board: &mut Board, net: &str, pins: &[Access], prefer: &[Nm], exten
     }
     lanes.sort();
     // keep runs across a few widths from those of other nets, which they would otherwise couple to over their length
-    let apart = 4 * board.wires.across_width;
-    for (_, y) in lanes {
+    // keep runs across a few widths from those of other nets where there is room, so they couple less
+    let roomy = 4 * board.wires.across_width;
+    let tries: Vec<(Nm, Nm)> = lanes.iter().map(|(_, y)| (*y, roomy)).chain(lanes.iter().map(|(_, y)| (*y, board.wires.across_space))).collect();
+    for (y, apart) in tries {
         let across = board.across_rect(x0, x1, y);
         if !board.clear(board.wires.across, &across, net, apart) {
             continue;
@@ -442,15 +444,15 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     // join the rings of each supply between neighbouring tiers on metal 1
     join_supplies(kit, &supply, &mut board.out)?;
 
-    // label every port: on its own wire, on a short stub from a pin, or on a copy of a ring's side
+    // label every port: on its own wire, or on a copy of one of its pins or ring sides
     for port in ports {
         if let Some(wire) = board.out.iter().find(|s| s.net.as_deref() == Some(port) && s.layer == board.wires.vertical) {
             layout.label(board.wires.vertical, &wire.rect.clone(), port);
             continue;
         }
-        if let Some(pins) = signal.get(port) {
-            let stub = stub(&mut board, port, pins)?;
-            layout.label(board.wires.vertical, &stub, port);
+        if let Some(pin) = pins.iter().find(|p| &p.net == port && p.layer == board.wires.pin) {
+            board.out.push(Shape { layer: pin.layer, rect: pin.rect, net: Some(port.clone()) });
+            layout.label(pin.layer, &pin.rect, port);
             continue;
         }
         if let Some(rings) = supply.get(port) {
@@ -466,33 +468,6 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     layout.shapes.extend(board.out);
     layout.pins = pins.into_iter().filter(|p| ports.contains(&p.net)).collect();
     Ok(layout)
-}
-
-/// A short vertical run with a cut on the pin farthest from the axis where the run is free.
-fn stub(board: &mut Board, net: &str, pins: &[Access]) -> Result<Rect, Error> {
-    let mut spots: Vec<(Nm, Nm)> = Vec::new();
-    for a in pins {
-        let step = 10 * board.wires.grid;
-        let mut x = if a.x.1.abs() >= a.x.0.abs() { a.x.1 } else { a.x.0 };
-        let y = (a.y.0 + a.y.1) / 2;
-        loop {
-            spots.push((x, y));
-            let next = if a.x.1.abs() >= a.x.0.abs() { x - step } else { x + step };
-            if next < a.x.0 || next > a.x.1 {
-                break;
-            }
-            x = next;
-        }
-    }
-    for (x, y) in spots {
-        let rect = board.vertical_rect(x, y, y);
-        if board.free(board.wires.vertical, &rect, net) {
-            board.add(board.wires.vertical, rect, net);
-            board.cut(board.wires.low_cut, x, y, net);
-            return Ok(rect);
-        }
-    }
-    Err(Error::new(format!("net {net}: no free place for its port's stub")))
 }
 
 /// Metal-1 sides of one ring, and the placed cell it belongs to.

@@ -1,0 +1,127 @@
+//! Block layouts: placement, wiring, views and refusals
+
+mod common;
+use common::*;
+
+use std::collections::BTreeSet;
+
+use gds21::{GdsElement, GdsLibrary};
+
+/// Structure names, the names each structure places, and the labels of each, from a GDS file.
+fn structs(path: &std::path::Path) -> Vec<(String, Vec<String>, Vec<String>)> {
+    let lib = GdsLibrary::load(path).expect("GDS reads");
+    lib.structs
+        .iter()
+        .map(|s| {
+            let mut placed = Vec::new();
+            let mut labels = Vec::new();
+            for elem in &s.elems {
+                match elem {
+                    GdsElement::GdsStructRef(r) => placed.push(r.name.clone()),
+                    GdsElement::GdsTextElem(t) => labels.push(t.string.clone()),
+                    _ => {}
+                }
+            }
+            (s.name.clone(), placed, labels)
+        })
+        .collect()
+}
+
+#[test]
+fn core_and_top_are_laid_out() {
+    eprintln!("block_layout: lay_core and lay_top, GDS, LEF and SPICE");
+    let (ok, stderr, _, out) = run("lay-core", &["block_layout/lay_core", "block_layout/lay_top"], "sky130");
+    assert!(ok, "refused: {stderr}");
+    for cell in ["lay_core", "lay_top"] {
+        for view in [format!("gds/sky130/{cell}.gds"), format!("views/sky130/{cell}.spice"), format!("views/sky130/{cell}.lef")] {
+            assert!(out.join(&view).is_file(), "{view} written");
+        }
+    }
+
+    // one structure a placed cell, labels in the top only
+    let core = structs(&out.join("gds/sky130/lay_core.gds"));
+    let names: BTreeSet<&str> = core.iter().map(|(n, _, _)| n.as_str()).collect();
+    assert_eq!(names, BTreeSet::from(["lay_core", "lay_core_header", "lay_pair", "lay_res", "lay_tail"]));
+    let (_, placed, labels) = core.iter().find(|(n, _, _)| n == "lay_core").unwrap();
+    assert_eq!(placed.len(), 4, "four cells placed: {placed:?}");
+    for port in ["INP", "INN", "OUTP", "OUTN", "NBIAS", "PD", "VDD", "VSS"] {
+        assert_eq!(labels.iter().filter(|l| *l == port).count(), 1, "port {port} labelled once in the top");
+    }
+    for (name, _, labels) in &core {
+        if name != "lay_core" {
+            assert!(labels.is_empty(), "{name} carries labels {labels:?}");
+        }
+    }
+
+    // the top places the core, two levels above the primitives
+    let top = structs(&out.join("gds/sky130/lay_top.gds"));
+    let (_, placed, labels) = top.iter().find(|(n, _, _)| n == "lay_top").unwrap();
+    assert_eq!(placed, &["lay_core".to_string()]);
+    assert_eq!(labels.len(), 8, "every port of lay_top labelled: {labels:?}");
+    assert!(top.iter().any(|(n, _, l)| n == "lay_core" && l.is_empty()), "the placed core keeps no labels");
+
+    // LEF pins on the ports, metal 3 among them
+    let lef = std::fs::read_to_string(out.join("views/sky130/lay_core.lef")).unwrap();
+    for port in ["INP", "OUTP", "VSS"] {
+        assert!(lef.contains(&format!("PIN {port}")), "LEF pin {port}");
+    }
+    assert!(lef.contains("LAYER met3"), "the wiring is in the abstract");
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn amp_core_is_laid_out() {
+    eprintln!("block_layout: amp_core from block/sky130 with the chooser's strips");
+    let out = scratch("amp-core");
+    let files = [root().join("block/sky130/amp_core.toml")];
+    let output = build("sky130", &out, &files);
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("tuspa: amp_core: 166 devices (block), "), "{stdout}");
+    let names: BTreeSet<String> = structs(&out.join("gds/sky130/amp_core.gds")).into_iter().map(|(n, _, _)| n).collect();
+    assert_eq!(names, BTreeSet::from(["amp_core", "amp_core_header", "amp_pair", "amp_res", "amp_tail"].map(String::from)));
+    let _ = std::fs::remove_dir_all(&out);
+}
+
+#[test]
+fn gap_on_the_grid() {
+    let (ok, stderr, _, out) = run("gap-on-grid", &["block_layout/gap_on_grid"], "sky130");
+    let _ = std::fs::remove_dir_all(&out);
+    assert!(ok, "refused: {stderr}");
+    refused("gap-off-grid", &["block_layout/gap_off_grid"], "sky130", "gap = 3.001 um is off the 5 nm grid");
+}
+
+#[test]
+fn tiers_hold_every_cell_once() {
+    refused("tier-unknown", &["block_layout/tier_unknown"], "sky130", "tier names bias, which is no instance or device of the block");
+    refused("tier-twice", &["block_layout/tier_twice"], "sky130", "pair stands in the tiers twice");
+    refused("tier-missing", &["block_layout/tier_missing"], "sky130", "tail stands in no tier");
+}
+
+#[test]
+fn mirror_names_nets_with_pins() {
+    refused("mirror-no-pin", &["block_layout/mirror_no_pin"], "sky130", "mirror names net XQ, which has no pin");
+}
+
+#[test]
+fn layout_fields() {
+    refused("layout-field", &["block_layout/layout_field"], "sky130", "unknown field `rows`");
+}
+
+#[test]
+fn placed_block_needs_a_layout() {
+    refused(
+        "placed-plain",
+        &["block_layout/lay_core", "block_layout/lay_top_plain", "block_layout/lay_outer"],
+        "sky130",
+        "instance top places lay_top_plain, which has no layout",
+    );
+}
+
+/// Known miss: the router joins columns by straight runs only, so a fixed pin whose run to the
+/// run across meets another net's run cannot be routed. Today this block is refused; once it
+/// builds, take this case off the known misses and check its views instead.
+#[test]
+fn known_miss_header_drain_across_tiers() {
+    refused("header-across", &["block_layout/header_across"], "sky130", "net OUTP: no free run across for 3 columns");
+}
