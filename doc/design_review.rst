@@ -14,23 +14,25 @@ Device Degradation in Analog Design in Scaled Technologies".
 
 The project has built the four primitives on SKY130: ``pair_abba``,
 ``mirror_cascode`` (an NMOS cell and a PMOS cell, ``mirror_cascode_p``),
-``res_array`` and ``guard_ring``. signoff's drc, pex and lef pass for all five
-cells, and its lvs passes for all but ``guard_ring``. The geometric check
-``make check-geometry KIT=sky130`` passes on all five. The block is built on
-SKY130 as a schematic only (``amp_core``, ``amp_pfb``, ``amp_open``,
-``bias_cgm`` and ``pfbamp``, see ``doc/block-sky130.md``), and every row of
-the specification and every project row that has a bench is met on it at the
-77 corners of the thesis's grid and its crossings and over 40 samples
+``res_array`` and ``guard_ring``. The block's cores ``amp_core``, ``amp_pfb``
+and ``amp_open`` are laid out by the block compiler (``doc/block-sky130.md``,
+Layout). signoff's drc, pex and lef pass for all eight laid-out cells, and its
+lvs passes for all but ``guard_ring``. The geometric check
+``make check-geometry KIT=sky130`` passes on the five primitives and on every
+pair, array and mirror inside the three blocks. ``bias_cgm`` and ``pfbamp``
+are schematics only, and every row of the specification and every project
+row that has a bench is met on the schematic at the 77 corners of the
+thesis's grid and its crossings and over 40 samples
 (``doc/corners-sky130.md``). The sizing study is ``doc/study-sky130.md``.
-signoff judges the rows after extraction, so they stay open in
-``signoff/pending`` until the layout exists (issues 17 and 18). The thesis's method is built as ``tuspa design`` (see
+signoff judges the rows after extraction of ``pfbamp``, so they stay open in
+``signoff/pending`` until its layout exists (issue 18). The thesis's method is built as ``tuspa design`` (see
 ``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
 design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
 and 7 are covered on the schematic of SKY130, 8 in part, and 4 not yet. Of
 the later cases, 9 to 14 and 16 to 21 are covered on the schematic of
-SKY130, 24 on SKY130 except its planted fault, 22 by the built check and by
-its planted case on sketched blocks, and 15 and 23 to 26 are open until the
-SG13G2 block exists. The rows name the
+SKY130, 24 on SKY130 except its planted fault, 22 by the built check on the
+laid-out blocks and by its planted case, and 15 and 23 to 26 are open until
+the SG13G2 block exists. The rows name the
 part and the issue that will cover what is left, and each open item stands
 in ``signoff/pending``.
 
@@ -579,8 +581,9 @@ repeat that run, and its CI corners do not include those two.
        0.2 µm slice of the tap of a pair's ring, placed in a sketched
        block, under intact li and metal 1, and the check must fail reading
        "tap is one polygon with 0 holes". ``make check-geometry`` runs the
-       block-level check on every block with a layout, and today no block
-       has one (issue 17).
+       block-level check on every block with a layout: ``amp_core``,
+       ``amp_pfb`` and ``amp_open``, each with its pair, array and tail
+       mirror, all passing.
 
 Cases from the review of the SG13G2 probe
 =========================================
@@ -1047,3 +1050,70 @@ Changes made while building
        moves the level as the deck benches' ``cm_scale`` does.
      - ``tests/test_loop.py`` (both parameters from the environment, a
        garbled one refused, ``--cm-scale`` just outside 0 and 1).
+   * - 24
+     - Blocks are laid out by the compiler, as hierarchical GDS.
+     - Until now a block had a SPICE view only, so no row the core sets
+       (T, gain enhancement, GBW, offset) could be judged after extraction,
+       and the geometric check saw primitives only on their own.
+     - High
+     - ``src/block/layout.rs`` places a block's instances and devices in the
+       tiers of its ``[layout]`` table, each cell in its own ring, and
+       wires them above the primitives: pins on metal 2, runs up and down on
+       metal 3 and runs across on metal 4, with the levels and cuts taken
+       from the kit's routing stack. Nets named in ``mirror`` are routed at
+       mirror images about the block's axis. Rings of one supply are joined
+       by metal-1 bridges. Each placed cell is one GDS structure, and labels
+       stand in the top structure only. Devices of a block are drawn as
+       plain rows (``src/block/row.rs``), a PMOS row in an n-well with its
+       n-tap ring.
+     - ``signoff run signoff/pfbamp_sky130.toml`` (drc, lvs, pex and lef of
+       ``amp_core``, ``amp_pfb`` and ``amp_open`` with
+       ``parasitics = "rc"``), ``make check-geometry KIT=sky130`` and
+       ``tests/block_layout.rs`` (placement, hierarchy, labels, refusals).
+   * - 25
+     - Primitives offer pins that a block can land a via2 on.
+     - The pair's and the mirror's ports were metal-1 straps inside their
+       rings, under metal-2 tracks, and the array's tracks were too narrow
+       and too short for a via2, so no wire from above could reach them.
+     - Medium
+     - ``pair_abba`` and ``mirror_cascode`` run each port's strap out through
+       the ring on metal 2 (gates and drains up, sources down, so no two
+       neighbours leave the same way). ``res_array``'s tracks are wide
+       enough for a via2 and at least a via2 long, and its description takes
+       ``track_space``. The views of the primitives changed with it, and
+       signoff's rebuilt check holds the committed ones equal.
+     - signoff's drc of every primitive and block, ``tests/block_layout.rs``.
+   * - 26
+     - Every second row of ``pair_abba`` is drawn upside down.
+     - The bars of A above one row faced the bars of B below the next, so
+       the two gate nets coupled across every gap between rows.
+     - Low
+     - Odd rows are mirrored about their middle, so each gap holds bars of
+       one gate net. The nitride cut over the gaps is drawn for the whole
+       pair. Measured on the extraction, the coupling of XP to XN moved from
+       23.2 to 21.3 fF, because most of it lies elsewhere (row 27).
+     - signoff's drc and lvs of ``pair_abba`` and the blocks,
+       ``make check-geometry``.
+   * - 27
+     - The extraction moves T and the GBW far more than the chooser's
+       allowance.
+     - See ``doc/block-sky130.md``, Extracted core. Wiring and the resistor
+       heads raise RL, R1 and R2 by 11 to 15 %, so T of the extracted
+       ``amp_pfb`` with the schematic bias rises, and the coupling of the
+       long array tracks and the pair's columns loads XP, XN, OUTP and
+       OUTN. The chooser held 0.005 of T and 10 % of GBW for extraction.
+     - High
+     - Not yet. Issue 18 extracts the bias with it (R0's strips take the
+       same head resistance, which moves gm back by much of the same
+       factor), and mends the layout or the sizing where a row misses.
+     - The table in ``doc/block-sky130.md`` (``make extracted-core``,
+       ``make wiring``), and the spec rows' reasons in ``signoff/pending``.
+   * - 28
+     - The block router joins each net's columns by straight runs only.
+     - A fixed pin whose run to the net's run across meets another net's run
+       cannot be routed; the case ``header_across`` (a header drain on OUTP
+       above the array) is refused.
+     - Low
+     - Not yet: doglegs. ``amp_core``'s floorplan routes without them.
+     - ``tests/block_layout.rs``, ``known_miss_header_drain_across_tiers``,
+       listed as ``tuspa:test:header_across`` in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its layout is not drawn yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -25,6 +25,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make` | builds the views and the corner grid of every kit into `build/` (SG13G2 is not built yet) |
 | `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
+| `make pictures` | renders `doc/pictures/CELL.png` of every cell in `PICTURES` from its built GDS with `doc/pictures/render.py` (see `doc/pictures/README.md`) |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives inside every block that has a layout |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
@@ -40,7 +41,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 
 CI runs `.ci/run`, which calls `make test` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-`tuspa build --kit sky130` reads every description in `prim/sky130/` and then in `block/sky130/`, or the files you name. It writes `build/gds/sky130/CELL.gds`, `build/views/sky130/CELL.spice` and `build/views/sky130/CELL.lef` for each primitive, and `build/views/sky130/CELL.spice` for each block. Each view is written to a scratch folder first and moved into place only when every cell has been built, so a refused description leaves no file behind. The SPICE and LEF views are committed in `views/sky130/`, and signoff's `rebuilt` check holds them equal to freshly built ones.
+`tuspa build --kit sky130` reads every description in `prim/sky130/` and then in `block/sky130/`, or the files you name. It writes `build/gds/sky130/CELL.gds`, `build/views/sky130/CELL.spice` and `build/views/sky130/CELL.lef` for each primitive and for each block that has a `[layout]` table, and `build/views/sky130/CELL.spice` for every other block. A block's GDS is hierarchical: one structure for each placed cell, with the port labels in the top structure only. Each view is written to a scratch folder first and moved into place only when every cell has been built, so a refused description leaves no file behind. The SPICE and LEF views are committed in `views/sky130/`, and signoff's `rebuilt` check holds them equal to freshly built ones.
 
 ## Corner files
 
@@ -389,7 +390,7 @@ A resistor of an array placed in a block ends on every head net that is labelled
 
 The check fails when a named cell has no placement below the top cell, when `--kind block` comes without `--instance`, and on an unknown KIND, a value that is not KIND:CELL, a cell named twice or `--instance` with another kind.
 
-`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice and a laid-out block with nothing to prove. Today every block has `layout = ""`, so `make check-geometry` proves no block and says so.
+`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice and a laid-out block with nothing to prove. Today it proves `amp_core`, `amp_pfb` and `amp_open`, each with its pair, array and tail mirror; `bias_cgm` and `pfbamp` have `layout = ""` and are left out.
 
 The block cases of `tests/test_geometry.py` place sketched primitives as sub-cells and move their labels up into the top cell. They cover a core of a pair, an array and a mirror in which the node between two resistors leaves the array on metal 3 and an output is labelled on metal 4, the same node kept inside the array or run on metal 3 to the box's edge (an inner node) or to 5 nm past it (an end), the core placed inside another block, two placements of one pair with either ring unlabelled, and each refusal above. In `tap_cut_under_strap` a 0.2 µm slice is removed from the tap of the pair's ring under intact li and metal 1, and the check must fail reading "tap is one polygon with 0 holes". `tests/test_block_instances.py`, also run by `make unit`, runs `checks/block_instances.py` on 15 small sets of descriptions.
 
