@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive pending bench corners pictures clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring pending bench corners pictures clean
 
 all: views
 
@@ -38,6 +38,7 @@ unit: tuspa test-loop test-benches test-char
 	$(PYTHON) tests/test_block_instances.py
 	$(PYTHON_EXE) tests/test_geometry.py
 	$(PYTHON_EXE) tests/test_render.py
+	$(PYTHON) tests/test_wiring.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
 test-loop:
@@ -117,6 +118,30 @@ PICTURES ?= pair_abba mirror_cascode res_array guard_ring
 pictures: views
 	@for cell in $(PICTURES); do \
 	  $(PYTHON_EXE) doc/pictures/render.py --cell $$cell --out doc/pictures/$$cell.png build/gds/$(KIT)/$$cell.gds || exit 1; \
+	done
+
+# Extract the laid-out blocks and table the wiring capacitance of their inputs and outputs
+WIRING_CELLS := amp_core amp_pfb amp_open
+wiring: views
+	@mkdir -p build/wiring
+	signoff extract $(CONFIG) $(WIRING_CELLS)
+	@for cell in $(WIRING_CELLS); do \
+	  case $$cell in amp_core) inner=;; *) inner=core/;; esac; \
+	  echo "wiring: $$cell"; \
+	  $(PYTHON) char/wiring.py build/extracted/$$cell.spice $${inner}XP $${inner}XN OUTP OUTN > build/wiring/$$cell.txt; status=$$?; \
+	  cat build/wiring/$$cell.txt; \
+	  [ $$status -eq 0 ] || { echo "wiring: $$cell failed"; exit 1; }; \
+	done
+	@printf '\nwiring: fF per net\n%-9s %9s %9s %9s %9s %9s %9s %9s\n' cell XP XN OUTP OUTN XP-XN OUTP-OUTN total
+	@for cell in $(WIRING_CELLS); do \
+	  case $$cell in amp_core) inner=;; *) inner=core_;; esac; \
+	  row=; \
+	  for name in $${inner}XP $${inner}XN OUTP OUTN $${inner}XP_to_$${inner}XN OUTP_to_OUTN total; do \
+	    value=$$(sed -n "s/^wiring_$${name}_ff = //p" build/wiring/$$cell.txt); \
+	    [ -n "$$value" ] || { echo "wiring: $$cell has no wiring_$${name}_ff"; exit 1; }; \
+	    row="$$row $$(printf '%9s' $$value)"; \
+	  done; \
+	  printf '%-9s%s\n' $$cell "$$row"; \
 	done
 
 pending:

@@ -1,0 +1,2 @@
+* only a comment, written by hand for the wiring tests
+

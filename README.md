@@ -32,6 +32,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
 | `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`) |
 | `make drive KIT=sky130` | runs `char/drive.sp` with `signoff sim` at the CI corners and at both ends of the input common mode, and prints the block's input and output resistance and its input current (see `doc/block-sky130.md`, Driving the block) |
+| `make wiring KIT=sky130` | extracts `amp_core`, `amp_pfb` and `amp_open` with `signoff extract`, runs `char/wiring.py` on each for XP, XN, OUTP and OUTN, and prints a table of their wiring capacitance in fF (`tests/test_wiring.py` is part of `make unit`) |
 | `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`) |
