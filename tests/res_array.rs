@@ -275,10 +275,10 @@ fn patterns_made_from_strip_counts() {
         ("res_strips_unequal", "d B A B B B B A B d"),
         ("res_strips_three", "d C A B C A C C A C B A C d"),
         ("res_feedback", "d B A B B B A B B B A B B B A B B B B A B B B A B B B A B B B A B d"),
-        ("res_strips_half", "d A B B A B B A B B A d"),
+        ("res_strips_half", "d A B A B B B B A B A d"),
         ("res_strips_odd", "d A B B B A d"),
         ("res_strips_lone", "d R R R R R R R R R R R d"),
-        ("res_strips_mixed", "d C C A C C C A B E C C A C C C E C C C A C C E B A C C C A C C d"),
+        ("res_strips_mixed", "d C A C C E C A C C A B C C C C E C C C C B A C C A C E C C A C d"),
     ];
     for (name, want) in cases {
         eprintln!("res_array: {name}: expect '{want}'");
@@ -473,4 +473,11 @@ fn strips_keys_and_the_feedback_file() {
     refused("file-without-key", &["res_feedback_unused"], "sky130", "feedback = \"tests/cases/feedback/good.toml\" is given, but no resistor takes its strips from it");
     refused("file-beside-pattern", &["res_feedback_pattern"], "sky130", "is given, but no resistor takes its strips from it");
     accepted("key-with-file", &["res_feedback"]);
+}
+
+#[test]
+fn track_space_limits() {
+    accepted("track-space-min", &["res_track_space_min"]);
+    refused("track-space-under", &["res_track_space_under"], "sky130", "track_space = 0.135 um is under the kit's least metal-2 space 0.14 um (m2.2)");
+    refused("track-space-off-grid", &["res_track_space_off_grid"], "sky130", "track_space = 0.142 um is off the 5 nm grid");
 }

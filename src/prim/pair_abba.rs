@@ -156,10 +156,12 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     let stack = row_stack(kit, w, 3);
     let row_pitch = stack.row_pitch;
     let track = via + 2 * r.met2_via_enclosure.value;
+    // Run each drain's track beside the other device's gate bars: A's drain swings against A's gate,
+    // so next to A's bars its coupling would be multiplied by the gain.
     let track_y = |net: &str| -> Nm {
         match net {
-            "DA" => stack.track_top,
-            "DB" => stack.track_bottom,
+            "DA" => stack.track_bottom,
+            "DB" => stack.track_top,
             _ => crate::geom::floor_grid((stack.track_top + stack.track_bottom) / 2, grid),
         }
     };

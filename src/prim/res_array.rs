@@ -313,18 +313,23 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
         splits.push(split);
     }
 
-    // spread each part over the left half: a resistor's series run, then each of its groups
+    // Spread the series runs over the left half, and put the groups of parallel strips next to the middle.
+    // A group's strips then stand side by side across the middle, so the tracks that join their heads stay
+    // short, and each group still has its centroid at the middle.
     let mut parts: Vec<(String, usize)> = Vec::new();
+    let mut groups: Vec<String> = Vec::new();
     for (res, split) in desc.resistor.iter().zip(&splits) {
         if split.series >= 2 {
             parts.push((res.name.clone(), (split.series / 2) as usize));
         }
         for group in 1..=split.groups {
-            parts.push((format!("{}.{group}", res.name), (split.width / 2) as usize));
+            groups.extend(std::iter::repeat_n(format!("{}.{group}", res.name), (split.width / 2) as usize));
         }
     }
     let halves: Vec<(&str, usize)> = parts.iter().map(|(part, count)| (part.as_str(), *count)).collect();
-    let mut slots = tiler::mirror_half(&tiler::spread(&halves), DUMMY);
+    let mut half = tiler::spread(&halves);
+    half.extend(groups);
+    let mut slots = tiler::mirror_half(&half, DUMMY);
     if let Some((name, _)) = middle {
         slots.insert(slots.len() / 2, name.to_string());
     }
@@ -535,11 +540,37 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         let half_via = via / 2;
         let track_end = (half_via + r.met2_via_enclosure_dir.value).max(via2.size.value / 2 + via2.below_dir.value);
         let stub_end = half_via + r.met1_via_enclosure_dir.value;
+        let spans: Vec<(Nm, Nm)> = nets
+            .iter()
+            .map(|net| {
+                let xs = heads.iter().filter(|(_, n)| n == net).map(|(x, _)| *x);
+                (xs.clone().min().expect("a track has a head") - track_end, xs.max().expect("a track has a head") + track_end)
+            })
+            .collect();
+
+        // share rows between tracks that do not overlap, shortest nearest the heads, so stubs and rows stay few
+        let mut order: Vec<usize> = (0..nets.len()).collect();
+        order.sort_by_key(|&i| (spans[i].1 - spans[i].0, spans[i].0));
+        let mut rows: Vec<Vec<(Nm, Nm)>> = Vec::new();
+        let mut row_of = vec![0; nets.len()];
+        for i in order {
+            let (x0, x1) = spans[i];
+            let free = |row: &Vec<(Nm, Nm)>| row.iter().all(|&(a, b)| x1 + checked.track_space <= a || b + checked.track_space <= x0);
+            let row = match rows.iter().position(free) {
+                Some(row) => row,
+                None => {
+                    rows.push(Vec::new());
+                    rows.len() - 1
+                }
+            };
+            rows[row].push((x0, x1));
+            row_of[i] = row;
+        }
+
         for (j, net) in nets.iter().enumerate() {
-            let y = l + head + r.met2_space.value + track / 2 + j as Nm * track_pitch;
+            let y = l + head + r.met2_space.value + track / 2 + row_of[j] as Nm * track_pitch;
             let xs: Vec<Nm> = heads.iter().filter(|(_, n)| n == net).map(|(x, _)| *x).collect();
-            let x0 = xs.iter().min().expect("a track has a head") - track_end;
-            let x1 = xs.iter().max().expect("a track has a head") + track_end;
+            let (x0, x1) = spans[j];
             let rect = Rect::new(x0, y - track / 2, x1, y + track / 2);
             part.add(Layer::Met2, rect, Some(net));
             if checked.ports.iter().any(|p| p == net) {

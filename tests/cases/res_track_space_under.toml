@@ -1,0 +1,17 @@
+# Array with its track rows 0.135 um apart
+kind = "res_array"
+name = "res_track_space_under"
+w = 1.41
+l = 3.15
+pattern = "d A B B A d"
+track_space = 0.135
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "parallel"

@@ -97,7 +97,7 @@ Every limit has a case just past it and a case just inside it in `tests/cases/`.
 
 ## pair_abba
 
-The A gates are contacted by poly bars above each row and the B gates by bars below it. Each row has three metal-2 tracks (DA on top, S in the middle, DB at the bottom) with a via from every metal-1 source-drain column to its own track. Metal-1 straps beside the rows join the rows: GA, S and DA on the left, GB, S and DB on the right. Where the finger is narrow, the bars move away from the diffusion so that the three tracks still fit over the metal-1 columns. A p-tap ring with contacts on all four sides encloses it all and carries VSS, which is also the body of every finger.
+The A gates are contacted by poly bars above each row and the B gates by bars below it. Each row has three metal-2 tracks (DB on top beside the A bars, S in the middle, DA at the bottom beside the B bars) with a via from every metal-1 source-drain column to its own track. Each drain runs beside the other device's gates, whose swing is in phase with it, so the gain does not multiply that coupling. Every second row is drawn upside down, so that the bars facing each other across a gap between rows carry one gate net. Metal-1 straps beside the rows join the rows: GA, S and DA on the left, GB, S and DB on the right. Where the finger is narrow, the bars move away from the diffusion so that the three tracks still fit over the metal-1 columns. A p-tap ring with contacts on all four sides encloses it all and carries VSS, which is also the body of every finger. Every strap but the sources runs out through the top of the ring on metal 2, and the two source straps out through the bottom, so a block can land a via2 on each port outside the ring.
 
 | port | function |
 |---|---|
@@ -184,7 +184,7 @@ A value between whole strips is made of unit strips too, so every strip keeps th
 | 13 from the feedback file | 12 in series and two groups of 2 | 16 |
 | 11 | 11 in series, one of them in the middle slot | 11 |
 
-The series strips of a resistor are spread and mirrored as one part, and each group as a part of its own with k/2 strips on each side, so every part has its centroid at the middle, and so has the whole resistor. An odd whole count puts its odd strip in the middle slot. Only one resistor of an array can do that, which suits a lone resistor such as the bias's R0. A value from the feedback file never takes the middle slot, because R1 and R2 come in pairs, so an odd count from the file is made with two groups of 2. You write a whole count as an integer and a fraction as a float (`strips = 4.5`). A float that is a whole number, such as 12.0, counts as whole. A parallel resistor takes a whole count.
+The series strips of a resistor are spread over the left half and mirrored as one part. Each group puts k/2 strips on each side next to the middle, so every part has its centroid at the middle, and so has the whole resistor. An odd whole count puts its odd strip in the middle slot. Only one resistor of an array can do that, which suits a lone resistor such as the bias's R0. A value from the feedback file never takes the middle slot, because R1 and R2 come in pairs, so an odd count from the file is made with two groups of 2. You write a whole count as an integer and a fraction as a float (`strips = 4.5`). A float that is a whole number, such as 12.0, counts as whole. A parallel resistor takes a whole count.
 
 The chain of a series resistor B with n series strips and g groups runs through the nodes of its first end, `B_1` to `B_(n+g-1)` and its second end. The series strips come first, from left to right, and group i then joins `B_(n+i-1)` to `B_(n+i)` with all of its strips in parallel. A group strip takes the sides that a series strip in the same place of the chain would take, so every inner node stays on one side. Its instance is named by resistor, group and strip, so `strips = 4.5` for B gives `XRB1 PB B_1` to `XRB4 B_3 B_4` and then `XRB_1_1 B_4 MB` and `XRB_1_2 B_4 MB`.
 
@@ -207,6 +207,7 @@ strips = "r1_strips"
 | `w`, `l` | strip width and body length between the contact heads, µm |
 | `pattern` | one token a strip, left to right, with `d` for a dummy strip (left out when the resistors give `strips`) |
 | `feedback` | path of the feedback file relative to where you run tuspa (normally the project's root), given exactly when a resistor names a key |
+| `track_space` | space between the rows of metal-2 tracks beyond the heads, µm (optional; at least 0.14, m2.2) |
 | `[[resistor]]` `name`, `ends` | token of the resistor and its two end nets |
 | `[[resistor]]` `connect` | `series` or `parallel` |
 | `[[resistor]]` `strips` | the value in strips (an even or odd count, or a fraction such as 4.5), or `"r1_strips"` or `"r2_strips"` to take it from the feedback file |
@@ -242,7 +243,7 @@ The width rule follows Magic's tech file, which extracts only those five widths 
 
 ## res_array
 
-The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
+The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. Tracks that do not overlap share a row, the shortest nearest the heads, and rows stand `track_space` apart (0.14 µm, m2.2, unless the description gives more). Tracks are wide and long enough for a via2 anywhere along them, so a block can land on every port track from metal 3. When the pattern is made from strip counts, the series runs are spread over the array and the groups of parallel strips stand next to the middle, so that the tracks joining a group's heads stay short. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
 
 | port | function |
 |---|---|
