@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive pending bench corners pictures clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive extracted-core test-xcore-table pending bench corners pictures clean
 
 all: views
 
@@ -30,7 +30,7 @@ views: tuspa
 # Run every test and the sign-off
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
-unit: tuspa test-loop test-benches test-char
+unit: tuspa test-loop test-benches test-char test-xcore-table
 	$(CARGO) test --locked
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON) tests/test_hand_rs.py
@@ -62,6 +62,22 @@ drive: views
 	@corners=$$($(PYTHON) -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb"))["corner"]))' signoff/pfbamp_$(KIT).limits.toml signoff/corners_$(KIT)_ci.toml) || exit 1; \
 	echo "drive: corners $$corners"; \
 	signoff sim signoff/char_$(KIT).toml drive --schematic -D grid=none --corner $$corners --at cm_scale=0,1 -j $(JOBS) --out build/signoff/drive
+
+# Read the extracted-core table on hand-made run folders
+test-xcore-table:
+	$(PYTHON) tests/test_xcore_table.py
+
+# Read T, gain enhancement and GBW of the extracted amp_pfb and amp_open with the schematic bias, at the CI corners
+XCORE_RUNS = build/signoff/xcore
+XCORE_BENCHES = loop_x dc_x ac_x
+extracted-core: views
+	@corners=$$($(PYTHON) -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb"))["corner"]))' signoff/pfbamp_$(KIT).limits.toml signoff/corners_$(KIT)_ci.toml) || exit 1; \
+	echo "extracted-core: corners $$corners"; \
+	echo "extracted-core: extracted into $(XCORE_RUNS)"; \
+	signoff sim signoff/xcore_$(KIT).toml $(XCORE_BENCHES) --corner $$corners --samples 0 -j $(JOBS) --out $(XCORE_RUNS) || exit 1; \
+	echo "extracted-core: schematic into $(XCORE_RUNS)_schematic"; \
+	signoff sim signoff/xcore_$(KIT).toml $(XCORE_BENCHES) --corner $$corners --samples 0 -j $(JOBS) --schematic --out $(XCORE_RUNS)_schematic || exit 1; \
+	$(PYTHON) char/xcore_table.py --corners $$corners --schematic $(XCORE_RUNS)_schematic --extracted $(XCORE_RUNS)
 
 signoff: views
 	signoff run $(CONFIG)

@@ -14,6 +14,8 @@ LEAST_STEPS = 2
 LEAST_GMIN_STEPS = 1
 
 PORT_NODES = {"inp": "INP", "inn": "INN", "outp": "OUTP", "outn": "OUTN", "pd": "PD", "vdd": "VDD", "vss": "0"}
+BIAS_NODES = {"nbias": "NBIAS", "ncas": "NCAS", "pd": "PD", "vdd": "VDD", "vss": "0"}
+BIASED_PORTS = ("nbias", "ncas")
 NEEDED_PORTS = ("inp", "inn", "vdd", "vss")
 NEW_NODES = ("loop_gp", "loop_gn", "loop_vt")
 GROUND = {"0", "gnd"}
@@ -334,36 +336,67 @@ def write_copy(flat, xp, xn, path):
 
 # Deck and run
 
-def deck_nodes(ports):
+def deck_nodes(ports, biased):
     keys = [port.lower() for port in ports]
-    stray = [port for port in ports if port.lower() not in PORT_NODES]
+    known = {**PORT_NODES, **({key: BIAS_NODES[key] for key in BIASED_PORTS} if biased else {})}
+    unbiased = [port for port in ports if port.lower() in BIASED_PORTS and not biased]
+    if unbiased:
+        raise Refused(f"the cell has the bias port {unbiased[0]}, so the bench needs --bias and --bias-netlist")
+    stray = [port for port in ports if port.lower() not in known]
     if stray:
-        raise Refused(f"port {stray[0]} has no place in the loop bench (known: {' '.join(p.upper() for p in PORT_NODES)})")
+        raise Refused(f"port {stray[0]} has no place in the loop bench (known: {' '.join(p.upper() for p in known)})")
     missing = [key.upper() for key in NEEDED_PORTS if key not in keys]
     if missing:
         raise Refused(f"the cell has no port {missing[0]}")
-    return [PORT_NODES[key] for key in keys]
+    return [known[key] for key in keys]
+
+
+def bias_nodes(path, cell):
+    """Deck nodes of the bias cell's ports, in its .subckt order."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise Refused(f"cannot read the bias netlist {path}: {error.strerror}")
+    found = [line.split() for _, line in logical_lines(text, Path(path).name)
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+             and line.split()[1].lower() == cell.lower()]
+    if not found:
+        raise Refused(f"the bias netlist {path} defines no .subckt {cell}")
+    ports = found[0][2:]
+    keys = [port.lower() for port in ports]
+    missing = [key.upper() for key in BIAS_NODES if key not in keys]
+    if missing:
+        raise Refused(f"the bias cell {cell} has no port {missing[0]}")
+    stray = [port for port in ports if port.lower() not in BIAS_NODES]
+    if stray:
+        raise Refused(f"port {stray[0]} of the bias cell {cell} has no place in the loop bench"
+                      f" (known: {' '.join(p.upper() for p in BIAS_NODES)})")
+    return [BIAS_NODES[key] for key in keys]
 
 
 def spice_number(value):
     return format(value, ".12g")
 
 
-def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn, corner, limits):
+def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn, corner, limits, bias=None):
     keys = {port.lower() for port in ports}
     lines = [f"* loop gain of {cell}, corner {corner}",
              f'.include "{header}"',
-             f'.include "{copy}"',
-             f"VVDD VDD 0 {spice_number(vdd)}"]
-    if "pd" in keys:
+             f'.include "{copy}"']
+    if bias:
+        lines.append(f'.include "{bias.netlist}"')
+    lines.append(f"VVDD VDD 0 {spice_number(vdd)}")
+    if "pd" in keys or bias:
         lines.append("VPD PD 0 0")
+    if bias:
+        lines.append(f"XBIAS {' '.join(bias.nodes)} {bias.cell}")
     for pin in ("INP", "INN"):
         if rs > 0:
             lines += [f"V{pin} {pin}_SOURCE 0 {spice_number(vcm)}", f"RS_{pin} {pin}_SOURCE {pin} {spice_number(rs)}"]
         else:
             lines.append(f"V{pin} {pin} 0 {spice_number(vcm)}")
     lines += ["VLOOP_VT LOOP_VT 0 0",
-              f"XDUT {' '.join(deck_nodes(ports))} LOOP_VT {subckt}",
+              f"XDUT {' '.join(deck_nodes(ports, bias is not None))} LOOP_VT {subckt}",
               f".options itl1={limits.iterations} itl2={limits.step_iterations}"
               f" gminsteps={limits.gmin_steps} srcsteps={limits.source_steps}",
               ".control",
@@ -451,6 +484,18 @@ def count(text, what, least, reason):
     return int(text)
 
 
+class Bias:
+    def __init__(self, options):
+        if (options.bias is None) != (options.bias_netlist is None):
+            raise Refused("--bias and --bias-netlist go together")
+        self.cell = options.bias
+        path = Path(options.bias_netlist)
+        if not path.is_file():
+            raise Refused(f"--bias-netlist {path} is not a file")
+        self.netlist = path.resolve()
+        self.nodes = bias_nodes(path, self.cell)
+
+
 class Limits:
     def __init__(self, options):
         iterations = f"ngspice raises a limit below {LEAST_ITERATIONS} to {LEAST_ITERATIONS}"
@@ -476,6 +521,8 @@ def parse_arguments(argv):
     parser.add_argument("--gmin-steps", default="1",
                         help="gmin steps of one decade each, or 1 for ngspice's dynamic gmin stepping")
     parser.add_argument("--source-steps", default="50", help="source steps from zero to full supply")
+    parser.add_argument("--bias", help="bias cell that feeds the cell's NBIAS and NCAS, with --bias-netlist")
+    parser.add_argument("--bias-netlist", help="netlist that defines the --bias cell")
     return parser.parse_args(argv)
 
 
@@ -484,6 +531,7 @@ def measure(options):
     rs = number(options.rs, "--rs")
     vt = number(options.vt, "--vt")
     limits = Limits(options)
+    bias = None if options.bias is None and options.bias_netlist is None else Bias(options)
     if rs < 0:
         raise Refused(f"--rs is {options.rs}, below 0")
     if vt <= 0:
@@ -513,7 +561,9 @@ def measure(options):
     progress(f"read {len(subckts)} subcircuits from {netlist}")
     flat = flatten(subckts, outer, options.cell)
     progress(f"flattened {flat.cell} to {len(flat.leaves)} leaves")
-    deck_nodes(flat.ports)
+    deck_nodes(flat.ports, bias is not None)
+    if bias:
+        progress(f"{bias.cell} from {bias.netlist} feeds {' '.join(bias.nodes)}")
     xp, xn, plus_count, minus_count = open_loop(flat)
     progress(f"moved {plus_count} gates from {xp} to LOOP_GP and {minus_count} from {xn} to LOOP_GN")
     copy = folder / f"{flat.cell}_loop.spice"
@@ -523,7 +573,7 @@ def measure(options):
     # run the two injections
     deck = folder / "loop.sp"
     write_deck(deck, header.resolve(), copy.resolve(), flat.cell, subckt, flat.ports, vdd, vcm, rs, vt, xp, xn, corner,
-               limits)
+               limits, bias)
     progress(f"ngspice -b {deck}: VDD {vdd:g} V, Vcm {vcm:g} V, Rs {rs:g} ohm, test voltage +-{vt:g} V")
     progress(f"operating point within {limits.iterations} iterations, or {limits.gmin_steps} gmin steps"
              f" and then {limits.source_steps} source steps of {limits.step_iterations} iterations each")

@@ -30,6 +30,9 @@ FIGURES = {
     "vcm": "vcm_v", "hysteresis": "hyst_mv", "pd": "t90_ns", "startup": "ion_ratio", "step": "overshoot_pct",
 }
 
+# Copies of dc and ac on amp_pfb and amp_open with their own bias
+EXTRACTED_FIGURES = {"dc_x": "gain_enh_db", "ac_x": "gbw_ghz"}
+
 
 class Run:
     def __init__(self, process):
@@ -167,7 +170,7 @@ def refused(bench, netlist, words):
     """A case: the bench exits non-zero or prints no figure, for the given reason."""
     def check():
         run = run_bench(bench, netlist)
-        name = FIGURES[bench]
+        name = {**FIGURES, **EXTRACTED_FIGURES}[bench]
         printed = [value for value in run.numbers(name) if value is not None]
         good = (run.code != 0 or not printed) and run.said(words)
         shown = printed or ("printed with no value" if name in run.printed else "not printed")
@@ -288,7 +291,7 @@ def case_power_cm_scale():
 def case_one_input_level():
     # every bench that takes cm_scale places its inputs by power.sp's lines
     lines = {}
-    for bench in ("power", "dc", "ac", "step"):
+    for bench in ("power", "dc", "ac", "step", "dc_x", "ac_x"):
         text = (BENCHES / f"{bench}.sp").read_text()
         lines[bench] = re.findall(r"^\.param (?:cm_scale|scaled|vcm) = .*$", text, re.MULTILINE)
     good = len(lines["power"]) == 3 and all(found == lines["power"] for found in lines.values())
@@ -323,7 +326,7 @@ def same_as_section(bench, netlist, names):
 CASES_RUN = [
     ("power: 1.000 mA stand-in", reads("power", "power_1ma.sp", "idd_ma", 1.0, 0.001)),
     ("power: inputs at 1.377 V and scaled to 1.5147 V at 1.98 V", case_power_cm_scale),
-    ("power, dc, ac and step: one input level", case_one_input_level),
+    ("power, dc, ac, step, dc_x and ac_x: one input level", case_one_input_level),
 
     ("offset: Vos = +2 mV", reads("offset", "offset_plus2.sp", "vos_mv", 2.0, 0.01)),
     ("offset: Vos = -2 mV", reads("offset", "offset_minus2.sp", "vos_mv", -2.0, 0.01)),
@@ -341,6 +344,11 @@ CASES_RUN = [
     ("ac: gain 15, pole at 318.31 MHz", reads("ac", "ac_one_pole.sp", "gbw_ghz", 4.7746, 0.01)),
     ("ac: h_dc_ac and f3db_mhz", case_ac_pole),
     ("ac: no pole below 100 GHz", refused("ac", "ac_no_pole.sp", "out of interval")),
+
+    ("dc_x: gain 15 over 6, each from its own bias", reads_within("dc_x", "dc_x_enhance.sp", "gain_enh_db", 7.9588, 0.01)),
+    ("ac_x: gain 15, pole at 318.31 MHz, from its bias", reads("ac_x", "ac_x_one_pole.sp", "gbw_ghz", 4.7746, 0.01)),
+    ("dc_x: no amp_pfb", refused("dc_x", "dc_enhance.sp", "unknown subckt")),
+    ("ac_x: no amp_pfb", refused("ac_x", "ac_one_pole.sp", "unknown subckt")),
 
     ("vcm: 0.42 V + 0.3 * VCM", reads_within("vcm", "vcm_converges.sp", "vcm_v", 0.6, 1e-6)),
     ("vcm: current through R1 at the fixed point", reads("vcm", "vcm_converges.sp", "ir1_ua", 6.0, 0.001)),

@@ -215,6 +215,23 @@ def case_stiff_step_iterations():
     return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 142 iterations a step, want 0.6 within 1 %"
 
 
+def bias_arguments(cell="bias_ideal", netlist="bias_ideal.sp"):
+    return ("--cell", "amp_pfb", "--vcm", "1.2", "--bias", cell, "--bias-netlist", str(CASES / netlist))
+
+
+def case_biased():
+    run = run_bench("biased_t048.sp", bias_arguments())
+    instances = re.findall(r"^X(?:BIAS|DUT) .*", run.text("loop.sp"), re.MULTILINE)
+    want = ["XBIAS 0 NCAS VDD PD NBIAS bias_ideal", "XDUT INP INN OUTP OUTN NBIAS NCAS PD VDD 0 LOOP_VT amp_pfb_loop"]
+    return instances == want and near(run.abeta(), 0.48, 0.01), f"{instances}, abeta {run.abeta()}, want 0.48"
+
+
+def case_bias_unused():
+    run = run_bench("flat_t06.sp", ("--vcm", "1.2", "--bias", "bias_ideal", "--bias-netlist", str(CASES / "bias_ideal.sp")))
+    placed = "XBIAS 0 NCAS VDD PD NBIAS bias_ideal" in run.text("loop.sp")
+    return placed and near(run.abeta(), 0.6, 0.01), f"bias placed {placed}, abeta {run.abeta()}, want 0.6"
+
+
 # Refused cases: name, netlist, options, changes, expected words in the message
 
 REFUSED = [
@@ -279,6 +296,20 @@ REFUSED = [
      "--source-steps is 1, below 2"),
     ("--source-steps garbled", "flat_t06.sp", {"arguments": ("--vcm", "1.2", "--source-steps", "ten")},
      "--source-steps is ten, not a positive integer"),
+    ("bias ports and no --bias", "biased_t048.sp", {"arguments": ("--cell", "amp_pfb", "--vcm", "1.2")},
+     "bias port NBIAS, so the bench needs --bias"),
+    ("--bias without --bias-netlist", "biased_t048.sp",
+     {"arguments": ("--cell", "amp_pfb", "--vcm", "1.2", "--bias", "bias_ideal")}, "go together"),
+    ("--bias-netlist without --bias", "biased_t048.sp",
+     {"arguments": ("--cell", "amp_pfb", "--vcm", "1.2", "--bias-netlist", str(CASES / "bias_ideal.sp"))},
+     "go together"),
+    ("bias netlist missing", "biased_t048.sp", {"arguments": bias_arguments(netlist="missing.sp")}, "is not a file"),
+    ("no such bias subcircuit", "biased_t048.sp", {"arguments": bias_arguments(cell="bias_cgm")},
+     "defines no .subckt bias_cgm"),
+    ("bias cell without NCAS", "biased_t048.sp", {"arguments": bias_arguments(cell="bias_no_ncas")},
+     "bias_no_ncas has no port NCAS"),
+    ("bias cell with a stray port", "biased_t048.sp", {"arguments": bias_arguments(cell="bias_extra")},
+     "port IREF of the bias cell"),
     ("stiff branch, 3 source steps", "stiff.sp",
      {"arguments": ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--gmin-steps", "10",
                    "--source-steps", "3")},
@@ -337,6 +368,8 @@ CASES_RUN = [
     ("hierarchy reads as its flat twin", case_hierarchy),
     ("nested B source reads its block's node", case_nested_expression),
     ("source resistance adds to R1", case_source_resistance),
+    ("bias of ideal sources, T = 0.48", case_biased),
+    ("bias beside a cell without bias ports", case_bias_unused),
     ("--cm-scale 1", case_cm_scale),
     ("cm_scale from signoff's parameter", case_cm_scale_from_signoff),
     ("Rs from signoff's parameter", case_rs_from_signoff),
