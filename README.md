@@ -32,6 +32,8 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
 | `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`) |
 | `make drive KIT=sky130` | runs `char/drive.sp` with `signoff sim` at the CI corners and at both ends of the input common mode, and prints the block's input and output resistance and its input current (see `doc/block-sky130.md`, Driving the block) |
+| `make extracted-core KIT=sky130` | runs `loop_x`, `dc_x` and `ac_x` of `signoff/xcore_sky130.toml` with `signoff sim` at the CI corners, on the extracted `amp_pfb` and `amp_open` beside the schematic `bias_cgm` and then on the schematics, and prints T, the gain enhancement and GBW of both side by side (`JOBS` sets signoff's cores); it is a characterisation, not a sign-off |
+| `make test-xcore-table` | runs `char/xcore_table.py`, the printer of that table, on hand-made run folders (part of `make unit`) |
 | `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
 | `signoff sim signoff/pfbamp_sky130.toml BENCH --schematic` | runs one bench of `benches/` on the schematic at the CI corners and 40 samples, while you work; it is not a sign-off |
 | `tuspa design --kit sky130` | chooses R1 and R2 from `design/sky130/core.csv` and writes `design/sky130/feedback.toml` (the core file comes from `make char`) |
@@ -420,6 +422,10 @@ The deck in `$SIGNOFF_DIR/loop.sp` includes `$SIGNOFF_HEADER` and the edited cop
 | `--step-iterations` | Newton iterations allowed to each gmin or source step | 200 |
 | `--gmin-steps` | gmin steps of one decade each, down to ngspice's gmin of 1 pS, or 1 for ngspice's dynamic gmin stepping | 1 |
 | `--source-steps` | equal source steps from zero to the full supplies | 50 |
+| `--bias` | bias cell that feeds the cell's NBIAS and NCAS, placed in the deck as XBIAS with its ports matched by name (NBIAS, NCAS, PD, VDD, VSS) | none |
+| `--bias-netlist` | file that defines the `--bias` cell, included in the deck | none |
+
+A cell with an NBIAS or NCAS port needs `--bias` and `--bias-netlist`, which go together. This is how you measure `amp_pfb` alone, whose netlist from signoff holds no bias, for example with `--cell amp_pfb --bias bias_cgm --bias-netlist build/views/sky130/bias_cgm.spice`. A missing file, a file without the cell, and a bias cell with a port missing or one outside those five are refused.
 
 A row's `at = { rs = 25 }` or `at = { cm_scale = [0, 1] }` reaches the bench as `SIGNOFF_RS` or `SIGNOFF_CM_SCALE`, which the two options take as their defaults, so the rows loop_gain_rs and input_cm_loop run the same bench entry as loop_gain. A `--cm-scale` outside 0 to 1 is refused.
 
