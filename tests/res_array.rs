@@ -481,3 +481,10 @@ fn track_space_limits() {
     refused("track-space-under", &["res_track_space_under"], "sky130", "track_space = 0.135 um is under the kit's least metal-2 space 0.14 um (m2.2)");
     refused("track-space-off-grid", &["res_track_space_off_grid"], "sky130", "track_space = 0.142 um is off the 5 nm grid");
 }
+
+#[test]
+fn track_width_limits() {
+    accepted("track-width-min", &["res_track_width_min"]);
+    refused("track-width-under", &["res_track_width_under"], "sky130", "track_width = 0.275 um is under the 0.28 um that a via2 needs on metal 2 (via2.1a + 2 x via2.4)");
+    refused("track-width-off-grid", &["res_track_width_off_grid"], "sky130", "track_width = 0.282 um is off the 5 nm grid");
+}

@@ -31,6 +31,8 @@ pub struct ResArray {
     pub feedback: Option<String>,
     /// Space between the metal-2 tracks beside the heads, um (default: the kit's least).
     pub track_space: Option<f64>,
+    /// Width of those tracks, um (default: the least that holds a via2).
+    pub track_width: Option<f64>,
     pub resistor: Vec<Resistor>,
 }
 
@@ -77,6 +79,7 @@ pub struct Checked {
     pub w: Nm,
     pub l: Nm,
     pub track_space: Nm,
+    pub track_width: Nm,
     pub strips: Vec<Strip>,
     pub ports: Vec<String>,
     /// Pattern as given or as made from the strip counts.
@@ -183,7 +186,25 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
             space
         }
     };
-    Ok(Checked { w, l, track_space, strips, ports, pattern })
+    let via2 = kit.routing.cut(1);
+    let least = (r.via_size.value + 2 * r.met2_via_enclosure.value).max(via2.size.value + 2 * via2.below.value);
+    let track_width = match desc.track_width {
+        None => least,
+        Some(value) => {
+            let width = um_to_nm(value, r.grid.value, "track_width")?;
+            if width < least {
+                return Err(Error::new(format!(
+                    "track_width = {} um is under the {} um that a via2 needs on metal 2 ({} + 2 x {})",
+                    fmt_um(width),
+                    fmt_um(least),
+                    via2.size.name,
+                    via2.below.name
+                )));
+            }
+            width
+        }
+    };
+    Ok(Checked { w, l, track_space, track_width, strips, ports, pattern })
 }
 
 /// Where a resistor's strips come from.
@@ -473,7 +494,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
 
     // tracks wide enough for a via2 anywhere along them, so a block can land on any port track
     let via2 = kit.routing.cut(1);
-    let track = (via + 2 * r.met2_via_enclosure.value).max(via2.size.value + 2 * via2.below.value);
+    let track = checked.track_width;
     let track_pitch = track + checked.track_space;
     let stub = via + 2 * r.met1_via_enclosure.value;
     let mut out = Layout::new(&desc.name);

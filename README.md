@@ -210,6 +210,7 @@ strips = "r1_strips"
 | `pattern` | one token a strip, left to right, with `d` for a dummy strip (left out when the resistors give `strips`) |
 | `feedback` | path of the feedback file relative to where you run tuspa (normally the project's root), given exactly when a resistor names a key |
 | `track_space` | space between the rows of metal-2 tracks beyond the heads, µm (optional; at least 0.14, m2.2) |
+| `track_width` | width of those tracks, µm (optional; at least 0.28, the via2 and its metal-2 enclosure) |
 | `[[resistor]]` `name`, `ends` | token of the resistor and its two end nets |
 | `[[resistor]]` `connect` | `series` or `parallel` |
 | `[[resistor]]` `strips` | the value in strips (an even or odd count, or a fraction such as 4.5), or `"r1_strips"` or `"r2_strips"` to take it from the feedback file |
@@ -245,7 +246,7 @@ The width rule follows Magic's tech file, which extracts only those five widths 
 
 ## res_array
 
-The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. Tracks that do not overlap share a row, the shortest nearest the heads, and rows stand `track_space` apart (0.14 µm, m2.2, unless the description gives more). Tracks are wide and long enough for a via2 anywhere along them, so a block can land on every port track from metal 3. When the pattern is made from strip counts, the series runs are spread over the array and the groups of parallel strips stand next to the middle, so that the tracks joining a group's heads stay short. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
+The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. Tracks that do not overlap share a row, the shortest nearest the heads, and rows stand `track_space` apart (0.14 µm, m2.2, unless the description gives more). Tracks are `track_width` wide (0.28 µm unless the description gives more), and a wider track lowers the resistance of a long series link. Tracks are wide and long enough for a via2 anywhere along them, so a block can land on every port track from metal 3. When the pattern is made from strip counts, the series runs are spread over the array and the groups of parallel strips stand next to the middle, so that the tracks joining a group's heads stay short. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
 
 | port | function |
 |---|---|
