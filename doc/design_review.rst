@@ -67,9 +67,11 @@ Findings of the design review
        PD. ``benches/pd.sp`` holds both inputs at 1.367 V and prints
        ``ipd_ua``, at most 1.29 nA at the three CI corners in
        ``signoff run signoff/pfbamp_sky130.toml`` (see
-       ``doc/block-sky130.md``). Not yet after extraction: the row
-       ``pfbamp_sky130:spec:powerdown_current`` stays in
-       ``signoff/pending`` until the layout exists (issues 17 and 18).
+       ``doc/block-sky130.md``). The header is laid out in ``amp_core`` as a
+       PMOS row of its own in an n-well inside an n-tap ring on VDD, and
+       signoff's lvs matches it. Not yet after extraction of the whole block:
+       the row ``pfbamp_sky130:spec:powerdown_current`` stays in
+       ``signoff/pending`` until ``pfbamp`` has a layout (issue 18).
    * - 2
      - The loop-gain bench can read a latched loop as stable.
      - The fault ``r2_cut`` sets T = 1.3. With the broken gates biased at the
@@ -93,8 +95,11 @@ Findings of the design review
        ``hysteresis_rs`` and its kin run it with 25 Ω a side. The fault
        ``r2_cut`` (R2 cut to 4 strips a side, T 1.335 to 1.436 over the 77
        corners at 0715790) must fail ``spec:loop_gain/schematic`` in
-       signoff's faults check. Not yet after extraction (issues 17 and
-       18).
+       signoff's faults check. On the extracted ``amp_pfb`` (``make
+       extracted-core``) the bench moves all 20 gates of each side from
+       the RC-extracted nets ``xcore_xp`` and ``xcore_xn``. Not yet after
+       extraction of the whole block, and ``r2_cut`` still fails the
+       schematic item (issue 18).
    * - 3
      - The gate node sets GBW, and the offset area makes it worse.
      - The review reports about 10 mV·µm for σ(ΔVgs) from a mismatch run on
@@ -1097,17 +1102,28 @@ Changes made while building
    * - 27
      - The extraction moves T and the GBW far more than the chooser's
        allowance.
-     - See ``doc/block-sky130.md``, Extracted core. Wiring and the resistor
-       heads raise RL, R1 and R2 by 11 to 15 %, so T of the extracted
-       ``amp_pfb`` with the schematic bias rises, and the coupling of the
-       long array tracks and the pair's columns loads XP, XN, OUTP and
-       OUTN. The chooser held 0.005 of T and 10 % of GBW for extraction.
+     - With the schematic bias, the extracted ``amp_pfb`` reads T of 0.740
+       to 0.781 and GBW of 1.03 to 1.37 GHz at the CI corners, against
+       0.645 to 0.694 and 2.24 to 3.05 GHz on the schematic
+       (``doc/block-sky130.md``, Extracted core). Wiring and the heads'
+       contact resistance raise RL, R1 and R2 by 9, 11 and 6 %, and the
+       wiring capacitance of the resistor chains' inner nodes, of the
+       outputs and of the gates cuts GBW. The schematic views carry no
+       diffusion areas, so the sizing never saw the fingers' junction
+       capacitance. The chooser held 0.005 of T and 10 % of GBW for
+       extraction.
      - High
-     - Not yet. Issue 18 extracts the bias with it (R0's strips take the
-       same head resistance, which moves gm back by much of the same
-       factor), and mends the layout or the sizing where a row misses.
-     - The table in ``doc/block-sky130.md`` (``make extracted-core``,
-       ``make wiring``), and the spec rows' reasons in ``signoff/pending``.
+     - In part. The array's groups of parallel strips stand next to the
+       middle, its tracks share rows and are 0.8 µm wide, and the pair's
+       drains run beside the other gate, which took T at tt from 0.806 to
+       0.766 and GBW from 0.976 to 1.188 GHz against the first layout.
+       Issue 18 extracts the bias with the core, and must mend the layout
+       or the sizing where a row misses: for example an array in more than
+       one row, schematic views with the fingers' diffusion areas, and an
+       extraction term in the chooser's budget taken from these runs.
+     - ``make extracted-core`` and ``make wiring`` (tables in
+       ``doc/block-sky130.md``), and the spec rows' reasons in
+       ``signoff/pending``.
    * - 28
      - The block router joins each net's columns by straight runs only.
      - A fixed pin whose run to the net's run across meets another net's run

@@ -2,7 +2,7 @@
 
 `pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 the block exists as a schematic only. Its SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction, so they stay open in `signoff/pending` until the layout is drawn (issues 17 and 18). `doc/study-sky130.md` records how the block was sized.
+On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS (see Layout), while `bias_cgm` and the top cell `pfbamp` are schematics only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). The extracted core misses the loop-gain and GBW rows with the schematic bias (see Extracted core). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
@@ -69,6 +69,34 @@ The bias is a beta multiplier. MN1 and MN2 share the gate NG, MN2 is K = 11 time
 The start-up needs no supply edge. While NG is low, su_pull lifts SU, and su_inject pulls PG down until the loop conducts and su_sense, gated by NG, pulls SU back to about 18 mV. With PD high every bias node is held at its zero-current state and su_pull is off, so the start-up draws nothing.
 
 At tt the tail's bottom fingers have 0.269 V across them against a saturation voltage of 0.158 V, and its cascode fingers 0.292 V against 0.160 V (`make hand-checks`). At 1.62 V the margin is gone at some corners. `char/headroom.sp` reads VDS against VDSAT of every cascoded finger over the grid at both ends of the input common mode, and finds MC2 and, with the inputs at the scaled level, the tail's cascode in triode at the hot corners, while the bottom devices that set the currents stay saturated. Every row holds there (`doc/study-sky130.md`, Headroom).
+
+## Layout
+
+`amp_core` is laid out by `tuspa build` from the `[layout]` table of `block/sky130/amp_core.toml`. The cells stand in four tiers on one vertical axis: the load header, the resistor array of RL, R1 and R2, the pair under the middle of the array, and the tail mirror. Each cell sits in its own guard ring. The header is a PMOS row of its own (8 fingers of 5/0.15 µm) in an n-well inside an n-tap ring on VDD, and its source joins the ring. `amp_pfb` and `amp_open` each place `amp_core` alone, and `amp_pfb` adds the two runs that join FP to OUTP and FN to OUTN across the array.
+
+![amp_pfb](pictures/amp_pfb.png)
+
+The primitives offer their ports on metal 2. The pair runs its gate and drain straps up through its ring and its source straps down, and the tail runs OUT up and IN and VC down. The array's tracks beside the strip heads are wide enough for a via2 anywhere along them, and `amp_core` makes them 0.8 µm wide and 1 µm apart (`track_width`, `track_space`), so that long series links lose less and couple less. Tracks that do not overlap share a row, and the groups of parallel strips stand next to the middle of the array. The block wires above the primitives, so nothing it draws touches their own metal.
+
+| level | use |
+|---|---|
+| metal 1 | bridges that join the VSS rings of the array, the pair and the tail |
+| metal 2 | pins of the primitives |
+| metal 3 | runs up and down, 0.33 µm wide, one for each column of a net's pins |
+| metal 4 | runs across that join a net's columns, kept 1.3 µm from other runs where there is room |
+
+XP and XN, OUTN and OUTP, and FN and FP are routed as mirror images about the axis. Each gate and each drain of the pair rises straight to its track in the array, so R1's and R2's ends meet the pair's gates directly above them. R2's ends at XP and XN also sit on the first strips of the array, at its left end, and a run across on metal 4 joins each to the middle. Those two runs are alike in length but not mirror images, because the array places both strips at the same end. Every port has a label in the top cell, on a run of its net or on a copy of one of its pins.
+
+| check | amp_core | amp_pfb | amp_open |
+|---|---|---|---|
+| drc (KLayout deck and Magic full rules) | pass | pass | pass |
+| lvs | pass, 166 devices and 11 ports | pass, 166 devices and 9 ports | pass, 166 devices and 9 ports |
+| pex (`parasitics = "rc"`) | pass, 567.3 fF of wiring | pass, 571.0 fF | pass, 567.3 fF |
+| lef | pass | pass | pass |
+| geometric check | pass (pair, array, tail) | pass | pass |
+| size | 191.54 × 109.035 µm | 191.54 × 109.035 µm | 191.54 × 109.035 µm |
+
+These come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f. The array sets the size: its 62 strips of 2.85 µm stand in one row 191.5 µm long, so the block is far above the 2500 µm² stretch row, which issue 18 measures on `pfbamp`.
 
 ## Input common mode
 
@@ -227,6 +255,41 @@ The 40 Monte Carlo samples run at tt with signoff's fixed seeds.
 
 Over 1000 samples T had a mean of 0.6712 and a sigma of 0.0122, and 0.6966 and 0.0126 with 25 Ω, and no sample read above 0.740 (`doc/study-sky130.md`, Driver resistance). The 40 samples are a draw that changes whenever the netlist gains or loses a device, so these figures differ from those of earlier sizings by more than the sizing alone explains.
 
+## Extracted core
+
+signoff judges a row on `pfbamp`, which has no layout yet, so it still simulates the schematic of the whole block. You read the extracted core with `make extracted-core KIT=sky130`, a characterisation and not a sign-off. It runs `signoff/xcore_sky130.toml`, whose benches `loop_x`, `dc_x` and `ac_x` place the extracted `amp_pfb` (and `amp_open`) beside the schematic `bias_cgm`, at the CI corners, and then the same benches on the schematics. The extraction is Magic's with wire resistance (`parasitics = "rc"`).
+
+The table comes from `make extracted-core KIT=sky130 JOBS=6` at commit 29a626f. The limits are at most 0.75 for T, at least 6 dB for the gain enhancement and at least 2 GHz for GBW.
+
+| corner | T, schematic | T, extracted | gain enhancement, schematic (dB) | gain enhancement, extracted (dB) | GBW, schematic (GHz) | GBW, extracted (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 0.6714 | 0.7663 | 6.98 | 9.78 | 2.620 | 1.188 |
+| slow | 0.6695 | 0.7481 | 7.00 | 9.33 | 2.281 | 1.042 |
+| fast | 0.6713 | 0.7806 | 6.97 | 10.34 | 3.048 | 1.366 |
+| ff_high_1v98_80c | 0.6940 | 0.7775 | 7.58 | 10.25 | 2.277 | 1.056 |
+| ss_low_1v62_0c | 0.6451 | 0.7497 | 6.35 | 9.28 | 3.043 | 1.344 |
+| ss_low_1v62_80c | 0.6447 | 0.7404 | 6.40 | 9.13 | 2.990 | 1.315 |
+| fs_high_1v62_80c | 0.6742 | 0.7532 | 7.12 | 9.49 | 2.241 | 1.032 |
+| ss_low_1v98_80c | 0.6640 | 0.7672 | 6.77 | 9.84 | 3.053 | 1.342 |
+| tt_1v62_27c | 0.6637 | 0.7549 | 6.82 | 9.50 | 2.598 | 1.179 |
+
+The extracted core misses the loop-gain row at six of the nine CI corners (0.740 to 0.781) and the GBW row at every one (1.03 to 1.37 GHz), and meets the gain row with room. Two causes stand behind the numbers.
+
+- **Resistance.** Wire resistance and Magic's contact resistance of the strip heads, which the kit's resistor model already holds once, raise RL, R1 and R2. A scratch reduction of the resistor network of the extracted `amp_pfb` at 29a626f, with 258 Ω a strip, gave RL 1266 Ω, R1 647 Ω and R2 4097 Ω against 1161, 581 and 3870 Ω, so 9, 11 and 6 % more. R0 stays a schematic in this run, so gm·RL and T rise. R0's strips take the same heads, so the extracted bias will pull gm back by part of that factor, but R1 gains more than R2, and that part does not cancel. The chooser's allowance of 0.005 of T for extraction covers neither.
+- **Capacitance.** The wiring loads every node of the resistor chains, not only XP, XN, OUTP and OUTN. At tt, a copy of the extracted netlist of `ac_x` with C elements taken out by net read 1.19 GHz as extracted, 2.20 GHz with no wiring capacitance at all, 1.75 GHz without that of the 42 inner nodes of R1, R2 and RL (296 fF), 1.36 GHz without that of OUTP and OUTN (102 fF), and 1.31 GHz without that of XP and XN (85 fF). These runs edited copies of the run folder by hand and are not part of the project. The rest of the way to 2.62 GHz lies in the higher T and in the devices themselves: the extracted fingers carry their drain and source areas (`ad`, `as`, `pd`, `ps`), and the schematic's do not, so only the extraction has their junction capacitance.
+
+`make wiring KIT=sky130` extracts the three cells and sums the wiring capacitance of the signal nets with `char/wiring.py`. The figures are in fF, at commit 29a626f.
+
+| cell | XP | XN | OUTP | OUTN | XP to XN | OUTP to OUTN | all nets |
+|---|---|---|---|---|---|---|---|
+| `amp_core` | 47.4 | 45.2 | 47.1 | 46.5 | 8.8 | 4.1 | 567.3 |
+| `amp_pfb` | 47.8 | 45.8 | 55.4 | 51.5 | 8.8 | 4.6 | 571.0 |
+| `amp_open` | 47.4 | 45.2 | 47.1 | 46.5 | 8.8 | 4.1 | 567.3 |
+
+In `amp_pfb`, XP's largest partner is VSS (14.8 fF), then XN and OUTN (8.8 and 8.3 fF), and 14.3 fF goes to other nets, most of it to the pair's source TAIL. OUTP sends 33.3 fF to other nets, most of it to TAIL between the pair's drain and source columns. The sum over all C elements of `amp_pfb` from `char/wiring.py` (570.952 fF) equals signoff's own figure `amp_pfb.wiring_fF` (570.952 fF, `signoff run signoff/pfbamp_sky130.toml --only pex` at 29a626f), which is the second computation behind this figure.
+
+The layout already holds the cheaper cures. Against this issue's first layout, groups of parallel strips next to the middle of the array and tracks that share rows took XP from 63.7 to 47.8 fF and OUTP in `amp_pfb` from 76.4 to 55.4 fF, and 0.8 µm tracks took T at tt from 0.832 to 0.766. The pair's drains run beside the other device's gates, so that their coupling is not multiplied by the gain. Wider tracks than 0.8 µm bought little T (0.757 at 1.5 µm) and cost GBW (1.15 GHz). What is left is for issue 18: the array's length (62 strips in one row of 191.5 µm), the finger columns of the pair, schematic views that carry the fingers' diffusion areas, and a sizing that holds T and GBW with the extracted values.
+
 ## Hand checks
 
 Each kind of figure that signoff does not re-simulate in another way is compared once with a hand calculation. The decks are in `tests/cases/spice/`, and `make hand-checks` runs them at tt and fails when a comparison misses its tolerance.
@@ -258,4 +321,4 @@ The step's rise time is compared with the ac bench's bandwidth by `tests/hand_st
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issues 17 and 18). The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core misses the loop-gain row and the GBW row at every CI corner (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the bias. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
