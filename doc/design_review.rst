@@ -585,7 +585,9 @@ repeat that run, and its CI corners do not include those two.
        ``tap_cut_under_strap`` in ``tests/test_geometry.py``. It removes a
        0.2 µm slice of the tap of a pair's ring, placed in a sketched
        block, under intact li and metal 1, and the check must fail reading
-       "tap is one polygon with 0 holes". ``make check-geometry`` runs the
+       "tap is one polygon with 0 holes". The same cut in the pair of the
+       built ``amp_core`` (case "built amp_core with the pair's tap cut
+       under its straps") must fail the same way. ``make check-geometry`` runs the
        block-level check on every block with a layout: ``amp_core``,
        ``amp_pfb`` and ``amp_open``, each with its pair, array and tail
        mirror, all passing.

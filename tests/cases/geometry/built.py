@@ -31,3 +31,42 @@ CASES = [
          built("tests/cases/res_feedback_fraction.toml", "res_feedback_fraction"), "pass",
          "MA-PA (16 strips) 28450 nm, MB-PB (16 strips) 28450 nm"),
 ]
+
+
+AMP_CORE_INSTANCES = ["--instance", "pair_abba:amp_pair", "--instance", "res_array:amp_res", "--instance", "mirror_cascode:amp_tail"]
+
+
+def built_core(tap_cut=False):
+    def prepare(folder):
+        # build amp_core from the project's own description and chooser file
+        subprocess.run([str(TUSPA), "build", "--kit", "sky130", "--out", folder, "block/sky130/amp_core.toml"], cwd=ROOT,
+                       check=True, capture_output=True)
+        path = Path(folder) / "gds" / "sky130" / "amp_core.gds"
+        if tap_cut:
+            cut_pair_tap(path)
+        return ["--kit", "sky130", "--kind", "block", *AMP_CORE_INSTANCES, "--cell", "amp_core", str(path)]
+    return prepare
+
+
+def cut_pair_tap(path):
+    """Remove a 0.2 um slice of the left side of the pair's ring tap at half its height, leaving its li and metal 1 whole."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    pair = layout.cell("amp_pair")
+    tap = layout.layer(65, 44)
+    box = pair.bbox()
+    region = db.Region(pair.shapes(tap))
+    middle = (box.bottom + box.top) // 2
+    slice_ = db.Region(db.Box(box.left, middle - 100, box.left + 2000, middle + 100))
+    pair.shapes(tap).clear()
+    pair.shapes(tap).insert(region - slice_)
+    layout.write(str(path))
+
+
+CASES += [
+    # the block itself, with and without a cut in the pair's tap under its intact straps
+    Case("built amp_core", built_core(), "pass", "amp_pair at"),
+    Case("built amp_core with the pair's tap cut under its straps", built_core(tap_cut=True), "fail",
+         "tap is one polygon with 0 holes"),
+]

@@ -378,7 +378,7 @@ You can compare the centroids that the check prints with a hand calculation. In 
 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws 77 small cells and the blocks of 20 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
+`tests/test_geometry.py`, run by `make unit`, draws 77 small cells and the blocks of 20 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `block/sky130/amp_core.toml` and proves its pair, array and tail, once as built and once with a 0.2 µm slice cut from the pair's ring tap under its intact li and metal 1, which must fail. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
 
 ### Blocks
 
