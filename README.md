@@ -330,22 +330,22 @@ Every limit has a case just past it and one just inside it in `tests/cases/block
 
 ## Sign-off on SKY130
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit dc75d61, whose views equal the committed ones.
+These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f, whose views equal the committed ones.
 
 | check | pair_abba | mirror_cascode | mirror_cascode_p | res_array | guard_ring |
 |---|---|---|---|---|---|
 | drc (KLayout deck and Magic full rules) | pass | pass | pass | pass | pass |
 | lvs | pass, 20 devices and 6 ports | pass, 26 devices and 4 ports | pass, 18 devices and 4 ports | pass, 6 devices and 5 ports | open (see below) |
-| pex | pass, 22.8 fF of wiring | pass, 35.5 fF | pass, 39.8 fF | pass, 8.1 fF | pass, 0 fF |
+| pex | pass, 23.4 fF of wiring | pass, 36.2 fF | pass, 40.5 fF | pass, 7.9 fF | pass, 0 fF |
 | lef | pass, 6 pins | pass, 4 pins | pass, 4 pins | pass, 5 pins | pass, 1 pin |
 | geometric check | pass | pass | pass | pass | pass |
-| area | 80.353 µm² | 135.43 µm² | 104.41 µm² | 131.56 µm² | 24.705 µm² |
+| area | 89.635 µm² | 161.01 µm² | 121.66 µm² | 122.79 µm² | 24.705 µm² |
 
-signoff's faults check caught all three planted faults of the geometric check in the same run.
+`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (166 devices each), pex with wire resistance (567.3, 571.0 and 567.3 fF of wiring) and lef, and the geometric check proves their pair, array and tail. Each takes 20885 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults in the same run.
 
-The block has no layout yet, so signoff simulates its schematic. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row.
+`bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
 
-The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
+The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `signoff sim signoff/xcore_sky130.toml dc_x --schematic` gives the all-schematic figure, at least 6.23 dB at every CI corner at both ends of the input common mode.
 
 ## Geometric check
 
