@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring extracted-core test-xcore-table pending bench corners pictures clean
+.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring extracted-core test-xcore-table check-gain-schematic pending bench corners pictures clean
 
 all: views
 
@@ -28,7 +28,7 @@ views: tuspa
 	@echo "views: sg13g2 is not built yet (signoff/pending: tuspa:kit:sg13g2)"
 
 # Run every test and the sign-off
-test: unit views pending signoff check-empty-cells check-geometry hand-checks
+test: unit views pending signoff check-empty-cells check-gain-schematic check-geometry hand-checks
 
 unit: tuspa test-loop test-benches test-char test-xcore-table
 	$(CARGO) test --locked
@@ -39,6 +39,7 @@ unit: tuspa test-loop test-benches test-char test-xcore-table
 	$(PYTHON_EXE) tests/test_geometry.py
 	$(PYTHON_EXE) tests/test_render.py
 	$(PYTHON) tests/test_wiring.py
+	$(PYTHON) tests/test_gain_schematic.py
 
 # Run the loop-gain bench on hand-made netlists of ideal parts
 test-loop:
@@ -82,6 +83,14 @@ extracted-core: views
 
 signoff: views
 	signoff run $(CONFIG)
+
+# Stand in for the gain items that signoff reads with the extracted amp_open: the dc bench on schematics only
+check-gain-schematic: views
+	@corners=$$($(PYTHON) -c 'import sys, tomllib; print(",".join(c["name"] for f in sys.argv[1:] for c in tomllib.load(open(f, "rb"))["corner"]))' signoff/pfbamp_$(KIT).limits.toml signoff/corners_$(KIT)_ci.toml) || exit 1; \
+	echo "check-gain-schematic: corners $$corners"; \
+	rm -rf build/signoff/gain_schematic; \
+	signoff sim signoff/xcore_$(KIT).toml dc_x --schematic --corner $$corners --at cm_scale=0,1 --samples 0 -j $(JOBS) --out build/signoff/gain_schematic > build/signoff/gain_schematic.txt 2>&1 || { tail -20 build/signoff/gain_schematic.txt; exit 1; }; \
+	$(PYTHON) char/gain_schematic.py --runs build/signoff/gain_schematic --corners $$corners --min-db 6
 
 # Run the sign-off at the thesis's whole grid and the crossings too
 corners: views

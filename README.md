@@ -23,9 +23,10 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make` | builds the views and the corner grid of every kit into `build/` (SG13G2 is not built yet) |
-| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
+| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the all-schematic gain check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make pictures` | renders `doc/pictures/CELL.png` of every cell in `PICTURES` from its built GDS with `doc/pictures/render.py` (see `doc/pictures/README.md`) |
+| `make check-gain-schematic` | runs the dc bench on schematics only at the CI corners and both input levels and fails when the gain enhancement is under 6 dB, which stands in for the gain items that signoff reads with the extracted `amp_open` (`tests/test_gain_schematic.py` is part of `make unit`) |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives inside every block that has a layout |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
@@ -345,7 +346,7 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 
 `bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
 
-The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `signoff sim signoff/xcore_sky130.toml dc_x --schematic` gives the all-schematic figure, at least 6.23 dB at every CI corner at both ends of the input common mode.
+The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `make check-gain-schematic`, part of `make test`, stands in: it runs `dc_x` of `signoff/xcore_sky130.toml` on schematics only at the CI corners and both input levels, and `char/gain_schematic.py` fails when the least gain enhancement is under 6 dB (it read 6.23 dB at ss with low passives, 1.62 V, 80 °C, at the scaled level).
 
 ## Geometric check
 
