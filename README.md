@@ -262,7 +262,7 @@ The SPICE view has one instance per strip, dummies included (for example `XRD1 V
 
 ## Describing a block
 
-A block joins primitives, other blocks and single kit transistors into one subcircuit. Blocks have no layout yet, so `tuspa build` writes only their SPICE view. You keep block descriptions in `block/KIT/`, where `tuspa build --kit KIT` reads them after the primitives in `prim/KIT/`. A file whose `kind` is `block` is read as a block wherever it lies, so you can also name it on the command line. The blocks are resolved once every file has been read, so an instance can name a cell from any file of the same build.
+A block joins primitives, other blocks and single kit transistors into one subcircuit. A block with a `[layout]` table is also laid out (see Laying out a block), and `tuspa build` then writes its GDS and LEF beside its SPICE view. A block without one gets its SPICE view only. You keep block descriptions in `block/KIT/`, where `tuspa build --kit KIT` reads them after the primitives in `prim/KIT/`. A file whose `kind` is `block` is read as a block wherever it lies, so you can also name it on the command line. The blocks are resolved once every file has been read, so an instance can name a cell from any file of the same build.
 
 ```toml
 kind = "block"
@@ -309,7 +309,7 @@ The whole case, with its feedback resistors, tail and loads, is `tests/cases/blo
 | `[[device]]` `w`, `l` | finger width and gate length, µm |
 | `[[device]]` `fingers` | number of fingers, each written as its own instance |
 
-A primitive of a block is built with every check of its own kind, but only its netlist is kept for now. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block, counting every kit device at every level below it.
+A primitive of a block is built with every check of its own kind. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block without a layout, or `tuspa: amp_core: 166 devices (block), 191.54 x 109.035 um` for one with a layout, counting every kit device at every level below it.
 
 You are refused, with a message and a non-zero exit, when:
 
@@ -328,6 +328,36 @@ You are refused, with a message and a non-zero exit, when:
 - a primitive fails a check of its own kind (for a resistor array, also a check of its feedback file), with a message that names the block and the primitive.
 
 Every limit has a case just past it and one just inside it in `tests/cases/block/`.
+
+### Laying out a block
+
+```toml
+[layout]
+tiers = [["header"], ["res"], ["pair"], ["tail"]]
+mirror = [["XP", "XN"], ["OUTN", "OUTP"], ["FN", "FP"]]
+```
+
+| field | meaning |
+|---|---|
+| `tiers` | instance and device names, the top tier first and each tier left to right; every instance and device stands in exactly one tier |
+| `gap` | space between the cells, µm (default 3) |
+| `mirror` | pairs of nets whose wiring mirrors about the block's axis, the first net left of it |
+
+The tiers stand one below the other on one vertical axis, with the middle cell of a tier (or the gap between its middle two) on the axis. Every cell keeps its own guard ring. A device becomes a plain row of its fingers, named `BLOCK_DEVICE` (`amp_core_header`), with its gate strapped on the left and its drain on the right, in a p-tap ring on its body for an nfet and an n-tap ring in an n-well for a pfet. A source on the body's net joins the ring.
+
+The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
+
+You are also refused, with a message and a non-zero exit, when:
+
+- a tier names no instance or device of the block, a cell stands in two tiers or in none, or `[layout]` has a field it does not know,
+- `gap` is off the 5 nm grid,
+- `mirror` names a net that has no pin,
+- an instance places a block that has no layout,
+- a device's row would take the name of a cell that exists,
+- a supply ring has no ring of its net straight above or below it to bridge to, or a pin is too short for a via2,
+- a net cannot be wired (the router joins each net's columns by straight runs only, so a fixed pin whose run meets another net's run is refused; `tests/block_layout.rs` keeps such a case as a known miss).
+
+The cases are in `tests/cases/block_layout/`, and `tests/block_layout.rs` runs them.
 
 ## Sign-off on SKY130
 
