@@ -1135,3 +1135,34 @@ Changes made while building
      - Not yet: doglegs. ``amp_core``'s floorplan routes without them.
      - ``tests/block_layout.rs``, ``known_miss_header_drain_across_tiers``,
        listed as ``tuspa:test:header_across`` in ``signoff/pending``.
+   * - 29
+     - The gain items read the extracted ``amp_open`` beside the schematic
+       ``pfbamp``.
+     - The dc bench places ``amp_open`` itself as the reference of the
+       gain row. Once ``amp_open`` has a layout, signoff takes it from its
+       extraction while ``pfbamp`` stays a schematic, so
+       ``gain_enhancement/schematic`` read 5.54 dB and
+       ``input_cm_gain/schematic`` 5.46 dB at ss with low passives, 1.62 V,
+       0 °C, where the schematics read 6.35 and 6.29 dB.
+     - Medium
+     - Both items stay open with a reason that starts with "tool:".
+       ``make check-gain-schematic`` stands in: it runs ``dc_x`` of
+       ``signoff/xcore_sky130.toml`` on schematics only at the CI corners
+       and both input levels, and ``char/gain_schematic.py`` fails under
+       6 dB. Once ``pfbamp`` has a layout, both sides are extracted.
+     - ``make check-gain-schematic`` in ``make test``,
+       ``tests/test_gain_schematic.py``.
+   * - 30
+     - An extracted ``amp_open`` takes minutes for each DC point.
+     - Magic's extraction joins some pieces only by resistors of 1e12 Ω
+       and more, ngspice's dynamic gmin stepping fails on them, and true
+       gmin stepping took about 5 minutes for each dc run, which would
+       have taken CI past 60 minutes.
+     - Medium
+     - ``benches/dc.sp`` and ``benches/dc_x.sp`` shunt every node by 1 TΩ
+       (``.option rshunt``), which brought a run to 80 s. The gain did not
+       move (h_dc 14.1955 against 14.1954 at tt). The option stays out of
+       the other benches, because 1 TΩ on every node of an extracted
+       netlist would add to the power-down current.
+     - ``tests/test_benches.py`` (the dc bench's hand values), the CI time
+       in the closing note of issue 17.
