@@ -1157,12 +1157,16 @@ Changes made while building
      - Magic's extraction joins some pieces only by resistors of 1e12 Ω
        and more, ngspice's dynamic gmin stepping fails on them, and true
        gmin stepping took about 5 minutes for each dc run, which would
-       have taken CI past 60 minutes.
+       have taken CI past 60 minutes. The input_cm rows ran each bench at
+       the fixed level a second time, the same run as their base rows'.
      - Medium
      - ``benches/dc.sp`` and ``benches/dc_x.sp`` shunt every node by 1 TΩ
        (``.option rshunt``), which brought a run to 80 s. The gain did not
        move (h_dc 14.1955 against 14.1954 at tt). The option stays out of
        the other benches, because 1 TΩ on every node of an extracted
-       netlist would add to the power-down current.
+       netlist would add to the power-down current. The input_cm rows
+       run at the scaled level only (``at = { cm_scale = 1 }``), and the
+       base rows gain_enhancement, loop_gain, gbw and supply_current hold
+       the fixed level, with the same limits.
      - ``tests/test_benches.py`` (the dc bench's hand values), the CI time
        in the closing note of issue 17.

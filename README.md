@@ -462,7 +462,7 @@ The deck in `$SIGNOFF_DIR/loop.sp` includes `$SIGNOFF_HEADER` and the edited cop
 
 A cell with an NBIAS or NCAS port needs `--bias` and `--bias-netlist`, which go together. This is how you measure `amp_pfb` alone, whose netlist from signoff holds no bias, for example with `--cell amp_pfb --bias bias_cgm --bias-netlist build/views/sky130/bias_cgm.spice`. A missing file, a file without the cell, and a bias cell with a port missing or one outside those five are refused.
 
-A row's `at = { rs = 25 }` or `at = { cm_scale = [0, 1] }` reaches the bench as `SIGNOFF_RS` or `SIGNOFF_CM_SCALE`, which the two options take as their defaults, so the rows loop_gain_rs and input_cm_loop run the same bench entry as loop_gain. A `--cm-scale` outside 0 to 1 is refused.
+A row's `at = { rs = 25 }` or `at = { cm_scale = 1 }` reaches the bench as `SIGNOFF_RS` or `SIGNOFF_CM_SCALE`, which the two options take as their defaults, so the rows loop_gain_rs and input_cm_loop run the same bench entry as loop_gain. A `--cm-scale` outside 0 to 1 is refused.
 
 The deck passes the four counts to ngspice as `.options itl1 itl2 gminsteps srcsteps`. ngspice tries the direct solution first, then gmin stepping and then source stepping, so the counts bound every operating point. Each count must be a positive integer. The bench refuses an iteration count below 100, because ngspice raises it to 100 without a word, and a source step count of 1, because ngspice then steps adaptively and no count bounds the number of steps. One gmin step is ngspice's own default, dynamic gmin stepping, which shrinks its step after each failed step and gives up when the step falls under its floor, so it ends after a bounded number of steps of at most `--step-iterations` each. It is the default because the fixed decade steps failed where it converges: on the resized SKY130 bias, 58 of 77 corners needed gmin stepping, the fixed steps failed at up to 5 of them and ngspice then fell back to a transient operating point, which read T 5 % low at fs, 1.8 V, 80 °C (0.652 against 0.689). Dynamic gmin stepping, followed where it failed by 50 source steps, solved each of the 17 decks that had failed (runs of ngspice-45 on the decks that signoff wrote, with the `.options` line edited). Under signoff's start-up file, the direct solution of the SKY130 schematic at the slow corner needs 109 iterations, and mismatch samples 5, 6 and 31 converge only by source stepping. Sample 5 converges with 15, 20, 30 and 50 source steps but not with 10 or 12, so the defaults leave room on both counts. These counts were found by running ngspice-45 by hand on the decks that `signoff sim signoff/pfbamp_sky130.toml loop --schematic -j 2` wrote at commit 4d5a46b, with the `.options` line edited. That run itself met `loop_gain` at 0.712392 (fast) and `loop_gain_mc` at 0.731936 (sample 14), as the bench at commit 2c669a4 did, and no sample moved by more than 0.00025.
 

@@ -112,7 +112,7 @@ signoff sim signoff/pfbamp_sky130.toml vcm --schematic --samples 0
 | slow, 1.62 V | 1.1434 V | 14 pA |
 | fast, 1.98 V | 1.5802 V | −69 pA |
 
-These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every bench and the loop bench (`--vcm 1.377`) hold the inputs at 1.377 V. At the other corners the same fixed input level is used, and the difference to the output common mode drives a current through R1 and R2. At fs with low passives, 1.98 V and 80 °C the outputs sit 80 mV above the inputs, so about 25 µA per side flows from VDD into the input sources, and the row supply_current carries it. With the inputs at 1.377 V scaled by VDD/1.8 the current flows the other way at high supply, and the project row input_cm_supply holds the supply at both levels.
+These come from that command at commit ca30fd3. At tt it gave 1.3774 V, so every bench and the loop bench (`--vcm 1.377`) hold the inputs at 1.377 V. At the other corners the same fixed input level is used, and the difference to the output common mode drives a current through R1 and R2. At fs with low passives, 1.98 V and 80 °C the outputs sit 80 mV above the inputs, so about 25 µA per side flows from VDD into the input sources, and the row supply_current carries it. With the inputs at 1.377 V scaled by VDD/1.8 the current flows the other way at high supply, and the project row input_cm_supply holds the supply at the scaled level, while supply_current holds it at the fixed one. Each input_cm row runs at the scaled level only, because its fixed level is the same run as its base row's.
 
 ## Driving the block
 
