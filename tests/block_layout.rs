@@ -125,3 +125,16 @@ fn placed_block_needs_a_layout() {
 fn known_miss_header_drain_across_tiers() {
     refused("header-across", &["block_layout/header_across"], "sky130", "net OUTP: no free run across for 3 columns");
 }
+
+#[test]
+fn gap_at_least_a_well_space() {
+    let (ok, stderr, _, out) = run("gap-least", &["block_layout/gap_least"], "sky130");
+    let _ = std::fs::remove_dir_all(&out);
+    assert!(ok, "refused: {stderr}");
+    refused("gap-under", &["block_layout/gap_under"], "sky130", "gap = 1.265 um is under the 1.27 um that cells keep apart (nwell.2a)");
+}
+
+#[test]
+fn rings_need_a_neighbour_above_or_below() {
+    refused("ring-beside", &["block_layout/ring_beside"], "sky130", "has no ring of its net straight above or below it to join");
+}

@@ -299,7 +299,6 @@ fn route_net(board: &mut Board, net: &str, pins: &[Access], prefer: &[Nm], exten
         y += step;
     }
     lanes.sort();
-    // keep runs across a few widths from those of other nets, which they would otherwise couple to over their length
     // keep runs across a few widths from those of other nets where there is room, so they couple less
     let roomy = 4 * board.wires.across_width;
     let tries: Vec<(Nm, Nm)> = lanes.iter().map(|(_, y)| (*y, roomy)).chain(lanes.iter().map(|(_, y)| (*y, board.wires.across_space))).collect();
@@ -341,6 +340,17 @@ pub struct Part {
 pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, ports: &[String]) -> Result<Layout, Error> {
     let grid = kit.rules.grid.value;
     let gap = um_to_nm(plan.gap, grid, "gap")?;
+
+    // keep cells a well space apart, since a tier may hold a PMOS row in its n-well
+    let least = kit.rules.nwell_space;
+    if gap < least.value {
+        return Err(Error::new(format!(
+            "layout: gap = {} um is under the {} um that cells keep apart ({})",
+            fmt_um(gap),
+            fmt_um(least.value),
+            least.name
+        )));
+    }
     let wires = Wires::new(kit);
 
     // check that every part stands in one tier, once

@@ -340,7 +340,7 @@ mirror = [["XP", "XN"], ["OUTN", "OUTP"], ["FN", "FP"]]
 | field | meaning |
 |---|---|
 | `tiers` | instance and device names, the top tier first and each tier left to right; every instance and device stands in exactly one tier |
-| `gap` | space between the cells, µm (default 3) |
+| `gap` | space between the cells, µm (default 3, at least 1.27) |
 | `mirror` | pairs of nets whose wiring mirrors about the block's axis, the first net left of it |
 
 The tiers stand one below the other on one vertical axis, with the middle cell of a tier (or the gap between its middle two) on the axis. Every cell keeps its own guard ring. A device becomes a plain row of its fingers, named `BLOCK_DEVICE` (`amp_core_header`), with its gate strapped on the left and its drain on the right, in a p-tap ring on its body for an nfet and an n-tap ring in an n-well for a pfet. A source on the body's net joins the ring.
@@ -350,7 +350,7 @@ The block wires its cells above them. Each primitive offers its ports as metal-2
 You are also refused, with a message and a non-zero exit, when:
 
 - a tier names no instance or device of the block, a cell stands in two tiers or in none, or `[layout]` has a field it does not know,
-- `gap` is off the 5 nm grid,
+- `gap` is off the 5 nm grid or under 1.27 µm (nwell.2a, since a tier may hold a PMOS row in its n-well),
 - `mirror` names a net that has no pin,
 - an instance places a block that has no layout,
 - a device's row would take the name of a cell that exists,
