@@ -14,7 +14,7 @@ CHAR_RUNS = build/signoff/char_$(KIT)
 # Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
 DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
 
-.PHONY: all views tuspa test unit test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring extracted-core test-xcore-table check-gain-schematic pending bench corners pictures clean
+.PHONY: all views tuspa test unit pex test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring extracted-core test-xcore-table check-gain-schematic pending bench corners pictures clean
 
 all: views
 
@@ -32,6 +32,7 @@ test: unit views pending signoff check-empty-cells check-gain-schematic check-ge
 
 unit: tuspa test-loop test-benches test-char test-xcore-table
 	$(CARGO) test --locked
+	$(PYTHON) tests/test_join_supplies.py
 	$(PYTHON) tests/test_empty_cell.py
 	$(PYTHON) tests/test_hand_rs.py
 	$(PYTHON) tests/test_hand_step.py
@@ -81,8 +82,18 @@ extracted-core: views
 	signoff sim signoff/xcore_$(KIT).toml $(XCORE_BENCHES) --corner $$corners --samples 0 -j $(JOBS) --schematic --out $(XCORE_RUNS)_schematic || exit 1; \
 	$(PYTHON) char/xcore_table.py --corners $$corners --schematic $(XCORE_RUNS)_schematic --extracted $(XCORE_RUNS)
 
-signoff: views
+signoff: pex
+	signoff run signoff/primitives_$(KIT).toml
 	signoff run $(CONFIG)
+
+# Extract the simulated blocks with Magic and join the supply pieces that the wells link
+PEX_CELLS ?= amp_open
+pex: views
+	@mkdir -p build/pex/$(KIT)
+	signoff extract $(CONFIG) $(PEX_CELLS)
+	@for cell in $(PEX_CELLS); do \
+	  $(PYTHON) pex/join_supplies.py build/extracted/$$cell.spice build/pex/$(KIT)/$$cell.spice || exit 1; \
+	done
 
 # Stand in for the gain items that signoff reads with the extracted amp_open: the dc bench on schematics only
 check-gain-schematic: views
@@ -98,7 +109,7 @@ corners: views
 
 # Stand in for signoff's lvs on cells that hold no device
 check-empty-cells: views
-	signoff extract $(CONFIG) guard_ring
+	signoff extract signoff/primitives_$(KIT).toml guard_ring
 	$(PYTHON) checks/empty_cell.py build/views/$(KIT)/guard_ring.spice build/extracted/guard_ring.spice
 
 # Prove centroids, dummies and rings on every built primitive of the kit, and on the primitives inside every laid-out block
