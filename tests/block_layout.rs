@@ -138,3 +138,20 @@ fn gap_at_least_a_well_space() {
 fn rings_need_a_neighbour_above_or_below() {
     refused("ring-beside", &["block_layout/ring_beside"], "sky130", "has no ring of its net straight above or below it to join");
 }
+
+#[test]
+fn inner_nets_labelled_on_request() {
+    eprintln!("block_layout: labels on nets that are no port");
+    let (ok, stderr, _, out) = run("labelled", &["block_layout/lay_labelled"], "sky130");
+    assert!(ok, "refused: {stderr}");
+    let top = structs(&out.join("gds/sky130/lay_labelled.gds"));
+    let (_, _, labels) = top.iter().find(|(n, _, _)| n == "lay_labelled").unwrap();
+    for net in ["XP", "TAIL", "INP"] {
+        assert_eq!(labels.iter().filter(|l| *l == net).count(), 1, "{net} labelled once in the top: {labels:?}");
+    }
+    let lef = std::fs::read_to_string(out.join("views/sky130/lay_labelled.lef")).unwrap();
+    assert!(!lef.contains("PIN XP"), "a labelled inner net is no LEF pin");
+    let _ = std::fs::remove_dir_all(&out);
+    refused("label-port", &["block_layout/lay_label_port"], "sky130", "labels names INP, which is a port");
+    refused("label-nopin", &["block_layout/lay_label_nopin"], "sky130", "net NOWHERE reaches no pin of a placed cell");
+}

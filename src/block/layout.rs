@@ -21,6 +21,9 @@ pub struct Floorplan {
     /// Nets whose wiring mirrors, first net left of the axis.
     #[serde(default)]
     pub mirror: Vec<[String; 2]>,
+    /// Nets that are no port but get a label in the top cell, so that a bench can reach them.
+    #[serde(default)]
+    pub labels: Vec<String>,
 }
 
 fn default_gap() -> f64 {
@@ -454,8 +457,13 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     // join the rings of each supply between neighbouring tiers on metal 1
     join_supplies(kit, &supply, &mut board.out)?;
 
-    // label every port: on its own wire, or on a copy of one of its pins or ring sides
-    for port in ports {
+    // label every port and named net: on its own wire, or on a copy of one of its pins or ring sides
+    for net in &plan.labels {
+        if ports.contains(net) {
+            return Err(Error::new(format!("layout: labels names {net}, which is a port and has its label already")));
+        }
+    }
+    for port in ports.iter().chain(&plan.labels) {
         if let Some(wire) = board.out.iter().find(|s| s.net.as_deref() == Some(port) && s.layer == board.wires.vertical) {
             layout.label(board.wires.vertical, &wire.rect.clone(), port);
             continue;
@@ -471,7 +479,7 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
             layout.label(Layer::Met1, &side, port);
             continue;
         }
-        return Err(Error::new(format!("layout: port {port} reaches no pin of a placed cell")));
+        return Err(Error::new(format!("layout: net {port} reaches no pin of a placed cell")));
     }
 
     // keep the pins of the ports for the cell above
