@@ -206,8 +206,11 @@ impl Channel {
 #[derive(Clone, Debug)]
 pub struct MosRow {
     pub channel: Channel,
+    /// Widest finger; the row's contacts, bars and metal stand on it.
     pub w: Nm,
     pub l: Nm,
+    /// Width of each gate, none above w; empty when every gate is w wide.
+    pub gate_w: Vec<Nm>,
     /// Net of each diffusion column, one more than there are gates.
     pub columns: Vec<String>,
     pub groups: Vec<GateGroup>,
@@ -266,33 +269,58 @@ pub fn draw_mos_row(kit: &Kit, row: &MosRow, out: &mut Layout) -> RowPlan {
     let r = &kit.rules;
     let grid = r.grid.value;
     let gates = row.columns.len() - 1;
-    let pitch = gate_pitch(kit, row.l);
+    let gate_w = if row.gate_w.is_empty() { vec![row.w; gates] } else { row.gate_w.clone() };
+    assert_eq!(gate_w.len(), gates, "one width for each gate");
+    assert!(gate_w.iter().all(|&w| w <= row.w), "no gate wider than the row");
+
+    // Space the gates wider where the diffusion steps: the step stands a source-drain length from the wider
+    // gate and a field space from the narrower gate's poly.
+    let past = r.diff_past_gate.value;
+    let stepped = gate_w.windows(2).any(|pair| pair[0] != pair[1]);
+    let pitch = if stepped { gate_pitch(kit, row.l).max(row.l + past + r.poly_diff_space.value) } else { gate_pitch(kit, row.l) };
     let end = pitch - row.l;
+    assert!(!stepped || row.l + 2 * (end - past) >= r.difftap_space.value, "a notch one gate long keeps the diffusion space");
     let width = 2 * end + (gates as Nm - 1) * pitch + row.l;
     let gate_x: Vec<Nm> = (0..gates).map(|i| end + i as Nm * pitch).collect();
     let mut column_x = vec![floor_grid(end / 2, grid)];
     column_x.extend(gate_x.iter().map(|x| x + row.l + floor_grid(end / 2, grid)));
 
-    // diffusion and implant
-    let diff = Rect::new(0, 0, width, row.w);
-    out.add(Layer::Diff, diff, None);
-    out.add(row.channel.implant(), diff.grow(r.implant_enclosure.value), None);
+    // diffusion, one piece for each run of equal widths
+    let step_x = |g: usize| if gate_w[g - 1] > gate_w[g] { gate_x[g - 1] + row.l + past } else { gate_x[g] - past };
+    let mut start = 0;
+    for g in 1..=gates {
+        if g == gates || gate_w[g] != gate_w[start] {
+            let x0 = if start == 0 { 0 } else { step_x(start) };
+            let x1 = if g == gates { width } else { step_x(g) };
+            out.add(Layer::Diff, Rect::new(x0, 0, x1, gate_w[start]), None);
+            start = g;
+        }
+    }
 
-    // source-drain columns up to metal 1
+    // implant over the whole row
+    out.add(row.channel.implant(), Rect::new(0, 0, width, row.w).grow(r.implant_enclosure.value), None);
+
+    // source-drain columns up to metal 1, each within the narrower of its gates
     let licon = r.licon_size.value;
     let half = licon / 2;
     let enclosure = r.diff_licon_enclosure_dir.value;
-    let (licon_y, licon_count) = centre_run(enclosure, row.w - enclosure, licon, licon + r.licon_space.value, grid)
-        .expect("finger width checked against the contact before drawing");
-    let licon_top = licon_y + licon + (licon_count as Nm - 1) * (licon + r.licon_space.value);
-    let li_y0 = licon_y - r.li_licon_enclosure_dir.value;
-    let li_y1 = licon_top + r.li_licon_enclosure_dir.value;
     let mcon = r.mcon_size.value;
-    let (mcon_y, mcon_count) = centre_run(li_y0, li_y1, mcon, mcon + r.mcon_space.value, grid)
-        .expect("contact column holds one mcon");
     let m1_half = met1_column_width(kit) / 2;
     for (j, &cx) in column_x.iter().enumerate() {
         let net = Some(row.columns[j].as_str());
+        let column_w = match j {
+            0 => gate_w[0],
+            _ if j == gates => gate_w[gates - 1],
+            _ => gate_w[j - 1].min(gate_w[j]),
+        };
+        let (licon_y, licon_count) =
+            centre_run(enclosure, column_w - enclosure, licon, licon + r.licon_space.value, grid)
+                .expect("finger width checked against the contact before drawing");
+        let licon_top = licon_y + licon + (licon_count as Nm - 1) * (licon + r.licon_space.value);
+        let li_y0 = licon_y - r.li_licon_enclosure_dir.value;
+        let li_y1 = licon_top + r.li_licon_enclosure_dir.value;
+        let (mcon_y, mcon_count) = centre_run(li_y0, li_y1, mcon, mcon + r.mcon_space.value, grid)
+            .expect("contact column holds one mcon");
         for i in 0..licon_count {
             let y = licon_y + i as Nm * (licon + r.licon_space.value);
             out.add(Layer::Licon, Rect::new(cx - half, y, cx + half, y + licon), net);

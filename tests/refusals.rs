@@ -22,6 +22,27 @@ fn width_under_minimum() {
 }
 
 #[test]
+fn device_width_off_grid() {
+    refused("w_a_off_grid", &["pair_w_a_off_grid"], "sky130", "w_a = 1.802 um is off the 5 nm grid");
+    accepted("w_a_on_grid", &["pair_w_a_on_grid"]);
+    refused("w_b_off_grid", &["pair_w_b_off_grid"], "sky130", "w_b = 1.807 um is off the 5 nm grid");
+    accepted("w_b_on_grid", &["pair_w_b_on_grid"]);
+}
+
+#[test]
+fn device_width_under_minimum() {
+    refused("w_a_under", &["pair_w_a_under"], "sky130", "w_a = 0.415 um is under the kit's minimum transistor width 0.42 um (diff/tap.2)");
+    accepted("w_a_min", &["pair_w_a_min"]);
+    refused("w_b_under", &["pair_w_b_under"], "sky130", "w_b = 0.415 um is under the kit's minimum transistor width 0.42 um (diff/tap.2)");
+    accepted("w_b_min", &["pair_w_b_min"]);
+}
+
+#[test]
+fn device_width_garbled() {
+    refused("w_b_garbled", &["pair_w_b_garbled"], "sky130", "invalid type: string \"narrow\", expected f64");
+}
+
+#[test]
 fn length_under_minimum() {
     refused("l_under", &["pair_l_under"], "sky130", "minimum gate length 0.15 um (poly.1a)");
     accepted("l_min", &["pair_l_min"]);

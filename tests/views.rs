@@ -119,3 +119,104 @@ fn drawn_rows_share_a_centroid_and_end_in_dummies() {
         }
     }
 }
+
+/// Parse and build one case through the library.
+fn build_case(name: &str) -> tuspa::prim::Built {
+    let kit = tuspa::kit::lookup("sky130").unwrap();
+    let text = std::fs::read_to_string(case(name)).unwrap();
+    tuspa::prim::Description::parse(&text, name).unwrap().build(kit).unwrap()
+}
+
+#[test]
+fn equal_device_widths_build_as_before() {
+    eprintln!("views: w_a = w_b = w against w alone, at amp_core's size");
+    let plain = build_case("pair_amp_size");
+    let equal = build_case("pair_amp_size_equal");
+    assert_eq!(plain.layout.shapes, equal.layout.shapes, "same shapes");
+    assert_eq!(plain.layout.labels, equal.layout.labels, "same labels");
+    assert_eq!(plain.layout.pins, equal.layout.pins, "same pins");
+    let spice = equal.netlist.to_spice("case").replace("pair_amp_size_equal", "pair_amp_size");
+    assert_eq!(plain.netlist.to_spice("case"), spice, "same netlist");
+}
+
+#[test]
+fn narrow_device_in_both_views() {
+    eprintln!("views: B 10 % narrow at amp_core's size");
+    let built = build_case("pair_amp_narrow_b");
+    let kit = tuspa::kit::lookup("sky130").unwrap();
+    let r = &kit.rules;
+
+    // netlist: each finger at its own device's width
+    let spice = built.netlist.to_spice("case");
+    let devices: Vec<&str> = spice.lines().filter(|l| l.starts_with('X')).collect();
+    for (prefix, count, size) in [("XMA", 20, "w=6 l=0.25"), ("XMB", 20, "w=5.4 l=0.25"), ("XMD", 10, "w=6 l=0.25")] {
+        let lines: Vec<_> = devices.iter().filter(|l| l.starts_with(prefix)).collect();
+        assert_eq!(lines.len(), count, "{prefix} fingers");
+        assert!(lines.iter().all(|l| l.ends_with(size)), "{prefix} fingers are {size}");
+    }
+
+    // layout: each gate's channel is the height of the diffusion piece under it
+    let shapes = &built.layout.shapes;
+    let pieces: Vec<_> = shapes.iter().filter(|s| s.layer == tuspa::kit::Layer::Diff).map(|s| s.rect).collect();
+    let mut widths: std::collections::BTreeMap<String, Vec<i64>> = Default::default();
+    for gate in shapes.iter().filter(|s| s.layer == tuspa::kit::Layer::Poly && s.rect.width() == 250) {
+        for piece in pieces.iter().filter(|p| p.x0 <= gate.rect.x0 && gate.rect.x1 <= p.x1) {
+            if gate.rect.y0 < piece.y0 && gate.rect.y1 > piece.y1 {
+                widths.entry(gate.net.clone().unwrap()).or_default().push(piece.height());
+            }
+        }
+    }
+    eprintln!("views: channel widths by gate net {:?}", widths.iter().map(|(n, w)| (n, w.len(), w[0])).collect::<Vec<_>>());
+    assert!(widths["GA"].len() == 20 && widths["GA"].iter().all(|&w| w == 6000));
+    assert!(widths["GB"].len() == 20 && widths["GB"].iter().all(|&w| w == 5400));
+    assert!(widths["VSS"].len() == 10 && widths["VSS"].iter().all(|&w| w == 6000));
+
+    // steps: a source-drain length from the wider gate, a field space from the narrower
+    let gates: Vec<_> = shapes.iter().filter(|s| s.layer == tuspa::kit::Layer::Poly && s.rect.width() == 250).map(|s| s.rect).collect();
+    let mut steps = 0;
+    for a in &pieces {
+        for b in pieces.iter().filter(|b| b.x0 == a.x1 && b.overlaps(&a.grow(1))) {
+            let (wide, narrow) = if a.height() > b.height() { (a, b) } else { (b, a) };
+            let gap = |piece: &tuspa::geom::Rect| {
+                gates.iter().filter(|g| g.y0 < piece.y0 && g.y1 > piece.y1 && g.x0 >= piece.x0 && g.x1 <= piece.x1)
+                    .map(|g| (g.x0 - a.x1).abs().min((g.x1 - a.x1).abs())).min().unwrap()
+            };
+            assert!(gap(wide) >= r.diff_past_gate.value, "step {} nm from the wider gate", gap(wide));
+            assert!(gap(narrow) >= r.poly_diff_space.value, "step {} nm from the narrower gate", gap(narrow));
+            steps += 1;
+        }
+    }
+    assert_eq!(steps, 3 * 2 + 2 * 4, "two steps in each A B B A row, four in each B A A B row beside its dummies");
+
+    // contacts: inside the diffusion with their enclosures, on pieces that abut but never overlap
+    let grown = |licon: &tuspa::geom::Rect| {
+        tuspa::geom::Rect::new(
+            licon.x0 - r.diff_licon_enclosure.value,
+            licon.y0 - r.diff_licon_enclosure_dir.value,
+            licon.x1 + r.diff_licon_enclosure.value,
+            licon.y1 + r.diff_licon_enclosure_dir.value,
+        )
+    };
+    let covered = |rect: &tuspa::geom::Rect| {
+        let overlap = |p: &tuspa::geom::Rect| (rect.x1.min(p.x1) - rect.x0.max(p.x0)).max(0) * (rect.y1.min(p.y1) - rect.y0.max(p.y0)).max(0);
+        pieces.iter().map(overlap).sum::<i64>() == rect.area()
+    };
+    let mut inside = 0;
+    for licon in shapes.iter().filter(|s| s.layer == tuspa::kit::Layer::Licon).map(|s| s.rect) {
+        if pieces.iter().any(|p| p.overlaps(&licon)) {
+            assert!(covered(&grown(&licon)), "contact {licon:?} lacks its enclosure");
+            inside += 1;
+        }
+    }
+    eprintln!("views: {inside} source-drain contacts inside the diffusion");
+    assert!(inside > 0);
+}
+
+#[test]
+fn wider_device_builds() {
+    eprintln!("views: A wider than w and its dummies");
+    let built = build_case("pair_wide_a");
+    let spice = built.netlist.to_spice("case");
+    assert!(spice.lines().filter(|l| l.starts_with("XMA")).all(|l| l.ends_with("w=3 l=0.15")));
+    assert!(spice.lines().filter(|l| l.starts_with("XMB") || l.starts_with("XMD")).all(|l| l.ends_with("w=2 l=0.15")));
+}

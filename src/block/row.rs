@@ -30,7 +30,16 @@ pub fn draw(kit: &Kit, cell: &str, dev: &Device, w: Nm, l: Nm) -> Placed {
     // fingers and their contacts
     let columns: Vec<String> = (0..=dev.fingers).map(|j| if j % 2 == 0 { "S".to_string() } else { "D".to_string() }).collect();
     let groups = vec![GateGroup { first: 0, count: dev.fingers, net: "G".into(), side: Side::Top, outward: None }];
-    let mos = MosRow { channel, w, l, columns: columns.clone(), groups, met1_reach: stack.reach, bar_gap: stack.bar_gap };
+    let mos = MosRow {
+        channel,
+        w,
+        l,
+        gate_w: Vec::new(),
+        columns: columns.clone(),
+        groups,
+        met1_reach: stack.reach,
+        bar_gap: stack.bar_gap,
+    };
     let plan = draw_mos_row(kit, &mos, &mut out);
     let strip = draw_gate_strip(kit, &plan, Side::Top, "G", &mut out).expect("every gate sits in the top group");
     draw_bar_npc(kit, &plan, w, &stack, false, &mut out);

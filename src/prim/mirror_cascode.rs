@@ -249,6 +249,7 @@ fn draw(kit: &Kit, desc: &MirrorCascode, checked: &Checked) -> Layout {
             channel: checked.channel,
             w,
             l: checked.l,
+            gate_w: Vec::new(),
             columns: columns.clone(),
             groups,
             met1_reach: stack.reach,

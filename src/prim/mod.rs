@@ -69,17 +69,8 @@ pub struct Built {
 /// Finger width and gate length in nm, refused off the grid or under the kit's minimum.
 pub fn check_mos_size(kit: &Kit, w_um: f64, l_um: f64) -> Result<(Nm, Nm), Error> {
     let r = &kit.rules;
-    let w = um_to_nm(w_um, r.grid.value, "w")?;
+    let w = check_mos_width(kit, w_um, "w")?;
     let l = um_to_nm(l_um, r.grid.value, "l")?;
-    let min_w = r.mos_width.value.max(min_contact_width(kit));
-    if w < min_w {
-        return Err(Error::new(format!(
-            "w = {} um is under the kit's minimum transistor width {} um ({})",
-            fmt_um(w),
-            fmt_um(min_w),
-            r.mos_width.name
-        )));
-    }
     if l < r.poly_width.value {
         return Err(Error::new(format!(
             "l = {} um is under the kit's minimum gate length {} um ({})",
@@ -89,4 +80,20 @@ pub fn check_mos_size(kit: &Kit, w_um: f64, l_um: f64) -> Result<(Nm, Nm), Error
         )));
     }
     Ok((w, l))
+}
+
+/// Finger width in nm, refused off the grid or under the kit's minimum; `field` names it in the message.
+pub fn check_mos_width(kit: &Kit, w_um: f64, field: &str) -> Result<Nm, Error> {
+    let r = &kit.rules;
+    let w = um_to_nm(w_um, r.grid.value, field)?;
+    let min_w = r.mos_width.value.max(min_contact_width(kit));
+    if w < min_w {
+        return Err(Error::new(format!(
+            "{field} = {} um is under the kit's minimum transistor width {} um ({})",
+            fmt_um(w),
+            fmt_um(min_w),
+            r.mos_width.name
+        )));
+    }
+    Ok(w)
 }

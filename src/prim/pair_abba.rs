@@ -25,6 +25,9 @@ pub struct PairAbba {
     /// Finger width and gate length, um.
     pub w: f64,
     pub l: f64,
+    /// Finger widths of A and B where they differ from w, um.
+    pub w_a: Option<f64>,
+    pub w_b: Option<f64>,
     /// Fingers of each device, over all rows.
     pub fingers: usize,
     pub rows: usize,
@@ -36,6 +39,8 @@ pub struct PairAbba {
 #[derive(Clone, Debug)]
 struct Checked {
     w: Nm,
+    w_a: Nm,
+    w_b: Nm,
     l: Nm,
     per_unit: usize,
     rows: Vec<tiler::Row>,
@@ -43,6 +48,8 @@ struct Checked {
 
 fn check(kit: &Kit, desc: &PairAbba) -> Result<Checked, Error> {
     let (w, l) = super::check_mos_size(kit, desc.w, desc.l)?;
+    let w_a = desc.w_a.map_or(Ok(w), |value| super::check_mos_width(kit, value, "w_a"))?;
+    let w_b = desc.w_b.map_or(Ok(w), |value| super::check_mos_width(kit, value, "w_b"))?;
     if desc.rows == 0 {
         return Err(Error::new("rows = 0: a pair needs at least one row".to_string()));
     }
@@ -82,7 +89,23 @@ fn check(kit: &Kit, desc: &PairAbba) -> Result<Checked, Error> {
             desc.fingers, desc.pattern, desc.rows
         )));
     }
-    Ok(Checked { w, l, per_unit, rows })
+    Ok(Checked { w, w_a, w_b, l, per_unit, rows })
+}
+
+impl Checked {
+    /// Finger width of a unit: A, B or the dummy.
+    fn width(&self, unit: &str) -> Nm {
+        match unit {
+            "A" => self.w_a,
+            "B" => self.w_b,
+            _ => self.w,
+        }
+    }
+
+    /// Widest finger of the pair, which sets the rows' frame.
+    fn frame(&self) -> Nm {
+        self.w.max(self.w_a).max(self.w_b)
+    }
 }
 
 /// One finger of the pair: which device, and its drain and source columns.
@@ -120,7 +143,7 @@ fn expand_row(row: &tiler::Row, per_unit: usize) -> (Vec<Finger>, Vec<String>, V
 /// Write the subcircuit from the same rows that the layout draws.
 fn netlist(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Subckt {
     let mut sub = Subckt::new(&desc.name, &PORTS);
-    let (w, l) = (fmt_um(checked.w), fmt_um(checked.l));
+    let l = fmt_um(checked.l);
     let mut count = std::collections::BTreeMap::new();
     for row in &checked.rows {
         let (fingers, columns, _) = expand_row(row, checked.per_unit);
@@ -132,6 +155,7 @@ fn netlist(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Subckt {
             let n = count.entry(finger.device.clone()).or_insert(0);
             *n += 1;
             let name = format!("M{}{}", finger.device, n);
+            let w = fmt_um(checked.width(&finger.device));
             sub.mos(&name, kit.nmos, [drain, &gate, "S", "VSS"], &w, &l);
         }
     }
@@ -148,7 +172,7 @@ pub fn build(kit: &Kit, desc: &PairAbba) -> Result<Built, Error> {
 fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     let r = &kit.rules;
     let grid = r.grid.value;
-    let w = checked.w;
+    let w = checked.frame();
     let m1_col = met1_column_width(kit);
     let via = r.via_size.value;
 
@@ -174,11 +198,12 @@ fn draw(kit: &Kit, desc: &PairAbba, checked: &Checked) -> Layout {
     let mut vias: Vec<(String, Nm, Nm)> = Vec::new();
     for (index, row) in checked.rows.iter().enumerate() {
         let y = index as Nm * row_pitch;
-        let (_, columns, groups) = expand_row(row, checked.per_unit);
+        let (fingers, columns, groups) = expand_row(row, checked.per_unit);
         let mos = MosRow {
             channel: Channel::N,
             w,
             l: checked.l,
+            gate_w: fingers.iter().map(|finger| checked.width(&finger.device)).collect(),
             columns: columns.clone(),
             groups,
             met1_reach: stack.reach,

@@ -1,0 +1,9 @@
+# Pair whose B width is on the 5 nm grid
+kind = "pair_abba"
+name = "pair_w_b_on_grid"
+w = 2.0
+w_b = 1.805
+l = 0.15
+fingers = 4
+rows = 1
+pattern = "D A B B A D"
