@@ -28,7 +28,8 @@ signoff judges the rows after extraction of ``pfbamp``, so they stay open in
 ``signoff/pending`` until its layout exists (issue 18). The thesis's method is built as ``tuspa design`` (see
 ``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
 design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
-and 7 are covered on the schematic of SKY130, 8 in part, and 4 not yet. Of
+and 7 are covered on the schematic of SKY130, 8 in part, and 4 on the
+schematic by a planted fault that is not yet in the configuration. Of
 the later cases, 9 to 14 and 16 to 21 are covered on the schematic of
 SKY130, 24 on SKY130 except its planted fault, 22 by the built check on the
 laid-out blocks and by its planted case, and 15 and 23 to 26 are open until
@@ -150,11 +151,27 @@ Findings of the design review
        description, as the mission asks, so both views change. The offset
        then shifts by about 5 to 10 mV. The hand-calculated shift is
        recorded beside the fault, and the compiler must accept the patched
-       description.
-     - Not yet. Issue 7 adds ``pair_narrow``, which must fail
-       ``spec:offset_3sigma``, with its shift calculated from (ΔW/W)/(gm/ID)
-       times the offset factor of the thesis, section 3.1.4,
-       equation (3.67).
+       description. ``pair_abba`` takes a width for each device from its
+       fields ``w_a`` and ``w_b``.
+     - On the schematic of SKY130. ``tests/faults/pair_narrow.patch`` sets
+       ``w_b = 5.4`` in ``amp_pair``, so all 20 fingers of device B (gate
+       XN) are 5.4 µm wide against 6.0 µm in the netlist and the layout.
+       By hand the offset moves by (ΔW/W)/(gm/ID) = 0.1/(6.0 mS/313 µA) =
+       5.22 mV times the factor 1.103 of the thesis, section 3.1.4,
+       equation (3.67), so INN must sit 5.75 mV above INP. The offset bench
+       reads −7.87 mV (``signoff sim signoff/pfbamp_sky130.toml offset
+       --schematic --corner tt --samples 0`` on 021c610 with the patch).
+       The two must agree within a factor of 1.6 and in sign, and their
+       ratio is 1.37. Most of the difference is the model's narrow-width
+       effect, which puts the VT of a 5.4 µm finger 1.05 mV above that of
+       a 6.0 µm one. Over the 40 samples (``--samples 40 -j 2``) the mean
+       is −8.34 mV and the sigma 1.43 mV, so mean − 3 sigma reads
+       −12.62 mV and ``offset_3sigma`` fails, while ``offset_sigma``
+       holds. The patched blocks pass signoff's drc and lvs, and
+       ``make check-geometry KIT=sky130`` fails on the pair's gate area
+       (6.0 against 5.4 µm² in each row). Not yet run by
+       ``signoff run``, because the fault has no ``[[fault]]`` entry in
+       ``signoff/pfbamp_sky130.toml``.
    * - 5
      - The window for gm·RL is narrower than its spread over corners.
      - The 6 dB row needs T ≥ (1 + ρ(1 − 1/a))/(2 − 1/a), with a = gm·RL and

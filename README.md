@@ -88,11 +88,13 @@ pattern = "D A B B A D"  # first row; each next row swaps A and B
 
 Each A or B in the pattern is one unit of fingers that share a drain, with source at both of its ends. The compiler splits the fingers evenly over the rows and units, so a unit holds `fingers / (rows × units per row)` fingers, and that count must be even. D is a one-finger dummy of the same L and pitch. Its gate is tied to VSS through li to the ring, and both of its diffusions are on S.
 
+The optional fields `w_a` and `w_b` give device A or B a finger width of its own in µm, and each defaults to `w`, which the dummies keep. Where two neighbouring fingers differ in width, the diffusion's edge steps 0.25 µm (poly.7) from the wider gate, and the contacts of the column between them keep to the narrower width. The step must also stand 0.075 µm (poly.4) from the narrower gate, so the gates of such a pair are drawn on a wider pitch (0.575 µm instead of 0.53 µm at L = 0.25 µm). The fault `pair_narrow` uses `w_b`.
+
 You are refused, with a message and a non-zero exit, when:
 
 - the kit is unknown (for example `--kit nokit`),
 - a size is off the 5 nm grid,
-- `w` is under 0.42 µm (diff/tap.2) or `l` is under 0.15 µm (poly.1a),
+- `w`, `w_a` or `w_b` is under 0.42 µm (diff/tap.2), or `l` is under 0.15 µm (poly.1a),
 - a row does not begin and end with D, or its A and B units have no common centroid (for example `D A A B B D`),
 - the finger count is odd, does not split evenly, or puts an odd count in each unit.
 
