@@ -33,6 +33,9 @@ FIGURES = {
 # Copies of dc and ac on amp_pfb and amp_open with their own bias
 EXTRACTED_FIGURES = {"dc_x": "gain_enh_db", "ac_x": "gbw_ghz"}
 
+# Benches of the primitives' own configuration
+PRIMITIVE_FIGURES = {"pair_offset": "dvgs_mv"}
+
 
 class Run:
     def __init__(self, process):
@@ -170,7 +173,7 @@ def refused(bench, netlist, words):
     """A case: the bench exits non-zero or prints no figure, for the given reason."""
     def check():
         run = run_bench(bench, netlist)
-        name = {**FIGURES, **EXTRACTED_FIGURES}[bench]
+        name = {**FIGURES, **EXTRACTED_FIGURES, **PRIMITIVE_FIGURES}[bench]
         printed = [value for value in run.numbers(name) if value is not None]
         good = (run.code != 0 or not printed) and run.said(words)
         shown = printed or ("printed with no value" if name in run.printed else "not printed")
@@ -332,6 +335,17 @@ CASES_RUN = [
     ("offset: Vos = -2 mV", reads("offset", "offset_minus2.sp", "vos_mv", -2.0, 0.01)),
     ("offset: outputs 0.95 mV apart at best, inside 1 mV", reads("offset", "offset_floor_inside.sp", "vos_mv", -9500, 0.001)),
     ("offset: outputs 1.05 mV apart at best, past 1 mV", refused("offset", "offset_floor_outside.sp", "offset: outputs differ by")),
+
+    ("pair_offset: VT(A) - VT(B) = +2 mV", reads("pair_offset", "pair_offset_plus2.sp", "dvgs_mv", 2.0, 0.001)),
+    ("pair_offset: VT(A) - VT(B) = -2 mV", reads("pair_offset", "pair_offset_minus2.sp", "dvgs_mv", -2.0, 0.001)),
+    ("pair_offset: GA 10 mV above VSS", reads("pair_offset", "pair_offset_gate_plus10m.sp", "dvgs_mv", -542.167, 0.001)),
+    ("pair_offset: GA 10 mV below VSS", refused("pair_offset", "pair_offset_gate_minus10m.sp", "pair_offset: V(GA) is")),
+    ("pair_offset: GB 10 mV below VDD", reads("pair_offset", "pair_offset_gate_1v79.sp", "dvgs_mv", -1237.833, 0.001)),
+    ("pair_offset: GB 10 mV above VDD", refused("pair_offset", "pair_offset_gate_1v81.sp", "pair_offset: V(GB) is")),
+    ("pair_offset: device B open", refused("pair_offset", "pair_offset_open.sp", "pair_offset: V(GB) is")),
+    ("pair_offset: no pair_abba", refused("pair_offset", "pair_offset_no_pair.sp", "unknown subckt")),
+    ("pair_offset: cell file missing", refused("pair_offset", "missing.sp", "Could not find include file")),
+    ("pair_offset: no operating point", refused("pair_offset", "pair_offset_no_solution.sp", "out of range for sqrt")),
 
     ("dc: gain 15 over 6", reads_within("dc", "dc_enhance.sp", "gain_enh_db", 7.9588, 0.01)),
     ("dc: h_dc and a_dc of gain 15 over 6", case_dc_parts),
