@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. They are signed off in a configuration of their own (see `doc/primitives-sky130.md`). The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -23,7 +23,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make` | builds the views and the corner grid of every kit into `build/` (SG13G2 is not built yet) |
-| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the all-schematic gain check, the geometric check and the hand checks |
+| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the all-schematic gain check, the geometric check and the hand checks |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make pictures` | renders `doc/pictures/CELL.png` of every cell in `PICTURES` from its built GDS with `doc/pictures/render.py` (see `doc/pictures/README.md`) |
 | `make check-gain-schematic` | runs the dc bench on schematics only at the CI corners and both input levels and fails when the gain enhancement is under 6 dB, which stands in for the gain items that signoff reads with the extracted `amp_open` (`tests/test_gain_schematic.py` is part of `make unit`) |
@@ -74,15 +74,15 @@ The cases are in `tests/cases/corners/`, and `tests/corners.rs` runs them.
 
 ## Describing a pair
 
-A pair is described in a TOML file. The sign-off size is in `prim/sky130/pair_abba.toml`:
+A pair is described in a TOML file. The sign-off size, which is also the block's pair, is in `prim/sky130/pair_abba.toml`:
 
 ```toml
 kind = "pair_abba"
 name = "pair_abba"
-w = 2.0                  # finger width, um
-l = 0.15                 # gate length, um
-fingers = 8              # fingers of each device, over all rows
-rows = 2
+w = 6.0                  # finger width, um
+l = 0.25                 # gate length, um
+fingers = 20             # fingers of each device, over all rows
+rows = 5
 pattern = "D A B B A D"  # first row; each next row swaps A and B
 ```
 
@@ -361,18 +361,19 @@ The cases are in `tests/cases/block_layout/`, and `tests/block_layout.rs` runs t
 
 ## Sign-off on SKY130
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f, whose views equal the committed ones.
+The primitives are signed off in `signoff/primitives_sky130.toml`, apart from the block (see `doc/primitives-sky130.md`). These figures come from `signoff run signoff/primitives_sky130.toml` and `make check-geometry KIT=sky130` at commit 7073651, whose views equal the committed ones.
 
 | check | pair_abba | mirror_cascode | mirror_cascode_p | res_array | guard_ring |
 |---|---|---|---|---|---|
 | drc (KLayout deck and Magic full rules) | pass | pass | pass | pass | pass |
-| lvs | pass, 20 devices and 6 ports | pass, 26 devices and 4 ports | pass, 18 devices and 4 ports | pass, 6 devices and 5 ports | open (see below) |
-| pex | pass, 23.4 fF of wiring | pass, 36.2 fF | pass, 40.5 fF | pass, 7.9 fF | pass, 0 fF |
+| lvs | pass, 50 devices and 6 ports | pass, 26 devices and 4 ports | pass, 18 devices and 4 ports | pass, 6 devices and 5 ports | open (see below) |
+| pex | pass, 104.2 fF of wiring | pass, 36.2 fF | pass, 40.5 fF | pass, 7.9 fF | pass, 0 fF |
 | lef | pass, 6 pins | pass, 4 pins | pass, 4 pins | pass, 5 pins | pass, 1 pin |
 | geometric check | pass | pass | pass | pass | pass |
-| area | 89.635 µm² | 161.01 µm² | 121.66 µm² | 122.79 µm² | 24.705 µm² |
+| offset, 40 samples at tt | sigma 1.081 mV, mean ± 3 sigma −3.37 to 3.11 mV | | | | |
+| area | 405.414 µm² | 161.01 µm² | 121.66 µm² | 122.79 µm² | 24.705 µm² |
 
-`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (166 devices each), pex with wire resistance (567.3, 571.0 and 567.3 fF of wiring) and lef, and the geometric check proves their pair, array and tail. Each takes 20885 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults in the same run.
+`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (166 devices each), pex with wire resistance (567.3, 571.0 and 567.3 fF of wiring) and lef, and the geometric check proves their pair, array and tail. Each takes 20885 µm² (see `doc/block-sky130.md`, Layout). These block figures come from `signoff run signoff/pfbamp_sky130.toml` at commit 29a626f. The primitives' run at 7073651 caught its three planted structure faults.
 
 `bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
 
@@ -403,11 +404,11 @@ The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`, 
 
 The row's pitch is the most common centre spacing of its inner gates, the smaller one on a tie. A row of a mirror with fewer than two groups has nothing to match and fails, and so does an array whose strips are all dummies.
 
-The check prints one line per proof, such as `geometry: pair_abba: row 1: GA centroid 4550 nm, GB 4550 nm: pass`, and ends with `geometry: CELL: PASS` or `geometry: CELL: FAIL (N proofs failed)`. It exits 0 only on PASS. A missing or unreadable GDS, a missing cell, an unknown kit or kind, a layer file without a needed layer, a cell with no devices (pair and mirror) or no strips (array), and any error inside the check end in FAIL.
+The check prints one line per proof, such as `geometry: pair_abba: row 1: GA centroid 5050 nm, GB 5050 nm: pass`, and ends with `geometry: CELL: PASS` or `geometry: CELL: FAIL (N proofs failed)`. It exits 0 only on PASS. A missing or unreadable GDS, a missing cell, an unknown kit or kind, a layer file without a needed layer, a cell with no devices (pair and mirror) or no strips (array), and any error inside the check end in FAIL.
 
-You can compare the centroids that the check prints with a hand calculation. In `pair_abba` the gate pitch is 430 nm (0.15 µm of gate, 0.17 µm of contact and 0.055 µm of licon.11 on each side), and a row of 10 gates starts 280 nm into its diffusion, so the gate centres sit at 355 + 430·i nm. The A gates are i = 1, 2, 7 and 8 and the B gates i = 3 to 6, whose mean i is 4.5 for both, which puts both centroids at 2290 nm from the diffusion's left edge. That edge lies 2260 nm into the 9100 nm wide cell, so both centroids are at 4550 nm, as the check prints. In the other built cells the printed centroids equal half the cell's width: 12540 nm in `mirror_cascode` (25.08 µm), 9475 nm in `mirror_cascode_p` (18.95 µm) and 5770 nm in `res_array` (11.54 µm).
+You can compare the centroids that the check prints with a hand calculation. In `pair_abba` the gate pitch is 530 nm (0.25 µm of gate, 0.17 µm of contact and 0.055 µm of licon.11 on each side), and a row of 10 gates starts 280 nm into its diffusion, so the gate centres sit at 405 + 530·i nm. The A gates are i = 1, 2, 7 and 8 and the B gates i = 3 to 6, whose mean i is 4.5 for both, which puts both centroids at 2790 nm from the diffusion's left edge. That edge lies 2260 nm into the 10100 nm wide cell, so both centroids are at 5050 nm, as the check prints. Drawn as AABB, the A gates are i = 1 to 4 and the B gates i = 5 to 8, so the centroids move to 3990 and 6110 nm, which the fault `aabb_tiling` must read. In the other built cells the printed centroids equal half the cell's width: 12540 nm in `mirror_cascode` (25.08 µm), 9475 nm in `mirror_cascode_p` (18.95 µm) and 5770 nm in `res_array` (11.54 µm).
 
-Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
+Three planted faults in `signoff/primitives_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
 `tests/test_geometry.py`, run by `make unit`, draws 77 small cells and the blocks of 20 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `block/sky130/amp_core.toml` and proves its pair, array and tail, once as built and once with a 0.2 µm slice cut from the pair's ring tap under its intact li and metal 1, which must fail. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
 

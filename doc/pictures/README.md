@@ -5,7 +5,7 @@ with every hierarchy level drawn, in the kit's own KLayout layer colours on a wh
 
 | picture | cell | cell size (um) | image (px) |
 | --- | --- | --- | --- |
-| pair_abba.png | ABBA input pair, 2 rows of 8 fingers | 9.10 x 9.85 | 800 x 800 |
+| pair_abba.png | ABBA input pair, 5 rows, 20 fingers of 6/0.25 um a device | 10.10 x 40.14 | 800 x 800 |
 | mirror_cascode.png | NMOS tail mirror, ratio 1:2 | 25.08 x 6.42 | 800 x 259 |
 | res_array.png | resistor array of 6 strips, 2 of them dummies | 11.54 x 10.64 | 800 x 743 |
 | guard_ring.png | guard ring around an empty core | 6.07 x 4.07 | 800 x 560 |
@@ -14,7 +14,8 @@ with every hierarchy level drawn, in the kit's own KLayout layer colours on a wh
 | amp_open.png | amp_core with R2 left open | 191.54 x 109.035 | 800 x 487 |
 
 The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 29a626f, from
-the GDS files that `make views` built at that commit. Commit them again whenever a layout changes.
+the GDS files that `make views` built at that commit, and pair_abba.png again at commit 7073651, when the pair took
+the block's size. Commit them again whenever a layout changes.
 
 ## Remaking the pictures
 
