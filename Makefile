@@ -90,7 +90,7 @@ signoff: pex
 PEX_CELLS ?= amp_open
 pex: views
 	@mkdir -p build/pex/$(KIT)
-	signoff extract $(CONFIG) $(PEX_CELLS)
+	signoff extract -D pex= $(CONFIG) $(PEX_CELLS)
 	@for cell in $(PEX_CELLS); do \
 	  $(PYTHON) pex/join_supplies.py build/extracted/$$cell.spice build/pex/$(KIT)/$$cell.spice || exit 1; \
 	done
@@ -160,7 +160,7 @@ pictures: views
 WIRING_CELLS := amp_core amp_pfb amp_open
 wiring: views
 	@mkdir -p build/wiring
-	signoff extract $(CONFIG) $(WIRING_CELLS)
+	signoff extract -D pex= $(CONFIG) $(WIRING_CELLS)
 	@for cell in $(WIRING_CELLS); do \
 	  case $$cell in amp_core) inner=;; *) inner=core/;; esac; \
 	  echo "wiring: $$cell"; \
