@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Kinds that the geometric check proves inside a block
+# Kinds that the geometric check proves inside a block; a block's own group is one more
 PROVEN = ("pair_abba", "res_array", "mirror_cascode")
 
 
@@ -61,7 +61,7 @@ class Cells:
     """Every cell that an instance can name: blocks, their own primitives and the kit's primitives."""
 
     def __init__(self, blocks_folder, prims_folder):
-        self.blocks, self.prims, self.origins = {}, {}, {}
+        self.blocks, self.prims, self.origins, self.groups = {}, {}, {}, {}
         blocks_folder = Path(blocks_folder)
         if not blocks_folder.is_dir():
             raise Refused(f"{blocks_folder}: no such folder")
@@ -79,6 +79,13 @@ class Cells:
             for instance in instances:
                 text(instance, "cell", path, "an [[instance]]")
             self.blocks[name] = instances
+
+            # name each group's row cell as the compiler does
+            self.groups[name] = []
+            for group in tables(description, "group", path):
+                cell = f"{name}_{text(group, 'name', path, 'a [[group]]')}"
+                self.enter(cell, path)
+                self.groups[name].append(cell)
             for prim in tables(description, "prim", path):
                 self.enter(text(prim, "name", path, "a [[prim]]"), path)
                 self.prims[prim["name"]] = text(prim, "kind", path, f"prim {prim['name']}")
@@ -107,6 +114,8 @@ class Cells:
             if name in path:
                 loop = " -> ".join(path[path.index(name):] + [name])
                 raise Refused(f"{self.origins[name]}: {name} instances itself through {loop}")
+            for cell in self.groups[name]:
+                found.setdefault(cell, "group")
             for instance in self.blocks[name]:
                 cell = instance["cell"]
                 if cell in self.blocks:
@@ -139,8 +148,8 @@ def main(argv):
                 continue
             proven = cells.proven(name)
             if not proven:
-                raise Refused(f"block {name} holds no {', '.join(PROVEN)} at any depth")
-            count = f"{len(proven)} primitive{'s' if len(proven) != 1 else ''}"
+                raise Refused(f"block {name} holds no {', '.join(PROVEN)} or group at any depth")
+            count = f"{len(proven)} cell{'s' if len(proven) != 1 else ''}"
             print(f"block_instances: {name}: {count} to prove in {layout}", file=sys.stderr, flush=True)
             lines.append(" ".join([name, layout] + [f"--instance {kind}:{cell}" for kind, cell in proven]))
     except Refused as error:

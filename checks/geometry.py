@@ -13,10 +13,10 @@ try:
 except ImportError:
     db = None
 
-KINDS = ("pair_abba", "mirror_cascode", "res_array", "guard_ring", "block")
+KINDS = ("pair_abba", "mirror_cascode", "res_array", "guard_ring", "group", "block")
 
-# Kinds that a block's --instance can name
-INSTANCE_KINDS = ("pair_abba", "res_array", "mirror_cascode")
+# Kinds that a block's --instance can name; a group is a block's own matched row
+INSTANCE_KINDS = ("pair_abba", "res_array", "mirror_cascode", "group")
 
 # Layer names are the kit's own, looked up in its KLayout layer file.
 KITS = {
@@ -581,19 +581,25 @@ def prove_pair(report, extraction, ring):
         prove_end_dummies(report, extraction, ring, number, row)
 
 
+def device_groups(extraction, ring, row):
+    """Gate label, diffusion labels and centroid of each device in a row, the ring's dummies left out.
+
+    A device is the gates of one gate net on the diffusion nets that not every gate of the row shares.
+    """
+    working = [g for g in row if ring.net is None or g.net != ring.net]
+    shared = frozenset.intersection(*(g.diffusions for g in working)) if working else frozenset()
+    groups = {}
+    for gate in working:
+        groups.setdefault((gate.net, gate.diffusions - shared), []).append(gate)
+    return sorted((extraction.label(net), "/".join(sorted(extraction.label(n) for n in nets)) or "shared", centroid(gates))
+                  for (net, nets), gates in groups.items())
+
+
 def prove_mirror(report, extraction, ring):
     if not prove_devices(report, extraction):
         return
     for number, row in enumerate(extraction.rows, 1):
-        working = [g for g in row if ring.net is None or g.net != ring.net]
-        shared = frozenset.intersection(*(g.diffusions for g in working)) if working else frozenset()
-
-        # group by gate net and by the diffusion nets that not every gate shares
-        groups = {}
-        for gate in working:
-            groups.setdefault((gate.net, gate.diffusions - shared), []).append(gate)
-        placed = sorted((extraction.label(net), "/".join(sorted(extraction.label(n) for n in nets)) or "shared", centroid(gates))
-                        for (net, nets), gates in groups.items())
+        placed = device_groups(extraction, ring, row)
         text = ", ".join(f"{gate} on {nets} {nm(x)} nm" for gate, nets, x in placed)
         if len(placed) < 2:
             report.proof(f"row {number}", f"{len(placed)} device group ({text or 'none'}), nothing to match", False)
@@ -601,6 +607,28 @@ def prove_mirror(report, extraction, ring):
             spread = max(x for _, _, x in placed) - min(x for _, _, x in placed)
             report.proof(f"row {number}", f"group centroids {text}; spread {nm(spread)} nm",
                          spread <= CENTROID_TOLERANCE_NM + EXACT_NM)
+        prove_end_dummies(report, extraction, ring, number, row)
+
+
+def prove_group(report, extraction, ring):
+    if not prove_devices(report, extraction):
+        return
+    if len(extraction.rows) != 1:
+        report.proof("devices", f"{len(extraction.rows)} rows, but a group is one row", False)
+    for number, row in enumerate(extraction.rows, 1):
+        placed = device_groups(extraction, ring, row)
+        text = ", ".join(f"{gate} on {nets} {nm(x)} nm" for gate, nets, x in placed)
+        if not placed:
+            report.proof(f"row {number}", "no device besides the dummies", False)
+        else:
+            # compare the centroids with each other and with the middle between the end dummies
+            spread = max(x for _, _, x in placed) - min(x for _, _, x in placed)
+            middle = (row[0].x + row[-1].x) / 2
+            worst = max(abs(x - middle) for _, _, x in placed)
+            report.proof(f"row {number}", f"device centroids {text}; spread {nm(spread)} nm",
+                         spread <= CENTROID_TOLERANCE_NM + EXACT_NM)
+            report.proof(f"row {number}", f"middle between the end dummies {nm(middle)} nm, farthest centroid "
+                         f"{nm(worst)} nm off", worst <= CENTROID_TOLERANCE_NM + EXACT_NM)
         prove_end_dummies(report, extraction, ring, number, row)
 
 
@@ -699,6 +727,8 @@ def prove(kind, report, extraction, supplies):
         prove_mirror(report, extraction, ring)
     elif kind == "res_array":
         prove_res_array(report, extraction, ring)
+    elif kind == "group":
+        prove_group(report, extraction, ring)
 
 
 def prove_block(arguments, kit, layout, cell, layers, instances):

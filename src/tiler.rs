@@ -128,6 +128,29 @@ pub fn check_centroid_ratio(row: &Row, devices: &[&str]) -> Result<(), Error> {
     Ok(())
 }
 
+/// Refuse a row in which a device's centroid is off the middle of the row.
+pub fn check_centred(row: &Row, devices: &[&str]) -> Result<(), Error> {
+    let last = row.len() - 1;
+    for device in devices {
+        let at = positions(row, device);
+        if at.is_empty() {
+            return Err(Error::new(format!("pattern '{}' has no unit of device '{device}'", row.join(" "))));
+        }
+
+        // compare sum/count with last/2 exactly
+        let sum: usize = at.iter().sum();
+        if 2 * sum != at.len() * last {
+            return Err(Error::new(format!(
+                "pattern '{}' puts '{device}' at {:.2}, off the middle of the row at {:.2}",
+                row.join(" "),
+                sum as f64 / at.len() as f64,
+                last as f64 / 2.0
+            )));
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -222,5 +245,23 @@ mod tests {
         assert!(check_centroid_ratio(&row("D R R O O D"), &["R", "O"]).is_err());
         assert!(check_centroid_ratio(&row("D O O R R D"), &["R", "O"]).is_err());
         assert!(check_centroid_ratio(&row("D O O D"), &["R", "O"]).is_err());
+    }
+
+    #[test]
+    fn centred_devices_sit_at_the_middle() {
+        eprintln!("tiler: centroid at the middle of the row");
+        check_centred(&row("D B A A B D"), &["A", "B"]).unwrap();
+        check_centred(&row("D B B A B B D"), &["A", "B"]).unwrap();
+        check_centred(&row("D A B x B A D"), &["A", "B"]).unwrap();
+    }
+
+    #[test]
+    fn off_middle_is_refused_on_either_side() {
+        eprintln!("tiler: centroid off the middle refused");
+        let message = check_centred(&row("D A B B A x D"), &["A", "B"]).unwrap_err().message;
+        assert!(message.contains("puts 'A' at 2.50, off the middle of the row at 3.00"), "{message}");
+        let message = check_centred(&row("D x A B B A D"), &["A", "B"]).unwrap_err().message;
+        assert!(message.contains("puts 'A' at 3.50, off the middle of the row at 3.00"), "{message}");
+        assert!(check_centred(&row("D A B D"), &["A", "C"]).is_err());
     }
 }

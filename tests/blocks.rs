@@ -339,10 +339,10 @@ fn finger_count() {
 
 #[test]
 fn names_given_once() {
-    refused_blocks("device-twice", &["device_twice"], "two instances or devices are named switch");
-    refused_blocks("device-twice-case", &["device_twice_case"], "two instances or devices are named SWITCH; SPICE reads switch and SWITCH alike");
+    refused_blocks("device-twice", &["device_twice"], "two instances, devices or groups are named switch");
+    refused_blocks("device-twice-case", &["device_twice_case"], "two instances, devices or groups are named SWITCH; SPICE reads switch and SWITCH alike");
     accepted_blocks("device-once", &["device_once"]);
-    refused_blocks("instance-device-twice", &["instance_device_twice"], "two instances or devices are named pair");
+    refused_blocks("instance-device-twice", &["instance_device_twice"], "two instances, devices or groups are named pair");
     accepted_blocks("instance-device-once", &["instance_device_once"]);
     refused_blocks("line-twice", &["line_twice"], "instance tie_1 and finger 1 of device tie would both be written as Xtie_1");
     accepted_blocks("line-once", &["line_once"]);

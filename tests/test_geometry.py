@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "geometry"
 SCRIPT = ROOT / "checks" / "geometry.py"
-MODULES = ("pair", "mirror", "res_array", "ring", "inputs", "built", "block")
+MODULES = ("pair", "mirror", "res_array", "ring", "inputs", "built", "block", "group")
 
 # Cases that stay in but do not come out as expected yet, by name, with the reason.
 KNOWN_MISSES = {}

@@ -21,6 +21,9 @@ pub struct Floorplan {
     /// Nets whose wiring mirrors, first net left of the axis.
     #[serde(default)]
     pub mirror: Vec<[String; 2]>,
+    /// Inner nets that get a label in the top cell as the ports do, so that a bench can name them.
+    #[serde(default)]
+    pub labels: Vec<String>,
 }
 
 fn default_gap() -> f64 {
@@ -454,8 +457,18 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     // join the rings of each supply between neighbouring tiers on metal 1
     join_supplies(kit, &supply, &mut board.out)?;
 
-    // label every port: on its own wire, or on a copy of one of its pins or ring sides
-    for port in ports {
+    // check that each inner net to label is neither a port nor unknown
+    for net in &plan.labels {
+        if ports.contains(net) {
+            return Err(Error::new(format!("layout: labels names {net}, which is a port and labelled already")));
+        }
+        if !signal.contains_key(net) && !supply.contains_key(net) {
+            return Err(Error::new(format!("layout: labels names net {net}, which has no pin")));
+        }
+    }
+
+    // label every port and listed net: on its own wire, or on a copy of one of its pins or ring sides
+    for port in ports.iter().chain(&plan.labels) {
         if let Some(wire) = board.out.iter().find(|s| s.net.as_deref() == Some(port) && s.layer == board.wires.vertical) {
             layout.label(board.wires.vertical, &wire.rect.clone(), port);
             continue;
@@ -495,9 +508,11 @@ impl Ring {
 }
 
 /// Join each supply's rings with metal-1 bridges between rings one above the other, where no
-/// other ring stands between. Rings of one placed cell are joined inside it already.
+/// other ring stands between or within a metal-1 space beside. Rings of one placed cell are
+/// joined inside it already.
 fn join_supplies(kit: &Kit, supply: &BTreeMap<String, Vec<Ring>>, out: &mut Vec<Shape>) -> Result<(), Error> {
     let width = 4 * kit.routing.metal(0).width.value;
+    let space = kit.routing.metal(0).space.value;
     let every: Vec<Rect> = supply.values().flatten().map(|r| r.outline()).collect();
     for (net, rings) in supply {
         let mut joined: Vec<bool> = rings.iter().map(|r| r.owner == rings[0].owner).collect();
@@ -521,12 +536,15 @@ fn join_supplies(kit: &Kit, supply: &BTreeMap<String, Vec<Ring>>, out: &mut Vec<
                     if hi - lo < 3 * width {
                         continue;
                     }
-                    let x = lo + width;
-                    let bridge = Rect::new(x, lower.top.y0, x + width, upper.bottom.y1);
-                    let between = Rect::new(x, lower.top.y1, x + width, upper.bottom.y0);
-                    if every.iter().any(|r| r.overlaps(&between)) {
+                    // try places along the overlap, keeping a metal-1 space from rings beside
+                    let free = (1..).map(|k| lo + k * width).take_while(|x| x + 2 * width <= hi).find(|&x| {
+                        let between = Rect::new(x - space, lower.top.y1, x + width + space, upper.bottom.y0);
+                        !every.iter().any(|r| r.overlaps(&between))
+                    });
+                    let Some(x) = free else {
                         continue;
-                    }
+                    };
+                    let bridge = Rect::new(x, lower.top.y0, x + width, upper.bottom.y1);
                     out.push(Shape { layer: Layer::Met1, rect: bridge, net: Some(net.clone()) });
                     for k in 0..rings.len() {
                         if rings[k].owner == rings[j].owner {
@@ -546,4 +564,42 @@ fn join_supplies(kit: &Kit, supply: &BTreeMap<String, Vec<Ring>>, out: &mut Vec<
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::sky130::SKY130;
+
+    /// A ring as its two metal-1 sides, 0.5 um wide, around the box from (x0, y0) to (x1, y1) in nm.
+    fn ring(owner: usize, x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Ring {
+        Ring { owner, bottom: Rect::new(x0, y0, x1, y0 + 500), top: Rect::new(x0, y1 - 500, x1, y1) }
+    }
+
+    /// Bridge the VSS rings of two cells one above the other, with a third ring beside the bridge's first place.
+    fn bridged(beside_x: Nm) -> Vec<Shape> {
+        let rings = vec![ring(0, 0, 20_000, 10_000, 30_000), ring(1, 0, 0, 10_000, 10_000)];
+        let beside = ring(2, beside_x, 12_000, beside_x + 4_000, 18_000);
+        let supply = BTreeMap::from([("VSS".to_string(), rings), ("VDD".to_string(), vec![beside])]);
+        let mut out = Vec::new();
+        join_supplies(&SKY130, &supply, &mut out).unwrap();
+        out
+    }
+
+    #[test]
+    fn bridge_keeps_a_space_from_rings_beside() {
+        eprintln!("layout: metal-1 bridge beside another ring");
+        let width = 4 * SKY130.routing.metal(0).width.value;
+        let space = SKY130.routing.metal(0).space.value;
+
+        // a ring a space away leaves the first place free, one a grid step nearer moves the bridge on
+        let far = bridged(-4_000 + width - space);
+        assert_eq!(far.len(), 1);
+        assert_eq!(far[0].rect.x0, width);
+        let near = bridged(-4_000 + width - space + 5);
+        assert_eq!(near.len(), 1);
+        assert_eq!(near[0].rect.x0, 2 * width);
+        let clear = near[0].rect.x0 - (-4_000 + width - space + 5 + 4_000);
+        assert!(clear >= space, "{clear} nm from the ring beside");
+    }
 }

@@ -1,5 +1,6 @@
 //! Blocks of primitives, blocks and kit transistors
 
+pub mod group;
 pub mod layout;
 pub mod row;
 
@@ -29,6 +30,9 @@ pub struct Block {
     pub instance: Vec<CellInstance>,
     #[serde(default)]
     pub device: Vec<Device>,
+    /// Devices drawn together as one matched row.
+    #[serde(default)]
+    pub group: Vec<group::Group>,
     /// Placement and wiring; a block without it has no layout yet.
     pub layout: Option<layout::Floorplan>,
     /// File the block came from, for messages.
@@ -220,9 +224,11 @@ pub fn build(kit: &Kit, cells: &mut Cells, blocks: &[Block]) -> Result<Vec<Built
     check_loops(blocks)?;
 
     // count devices, inner blocks first
+    let own: BTreeMap<String, usize> =
+        blocks.iter().zip(&netlists).map(|(b, n)| (b.name.clone(), n.instances.len() - b.instance.len())).collect();
     let mut counts: BTreeMap<String, usize> = BTreeMap::new();
     for block in blocks {
-        count_devices(cells, blocks, &block.name, &mut counts);
+        count_devices(cells, blocks, &own, &block.name, &mut counts);
     }
 
     // lay out the blocks that have a floorplan, inner blocks first
@@ -273,7 +279,13 @@ fn draw(kit: &Kit, cells: &Cells, block: &Block, plan: &layout::Floorplan, drawn
         let placed = Placed { instance: inst.name.clone(), layout: child.clone(), dx: 0, dy: 0, nets: inst.pins.clone() };
         parts.push(layout::Part { placed, name: inst.name.clone() });
     }
-    for dev in &block.device {
+    let grouped = group::owners(&block.group)?;
+    for tier in &plan.tiers {
+        if let Some((device, owner)) = tier.iter().find_map(|item| grouped.get_key_value(item)) {
+            return Err(format!("layout: tier names {device}, which group {owner} draws; name the group instead"));
+        }
+    }
+    for dev in block.device.iter().filter(|d| !grouped.contains_key(&d.name)) {
         let cell = format!("{}_{}", block.name, dev.name);
         if cells.get(&cell).is_some() {
             return Err(format!("layout: the row cell of device {} would be named {cell}, which is a cell already", dev.name));
@@ -282,6 +294,17 @@ fn draw(kit: &Kit, cells: &Cells, block: &Block, plan: &layout::Floorplan, drawn
         let mut placed = row::draw(kit, &cell, dev, w, l);
         emit::normalise(&mut placed.layout);
         parts.push(layout::Part { placed, name: dev.name.clone() });
+    }
+    for matched in &block.group {
+        let cell = format!("{}_{}", block.name, matched.name);
+        if cells.get(&cell).is_some() {
+            return Err(format!("layout: the row cell of group {} would be named {cell}, which is a cell already", matched.name));
+        }
+        let row = group::expand(matched, &block.device)?;
+        let (w, l) = prim::check_mos_size(kit, row.w, row.l).map_err(|e| format!("group {}: {e}", matched.name))?;
+        let mut placed = group::draw(kit, &cell, &matched.name, &row, &matched.down, w, l);
+        emit::normalise(&mut placed.layout);
+        parts.push(layout::Part { placed, name: matched.name.clone() });
     }
     layout::build(kit, &block.name, plan, parts, &block.ports).map_err(|e| e.message)
 }
@@ -354,11 +377,40 @@ fn netlist(kit: &Kit, cells: &Cells, block: &Block) -> Result<Subckt, Error> {
         }
     }
 
+    // dummies of each matched group, one instance a gate
+    group::owners(&block.group).map_err(refuse)?;
+    for grouped in &block.group {
+        check_name("group name", &grouped.name, true).map_err(|e| refuse(e.message))?;
+        let row = group::expand(grouped, &block.device).map_err(refuse)?;
+        let model = if row.kind == "pfet" { kit.pmos } else { kit.nmos };
+        let (w, l) = prim::check_mos_size(kit, row.w, row.l).map_err(|e| refuse(format!("group {}: {e}", grouped.name)))?;
+        let mut k = 0;
+        for (index, gate) in row.gates.iter().enumerate() {
+            if gate.device.is_some() {
+                continue;
+            }
+            k += 1;
+            sub.instances.push(Instance {
+                name: format!("{}_dummy_{k}", grouped.name),
+                pins: vec![row.columns[index].clone(), row.rail.clone(), row.columns[index + 1].clone(), row.rail.clone()],
+                model: model.to_string(),
+                params: vec![("w".into(), fmt_um(w)), ("l".into(), fmt_um(l))],
+            });
+            owners.push(format!("dummy {k} of group {}", grouped.name));
+        }
+    }
+
     // names: each given once, and no SPICE line name twice, in any case
-    let given: Vec<&String> = block.instance.iter().map(|i| &i.name).chain(block.device.iter().map(|d| &d.name)).collect();
+    let given: Vec<&String> = block
+        .instance
+        .iter()
+        .map(|i| &i.name)
+        .chain(block.device.iter().map(|d| &d.name))
+        .chain(block.group.iter().map(|g| &g.name))
+        .collect();
     for (i, name) in given.iter().enumerate() {
         if let Some(first) = given[..i].iter().find(|n| n.eq_ignore_ascii_case(name)) {
-            return Err(refuse(format!("two instances or devices are named {name}{}", alike(first, name))));
+            return Err(refuse(format!("two instances, devices or groups are named {name}{}", alike(first, name))));
         }
     }
     for (i, inst) in sub.instances.iter().enumerate() {
@@ -427,17 +479,23 @@ fn visit<'a>(
     Ok(())
 }
 
-/// Kit devices of a block at every level, after the loop check.
-fn count_devices(cells: &Cells, blocks: &[Block], name: &str, counts: &mut BTreeMap<String, usize>) -> usize {
+/// Kit devices of a block at every level, its own dummies included, after the loop check.
+fn count_devices(
+    cells: &Cells,
+    blocks: &[Block],
+    own: &BTreeMap<String, usize>,
+    name: &str,
+    counts: &mut BTreeMap<String, usize>,
+) -> usize {
     if let Some(&count) = counts.get(name) {
         return count;
     }
     let Some(block) = blocks.iter().find(|b| b.name == name) else {
         return cells.get(name).map_or(0, |c| c.devices);
     };
-    let mut total: usize = block.device.iter().map(|d| d.fingers).sum();
+    let mut total = own[name];
     for inst in &block.instance {
-        total += count_devices(cells, blocks, &inst.cell, counts);
+        total += count_devices(cells, blocks, own, &inst.cell, counts);
     }
     counts.insert(name.to_string(), total);
     total

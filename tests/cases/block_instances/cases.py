@@ -89,6 +89,23 @@ l = 0.15
 fingers = 2
 """
 
+GROUPED = DEVICES.replace('name = "devices"', 'name = "grouped"') + """
+[[group]]
+name = "pair"
+devices = { A = "m1" }
+pattern = "D A A D"
+"""
+
+AROUND = """kind = "block"
+name = "around"
+ports = ["A", "VSS"]
+
+[[instance]]
+name = "inner"
+cell = "grouped"
+pins = { A = "A", VSS = "VSS" }
+"""
+
 KIT_PRIMS = {
     "pair_abba.toml": 'kind = "pair_abba"\nname = "pair_abba"\nw = 2.0\n',
     "guard_ring.toml": 'kind = "guard_ring"\nname = "guard_ring"\n',
@@ -151,5 +168,15 @@ CASES = [
     Case("cell described twice", config(("core", "build/gds/core.gds")),
          {**BLOCKS, "outer.toml": OUTER.replace('name = "outer_res"', 'name = "core_res"')}, word="described twice"),
     Case("laid-out block with nothing to prove", config(("devices", "build/gds/devices.gds")),
-         {"devices.toml": DEVICES}, word="holds no pair_abba, res_array, mirror_cascode"),
+         {"devices.toml": DEVICES}, word="holds no pair_abba, res_array, mirror_cascode or group"),
+
+    # a block's own groups, in it and in a block around it
+    Case("group of a block", config(("grouped", None), ("around", None)), {"grouped.toml": GROUPED, "around.toml": AROUND},
+         lines=["grouped build/gds/grouped.gds --instance group:grouped_pair",
+                "around build/gds/around.gds --instance group:grouped_pair"]),
+    Case("group without a name", config(("grouped", None)),
+         {"grouped.toml": GROUPED.replace('name = "pair"\n', "")}, word="a [[group]] has no name"),
+    Case("group whose row cell is a cell already", config(("grouped", None)),
+         {"grouped.toml": GROUPED, "grouped_pair.toml": DEVICES.replace('name = "devices"', 'name = "grouped_pair"')},
+         word="cell grouped_pair is described twice"),
 ]

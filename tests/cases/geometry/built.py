@@ -70,3 +70,23 @@ CASES += [
     Case("built amp_core with the pair's tap cut under its straps", built_core(tap_cut=True), "fail",
          "tap is one polygon with 0 holes"),
 ]
+
+
+BIAS_INSTANCES = ["--instance", "group:bias_cgm_beta", "--instance", "group:bias_cgm_mirror", "--instance", "res_array:bias_r0"]
+
+
+def built_bias():
+    def prepare(folder):
+        # build bias_cgm from the project's own description
+        subprocess.run([str(TUSPA), "build", "--kit", "sky130", "--out", folder, "block/sky130/bias_cgm.toml"], cwd=ROOT,
+                       check=True, capture_output=True)
+        path = Path(folder) / "gds" / "sky130" / "bias_cgm.gds"
+        return ["--kit", "sky130", "--kind", "block", *BIAS_INSTANCES, "--cell", "bias_cgm", str(path)]
+    return prepare
+
+
+CASES += [
+    # the bias with its two groups and R0
+    Case("built bias_cgm, MN1 and MN2", built_bias(), "pass", "bias_cgm_beta at"),
+    Case("built bias_cgm, the PMOS mirror", built_bias(), "pass", "PG on NBIAS"),
+]
