@@ -101,7 +101,7 @@ check-empty-cells: views
 	signoff extract $(CONFIG) guard_ring
 	$(PYTHON) checks/empty_cell.py build/views/$(KIT)/guard_ring.spice build/extracted/guard_ring.spice
 
-# Prove centroids, dummies and rings on every built primitive of the kit, and on the primitives inside every laid-out block
+# Prove centroids, dummies and rings on every built primitive of the kit, and on the primitives and groups inside every laid-out block
 check-geometry: views
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "check-geometry: $(PYTHON_EXE) cannot import klayout.db"; exit 1; }
 	@mkdir -p build/geometry
@@ -139,7 +139,7 @@ hand-checks: views
 	@$(PYTHON) tests/hand_step.py --config $(CONFIG) --out build/hand
 
 # Render the layout pictures of the kit's cells into doc/pictures/
-PICTURES ?= pair_abba mirror_cascode res_array guard_ring amp_core amp_pfb amp_open
+PICTURES ?= pair_abba mirror_cascode res_array guard_ring amp_core amp_pfb amp_open bias_cgm
 pictures: views
 	@for cell in $(PICTURES); do \
 	  $(PYTHON_EXE) doc/pictures/render.py --cell $$cell --out doc/pictures/$$cell.png build/gds/$(KIT)/$$cell.gds || exit 1; \

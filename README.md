@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` and its bias `bias_cgm` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout and Bias layout); the top cell `pfbamp` is not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -28,7 +28,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make pictures` | renders `doc/pictures/CELL.png` of every cell in `PICTURES` from its built GDS with `doc/pictures/render.py` (see `doc/pictures/README.md`) |
 | `make check-gain-schematic` | runs the dc bench on schematics only at the CI corners and both input levels and fails when the gain enhancement is under 6 dB, which stands in for the gain items that signoff reads with the extracted `amp_open` (`tests/test_gain_schematic.py` is part of `make unit`) |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
-| `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives inside every block that has a layout |
+| `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives and groups inside every block that has a layout |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
 | `make test-benches` | runs every ngspice bench of `benches/` on stand-ins of ideal parts behind the kit's tt header, against hand values and refusals (part of `make unit`) |
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
@@ -308,6 +308,10 @@ The whole case, with its feedback resistors, tail and loads, is `tests/cases/blo
 | `[[device]]` `d`, `g`, `s`, `b` | nets of drain, gate, source and body |
 | `[[device]]` `w`, `l` | finger width and gate length, µm |
 | `[[device]]` `fingers` | number of fingers, each written as its own instance |
+| `[[group]]` `name` | a matched group: devices of the block drawn as one row in one ring (see Laying out a block) |
+| `[[group]]` `devices` | the device of each letter of the pattern, for example `{ A = "mn1", B = "mn2" }` |
+| `[[group]]` `pattern` | one letter a finger, left to right, with the dummy D at each end |
+| `[[group]]` `down` | nets of the row that leave its ring downward; the others leave upward |
 
 A primitive of a block is built with every check of its own kind. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block without a layout, or `tuspa: amp_core: 166 devices (block), 191.54 x 109.035 um` for one with a layout, counting every kit device at every level below it.
 
@@ -321,13 +325,15 @@ You are refused, with a message and a non-zero exit, when:
 - a device's `type` is neither `nfet` nor `pfet`,
 - `w` or `l` is off the 5 nm grid, `w` is under 0.42 µm (diff/tap.2) or `l` is under 0.15 µm (poly.1a),
 - `fingers` is 0,
-- two instances or devices of a block share a name in any case, or an instance would share its SPICE name with a finger of a device (an instance `tie_1` beside a device `tie`),
+- two instances, devices or groups of a block share a name in any case, or an instance would share its SPICE name with a finger of a device (an instance `tie_1` beside a device `tie`),
+- a device stands in two groups, a group's letter is not one letter, is D or names no device, its devices differ in type, `w`, `l`, body or gate net, its pattern lacks a dummy at either end, has a dummy inside or counts a device's letter unlike its fingers, its devices do not share one centroid, or the dummies that the compiler puts inside move a centroid off the middle of the row,
+- a net in `down` is not a net of the group's row,
 - two cells share a name in any case, across all primitive and block files and the primitives that blocks own,
 - a port is listed twice, or no instance or device of the block uses it,
 - a block instances itself, directly or through other blocks,
 - a primitive fails a check of its own kind (for a resistor array, also a check of its feedback file), with a message that names the block and the primitive.
 
-Every limit has a case just past it and one just inside it in `tests/cases/block/`.
+Every limit has a case just past it and one just inside it in `tests/cases/block/`, and those of groups in `tests/cases/block_group/`, which `tests/block_group.rs` runs.
 
 ### Laying out a block
 
@@ -342,19 +348,22 @@ mirror = [["XP", "XN"], ["OUTN", "OUTP"], ["FN", "FP"]]
 | `tiers` | instance and device names, the top tier first and each tier left to right; every instance and device stands in exactly one tier |
 | `gap` | space between the cells, µm (default 3, at least 1.27) |
 | `mirror` | pairs of nets whose wiring mirrors about the block's axis, the first net left of it |
+| `labels` | inner nets that get a label in the top structure as the ports do, so that a bench can name them (`bias_cgm` labels PG, NG and SU) |
 
 The tiers stand one below the other on one vertical axis, with the middle cell of a tier (or the gap between its middle two) on the axis. Every cell keeps its own guard ring. A device becomes a plain row of its fingers, named `BLOCK_DEVICE` (`amp_core_header`), with its gate strapped on the left and its drain on the right, in a p-tap ring on its body for an nfet and an n-tap ring in an n-well for a pfet. A source on the body's net joins the ring.
 
-The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
+A group becomes one row of its own, named `BLOCK_GROUP` (`bias_cgm_beta`), with a finger for each letter of its pattern and a dummy for each D. The first finger starts on its source. Each next finger turns so that it shares its left column with its neighbour, and where the two fingers share no net, the compiler puts a dummy gate between them. Every dummy has its gate on the body's net, contacted below the row and tied down to the ring on li, and is written in the netlist as `X<group>_dummy_1` and so on, with its two columns as drain and source. The gates of the devices are contacted above the row and strapped on the left. Each source-drain net has a metal-2 track over the row and a vertical strap beside it. The gate, the sources and the body's net stand on the left, the body's net outermost and joined to the ring, and the drains on the right. The straps stand two strap pitches apart, so that each net may leave the ring upward or downward on metal 2 and two neighbouring nets can still run side by side on metal 3. In a tier you name the group, not its devices.
+
+The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port, and every net in `labels`, gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
 
 You are also refused, with a message and a non-zero exit, when:
 
-- a tier names no instance or device of the block, a cell stands in two tiers or in none, or `[layout]` has a field it does not know,
+- a tier names no instance, device or group of the block, names a device that a group draws, a cell stands in two tiers or in none, or `[layout]` has a field it does not know,
 - `gap` is off the 5 nm grid or under 1.27 µm (nwell.2a, since a tier may hold a PMOS row in its n-well),
-- `mirror` names a net that has no pin,
+- `mirror` names a net that has no pin, or `labels` names a port or a net that has no pin,
 - an instance places a block that has no layout,
-- a device's row would take the name of a cell that exists,
-- a supply ring has no ring of its net straight above or below it to bridge to, or a pin is too short for a via2,
+- a device's or a group's row would take the name of a cell that exists,
+- a supply ring has no ring of its net straight above or below it to bridge to, with no other ring between or within a metal-1 space beside the bridge, or a pin is too short for a via2,
 - a net cannot be wired (the router joins each net's columns by straight runs only, so a fixed pin whose run meets another net's run is refused; `tests/block_layout.rs` keeps such a case as a known miss).
 
 The cases are in `tests/cases/block_layout/`, and `tests/block_layout.rs` runs them.
@@ -374,7 +383,9 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 
 `amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (166 devices each), pex with wire resistance (567.3, 571.0 and 567.3 fF of wiring) and lef, and the geometric check proves their pair, array and tail. Each takes 20885 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults in the same run.
 
-`bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
+`bias_cgm` passes drc, lvs (76 devices and 5 ports), pex with wire resistance (341.5 fF of wiring) and lef, and the geometric check proves its two groups and R0. It takes 51.31 × 63.68 µm (`signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit 0ad8dee, `doc/block-sky130.md`, Bias layout).
+
+`pfbamp` has no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
 
 The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `make check-gain-schematic`, part of `make test`, stands in: it runs `dc_x` of `signoff/xcore_sky130.toml` on schematics only at the CI corners and both input levels, and `char/gain_schematic.py` fails when the least gain enhancement is under 6 dB (it read 6.23 dB at ss with low passives, 1.62 V, 80 °C, at the scaled level).
 
@@ -392,13 +403,14 @@ which reads `kind` and `name` from each description in `prim/sky130/` and checks
 $PYTHON_EXE checks/geometry.py --kit sky130 --kind pair_abba --cell pair_abba build/gds/sky130/pair_abba.gds
 ```
 
-The kind is one of `pair_abba`, `mirror_cascode`, `res_array` and `guard_ring`, or `block` for the primitives placed in a block (see Blocks below). The check looks up every layer by its name (for example `poly.drawing` or `met1.label`) in the kit's own KLayout layer file, `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, and `--layers FILE` gives it another one. It flattens the cell and extracts it with KLayout, one device per finger, with diffusion, poly, tap, licon, li, metal 1 to metal 4 and their vias connected and the labels on li and metal 1 to metal 4 naming the nets. A row is one diffusion polygon, and a resistor strip is poly under `poly.res` with its two heads outside it.
+The kind is one of `pair_abba`, `mirror_cascode`, `res_array`, `guard_ring` and `group`, or `block` for the primitives and groups placed in a block (see Blocks below). The check looks up every layer by its name (for example `poly.drawing` or `met1.label`) in the kit's own KLayout layer file, `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp`, and `--layers FILE` gives it another one. It flattens the cell and extracts it with KLayout, one device per finger, with diffusion, poly, tap, licon, li, metal 1 to metal 4 and their vias connected and the labels on li and metal 1 to metal 4 naming the nets. A row is one diffusion polygon, and a resistor strip is poly under `poly.res` with its two heads outside it.
 
 | kind | proofs |
 |---|---|
 | every kind | The tap merges into one polygon with one hole, li and metal 1 over the tap each form one polygon with one hole too, every gate and strip body lies in the tap's hole, and the ring's net carries VSS for a p-tap (under PSDM) or VDD for an n-tap (under NSDM, inside NWELL). `guard_ring` has only these proofs. |
 | `pair_abba` | The two devices are the gate nets, other than the ring's, of the gates between the row ends, and there must be two. In each row by itself their gate centroids lie within 5 nm, and they have equal gate counts and equal gate area. The first and last gate of each row is a dummy, with its gate on the ring's net, the L of the other gates and the row's pitch to its neighbour. |
 | `mirror_cascode` | In each row, the gates off the ring's net are grouped by gate net and by the diffusion nets that not every gate of the row shares, so that reference and output devices, bottom and cascode, fall into separate groups. All group centroids lie within 5 nm, and the row ends are dummies as in the pair. A mirror may have a ratio, so counts are not compared. |
+| `group` | The row's devices are found as in the mirror, by gate net and by the diffusion nets that not every gate shares, with the gates on the ring's net left out as dummies. The group is one row. The gate centroids of all devices lie within 5 nm of each other and within 5 nm of the middle between the two end dummies, and the row ends are dummies as in the pair. |
 | `res_array` | The first and last strip are dummies, with both heads on the ring's net. Every strip has the same width and length. Strips joined through unlabelled nets form one series resistor, and strips between the same two labelled nets one parallel resistor. The centroid of every resistor lies within 5 nm of the middle of the array, halfway between the first and last strip, so that all resistors share one centroid. |
 
 The row's pitch is the most common centre spacing of its inner gates, the smaller one on a tie. A row of a mirror with fewer than two groups has nothing to match and fails, and so does an array whose strips are all dummies.
@@ -409,11 +421,11 @@ You can compare the centroids that the check prints with a hand calculation. In 
 
 Three planted faults in `signoff/pfbamp_sky130.toml` run the check on a patched copy of the project and must make it fail: `dummy_removed` drops the left end dummy of every pair row, `aabb_tiling` draws the pair's rows as AABB while the description still reads ABBA, and `ring_gap` opens every tap ring by 0.1 µm. Each patch in `tests/faults/` says in its first lines that it is a deliberate test bug. The pattern check of the compiler cannot see the first two. With each patch applied to a copy at commit 21c47e7, `signoff run signoff/pfbamp_sky130.toml --only lvs,drc` passed lvs for all three and drc for the first two. drc reports the 0.1 µm gap as spacing errors.
 
-`tests/test_geometry.py`, run by `make unit`, draws 77 small cells and the blocks of 20 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. It also builds `block/sky130/amp_core.toml` and proves its pair, array and tail, once as built and once with a 0.2 µm slice cut from the pair's ring tap under its intact li and metal 1, which must fail. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
+`tests/test_geometry.py`, run by `make unit`, draws 94 small cells and the blocks of 24 more cases with KLayout from the sketches in `tests/cases/geometry/` into a temporary folder and runs the check on each. The cases cover every proof, with AABB and BBAA rows, an AABB/BBAA tiling over two rows, centroids 5 nm apart (pass) and 10 nm apart (fail), a 0.1 µm gap in the ring, a ring with two holes, end dummies that are missing, longer, off pitch or not tied, and resistor arrays without end strips or a common centroid. The group cases hold devices of a 1:2 ratio, NMOS and PMOS, one device and three, one device moved 5 nm (pass) or 10 nm (fail) off the others, devices together but 300 nm off the middle because of a dummy inside on one side, two rows, and a group placed in a block. It also builds `block/sky130/amp_core.toml` and proves its pair, array and tail, once as built and once with a 0.2 µm slice cut from the pair's ring tap under its intact li and metal 1, which must fail, and `block/sky130/bias_cgm.toml`, whose groups and R0 must pass. It also builds `tests/cases/res_strips_three.toml`, `tests/cases/res_feedback.toml`, `tests/cases/res_strips_mixed.toml` and `tests/cases/res_feedback_fraction.toml` with `target/release/tuspa`, whose patterns are made from strips, and must see every resistor of each at the middle of the array. The last two hold series strips and groups of parallel strips in one resistor, which the check joins through their unlabelled inner nodes. A case whose build fails ends in FAIL.
 
 ### Blocks
 
-A block's GDS holds one struct for each primitive, placed by translation, and a block inside a block puts its primitives one level further down. Only the top struct carries labels. With `--kind block` the check proves the primitives that you name with `--instance KIND:CELL`, where KIND is `pair_abba`, `res_array` or `mirror_cascode`:
+A block's GDS holds one struct for each primitive, placed by translation, and a block inside a block puts its primitives one level further down. Only the top struct carries labels. With `--kind block` the check proves the primitives and groups that you name with `--instance KIND:CELL`, where KIND is `pair_abba`, `res_array`, `mirror_cascode` or `group`:
 
 ```sh
 $PYTHON_EXE checks/geometry.py --kit sky130 --kind block --cell amp_core \
@@ -426,9 +438,9 @@ A resistor of an array placed in a block ends on every head net that is labelled
 
 The check fails when a named cell has no placement below the top cell, when `--kind block` comes without `--instance`, and on an unknown KIND, a value that is not KIND:CELL, a cell named twice or `--instance` with another kind.
 
-`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice and a laid-out block with nothing to prove. Today it proves `amp_core`, `amp_pfb` and `amp_open`, each with its pair, array and tail mirror; `bias_cgm` and `pfbamp` have `layout = ""` and are left out.
+`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`, and the row cell `BLOCK_GROUP` of every `[[group]]` of the block and of the blocks it reaches, as kind `group`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice (a group's row cell among them) and a laid-out block with nothing to prove. Today it proves `amp_core`, `amp_pfb` and `amp_open`, each with its pair, array and tail mirror, and `bias_cgm` with its groups `bias_cgm_beta` and `bias_cgm_mirror` and its array `bias_r0`; `pfbamp` has `layout = ""` and is left out.
 
-The block cases of `tests/test_geometry.py` place sketched primitives as sub-cells and move their labels up into the top cell. They cover a core of a pair, an array and a mirror in which the node between two resistors leaves the array on metal 3 and an output is labelled on metal 4, the same node kept inside the array or run on metal 3 to the box's edge (an inner node) or to 5 nm past it (an end), the core placed inside another block, two placements of one pair with either ring unlabelled, and each refusal above. In `tap_cut_under_strap` a 0.2 µm slice is removed from the tap of the pair's ring under intact li and metal 1, and the check must fail reading "tap is one polygon with 0 holes". `tests/test_block_instances.py`, also run by `make unit`, runs `checks/block_instances.py` on 15 small sets of descriptions.
+The block cases of `tests/test_geometry.py` place sketched primitives as sub-cells and move their labels up into the top cell. They cover a core of a pair, an array and a mirror in which the node between two resistors leaves the array on metal 3 and an output is labelled on metal 4, the same node kept inside the array or run on metal 3 to the box's edge (an inner node) or to 5 nm past it (an end), the core placed inside another block, two placements of one pair with either ring unlabelled, and each refusal above. In `tap_cut_under_strap` a 0.2 µm slice is removed from the tap of the pair's ring under intact li and metal 1, and the check must fail reading "tap is one polygon with 0 holes". `tests/test_block_instances.py`, also run by `make unit`, runs `checks/block_instances.py` on 18 small sets of descriptions.
 
 ## Loop-gain bench
 

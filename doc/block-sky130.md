@@ -2,7 +2,7 @@
 
 `pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS (see Layout), while `bias_cgm` and the top cell `pfbamp` are schematics only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). The extracted core misses the loop-gain and GBW rows with the schematic bias (see Extracted core). `doc/study-sky130.md` records how the block was sized.
+On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` and the bias `bias_cgm` are laid out and clean in DRC and LVS (see Layout and Bias layout), while the top cell `pfbamp` is a schematic only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). The extracted core misses the loop-gain and GBW rows with the schematic bias (see Extracted core). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
@@ -97,6 +97,40 @@ XP and XN, OUTN and OUTP, and FN and FP are routed as mirror images about the ax
 | size | 191.54 × 109.035 µm | 191.54 × 109.035 µm | 191.54 × 109.035 µm |
 
 These come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f. The array sets the size: its 62 strips of 2.85 µm stand in one row 191.5 µm long, so the block is far above the 2500 µm² stretch row, which issue 18 measures on `pfbamp`.
+
+## Bias layout
+
+`bias_cgm` is laid out by `tuspa build` from the `[layout]` table of `block/sky130/bias_cgm.toml`. Its cells stand in five tiers on one vertical axis, 2 µm apart. The PMOS mirror is on top. The power-down switches, the start-up devices, the PD inverter and the cascodes MC1, MC2 and MCAS fill the two tiers below it, each a plain row of its fingers in its own ring. MN1 and MN2 stand under them, and R0 (`bias_r0`, 11 strips in series between two dummy strips) is at the bottom. Every net of the mirror leaves its ring downward, toward the rows it feeds, and RS and VSS of MN1 and MN2 leave downward to R0.
+
+![bias_cgm](pictures/bias_cgm.png)
+
+MN1 and MN2 form the matched group `beta`, and MP1 to MP4 the group `mirror`. A group is one row of fingers in its own guard ring, drawn from its devices' `[[device]]` entries and a pattern of one letter a finger with a dummy D at each end.
+
+| group | devices | pattern | finger | dummies |
+|---|---|---|---|---|
+| `beta` | A = MN1, B = MN2 | `D B B B B B B B B B B B A A B B B B B B B B B B B D` | 16.8/0.7 µm | 2 at the ends, 2 inside |
+| `mirror` | A = MP1, B = MP2, C = MP3, E = MP4 | `D E E A A B B E E C C E E B B A A E E D` | 8/2 µm | 2 at the ends |
+
+The fingers of MP1 to MP4 come in pairs that share their VDD sources, so the mirror needs no dummy inside the row. MN1 and MN2 share no source or drain net, so the compiler puts a dummy between each run of MN2 and the two fingers of MN1. Every dummy has its gate on the ring's rail and is written in the netlist as an instance of its own (`Xbeta_dummy_1` to `Xbeta_dummy_4`, `Xmirror_dummy_1` and `Xmirror_dummy_2`), so the netlist holds 76 kit devices, one line a finger. Each device of a group has its gate centroid at the middle of its row, the inner dummies included.
+
+The top cell carries a label for each port and for three inner nets that the benches' nodesets name.
+
+| label | layer | net |
+|---|---|---|
+| NBIAS, NCAS, PD, VSS | metal 3 | ports, on a run of their net |
+| VDD | metal 2 | port, on a copy of the mirror's VDD pin |
+| PG, NG, SU | metal 3 | inner nets, on a run of their net (`labels` in `[layout]`) |
+
+| check | bias_cgm |
+|---|---|
+| drc (KLayout deck and Magic full rules) | pass |
+| lvs | pass, 76 devices and 5 ports |
+| pex (`parasitics = "rc"`) | pass, 341.5 fF of wiring |
+| lef | pass, 5 pins |
+| geometric check | pass (`beta`, `mirror` and R0) |
+| size | 51.31 × 63.68 µm, 3267 µm² |
+
+These come from `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit 0ad8dee. The geometric check proves, for each group, that the gate centroids of its devices lie within 5 nm of each other and of the middle between the end dummies, that both end dummies are tied to the ring, and that the ring's tap is one polygon with one hole.
 
 ## Input common mode
 
@@ -321,4 +355,4 @@ The step's rise time is compared with the ac bench's bandwidth by `tests/hand_st
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core misses the loop-gain row and the GBW row at every CI corner (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the bias. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core misses the loop-gain row and the GBW row at every CI corner (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the top cell. The bias is laid out (see Bias layout), but no bench has run on its extraction yet. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.

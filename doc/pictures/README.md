@@ -12,9 +12,11 @@ with every hierarchy level drawn, in the kit's own KLayout layer colours on a wh
 | amp_core.png | amplifier core: header, resistor array, pair and tail | 191.54 x 109.035 | 800 x 487 |
 | amp_pfb.png | amp_core with R2 ending on the outputs | 191.54 x 109.035 | 800 x 487 |
 | amp_open.png | amp_core with R2 left open | 191.54 x 109.035 | 800 x 487 |
+| bias_cgm.png | constant-gm bias: PMOS mirror, switches and start-up, MN1 and MN2, R0 | 51.31 x 63.68 | 800 x 800 |
 
 The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 29a626f, from
-the GDS files that `make views` built at that commit. Commit them again whenever a layout changes.
+the GDS files that `make views` built at that commit, except bias_cgm.png, which `make pictures PICTURES=bias_cgm`
+made at commit 0ad8dee. Commit them again whenever a layout changes.
 
 ## Remaking the pictures
 
