@@ -108,6 +108,7 @@ fn centroids() {
 fn letters_name_devices() {
     refused("group-unknown", &["block_group/group_unknown"], "sky130", "letter B names mc, which is no device of the block");
     refused("group-letter-d", &["block_group/group_letter_d"], "sky130", "the letter D is the dummy; give device mb another letter");
+    refused("group-letter-lower", &["block_group/group_letter_lower"], "sky130", "'x' is not one capital letter");
 }
 
 #[test]

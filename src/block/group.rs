@@ -74,14 +74,14 @@ pub fn expand(group: &Group, devices: &[Device]) -> Result<Row, String> {
         return Err(refuse("names no device".to_string()));
     }
 
-    // letters: one device each, never the dummy
+    // Take capitals only, since the centroid check marks a dummy inside the row with x.
     let mut found: Vec<(&str, &Device)> = Vec::new();
     for (letter, name) in &group.devices {
         if letter == DUMMY {
             return Err(refuse(format!("the letter {DUMMY} is the dummy; give device {name} another letter")));
         }
-        if letter.len() != 1 || !letter.chars().all(|c| c.is_ascii_alphabetic()) {
-            return Err(refuse(format!("'{letter}' is not one letter")));
+        if letter.len() != 1 || !letter.chars().all(|c| c.is_ascii_uppercase()) {
+            return Err(refuse(format!("'{letter}' is not one capital letter")));
         }
         let device = devices
             .iter()

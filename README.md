@@ -326,7 +326,7 @@ You are refused, with a message and a non-zero exit, when:
 - `w` or `l` is off the 5 nm grid, `w` is under 0.42 µm (diff/tap.2) or `l` is under 0.15 µm (poly.1a),
 - `fingers` is 0,
 - two instances, devices or groups of a block share a name in any case, or an instance would share its SPICE name with a finger of a device (an instance `tie_1` beside a device `tie`),
-- a device stands in two groups, a group's letter is not one letter, is D or names no device, its devices differ in type, `w`, `l`, body or gate net, its pattern lacks a dummy at either end, has a dummy inside or counts a device's letter unlike its fingers, its devices do not share one centroid, or the dummies that the compiler puts inside move a centroid off the middle of the row,
+- a device stands in two groups, a group's letter is not one capital letter, is D or names no device, its devices differ in type, `w`, `l`, body or gate net, its pattern lacks a dummy at either end, has a dummy inside or counts a device's letter unlike its fingers, its devices do not share one centroid, or the dummies that the compiler puts inside move a centroid off the middle of the row,
 - a net in `down` is not a net of the group's row,
 - two cells share a name in any case, across all primitive and block files and the primitives that blocks own,
 - a port is listed twice, or no instance or device of the block uses it,
