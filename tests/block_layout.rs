@@ -153,5 +153,5 @@ fn inner_nets_labelled_on_request() {
     assert!(!lef.contains("PIN XP"), "a labelled inner net is no LEF pin");
     let _ = std::fs::remove_dir_all(&out);
     refused("label-port", &["block_layout/lay_label_port"], "sky130", "labels names INP, which is a port");
-    refused("label-nopin", &["block_layout/lay_label_nopin"], "sky130", "net NOWHERE reaches no pin of a placed cell");
+    refused("label-nopin", &["block_layout/lay_label_nopin"], "sky130", "labels names net NOWHERE, which has no pin");
 }
