@@ -213,7 +213,7 @@ pub fn draw(kit: &Kit, cell: &str, name: &str, row: &Row, down: &[String], w: Nm
             _ => groups.push(GateGroup { first: index, count: 1, net: gate.net.clone(), side, outward: None }),
         }
     }
-    let mos = MosRow { channel, w, l, columns: row.columns.clone(), groups, met1_reach: stack.reach, bar_gap: stack.bar_gap };
+    let mos = MosRow { channel, w, l, columns: row.columns.clone(), groups, met1_reach: stack.reach, bar_gap: stack.bar_gap, gate_w: Vec::new() };
     let mut out = Layout::new(cell);
     let plan = draw_mos_row(kit, &mos, &mut out);
     let strip = draw_gate_strip(kit, &plan, Side::Top, &row.gate, &mut out).expect("a group has fingers");
