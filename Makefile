@@ -87,7 +87,7 @@ signoff: pex
 	signoff run $(CONFIG)
 
 # Extract the simulated blocks with Magic and join the supply pieces that the wells link
-PEX_CELLS ?= amp_open
+PEX_CELLS ?= pfbamp amp_open bias_cgm
 pex: views
 	@mkdir -p build/pex/$(KIT)
 	signoff extract -D pex= $(CONFIG) $(PEX_CELLS)

@@ -404,17 +404,34 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     }
     let extent = layout.bbox().expect("a block places cells");
 
-    // gather pins by net
-    let pins = layout.child_pins();
-    let mut signal: BTreeMap<String, Vec<Access>> = BTreeMap::new();
+    // gather pins by net; a placed block offers one pin a net, its rings a stub on metal 2
+    let taken: Vec<Shape> =
+        layout.flatten().into_iter().filter(|s| s.layer == wires.vertical || s.layer == wires.across).collect();
+    let mut pins = Vec::new();
+    let mut stubs = Vec::new();
     let mut supply: BTreeMap<String, Vec<Ring>> = BTreeMap::new();
+    let mut reserved = Vec::new();
     for (owner, child) in layout.children.iter().enumerate() {
-        let sides: Vec<Rect> = child.layout.pins.iter().filter(|p| p.layer != wires.pin && child.nets.contains_key(&p.net)).map(|p| p.rect.translate(child.dx, child.dy)).collect();
-        let nets: Vec<String> = child.layout.pins.iter().filter(|p| p.layer != wires.pin && child.nets.contains_key(&p.net)).map(|p| child.nets[&p.net].clone()).collect();
-        for (pair, net) in sides.chunks(2).zip(nets.chunks(2)) {
-            supply.entry(net[0].clone()).or_default().push(Ring { owner, bottom: pair[0], top: pair[1] });
+        let offered: Vec<Pin> = child
+            .layout
+            .pins
+            .iter()
+            .filter_map(|p| child.nets.get(&p.net).map(|net| Pin { net: net.clone(), layer: p.layer, rect: p.rect.translate(child.dx, child.dy) }))
+            .collect();
+        let ports: Vec<String> = child.layout.pins.iter().filter(|p| child.nets.contains_key(&p.net)).map(|p| p.net.clone()).collect();
+        if child.layout.children.is_empty() {
+            let sides: Vec<&Pin> = offered.iter().filter(|p| p.layer != wires.pin).collect();
+            for pair in sides.chunks(2) {
+                supply.entry(pair[0].net.clone()).or_default().push(Ring { owner, bottom: pair[0].rect, top: pair[1].rect });
+            }
+            pins.extend(offered);
+            continue;
         }
+        let (chosen, drawn) = block_pins(kit, &wires, &layout.children, owner, &offered, &ports, &taken, &mut reserved)?;
+        pins.extend(chosen);
+        stubs.extend(drawn);
     }
+    let mut signal: BTreeMap<String, Vec<Access>> = BTreeMap::new();
     for pin in &pins {
         if pin.layer == wires.pin {
             let found = access(pin, &wires).ok_or_else(|| {
@@ -425,9 +442,7 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     }
 
     // route mirrored pairs first, the second net at the first one's mirror image
-    let taken: Vec<Shape> =
-        layout.flatten().into_iter().filter(|s| s.layer == wires.vertical || s.layer == wires.across).collect();
-    let mut board = Board { wires, taken, out: Vec::new() };
+    let mut board = Board { wires, taken, out: stubs };
     let mut order: Vec<(String, Option<String>)> = Vec::new();
     for [first, second] in &plan.mirror {
         for net in [first, second] {
@@ -478,6 +493,11 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
             layout.label(pin.layer, &pin.rect, port);
             continue;
         }
+        if let Some(pin) = pins.iter().find(|p| &p.net == port) {
+            board.out.push(Shape { layer: pin.layer, rect: pin.rect, net: Some(port.clone()) });
+            layout.label(pin.layer, &pin.rect, port);
+            continue;
+        }
         if let Some(rings) = supply.get(port) {
             let side = rings[0].bottom;
             board.out.push(Shape { layer: Layer::Met1, rect: side, net: Some(port.clone()) });
@@ -491,6 +511,131 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     layout.shapes.extend(board.out);
     layout.pins = pins.into_iter().filter(|p| ports.contains(&p.net)).collect();
     Ok(layout)
+}
+
+/// One pin a net for a placed block: the one nearest the pins of the other cells on that net.
+/// A supply comes as the metal-1 sides of the block's rings; its chosen side gets a metal-2 stub
+/// with a via, where neither the stub nor a run from it to the block's edge meets other metal.
+fn block_pins(
+    kit: &Kit,
+    wires: &Wires,
+    children: &[Placed],
+    owner: usize,
+    offered: &[Pin],
+    ports: &[String],
+    taken: &[Shape],
+    reserved: &mut Vec<(String, Rect)>,
+) -> Result<(Vec<Pin>, Vec<Shape>), Error> {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let child = &children[owner];
+    let outline = child.layout.bbox().expect("placed cells have shapes").translate(child.dx, child.dy);
+    let mine: Vec<Shape> = child
+        .layout
+        .flatten()
+        .into_iter()
+        .map(|s| Shape { layer: s.layer, rect: s.rect.translate(child.dx, child.dy), net: s.net })
+        .filter(|s| s.layer == Layer::Met2 || s.layer == Layer::Via)
+        .collect();
+    let centre_y = |rect: &Rect| (rect.y0 + rect.y1) / 2;
+
+    // where the other cells offer the same nets
+    let mut elsewhere: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+    for (index, other) in children.iter().enumerate() {
+        if index == owner {
+            continue;
+        }
+        for pin in &other.layout.pins {
+            if let Some(net) = other.nets.get(&pin.net) {
+                elsewhere.entry(net.clone()).or_default().push(centre_y(&pin.rect.translate(other.dx, other.dy)));
+            }
+        }
+    }
+
+    // one pin for each port of the block, since two ports may meet on one net here
+    let own: BTreeSet<&String> = ports.iter().collect();
+    let mut chosen = Vec::new();
+    let mut stubs = Vec::new();
+    for port in own {
+        let mine_of_net: Vec<&Pin> = offered.iter().zip(ports).filter(|(_, p)| *p == port).map(|(pin, _)| pin).collect();
+        let net = &mine_of_net[0].net;
+        let target = elsewhere.get(net).map(|ys| ys.iter().sum::<Nm>() / ys.len() as Nm);
+        let target = match target {
+            Some(y) => y,
+            None => {
+                // no other cell: keep one pin for the label
+                chosen.push(mine_of_net[0].clone());
+                continue;
+            }
+        };
+        let edge = if target < centre_y(&outline) { outline.y0 } else { outline.y1 };
+        let mut ranked = mine_of_net.clone();
+        ranked.sort_by_key(|p| ((centre_y(&p.rect) - target).abs(), p.rect.x0));
+        let best = ranked[0];
+        if best.layer == wires.pin {
+            // keep its run to the block's edge for this net
+            let x = (best.rect.x0 + best.rect.x1) / 2;
+            let y = centre_y(&best.rect);
+            reserved.push((net.clone(), Rect::new(x - wires.vertical_width / 2, y.min(edge), x + wires.vertical_width / 2, y.max(edge))));
+            chosen.push(best.clone());
+            continue;
+        }
+
+        // a ring side: find a free place for a stub, the nearest side first, nearest its middle first
+        let via = r.via_size.value;
+        let via2 = kit.routing.cut(PIN_LEVEL);
+        let length = 4 * (via2.size.value + 2 * via2.below_dir.value);
+        let mut placed = None;
+        for side in ranked.iter().filter(|p| p.layer != wires.pin) {
+            let height = {
+                let need = (via2.size.value + 2 * via2.below_dir.value).max(via + 2 * r.met2_via_enclosure_dir.value);
+                (need.max(side.rect.height()) + grid - 1) / grid * grid
+            };
+            let y = floor_grid(centre_y(&side.rect), grid);
+            let middle = floor_grid((side.rect.x0 + side.rect.x1) / 2, grid);
+            let step = 500;
+            let reach = ((side.rect.width() - length) / 2 / step).max(0);
+            let spots = (0..=reach).flat_map(|k| [middle + k * step, middle - k * step]);
+            for x in spots {
+                let stub = Rect::new(x - length / 2, y - height / 2, x + length / 2, y + height / 2);
+                if stub.x0 < side.rect.x0 || stub.x1 > side.rect.x1 {
+                    continue;
+                }
+                let cut = Rect::new(x - via / 2, y - via / 2, x + via / 2, y + via / 2);
+                let met2_halo = stub.grow(r.met2_space.value);
+                let via_halo = cut.grow(r.via_space.value);
+                let clash = mine.iter().any(|s| {
+                    (s.layer == Layer::Met2 && s.rect.overlaps(&met2_halo)) || (s.layer == Layer::Via && s.rect.overlaps(&via_halo))
+                });
+                let run = Rect::new(
+                    x - wires.vertical_width / 2 - wires.vertical_space,
+                    y.min(edge) - wires.vertical_space - wires.shortest,
+                    x + wires.vertical_width / 2 + wires.vertical_space,
+                    y.max(edge) + wires.vertical_space + wires.shortest,
+                );
+                let blocked = taken.iter().any(|s| s.layer == wires.vertical && s.net.as_deref() != Some(net.as_str()) && s.rect.overlaps(&run))
+                    || reserved.iter().any(|(other, rect)| other != net && rect.overlaps(&run));
+                if !clash && !blocked {
+                    reserved.push((net.clone(), Rect::new(x - wires.vertical_width / 2, y.min(edge), x + wires.vertical_width / 2, y.max(edge))));
+                    placed = Some((stub, cut));
+                    break;
+                }
+            }
+            if placed.is_some() {
+                break;
+            }
+        }
+        let (stub, cut) = placed.ok_or_else(|| {
+            Error::new(format!("layout: no free place on a ring of {net} in {} for a stub to the cells beside it", child.instance))
+        })?;
+        stubs.push(Shape { layer: Layer::Met2, rect: stub, net: Some(net.clone()) });
+        let (x, y) = ((cut.x0 + cut.x1) / 2, (cut.y0 + cut.y1) / 2);
+        let (along, beside) = (via / 2 + r.met1_via_enclosure_dir.value, via / 2 + r.met1_via_enclosure.value);
+        stubs.push(Shape { layer: Layer::Via, rect: cut, net: Some(net.clone()) });
+        stubs.push(Shape { layer: Layer::Met1, rect: Rect::new(x - along, y - beside, x + along, y + beside), net: Some(net.clone()) });
+        chosen.push(Pin { net: net.clone(), layer: wires.pin, rect: stub });
+    }
+    Ok((chosen, stubs))
 }
 
 /// Metal-1 sides of one ring, and the placed cell it belongs to.
