@@ -155,3 +155,16 @@ fn inner_nets_labelled_on_request() {
     refused("label-port", &["block_layout/lay_label_port"], "sky130", "labels names INP, which is a port");
     refused("label-nopin", &["block_layout/lay_label_nopin"], "sky130", "labels names net NOWHERE, which has no pin");
 }
+
+#[test]
+fn nets_inside_a_placed_block_labelled_by_flat_name() {
+    eprintln!("block_layout: a net inside the placed core labelled as the flat netlist names it");
+    let (ok, stderr, _, out) = run("top-inner", &["block_layout/lay_core", "block_layout/lay_top_inner"], "sky130");
+    assert!(ok, "refused: {stderr}");
+    let top = structs(&out.join("gds/sky130/lay_top_inner.gds"));
+    let (_, _, labels) = top.iter().find(|(n, _, _)| n == "lay_top_inner").unwrap();
+    assert_eq!(labels.iter().filter(|l| *l == "Xcore_XP").count(), 1, "Xcore_XP labelled once: {labels:?}");
+    let _ = std::fs::remove_dir_all(&out);
+    refused("top-inner-nocell", &["block_layout/lay_core", "block_layout/lay_top_inner_nocell"], "sky130", "labels names pair/XP, but no placed cell is called pair");
+    refused("top-inner-nowire", &["block_layout/lay_core", "block_layout/lay_top_inner_nowire"], "sky130", "labels names core/NOWHERE, which has no wire on metal 3 or 4 in core");
+}

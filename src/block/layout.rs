@@ -472,8 +472,23 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     // join the rings of each supply between neighbouring tiers on metal 1
     join_supplies(kit, &supply, &mut board.out)?;
 
+    // label a net inside a placed block by the name the flat netlist gives it, X<instance>_<net>
+    let flat = layout.flatten();
+    for net in plan.labels.iter().filter(|n| n.contains('/')) {
+        let (instance, inner) = net.split_once('/').unwrap();
+        if !layout.children.iter().any(|c| c.instance == instance) {
+            return Err(Error::new(format!("layout: labels names {net}, but no placed cell is called {instance}")));
+        }
+        let wire = flat
+            .iter()
+            .chain(&board.out)
+            .find(|s| s.net.as_deref() == Some(net.as_str()) && (s.layer == board.wires.vertical || s.layer == board.wires.across))
+            .ok_or_else(|| Error::new(format!("layout: labels names {net}, which has no wire on metal 3 or 4 in {instance}")))?;
+        layout.label(wire.layer, &wire.rect.clone(), &format!("X{instance}_{inner}"));
+    }
+
     // check that each inner net to label is neither a port nor unknown
-    for net in &plan.labels {
+    for net in plan.labels.iter().filter(|n| !n.contains('/')) {
         if ports.contains(net) {
             return Err(Error::new(format!("layout: labels names {net}, which is a port and labelled already")));
         }
@@ -483,7 +498,7 @@ pub fn build(kit: &Kit, name: &str, plan: &Floorplan, mut parts: Vec<Part>, port
     }
 
     // label every port and listed net: on its own wire, or on a copy of one of its pins or ring sides
-    for port in ports.iter().chain(&plan.labels) {
+    for port in ports.iter().chain(plan.labels.iter().filter(|n| !n.contains('/'))) {
         if let Some(wire) = board.out.iter().find(|s| s.net.as_deref() == Some(port) && s.layer == board.wires.vertical) {
             layout.label(board.wires.vertical, &wire.rect.clone(), port);
             continue;

@@ -1,0 +1,13 @@
+# The small core placed alone, labelling a net of a cell it does not place
+kind = "block"
+name = "lay_top_inner_nocell"
+ports = ["INP", "INN", "OUTP", "OUTN", "NBIAS", "PD", "VDD", "VSS"]
+
+[[instance]]
+name = "core"
+cell = "lay_core"
+pins = { INP = "INP", INN = "INN", OUTP = "OUTP", OUTN = "OUTN", NBIAS = "NBIAS", PD = "PD", VDD = "VDD", VSS = "VSS" }
+
+[layout]
+tiers = [["core"]]
+labels = ["pair/XP"]
