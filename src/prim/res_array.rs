@@ -1,4 +1,4 @@
-//! Interdigitated poly-resistor array with dummy strips, in its guard ring
+//! Poly-resistor array with dummy strips, in its guard ring
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
@@ -9,7 +9,7 @@ use crate::Error;
 use crate::design::feedback::{self, Feedback, STRIP_KEYS};
 use crate::design::strips::{Split, Strips};
 use crate::device::{draw_tap_ring, Channel, Layout};
-use crate::geom::{bounding_box, centre_run, fmt_um, um_to_nm, Nm, Rect};
+use crate::geom::{bounding_box, centre_run, floor_grid, fmt_um, um_to_nm, Nm, Rect};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Subckt;
 use crate::tiler;
@@ -33,7 +33,21 @@ pub struct ResArray {
     pub track_space: Option<f64>,
     /// Width of those tracks, um (default: the least that holds a via2).
     pub track_width: Option<f64>,
+    /// How the strips stand (default: interleaved in one row).
+    #[serde(default)]
+    pub arrangement: Arrangement,
+    /// Space between the rows of the rows arrangement, um (default: the kit's least between precision resistors).
+    pub row_space: Option<f64>,
     pub resistor: Vec<Resistor>,
+}
+
+/// Interleaved strips in one row joined on tracks, or each resistor a serpentine in a row of its own.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Arrangement {
+    #[default]
+    Interleaved,
+    Rows,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -65,6 +79,8 @@ pub struct Strip {
     pub second: String,
     /// Group of parallel strips that it stands in, counted from 1 along the chain.
     pub group: Option<u64>,
+    /// Row that it stands in, counted from 0 at the top.
+    pub row: usize,
 }
 
 impl Strip {
@@ -80,9 +96,11 @@ pub struct Checked {
     pub l: Nm,
     pub track_space: Nm,
     pub track_width: Nm,
+    pub row_space: Nm,
+    /// Strips row by row, each row left to right.
     pub strips: Vec<Strip>,
     pub ports: Vec<String>,
-    /// Pattern as given or as made from the strip counts.
+    /// Pattern as given or as made from the strip counts, rows joined by " / ".
     pub pattern: String,
 }
 
@@ -143,25 +161,37 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         }
     }
 
-    // check the pattern: dummies at the ends, every token a resistor, every resistor centred
-    let plan = pattern_row(kit, desc)?;
-    let row = &plan.row;
-    let pattern = desc.pattern.clone().unwrap_or_else(|| row.join(" "));
-    tiler::check_end_dummies(row, DUMMY)?;
-    if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
-        return Err(Error::new(format!("pattern '{pattern}' has the token '{bad}', which no [[resistor]] names")));
+    // check each row: dummies at the ends, every token a resistor, every resistor centred
+    let plans = match desc.arrangement {
+        Arrangement::Interleaved => vec![pattern_row(kit, desc)?],
+        Arrangement::Rows => rows(kit, desc)?,
+    };
+    let pattern = desc
+        .pattern
+        .clone()
+        .unwrap_or_else(|| plans.iter().map(|plan| plan.row.join(" ")).collect::<Vec<_>>().join(" / "));
+    for plan in &plans {
+        let row = &plan.row;
+        tiler::check_end_dummies(row, DUMMY)?;
+        if let Some(bad) = row.iter().find(|t| *t != DUMMY && !desc.resistor.iter().any(|res| &res.name == *t)) {
+            return Err(Error::new(format!("pattern '{pattern}' has the token '{bad}', which no [[resistor]] names")));
+        }
     }
     for res in &desc.resistor {
-        if tiler::positions(row, &res.name).is_empty() {
+        if plans.iter().all(|plan| tiler::positions(&plan.row, &res.name).is_empty()) {
             return Err(Error::new(format!("resistor '{}' has no strip in pattern '{pattern}'", res.name)));
         }
     }
-    let names: Vec<&str> = desc.resistor.iter().map(|res| res.name.as_str()).collect();
-    tiler::check_centroid_ratio(row, &names)?;
+    for plan in &plans {
+        let names: Vec<&str> =
+            desc.resistor.iter().map(|res| res.name.as_str()).filter(|name| plan.row.iter().any(|t| t == name)).collect();
+        tiler::check_centroid_ratio(&plan.row, &names)?;
+    }
 
     // keep inner series nodes apart from the ports
     for res in desc.resistor.iter().filter(|res| res.connect == Connect::Series) {
-        for i in 1..links(&plan, &res.name) {
+        let count: usize = plans.iter().map(|plan| links(plan, &res.name)).sum();
+        for i in 1..count {
             let node = format!("{}_{i}", res.name);
             if let Some(port) = ports.iter().find(|p| p.eq_ignore_ascii_case(&node)) {
                 return Err(Error::new(format!("port '{port}' has the name of an inner node of resistor '{}'", res.name)));
@@ -169,8 +199,22 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
         }
     }
 
-    let strips = expand(&plan, &desc.resistor);
+    let strips = match desc.arrangement {
+        Arrangement::Interleaved => expand(&plans[0], &desc.resistor),
+        Arrangement::Rows => plans.iter().enumerate().flat_map(|(row, plan)| chain(plan, row, &desc.resistor)).collect(),
+    };
     ports.push(GROUND.to_string());
+
+    // refuse track sizes where no track is drawn
+    if desc.arrangement == Arrangement::Rows {
+        for (field, value) in [("track_space", desc.track_space), ("track_width", desc.track_width)] {
+            if let Some(value) = value {
+                return Err(Error::new(format!(
+                    "{field} = {value} um has no use with arrangement = \"rows\", which joins neighbouring heads on metal 1 and draws no track"
+                )));
+            }
+        }
+    }
     let track_space = match desc.track_space {
         None => r.met2_space.value,
         Some(value) => {
@@ -204,7 +248,27 @@ pub fn check(kit: &Kit, desc: &ResArray) -> Result<Checked, Error> {
             width
         }
     };
-    Ok(Checked { w, l, track_space, track_width, strips, ports, pattern })
+    let row_space = match (desc.row_space, desc.arrangement) {
+        (None, _) => r.res_space.value,
+        (Some(value), Arrangement::Interleaved) => {
+            return Err(Error::new(format!(
+                "row_space = {value} um has no use without arrangement = \"rows\", since the interleaved strips stand in one row"
+            )));
+        }
+        (Some(value), Arrangement::Rows) => {
+            let space = um_to_nm(value, r.grid.value, "row_space")?;
+            if space < r.res_space.value {
+                return Err(Error::new(format!(
+                    "row_space = {} um is under the kit's least space between precision resistors {} um ({})",
+                    fmt_um(space),
+                    fmt_um(r.res_space.value),
+                    r.res_space.name
+                )));
+            }
+            space
+        }
+    };
+    Ok(Checked { w, l, track_space, track_width, row_space, strips, ports, pattern })
 }
 
 /// Where a resistor's strips come from.
@@ -280,6 +344,89 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
             res.name
         )));
     }
+    let splits = split_all(kit, desc)?;
+
+    // Spread the series runs over the left half, and put the groups of parallel strips next to the middle.
+    // A group's strips then stand side by side across the middle, so the tracks that join their heads stay
+    // short, and each group still has its centroid at the middle.
+    let mut parts: Vec<(String, usize)> = Vec::new();
+    let mut groups: Vec<String> = Vec::new();
+    for (res, split) in desc.resistor.iter().zip(&splits) {
+        if split.series >= 2 {
+            parts.push((res.name.clone(), (split.series / 2) as usize));
+        }
+        for group in 1..=split.groups {
+            groups.extend(std::iter::repeat_n(format!("{}.{group}", res.name), (split.width / 2) as usize));
+        }
+    }
+    let halves: Vec<(&str, usize)> = parts.iter().map(|(part, count)| (part.as_str(), *count)).collect();
+    let mut half = tiler::spread(&halves);
+    half.extend(groups);
+    let mut slots = tiler::mirror_half(&half, DUMMY);
+    if let Some((res, _)) = desc.resistor.iter().zip(&splits).find(|(_, split)| split.middle) {
+        slots.insert(slots.len() / 2, res.name.clone());
+    }
+
+    // part names back to tokens and groups
+    let mut plan = Plan { row: Vec::new(), groups: Vec::new() };
+    for slot in slots {
+        match slot.split_once('.') {
+            Some((token, group)) => {
+                plan.row.push(token.to_string());
+                plan.groups.push(Some(group.parse().expect("group numbers are written above")));
+            }
+            None => {
+                plan.row.push(slot);
+                plan.groups.push(None);
+            }
+        }
+    }
+    Ok(plan)
+}
+
+/// One row for each resistor in the order listed, made from its strips.
+pub fn rows(kit: &Kit, desc: &ResArray) -> Result<Vec<Plan>, Error> {
+    if let Some(pattern) = &desc.pattern {
+        return Err(Error::new(format!(
+            "arrangement = \"rows\" makes a row of each resistor from its strips, so give strips and no pattern (the pattern is '{pattern}')"
+        )));
+    }
+    if desc.resistor.is_empty() {
+        return Err(Error::new("arrangement = \"rows\" has no [[resistor]] to make a row of".to_string()));
+    }
+    if let Some(res) = desc.resistor.iter().find(|res| res.strips.is_none()) {
+        return Err(Error::new(format!(
+            "resistor '{}' has no strips; arrangement = \"rows\" needs strips for every resistor",
+            res.name
+        )));
+    }
+    let splits = split_all(kit, desc)?;
+
+    // Put half of the series run on each side and the odd strip or the groups between them, so the chain
+    // runs left to right and each resistor has its centroid at the middle of its row.
+    let mut plans = Vec::new();
+    for (res, split) in desc.resistor.iter().zip(&splits) {
+        let half = (split.series / 2) as usize;
+        let mut groups: Vec<Option<u64>> = vec![None; half];
+        if split.middle {
+            groups.push(None);
+        }
+        for group in 1..=split.groups {
+            groups.extend(std::iter::repeat_n(Some(group), split.width as usize));
+        }
+        groups.extend(std::iter::repeat_n(None, half));
+        let mut row = vec![DUMMY.to_string()];
+        row.extend(std::iter::repeat_n(res.name.clone(), groups.len()));
+        row.push(DUMMY.to_string());
+        groups.insert(0, None);
+        groups.push(None);
+        plans.push(Plan { row, groups });
+    }
+    Ok(plans)
+}
+
+/// Split every resistor into a series run and groups of parallel strips, from its value or the feedback file.
+fn split_all(kit: &Kit, desc: &ResArray) -> Result<Vec<Split>, Error> {
     let mut sources = Vec::new();
     for res in &desc.resistor {
         sources.extend(source(res)?);
@@ -301,7 +448,6 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
         (None, None) => None,
     };
 
-    // split every resistor into a series run and groups of parallel strips
     let mut splits: Vec<Split> = Vec::new();
     let mut middle: Option<(&str, Strips)> = None;
     for (res, source) in desc.resistor.iter().zip(&sources) {
@@ -325,7 +471,9 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
                 res.name
             )));
         }
-        if split.middle {
+
+        // one row holds one middle slot, while rows give each resistor its own
+        if split.middle && desc.arrangement == Arrangement::Interleaved {
             if let Some((other, held)) = middle {
                 return Err(two_odd(&res.name, &said, strips, other, held));
             }
@@ -333,43 +481,7 @@ pub fn pattern_row(kit: &Kit, desc: &ResArray) -> Result<Plan, Error> {
         }
         splits.push(split);
     }
-
-    // Spread the series runs over the left half, and put the groups of parallel strips next to the middle.
-    // A group's strips then stand side by side across the middle, so the tracks that join their heads stay
-    // short, and each group still has its centroid at the middle.
-    let mut parts: Vec<(String, usize)> = Vec::new();
-    let mut groups: Vec<String> = Vec::new();
-    for (res, split) in desc.resistor.iter().zip(&splits) {
-        if split.series >= 2 {
-            parts.push((res.name.clone(), (split.series / 2) as usize));
-        }
-        for group in 1..=split.groups {
-            groups.extend(std::iter::repeat_n(format!("{}.{group}", res.name), (split.width / 2) as usize));
-        }
-    }
-    let halves: Vec<(&str, usize)> = parts.iter().map(|(part, count)| (part.as_str(), *count)).collect();
-    let mut half = tiler::spread(&halves);
-    half.extend(groups);
-    let mut slots = tiler::mirror_half(&half, DUMMY);
-    if let Some((name, _)) = middle {
-        slots.insert(slots.len() / 2, name.to_string());
-    }
-
-    // part names back to tokens and groups
-    let mut plan = Plan { row: Vec::new(), groups: Vec::new() };
-    for slot in slots {
-        match slot.split_once('.') {
-            Some((token, group)) => {
-                plan.row.push(token.to_string());
-                plan.groups.push(Some(group.parse().expect("group numbers are written above")));
-            }
-            None => {
-                plan.row.push(slot);
-                plan.groups.push(None);
-            }
-        }
-    }
-    Ok(plan)
+    Ok(splits)
 }
 
 /// Refuse a second odd resistor, naming the values it could take.
@@ -399,6 +511,7 @@ pub fn expand(plan: &Plan, resistors: &[Resistor]) -> Vec<Strip> {
                 first: ground.clone(),
                 second: ground,
                 group: None,
+                row: 0,
             });
             continue;
         }
@@ -411,6 +524,7 @@ pub fn expand(plan: &Plan, resistors: &[Resistor]) -> Vec<Strip> {
                 first: res.ends[0].clone(),
                 second: res.ends[1].clone(),
                 group: None,
+                row: 0,
             },
             Connect::Series => {
                 // walk the nodes ends[0], NAME_1 ... NAME_(n-1), ends[1]: the series run left to right, then group by group
@@ -437,10 +551,52 @@ pub fn expand(plan: &Plan, resistors: &[Resistor]) -> Vec<Strip> {
                 // enter odd links at the top, so that every inner node stays on one side
                 let (first, second) = (node(place - 1), node(place));
                 let (top, bottom) = if place % 2 == 1 { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) };
-                Strip { token: token.clone(), top, bottom, first, second, group: *group }
+                Strip { token: token.clone(), top, bottom, first, second, group: *group, row: 0 }
             }
         };
         strips.push(strip);
+    }
+    strips
+}
+
+/// Give every strip of a row of one resistor the nets of its heads, along its chain from left to right.
+fn chain(plan: &Plan, row: usize, resistors: &[Resistor]) -> Vec<Strip> {
+    let ground = GROUND.to_string();
+    let count = plan.row.iter().find(|t| *t != DUMMY).map_or(0, |token| links(plan, token));
+    let mut strips = Vec::new();
+    let mut place = 0;
+    for (i, (token, group)) in plan.row.iter().zip(&plan.groups).enumerate() {
+        if token == DUMMY {
+            let (top, bottom, first, second) = (ground.clone(), ground.clone(), ground.clone(), ground.clone());
+            strips.push(Strip { token: token.clone(), top, bottom, first, second, group: None, row });
+            continue;
+        }
+        let res = resistors.iter().find(|r| &r.name == token).expect("tokens checked against resistors");
+        if res.connect == Connect::Parallel {
+            let (first, second) = (res.ends[0].clone(), res.ends[1].clone());
+            let (top, bottom) = (first.clone(), second.clone());
+            strips.push(Strip { token: token.clone(), top, bottom, first, second, group: None, row });
+            continue;
+        }
+
+        // a strip starts a link unless it stands in the group of the strip before it
+        if group.is_none() || plan.groups[i - 1] != *group {
+            place += 1;
+        }
+        let node = |k: usize| -> String {
+            if k == 0 {
+                res.ends[0].clone()
+            } else if k == count {
+                res.ends[1].clone()
+            } else {
+                format!("{}_{k}", res.name)
+            }
+        };
+
+        // enter odd links at the top, so that each node joins neighbouring heads on one side
+        let (first, second) = (node(place - 1), node(place));
+        let (top, bottom) = if place % 2 == 1 { (first.clone(), second.clone()) } else { (second.clone(), first.clone()) };
+        strips.push(Strip { token: token.clone(), top, bottom, first, second, group: *group, row });
     }
     strips
 }
@@ -480,16 +636,64 @@ pub fn build(kit: &Kit, desc: &ResArray) -> Result<Built, Error> {
 }
 
 fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
+    match desc.arrangement {
+        Arrangement::Interleaved => draw_interleaved(kit, desc, checked),
+        Arrangement::Rows => draw_rows(kit, desc, checked),
+    }
+}
+
+/// Length of a head beyond the body marker.
+fn head_length(kit: &Kit) -> Nm {
+    kit.rules.res_head.value - kit.rules.res_head_under_body.value
+}
+
+/// Draw the top head of a strip at x whose body runs from y = 0 to l: licon slots from the body marker
+/// outwards, then li, mcon and a metal-1 pad. Returns the li and the pad.
+fn draw_head(kit: &Kit, checked: &Checked, x: Nm, net: &str, part: &mut Layout) -> (Rect, Rect) {
     let r = &kit.rules;
     let grid = r.grid.value;
     let (w, l) = (checked.w, checked.l);
-    let head = r.res_head.value - r.res_head_under_body.value;
-    let pitch = w + r.res_space.value;
+    let head = head_length(kit);
     let slot_w = r.res_licon_width.value;
     let slot_l = r.res_licon_length.value;
     let slot_pitch = slot_w + r.res_licon_space.value;
     let mcon = r.mcon_size.value;
     let mcon_pitch = mcon + r.mcon_space.value;
+
+    // cut slots from the body marker outwards
+    let enclosure = r.poly_licon_enclosure_dir.value;
+    let (start, count) = centre_run(x + enclosure, x + w - enclosure, slot_w, slot_pitch, grid)
+        .expect("every resistor width holds one slot");
+    for s in 0..count {
+        let sx = start + s as Nm * slot_pitch;
+        part.add(Layer::Licon, Rect::new(sx, l, sx + slot_w, l + slot_l), Some(net));
+    }
+
+    // cover the head with li, mcon and a metal-1 pad
+    let li_margin = r.li_licon_enclosure_dir.value;
+    let li = Rect::new(x, l - li_margin, x + w, l + slot_l + li_margin);
+    part.add(Layer::Li, li, Some(net));
+    let pad = Rect::new(x, l, x + w, l + head);
+    let inset = r.met1_mcon_enclosure_dir.value;
+    let (mx, nx) = centre_run(pad.x0 + inset, pad.x1 - inset, mcon, mcon_pitch, grid)
+        .expect("every resistor width holds one mcon");
+    let (my, ny) = centre_run(pad.y0 + inset, pad.y1 - inset, mcon, mcon_pitch, grid)
+        .expect("a head holds one mcon");
+    for a in 0..nx as Nm {
+        for b in 0..ny as Nm {
+            let (cx, cy) = (mx + a * mcon_pitch, my + b * mcon_pitch);
+            part.add(Layer::Mcon, Rect::new(cx, cy, cx + mcon, cy + mcon), Some(net));
+        }
+    }
+    part.add(Layer::Met1, pad, Some(net));
+    (li, pad)
+}
+
+fn draw_interleaved(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
+    let r = &kit.rules;
+    let (w, l) = (checked.w, checked.l);
+    let head = head_length(kit);
+    let pitch = w + r.res_space.value;
     let via = r.via_size.value;
 
     // tracks wide enough for a via2 anywhere along them, so a block can land on any port track
@@ -517,33 +721,7 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         for (i, strip) in checked.strips.iter().enumerate() {
             let x = i as Nm * pitch;
             let net = if top { strip.top.as_str() } else { strip.bottom.as_str() };
-
-            // cut slots from the body marker outwards
-            let enclosure = r.poly_licon_enclosure_dir.value;
-            let (start, count) = centre_run(x + enclosure, x + w - enclosure, slot_w, slot_pitch, grid)
-                .expect("every resistor width holds one slot");
-            for s in 0..count {
-                let sx = start + s as Nm * slot_pitch;
-                part.add(Layer::Licon, Rect::new(sx, l, sx + slot_w, l + slot_l), Some(net));
-            }
-
-            // cover the head with li, mcon and a metal-1 pad
-            let li_margin = r.li_licon_enclosure_dir.value;
-            let li = Rect::new(x, l - li_margin, x + w, l + slot_l + li_margin);
-            part.add(Layer::Li, li, Some(net));
-            let pad = Rect::new(x, l, x + w, l + head);
-            let inset = r.met1_mcon_enclosure_dir.value;
-            let (mx, nx) = centre_run(pad.x0 + inset, pad.x1 - inset, mcon, mcon_pitch, grid)
-                .expect("every resistor width holds one mcon");
-            let (my, ny) = centre_run(pad.y0 + inset, pad.y1 - inset, mcon, mcon_pitch, grid)
-                .expect("a head holds one mcon");
-            for a in 0..nx as Nm {
-                for b in 0..ny as Nm {
-                    let (cx, cy) = (mx + a * mcon_pitch, my + b * mcon_pitch);
-                    part.add(Layer::Mcon, Rect::new(cx, cy, cx + mcon, cy + mcon), Some(net));
-                }
-            }
-            part.add(Layer::Met1, pad, Some(net));
+            let (li, _) = draw_head(kit, checked, x, net, &mut part);
             if strip.is_dummy() {
                 dummy_li.push(if top { li } else { li.flip_y(0).translate(0, l) });
             } else {
@@ -609,10 +787,110 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
         }
         out.append(part);
     }
+    ring_and_implants(kit, &strips, dummy_li, &mut out);
+    out
+}
+
+/// Draw each resistor in a row of its own, rows one under the other and centred on one axis. Neighbouring
+/// heads of one net are joined on metal 1, and each port takes a metal-2 pad over its heads.
+fn draw_rows(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
+    let r = &kit.rules;
+    let grid = r.grid.value;
+    let (w, l) = (checked.w, checked.l);
+    let head = head_length(kit);
+    let pitch = w + r.res_space.value;
+    let row_pitch = l + 2 * head + checked.row_space;
+    let via = r.via_size.value;
+    let via_pitch = via + r.via_space.value;
+    let via_inset = r.met1_via_enclosure_dir.value.max(r.met2_via_enclosure_dir.value);
+    let mut out = Layout::new(&desc.name);
+
+    // group the strips by row
+    let count = checked.strips.iter().map(|s| s.row + 1).max().expect("an array has strips");
+    let rows: Vec<Vec<&Strip>> = (0..count).map(|k| checked.strips.iter().filter(|s| s.row == k).collect()).collect();
+    let widest = rows.iter().map(Vec::len).max().expect("an array has rows");
+
+    let mut strips = Vec::new();
+    let mut dummy_li = Vec::new();
+    for (k, row) in rows.iter().enumerate() {
+        let y = -(k as Nm) * row_pitch;
+        let start = floor_grid((widest - row.len()) as Nm * pitch / 2, grid);
+        let mut part = Layout::new("row");
+
+        // draw poly from head to head and the body marker exactly over the body
+        for i in 0..row.len() {
+            let x = start + i as Nm * pitch;
+            let rect = Rect::new(x, -head, x + w, l + head);
+            part.add(Layer::Poly, rect, None);
+            part.add(Layer::PolyRes, Rect::new(x, 0, x + w, l), None);
+            strips.push(rect.translate(0, y));
+        }
+
+        // draw the heads of the top side, then mirror them for the bottom
+        for top in [true, false] {
+            let mut side = Layout::new("side");
+            let mut pads: Vec<(Rect, &str)> = Vec::new();
+            for (i, strip) in row.iter().enumerate() {
+                let x = start + i as Nm * pitch;
+                let net = if top { strip.top.as_str() } else { strip.bottom.as_str() };
+                let (li, pad) = draw_head(kit, checked, x, net, &mut side);
+                if strip.is_dummy() {
+                    let li = if top { li } else { li.flip_y(0).translate(0, l) };
+                    dummy_li.push(li.translate(0, y));
+                } else {
+                    pads.push((pad, net));
+                }
+            }
+
+            // join each run of neighbouring heads of one net, and give a port a pad with vias on metal 2
+            let mut i = 0;
+            while i < pads.len() {
+                let net = pads[i].1;
+                let mut j = i;
+                while j + 1 < pads.len() && pads[j + 1].1 == net {
+                    j += 1;
+                }
+                let run = Rect::new(pads[i].0.x0, pads[i].0.y0, pads[j].0.x1, pads[i].0.y1);
+                if j > i {
+                    side.add(Layer::Met1, run, Some(net));
+                }
+                if checked.ports.iter().any(|p| p == net) {
+                    let (vx, nx) = centre_run(run.x0 + via_inset, run.x1 - via_inset, via, via_pitch, grid)
+                        .expect("a head holds one via");
+                    let (vy, ny) = centre_run(run.y0 + via_inset, run.y1 - via_inset, via, via_pitch, grid)
+                        .expect("a head holds one via");
+                    for a in 0..nx as Nm {
+                        for b in 0..ny as Nm {
+                            let (cx, cy) = (vx + a * via_pitch, vy + b * via_pitch);
+                            side.add(Layer::Via, Rect::new(cx, cy, cx + via, cy + via), Some(net));
+                        }
+                    }
+                    side.add(Layer::Met2, run, Some(net));
+                    side.label(Layer::Met2, &run, net);
+                    side.pin(Layer::Met2, run, net);
+                }
+                i = j + 1;
+            }
+            if !top {
+                side.flip_y(0);
+                side.translate(0, l);
+            }
+            part.append(side);
+        }
+        part.translate(0, y);
+        out.append(part);
+    }
+    ring_and_implants(kit, &strips, dummy_li, &mut out);
+    out
+}
+
+/// Ring the strips, mark them for the resistor implants, tie the dummy heads to the ring and name VSS.
+fn ring_and_implants(kit: &Kit, strips: &[Rect], dummy_li: Vec<Rect>, out: &mut Layout) {
+    let r = &kit.rules;
 
     // ring the strips and tracks, clear of the heads by poly.9
     let core = out.bbox().expect("array has shapes");
-    let ring = draw_tap_ring(kit, core.grow(r.res_diff_space.value), GROUND, Channel::N, &mut out);
+    let ring = draw_tap_ring(kit, core.grow(r.res_diff_space.value), GROUND, Channel::N, out);
 
     // mark the strips for the resistor implants, and cover the whole ring with p+ implant
     let strips_box = bounding_box(strips.iter()).expect("array has strips");
@@ -638,5 +916,4 @@ fn draw(kit: &Kit, desc: &ResArray, checked: &Checked) -> Layout {
     out.label(Layer::Met1, &bottom, GROUND);
     out.pin(Layer::Met1, bottom, GROUND);
     out.pin(Layer::Met1, ring.top_band(), GROUND);
-    out
 }
