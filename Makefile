@@ -145,23 +145,24 @@ pictures: views
 	  $(PYTHON_EXE) doc/pictures/render.py --cell $$cell --out doc/pictures/$$cell.png build/gds/$(KIT)/$$cell.gds || exit 1; \
 	done
 
-# Extract the laid-out blocks and table the wiring capacitance of their inputs and outputs
+# Extract the laid-out blocks and table the wiring capacitance of their inputs, outputs and the inner nodes of the strips
 WIRING_CELLS := amp_core amp_pfb amp_open
+WIRING_STRIPS := sky130_fd_pr__res_high_po
 wiring: views
 	@mkdir -p build/wiring
 	signoff extract $(CONFIG) $(WIRING_CELLS)
 	@for cell in $(WIRING_CELLS); do \
 	  case $$cell in amp_core) inner=;; *) inner=core/;; esac; \
 	  echo "wiring: $$cell"; \
-	  $(PYTHON) char/wiring.py build/extracted/$$cell.spice $${inner}XP $${inner}XN OUTP OUTN > build/wiring/$$cell.txt; status=$$?; \
+	  $(PYTHON) char/wiring.py build/extracted/$$cell.spice $${inner}XP $${inner}XN OUTP OUTN --strips $(WIRING_STRIPS) > build/wiring/$$cell.txt; status=$$?; \
 	  cat build/wiring/$$cell.txt; \
 	  [ $$status -eq 0 ] || { echo "wiring: $$cell failed"; exit 1; }; \
 	done
-	@printf '\nwiring: fF per net\n%-9s %9s %9s %9s %9s %9s %9s %9s\n' cell XP XN OUTP OUTN XP-XN OUTP-OUTN total
+	@printf '\nwiring: fF per net\n%-9s %9s %9s %9s %9s %9s %9s %9s %9s\n' cell XP XN OUTP OUTN XP-XN OUTP-OUTN inner total
 	@for cell in $(WIRING_CELLS); do \
 	  case $$cell in amp_core) inner=;; *) inner=core_;; esac; \
 	  row=; \
-	  for name in $${inner}XP $${inner}XN OUTP OUTN $${inner}XP_to_$${inner}XN OUTP_to_OUTN total; do \
+	  for name in $${inner}XP $${inner}XN OUTP OUTN $${inner}XP_to_$${inner}XN OUTP_to_OUTN inner total; do \
 	    value=$$(sed -n "s/^wiring_$${name}_ff = //p" build/wiring/$$cell.txt); \
 	    [ -n "$$value" ] || { echo "wiring: $$cell has no wiring_$${name}_ff"; exit 1; }; \
 	    row="$$row $$(printf '%9s' $$value)"; \

@@ -58,7 +58,7 @@ def statements(path):
 
 
 def read_netlist(path):
-    """Pieces of every net, and the capacitors as (piece, piece, farads)."""
+    """Pieces of every net, the capacitors as (piece, piece, farads), and the netlist's ports and devices."""
     path = Path(path)
     if not path.is_file():
         raise Refused(f"{path}: no such file")
@@ -66,7 +66,8 @@ def read_netlist(path):
     if not lines:
         raise Refused(f"{path}: empty")
 
-    pieces, capacitors = {}, []
+    pieces, capacitors, devices = {}, [], []
+    ports = []
     opened = ended = False
     for number, line in lines:
         words = line.split()
@@ -79,6 +80,7 @@ def read_netlist(path):
                 raise Refused(f"{where}: a second .subckt, so the netlist is not flat")
             opened = True
             nodes = words[2:]
+            ports = [net_of(node) for node in nodes]
         elif keyword == ".ends":
             if not opened or ended:
                 raise Refused(f"{where}: .ends without its .subckt")
@@ -97,13 +99,17 @@ def read_netlist(path):
             capacitors.append((words[1], words[2], farads(words[3], where)))
         elif keyword[0] in TWO_NODES and len(words) >= 4:
             nodes = words[1:3]
+            if keyword[0] != "r":
+                devices.append((None, nodes))
         elif keyword.startswith("m") and len(words) >= 6:
             nodes = words[1:5]
+            devices.append((None, nodes))
         elif keyword.startswith("x"):
             positional = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
             if len(positional) < 2:
                 raise Refused(f"{where}: instance without nodes and a subcircuit: {line}")
             nodes = positional[:-1]
+            devices.append((positional[-1], nodes))
         else:
             raise Refused(f"{where}: cannot read: {line}")
 
@@ -114,7 +120,20 @@ def read_netlist(path):
         raise Refused(f"{path}: no complete .subckt ... .ends")
     if not capacitors:
         raise Refused(f"{path}: no C element, so the netlist holds no wiring capacitance")
-    return pieces, capacitors
+    return pieces, capacitors, ports, devices
+
+
+def inner_nets(ports, devices, strip):
+    """Inner nodes of resistor chains: nets that are no port and reach only the two ends of strips."""
+    strips = [nodes for cell, nodes in devices if cell is not None and cell.lower().startswith(strip.lower())]
+    if not strips:
+        raise Refused(f"no instance of a subcircuit whose name begins with {strip}, so there is no strip")
+    ends, others = set(), set(ports)
+    for cell, nodes in devices:
+        is_strip = cell is not None and cell.lower().startswith(strip.lower())
+        for place, node in enumerate(nodes):
+            (ends if is_strip and place < 2 else others).add(net_of(node))
+    return ends - others
 
 
 def resolve(name, pieces):
@@ -137,10 +156,10 @@ def label(name):
     return name.replace("/", "_")
 
 
-def wiring(path, names, ground):
-    """Figures of the listed nets as (name, value) pairs."""
+def wiring(path, names, ground, strip=None):
+    """Figures of the listed nets, and of the inner nodes of strips named `strip`, as (name, value) pairs."""
     progress(f"reading {path}")
-    pieces, capacitors = read_netlist(path)
+    pieces, capacitors, ports, devices = read_netlist(path)
     progress(f"{len(capacitors)} C elements on {len(pieces)} nets")
 
     # resolve the listed nets and the ground
@@ -180,6 +199,16 @@ def wiring(path, names, ground):
         named = set(nets.values()) | {ground_net}
         rest = sum(value for partner, value in partners.items() if partner not in named)
         figures.append((f"wiring_{label(name)}_to_others_ff", rest / FEMTO))
+
+    # add up every element that touches an inner node of the strips, once
+    if strip is not None:
+        inner = inner_nets(ports, devices, strip)
+        progress(f"{len(inner)} inner nodes between {strip} strips")
+        touching = [(a, b, value) for (a, b), value in between.items() if a in inner or b in inner]
+        figures.append(("wiring_inner_nets", len(inner)))
+        figures.append(("wiring_inner_ff", sum(value for _, _, value in touching) / FEMTO))
+        figures.append((f"wiring_inner_to_{label(ground)}_ff",
+                        sum(value for a, b, value in touching if ground_net in (a, b)) / FEMTO))
     return figures
 
 
@@ -188,9 +217,11 @@ def main(argv):
     parser.add_argument("netlist", help="flat netlist from signoff extract")
     parser.add_argument("nets", nargs="+", help="nets as the schematic names them (XP, or core/XP inside Xcore)")
     parser.add_argument("--ground", default="VSS", help="net reported apart as the ground")
+    parser.add_argument("--strips", metavar="SUBCKT",
+                        help="add up the inner nodes of chains of strips whose subcircuit name begins with SUBCKT")
     options = parser.parse_args(argv[1:])
     try:
-        figures = wiring(options.netlist, options.nets, options.ground)
+        figures = wiring(options.netlist, options.nets, options.ground, options.strips)
     except Refused as error:
         print(f"wiring: error: {error}", file=sys.stderr)
         return 1

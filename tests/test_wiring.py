@@ -72,10 +72,26 @@ def figures_equal(got, want):
     return wrong + [name for name in got if name not in want]
 
 
-def sums(case, nets, want):
+# Hand sums of strips.spice with XP listed: a_1, a_2 and the open end are inner nodes, while the port INP,
+# mid (on a transistor) and body (on a strip's substrate pin) are not
+STRIPS = {
+    "wiring_total_ff": 15.9375,
+    "wiring_elements": 8,
+    "wiring_same_net_elements": 0,
+    "wiring_XP_ff": 6.0,
+    "wiring_XP_to_VSS_ff": 4.0,
+    "wiring_XP_to_others_ff": 2.0,
+    "wiring_inner_nets": 3,
+    "wiring_inner_ff": 3.9375,
+    "wiring_inner_to_VSS_ff": 1.125,
+}
+STRIP = "sky130_fd_pr__res_high_po"
+
+
+def sums(case, nets, want, extra=()):
     """A case whose figures must equal hand values."""
     def check():
-        code, figures, text = run(case, nets)
+        code, figures, text = run(case, nets, extra)
         wrong = figures_equal(figures, want)
         if code != 0 or wrong:
             return False, f"exit {code}, wrong or extra: {', '.join(wrong) or 'none'}\n{text}"
@@ -132,6 +148,14 @@ CASES_RUN = [
     ("ground with no piece", refused("good.spice", NETS, "VSSA: no piece", ["--ground", "VSSA"])),
     ("path of two readings", refused("ambiguous.spice", ["core/XP"], "more than one net")),
     ("net listed twice", refused("good.spice", ["core/XP", "Xcore/XP"], "listed twice")),
+    ("inner nodes of strips.spice", sums("strips.spice", ["XP"], STRIPS, ["--strips", STRIP])),
+    ("strip name in capitals", sums("strips.spice", ["XP"], STRIPS, ["--strips", STRIP.upper()])),
+    ("strips with no inner node", sums("good.spice", ["OUTP"], {
+        "wiring_total_ff": 21.75, "wiring_elements": 12, "wiring_same_net_elements": 1,
+        "wiring_OUTP_ff": 8.0, "wiring_OUTP_to_VSS_ff": 3.0, "wiring_OUTP_to_others_ff": 5.0,
+        "wiring_inner_nets": 0, "wiring_inner_ff": 0.0, "wiring_inner_to_VSS_ff": 0.0}, ["--strips", STRIP])),
+    ("no strip of the name", refused("strips.spice", ["XP"], "no instance of a subcircuit whose name begins with "
+                                     "sky130_fd_pr__res_xhigh_po", ["--strips", "sky130_fd_pr__res_xhigh_po"])),
 ]
 
 
