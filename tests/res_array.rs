@@ -488,3 +488,213 @@ fn track_width_limits() {
     refused("track-width-under", &["res_track_width_under"], "sky130", "track_width = 0.275 um is under the 0.28 um that a via2 needs on metal 2 (via2.1a + 2 x via2.4)");
     refused("track-width-off-grid", &["res_track_width_off_grid"], "sky130", "track_width = 0.282 um is off the 5 nm grid");
 }
+
+#[test]
+fn rows_stand_one_resistor_each() {
+    eprintln!("res_array: rows of 4.5, 3, 2 in parallel and 5 strips");
+    let found = checked("res_rows");
+    assert_eq!(
+        found.pattern,
+        "d A A A A A A d / d B B B d / d C C d / d E E E E E d",
+        "one row a resistor, in the order listed"
+    );
+    let rows = found.strips.iter().map(|s| s.row).max().unwrap() + 1;
+    assert_eq!(rows, 4);
+    for row in 0..rows {
+        let strips: Vec<&res_array::Strip> = found.strips.iter().filter(|s| s.row == row).collect();
+        let tokens: Vec<&str> = strips.iter().map(|s| s.token.as_str()).collect();
+        eprintln!("res_array: row {row}: {}", tokens.join(" "));
+        assert!(strips[0].is_dummy() && strips[strips.len() - 1].is_dummy(), "row {row}: a dummy at each end");
+        assert!(strips[1..strips.len() - 1].iter().all(|s| !s.is_dummy()), "row {row}: no dummy inside");
+
+        // every resistor's mean slot is the middle of its row, compared exactly
+        let last = strips.len() - 1;
+        let slots: Vec<usize> = (1..last).collect();
+        assert_eq!(2 * slots.iter().sum::<usize>(), slots.len() * last, "row {row}: off the middle slot");
+    }
+}
+
+#[test]
+fn rows_chain_runs_left_to_right() {
+    eprintln!("res_array: chains of the rows, each strip joined to its neighbour on one side");
+    for name in ["res_rows", "res_rows_feedback"] {
+        let found = checked(name);
+        for strip in found.strips.iter().filter(|s| !s.is_dummy()) {
+            let row: Vec<&res_array::Strip> = found.strips.iter().filter(|s| s.row == strip.row && !s.is_dummy()).collect();
+            let index = row.iter().position(|s| std::ptr::eq(*s, strip)).unwrap();
+
+            // an inner node reaches the neighbour on its side, and no head of the other side
+            for (net, top) in [(&strip.top, true), (&strip.bottom, false)] {
+                if !net.contains('_') {
+                    continue;
+                }
+                let beside: Vec<usize> = (0..row.len()).filter(|&j| (if top { &row[j].top } else { &row[j].bottom }) == net).collect();
+                let across = row.iter().any(|s| (if top { &s.bottom } else { &s.top }) == net);
+                assert!(!across, "{name}: {net} has heads on both sides");
+                assert!(beside.len() >= 2, "{name}: {net} joins nothing");
+                assert!(beside.windows(2).all(|w| w[1] == w[0] + 1), "{name}: {net} joins heads that are not neighbours: {beside:?}");
+                assert!(beside.contains(&index));
+            }
+        }
+        eprintln!("res_array: {name}: {}", found.pattern);
+    }
+
+    // the chain of A runs PA, A_1 ... A_4, MA, with its group of two in the middle
+    let found = checked("res_rows");
+    let chain: Vec<(String, String, Option<u64>)> =
+        found.strips.iter().filter(|s| s.token == "A").map(|s| (s.first.clone(), s.second.clone(), s.group)).collect();
+    let want = [("PA", "A_1", None), ("A_1", "A_2", None), ("A_2", "A_3", Some(1)), ("A_2", "A_3", Some(1)), ("A_3", "A_4", None), ("A_4", "MA", None)];
+    let want: Vec<(String, String, Option<u64>)> = want.iter().map(|(a, b, g)| (a.to_string(), b.to_string(), *g)).collect();
+    assert_eq!(chain, want);
+    let parallel: Vec<(&str, &str)> = found.strips.iter().filter(|s| s.token == "C").map(|s| (s.top.as_str(), s.bottom.as_str())).collect();
+    assert_eq!(parallel, [("PC", "MC"), ("PC", "MC")]);
+}
+
+#[test]
+fn rows_netlist_of_the_chains() {
+    eprintln!("res_array: SPICE of the rows");
+    let (ok, stderr, _, out) = run("res-rows-netlist", &["res_rows"], "sky130");
+    assert!(ok, "{stderr}");
+    let text = std::fs::read_to_string(out.join("views/sky130/res_rows.spice")).unwrap();
+    let _ = std::fs::remove_dir_all(&out);
+    assert!(text.contains(".subckt res_rows PA MA PB MB PC MC PE ME VSS\n"));
+    assert!(!text.contains(" m="), "no m= on any instance");
+    let found: Vec<String> = devices(&text).iter().map(|d| d[..3].join(" ")).collect();
+    let want = [
+        "XRD1 VSS VSS", "XRA1 PA A_1", "XRA2 A_1 A_2", "XRA_1_1 A_2 A_3", "XRA_1_2 A_2 A_3", "XRA3 A_3 A_4", "XRA4 A_4 MA", "XRD2 VSS VSS",
+        "XRD3 VSS VSS", "XRB1 PB B_1", "XRB2 B_1 B_2", "XRB3 B_2 MB", "XRD4 VSS VSS",
+        "XRD5 VSS VSS", "XRC1 PC MC", "XRC2 PC MC", "XRD6 VSS VSS",
+        "XRD7 VSS VSS", "XRE1 PE E_1", "XRE2 E_1 E_2", "XRE3 E_2 E_3", "XRE4 E_3 E_4", "XRE5 E_4 ME", "XRD8 VSS VSS",
+    ];
+    assert_eq!(found, want);
+}
+
+/// Rectangles of one layer, with their nets, of a built description.
+fn drawn(name: &str) -> Vec<(Layer, tuspa::geom::Rect, Option<String>)> {
+    let kit = tuspa::kit::lookup("sky130").unwrap();
+    let built = Description::ResArray(described(name)).build(kit).unwrap();
+    built.layout.shapes.iter().map(|s| (s.layer, s.rect, s.net.clone())).collect()
+}
+
+#[test]
+fn rows_drawn_centred_and_joined() {
+    let kit = tuspa::kit::lookup("sky130").unwrap();
+    for name in ["res_rows", "res_rows_feedback", "res_rows_apart"] {
+        eprintln!("res_array: {name}: bodies, bridges and port pads");
+        let desc = described(name);
+        let found = res_array::check(kit, &desc).unwrap();
+        let shapes = drawn(name);
+        let mut bodies: Vec<tuspa::geom::Rect> = shapes.iter().filter(|s| s.0 == Layer::PolyRes).map(|s| s.1).collect();
+        assert_eq!(bodies.len(), found.strips.len(), "{name}: one body a strip");
+
+        // rows from the top down, each left to right, in the order of the strips
+        bodies.sort_by_key(|r| (-r.y0, r.x0));
+        let middle = {
+            let x0 = bodies.iter().map(|r| r.x0).min().unwrap();
+            let x1 = bodies.iter().map(|r| r.x1).max().unwrap();
+            (x0 + x1) as f64 / 2.0
+        };
+        let mut sums: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+        for (strip, body) in found.strips.iter().zip(&bodies) {
+            let entry = sums.entry(strip.token.as_str()).or_insert((0, 0));
+            entry.0 += body.x0 + body.x1;
+            entry.1 += 2;
+        }
+        for (token, (sum, count)) in sums {
+            let centre = sum as f64 / count as f64;
+            eprintln!("res_array: {name}: {token} at {centre} nm, middle {middle} nm");
+            assert_eq!(centre, middle, "{name}: {token}");
+        }
+
+        // rows stand row_space apart from head to head
+        let mut tops: Vec<i64> = bodies.iter().map(|r| r.y1).collect();
+        tops.dedup();
+        let head = 2080;
+        for pair in tops.windows(2) {
+            assert_eq!(pair[0] - pair[1] - found.l - 2 * head, found.row_space, "{name}: space between rows");
+        }
+
+        // metal 2 only on the ports, and no metal-2 track
+        let ports: Vec<&str> = found.ports.iter().map(String::as_str).collect();
+        for (layer, rect, net) in shapes.iter().filter(|s| s.0 == Layer::Met2) {
+            let net = net.as_deref().unwrap();
+            assert!(ports.contains(&net), "{name}: metal 2 {rect:?} on inner node {net} ({layer:?})");
+        }
+
+        // every inner node is one metal-1 rectangle over its neighbouring heads
+        let inner: Vec<&str> = found
+            .strips
+            .iter()
+            .flat_map(|s| [s.top.as_str(), s.bottom.as_str()])
+            .filter(|n| !ports.contains(n))
+            .collect();
+        for node in inner {
+            let pads: Vec<&tuspa::geom::Rect> =
+                shapes.iter().filter(|s| s.0 == Layer::Met1 && s.2.as_deref() == Some(node)).map(|s| &s.1).collect();
+            let widest = pads.iter().map(|r| r.width()).max().unwrap();
+            let heads = found.strips.iter().filter(|s| s.top == node || s.bottom == node).count() as i64;
+            let pitch = found.w + 210;
+            assert_eq!(widest, heads * pitch - 210, "{name}: {node} is joined across its {heads} heads");
+        }
+    }
+}
+
+#[test]
+fn rows_label_each_port_once() {
+    eprintln!("res_array: port labels of the rows in the GDS");
+    let (ok, stderr, _, out) = run("res-rows-labels", &["res_rows"], "sky130");
+    assert!(ok, "{stderr}");
+    let (_, labels) = gds_layers_and_labels(&out.join("gds/sky130/res_rows.gds"), "res_rows");
+    let lef = std::fs::read_to_string(out.join("views/sky130/res_rows.lef")).unwrap();
+    let _ = std::fs::remove_dir_all(&out);
+    for port in ["PA", "MA", "PB", "MB", "PC", "MC", "PE", "ME"] {
+        let found: Vec<_> = labels.iter().filter(|(s, _, _)| s == port).collect();
+        assert_eq!(found.len(), 1, "label {port}");
+        assert_eq!((found[0].1, found[0].2), (69, 5), "label {port} on metal 2");
+    }
+    assert_eq!(labels.len(), 9, "no label on an inner node");
+    let pins: Vec<&str> = lef.lines().filter_map(|l| l.trim().strip_prefix("PIN ")).map(str::trim).collect();
+    assert_eq!(pins, ["PA", "MA", "PB", "MB", "PC", "MC", "PE", "ME", "VSS"]);
+}
+
+#[test]
+fn rows_take_a_second_odd_resistor() {
+    // the interleaved row refuses B beside A's middle strip; rows give each its own middle
+    refused("strips-two-odd", &["res_strips_two_odd"], "sky130", "only one odd resistor fits an array");
+    accepted("rows-two-odd", &["res_rows"]);
+}
+
+#[test]
+fn row_space_limits() {
+    accepted("row-space-min", &["res_rows_space_min"]);
+    refused("row-space-under", &["res_rows_space_under"], "sky130", "row_space = 0.205 um is under the kit's least space between precision resistors 0.21 um (poly.2)");
+    refused("row-space-off-grid", &["res_rows_space_off_grid"], "sky130", "row_space = 0.212 um is off the 5 nm grid");
+    refused("row-space-interleaved", &["res_row_space_interleaved"], "sky130", "row_space = 1 um has no use without arrangement = \"rows\"");
+    accepted("row-space-apart", &["res_rows_apart"]);
+}
+
+#[test]
+fn rows_refusals() {
+    refused("rows-pattern", &["res_rows_pattern"], "sky130", "arrangement = \"rows\" makes a row of each resistor from its strips, so give strips and no pattern (the pattern is 'd A B B A d')");
+    refused("rows-track-space", &["res_rows_track_space"], "sky130", "track_space = 1 um has no use with arrangement = \"rows\"");
+    refused("rows-track-width", &["res_rows_track_width"], "sky130", "track_width = 0.8 um has no use with arrangement = \"rows\"");
+    refused("rows-no-strips", &["res_rows_no_strips"], "sky130", "resistor 'B' has no strips; arrangement = \"rows\" needs strips for every resistor");
+    refused("rows-empty", &["res_rows_empty"], "sky130", "arrangement = \"rows\" has no [[resistor]] to make a row of");
+    refused("rows-unknown", &["res_rows_unknown"], "sky130", "unknown variant `columns`, expected `interleaved` or `rows`");
+    accepted("rows-feedback", &["res_rows_feedback"]);
+}
+
+#[test]
+fn interleaved_named_builds_as_the_default() {
+    eprintln!("res_array: arrangement = \"interleaved\" against the same strips without the field");
+    let (ok, stderr, _, out) = run("res-named", &["res_interleaved_named", "res_strips_interleaved"], "sky130");
+    assert!(ok, "{stderr}");
+    for view in ["spice", "lef"] {
+        let named = std::fs::read_to_string(out.join(format!("views/sky130/res_interleaved_named.{view}"))).unwrap();
+        let plain = std::fs::read_to_string(out.join(format!("views/sky130/res_strips_interleaved.{view}"))).unwrap();
+        let named = named.replace("res_interleaved_named", "res_strips_interleaved");
+        assert_eq!(named.lines().skip(1).collect::<Vec<_>>(), plain.lines().skip(1).collect::<Vec<_>>(), "{view}");
+    }
+    let _ = std::fs::remove_dir_all(&out);
+    assert_eq!(checked("res_interleaved_named").strips, checked("res_strips_interleaved").strips);
+}

@@ -30,6 +30,13 @@ CASES = [
     Case("built array of R1 = 13 and R2 = 12.25 from the feedback file",
          built("tests/cases/res_feedback_fraction.toml", "res_feedback_fraction"), "pass",
          "MA-PA (16 strips) 28450 nm, MB-PB (16 strips) 28450 nm"),
+
+    # each resistor in a row of its own, a dummy at both ends of every row
+    Case("built rows of 4.5, 3, 2 in parallel and 5 strips", built("tests/cases/res_rows.toml", "res_rows"), "pass",
+         "MA-PA (6 strips) 7390 nm, MB-PB (3 strips) 7390 nm, MC-PC (2 strips) 7390 nm, ME-PE (5 strips) 7390 nm"),
+    Case("built rows of R1 = 13 and R2 = 12.25 from the feedback file",
+         built("tests/cases/res_rows_feedback.toml", "res_rows_feedback"), "pass",
+         "MA-PA (16 strips) 15490 nm, MB-PB (16 strips) 15490 nm"),
 ]
 
 

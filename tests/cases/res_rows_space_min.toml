@@ -1,0 +1,19 @@
+# Rows at the least space between precision resistors
+kind = "res_array"
+name = "res_rows_space_min"
+w = 1.41
+l = 3.15
+arrangement = "rows"
+row_space = 0.21
+
+[[resistor]]
+name = "A"
+ends = ["PA", "MA"]
+connect = "series"
+strips = 4
+
+[[resistor]]
+name = "B"
+ends = ["PB", "MB"]
+connect = "series"
+strips = 2
