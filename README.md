@@ -2,7 +2,7 @@
 
 TUSPA is a Rust library and array compiler for matched analog structures on open PDKs. It draws every device from layers and writes GDS (with gds21), LEF (with lef21) and SPICE (with its own netlister) from one description of each cell. Its block is the differential amplifier with resistive positive feedback (R1, R2) of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", chapters 3 and 4, with its constant-gm bias, start-up and power-down, on SKY130 and SG13G2.
 
-Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, interdigitated poly-resistor strips with end dummies in their guard ring, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
+Four primitives are built so far, all on SKY130: `pair_abba`, an ABBA common-centroid NMOS pair with end dummies in its guard ring, `mirror_cascode`, a cascoded current mirror in an NMOS and a PMOS form, `res_array`, poly-resistor strips with end dummies in their guard ring, interdigitated in one row or each resistor in a row of its own, and `guard_ring`, a closed tap ring around an empty core. The block `pfbamp` is built on SKY130 as a schematic (`amp_core`, `amp_pfb`, `amp_open`, `bias_cgm` and `pfbamp`) and meets every row that has a bench on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (see `doc/block-sky130.md`, `doc/corners-sky130.md` and the sizing study `doc/study-sky130.md`). Its cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS, and extracted with wire resistance (see `doc/block-sky130.md`, Layout); `bias_cgm` and the top cell `pfbamp` are not laid out yet. `tuspa design` chooses R1 and R2 by the thesis's method and the specification's rows (see `doc/design-method.md`). Everything else that the specification asks for is listed in `signoff/pending`.
 
 ## What you need
 
@@ -34,7 +34,7 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | `make hand-checks` | runs five ngspice decks at tt that compare a resistor strip, the mirror's ratio, and the block's T, GBW, offset sigma, supply current and t90 with their hand values, `tests/hand_rs.py`, which compares the growth of T with a 25 and a 50 Ω source with its model, and `tests/hand_step.py`, which compares the step's rise time with the ac bench's bandwidth (see `doc/block-sky130.md`) |
 | `make char KIT=sky130` | characterises `amp_open` at every corner of the grid and in 40 samples with `signoff sim`, writes `design/sky130/core.csv` and runs `tuspa design $(DESIGN_ARGS)` on it (`JOBS`, default 2, sets signoff's cores; `DESIGN_ARGS` defaults to `--gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`) |
 | `make drive KIT=sky130` | runs `char/drive.sp` with `signoff sim` at the CI corners and at both ends of the input common mode, and prints the block's input and output resistance and its input current (see `doc/block-sky130.md`, Driving the block) |
-| `make wiring KIT=sky130` | extracts `amp_core`, `amp_pfb` and `amp_open` with `signoff extract`, runs `char/wiring.py` on each for XP, XN, OUTP and OUTN, and prints a table of their wiring capacitance in fF (`tests/test_wiring.py` is part of `make unit`) |
+| `make wiring KIT=sky130` | extracts `amp_core`, `amp_pfb` and `amp_open` with `signoff extract`, runs `char/wiring.py` on each for XP, XN, OUTP, OUTN and the inner nodes of the resistor strips, and prints a table of their wiring capacitance in fF (`tests/test_wiring.py` is part of `make unit`) |
 | `make extracted-core KIT=sky130` | runs `loop_x`, `dc_x` and `ac_x` of `signoff/xcore_sky130.toml` with `signoff sim` at the CI corners, on the extracted `amp_pfb` and `amp_open` beside the schematic `bias_cgm` and then on the schematics, and prints T, the gain enhancement and GBW of both side by side (`JOBS` sets signoff's cores); it is a characterisation, not a sign-off |
 | `make test-xcore-table` | runs `char/xcore_table.py`, the printer of that table, on hand-made run folders (part of `make unit`) |
 | `make test-char` | runs `char/core_csv.py` on fake run folders and the char deck on stand-ins behind the kit's tt header (part of `make unit`) |
@@ -193,6 +193,8 @@ The chain of a series resistor B with n series strips and g groups runs through 
 
 Fine steps cost strips. A value with a group of 8 takes at least 8 more strips, and 1.875 takes 15 groups of 8, which is 120 strips.
 
+With `arrangement = "rows"`, each resistor stands in a row of its own instead, the first listed at the top, with a dummy strip at each end of every row and every row centred on one vertical axis. A row holds half of the series strips, then the odd strip or the groups, then the other half, so the chain runs from the first end at the left to the second end at the right, and each resistor has its centroid on the axis. For example, `strips = 4.5` for A gives the row `d A A A A A A d`, whose third and fourth strips are the group of two, and the chain runs `PA`, `A_1`, `A_2`, then the group to `A_3`, then `A_4` and `MA`. Since each resistor has a row of its own, any number of them can have an odd count. Rows stand `row_space` apart, head to head. The rows arrangement needs `strips` for every resistor, and it takes no `pattern`, `track_space` or `track_width`. `tests/cases/res_rows.toml` holds resistors of 4.5, 3, 2 in parallel and 5 strips.
+
 A value can also come from the file `design/KIT/feedback.toml` that `tuspa design` writes (see Choosing R1 and R2). The resistor then names the key `"r1_strips"` or `"r2_strips"`, and the description names the file:
 
 ```toml
@@ -212,6 +214,8 @@ strips = "r1_strips"
 | `feedback` | path of the feedback file relative to where you run tuspa (normally the project's root), given exactly when a resistor names a key |
 | `track_space` | space between the rows of metal-2 tracks beyond the heads, µm (optional; at least 0.14, m2.2) |
 | `track_width` | width of those tracks, µm (optional; at least 0.28, the via2 and its metal-2 enclosure) |
+| `arrangement` | `interleaved` (the default) or `rows` |
+| `row_space` | space between the rows of the rows arrangement, from head to head, µm (optional; at least 0.21, poly.2) |
 | `[[resistor]]` `name`, `ends` | token of the resistor and its two end nets |
 | `[[resistor]]` `connect` | `series` or `parallel` |
 | `[[resistor]]` `strips` | the value in strips (an even or odd count, or a fraction such as 4.5), or `"r1_strips"` or `"r2_strips"` to take it from the feedback file |
@@ -229,7 +233,9 @@ You are refused, with a message and a non-zero exit, when:
 - the description gives both a pattern and `strips`, or gives no pattern and leaves out `strips` for a resistor,
 - a value of `strips` is zero or negative, or is not made of whole strips and groups of 2, 4 or 8 (12.3 is refused, and the message names 12.25 and 12.375 as the nearest values that are),
 - two resistors have odd whole counts, a parallel resistor has a fraction, or `strips` is neither a number nor one of the two keys,
-- a resistor names a key and the description gives no `feedback`, or `feedback` is given and no resistor names a key.
+- a resistor names a key and the description gives no `feedback`, or `feedback` is given and no resistor names a key,
+- `arrangement` is neither `interleaved` nor `rows`, the rows arrangement is given a pattern, `track_space` or `track_width`, or lacks `strips` for a resistor, or `row_space` is given without it,
+- `row_space` is off the grid or under 0.21 µm.
 
 `tuspa build` reads the feedback file and refuses it, with a message that names the file, when:
 
@@ -249,9 +255,11 @@ The width rule follows Magic's tech file, which extracts only those five widths 
 
 The strips stand side by side at a pitch of `w` + 0.21 µm (poly.2 between precision resistors). Each body is covered by one 66/13 rectangle exactly, and each head runs 2.08 µm past it, so that Magic's head region (which it grows 0.08 µm into the body) is the 2.16 µm of licon.1c + li.5. A head holds 0.19 × 2.0 µm licon slots 0.52 µm apart, which gives the slot counts of rpm.1g to rpm.1k, and is covered by li, mcon and a metal-1 pad. Beyond the heads, each net of a side has its own metal-2 track, and a metal-1 stub with a via joins each head to its track. Series links between strips that are not neighbours run this way. Tracks that do not overlap share a row, the shortest nearest the heads, and rows stand `track_space` apart (0.14 µm, m2.2, unless the description gives more). Tracks are `track_width` wide (0.28 µm unless the description gives more), and a wider track lowers the resistance of a long series link. Tracks are wide and long enough for a via2 anywhere along them, so a block can land on every port track from metal 3. When the pattern is made from strip counts, the series runs are spread over the array and the groups of parallel strips stand next to the middle, so that the tracks joining a group's heads stay short. RPM, NPC and PSDM enclose the strips by 0.2, 0.095 and 0.11 µm (rpm.3 to rpm.5), and PSDM covers the whole ring so that the ring's implant and the resistor's merge. The p-tap ring stays 0.48 µm from the strips (poly.9) and carries VSS. The dummy heads are tied to it on li.
 
+In the rows arrangement every inner node joins the heads of neighbouring strips on one side of one row, so a metal-1 bridge over the 0.21 µm between their pads joins them, and no track is drawn. A port takes a metal-2 pad over the heads of its end, with vias down to their metal-1 pads, and the pad is its pin, so a block lands on it from metal 3. The rows stand one under the other, their heads `row_space` apart, and the dummy heads of a row shorter than the widest are tied to the ring on li across the space beside it. This keeps every series link a bridge of a fraction of a micrometre, where the interleaved row joins strips that stand far apart by long tracks. In `amp_pfb` it took the wiring capacitance of the 42 inner nodes of RL, R1 and R2 from 295.5 to 103.9 fF (see `doc/block-sky130.md`, Extracted core).
+
 | port | function |
 |---|---|
-| ends of each resistor | in the order listed, on metal-2 tracks |
+| ends of each resistor | in the order listed, on metal-2 tracks, or on metal-2 pads over their heads in rows |
 | VSS | guard ring, substrate pin of every strip, both heads of each dummy |
 
 The SPICE view has one instance per strip, dummies included (for example `XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.15`), and no `m=`. Magic extracts each strip as `sky130_fd_pr__res_high_po_1p41` with `l=3.15`, the drawn body length, so the netlist writes the drawn `w` and `l`. At tt and 27 °C one strip of the sign-off size is 1003.4 Ω in ngspice (`make hand-checks` at commit 6674481, deck `tests/cases/spice/res_strip.sp`), and 1003.4 Ω from the model's equations (325 Ω/sq over a body of 3.397 by 1.409 µm, 221.0 Ω for the head, and the body's temperature coefficient from 30 °C).
@@ -309,7 +317,7 @@ The whole case, with its feedback resistors, tail and loads, is `tests/cases/blo
 | `[[device]]` `w`, `l` | finger width and gate length, µm |
 | `[[device]]` `fingers` | number of fingers, each written as its own instance |
 
-A primitive of a block is built with every check of its own kind. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block without a layout, or `tuspa: amp_core: 166 devices (block), 191.54 x 109.035 um` for one with a layout, counting every kit device at every level below it.
+A primitive of a block is built with every check of its own kind. A resistor array of a block can take R1 and R2 from the feedback file in the same way as its own description file. `tests/cases/block/feedback_core.toml` is `amp_core` with its pattern made from `strips`, 4 for each load and R1 and R2 from the test file `tests/cases/feedback/good.toml`. The SPICE view `build/views/KIT/NAME.spice` defines the block's own primitives first, as their own views write them, and then the block. An instance is written as `X` and its name, with its nets in the port order of its cell. A device is written as one line a finger, named `X<name>_1`, `X<name>_2` and so on, for example `Xheader_1 VH PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15`. No line carries `m=`. A block that uses another block does not repeat it, so you give the simulator the SPICE view of every cell. `tuspa build` prints a line such as `tuspa: pfb_core: 60 devices (block, no layout yet)` for each block without a layout, or `tuspa: amp_core: 176 devices (block), 63.02 x 105.755 um` for one with a layout, counting every kit device at every level below it.
 
 You are refused, with a message and a non-zero exit, when:
 
@@ -345,7 +353,7 @@ mirror = [["XP", "XN"], ["OUTN", "OUTP"], ["FN", "FP"]]
 
 The tiers stand one below the other on one vertical axis, with the middle cell of a tier (or the gap between its middle two) on the axis. Every cell keeps its own guard ring. A device becomes a plain row of its fingers, named `BLOCK_DEVICE` (`amp_core_header`), with its gate strapped on the left and its drain on the right, in a p-tap ring on its body for an nfet and an n-tap ring in an n-well for a pfet. A source on the body's net joins the ring.
 
-The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
+The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads or, in rows, its pads over the end heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
 
 You are also refused, with a message and a non-zero exit, when:
 
@@ -361,7 +369,7 @@ The cases are in `tests/cases/block_layout/`, and `tests/block_layout.rs` runs t
 
 ## Sign-off on SKY130
 
-These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f, whose views equal the committed ones.
+These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f, whose views of the primitives equal the committed ones.
 
 | check | pair_abba | mirror_cascode | mirror_cascode_p | res_array | guard_ring |
 |---|---|---|---|---|---|
@@ -372,9 +380,9 @@ These figures come from `signoff run signoff/pfbamp_sky130.toml` and `make check
 | geometric check | pass | pass | pass | pass | pass |
 | area | 89.635 µm² | 161.01 µm² | 121.66 µm² | 122.79 µm² | 24.705 µm² |
 
-`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (166 devices each), pex with wire resistance (567.3, 571.0 and 567.3 fF of wiring) and lef, and the geometric check proves their pair, array and tail. Each takes 20885 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults in the same run.
+`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (176 devices each), pex with wire resistance (340.5, 346.9 and 340.5 fF of wiring) and lef, and the geometric check proves their pair, array and tail, in `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit d3ccb27, after the array took its rows. Each takes 6665 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults at 29a626f and was not run again after that change.
 
-`bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias misses the loop-gain and GBW rows (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
+`bias_cgm` and `pfbamp` have no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias meets the loop-gain row and misses the GBW row at six of the nine CI corners (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
 
 The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `make check-gain-schematic`, part of `make test`, stands in: it runs `dc_x` of `signoff/xcore_sky130.toml` on schematics only at the CI corners and both input levels, and `char/gain_schematic.py` fails when the least gain enhancement is under 6 dB (it read 6.23 dB at ss with low passives, 1.62 V, 80 °C, at the scaled level).
 

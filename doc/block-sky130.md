@@ -2,7 +2,7 @@
 
 `pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS (see Layout), while `bias_cgm` and the top cell `pfbamp` are schematics only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). The extracted core misses the loop-gain and GBW rows with the schematic bias (see Extracted core). `doc/study-sky130.md` records how the block was sized.
+On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` are laid out and clean in DRC and LVS (see Layout), while `bias_cgm` and the top cell `pfbamp` are schematics only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). With the schematic bias, the extracted core meets the loop-gain row and misses the GBW row at six of the nine CI corners (see Extracted core). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
@@ -41,7 +41,7 @@ Drive the inputs from a source of at most 25 Ω a side. A driver resistance adds
 
 The values at tt come from `make hand-checks` at ca30fd3 (`hand_pair_op.sp` and `hand_bias.sp`).
 
-RL, R1 and R2 are strips of one array of 62, dummies included, made by the compiler from their strip counts. Each resistor, and each part of it, is spread over the left half and mirrored, so every resistor has its centroid at the middle. One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
+RL, R1 and R2 are strips of one array of 72, dummies included, made by the compiler from their strip counts. Each resistor stands in a row of its own with a dummy at each end, its series strips split in two halves on either side of its groups, and every row is centred on the block's axis, so every resistor has its centroid there (see Layout). One strip is 261.7 Ω at tt, 27 °C. A fraction of a strip is a group of strips in parallel, so that every strip keeps one size and tracks the others.
 
 The header carries the common-mode current of both loads, about 0.63 mA at tt. It is off in power-down, so that no current flows from VDD through RL, R2 and R1 into an input held at its common mode.
 
@@ -76,7 +76,9 @@ At tt the tail's bottom fingers have 0.269 V across them against a saturation vo
 
 ![amp_pfb](pictures/amp_pfb.png)
 
-The primitives offer their ports on metal 2. The pair runs its gate and drain straps up through its ring and its source straps down, and the tail runs OUT up and IN and VC down. The array's tracks beside the strip heads are wide enough for a via2 anywhere along them, and `amp_core` makes them 0.8 µm wide and 1 µm apart (`track_width`, `track_space`), so that long series links lose less and couple less. Tracks that do not overlap share a row, and the groups of parallel strips stand next to the middle of the array. The block wires above the primitives, so nothing it draws touches their own metal.
+The array stands its resistors in rows (`arrangement = "rows"`), from the top R1P, R1N, RL on the P side, RL on the N side, R2P and R2N, so that R2, the resistor whose inner nodes weigh most on GBW, lies next to the pair. Each row is a serpentine. The strips of a resistor follow each other along the row, and each inner node joins the heads of two neighbouring strips with a metal-1 bridge over the 0.21 µm between them. The rows stand 1 µm apart (`row_space`), because the heads that face each other across a space belong to the two sides of the amplifier and move in antiphase. In scratch runs of `ac_x` at tt, with `row_space` edited by hand in `amp_core.toml`, the least space of 0.21 µm read 1.67 GHz, 1 µm read 1.77 GHz and 2 µm only 0.01 GHz more. The groups of parallel strips stand in the middle of their row, between the two halves of the series run.
+
+The primitives offer their ports on metal 2. The pair runs its gate and drain straps up through its ring and its source straps down, and the tail runs OUT up and IN and VC down. The array offers each end of a resistor as a metal-2 pad over its head. The block wires above the primitives, so nothing it draws touches their own metal.
 
 | level | use |
 |---|---|
@@ -85,18 +87,18 @@ The primitives offer their ports on metal 2. The pair runs its gate and drain st
 | metal 3 | runs up and down, 0.33 µm wide, one for each column of a net's pins |
 | metal 4 | runs across that join a net's columns, kept 1.3 µm from other runs where there is room |
 
-XP and XN, OUTN and OUTP, and FN and FP are routed as mirror images about the axis. Each gate and each drain of the pair rises straight to its track in the array, so R1's and R2's ends meet the pair's gates directly above them. R2's ends at XP and XN also sit on the first strips of the array, at its left end, and a run across on metal 4 joins each to the middle. Those two runs are alike in length but not mirror images, because the array places both strips at the same end. Every port has a label in the top cell, on a run of its net or on a copy of one of its pins.
+Each resistor's first end stands at the left of its row, and `amp_core` lists the ends so that XP, OUTN and FN end left of the axis and XN, OUTP and FP right of it. XP and XN, OUTN and OUTP, and FN and FP are then routed as mirror images about the axis, a row apart in height. A run across on metal 4 joins the ends of R1 and R2 at XP to the pair's gate below the middle, and likewise at XN. The rows of RL stand between those of R1 and R2, where the runs of XP and XN down to the pair pass their ends. The block's router fixes the column of a net before it looks for its run across, and with RL above R1 the runs of OUTN in `amp_pfb` found no free run across. Every port has a label in the top cell, on a run of its net or on a copy of one of its pins.
 
 | check | amp_core | amp_pfb | amp_open |
 |---|---|---|---|
 | drc (KLayout deck and Magic full rules) | pass | pass | pass |
-| lvs | pass, 166 devices and 11 ports | pass, 166 devices and 9 ports | pass, 166 devices and 9 ports |
-| pex (`parasitics = "rc"`) | pass, 567.3 fF of wiring | pass, 571.0 fF | pass, 567.3 fF |
+| lvs | pass, 176 devices and 11 ports | pass, 176 devices and 9 ports | pass, 176 devices and 9 ports |
+| pex (`parasitics = "rc"`) | pass, 340.5 fF of wiring | pass, 346.9 fF | pass, 340.5 fF |
 | lef | pass | pass | pass |
 | geometric check | pass (pair, array, tail) | pass | pass |
-| size | 191.54 × 109.035 µm | 191.54 × 109.035 µm | 191.54 × 109.035 µm |
+| size | 63.02 × 105.755 µm | 63.02 × 105.755 µm | 63.02 × 105.755 µm |
 
-These come from `signoff run signoff/pfbamp_sky130.toml` and `make check-geometry KIT=sky130` at commit 29a626f. The array sets the size: its 62 strips of 2.85 µm stand in one row 191.5 µm long, so the block is far above the 2500 µm² stretch row, which issue 18 measures on `pfbamp`.
+These come from `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit d3ccb27. The rows of R2 set the width: 18 strips and two dummies of 2.85 µm, 61.2 µm. The block takes 6665 µm², still far above the 2500 µm² stretch row, which issue 18 measures on `pfbamp`. The 12 dummies of the rows, against 2 in one row, make 176 devices where there were 166.
 
 ## Input common mode
 
@@ -259,36 +261,52 @@ Over 1000 samples T had a mean of 0.6712 and a sigma of 0.0122, and 0.6966 and 0
 
 signoff judges a row on `pfbamp`, which has no layout yet, so it still simulates the schematic of the whole block. You read the extracted core with `make extracted-core KIT=sky130`, a characterisation and not a sign-off. It runs `signoff/xcore_sky130.toml`, whose benches `loop_x`, `dc_x` and `ac_x` place the extracted `amp_pfb` (and `amp_open`) beside the schematic `bias_cgm`, at the CI corners, and then the same benches on the schematics. The extraction is Magic's with wire resistance (`parasitics = "rc"`).
 
-The table comes from `make extracted-core KIT=sky130 JOBS=6` at commit 29a626f. The limits are at most 0.75 for T, at least 6 dB for the gain enhancement and at least 2 GHz for GBW.
+The table comes from `make extracted-core KIT=sky130 JOBS=2` at commit 2f86500. The limits are at most 0.75 for T, at least 6 dB for the gain enhancement and at least 2 GHz for GBW.
 
 | corner | T, schematic | T, extracted | gain enhancement, schematic (dB) | gain enhancement, extracted (dB) | GBW, schematic (GHz) | GBW, extracted (GHz) |
 |---|---|---|---|---|---|---|
-| tt | 0.6714 | 0.7663 | 6.98 | 9.78 | 2.620 | 1.188 |
-| slow | 0.6695 | 0.7481 | 7.00 | 9.33 | 2.281 | 1.042 |
-| fast | 0.6713 | 0.7806 | 6.97 | 10.34 | 3.048 | 1.366 |
-| ff_high_1v98_80c | 0.6940 | 0.7775 | 7.58 | 10.25 | 2.277 | 1.056 |
-| ss_low_1v62_0c | 0.6451 | 0.7497 | 6.35 | 9.28 | 3.043 | 1.344 |
-| ss_low_1v62_80c | 0.6447 | 0.7404 | 6.40 | 9.13 | 2.990 | 1.315 |
-| fs_high_1v62_80c | 0.6742 | 0.7532 | 7.12 | 9.49 | 2.241 | 1.032 |
-| ss_low_1v98_80c | 0.6640 | 0.7672 | 6.77 | 9.84 | 3.053 | 1.342 |
-| tt_1v62_27c | 0.6637 | 0.7549 | 6.82 | 9.50 | 2.598 | 1.179 |
+| tt | 0.6714 | 0.6866 | 6.98 | 7.34 | 2.630 | 1.771 |
+| slow | 0.6695 | 0.6814 | 7.00 | 7.30 | 2.291 | 1.548 |
+| fast | 0.6713 | 0.6892 | 6.97 | 7.38 | 3.057 | 2.044 |
+| ff_high_1v98_80c | 0.6940 | 0.7077 | 7.58 | 7.93 | 2.286 | 1.568 |
+| ss_low_1v62_0c | 0.6451 | 0.6617 | 6.35 | 6.71 | 3.053 | 2.013 |
+| ss_low_1v62_80c | 0.6447 | 0.6573 | 6.40 | 6.71 | 3.000 | 1.971 |
+| fs_high_1v62_80c | 0.6742 | 0.6863 | 7.12 | 7.42 | 2.251 | 1.526 |
+| ss_low_1v98_80c | 0.6640 | 0.6791 | 6.77 | 7.11 | 3.063 | 2.016 |
+| tt_1v62_27c | 0.6637 | 0.6782 | 6.82 | 7.17 | 2.608 | 1.756 |
 
-The extracted core misses the loop-gain row at six of the nine CI corners (0.740 to 0.781) and the GBW row at every one (1.03 to 1.37 GHz), and meets the gain row with room. Two causes stand behind the numbers.
+The extracted core meets the loop-gain row at all nine CI corners (0.657 to 0.708) and the gain row with room (6.71 dB at worst). It meets the GBW row at fast and at ss with low passives and 1.62 V at 0 °C or 1.98 V at 80 °C (2.01 to 2.04 GHz), and misses it at the other six (1.53 to 1.97 GHz). The schematic reads 0.4 % more GBW at tt than with the interleaved row (2.630 against 2.620 GHz), because the groups of R2 now sit in the middle of its chain, and the kit's strip model carries capacitance to the substrate.
 
-- **Resistance.** Wire resistance and Magic's contact resistance of the strip heads, which the kit's resistor model already holds once, raise RL, R1 and R2. A scratch reduction of the resistor network of the extracted `amp_pfb` at 29a626f, with 258 Ω a strip, gave RL 1266 Ω, R1 647 Ω and R2 4097 Ω against 1161, 581 and 3870 Ω, so 9, 11 and 6 % more. R0 stays a schematic in this run, so gm·RL and T rise. R0's strips take the same heads, so the extracted bias will pull gm back by part of that factor, but R1 gains more than R2, and that part does not cancel. The chooser's allowance of 0.005 of T for extraction covers neither.
-- **Capacitance.** The wiring loads every node of the resistor chains, not only XP, XN, OUTP and OUTN. At tt, a copy of the extracted netlist of `ac_x` with C elements taken out by net read 1.19 GHz as extracted, 2.20 GHz with no wiring capacitance at all, 1.75 GHz without that of the 42 inner nodes of R1, R2 and RL (296 fF), 1.36 GHz without that of OUTP and OUTN (102 fF), and 1.31 GHz without that of XP and XN (85 fF). These runs edited copies of the run folder by hand and are not part of the project. The rest of the way to 2.62 GHz lies in the higher T and in the devices themselves: the extracted fingers carry their drain and source areas (`ad`, `as`, `pd`, `ps`), and the schematic's do not, so only the extraction has their junction capacitance.
+Standing each resistor in a row of its own made the difference. With one interleaved row of 62 strips, 191.5 µm long, each resistor's strips were spread over the whole row, so its series links were long metal-2 tracks. In rows, each link is a metal-1 bridge between neighbouring heads.
 
-`make wiring KIT=sky130` extracts the three cells and sums the wiring capacitance of the signal nets with `char/wiring.py`. The figures are in fF, at commit 29a626f.
+| figure | one interleaved row, 9643615 | rows, 2f86500 and d3ccb27 |
+|---|---|---|
+| T at tt | 0.7663 | 0.6866 |
+| T at slow | 0.7481 | 0.6814 |
+| GBW at tt | 1.188 GHz | 1.771 GHz |
+| GBW at slow | 1.042 GHz | 1.548 GHz |
+| wiring of the 42 inner nodes in `amp_pfb` | 295.5 fF | 103.9 fF |
+| of that, to VSS | 162.2 fF | 49.3 fF |
+| wiring of XP and OUTP in `amp_pfb` | 47.8 and 55.4 fF | 33.4 and 46.1 fF |
+| wiring of all nets in `amp_pfb` | 571.0 fF | 346.9 fF |
+| size of `amp_core` | 191.54 × 109.035 µm | 63.02 × 105.755 µm |
 
-| cell | XP | XN | OUTP | OUTN | XP to XN | OUTP to OUTN | all nets |
-|---|---|---|---|---|---|---|---|
-| `amp_core` | 47.4 | 45.2 | 47.1 | 46.5 | 8.8 | 4.1 | 567.3 |
-| `amp_pfb` | 47.8 | 45.8 | 55.4 | 51.5 | 8.8 | 4.6 | 571.0 |
-| `amp_open` | 47.4 | 45.2 | 47.1 | 46.5 | 8.8 | 4.1 | 567.3 |
+T and GBW at 9643615 come from `signoff sim signoff/xcore_sky130.toml ac_x loop_x --corner tt,slow --samples 0 -j 2`, one thread a run, and at 2f86500 from the table above. The wiring comes from `make wiring KIT=sky130`, at d3ccb27 and on the layout of 9643615 with `char/wiring.py` and the `Makefile` of d3ccb27, since 9643615 could not yet add up the inner nodes.
 
-In `amp_pfb`, XP's largest partner is VSS (14.8 fF), then XN and OUTN (8.8 and 8.3 fF), and 14.3 fF goes to other nets, most of it to the pair's source TAIL. OUTP sends 33.3 fF to other nets, most of it to TAIL between the pair's drain and source columns. The sum over all C elements of `amp_pfb` from `char/wiring.py` (570.952 fF) equals signoff's own figure `amp_pfb.wiring_fF` (570.952 fF, `signoff run signoff/pfbamp_sky130.toml --only pex` at 29a626f), which is the second computation behind this figure.
+- **Resistance.** With one interleaved row, wire resistance and Magic's contact resistance of the strip heads raised RL, R1 and R2 by 9, 11 and 6 % (a scratch reduction of the resistor network of the extracted `amp_pfb` at 29a626f, with 258 Ω a strip), so T rose from 0.671 to 0.766 at tt. In rows, every link is a bridge on metal 1 instead of two stubs, two vias and a track, and T at tt lies 0.015 above the schematic. R0 stays a schematic in this run. Its strips take the same heads, so the extracted bias will pull gm back by part of that.
+- **Capacitance.** At 9643615, copies of the run folder of `ac_x` at tt with C elements taken out by net read 1.19 GHz as extracted, 1.29 GHz without those on the inner nodes of RL (98 fF), 1.25 GHz without those of R1 (75 fF), 1.63 GHz without those of R2 (170 fF) and 1.75 GHz without all 42 (296 fF). R2's inner nodes weigh most, since R2 joins the gate to the output in phase with it. These runs edited copies of the run folder by hand and are not part of the project. The rest of the way to 2.63 GHz lies in the wiring of XP and OUTP and in the devices themselves: the extracted fingers carry their drain and source areas (`ad`, `as`, `pd`, `ps`), and the schematic's do not, so only the extraction has their junction capacitance.
 
-The layout already holds the cheaper cures. Against this issue's first layout, groups of parallel strips next to the middle of the array and tracks that share rows took XP from 63.7 to 47.8 fF and OUTP in `amp_pfb` from 76.4 to 55.4 fF, and 0.8 µm tracks took T at tt from 0.832 to 0.766. The pair's drains run beside the other device's gates, so that their coupling is not multiplied by the gain. Wider tracks than 0.8 µm bought little T (0.757 at 1.5 µm) and cost GBW (1.15 GHz). What is left is for issue 18: the array's length (62 strips in one row of 191.5 µm), the finger columns of the pair, schematic views that carry the fingers' diffusion areas, and a sizing that holds T and GBW with the extracted values.
+`make wiring KIT=sky130` extracts the three cells and sums the wiring capacitance of the signal nets and of the inner nodes of the strips with `char/wiring.py`. An inner node is a net that is no port and reaches only the two ends of strips, 42 of them in `amp_core` and `amp_pfb`. In `amp_open` the open ends FP and FN count among them too, which makes 44. The figures are in fF, at commit d3ccb27.
+
+| cell | XP | XN | OUTP | OUTN | XP to XN | OUTP to OUTN | inner nodes | all nets |
+|---|---|---|---|---|---|---|---|---|
+| `amp_core` | 32.8 | 31.1 | 39.3 | 38.1 | 1.2 | 0.7 | 101.4 | 340.5 |
+| `amp_pfb` | 33.4 | 31.9 | 46.1 | 43.7 | 1.2 | 0.7 | 103.9 | 346.9 |
+| `amp_open` | 32.8 | 31.1 | 39.3 | 38.1 | 1.2 | 0.7 | 103.7 | 340.5 |
+
+In `amp_pfb`, XP's largest partner is the pair's source TAIL (12.0 fF), then VSS and OUTN (9.0 and 5.7 fF), and 3.7 fF goes to the inner nodes. OUTP sends 24.3 fF to TAIL, between the pair's drain and source columns. The sum over all C elements of `amp_pfb` from `char/wiring.py` (346.891 fF) equals signoff's own figure `amp_pfb.wiring_fF` (346.9 fF, `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` at d3ccb27), which is the second computation behind this figure.
+
+What is left is for issue 18: the finger columns of the pair, whose drains couple to TAIL, schematic views that carry the fingers' diffusion areas, and a sizing that holds GBW with the extracted values.
 
 ## Hand checks
 
@@ -321,4 +339,4 @@ The step's rise time is compared with the ac bench's bandwidth by `tests/hand_st
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core misses the loop-gain row and the GBW row at every CI corner (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the bias. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
+Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core meets the loop-gain row at every CI corner and misses the GBW row at six of the nine (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the bias. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
