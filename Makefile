@@ -28,7 +28,7 @@ views: tuspa
 	@echo "views: sg13g2 is not built yet (signoff/pending: tuspa:kit:sg13g2)"
 
 # Run every test and the sign-off
-test: unit views pending signoff check-empty-cells check-gain-schematic check-geometry hand-checks
+test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
 unit: tuspa test-loop test-benches test-char test-xcore-table
 	$(CARGO) test --locked

@@ -6,12 +6,6 @@
 * the slope of OUTP - OUTN over VD = -1 to +1 mV.
 * Prints h_dc, a_dc and gain_enh_db = 20 log10(h_dc / a_dc).
 
-* Shunt every node by 1 Tohm: an extracted amp_open holds pieces joined
-* only by near-open wire resistors, where ngspice's dynamic gmin stepping
-* fails and true gmin stepping takes minutes a point. The gain does not
-* move (h_dc 14.1955 against 14.1954 at tt).
-.option rshunt = 1e12
-
 .param cm_scale = 0
 .param scaled = {cm_scale}
 .param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}

@@ -168,3 +168,27 @@ fn nets_inside_a_placed_block_labelled_by_flat_name() {
     refused("top-inner-nocell", &["block_layout/lay_core", "block_layout/lay_top_inner_nocell"], "sky130", "labels names pair/XP, but no placed cell is called pair");
     refused("top-inner-nowire", &["block_layout/lay_core", "block_layout/lay_top_inner_nowire"], "sky130", "labels names core/NOWHERE, which has no wire on metal 3 or 4 in core");
 }
+
+#[test]
+fn pfbamp_is_laid_out() {
+    eprintln!("block_layout: pfbamp, the core over the bias, from block/sky130");
+    let out = scratch("pfbamp");
+    let files: Vec<_> = ["amp_core", "amp_pfb", "bias_cgm", "pfbamp"].iter().map(|c| root().join(format!("block/sky130/{c}.toml"))).collect();
+    let output = build("sky130", &out, &files);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let top = structs(&out.join("gds/sky130/pfbamp.gds"));
+    let (_, placed, labels) = top.iter().find(|(n, _, _)| n == "pfbamp").unwrap();
+    let placed: BTreeSet<&str> = placed.iter().map(|s| s.as_str()).collect();
+    assert_eq!(placed, BTreeSet::from(["amp_pfb", "bias_cgm"]), "the core and the bias placed");
+
+    // every port, the bias lines and the bias's inner nets by their flat names
+    for net in ["INP", "INN", "OUTP", "OUTN", "PD", "VDD", "VSS", "NBIAS", "NCAS", "Xbias_PG", "Xbias_NG", "Xbias_SU"] {
+        assert_eq!(labels.iter().filter(|l| *l == net).count(), 1, "{net} labelled once in the top: {labels:?}");
+    }
+    let lef = std::fs::read_to_string(out.join("views/sky130/pfbamp.lef")).unwrap();
+    for port in ["INP", "OUTP", "PD", "VDD", "VSS"] {
+        assert!(lef.contains(&format!("PIN {port}")), "LEF pin {port}");
+    }
+    assert!(!lef.contains("PIN NBIAS"), "NBIAS is labelled, not a pin");
+    let _ = std::fs::remove_dir_all(&out);
+}
