@@ -6,6 +6,11 @@
 * the slope of OUTP - OUTN over VD = -1 to +1 mV.
 * Prints h_dc, a_dc and gain_enh_db = 20 log10(h_dc / a_dc).
 
+* Solve to 1 ppm: the sweep's points differ by millivolts on outputs near
+* 1.4 V, which the default reltol of 1e-3 passes as converged from the
+* point before, so each slope read several percent low.
+.options reltol=1e-6 vntol=1e-9
+
 .param cm_scale = 0
 .param scaled = {cm_scale}
 .param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}

@@ -33,7 +33,7 @@ Xdut inp inn outp outn pd vdd vss pfbamp
   set num_threads=1
   * ramp up, then down, on a 10 ns grid
   let points = 0
-  tran 10n 20u 0 50n
+  tran 10n 20u 0 100n
   linearize
   let dv = v(outp) - v(outn)
   let points = length(dv)

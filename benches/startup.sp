@@ -72,7 +72,7 @@ Xurest drest nbrest ncrest vss tail_unit
   set ion_s = $&ion
   * ramps and rest
   let t_end = 0
-  tran 0.2n 12u 0 10n
+  tran 0.2n 12u 0 20n
   let t_end = time[length(time) - 1]
 
   * refuse a run that stopped early
