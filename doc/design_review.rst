@@ -1167,8 +1167,12 @@ Changes made while building
        ``signoff/xcore_sky130.toml`` on schematics only at the CI corners
        and both input levels, and ``char/gain_schematic.py`` fails under
        6 dB. Once ``pfbamp`` has a layout, both sides are extracted.
-     - ``make check-gain-schematic`` in ``make test``,
-       ``tests/test_gain_schematic.py``.
+     - ``make check-gain-schematic`` in ``make test`` until issue 18,
+       ``tests/test_gain_schematic.py``. Since ``pfbamp`` has a layout,
+       signoff judges both gain rows on the extracted ``pfbamp`` and
+       ``amp_open`` and has no ``/schematic`` items, so both "tool:" rows
+       left ``signoff/pending`` and ``make test`` no longer runs the stand-in
+       (``make check-gain-schematic`` still runs it by hand).
    * - 30
      - An extracted ``amp_open`` takes minutes for each DC point.
      - Magic's extraction joins some pieces only by resistors of 1e12 Ω
@@ -1186,4 +1190,128 @@ Changes made while building
        base rows gain_enhancement, loop_gain, gbw and supply_current hold
        the fixed level, with the same limits.
      - ``tests/test_benches.py`` (the dc bench's hand values), the CI time
-       in the closing note of issue 17.
+       in the closing note of issue 17. Since issue 18 the benches read
+       the project's own extraction, whose supply pieces are joined (row
+       31), so ``benches/dc.sp`` no longer needs the shunt and drops it;
+       ``benches/dc_x.sp`` keeps it for Magic's own netlists.
+   * - 31
+     - The benches simulate the project's own extraction, Magic's netlist
+       with the pieces of VDD and VSS that the wells link joined.
+     - Magic's resistance extraction meshes the p-well and the n-wells
+       under a block as resistive layers (4.4 kΩ and 950 Ω a square).
+       Thin tiles give resistors from 0.2 Ω to 1e15 Ω, about 10,000 of
+       them on VSS of ``amp_pfb`` alone, which carry no current but took
+       90 % of each run: an ac run of the extracted ``amp_pfb`` took 46 s,
+       and 4.6 s with VSS as one node. Every row on the extracted
+       ``pfbamp`` would have taken CI far past 60 minutes.
+     - Medium
+     - ``make pex`` takes Magic's netlists of ``pfbamp``, ``amp_open`` and
+       ``bias_cgm`` (``signoff extract -D pex=``), and
+       ``pex/join_supplies.py`` shorts every resistor of 1 kΩ or more
+       between two pieces of one supply. Every other resistor and every
+       capacitor stays. ``signoff/pfbamp_sky130.toml`` names the result
+       as each cell's ``extracted`` netlist, which signoff matches against
+       the schematic and holds to at least half of Magic's capacitance.
+       At tt the figures of the two netlists are compared in
+       ``doc/block-sky130.md``, Extraction.
+     - ``tests/test_join_supplies.py`` (1000 Ω shorted and 999.999 Ω kept,
+       a 1000.001 Ω limit, signal nets kept, pieces of one name in two
+       cells kept apart, a garbled value, a cut-off cell, a continuation
+       line, no cell, a missing file and a zero limit fail), run by
+       ``make unit``; the comparison runs named in
+       ``doc/block-sky130.md``.
+   * - 32
+     - The primitives are signed off in ``signoff/primitives_sky130.toml``.
+     - The guard ring's lvs is a true "tool:" row. While it sat in the
+       block's configuration, the block's verdict could never read
+       SIGNOFF PASS, whatever the block.
+     - Medium
+     - The five primitives and their three structure faults moved to a
+       configuration of their own, with the pair's offset rows measured
+       by ``benches/pair_offset.sp`` (signoff needs a binding row in an
+       analog configuration). The standalone pair took the block's size.
+       ``make test`` runs both configurations, and ``.ci/run`` is green
+       only when both verdicts are PASS or OPEN.
+     - ``.ci/run``; ``doc/primitives-sky130.md`` (hand check of the pair's
+       offset sigma against Pelgrom's law).
+   * - 33
+     - A placed block offers one pin for each port, and metal-2 stubs on
+       its rings.
+     - ``pfbamp`` places two blocks. Each offered every inner pin of its
+       ports, so the router looked for one run across eight columns of PD,
+       some deep inside the bias, and found none. The core's only VDD ring
+       is the load header's, at its top, so no metal-1 bridge could reach
+       the bias.
+     - High
+     - A placed block offers the pin of each port nearest the other cells'
+       pins of that net. Its supplies get a metal-2 stub with a via on the
+       nearest ring side where neither the stub nor a straight run to the
+       block's edge meets other metal, and they are wired as signal nets.
+       VDD runs down over the middle of the core's array and pair on
+       metal 3.
+     - ``tests/block_layout.rs``, ``pfbamp_is_laid_out``; signoff's drc,
+       lvs and lef of ``pfbamp``. A block with no free place for a stub is
+       refused with a message, but no case builds one yet.
+   * - 34
+     - The bias's PG, NG and SU are labelled in ``pfbamp``'s top cell by
+       their flat names.
+     - Under a layout fault signoff reaches only the nets that the top cell
+       labels. The pd bench's nodesets name the bias's PG and NG, so the
+       fault ``startup_removed`` could not run its bench on the extracted
+       block.
+     - Medium
+     - ``labels = ["bias/PG", "bias/NG", "bias/SU"]`` in ``[layout]`` puts
+       the labels ``Xbias_PG``, ``Xbias_NG`` and ``Xbias_SU``, the names
+       of the flat netlist, on a metal-3 or metal-4 wire of each net.
+     - ``tests/block_layout.rs``, ``nets_inside_a_placed_block_labelled_by_flat_name``
+       and its two refusals; the fault ``startup_removed`` in signoff's
+       faults check.
+   * - 35
+     - ``startup_removed`` ties the injector's gate to VSS instead of
+       taking the device out.
+     - Without the device, the bias's router finds no run across for SU
+       ("net SU: no free run across for 3 columns"), so the patched copy
+       did not build and the fault could not be caught.
+     - Low
+     - The patch ties the gate of ``su_inject`` to VSS in the description,
+       so the injector never conducts, in both views. The beta multiplier
+       stays at zero current, and the pd bench reads 900 ns, the run's
+       length after the PD edge.
+     - signoff's faults check, ``startup_removed`` on
+       ``spec:bias_settling``.
+   * - 36
+     - The dc and loop benches read their slopes at the default tolerance.
+     - ngspice accepts a solution when it moves by less than reltol (1e-3)
+       times the node voltage. The dc sweep's points and the loop bench's
+       two injections differ by about a millivolt on nodes near 1.2 to
+       1.4 V, so a solution was taken from the point before nearly as it
+       stood. On the extracted ``pfbamp`` at ss with low passives, 1.62 V,
+       0 °C the dc bench read 11.785 and 5.941 for H_DC and A_DC, and
+       12.338 and 6.056 with ``reltol=1e-6`` or ``1e-5``, which flips the
+       gain row from 5.95 dB, a miss, to 6.18 dB. The loop bench read T
+       0.632 against 0.643. ``char/core.sp`` and ``char/drive.sp`` had
+       tightened reltol already.
+     - High
+     - ``benches/dc.sp``, ``benches/dc_x.sp`` and ``benches/loop.py``
+       solve with ``reltol=1e-6 vntol=1e-9``. Every figure of T and of the
+       gain enhancement before issue 18 came from the default tolerance,
+       the 77-corner runs of ``doc/corners-sky130.md`` and the chooser's
+       checks against the benches among them; they were not run again.
+     - ``tests/test_loop.py`` (the options in the deck, and the stiff
+       branch's iteration limits found again just inside and just past:
+       122 and 121 iterations, 143 and 142 a step),
+       ``tests/test_benches.py``.
+   * - 37
+     - Each resistor of ``amp_res`` stands in a row of its own.
+     - The rows arrangement (issue 18, to cut the inner nodes' wiring
+       capacitance) centres every resistor on the axis in x, but the two
+       sides of each pair of resistors (RL, R1 and R2 on the P and N
+       sides) stand in neighbouring rows, about 4 µm apart in y. A
+       gradient of sheet resistance in y then shifts RL on one side
+       against the other, which the interleaved row cancelled. Monte
+       Carlo draws no gradient, so no bench sees it, and the geometric
+       check proves the centroids in x only.
+     - Medium
+     - Not yet. Splitting each resistor over two rows mirrored in y
+       (P N / N P) would restore the common centroid in both axes.
+     - Not yet covered; found by reading the layout.

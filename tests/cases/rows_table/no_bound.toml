@@ -1,0 +1,4 @@
+# rows_table case: a row with neither bound
+[[spec]]
+name = "loop"
+figure = "loop.abeta"
