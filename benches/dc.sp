@@ -6,10 +6,10 @@
 * the slope of OUTP - OUTN over VD = -1 to +1 mV.
 * Prints h_dc, a_dc and gain_enh_db = 20 log10(h_dc / a_dc).
 
-* Solve to 1 ppm: the sweep's points differ by millivolts on outputs near
-* 1.4 V, which the default reltol of 1e-3 passes as converged from the
-* point before, so each slope read several percent low.
-.options reltol=1e-6 vntol=1e-9
+* Take one gmin step and then source steps, as the loop bench does:
+* dynamic gmin stepping fails on the extracted pfbamp, and true gmin
+* stepping took three times as long to the same solution.
+.options itl1=300 itl2=200 gminsteps=1 srcsteps=50
 
 .param cm_scale = 0
 .param scaled = {cm_scale}

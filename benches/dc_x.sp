@@ -14,11 +14,6 @@
 * move (h_dc 14.1955 against 14.1954 at tt).
 .option rshunt = 1e12
 
-* Solve to 1 ppm: the sweep's points differ by millivolts on outputs near
-* 1.4 V, which the default reltol of 1e-3 passes as converged from the
-* point before, so each slope read several percent low.
-.options reltol=1e-6 vntol=1e-9
-
 .param cm_scale = 0
 .param scaled = {cm_scale}
 .param vcm = {1.377 * (1 + scaled * (vdd / 1.8 - 1))}

@@ -397,10 +397,8 @@ def write_deck(path, header, copy, cell, subckt, ports, vdd, vcm, rs, vt, xp, xn
             lines.append(f"V{pin} {pin} 0 {spice_number(vcm)}")
     lines += ["VLOOP_VT LOOP_VT 0 0",
               f"XDUT {' '.join(deck_nodes(ports, bias is not None))} LOOP_VT {subckt}",
-              # The two solutions differ by about a millivolt on nodes near 1.2 V, which the default
-              # reltol of 1e-3 passes as converged; solve to 1 ppm instead.
               f".options itl1={limits.iterations} itl2={limits.step_iterations}"
-              f" gminsteps={limits.gmin_steps} srcsteps={limits.source_steps} reltol=1e-6 vntol=1e-9",
+              f" gminsteps={limits.gmin_steps} srcsteps={limits.source_steps}",
               ".control",
               "set num_threads=1",
               "set numdgt=12"]

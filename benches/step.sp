@@ -7,7 +7,7 @@
 * comes from an operating point at VD = 2 mV. Prints overshoot_pct, settle_ns
 * (from the edge until the response last leaves 1 % of its final value) and
 * rise_ns (10 to 90 %). A response still outside the band at the end of the
-* run gives the run's length after the edge, 40 ns.
+* run gives the run's length after the edge, 25 ns.
 
 .param cm_scale = 0
 .param scaled = {cm_scale}
@@ -64,15 +64,15 @@ Cn outn vss 50f
   end
   set final_s = $&final
 
-  * step at 1 ns, 40 ns after it on 20 ps steps
+  * step at 1 ns, 25 ns after it on 20 ps steps
   alter vd pulse = [ 0 2m 0.995n 10p 10p 1 2 ]
   let t_end = 0
-  tran 20p 41n 0 20p
+  tran 20p 26n 0 20p
   let t_end = time[length(time) - 1]
 
   * refuse a run that stopped early
-  if t_end < 40.999n
-    echo "step: the transient stopped at $&t_end s, before 41 ns"
+  if t_end < 25.999n
+    echo "step: the transient stopped at $&t_end s, before 26 ns"
     quit 1
   end
   let final = $final_s

@@ -264,8 +264,8 @@ def case_step_ring():
 def case_step_grows():
     run = run_bench("step", "step_grows.sp")
     overshoot, settle = run.figure("overshoot_pct"), run.figure("settle_ns")
-    good = near(overshoot, 3232, 0.01) and within(settle, 39.999, 40.001)
-    return good, f"overshoot_pct {overshoot}, settle_ns {settle}, want 3232 (greatest at the end) and 40"
+    good = near(overshoot, 911.7, 0.01) and within(settle, 24.999, 25.001)
+    return good, f"overshoot_pct {overshoot}, settle_ns {settle}, want 911.7 (greatest 22.10 ns after the edge) and 25"
 
 
 def case_step_rs():
@@ -407,7 +407,7 @@ CASES_RUN = [
     ("step: 1 kohm a side into 1 pF inputs", case_step_rs),
     ("step: one pole, settles 19 ns after the edge", reads_within("step", "step_settle_19.sp", "settle_ns", 19.0, 0.01)),
     ("step: one pole, settles 21 ns after the edge", reads_within("step", "step_settle_21.sp", "settle_ns", 21.0, 0.01)),
-    ("step: 10 ns pole, not settled by the end", reads_within("step", "step_slow.sp", "settle_ns", 40, 0.001)),
+    ("step: 10 ns pole, not settled by the end", reads_within("step", "step_slow.sp", "settle_ns", 25, 0.001)),
     ("step: pole pair, zeta = 0.5", case_step_ring),
     ("step: overshoot 4.60 %", reads_within("step", "step_ring_inside.sp", "overshoot_pct", 4.60, 0.02)),
     ("step: overshoot 5.43 %", reads_within("step", "step_ring_outside.sp", "overshoot_pct", 5.43, 0.02)),

@@ -175,14 +175,14 @@ def case_limits_in_deck():
     run = run_bench("flat_t06.sp", ("--vcm", "1.2", "--iterations", "150", "--step-iterations", "200",
                                     "--gmin-steps", "3", "--source-steps", "4"))
     options = deck_options(run)
-    good = options == ".options itl1=150 itl2=200 gminsteps=3 srcsteps=4 reltol=1e-6 vntol=1e-9"
+    good = options == ".options itl1=150 itl2=200 gminsteps=3 srcsteps=4"
     return good and near(run.abeta(), 0.6, 0.01), f"{options}, abeta {run.abeta()}"
 
 
 def case_default_limits():
     run = run_bench("flat_t06.sp")
     options = deck_options(run)
-    good = options == ".options itl1=300 itl2=200 gminsteps=1 srcsteps=50 reltol=1e-6 vntol=1e-9"
+    good = options == ".options itl1=300 itl2=200 gminsteps=1 srcsteps=50"
     return good and near(run.abeta(), 0.6, 0.01), f"{options}, abeta {run.abeta()}"
 
 
@@ -204,15 +204,15 @@ def case_stiff_source_steps():
 
 
 def case_stiff_iterations():
-    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "122", "--gmin-steps", "2", "--source-steps", "2",
+    run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "121", "--gmin-steps", "2", "--source-steps", "2",
                                  "--step-iterations", "100"))
-    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 122 iterations, want 0.6 within 1 %"
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 121 iterations, want 0.6 within 1 %"
 
 
 def case_stiff_step_iterations():
     run = run_bench("stiff.sp", ("--vcm", "1.2", "--iterations", "100", "--gmin-steps", "2", "--source-steps", "2",
-                                 "--step-iterations", "143"))
-    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 143 iterations a step, want 0.6 within 1 %"
+                                 "--step-iterations", "142"))
+    return near(run.abeta(), 0.6, 0.01), f"abeta {run.abeta()} with 142 iterations a step, want 0.6 within 1 %"
 
 
 def bias_arguments(cell="bias_ideal", netlist="bias_ideal.sp"):
@@ -314,13 +314,13 @@ REFUSED = [
      {"arguments": ("--vcm", "1.2", "--iterations", "100", "--step-iterations", "100", "--gmin-steps", "10",
                    "--source-steps", "3")},
      "source stepping failed"),
-    ("stiff branch, 121 iterations", "stiff.sp",
-     {"arguments": ("--vcm", "1.2", "--iterations", "121", "--gmin-steps", "2", "--source-steps", "2",
+    ("stiff branch, 120 iterations", "stiff.sp",
+     {"arguments": ("--vcm", "1.2", "--iterations", "120", "--gmin-steps", "2", "--source-steps", "2",
                     "--step-iterations", "100")},
      "source stepping failed"),
-    ("stiff branch, 142 iterations a step", "stiff.sp",
+    ("stiff branch, 141 iterations a step", "stiff.sp",
      {"arguments": ("--vcm", "1.2", "--iterations", "100", "--gmin-steps", "2", "--source-steps", "2",
-                    "--step-iterations", "142")},
+                    "--step-iterations", "141")},
      "source stepping failed"),
 ]
 
@@ -379,8 +379,8 @@ CASES_RUN = [
     ("least limits accepted", case_least_limits),
     ("stiff branch at the default limits", case_stiff_default),
     ("stiff branch, 4 source steps", case_stiff_source_steps),
-    ("stiff branch, 122 iterations", case_stiff_iterations),
-    ("stiff branch, 143 iterations a step", case_stiff_step_iterations),
+    ("stiff branch, 121 iterations", case_stiff_iterations),
+    ("stiff branch, 142 iterations a step", case_stiff_step_iterations),
     ("net names on both sides of each rule", case_net_names),
     ("main net of the pieces, both orders", case_main_net),
     *((f"refused: {name}", refused_case(netlist, options, words)) for name, netlist, options, words in REFUSED),

@@ -4,10 +4,9 @@
 * w0 = 1 / sqrt(LC) = 1 Grad/s and zeta = R / 2 * sqrt(C / L) = -0.1. The
 * outputs copy +-X/2 from ideal sources, so the bench's 50 fF loads nothing.
 * The DC operating points are those of a stable pair, but the step response
-* grows as exp(0.1 Grad/s * t). Its greatest value in the run comes at the
-* end, 40 ns after the edge, at 33.32 times the final value, an overshoot of
-* 3232 %. The bench must print an overshoot and a settling time far past
-* their rows, or refuse the run.
+* grows as exp(0.1 Grad/s * t). Its greatest value in the run comes 22.10 ns
+* after the edge, at 10.12 times the final value, an overshoot of 911.7 %. The bench must
+* print an overshoot and a settling time far past their rows, or refuse the run.
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 Vcm CM VSS 0.9
 Ex XT VSS INP INN 15

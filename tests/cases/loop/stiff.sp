@@ -6,9 +6,8 @@
 * (1.8 V - V) / 10k = 1e-14 A * exp(V / 5 mV), at V = 0.1177 V.
 * In ngspice-45 with both iteration limits at 100, the direct solution and ten
 * gmin steps fail on it, and source stepping converges in 4 steps but not in 3.
-* With two gmin steps and two source steps, and the bench's reltol of 1e-6,
-* it converges when a step may take 143 iterations, or when the solution that
-* closes gmin stepping may take 122.
+* With two gmin steps and two source steps, it converges when a step may take
+* 142 iterations, or when the solution that closes gmin stepping may take 121.
 .subckt pfbamp INP INN OUTP OUTN PD VDD VSS
 R1P INP XP 1.2k
 R1N INN XN 1.2k

@@ -227,7 +227,7 @@ The loop bench with a source resistance in series with each input gives, at tt:
 | startup | `benches/startup.sp` | `ion_ratio` (three), `t_on_us` | three copies with PD low: VDD ramps of 10 ns and 10 µs, and VDD steady from the zero-current state |
 | step | `benches/step.sp` | `overshoot_pct`, `settle_ns`, `rise_ns` | a 2 mV step of INP − INN at 1 ns through `rs` in series with each input, 50 fF from each output to VSS |
 
-The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 2 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 1900 ns, as t90, and the row fails. With the start-up injector removed (the fault `startup_removed`) every corner of the grid reads 1900 ns.
+The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 1 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 900 ns, as t90, and the row fails. With the start-up injector held off (the fault `startup_removed`) every CI corner reads 900 ns after extraction.
 
 Three decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, `char/headroom.sp` prints VDS and VDSAT of every cascoded finger, and `char/drive.sp` prints the input and output resistance (see Driving the block). You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`, or `drive`).
 
@@ -235,7 +235,7 @@ Three decks in `char/` read the block without a row of their own in `signoff/pfb
 
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
-The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 40 ns past the edge on a fixed 20 ps step, with the last crossing of the 1 % band interpolated between steps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 40 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
+The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 25 ns past the edge on a fixed 20 ps step, 5 ns past the 20 ns window of the settling row,, with the last crossing of the 1 % band interpolated between steps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 25 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
 
 ## Results
 
