@@ -1280,27 +1280,25 @@ Changes made while building
      - signoff's faults check, ``startup_removed`` on
        ``spec:bias_settling``.
    * - 36
-     - The dc and loop benches read their slopes at the default tolerance.
-     - ngspice accepts a solution when it moves by less than reltol (1e-3)
-       times the node voltage. The dc sweep's points and the loop bench's
-       two injections differ by about a millivolt on nodes near 1.2 to
-       1.4 V, so a solution was taken from the point before nearly as it
-       stood. On the extracted ``pfbamp`` at ss with low passives, 1.62 V,
-       0 °C the dc bench read 11.785 and 5.941 for H_DC and A_DC, and
-       12.338 and 6.056 with ``reltol=1e-6`` or ``1e-5``, which flips the
-       gain row from 5.95 dB, a miss, to 6.18 dB. The loop bench read T
-       0.632 against 0.643. ``char/core.sp`` and ``char/drive.sp`` had
-       tightened reltol already.
-     - High
-     - ``benches/dc.sp``, ``benches/dc_x.sp`` and ``benches/loop.py``
-       solve with ``reltol=1e-6 vntol=1e-9``. Every figure of T and of the
-       gain enhancement before issue 18 came from the default tolerance,
-       the 77-corner runs of ``doc/corners-sky130.md`` and the chooser's
-       checks against the benches among them; they were not run again.
-     - ``tests/test_loop.py`` (the options in the deck, and the stiff
-       branch's iteration limits found again just inside and just past:
-       122 and 121 iterations, 143 and 142 a step),
-       ``tests/test_benches.py``.
+     - A deck run by hand outside signoff lacks the kit's HSPICE mode.
+     - signoff runs every deck with its own ``.spiceinit``, which sets
+       ``ngbehavior=hsa`` as the kit needs. The dc bench's own run folder
+       of the extracted ``pfbamp`` at ss with low passives, 1.62 V, 0 °C
+       read H_DC and A_DC of 11.785 and 5.941 under signoff, and 12.338
+       and 6.056 when ngspice ran the same ``run.sp`` by hand without that
+       file, 0.23 dB more gain enhancement; the loop bench read T 0.632
+       and 0.643. Tightening reltol changed neither reading in either
+       mode.
+     - Medium
+     - Compare netlists or settings through ``signoff sim`` (as the
+       comparison of Magic's and the joined netlists in
+       ``doc/block-sky130.md``, Extraction, does), or give ngspice
+       signoff's ``spice/.spiceinit`` through ``SPICE_USERINIT_DIR``.
+       ``make hand-checks`` writes ``ngbehavior=hsa`` into its own
+       ``.spiceinit``. The scratch runs of issue 17 that removed
+       capacitance by net in ``doc/block-sky130.md`` (Extracted core) were
+       not checked for this.
+     - Found while checking the dc bench's tolerance at issue 18; no test.
    * - 37
      - Each resistor of ``amp_res`` stands in a row of its own.
      - The rows arrangement (issue 18, to cut the inner nodes' wiring
