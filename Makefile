@@ -151,7 +151,7 @@ hand-checks: views
 	@$(PYTHON) tests/hand_step.py --config $(CONFIG) --out build/hand
 
 # Render the layout pictures of the kit's cells into doc/pictures/
-PICTURES ?= pair_abba mirror_cascode res_array guard_ring amp_core amp_pfb amp_open bias_cgm
+PICTURES ?= pair_abba mirror_cascode res_array guard_ring amp_core amp_pfb amp_open bias_cgm pfbamp
 pictures: views
 	@for cell in $(PICTURES); do \
 	  $(PYTHON_EXE) doc/pictures/render.py --cell $$cell --out doc/pictures/$$cell.png build/gds/$(KIT)/$$cell.gds || exit 1; \
