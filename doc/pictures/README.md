@@ -13,11 +13,10 @@ with every hierarchy level drawn, in the kit's own KLayout layer colours on a wh
 | amp_pfb.png | amp_core with R2 ending on the outputs | 63.02 x 105.755 | 800 x 800 |
 | amp_open.png | amp_core with R2 left open | 63.02 x 105.755 | 800 x 800 |
 | bias_cgm.png | constant-gm bias: PMOS mirror, switches and start-up, MN1 and MN2, R0 | 51.31 x 63.68 | 800 x 800 |
+| pfbamp.png | amp_pfb over bias_cgm | 63.02 x 172.435 | 800 x 800 |
 
-The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit d3ccb27, from
-the GDS files that `make views` built at that commit, except pair_abba.png, made at commit 7073651 when the pair took
-the block's size, and bias_cgm.png, which `make pictures PICTURES=bias_cgm` made at commit 0ad8dee. Commit them again
-whenever a layout changes.
+The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 7792fac, from
+the GDS files that `make views` built at that commit. Commit them again whenever a layout changes.
 
 ## Remaking the pictures
 
