@@ -121,6 +121,30 @@ def by_corner(rows, limits, extracted, schematic, corners):
     return lines
 
 
+def predicted(path, row, extracted, schematic, corners):
+    """T of the chooser's model against the loop bench, at each corner."""
+    try:
+        with open(path, "rb") as handle:
+            model = {entry["name"]: entry["t"] for entry in tomllib.load(handle).get("row", []) if "t" in entry}
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise TableError(f"{path}: {error}")
+    lines = ["| corner | T by the chooser's model | T, schematic | T, extracted |", "|---|---|---|---|"]
+    for corner in corners:
+        if corner not in model:
+            raise TableError(f"{path} predicts no T at {corner}")
+        cells = [fmt(model[corner])]
+        for source in (schematic, extracted):
+            if source is None:
+                cells.append("")
+                continue
+            found = [value for where, value in source.get(row, []) if where == corner]
+            if len(found) != 1:
+                raise TableError(f"row {row} has {len(found)} values at {corner}")
+            cells.append(fmt(found[0]))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", nargs="+", required=True, help="TOML files with the [[spec]] rows")
@@ -128,6 +152,8 @@ def main():
     parser.add_argument("--schematic", help="spec/values.csv of the run on the schematics")
     parser.add_argument("--corners", help="corners for a table of rows by corner, with commas between them")
     parser.add_argument("--rows", help="rows for that table, with commas between them")
+    parser.add_argument("--feedback", help="the chooser's feedback.toml, for a table of predicted against measured T")
+    parser.add_argument("--t-row", default="loop_gain", help="the row that holds T")
     args = parser.parse_args()
     try:
         print("rows_table: reading " + ", ".join(args.limits), file=sys.stderr)
@@ -135,10 +161,14 @@ def main():
         extracted = read_values(args.extracted)
         schematic = read_values(args.schematic) if args.schematic else None
         lines = summary(limits, extracted, schematic)
-        if args.corners:
-            if not args.rows:
-                raise TableError("--corners needs --rows")
+        if args.rows:
+            if not args.corners:
+                raise TableError("--rows needs --corners")
             lines += [""] + by_corner(args.rows.split(","), limits, extracted, schematic, args.corners.split(","))
+        if args.feedback:
+            if not args.corners:
+                raise TableError("--feedback needs --corners")
+            lines += [""] + predicted(args.feedback, args.t_row, extracted, schematic, args.corners.split(","))
     except TableError as error:
         print(f"rows_table: {error}", file=sys.stderr)
         return 1

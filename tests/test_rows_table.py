@@ -50,6 +50,12 @@ for row in ("loop", "gain", "ratio"):
 result = run("first_order.csv", "limits.toml", "--schematic", os.path.join(CASES, "other_order.csv"), "--corners", "tt,slow", "--rows", "loop")
 expect("by corner", "| loop | 0.7 / 0.7 | 0.72 / 0.72 |" in result.stdout, result.stdout.strip()[-80:])
 
+# predicted against measured T
+result = run("first_order.csv", "limits.toml", "--corners", "tt,slow", "--feedback", os.path.join(CASES, "feedback.toml"), "--t-row", "loop")
+expect("predicted T beside the bench's", "| slow | 0.6695 |  | 0.72 |" in result.stdout, result.stdout.strip()[-60:])
+result = run("first_order.csv", "limits.toml", "--corners", "tt,fast", "--feedback", os.path.join(CASES, "feedback.toml"), "--t-row", "loop")
+expect("refuses a corner the model does not predict", result.returncode != 0 and "predicts no T at fast" in result.stderr, result.stderr.strip())
+
 # refusals
 for name, values, limits, words in [
     ("garbled value", "garbled.csv", "limits.toml", "is not a number"),

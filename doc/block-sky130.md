@@ -2,7 +2,7 @@
 
 `pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 the cores `amp_core`, `amp_pfb` and `amp_open` and the bias `bias_cgm` are laid out and clean in DRC and LVS (see Layout and Bias layout), while the top cell `pfbamp` is a schematic only. The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. Every row of the specification, and every project row that has a bench, is met on the schematic at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). signoff judges the rows after extraction of `pfbamp`, so they stay open in `signoff/pending` until its layout is drawn (issue 18). The extracted core misses the loop-gain and GBW rows with the schematic bias (see Extracted core). `doc/study-sky130.md` records how the block was sized.
+On SKY130 every cell of the block is laid out, `amp_core`, `amp_pfb`, `amp_open`, the bias `bias_cgm` and the top cell `pfbamp`, and each is clean in DRC and LVS (see Layout, Bias layout and Top cell layout). The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. signoff judges every row on the extracted `pfbamp` (see Extraction). After extraction every row is met at the CI corners and over the 40 samples except GBW and the gain enhancement, the gain at two corners by up to 0.19 dB and GBW at every corner (see Results after extraction). On the schematic every row is met at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
@@ -133,6 +133,55 @@ The top cell carries a label for each port and for three inner nets that the ben
 | size | 51.31 × 63.68 µm, 3267 µm² |
 
 These come from `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit 0ad8dee. The geometric check proves, for each group, that the gate centroids of its devices lie within 5 nm of each other and of the middle between the end dummies, that both end dummies are tied to the ring, and that the ring's tap is one polygon with one hole.
+
+## Top cell layout
+
+`pfbamp` is laid out by `tuspa build` from the `[layout]` table of `block/sky130/pfbamp.toml`. It places `amp_pfb` over `bias_cgm` on one vertical axis, so that the tail at the bottom of the core faces the bias, which feeds it NBIAS and NCAS.
+
+![pfbamp](pictures/pfbamp.png)
+
+A placed block offers the cell above one pin for each of its ports, the one nearest the other cells' pins of that net, because its own wiring already joins the rest. Its supplies come as the metal-1 sides of its rings. The block compiler picks the side nearest the other cells and puts a metal-2 stub with a via on it, where neither the stub nor a straight run from it to the block's edge meets other metal. VDD and VSS are then wired as the signal nets are, a run on metal 3 from each stub and a run across on metal 4. The core's only VDD ring is the load header's at its top, so VDD runs down on metal 3 over the middle of the array and the pair to the bias.
+
+The top cell labels every port, NBIAS and NCAS, and the bias's PG, NG and SU by the names that the flat netlist gives them (`Xbias_PG`, `Xbias_NG` and `Xbias_SU`, from `labels = ["bias/PG", ...]`). The pd bench's nodesets and the startup bench's initial conditions name these nets, and under a layout fault signoff finds only the nets that the top cell labels.
+
+| check | pfbamp |
+|---|---|
+| drc (KLayout deck and Magic full rules) | pass |
+| lvs | pass, 252 devices and 7 ports |
+| pex (`parasitics = "rc"`) | pass, 723.1 fF of wiring |
+| lef | pass, 7 pins |
+| geometric check | pass (the core's pair, array and tail, the bias's groups and R0) |
+| size | 63.02 × 172.435 µm, 10867 µm² |
+
+These come from `signoff run signoff/pfbamp_sky130.toml -j 6` at commit 0d285d2 and `make check-geometry KIT=sky130` at commit 7792fac. The area is more than four times the 2500 µm² stretch row, which gates nothing. The rows of R2, 61.2 µm long, set the width, and the core and the bias stand one above the other.
+
+The core reaches the bias's VSS through one stub route, with single cuts, 0.33 µm of metal 3 and 0.3 µm of metal 4, and the core's supply current of about 0.6 mA flows through it. In Magic's netlist NBIAS sits 29.6 mV higher at tt than in the joined netlist (see Extraction). Wide straps with rows of cuts between the two cells' rings are not drawn yet.
+
+## Extraction
+
+signoff simulates every row on the extracted `pfbamp`, and the dc bench also on the extracted `amp_open` with its own extracted `bias_cgm`. These netlists are the project's own, written by `make pex KIT=sky130`. It takes Magic's netlists with wire resistance (`signoff extract -D pex=`, `parasitics = "rc"`) and runs `pex/join_supplies.py` on each, which shorts every resistor of 1 kΩ or more between two pieces of VDD or of VSS. Every other resistor and every capacitor stays. `signoff/pfbamp_sky130.toml` names the results as the cells' `extracted` netlists, and signoff matches each against its schematic and holds it to at least half of Magic's capacitance.
+
+Magic meshes the p-well and the n-wells under a block as resistive layers, of 4.4 kΩ and 950 Ω a square, and its thin tiles make resistors of up to 1e15 Ω. Metal, li and contacts give none over 1 kΩ. The well pieces carry no more than leakage, but they made up most of each netlist and most of each run's time, and with them the rows on the extracted block would have taken CI far past 60 minutes.
+
+| netlist of `pfbamp` | resistors | capacitors |
+|---|---|---|
+| Magic's | 16881 | 1336 |
+| supplies joined | 1616 | 1336 |
+
+Joining the pieces also shorts what metal lay between them, wherever the well links them too. The table compares the two netlists at tt. The left column comes from `signoff sim -D pex= signoff/pfbamp_sky130.toml loop ac dc power pd offset --corner tt --samples 0`, the right one from `signoff run signoff/pfbamp_sky130.toml -j 6` (the offset from `signoff sim signoff/pfbamp_sky130.toml offset --corner tt --samples 0`), all at commit 0d285d2.
+
+| figure at tt | Magic's netlist | supplies joined |
+|---|---|---|
+| T (loop.abeta) | 0.6580 | 0.6590 |
+| H_DC and A_DC (dc) | 13.193 and 6.297 | 13.251 and 6.214 |
+| gain enhancement | 6.424 dB | 6.577 dB |
+| GBW | 1.7204 GHz | 1.7227 GHz |
+| supply current | 0.7185 mA | 0.7226 mA |
+| t90 | 68.14 ns | 66.15 ns |
+| replica ON current (pd.ion_ua) | 80.08 µA | 61.25 µA |
+| offset without mismatch | 0.1417 mV | 0.1425 mV |
+
+T, GBW, supply current and offset agree within 0.6 %. The gain enhancement reads 0.15 dB higher on the joined netlist. The replica's current differs because NBIAS sits 29.6 mV higher in Magic's netlist (0.8118 against 0.7823 V in the ON operating point of the pd deck), while the supply current is the same: the core's VSS stands above the bias's by the drop along the single stub route between them (see Top cell layout), which the tail mirror's reference and outputs share, while the replica's sources sit on the ideal VSS of the bench. The join removes that drop, since the substrate links both cells' wells. The pd bench times the replica against its own ON value, so t90 stays comparable. The difference in the gain enhancement is the joined netlist's error at tt, and it is not known at the other corners.
 
 ## Input common mode
 
@@ -373,4 +422,4 @@ The step's rise time is compared with the ac bench's bandwidth by `tests/hand_st
 
 ## What is open
 
-Every row above is open in `signoff/pending` until `pfbamp` has a layout and signoff can judge it after extraction (issue 18). With the schematic bias, the extracted core meets the loop-gain row at every CI corner and misses the GBW row at six of the nine (see Extracted core), so issue 18 must mend the layout or the sizing as well as lay out the top cell. The fault `pair_narrow` needs a width for each pair device in the pair's description. The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block.
+After extraction the GBW row misses at every CI corner, from 1.49 to 1.98 GHz, and the gain row at ss with low passives, 1.62 V, 0 °C (5.95 dB), with input_cm_gbw and input_cm_gain likewise. Three layouts of the array were tried for GBW (see Extracted core), and what is left is the capacitance of the devices themselves, with the junction capacitance that the schematic views and the chooser lack. The pair, R1, R2 and the tail must therefore be sized again with the extracted capacitances, and R2 chosen again with the shift of T that extraction brings (T reads 0.012 lower at tt after extraction). The core's VSS reaches the bias through a single stub route (see Top cell layout), and the resistors of `amp_res` are matched along their rows only (review row 37). The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block. `signoff/pending` lists every open item with its figure.
