@@ -11,8 +11,8 @@ BENCH_RUNS ?= 20
 JOBS ?= 2
 GRID ?= full
 CHAR_RUNS = build/signoff/char_$(KIT)
-# Hold 10 % of GBW for the wiring, 0.005 of T for extraction and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side
-DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5
+# Hold 10 % of GBW for the wiring and 3.5 sigma of T over the samples, for 25 ohm of driver and 24 strips a side; extraction moved T at tt by -0.012 (issue 18)
+DESIGN_ARGS ?= --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift -0.012 --sample-sigmas 3.5
 
 .PHONY: all views tuspa test unit pex test-loop test-benches test-char char signoff check-empty-cells check-geometry hand-checks drive wiring extracted-core test-xcore-table check-gain-schematic pending bench corners pictures clean
 

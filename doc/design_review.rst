@@ -14,28 +14,30 @@ Device Degradation in Analog Design in Scaled Technologies".
 
 The project has built the four primitives on SKY130: ``pair_abba``,
 ``mirror_cascode`` (an NMOS cell and a PMOS cell, ``mirror_cascode_p``),
-``res_array`` and ``guard_ring``. The block's cores ``amp_core``, ``amp_pfb``
-and ``amp_open`` are laid out by the block compiler (``doc/block-sky130.md``,
-Layout). signoff's drc, pex and lef pass for all eight laid-out cells, and its
-lvs passes for all but ``guard_ring``. The geometric check
+``res_array`` and ``guard_ring``, signed off in
+``signoff/primitives_sky130.toml``. Every cell of the block, ``amp_core``,
+``amp_pfb``, ``amp_open``, ``bias_cgm`` and the top cell ``pfbamp``, is laid
+out by the block compiler (``doc/block-sky130.md``, Layout, Bias layout and
+Top cell layout). signoff's drc, lvs, pex and lef pass for every laid-out
+cell except the lvs of ``guard_ring``, and the geometric check
 ``make check-geometry KIT=sky130`` passes on the five primitives and on every
-pair, array and mirror inside the three blocks. ``bias_cgm`` and ``pfbamp``
-are schematics only, and every row of the specification and every project
-row that has a bench is met on the schematic at the 77 corners of the
-thesis's grid and its crossings and over 40 samples
-(``doc/corners-sky130.md``). The sizing study is ``doc/study-sky130.md``.
-signoff judges the rows after extraction of ``pfbamp``, so they stay open in
-``signoff/pending`` until its layout exists (issue 18). The thesis's method is built as ``tuspa design`` (see
-``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
-design review of the plan across all its sections. Findings 1, 2, 3, 5, 6
-and 7 are covered on the schematic of SKY130, 8 in part, and 4 on the
-schematic by a planted fault that is not yet in the configuration. Of
-the later cases, 9 to 14 and 16 to 21 are covered on the schematic of
+pair, array, mirror and group inside the blocks. signoff judges every row on
+the extracted ``pfbamp``, and after extraction every row is met at the CI
+corners and over 40 samples except gbw and gain_enhancement and their
+input_cm rows (``doc/block-sky130.md``, Results after extraction). On the
+schematic every row was met at the 77 corners of the thesis's grid and its
+crossings (``doc/corners-sky130.md``). The sizing study is
+``doc/study-sky130.md``, and the thesis's method is built as ``tuspa design``
+(see ``doc/design-method.md``). The findings carry the numbers 1 to 26 of the
+design review of the plan across all its sections. Findings 1, 2, 3, 5 and 7
+are covered on SKY130, 6 and 4 by their planted faults on the extracted
+block, and 8 in part. Of the later cases, 9 to 14 and 16 to 21 are covered on
 SKY130, 24 on SKY130 except its planted fault, 22 by the built check on the
 laid-out blocks and by its planted case, and 15 and 23 to 26 are open until
-the SG13G2 block exists. The rows name the
-part and the issue that will cover what is left, and each open item stands
-in ``signoff/pending``.
+the SG13G2 block exists. Finding 3 (GBW set by the gate node) is covered by
+its row, which the extracted block misses. The rows name the part and the
+issue that will cover what is left, and each open item stands in
+``signoff/pending``.
 
 Findings of the design review
 =============================
@@ -95,12 +97,12 @@ Findings of the design review
        ``hysteresis_slope_mc`` run ``benches/hysteresis.sp``, and
        ``hysteresis_rs`` and its kin run it with 25 Ω a side. The fault
        ``r2_cut`` (R2 cut to 4 strips a side, T 1.335 to 1.436 over the 77
-       corners at 0715790) must fail ``spec:loop_gain/schematic`` in
-       signoff's faults check. On the extracted ``amp_pfb`` (``make
+       corners at 0715790) must fail ``spec:loop_gain`` in signoff's
+       faults check, and on the extracted ``pfbamp`` it does (signoff's
+       faults check in CIREF). On the extracted ``amp_pfb`` (``make
        extracted-core``) the bench moves all 20 gates of each side from
-       the RC-extracted nets ``xcore_xp`` and ``xcore_xn``. Not yet after
-       extraction of the whole block, and ``r2_cut`` still fails the
-       schematic item (issue 18).
+       the RC-extracted nets ``xcore_xp`` and ``xcore_xn``. Before issue
+       18 ``r2_cut`` failed the schematic item.
    * - 3
      - The gate node sets GBW, and the offset area makes it worse.
      - The review reports about 10 mV·µm for σ(ΔVgs) from a mismatch run on
@@ -137,8 +139,12 @@ Findings of the design review
        row in the model, with R1 + Rs,max at the gate node too, which
        leaves the layout's wiring its share (change 21). The least GBW on
        the schematic is 2.241 GHz (fs with high passives, 1.62 V, 80 °C)
-       at 0715790. Covered on the schematic of SKY130; not yet after
-       extraction (issues 17 and 18).
+       at 0715790. Covered on the schematic of SKY130. After extraction
+       the row is judged on ``pfbamp`` and misses at every CI corner, 1.49
+       to 1.98 GHz (``signoff run signoff/pfbamp_sky130.toml -j 6`` at
+       0d285d2), with the devices' own and junction capacitance left once
+       the array's wiring was cut (``doc/block-sky130.md``, Extracted core
+       and Results after extraction). It stands in ``signoff/pending``.
    * - 4
      - The fault ``pair_narrow`` narrowed one finger, which the offset rows
        cannot see.
@@ -169,9 +175,12 @@ Findings of the design review
        −12.62 mV and ``offset_3sigma`` fails, while ``offset_sigma``
        holds. The patched blocks pass signoff's drc and lvs, and
        ``make check-geometry KIT=sky130`` fails on the pair's gate area
-       (6.0 against 5.4 µm² in each row). Not yet run by
-       ``signoff run``, because the fault has no ``[[fault]]`` entry in
-       ``signoff/pfbamp_sky130.toml``.
+       (6.0 against 5.4 µm² in each row). On the extracted ``pfbamp``
+       signoff's faults check catches it on ``spec:offset_3sigma``: mean
+       − 3 sigma reads −12.95 mV over the 40 samples
+       (``signoff run signoff/pfbamp_sky130.toml -j 6`` at 0d285d2).
+       The hand figure leaves out the narrow-width shift of VT; with it,
+       −6.91 mV lies within 15 % of the bench's −7.87 mV.
    * - 5
      - The window for gm·RL is narrower than its spread over corners.
      - The 6 dB row needs T ≥ (1 + ρ(1 − 1/a))/(2 − 1/a), with a = gm·RL and
@@ -224,16 +233,19 @@ Findings of the design review
      - On the schematic. ``benches/pd.sp`` times the current of a replica
        of one tail unit whose gates follow the labelled nets NBIAS and NCAS
        of ``pfbamp``, against its ON value from an operating point with PD
-       low. A current still outside the band at the end of the 2 µs run
-       gives t90 = 1900 ns, the run's length after the PD edge, which
+       low. A current still outside the band at the end of the 1 µs run
+       gives t90 = 900 ns, the run's length after the PD edge, which
        fails the row on a figure (an error would not count as a catch in
        signoff's faults check).
        ``benches/startup.sp`` carries the project row ``startup``. The
-       fault ``startup_removed`` must fail ``spec:bias_settling/schematic``
-       in signoff's faults check. The hand check
+       fault ``startup_removed`` must fail ``spec:bias_settling`` in
+       signoff's faults check. The hand check
        ``tests/cases/spice/hand_bias.sp`` adds up the start-up phases as
-       C·ΔV/I and gives 31.1 ns against the bench's 38.4 ns at tt. Not yet
-       after extraction (issues 17 and 18).
+       C·ΔV/I and gives 31.1 ns against the bench's 38.4 ns at tt. On the
+       extracted ``pfbamp`` the fault holds the injector's gate on VSS
+       (change 35), the bias's PG and NG are labelled in the top cell
+       (change 34), and every CI corner reads 900 ns, the length of the
+       1 µs run after the PD edge, in signoff's faults check at 0d285d2.
    * - 7
      - DC current through R1 and R2 loads the supply row.
      - With the input common mode at the open core's best gain, the output
@@ -870,8 +882,10 @@ Changes made while building
        slope of −7.8 at tt. Without the
        cut the output's lag on the ramp puts a floor of about 0.5 mV under
        ``hyst_mv``.
-     - The fault ``r2_cut_slope`` (the patch of ``r2_cut``) must fail
-       ``spec:hysteresis_slope/schematic`` in signoff's faults check.
+     - The fault ``r2_cut_slope`` (the patch of ``r2_cut``) fails
+       ``spec:hysteresis_slope`` on the extracted ``pfbamp`` in signoff's
+       faults check in CIREF (``spec:hysteresis_slope/schematic`` before
+       issue 18).
    * - 11
      - The settling time is read on a replica of one tail unit.
      - The tail's own fingers sit inside ``amp_core``, and their names
@@ -891,9 +905,12 @@ Changes made while building
        are judged after extraction. ``pfbamp`` has no layout yet, so only
        the schematic items can pass on a clean copy.
      - Low
-     - ``r2_cut`` fails ``spec:loop_gain/schematic`` and
-       ``startup_removed`` fails ``spec:bias_settling/schematic``. Both move
-       to the extracted items when the layout exists (issues 17 and 18).
+     - ``r2_cut`` failed ``spec:loop_gain/schematic`` and
+       ``startup_removed`` failed ``spec:bias_settling/schematic`` until
+       issue 18. Since ``pfbamp`` has a layout, both fail the rows on the
+       extracted block, with ``make pex`` as their build, and so do
+       ``pair_narrow`` (``spec:offset_3sigma``) and ``output_short``
+       (``lvs:pfbamp``).
      - signoff's faults check in ``signoff run
        signoff/pfbamp_sky130.toml``.
    * - 13

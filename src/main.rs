@@ -97,7 +97,7 @@ struct DesignArgs {
     /// k of the samples' k·σ(T) in the T budget; 0 leaves the worst sample alone.
     #[arg(long, default_value_t = 0.0, allow_negative_numbers = true)]
     sample_sigmas: f64,
-    /// Allowance in T for the layout's shift.
+    /// T after extraction less T on the schematic, at tt (either sign).
     #[arg(long, default_value_t = 0.005, allow_negative_numbers = true)]
     extraction_shift: f64,
     /// Most strips for R1 and for R2.

@@ -484,7 +484,8 @@ fn budget_terms_by_hand() {
             assert!(near(budget.rounding, 0.0089744) && budget.rounding_step == 0.125);
             assert_eq!(budget.extraction, 0.005);
             assert!(near(budget.ceiling, 0.7002771), "{case}");
-            assert!(near(budget.floor, 0.6878785) && budget.floor_row == "slow", "{case}");
+            // the floor moves down by the extraction shift, as the ceiling does
+            assert!(near(budget.floor, 0.6828785) && budget.floor_row == "slow", "{case}");
             assert!(budget.failures.is_empty(), "{case}");
             assert_eq!(judged.failures(), 0, "{case}");
             assert!(near(judged.margin(), 0.0002771), "{case}: T at tt sits 0.0002771 under the ceiling");
@@ -522,6 +523,25 @@ fn sample_sigmas_take_the_greater_term() {
 }
 
 #[test]
+fn floor_rises_with_a_negative_shift() {
+    // the floor of 0.6879 less a shift of -0.0121 meets T at tt = 0.7, and -0.0122 passes it
+    let strips = ["--r1-strips", "1", "--r2-strips", "3"];
+    let (output, out) = choose("floor_past", "core_budget_corners", &[&strips[..], &["--extraction-shift", "-0.0122"]].concat());
+    let said = text(&output);
+    assert!(!output.status.success());
+    assert!(said.contains("budget: T at tt 0.7000 is under the budget's floor 0.7001"), "{said}");
+    assert!(!out.exists());
+
+    let (output, out) = choose("floor_inside", "core_budget_corners", &[&strips[..], &["--extraction-shift", "-0.0121"]].concat());
+    assert!(output.status.success(), "{}", text(&output));
+    let written = std::fs::read_to_string(&out).unwrap();
+    let table: toml::Table = written.parse().unwrap();
+    let budget = table["budget"].as_table().unwrap();
+    let number = |key: &str| budget[key].as_float().unwrap();
+    assert_eq!((number("ceiling"), number("floor"), number("extraction")), (0.7231, 0.7, -0.0121));
+}
+
+#[test]
 fn ceiling_just_either_side() {
     // the ceiling of 0.7050256 less the extraction shift passes T at tt = 0.7 at 0.0110 and not at 0.0111
     let strips = ["--r1-strips", "1", "--r2-strips", "3"];
@@ -533,7 +553,7 @@ fn ceiling_just_either_side() {
 
     let (output, out) = choose("ceiling_inside", "core_budget_corners", &[&strips[..], &["--extraction-shift", "0.0110"]].concat());
     assert!(output.status.success(), "{}", text(&output));
-    assert!(text(&output).contains("T at tt 0.7000 lies inside [0.6879, 0.7000]"));
+    assert!(text(&output).contains("T at tt 0.7000 lies inside [0.6769, 0.7000]"));
 
     // the file carries the budget, and tuspa build reads it
     let written = std::fs::read_to_string(&out).unwrap();
@@ -542,7 +562,7 @@ fn ceiling_just_either_side() {
     println!("[budget] {budget:?}");
     let number = |key: &str| budget[key].as_float().unwrap();
     assert_eq!((number("t_tt"), number("corners"), number("samples")), (0.7, 0.02, 0.01));
-    assert_eq!((number("ceiling"), number("floor"), number("extraction")), (0.7, 0.6879, 0.011));
+    assert_eq!((number("ceiling"), number("floor"), number("extraction")), (0.7, 0.6769, 0.011));
     assert_eq!((number("rounding"), number("rs"), number("sample_sigma")), (0.009, 0.0, 0.0077));
     assert_eq!(budget["sample_rows"].as_integer(), Some(4));
     assert_eq!(budget["corners_row"].as_str(), Some("fast"));
@@ -555,14 +575,14 @@ fn floor_just_either_side() {
     // slow keeps 6.5369 dB, so a gain margin of 0.535 dB leaves T at tt 0.00008 over the floor, and 0.539 dB
     // puts the floor 0.00009 over it
     let strips = ["--r1-strips", "1", "--r2-strips", "3"];
-    let (output, out) = choose("floor_past", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.539"]].concat());
+    let (output, out) = choose("floor_past", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.539", "--extraction-shift", "0"]].concat());
     let said = text(&output);
     assert!(!output.status.success());
     assert!(said.contains("budget: T at tt 0.7000 is under the budget's floor 0.7001"), "{said}");
     assert!(said.contains("row slow: gain enhancement 6.537 dB is under 6.539 dB"), "{said}");
     assert!(!out.exists());
 
-    let (output, _) = choose("floor_inside", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.535"]].concat());
+    let (output, _) = choose("floor_inside", "core_budget_corners", &[&strips[..], &["--gain-margin-db", "0.535", "--extraction-shift", "0"]].concat());
     assert!(output.status.success(), "{}", text(&output));
     assert!(text(&output).contains("floor = 0.6999, T at tt that keeps the gain row at slow"));
 }
@@ -653,8 +673,8 @@ fn bounds_hold_at_rs_max() {
 #[test]
 fn negative_and_garbled_settings_are_refused() {
     let refusals = [
-        ("--extraction-shift", "-0.001", "the extraction shift must be a finite number of zero or more, not -0.001"),
-        ("--extraction-shift", "nan", "the extraction shift must be a finite number of zero or more, not NaN"),
+        ("--extraction-shift", "nan", "the extraction shift must be a finite number, not NaN"),
+        ("--extraction-shift", "inf", "the extraction shift must be a finite number, not inf"),
         ("--extraction-shift", "0.0o5", "invalid value '0.0o5' for '--extraction-shift"),
         ("--sample-sigmas", "-1", "the sample sigmas must be a finite number of zero or more, not -1"),
         ("--sample-sigmas", "inf", "the sample sigmas must be a finite number of zero or more, not inf"),
@@ -667,7 +687,7 @@ fn negative_and_garbled_settings_are_refused() {
         assert!(text(&output).contains(words), "{option} {value}");
         assert!(!out.exists());
     }
-    let settings = Settings { extraction_shift: -1e-9, ..Settings::default() };
+    let settings = Settings { extraction_shift: f64::NAN, ..Settings::default() };
     assert!(chooser::choose(&core::read(&core_case("core_budget_corners")).unwrap(), &settings, &limits()).is_err());
 }
 

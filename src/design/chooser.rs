@@ -85,7 +85,7 @@ pub struct Settings {
     pub finest: u64,
     /// k of the samples' k·σ(T) in the T budget
     pub sample_sigmas: f64,
-    /// allowance in T for the layout's shift
+    /// T after extraction less T on the schematic, at tt; either sign
     pub extraction_shift: f64,
     pub search: Search,
 }
@@ -115,7 +115,9 @@ impl Settings {
         positive("load capacitance", self.cload)?;
         non_negative("Rs,max", self.rs_max)?;
         non_negative("the sample sigmas", self.sample_sigmas)?;
-        non_negative("the extraction shift", self.extraction_shift)?;
+        if !self.extraction_shift.is_finite() {
+            return Err(Error::new(format!("the extraction shift must be a finite number, not {}", self.extraction_shift)));
+        }
         if self.max_strips < 2 {
             return Err(Error::new(format!(
                 "at least two strips are needed, the fewest that any value takes, not {}",
@@ -514,7 +516,8 @@ impl Tally {
             - self.rs.value
             - nominal.rounding
             - settings.extraction_shift;
-        (ceiling, t_tt + self.need.value)
+        // The layout moves T by the extraction shift, both against the T rows and the gain row.
+        (ceiling, t_tt + self.need.value - settings.extraction_shift)
     }
 
     /// Failures and margin of the band so far, which the finished budget can only match or worsen.

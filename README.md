@@ -23,10 +23,11 @@ The project needs the `signoff` command. Its last line is the verdict, and only 
 | command | what it does |
 |---|---|
 | `make` | builds the views and the corner grid of every kit into `build/` (SG13G2 is not built yet) |
-| `make test` | runs the unit and case tests, builds the views, prints the pending list, runs `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the all-schematic gain check, the geometric check and the hand checks |
+| `make test` | runs the unit and case tests, builds the views and the block's own extraction, prints the pending list, runs `signoff run signoff/primitives_sky130.toml` and `signoff run signoff/pfbamp_sky130.toml`, the empty-cell check, the geometric check and the hand checks |
+| `make pex KIT=sky130` | extracts `pfbamp`, `amp_open` and `bias_cgm` with Magic (`signoff extract -D pex=`) and writes each with the supply pieces that the wells link joined, with `pex/join_supplies.py`, into `build/pex/sky130/`, the netlists that signoff simulates (`tests/test_join_supplies.py` is part of `make unit`) |
 | `make bench` | times `tuspa build` of `pair_abba` and `guard_ring` (target: under 0.1 s) and the geometric check of `pair_abba`, per run |
 | `make pictures` | renders `doc/pictures/CELL.png` of every cell in `PICTURES` from its built GDS with `doc/pictures/render.py` (see `doc/pictures/README.md`) |
-| `make check-gain-schematic` | runs the dc bench on schematics only at the CI corners and both input levels and fails when the gain enhancement is under 6 dB, which stands in for the gain items that signoff reads with the extracted `amp_open` (`tests/test_gain_schematic.py` is part of `make unit`) |
+| `make check-gain-schematic` | runs the dc bench on schematics only at the CI corners and both input levels and fails when the gain enhancement is under 6 dB; it stood in for signoff's mixed-view gain items until `pfbamp` had a layout and is no longer part of `make test` (`tests/test_gain_schematic.py` is part of `make unit`) |
 | `make check-empty-cells KIT=sky130` | compares Magic's extraction of `guard_ring` with its schematic |
 | `make check-geometry KIT=sky130` | proves rings, centroids and dummies on every built primitive of the kit, and on the primitives and groups inside every block that has a layout |
 | `make test-loop` | runs the loop-gain bench on hand-made netlists of ideal parts (part of `make unit`) |
@@ -392,13 +393,19 @@ The primitives are signed off in `signoff/primitives_sky130.toml`, apart from th
 | offset, 40 samples at tt | sigma 1.081 mV, mean ± 3 sigma −3.37 to 3.11 mV | | | | |
 | area | 405.414 µm² | 161.01 µm² | 121.66 µm² | 122.79 µm² | 24.705 µm² |
 
-`amp_core`, `amp_pfb` and `amp_open` pass drc, lvs (176 devices each), pex with wire resistance (340.5, 346.9 and 340.5 fF of wiring) and lef, and the geometric check proves their pair, array and tail, in `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit d3ccb27, after the array took its rows. Each takes 6665 µm² (see `doc/block-sky130.md`, Layout). signoff's faults check caught all six planted faults at 29a626f and was not run again after that change.
+The block is signed off in `signoff/pfbamp_sky130.toml`. Its five laid-out cells pass drc, lvs, pex with wire resistance and lef, and the geometric check proves every pair, array, mirror and group inside them.
 
-`pfbamp` has no layout yet, so signoff simulates the schematic of `pfbamp` for every row. At commit 0715790 `make corners KIT=sky130` met every row of the specification and every project row on the schematic, at all 77 corners and over 40 samples, among them the input_cm rows at both ends of the input common-mode range, the rows with 25 Ω of driver resistance and the step rows, and its faults check caught `r2_cut`, `r2_cut_slope` and `startup_removed` on those schematic items. `doc/block-sky130.md` tables the figures, and the hand checks behind them, and `doc/corners-sky130.md` the worst corner of every row. The extracted core with the schematic bias meets the loop-gain row and misses the GBW row at six of the nine CI corners (`make extracted-core`, `doc/block-sky130.md`, Extracted core).
+| check | amp_core | amp_pfb | amp_open | bias_cgm | pfbamp |
+|---|---|---|---|---|---|
+| drc (KLayout deck and Magic full rules) | pass | pass | pass | pass | pass |
+| lvs | pass, 176 devices and 11 ports | pass, 176 devices and 9 ports | pass, 176 devices and 9 ports | pass, 76 devices and 5 ports | pass, 252 devices and 7 ports |
+| pex (`parasitics = "rc"`) | pass, 340.5 fF | pass, 345.5 fF | pass, 340.5 fF | pass, 341.5 fF | pass, 723.1 fF |
+| lef | pass | pass | pass | pass, 5 pins | pass, 7 pins |
+| area | 6665 µm² | 6665 µm² | 6665 µm² | 3267 µm² | 10867 µm² |
 
-`bias_cgm` passes drc, lvs (76 devices and 5 ports), pex with wire resistance (341.5 fF of wiring) and lef, and the geometric check proves its two groups and R0. It takes 51.31 × 63.68 µm (`signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit 0ad8dee, `doc/block-sky130.md`, Bias layout).
+These come from `signoff run signoff/pfbamp_sky130.toml -j 6` at commit 0d285d2 and `make check-geometry KIT=sky130` at commit 7792fac. signoff simulates every row on the project's own extraction, Magic's netlist with the supply pieces that the wells link joined (`make pex`, see `doc/block-sky130.md`, Extraction). After extraction every row of the specification and every project row is met at the CI corners and over the 40 samples, except gbw (1.49 to 1.98 GHz), gain_enhancement (5.95 dB at ss with low passives, 1.62 V, 0 °C) and their input_cm rows. They stand in `signoff/pending` with their figures, so the verdict is `SIGNOFF OPEN`. The faults check catches all five planted faults of the block on the extracted `pfbamp`: `r2_cut` on loop_gain, `r2_cut_slope` on hysteresis_slope, `startup_removed` on bias_settling, `pair_narrow` on offset_3sigma and `output_short` on lvs. `doc/block-sky130.md` tables the rows (Results after extraction).
 
-The verdict is `SIGNOFF OPEN`. Each row of the specification is open in `signoff/pending`, with its figure on the schematic, because signoff judges it after extraction. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device. The items `gain_enhancement/schematic` and `input_cm_gain/schematic` are open with a "tool:" reason too: the dc bench places `amp_open` itself, and now that `amp_open` has a layout, signoff takes it from its extraction beside the schematic `pfbamp`, so those items read the two views mixed (5.54 dB at ss with low passives, 1.62 V, 0 °C). `make check-gain-schematic`, part of `make test`, stands in: it runs `dc_x` of `signoff/xcore_sky130.toml` on schematics only at the CI corners and both input levels, and `char/gain_schematic.py` fails when the least gain enhancement is under 6 dB (it read 6.23 dB at ss with low passives, 1.62 V, 80 °C, at the scaled level).
+The primitives' verdict is `SIGNOFF OPEN` too. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 
 ## Geometric check
 
