@@ -1330,3 +1330,24 @@ Changes made while building
      - Not yet. Splitting each resistor over two rows mirrored in y
        (P N / N P) would restore the common centroid in both axes.
      - Not yet covered; found by reading the layout.
+   * - 38
+     - The chooser takes the extraction shift of T with its sign, on both
+       edges of its band.
+     - The chooser held 0.005 of T for extraction under its ceiling only,
+       and refused a negative shift. After extraction T read 0.012 lower
+       at tt than on the schematic (0.659 against 0.671), so the gain row,
+       which the chooser had held with 0.1 dB of margin on the schematic,
+       missed at ss with low passives, 1.62 V, 0 °C (5.95 dB) and at the
+       scaled input level at 80 °C (5.81 dB).
+     - High
+     - ``--extraction-shift`` is T after extraction less T on the
+       schematic at tt, of either sign, and it moves the floor of the band
+       (the gain row) as it moves the ceiling (the T rows). ``make char``
+       passes the measured −0.012, and the chooser picked R2 = 14.5 strips
+       (3794 Ω, 14 in series and a pair in parallel) with T at tt 0.6876
+       on the schematic.
+     - ``tests/design_chooser.rs``: ``floor_rises_with_a_negative_shift``
+       (−0.0121 inside, −0.0122 past the floor), ``budget_terms_by_hand``
+       (the floor 0.005 lower with the default shift), the refusal of a
+       shift that is not finite; the rows after extraction in
+       ``doc/block-sky130.md``, Results after extraction.

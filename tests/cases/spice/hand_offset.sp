@@ -1,6 +1,6 @@
 pfbamp offset sigma at tt against Pelgrom's law and the thesis's offset factor
-* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.3897 mV, mean -0.462 mV
-* (make corners KIT=sky130, commit 0715790; 1.400 mV over 1000 samples with signoff sim --samples 1000).
+* Bench figure: offset.vos_mv, sigma of 40 samples at tt = 1.2519 mV, mean -0.367 mV, on the schematic
+* (signoff sim signoff/pfbamp_sky130.toml offset --schematic --samples 40, commit 1a2b9f5).
 * Kit mismatch terms, per instance:
 *   nfet_01v8 VT: 3.356 mV / sqrt(W L) times the delvto size factor, no beta term
 *   res_high_po body: 2.06 % / sqrt(w l), head: 6.3 % / sqrt(w)
@@ -47,15 +47,15 @@ let sig_strip = sqrt((rbody * 0.0206 / sqrt(2.85 * 1.04))^2 + (rhead * 0.063 / s
 let sig_rl = sig_strip * sqrt(2 * (4 + 1 / 8)) / 4.5
 let vos_rl = i_rl / gm_side * sig_rl
 
-* R1/R2 ratio mismatch, 2.25 and 15 strips a side
+* R1/R2 ratio mismatch, 2.25 and 14.5 strips a side
 * R1 (2 strips and 4 in parallel) has 2 + 1/64 strips' variance on a value of 2.25 strips,
-* and R2 (14 strips and two pairs in parallel) 14 + 2/8 on a value of 15 strips.
-let sig_ratio = sig_strip * sqrt(2 * ((2 + 1 / 64) / 2.25^2 + (14 + 2 / 8) / 15^2))
-let vos_r12 = abs(v(outp) - v(inp)) * (2.25 / 17.25) * sig_ratio
+* and R2 (14 strips and a pair in parallel) 14 + 1/8 on a value of 14.5 strips.
+let sig_ratio = sig_strip * sqrt(2 * ((2 + 1 / 64) / 2.25^2 + (14 + 1 / 8) / 14.5^2))
+let vos_r12 = abs(v(outp) - v(inp)) * (2.25 / 16.75) * sig_ratio
 
 * refer to the input, thesis equation (3.67) with beta = R1/R2
-let gmr2 = gm_side * 15 * strip
-let factor = (1 + 2.25 / 15) * gmr2 / (1 + gmr2)
+let gmr2 = gm_side * 14.5 * strip
+let factor = (1 + 2.25 / 14.5) * gmr2 / (1 + gmr2)
 let sigma = sqrt((factor * sig_pair)^2 + (factor * vos_rl)^2 + vos_r12^2)
 let sigma_mv = sigma * 1e3
 let pair_mv = factor * sig_pair * 1e3
@@ -66,7 +66,7 @@ let strip_pct = sig_strip * 100
 echo "hand_offset: one finger sigma(VT) = $&finger_mv mV, one strip sigma(R)/R = $&strip_pct %"
 echo "hand_offset: offset factor (1 + R1/R2) gm R2 / (1 + gm R2) = $&factor with gm R2 = $&gmr2"
 echo "hand_offset: input-referred sigma, pair $&pair_mv mV, load $&rl_mv mV, R1/R2 $&r12_mv mV"
-echo "hand_offset: total $&sigma_mv mV by hand, bench 1.3897 mV over 40 samples"
+echo "hand_offset: total $&sigma_mv mV by hand, bench 1.2519 mV over 40 samples"
 
 * keep the figures across plots
 set vos0 = $&vos0
@@ -105,7 +105,7 @@ if abs(dvos_rl / $hand_rl - 1) > 0.1
   echo "hand_offset: FAIL, the load's offset is more than 10 % from the hand value or has the wrong sign"
   let fail = 1
 end
-if abs($sigma_mv / 1.3897 - 1) > 0.25
+if abs($sigma_mv / 1.2519 - 1) > 0.25
   echo "hand_offset: FAIL, the hand sigma is more than 25 % from the bench's"
   let fail = 1
 end

@@ -1,8 +1,8 @@
 Pair operating point of pfbamp at tt with the chooser's T and two-node GBW
-* Bench figures at tt, commit ad312e9, schematic, from
+* Bench figures at tt, commit 1a2b9f5, schematic, from
 * signoff sim signoff/pfbamp_sky130.toml loop dc ac power --schematic --samples 0 --corner tt:
-*   loop.abeta = 0.67142
-*   ac.gbw_ghz = 2.6201
+*   loop.abeta = 0.68756
+*   ac.gbw_ghz = 2.6332
 * The model T must lie within 2 % of loop.abeta, and the model GBW with strip capacitance within 15 % of ac.gbw_ghz.
 * Leaving out ro puts the model T 9 % high, and taking Cgd to ground instead of to the opposite output puts the GBW 50 % high.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -85,24 +85,24 @@ let cout_ff = cout * 1e15
 echo "hand_pair_op: Cgg = $&cgg_ff fF, Cgd = $&cgd_ff fF, Cgs with Cgb = $&cgs_ff fF, Cdd = $&cdd_ff fF, Cout = $&cout_ff fF"
 
 * resistors from strips
-* RL is 4 strips and 2 in parallel, R1 2 strips and 4 in parallel, R2 14 strips and two pairs in parallel.
+* RL is 4 strips and 2 in parallel, R1 2 strips and 4 in parallel, R2 14 strips and a pair in parallel.
 let rl = (4 + 1 / 2) * rstrip
 let r1 = (2 + 1 / 4) * rstrip
-let r2 = (14 + 1 / 2 + 1 / 2) * rstrip
+let r2 = (14 + 1 / 2) * rstrip
 let rout = 1 / (1 / rl + gds)
 let cstrip_ff = cstrip * 1e15
 echo "hand_pair_op: strip $&rstrip ohm and $&cstrip_ff fF, RL = $&rl ohm, R1 = $&r1 ohm, R2 = $&r2 ohm, RL||ro = $&rout ohm"
 
 * loop gain, T = gm (RL||ro) R1 / ((RL||ro) + R1 + R2)
 let t = gm * rout * r1 / (rout + r1 + r2)
-let t_bench = 0.67142
+let t_bench = 0.68756
 let t_error = 100 * (t - t_bench) / t_bench
 echo "hand_pair_op: model T = $&t, loop.abeta = $&t_bench, difference $&t_error %"
 
 * two-node GBW, first with the pair alone, then with each strip chain's capacitance split evenly onto its two ends
 * A parallel group adds a fraction of a strip's resistance but each of its strips' capacitance,
-* so the chains hold 6 (R1), 18 (R2) and 6 (RL) strips, as the char deck counts them.
-let gbw_bench = 2.6201
+* so the chains hold 6 (R1), 16 (R2) and 6 (RL) strips, as the char deck counts them.
+let gbw_bench = 2.6332
 let g1 = 1 / r1
 let g2 = 1 / r2
 let gl = 1 / rout
@@ -113,8 +113,8 @@ foreach strips 0 1
   else
     set label = "strip capacitance added"
   end
-  let cx = cgs + cgd + {$strips} * (6 + 18) / 2 * cstrip
-  let cy = cout + cload + cgd + {$strips} * (6 + 18) / 2 * cstrip
+  let cx = cgs + cgd + {$strips} * (6 + 16) / 2 * cstrip
+  let cy = cout + cload + cgd + {$strips} * (6 + 16) / 2 * cstrip
   let a0 = (g1 + g2) * (gl + g2) - g2 * (g2 + gm)
   let a1 = cx * (gl + g2) + cy * (g1 + g2) + cgd * (2 * g2 + gm)
   let a2 = cx * cy - cgd * cgd

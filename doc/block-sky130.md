@@ -35,7 +35,7 @@ Drive the inputs from a source of at most 25 Ω a side. A driver resistance adds
 | pair, A and B | `pair_abba`, nfet_01v8 | 20 fingers of 6/0.25 µm each, 5 rows of `D A B B A D` | 313 µA and gm = 6.0 mS per device |
 | RL | `res_array`, res_high_po | 4.5 strips of 2.85/1.04 µm a side (4 in series, then 2 in parallel) | 1178 Ω |
 | R1 | same array | 2.25 strips a side (2 in series, then 4 in parallel), from `feedback.toml` | 589 Ω |
-| R2 | same array | 15 strips a side (14 in series, then two pairs in parallel), from `feedback.toml` | 3925 Ω |
+| R2 | same array | 14.5 strips a side (14 in series, then a pair in parallel), from `feedback.toml` | 3794 Ω |
 | tail | `mirror_cascode`, nfet_01v8 | `D O O O O O R O O O O O D`, 5/0.625 µm | 10 × the bias's reference |
 | header | pfet_01v8 | 8 fingers of 5/0.15 µm | on while PD is low |
 

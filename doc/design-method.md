@@ -101,6 +101,8 @@ The block was then resized (`doc/study-sky130.md`). At commit b39c3e7 `make char
 
 For a driver of 25 Ω a side the choice was made again at commit 0715790, where `make char KIT=sky130` characterised the core with the resulting strips and ran `tuspa design --kit sky130 --gbw-margin 0.1 --max-strips 24 --rs-max 25 --t-margin 0 --gain-margin-db 0.1 --extraction-shift 0.005 --sample-sigmas 3.5`. a ran from 6.041 (ss_low_1v62_80c) to 6.571 (ff_high_1v98_80c), ±4.2 % about 6.306. The chooser took R1 = 2.25 strips (2 in series and a group of 4) and R2 = 15 strips (14 in series and two groups of 2), with T at tt of 0.6714 inside its budget's band of 0.6658 to 0.6731, 0.6968 at tt with 25 Ω, a worst gain enhancement of 6.22 dB at ss_low_1v62_80c and a least GBW of 2.262 GHz at ff_high_1v62_80c in its model. The loop bench reads 0.6714 at tt, 0.6968 with 25 Ω, and at most 0.717 with 25 Ω over the 77 corners (`doc/corners-sky130.md`). With a GBW allowance of 20 % the budget held no driver past 10 Ω (`doc/study-sky130.md`, Driver resistance).
 
+After the layout, T at tt read 0.012 lower on the extracted block than on the schematic (0.659 against 0.671, `signoff run signoff/pfbamp_sky130.toml -j 6` at commit 0d285d2), and the gain row missed at two corners. The extraction shift is now taken with its sign and moves both edges of the band, and at commit 1a2b9f5 `tuspa design` ran on the same `core.csv` with `--extraction-shift -0.012` and the other settings as before. It chose R1 = 2.25 and R2 = 14.5 strips (14 in series and a group of 2), with T at tt of 0.6876 on the schematic inside its band of 0.6805 to 0.6884 and a worst gain enhancement of 6.53 dB at ss_low_1v62_80c in its model. `core.csv` was not characterised again for this choice.
+
 ## What is held at each row
 
 | check | source | limit |
