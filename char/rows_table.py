@@ -12,6 +12,10 @@ class TableError(Exception):
     pass
 
 
+# figures that only a layout has
+LAYOUT_FIGURES = (".area_um2", ".width_um", ".height_um")
+
+
 def read_limits(paths):
     """Row name to (min, max, unit) from the [[spec]] tables of the given TOML files."""
     limits = {}
@@ -26,7 +30,7 @@ def read_limits(paths):
                 raise TableError(f"{path}: a [[spec]] row has no name")
             if "min" not in row and "max" not in row:
                 raise TableError(f"{path}: row {row['name']} has neither min nor max")
-            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), bool(row.get("stretch")))
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), bool(row.get("stretch")), row.get("figure", ""))
     if not limits:
         raise TableError("no [[spec]] row in " + ", ".join(paths))
     return limits
@@ -83,12 +87,14 @@ def limit_text(low, high, unit):
 
 def summary(limits, extracted, schematic):
     lines = ["| row | limit | schematic, worst | extracted, worst | margin | met |", "|---|---|---|---|---|---|"]
-    for name, (low, high, unit, stretch) in limits.items():
+    for name, (low, high, unit, stretch, figure) in limits.items():
         if name not in extracted:
             raise TableError(f"row {name} has no extracted value")
         where, value = worst(extracted[name], low, high)
         left = margin(value, low, high)
-        if schematic is not None:
+        if schematic is not None and name not in schematic and figure.endswith(LAYOUT_FIGURES):
+            before = "none, a figure of the layout"
+        elif schematic is not None:
             if name not in schematic:
                 raise TableError(f"row {name} has no schematic value")
             s_where, s_value = worst(schematic[name], low, high)

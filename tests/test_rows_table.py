@@ -46,6 +46,14 @@ out = run("first_order.csv").stdout
 for row in ("loop", "gain", "ratio"):
     expect(f"{row} inside its limit reads met", line_of(out, row).endswith("| yes |"), line_of(out, row))
 
+# a stretch row past its limit, and a layout figure that the schematic lacks
+out = run("first_order.csv").stdout
+expect("stretch row past its limit", line_of(out, "area").endswith("| no (stretch) |"), line_of(out, "area"))
+result = run("first_order.csv", "limits.toml", "--schematic", os.path.join(CASES, "schematic_no_area.csv"))
+expect("layout figure without a schematic value", result.returncode == 0 and "none, a figure of the layout" in line_of(result.stdout, "area"), result.stderr.strip())
+result = run("first_order.csv", "limits.toml", "--schematic", os.path.join(CASES, "no_gain.csv"))
+expect("refuses a schematic without a row's value", result.returncode != 0 and "row gain has no schematic value" in result.stderr, result.stderr.strip())
+
 # by corner, schematic beside extracted
 result = run("first_order.csv", "limits.toml", "--schematic", os.path.join(CASES, "other_order.csv"), "--corners", "tt,slow", "--rows", "loop")
 expect("by corner", "| loop | 0.7 / 0.7 | 0.72 / 0.72 |" in result.stdout, result.stdout.strip()[-80:])

@@ -15,3 +15,9 @@ name = "ratio"
 figure = "startup.ion_ratio"
 min = 0.9
 max = 1.1
+
+[[spec]]
+name = "area"
+figure = "block.area_um2"
+max = 2500
+stretch = true

@@ -393,18 +393,18 @@ What is left is for issue 18: the finger columns of the pair, whose drains coupl
 
 ## Hand checks
 
-Each kind of figure that signoff does not re-simulate in another way is compared once with a hand calculation. The decks are in `tests/cases/spice/`, and `make hand-checks` runs them at tt and fails when a comparison misses its tolerance.
+Each kind of figure that signoff does not re-simulate in another way is compared once with a hand calculation. The decks are in `tests/cases/spice/`, and `make hand-checks` runs them at tt on the schematic and fails when a comparison misses its tolerance. The table comes from `make hand-checks` at commit 1a2b9f5 with R2 of 14.5 strips; the bench figures for T, GBW and offset sigma are those of `signoff sim signoff/pfbamp_sky130.toml loop ac offset --schematic --samples 40` at that commit, and the idd, tail current and t90 rows those of `hand_bias.sp` at ca30fd3, whose bias has not changed.
 
 | figure | bench at tt | by hand | deck | tolerance |
 |---|---|---|---|---|
-| T | 0.6714 (loop.abeta) | 0.6738, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
-| GBW | 2.620 GHz (ac.gbw_ghz) | 2.730 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
-| offset sigma | 1.390 mV over 40 samples | 1.403 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
+| T | 0.6876 (loop.abeta) | 0.6900, gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2) from the pair's operating point | `hand_pair_op.sp` | 2 % |
+| GBW | 2.633 GHz (ac.gbw_ghz) | 2.727 GHz, the two-node model of `tuspa design` with the pair's and the strips' capacitance | `hand_pair_op.sp` | 15 % |
+| offset sigma | 1.252 mV over 40 samples | 1.407 mV, Pelgrom's law with the kit's VT and resistor mismatch terms, times the thesis's offset factor (3.67) | `hand_offset.sp` | 25 % |
 | idd | 0.7697 mA (power.idd_ma) | 0.7697 mA as the sum of the branch currents, 0.7721 mA from the design's ratios | `hand_bias.sp` | 0.1 % and 2 % |
 | tail current | 62.69 µA (pd.ion_ua) | 62.69 µA, a tenth of the tail's 626.9 µA | `hand_bias.sp` | 2 % |
 | t90 | 43.2 ns (pd.t90_ns) | 38.9 ns, the start-up phases as C·ΔV/I | `hand_bias.sp` | 40 % |
-| growth of T with Rs | 0.02538 at 25 Ω and 0.05054 at 50 Ω (loop.abeta with `--rs`, less T at 0 Ω) | 0.02538 and 0.05054, T(0)·(R1 + Rs)/R1·Σ/(Σ + Rs) − T(0) with Σ = RL' + R1 + R2 | `tests/hand_rs.py` | 25 % |
-| step rise | 1.888 ns (step.rise_ns) | 1.897 ns, 0.35 / f−3dB of the ac bench (184.5 MHz) | `tests/hand_step.py` | 35 % |
+| growth of T with Rs | 0.02592 at 25 Ω and 0.05160 at 50 Ω (loop.abeta with `--rs`, less T at 0 Ω) | 0.02592 and 0.05160, T(0)·(R1 + Rs)/R1·Σ/(Σ + Rs) − T(0) with Σ = RL' + R1 + R2 | `tests/hand_rs.py` | 25 % |
+| step rise | 1.958 ns (step.rise_ns) | 1.968 ns, 0.35 / f−3dB of the ac bench (177.9 MHz) | `tests/hand_step.py` | 35 % |
 
 The T model takes ro from the pair's gds, and leaving ro out would put it 9 % high. The GBW model gives 5 % more without the strips' capacitance, and 49 % more with Cgd taken to ground instead of to the opposite output, so its tolerance catches a Miller term of the wrong sense. The strips' capacitance counts every strip used, the parallel groups of R1 and R2 among them, split evenly between the two ends of each resistor.
 
