@@ -1351,3 +1351,18 @@ Changes made while building
        (the floor 0.005 lower with the default shift), the refusal of a
        shift that is not finite; the rows after extraction in
        ``doc/block-sky130.md``, Results after extraction.
+   * - 39
+     - The core's VSS reaches the bias through one stub route.
+     - ``pfbamp`` wires the supplies of its two blocks as signal nets,
+       with a single cut at each level, 0.33 µm of metal 3 and 0.3 µm of
+       metal 4, and the core's 0.6 mA of supply current returns along it.
+       In Magic's netlist NBIAS stands 29.6 mV higher at tt than in the
+       joined netlist (0.8118 against 0.7823 V), while the supply current
+       is the same; the join shorts the route through the substrate, which
+       links both blocks' wells, and reads 0.15 dB more gain enhancement.
+     - Medium
+     - Not yet. Wide supply straps with rows of cuts between the core's
+       and the bias's rings would make the drop small and the joined
+       netlist exact in this.
+     - ``doc/block-sky130.md``, Extraction (the comparison at tt); listed as
+       ``tuspa:case:vss_stub_route`` in ``signoff/pending``.

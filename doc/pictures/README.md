@@ -9,13 +9,13 @@ with every hierarchy level drawn, in the kit's own KLayout layer colours on a wh
 | mirror_cascode.png | NMOS tail mirror, ratio 1:2 | 25.08 x 6.42 | 800 x 259 |
 | res_array.png | resistor array of 6 strips, 2 of them dummies | 11.54 x 10.64 | 800 x 743 |
 | guard_ring.png | guard ring around an empty core | 6.07 x 4.07 | 800 x 560 |
-| amp_core.png | amplifier core: header, resistor array, pair and tail | 63.02 x 105.755 | 800 x 800 |
-| amp_pfb.png | amp_core with R2 ending on the outputs | 63.02 x 105.755 | 800 x 800 |
-| amp_open.png | amp_core with R2 left open | 63.02 x 105.755 | 800 x 800 |
+| amp_core.png | amplifier core: header, resistor array, pair and tail | 56.90 x 105.755 | 800 x 800 |
+| amp_pfb.png | amp_core with R2 ending on the outputs | 56.90 x 105.755 | 800 x 800 |
+| amp_open.png | amp_core with R2 left open | 56.90 x 105.755 | 800 x 800 |
 | bias_cgm.png | constant-gm bias: PMOS mirror, switches and start-up, MN1 and MN2, R0 | 51.31 x 63.68 | 800 x 800 |
-| pfbamp.png | amp_pfb over bias_cgm | 63.02 x 172.435 | 800 x 800 |
+| pfbamp.png | amp_pfb over bias_cgm | 56.90 x 172.435 | 800 x 800 |
 
-The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 7792fac, from
+The PNG files are generated. They were made by doc/pictures/render.py with `make pictures` at commit 15dcc46, from
 the GDS files that `make views` built at that commit. Commit them again whenever a layout changes.
 
 ## Remaking the pictures
