@@ -99,7 +99,7 @@ Findings of the design review
        ``r2_cut`` (R2 cut to 4 strips a side, T 1.335 to 1.436 over the 77
        corners at 0715790) must fail ``spec:loop_gain`` in signoff's
        faults check, and on the extracted ``pfbamp`` it does (signoff's
-       faults check in CIREF). On the extracted ``amp_pfb`` (``make
+       faults check at 1a2b9f5, with T from 1.305 to 1.409). On the extracted ``amp_pfb`` (``make
        extracted-core``) the bench moves all 20 gates of each side from
        the RC-extracted nets ``xcore_xp`` and ``xcore_xn``. Before issue
        18 ``r2_cut`` failed the schematic item.
@@ -140,9 +140,9 @@ Findings of the design review
        leaves the layout's wiring its share (change 21). The least GBW on
        the schematic is 2.241 GHz (fs with high passives, 1.62 V, 80 °C)
        at 0715790. Covered on the schematic of SKY130. After extraction
-       the row is judged on ``pfbamp`` and misses at every CI corner, 1.49
-       to 1.98 GHz (``signoff run signoff/pfbamp_sky130.toml -j 6`` at
-       0d285d2), with the devices' own and junction capacitance left once
+       the row is judged on ``pfbamp`` and misses at every CI corner, 1.50
+       to 1.99 GHz (``signoff run signoff/pfbamp_sky130.toml -j 4`` at
+       1a2b9f5), with the devices' own and junction capacitance left once
        the array's wiring was cut (``doc/block-sky130.md``, Extracted core
        and Results after extraction). It stands in ``signoff/pending``.
    * - 4
@@ -177,8 +177,8 @@ Findings of the design review
        ``make check-geometry KIT=sky130`` fails on the pair's gate area
        (6.0 against 5.4 µm² in each row). On the extracted ``pfbamp``
        signoff's faults check catches it on ``spec:offset_3sigma``: mean
-       − 3 sigma reads −12.95 mV over the 40 samples
-       (``signoff run signoff/pfbamp_sky130.toml -j 6`` at 0d285d2).
+       − 3 sigma reads −13.48 mV over the 40 samples
+       (``signoff run signoff/pfbamp_sky130.toml -j 4`` at 1a2b9f5).
        The hand figure leaves out the narrow-width shift of VT; with it,
        −6.91 mV lies within 15 % of the bench's −7.87 mV.
    * - 5
@@ -245,7 +245,7 @@ Findings of the design review
        extracted ``pfbamp`` the fault holds the injector's gate on VSS
        (change 35), the bias's PG and NG are labelled in the top cell
        (change 34), and every CI corner reads 900 ns, the length of the
-       1 µs run after the PD edge, in signoff's faults check at 0d285d2.
+       1 µs run after the PD edge, in signoff's faults check at 1a2b9f5.
    * - 7
      - DC current through R1 and R2 loads the supply row.
      - With the input common mode at the open core's best gain, the output
@@ -884,7 +884,8 @@ Changes made while building
        ``hyst_mv``.
      - The fault ``r2_cut_slope`` (the patch of ``r2_cut``) fails
        ``spec:hysteresis_slope`` on the extracted ``pfbamp`` in signoff's
-       faults check in CIREF (``spec:hysteresis_slope/schematic`` before
+       faults check at 1a2b9f5, with least slopes down to −18.7
+       (``spec:hysteresis_slope/schematic`` before
        issue 18).
    * - 11
      - The settling time is read on a replica of one tail unit.

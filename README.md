@@ -398,12 +398,12 @@ The block is signed off in `signoff/pfbamp_sky130.toml`. Its five laid-out cells
 | check | amp_core | amp_pfb | amp_open | bias_cgm | pfbamp |
 |---|---|---|---|---|---|
 | drc (KLayout deck and Magic full rules) | pass | pass | pass | pass | pass |
-| lvs | pass, 176 devices and 11 ports | pass, 176 devices and 9 ports | pass, 176 devices and 9 ports | pass, 76 devices and 5 ports | pass, 252 devices and 7 ports |
-| pex (`parasitics = "rc"`) | pass, 340.5 fF | pass, 345.5 fF | pass, 340.5 fF | pass, 341.5 fF | pass, 723.1 fF |
+| lvs | pass, 172 devices and 11 ports | pass, 172 devices and 9 ports | pass, 172 devices and 9 ports | pass, 76 devices and 5 ports | pass, 248 devices and 7 ports |
+| pex (`parasitics = "rc"`) | pass, 334.2 fF | pass, 338.5 fF | pass, 334.2 fF | pass, 341.5 fF | pass, 716.0 fF |
 | lef | pass | pass | pass | pass, 5 pins | pass, 7 pins |
-| area | 6665 µm² | 6665 µm² | 6665 µm² | 3267 µm² | 10867 µm² |
+| area | 6017 µm² | 6017 µm² | 6017 µm² | 3267 µm² | 9812 µm² |
 
-These come from `signoff run signoff/pfbamp_sky130.toml -j 6` at commit 0d285d2 and `make check-geometry KIT=sky130` at commit 7792fac. signoff simulates every row on the project's own extraction, Magic's netlist with the supply pieces that the wells link joined (`make pex`, see `doc/block-sky130.md`, Extraction). After extraction every row of the specification and every project row is met at the CI corners and over the 40 samples, except gbw (1.49 to 1.98 GHz), gain_enhancement (5.95 dB at ss with low passives, 1.62 V, 0 °C) and their input_cm rows. They stand in `signoff/pending` with their figures, so the verdict is `SIGNOFF OPEN`. The faults check catches all five planted faults of the block on the extracted `pfbamp`: `r2_cut` on loop_gain, `r2_cut_slope` on hysteresis_slope, `startup_removed` on bias_settling, `pair_narrow` on offset_3sigma and `output_short` on lvs. `doc/block-sky130.md` tables the rows (Results after extraction).
+These come from `signoff run signoff/pfbamp_sky130.toml -j 4` at commit 1a2b9f5 and `make check-geometry KIT=sky130` at commit 8c8027c. signoff simulates every row on the project's own extraction, Magic's netlist with the supply pieces that the wells link joined (`make pex`, see `doc/block-sky130.md`, Extraction). After extraction every row of the specification and every project row is met at the CI corners and over the 40 samples, except gbw (1.50 to 1.99 GHz) and its input_cm row. They stand in `signoff/pending` with their figures, so the verdict is `SIGNOFF OPEN`. The faults check catches all five planted faults of the block on the extracted `pfbamp`: `r2_cut` on loop_gain, `r2_cut_slope` on hysteresis_slope, `startup_removed` on bias_settling, `pair_narrow` on offset_3sigma and `output_short` on lvs. `doc/block-sky130.md` tables the rows (Results after extraction).
 
 The primitives' verdict is `SIGNOFF OPEN` too. The lvs item of `guard_ring` is open because signoff's lvs refuses an analog cell whose schematic holds no device, and a ring around an empty core has none. Its pending row starts with "tool:", and `make check-empty-cells KIT=sky130` stands in. It passes when Magic's extraction has the schematic's ports in order and neither netlist holds a device.
 

@@ -2,7 +2,7 @@
 
 `pfbamp` is the differential amplifier with resistive positive feedback of the thesis "Circuit Solutions to Compensate for Device Degradation in Analog Design in Scaled Technologies", section 4.1, with its constant-gm bias. An NMOS pair drives two load resistors RL. R1 joins each input pin to its pair gate (XP, XN), and R2 joins each gate to the output that moves in phase with it, so the feedback around the pair is positive and raises the differential gain above that of the open core. The loop gain at DC, T = gm·(RL ∥ ro)·R1/(RL ∥ ro + R1 + R2), is held near 0.69, below the 0.75 row and far from the latch at 1.
 
-On SKY130 every cell of the block is laid out, `amp_core`, `amp_pfb`, `amp_open`, the bias `bias_cgm` and the top cell `pfbamp`, and each is clean in DRC and LVS (see Layout, Bias layout and Top cell layout). The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. signoff judges every row on the extracted `pfbamp` (see Extraction). After extraction every row is met at the CI corners and over the 40 samples except GBW and the gain enhancement, the gain at two corners by up to 0.19 dB and GBW at every corner (see Results after extraction). On the schematic every row is met at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). `doc/study-sky130.md` records how the block was sized.
+On SKY130 every cell of the block is laid out, `amp_core`, `amp_pfb`, `amp_open`, the bias `bias_cgm` and the top cell `pfbamp`, and each is clean in DRC and LVS (see Layout, Bias layout and Top cell layout). The SPICE views are built by `tuspa build` from the descriptions in `block/sky130/`, with R1 and R2 taken from `design/sky130/feedback.toml`, which `make char` and `tuspa design` write. signoff judges every row on the extracted `pfbamp` (see Extraction). After extraction every row is met at the CI corners and over the 40 samples except GBW, which misses at every corner, from 1.50 to 1.99 GHz (see Results after extraction). On the schematic every row is met at the 77 corners of the thesis's grid and its crossings and over 40 mismatch samples (`doc/corners-sky130.md`). `doc/study-sky130.md` records how the block was sized.
 
 ## Pins
 
@@ -92,13 +92,13 @@ Each resistor's first end stands at the left of its row, and `amp_core` lists th
 | check | amp_core | amp_pfb | amp_open |
 |---|---|---|---|
 | drc (KLayout deck and Magic full rules) | pass | pass | pass |
-| lvs | pass, 176 devices and 11 ports | pass, 176 devices and 9 ports | pass, 176 devices and 9 ports |
-| pex (`parasitics = "rc"`) | pass, 340.5 fF of wiring | pass, 346.9 fF | pass, 340.5 fF |
+| lvs | pass, 172 devices and 11 ports | pass, 172 devices and 9 ports | pass, 172 devices and 9 ports |
+| pex (`parasitics = "rc"`) | pass, 334.2 fF of wiring | pass, 338.5 fF | pass, 334.2 fF |
 | lef | pass | pass | pass |
 | geometric check | pass (pair, array, tail) | pass | pass |
-| size | 63.02 × 105.755 µm | 63.02 × 105.755 µm | 63.02 × 105.755 µm |
+| size | 56.9 × 105.755 µm | 56.9 × 105.755 µm | 56.9 × 105.755 µm |
 
-These come from `signoff run signoff/pfbamp_sky130.toml --only drc,lvs,pex,lef` and `make check-geometry KIT=sky130` at commit d3ccb27. The rows of R2 set the width: 18 strips and two dummies of 2.85 µm, 61.2 µm. The block takes 6665 µm², still far above the 2500 µm² stretch row, which issue 18 measures on `pfbamp`. The 12 dummies of the rows, against 2 in one row, make 176 devices where there were 166.
+These come from `signoff run signoff/pfbamp_sky130.toml -j 4` at commit 1a2b9f5, with R2 of 14.5 strips, and `make check-geometry KIT=sky130` at commit 8c8027c. The rows of R2, 16 strips and two dummies each, set the width. The block takes 6017 µm². The 12 dummies of the rows, against 2 in one row, make 172 devices where one row made 162.
 
 ## Bias layout
 
@@ -147,13 +147,13 @@ The top cell labels every port, NBIAS and NCAS, and the bias's PG, NG and SU by 
 | check | pfbamp |
 |---|---|
 | drc (KLayout deck and Magic full rules) | pass |
-| lvs | pass, 252 devices and 7 ports |
-| pex (`parasitics = "rc"`) | pass, 723.1 fF of wiring |
+| lvs | pass, 248 devices and 7 ports |
+| pex (`parasitics = "rc"`) | pass, 716.0 fF of wiring |
 | lef | pass, 7 pins |
 | geometric check | pass (the core's pair, array and tail, the bias's groups and R0) |
-| size | 63.02 × 172.435 µm, 10867 µm² |
+| size | 56.9 × 172.435 µm, 9812 µm² |
 
-These come from `signoff run signoff/pfbamp_sky130.toml -j 6` at commit 0d285d2 and `make check-geometry KIT=sky130` at commit 7792fac. The area is more than four times the 2500 µm² stretch row, which gates nothing. The rows of R2, 61.2 µm long, set the width, and the core and the bias stand one above the other.
+These come from `signoff run signoff/pfbamp_sky130.toml -j 4` at commit 1a2b9f5 and `make check-geometry KIT=sky130` at commit 8c8027c. The area is almost four times the 2500 µm² stretch row, which gates nothing. The rows of R2 set the width, and the core and the bias stand one above the other.
 
 The core reaches the bias's VSS through one stub route, with single cuts, 0.33 µm of metal 3 and 0.3 µm of metal 4, and the core's supply current of about 0.6 mA flows through it. In Magic's netlist NBIAS sits 29.6 mV higher at tt than in the joined netlist (see Extraction). Wide straps with rows of cuts between the two cells' rings are not drawn yet.
 
@@ -285,6 +285,71 @@ Three decks in `char/` read the block without a row of their own in `signoff/pfb
 The hysteresis bench ramps INP − INN from −100 to +100 mV in 10 µs and back in 10 µs, and compares OUTP − OUTN of the two sweeps every 2 mV. The ramp stands in for a .dc sweep, which under the kit's HSPICE mode fell back to source stepping at every point and took about 70 s a run. The output lags the ramp by about 0.25 mV each way, so a circuit without hysteresis reads about 0.5 mV against the 10 mV row. A latch follows one stable branch up and the other down. On the first sizing, with R2 cut to 4 strips (T = 1.30), the bench read 735 mV of hysteresis at tt, and the least slope of OUTP − OUTN over the input, which the project row hysteresis_slope needs above 0, read −7.8.
 
 The step bench exists because an AC sweep cannot tell a stable loop from an unstable one. A pole pair in the right half-plane has the magnitude response of its mirror in the left, and ngspice linearises about the balanced point either way. The bench steps INP − INN by 2 mV from an ideal source, through `rs` in series with each input (1 mΩ at `rs = 0`), and simulates 25 ns past the edge on a fixed 20 ps step, 5 ns past the 20 ns window of the settling row,, with the last crossing of the 1 % band interpolated between steps. The response is OUTP − OUTN less its value in an operating point at VD = 0, and its final value comes from a second operating point at VD = 2 mV, not from the end of the transient, so a response that drifts or grows is not judged against itself. Times count from the middle of the 10 ps edge. A response still outside 1 % of its final value at the end of the run has not settled, so the bench prints the run's length after the edge, 25 ns, and the settling row fails. The bench refuses a final value that is not positive, a transient that stopped early and a run without an operating point.
+
+## Results after extraction
+
+signoff judges every row on the extracted `pfbamp` (see Extraction), at the nine CI corners and over the 40 samples at tt. After extraction every row of the specification and every project row is met except the GBW row and its input_cm row, which miss at every corner. The tables come from `signoff run signoff/pfbamp_sky130.toml -j 4` (extracted) and `signoff sim signoff/pfbamp_sky130.toml loop ac dc power pd offset hysteresis startup step --schematic --samples 40` (schematic), both at commit 1a2b9f5, and `char/rows_table.py` printed them from the two runs' `spec/values.csv`. The margin is the extracted figure's distance to its limit, negative where the row misses.
+
+| row | limit | schematic, worst | extracted, worst | margin | met |
+|---|---|---|---|---|---|
+| gain_enhancement | at least 6 dB | 6.664 (ss_low_1v62_0c) | 6.247 (ss_low_1v62_0c) | 0.2466 | yes |
+| loop_gain | at most 0.75 | 0.7107 (ff_high_1v98_80c) | 0.6991 (ff_high_1v98_80c) | 0.0509 | yes |
+| loop_gain_mc | at most 0.75 | 0.7152 (tt sample 3) | 0.6988 (tt sample 37) | 0.05116 | yes |
+| offset_sigma | at most 2.5 mV | 1.252 (tt, sigma of 40 samples) | 1.452 (tt, sigma of 40 samples) | 1.048 | yes |
+| offset_3sigma | -7.5 to 7.5 mV | -4.122 (tt, 3sigma of 40 samples) | 4.465 (tt, 3sigma of 40 samples) | 3.035 | yes |
+| gbw | at least 2 GHz | 2.257 (fs_high_1v62_80c) | 1.502 (fs_high_1v62_80c) | -0.4982 | no |
+| supply_current | at most 1.2 mA | 1.07 (ss_low_1v98_80c) | 0.9956 (ss_low_1v98_80c) | 0.2044 | yes |
+| bias_settling | at most 100 ns | 58.25 (slow) | 96.56 (slow) | 3.441 | yes |
+| powerdown_current | at most 1 uA | 0.09626 (ff_high_1v98_80c) | 0.09626 (ff_high_1v98_80c) | 0.9037 | yes |
+| area | at most 2500 um2 | none, a figure of the layout | 9812 (the bounding box of pfbamp) | -7312 | no (stretch) |
+| hysteresis | at most 10 mV | 0.8234 (ff_high_1v98_80c) | 1.036 (ff_high_1v98_80c) | 8.964 | yes |
+| hysteresis_mc | at most 10 mV | 0.6696 (tt sample 3) | 0.8447 (tt sample 37) | 9.155 | yes |
+| hysteresis_slope | at least 0 | 1.145 (fast) | 1.137 (fast) | 1.137 | yes |
+| hysteresis_slope_mc | at least 0 | 1.204 (tt sample 24) | 1.198 (tt sample 19) | 1.198 | yes |
+| input_cm_supply | at most 1.2 mA | 1.016 (ss_low_1v98_80c cm_scale=1) | 0.9445 (ss_low_1v98_80c cm_scale=1) | 0.2555 | yes |
+| input_cm_gain | at least 6 dB | 6.539 (ss_low_1v62_80c cm_scale=1) | 6.096 (ss_low_1v62_80c cm_scale=1) | 0.09612 | yes |
+| input_cm_loop | at most 0.75 | 0.7119 (ff_high_1v98_80c cm_scale=1) | 0.7004 (ff_high_1v98_80c cm_scale=1) | 0.04961 | yes |
+| input_cm_gbw | at least 2 GHz | 2.246 (fs_high_1v62_80c cm_scale=1) | 1.493 (fs_high_1v62_80c cm_scale=1) | -0.5066 | no |
+| loop_gain_rs | at most 0.75 | 0.7339 (ff_high_1v98_80c rs=25) | 0.7214 (ff_high_1v98_80c rs=25) | 0.02855 | yes |
+| loop_gain_rs_mc | at most 0.75 | 0.7417 (tt rs=25 sample 3) | 0.7246 (tt rs=25 sample 37) | 0.02538 | yes |
+| hysteresis_rs | at most 10 mV | 1.015 (ff_high_1v98_80c rs=25) | 1.144 (fs_high_1v62_80c rs=25) | 8.856 | yes |
+| hysteresis_rs_mc | at most 10 mV | 0.8322 (tt rs=25 sample 3) | 1.039 (tt rs=25 sample 37) | 8.961 | yes |
+| hysteresis_slope_rs | at least 0 | 1.08 (fast rs=25) | 1.077 (fast rs=25) | 1.077 | yes |
+| hysteresis_slope_rs_mc | at least 0 | 1.147 (tt rs=25 sample 24) | 1.142 (tt rs=25 sample 19) | 1.142 | yes |
+| step_overshoot | at most 5 % | 0.000132 (ss_low_1v62_80c rs=0) | 0.004624 (ss_low_1v98_80c rs=0) | 4.995 | yes |
+| step_overshoot_mc | at most 5 % | 0.0002104 (tt rs=0 sample 7) | 0.005651 (tt rs=25 sample 22) | 4.994 | yes |
+| step_settling | at most 20 ns | 5.894 (ff_high_1v98_80c rs=25) | 8.126 (ff_high_1v98_80c rs=25) | 11.87 | yes |
+| step_settling_mc | at most 20 ns | 5.163 (tt rs=25 sample 3) | 7.201 (tt rs=25 sample 37) | 12.8 | yes |
+| startup | 0.9 to 1.1 | 1 (tt) | 1 (ss_low_1v98_80c) | 0.09997 | yes |
+
+Each cell of the next table gives the schematic figure and then the extracted one, at each CI corner.
+
+| row | tt | slow | fast | ff_high_1v98_80c | ss_low_1v62_0c | ss_low_1v62_80c | fs_high_1v62_80c | ss_low_1v98_80c | tt_1v62_27c |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_enhancement | 7.342 / 6.919 | 7.36 / 6.997 | 7.327 / 6.84 | 7.993 / 7.579 | 6.664 / 6.247 | 6.719 / 6.308 | 7.486 / 7.107 | 7.119 / 6.658 | 7.172 / 6.769 |
+| loop_gain | 0.6876 / 0.6751 | 0.6857 / 0.6748 | 0.6874 / 0.673 | 0.7107 / 0.6991 | 0.6606 / 0.6477 | 0.6603 / 0.6474 | 0.6905 / 0.6792 | 0.6799 / 0.6661 | 0.6798 / 0.6676 |
+| gbw | 2.633 / 1.734 | 2.297 / 1.524 | 3.057 / 1.99 | 2.293 / 1.543 | 3.052 / 1.96 | 3 / 1.927 | 2.257 / 1.502 | 3.064 / 1.966 | 2.612 / 1.72 |
+| supply_current | 0.7697 / 0.7224 | 0.6824 / 0.6443 | 0.9342 / 0.8704 | 0.8004 / 0.7591 | 0.7728 / 0.7158 | 0.9041 / 0.8381 | 0.6829 / 0.6448 | 1.07 / 0.9956 | 0.6996 / 0.6551 |
+| bias_settling | 43.36 / 66.15 | 58.25 / 96.56 | 33.96 / 48.55 | 39.36 / 55.73 | 52.77 / 91.95 | 51.85 / 91.16 | 54.77 / 85.76 | 43.36 / 64.15 | 50.69 / 84.36 |
+| powerdown_current | 0.0004472 / 0.000447 | 0.001212 / 0.001215 | 0.001264 / 0.001264 | 0.09626 / 0.09626 | 3.79e-05 / 3.763e-05 | 0.001212 / 0.001215 | 0.02895 / 0.02895 | 0.0022 / 0.002203 | 0.0002958 / 0.0002956 |
+
+Extraction lowers T by 0.011 to 0.014 at the CI corners, about the −0.012 at tt that the chooser now holds (see `doc/design-method.md`). The gain enhancement falls by 0.36 to 0.49 dB with it, and its least value, 6.25 dB at ss with low passives, 1.62 V, 0 °C, keeps 0.25 dB. GBW falls by about a third at every corner, to 1.50 GHz at its worst. bias_settling rises from 58 to 97 ns at slow, 3.4 ns inside its row. `bias_cgm` carries 341.5 fF of wiring after extraction, and the hand estimate of t90 (see Hand checks) is set by the charging of the bias nodes. The supply current falls by 5 to 8 %. R0's strips take the heads' contact resistance in Magic's extraction as RL's do (see Extracted core), and a constant-gm current goes as 1/R0², but R0 itself was not measured.
+
+The chooser's two-node model predicts T at each corner from `design/sky130/core.csv`, and the loop bench measures it on the schematic and on the extracted block.
+
+| corner | T by the chooser's model | T, schematic | T, extracted |
+|---|---|---|---|
+| tt | 0.6876 | 0.6876 | 0.6751 |
+| slow | 0.6819 | 0.6857 | 0.6748 |
+| fast | 0.688 | 0.6874 | 0.673 |
+| ff_high_1v98_80c | 0.7112 | 0.7107 | 0.6991 |
+| ss_low_1v62_0c | 0.6589 | 0.6606 | 0.6477 |
+| ss_low_1v62_80c | 0.6553 | 0.6603 | 0.6474 |
+| fs_high_1v62_80c | 0.6874 | 0.6905 | 0.6792 |
+| ss_low_1v98_80c | 0.6804 | 0.6799 | 0.6661 |
+| tt_1v62_27c | 0.6777 | 0.6798 | 0.6676 |
+
+The model agrees with the schematic within 0.8 % at every CI corner. The extracted T lies 1.6 to 2.1 % under the schematic's.
 
 ## Results
 
@@ -422,4 +487,4 @@ The step's rise time is compared with the ac bench's bandwidth by `tests/hand_st
 
 ## What is open
 
-After extraction the GBW row misses at every CI corner, from 1.49 to 1.98 GHz, and the gain row at ss with low passives, 1.62 V, 0 °C (5.95 dB), with input_cm_gbw and input_cm_gain likewise. Three layouts of the array were tried for GBW (see Extracted core), and what is left is the capacitance of the devices themselves, with the junction capacitance that the schematic views and the chooser lack. The pair, R1, R2 and the tail must therefore be sized again with the extracted capacitances, and R2 chosen again with the shift of T that extraction brings (T reads 0.012 lower at tt after extraction). The core's VSS reaches the bias through a single stub route (see Top cell layout), and the resistors of `amp_res` are matched along their rows only (review row 37). The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block. `signoff/pending` lists every open item with its figure.
+After extraction the GBW row misses at every CI corner, from 1.50 to 1.99 GHz, and input_cm_gbw likewise. Three layouts of the array were tried for GBW (see Extracted core), and what is left is the capacitance of the devices themselves, with the junction capacitance that the schematic views and the chooser lack. The pair, R1, R2 and the tail must therefore be sized again with the extracted capacitances,. R2 was chosen again with the shift of T that extraction brings, which brought the gain row back, but `core.csv` itself still comes from the schematic. The core's VSS reaches the bias through a single stub route (see Top cell layout), and the resistors of `amp_res` are matched along their rows only (review row 37). The step rows have no planted fault on SKY130, because the block has no neutralising capacitor to enlarge, and the fault `neutralisation_large` waits for the SG13G2 block. `signoff/pending` lists every open item with its figure.
