@@ -359,13 +359,15 @@ mirror = [["XP", "XN"], ["OUTN", "OUTP"], ["FN", "FP"]]
 | `tiers` | instance and device names, the top tier first and each tier left to right; every instance and device stands in exactly one tier |
 | `gap` | space between the cells, µm (default 3, at least 1.27) |
 | `mirror` | pairs of nets whose wiring mirrors about the block's axis, the first net left of it |
-| `labels` | inner nets that get a label in the top structure as the ports do, so that a bench can name them (`bias_cgm` labels PG, NG and SU) |
+| `labels` | inner nets that get a label in the top structure as the ports do, so that a bench can name them (`bias_cgm` labels PG, NG and SU); `CELL/NET` names a net inside a placed block and labels it `XCELL_NET`, as the flat netlist names it (`pfbamp` labels `bias/PG` as `Xbias_PG`) |
 
 The tiers stand one below the other on one vertical axis, with the middle cell of a tier (or the gap between its middle two) on the axis. Every cell keeps its own guard ring. A device becomes a plain row of its fingers, named `BLOCK_DEVICE` (`amp_core_header`), with its gate strapped on the left and its drain on the right, in a p-tap ring on its body for an nfet and an n-tap ring in an n-well for a pfet. A source on the body's net joins the ring.
 
 A group becomes one row of its own, named `BLOCK_GROUP` (`bias_cgm_beta`), with a finger for each letter of its pattern and a dummy for each D. The first finger starts on its source. Each next finger turns so that it shares its left column with its neighbour, and where the two fingers share no net, the compiler puts a dummy gate between them. Every dummy has its gate on the body's net, contacted below the row and tied down to the ring on li, and is written in the netlist as `X<group>_dummy_1` and so on, with its two columns as drain and source. The gates of the devices are contacted above the row and strapped on the left. Each source-drain net has a metal-2 track over the row and a vertical strap beside it. The gate, the sources and the body's net stand on the left, the body's net outermost and joined to the ring, and the drains on the right. The straps stand two strap pitches apart, so that each net may leave the ring upward or downward on metal 2 and two neighbouring nets can still run side by side on metal 3. In a tier you name the group, not its devices.
 
 The block wires its cells above them. Each primitive offers its ports as metal-2 pins: the pair's and the mirror's straps run out through their rings, and the array's tracks beside the strip heads or, in rows, its pads over the end heads. For each net, the pins that share a column are joined by one run on metal 3, and a run on metal 4 joins the columns where there are more. Runs of different nets keep the kit's spaces, and runs on metal 4 keep four widths apart where there is room. The rings of one supply are joined by metal-1 bridges between cells one above the other. Every port, and every net in `labels`, gets a label in the top structure, on a run of its net or on a copy of one of its pins or ring sides. A block's GDS holds one structure for each placed cell, without labels, and the block's structure with its labels.
+
+A placed block, such as `amp_pfb` and `bias_cgm` in `pfbamp`, offers the cell above one pin for each of its ports, the pin nearest the other cells' pins of that net, since its own wiring joins the rest. Its supplies come as the metal-1 sides of its rings. The block compiler puts a metal-2 stub with a via on the side nearest the other cells, where neither the stub nor a straight run from it to the block's edge meets other metal, and wires the supplies from these stubs as it wires signal nets.
 
 You are also refused, with a message and a non-zero exit, when:
 
@@ -375,6 +377,7 @@ You are also refused, with a message and a non-zero exit, when:
 - an instance places a block that has no layout,
 - a device's or a group's row would take the name of a cell that exists,
 - a supply ring has no ring of its net straight above or below it to bridge to, with no other ring between or within a metal-1 space beside the bridge, or a pin is too short for a via2,
+- a placed block's ring has no free place for a stub, or `labels` names a net inside a cell that is not placed or has no wire on metal 3 or 4 there,
 - a net cannot be wired (the router joins each net's columns by straight runs only, so a fixed pin whose run meets another net's run is refused; `tests/block_layout.rs` keeps such a case as a known miss).
 
 The cases are in `tests/cases/block_layout/`, and `tests/block_layout.rs` runs them.
@@ -456,7 +459,7 @@ A resistor of an array placed in a block ends on every head net that is labelled
 
 The check fails when a named cell has no placement below the top cell, when `--kind block` comes without `--instance`, and on an unknown KIND, a value that is not KIND:CELL, a cell named twice or `--instance` with another kind.
 
-`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`, and the row cell `BLOCK_GROUP` of every `[[group]]` of the block and of the blocks it reaches, as kind `group`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice (a group's row cell among them) and a laid-out block with nothing to prove. Today it proves `amp_core`, `amp_pfb` and `amp_open`, each with its pair, array and tail mirror, and `bias_cgm` with its groups `bias_cgm_beta` and `bias_cgm_mirror` and its array `bias_r0`; `pfbamp` has `layout = ""` and is left out.
+`make check-geometry` also proves every block that has a `[[cell]]` with a non-empty layout in `signoff/pfbamp_KIT.toml` (its own `layout`, or else the one in `[library]`) and a description `block/KIT/NAME.toml` of kind "block". `checks/block_instances.py` prints the block's name, its layout and its `--instance` arguments, which name every primitive of kind `pair_abba`, `res_array` or `mirror_cascode` that the block reaches through its `[[instance]]` cells at any depth, from its own `[[prim]]` entries, those of other blocks or the kit's in `prim/KIT/`, and the row cell `BLOCK_GROUP` of every `[[group]]` of the block and of the blocks it reaches, as kind `group`. It fails on a missing or garbled file, an instance of an unknown cell, a block that instances itself, a cell described twice (a group's row cell among them) and a laid-out block with nothing to prove. Today it proves `amp_core`, `amp_pfb` and `amp_open`, each with its pair, array and tail mirror, `bias_cgm` with its groups `bias_cgm_beta` and `bias_cgm_mirror` and its array `bias_r0`, and `pfbamp` with all of these through `amp_pfb` and `bias_cgm`.
 
 The block cases of `tests/test_geometry.py` place sketched primitives as sub-cells and move their labels up into the top cell. They cover a core of a pair, an array and a mirror in which the node between two resistors leaves the array on metal 3 and an output is labelled on metal 4, the same node kept inside the array or run on metal 3 to the box's edge (an inner node) or to 5 nm past it (an end), the core placed inside another block, two placements of one pair with either ring unlabelled, and each refusal above. In `tap_cut_under_strap` a 0.2 µm slice is removed from the tap of the pair's ring under intact li and metal 1, and the check must fail reading "tap is one polygon with 0 holes". `tests/test_block_instances.py`, also run by `make unit`, runs `checks/block_instances.py` on 18 small sets of descriptions.
 
