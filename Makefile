@@ -31,7 +31,7 @@ views: tuspa
 test: unit views pending signoff check-empty-cells check-geometry hand-checks
 
 unit: tuspa test-loop test-benches test-char test-xcore-table
-	$(CARGO) test --locked
+	$(CARGO) test --release --locked
 	$(PYTHON) tests/test_join_supplies.py
 	$(PYTHON) tests/test_rows_table.py
 	$(PYTHON) tests/test_empty_cell.py

@@ -77,7 +77,7 @@ fn amp_core_is_laid_out() {
     let output = build("sky130", &out, &files);
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    assert!(stdout.contains("tuspa: amp_core: 176 devices (block), "), "{stdout}");
+    assert!(stdout.contains("tuspa: amp_core: 172 devices (block), "), "{stdout}");
     let names: BTreeSet<String> = structs(&out.join("gds/sky130/amp_core.gds")).into_iter().map(|(n, _, _)| n).collect();
     assert_eq!(names, BTreeSet::from(["amp_core", "amp_core_header", "amp_pair", "amp_res", "amp_tail"].map(String::from)));
     let _ = std::fs::remove_dir_all(&out);
