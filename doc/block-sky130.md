@@ -333,6 +333,34 @@ Each cell of the next table gives the schematic figure and then the extracted on
 | bias_settling | 43.36 / 66.15 | 58.25 / 96.56 | 33.96 / 48.55 | 39.36 / 55.73 | 52.77 / 91.95 | 51.85 / 91.16 | 54.77 / 85.76 | 43.36 / 64.15 | 50.69 / 84.36 |
 | powerdown_current | 0.0004472 / 0.000447 | 0.001212 / 0.001215 | 0.001264 / 0.001264 | 0.09626 / 0.09626 | 3.79e-05 / 3.763e-05 | 0.001212 / 0.001215 | 0.02895 / 0.02895 | 0.0022 / 0.002203 | 0.0002958 / 0.0002956 |
 
+The project rows at each CI corner follow, from the same runs, in four tables: from an ideal source at the fixed input level, at the scaled input level (`cm_scale = 1`), the step rows from an ideal source (`rs = 0`), and the rows with 25 Ω a side (`rs = 25`).
+
+| row | tt | slow | fast | ff_high_1v98_80c | ss_low_1v62_0c | ss_low_1v62_80c | fs_high_1v62_80c | ss_low_1v98_80c | tt_1v62_27c |
+|---|---|---|---|---|---|---|---|---|---|
+| hysteresis | 0.5382 / 0.7021 | 0.6734 / 0.8742 | 0.6142 / 0.6656 | 0.8234 / 1.036 | 0.4483 / 0.5641 | 0.4153 / 0.5326 | 0.72 / 0.9253 | 0.5009 / 0.6329 | 0.6041 / 0.7785 |
+| hysteresis_slope | 1.277 / 1.269 | 1.623 / 1.616 | 1.145 / 1.137 | 1.523 / 1.518 | 1.226 / 1.214 | 1.82 / 1.803 | 1.6 / 1.594 | 1.749 / 1.728 | 1.297 / 1.291 |
+| startup | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+
+| row | tt | slow | fast | ff_high_1v98_80c | ss_low_1v62_0c | ss_low_1v62_80c | fs_high_1v62_80c | ss_low_1v98_80c | tt_1v62_27c |
+|---|---|---|---|---|---|---|---|---|---|
+| input_cm_supply | 0.7697 / 0.7224 | 0.7221 / 0.6825 | 0.8786 / 0.8168 | 0.7587 / 0.7186 | 0.8266 / 0.767 | 0.9514 / 0.8824 | 0.7226 / 0.6828 | 1.016 / 0.9445 | 0.7466 / 0.7003 |
+| input_cm_gain | 7.342 / 6.919 | 7.252 / 6.871 | 7.36 / 6.873 | 8.045 / 7.631 | 6.596 / 6.165 | 6.539 / 6.096 | 7.368 / 6.969 | 7.172 / 6.719 | 7.112 / 6.699 |
+| input_cm_loop | 0.6876 / 0.6751 | 0.6837 / 0.6722 | 0.6883 / 0.6739 | 0.7119 / 0.7004 | 0.6591 / 0.6457 | 0.6559 / 0.6418 | 0.6879 / 0.676 | 0.6812 / 0.6677 | 0.6787 / 0.6663 |
+| input_cm_gbw | 2.633 / 1.734 | 2.287 / 1.516 | 3.065 / 1.995 | 2.3 / 1.548 | 3.041 / 1.952 | 2.98 / 1.912 | 2.246 / 1.493 | 3.074 / 1.974 | 2.603 / 1.714 |
+
+| row | tt | slow | fast | ff_high_1v98_80c | ss_low_1v62_0c | ss_low_1v62_80c | fs_high_1v62_80c | ss_low_1v98_80c | tt_1v62_27c |
+|---|---|---|---|---|---|---|---|---|---|
+| step_overshoot | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0.000132 / 0 | 0 / 0 | 4.083e-05 / 0.004624 | 0 / 0 |
+| step_settling | 4.141 / 5.866 | 4.71 / 6.68 | 3.564 / 5.053 | 5.294 / 7.365 | 3.174 / 4.6 | 3.226 / 4.676 | 4.898 / 6.912 | 3.444 / 4.963 | 4.032 / 5.722 |
+
+| row | tt | slow | fast | ff_high_1v98_80c | ss_low_1v62_0c | ss_low_1v62_80c | fs_high_1v62_80c | ss_low_1v98_80c | tt_1v62_27c |
+|---|---|---|---|---|---|---|---|---|---|
+| loop_gain_rs | 0.7135 / 0.6999 | 0.7082 / 0.6965 | 0.7175 / 0.7017 | 0.7339 / 0.7214 | 0.6898 / 0.6756 | 0.6888 / 0.6746 | 0.7131 / 0.701 | 0.7092 / 0.694 | 0.7054 / 0.6922 |
+| hysteresis_rs | 0.655 / 0.8363 | 0.8182 / 1.074 | 0.7081 / 0.7456 | 1.015 / 1.139 | 0.5854 / 0.7412 | 0.5223 / 0.6476 | 0.878 / 1.144 | 0.5845 / 0.7471 | 0.7747 / 0.8515 |
+| hysteresis_slope_rs | 1.214 / 1.213 | 1.556 / 1.553 | 1.08 / 1.077 | 1.457 / 1.456 | 1.159 / 1.152 | 1.723 / 1.714 | 1.533 / 1.532 | 1.65 / 1.637 | 1.235 / 1.233 |
+| step_overshoot | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 6.22e-05 / 0 | 0 / 0 | 0 / 0.004413 | 0 / 0 |
+| step_settling | 4.642 / 6.507 | 5.198 / 7.311 | 4.072 / 5.695 | 5.894 / 8.126 | 3.587 / 5.135 | 3.635 / 5.207 | 5.412 / 7.573 | 3.914 / 5.566 | 4.505 / 6.33 |
+
 Extraction lowers T by 0.011 to 0.014 at the CI corners, about the −0.012 at tt that the chooser now holds (see `doc/design-method.md`). The gain enhancement falls by 0.36 to 0.49 dB with it, and its least value, 6.25 dB at ss with low passives, 1.62 V, 0 °C, keeps 0.25 dB. GBW falls by about a third at every corner, to 1.50 GHz at its worst. bias_settling rises from 58 to 97 ns at slow, 3.4 ns inside its row. `bias_cgm` carries 341.5 fF of wiring after extraction, and the hand estimate of t90 (see Hand checks) is set by the charging of the bias nodes. The supply current falls by 5 to 8 %. R0's strips take the heads' contact resistance in Magic's extraction as RL's do (see Extracted core), and a constant-gm current goes as 1/R0², but R0 itself was not measured.
 
 The chooser's two-node model predicts T at each corner from `design/sky130/core.csv`, and the loop bench measures it on the schematic and on the extracted block.
