@@ -33,7 +33,7 @@ Xopen inp inn outpo outno nbias ncas pd vdd vss amp_open
   set num_threads=1
   * sweep the differential input
   let solved = 0
-  dc vd -1m 1m 1m
+  dc vd -1m 1m 2m
   * refuse a run without a solution
   let solved = length(v(outp))
   if solved = 0
@@ -42,8 +42,8 @@ Xopen inp inn outpo outno nbias ncas pd vdd vss amp_open
   end
   let vo = v(outp) - v(outn)
   let voo = v(outpo) - v(outno)
-  let h_dc = (vo[2] - vo[0]) / 2m
-  let a_dc = (voo[2] - voo[0]) / 2m
+  let h_dc = (vo[1] - vo[0]) / 2m
+  let a_dc = (voo[1] - voo[0]) / 2m
   * refuse a gain that is not positive
   if h_dc <= 0
     echo "dc: closed-loop gain is not positive"

@@ -9,7 +9,7 @@
 * Prints ipd_ua (VDD current with PD high), ion_ua (replica, ON) and
 * t90_ns: from PD falling through VDD/2 until the replica current last
 * enters 90 to 110 % of its ON value. A current still outside the band
-* at the end of the run gives the run's length after the edge, 900 ns.
+* at the end of the run gives the run's length after the edge, 400 ns.
 
 .param vcm = 1.377
 .param tfall = 100n
@@ -64,12 +64,12 @@ XMb2 rx rnb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.625
   * release PD and time the tail
   alter vpd pulse = [ $&vdd 0 99.5n 1n 1n 10 20 ]
   let t_end = 0
-  tran 0.1n 1u 0 0.2n
+  tran 0.1n 500n 0 0.2n
   let t_end = time[length(time) - 1]
 
   * refuse a run that stopped early
-  if t_end < 0.999u
-    echo "pd: the transient stopped at $&t_end s, before 1 us"
+  if t_end < 499.9n
+    echo "pd: the transient stopped at $&t_end s, before 500 ns"
     quit 1
   end
   let ion = $ion_s

@@ -233,8 +233,8 @@ Findings of the design review
      - On the schematic. ``benches/pd.sp`` times the current of a replica
        of one tail unit whose gates follow the labelled nets NBIAS and NCAS
        of ``pfbamp``, against its ON value from an operating point with PD
-       low. A current still outside the band at the end of the 1 µs run
-       gives t90 = 900 ns, the run's length after the PD edge, which
+       low. A current still outside the band at the end of the 500 ns run
+       gives t90 = 400 ns, the run's length after the PD edge, which
        fails the row on a figure (an error would not count as a catch in
        signoff's faults check).
        ``benches/startup.sp`` carries the project row ``startup``. The
@@ -245,7 +245,8 @@ Findings of the design review
        extracted ``pfbamp`` the fault holds the injector's gate on VSS
        (change 35), the bias's PG and NG are labelled in the top cell
        (change 34), and every CI corner reads 900 ns, the length of the
-       1 µs run after the PD edge, in signoff's faults check at 1a2b9f5.
+       1 µs run after the PD edge then, in signoff's faults check at
+       1a2b9f5. The run is 500 ns long since (change 40).
    * - 7
      - DC current through R1 and R2 loads the supply row.
      - With the input common mode at the open core's best gain, the output
@@ -1293,8 +1294,8 @@ Changes made while building
      - Low
      - The patch ties the gate of ``su_inject`` to VSS in the description,
        so the injector never conducts, in both views. The beta multiplier
-       stays at zero current, and the pd bench reads 900 ns, the run's
-       length after the PD edge.
+       stays at zero current, and the pd bench reads the run's length
+       after the PD edge (900 ns on the 1 µs run at 1a2b9f5).
      - signoff's faults check, ``startup_removed`` on
        ``spec:bias_settling``.
    * - 36
@@ -1367,3 +1368,23 @@ Changes made while building
        netlist exact in this.
      - ``doc/block-sky130.md``, Extraction (the comparison at tt); listed as
        ``tuspa:case:vss_stub_route`` in ``signoff/pending``.
+   * - 40
+     - CI ran past its 55 minutes for ``make test`` with every row on the
+       extracted block.
+     - On a clean clone at aebb064 with 2 cores, ``make test`` reached the
+       faults of ``signoff/pfbamp_sky130.toml`` and was stopped by
+       ``.ci/run``'s limit of 3300 s. The spec check alone took 2616 s.
+       Other runs shared the machine meanwhile, so the figure is high.
+     - High
+     - Benches and CI cut where the rows allow it: the pd run ends 500 ns
+       after the PD edge (the row's limit is 100 ns; a bias still off
+       reads 400 ns), the dc bench solves two points of VD instead of three
+       (the middle one was never read), the dc bench takes one gmin step
+       and then source steps, hysteresis and startup take a 100 and a 20 ns
+       largest step (their figures moved by under 0.15 mV and 7 ns), the
+       step run ends 25 ns after the edge, 5 ns past the settling row's
+       window, and ``cargo test`` reuses the release build. No row, sample
+       count or corner was dropped.
+     - ``tests/test_benches.py`` (the run lengths of the pd and step stand-ins,
+       the right-half-plane step case's overshoot of 911.7 % by hand); the
+       CI time in the closing note of issue 18.

@@ -7,7 +7,7 @@
 * of its current at 0.78415 V (an operating-point sweep of NBIAS in 0.1 mV
 * steps, interpolated). The current enters the band once ON passes 0.773721 /
 * 0.793143 = 0.9755, at the end of PD's 1 ns edge, about 0.5 ns after its
-* middle, and stays there: t90_ns is a nanosecond or so, far below 900.
+* middle, and stays there: t90_ns is a nanosecond or so, far below 400.
 * PG and NG of bias_cgm, which the bench's ON nodesets name
 .subckt bias_nodes VSS
 Rpg PG VSS 1g

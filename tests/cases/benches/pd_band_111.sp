@@ -5,7 +5,7 @@
 * 4.6296 kohm) stays near 0. pd_replica_sweep.sp finds 0.795099 V as the level
 * at which the bench's replica, with NCAS at pfbamp's 1.10834 V, carries 111 %
 * of its current at 0.78415 V (an operating-point sweep of NBIAS in 0.1 mV
-* steps, interpolated). The current ends outside the band, so t90_ns = 900.
+* steps, interpolated). The current ends outside the band, so t90_ns = 400.
 * PG and NG of bias_cgm, which the bench's ON nodesets name
 .subckt bias_nodes VSS
 Rpg PG VSS 1g

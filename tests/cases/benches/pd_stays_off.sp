@@ -5,7 +5,7 @@
 * NBIAS = 0.78415 V (pfbamp's at tt, pd_replica_sweep.sp), but in the
 * transient RC charges with tau = 4.6 ks and NBIAS stays at 0 V. The tail
 * current never enters the band, and the bench prints the run's length
-* after the edge: t90_ns = 1000 - 100 = 900.
+* after the edge: t90_ns = 500 - 100 = 400.
 * PG and NG of bias_cgm, which the bench's ON nodesets name
 .subckt bias_nodes VSS
 Rpg PG VSS 1g

@@ -276,7 +276,7 @@ The loop bench with a source resistance in series with each input gives, at tt:
 | startup | `benches/startup.sp` | `ion_ratio` (three), `t_on_us` | three copies with PD low: VDD ramps of 10 ns and 10 µs, and VDD steady from the zero-current state |
 | step | `benches/step.sp` | `overshoot_pct`, `settle_ns`, `rise_ns` | a 2 mV step of INP − INN at 1 ns through `rs` in series with each input, 50 fF from each output to VSS |
 
-The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 1 µs run has not settled within it, so the pd bench prints the run's length after the PD edge, 900 ns, as t90, and the row fails. With the start-up injector held off (the fault `startup_removed`) every CI corner reads 900 ns after extraction.
+The tail current of the pd and startup benches is read on a replica of one output unit of the tail mirror (2 bottom and 2 cascode fingers of 5/0.625 µm, a tenth of the tail), whose gates follow NBIAS and NCAS through ideal buffers and whose drain sits at 0.562 V, the tail's own drain at tt. The ON value is the replica's current in an operating point of the same netlist with PD low. Nodesets near the ON levels of PG and NG steer that operating point to the ON state, which without the start-up is not the only solution. A current still outside the band at the end of the 500 ns run has not settled within it, so the pd bench prints the run's length after the PD edge, 400 ns, as t90, and the row fails. With the start-up injector held off (the fault `startup_removed`) every CI corner reads 900 ns after extraction on the run of 1 µs at 1a2b9f5; the run was cut to 500 ns afterwards to hold CI under 60 minutes.
 
 Three decks in `char/` read the block without a row of their own in `signoff/pfbamp_sky130.toml`. `char/split.sp` splits the VDD current into the tail, the bias branches and the current into the input sources, `char/headroom.sp` prints VDS and VDSAT of every cascoded finger, and `char/drive.sp` prints the input and output resistance (see Driving the block). You run them with `signoff sim signoff/char_sky130.toml split --schematic` (or `headroom`, or `drive`).
 
