@@ -1359,7 +1359,9 @@ Changes made while building
        with a single cut at each level, 0.33 µm of metal 3 and 0.3 µm of
        metal 4, and the core's 0.6 mA of supply current returns along it.
        In Magic's netlist NBIAS stands 29.6 mV higher at tt than in the
-       joined netlist (0.8118 against 0.7823 V), while the supply current
+       joined netlist (0.8118 against 0.7823 V, read by hand from copies
+       of the pd run folders of doc/block-sky130.md, Extraction), while
+       the supply current
        is the same; the join shorts the route through the substrate, which
        links both blocks' wells, and reads 0.15 dB more gain enhancement.
      - Medium

@@ -181,7 +181,7 @@ Joining the pieces also shorts what metal lay between them, wherever the well li
 | replica ON current (pd.ion_ua) | 80.08 µA | 61.25 µA |
 | offset without mismatch | 0.1417 mV | 0.1425 mV |
 
-T, GBW, supply current and offset agree within 0.6 %. The gain enhancement reads 0.15 dB higher on the joined netlist. The replica's current differs because NBIAS sits 29.6 mV higher in Magic's netlist (0.8118 against 0.7823 V in the ON operating point of the pd deck), while the supply current is the same: the core's VSS stands above the bias's by the drop along the single stub route between them (see Top cell layout), which the tail mirror's reference and outputs share, while the replica's sources sit on the ideal VSS of the bench. The join removes that drop, since the substrate links both cells' wells. The pd bench times the replica against its own ON value, so t90 stays comparable. The difference in the gain enhancement is the joined netlist's error at tt, and it is not known at the other corners.
+T, GBW, supply current and offset agree within 0.6 %. The gain enhancement reads 0.15 dB higher on the joined netlist. The replica's current differs because NBIAS sits 29.6 mV higher in Magic's netlist (0.8118 against 0.7823 V in the ON operating point of the pd deck, read by hand from copies of the two commands' pd run folders at tt, with signoff's `.spiceinit`; these runs are not part of the project), while the supply current is the same: the core's VSS stands above the bias's by the drop along the single stub route between them (see Top cell layout), which the tail mirror's reference and outputs share, while the replica's sources sit on the ideal VSS of the bench. The join removes that drop, since the substrate links both cells' wells. The pd bench times the replica against its own ON value, so t90 stays comparable. The difference in the gain enhancement is the joined netlist's error at tt, and it is not known at the other corners.
 
 ## Input common mode
 
