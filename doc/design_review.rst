@@ -1390,3 +1390,10 @@ Changes made while building
      - ``tests/test_benches.py`` (the run lengths of the pd and step stand-ins,
        the right-half-plane step case's overshoot of 911.7 % by hand); the
        CI time in the closing note of issue 18.
+   * - 41
+     - PD's high level unnamed.
+     - PD high below VDD leaves the header and PD inverter partly on, so
+       the power-down current row fails.
+     - Medium
+     - The Pins table says to drive PD from logic on VDD.
+     - ``benches/pd.sp``, PD at VDD.

@@ -10,9 +10,11 @@ On SKY130 every cell of the block is laid out, `amp_core`, `amp_pfb`, `amp_open`
 |---|---|---|
 | INP, INN | input | differential input, at 1.377 V common mode, or at 1.377 V scaled by VDD/1.8 |
 | OUTP, OUTN | output | differential output, OUTP rises when INP rises |
-| PD | input | power-down, asserted high |
+| PD | input | power-down, asserted high, driven from logic on VDD so that its high level is VDD |
 | VDD | supply | 1.8 V, from 1.62 to 1.98 V |
 | VSS | supply | ground |
+
+A PD high level below VDD leaves the load header and the PD inverter of `bias_cgm` partly on, and the power-down current row then fails.
 
 Drive the inputs from a source of at most 25 Ω a side. A driver resistance adds to R1 and raises T. A like stage cannot drive the block directly (see Driving the block).
 
